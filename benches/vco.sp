@@ -1,0 +1,244 @@
+* oscillator testbench
+.options method=trap
+
+* supplies, the oscillator on its own so that its power can be read
+vdd vdd 0 {vdd}
+vddosc vddosc 0 {vdd}
+
+* control voltage through 10 kOhm of poly and 1 pF, as from the loop filter
+vset vset 0 0.9
+xrset vset vctl 0 sky130_fd_pr__res_high_po_0p35 l=10.5
+cctl vctl 0 1p
+
+* band code through kit inverters, so the sources carry the inverted code
+vband2 band2n 0 {vdd}
+vband1 band1n 0 {vdd}
+vband0 band0n 0 {vdd}
+xinv2 band2n 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+xinv1 band1n 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+xinv0 band0n 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+
+* bias block with the other consumers on diode loads
+xbias ibcp ibvco ibdcc vmid vdd 0 bias
+xlcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xldcc ibdcc ibdcc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* oscillator, ck loaded like the divider input and ckd like the duty corrector
+xvco vctl band2 band1 band0 ibvco ck ckd vddosc 0 vco
+cck ck 0 5f
+xlck ck 0 0 vdd vdd ckload sky130_fd_sc_hd__inv_1
+xlckd ckd 0 0 vdd vdd ckdload sky130_fd_sc_hd__inv_1
+
+* unbalance the ring so that it starts at once
+.ic v(xvco.a1)=0 v(xvco.b1)=1
+
+.control
+set num_threads=1
+set target = 1066.67
+
+* read the supply
+op
+let vsup = v(vdd)
+let vhalf = vsup/2
+let vten = vsup/10
+let vninety = vsup*0.9
+set vsup = "$&vsup"
+set vhalf = "$&vhalf"
+set vten = "$&vten"
+set vninety = "$&vninety"
+setplot const
+let flo = vector(8)
+let fhi = vector(8)
+
+* sweep every band at both ends of the control range
+* Each run skips 60 ns of start-up and times 8 periods of ck, with a 12 ps step (at least 50 a
+* cycle up to 1.6 GHz). The start-up kick on the 3 pF mirror gate takes about 50 ns to settle.
+foreach k 0 1 2 3 4 5 6 7
+  let b2 = floor($k/4)
+  let b1 = floor($k/2) - 2*b2
+  let b0 = $k - 2*floor($k/2)
+  let s2 = (1 - b2)*$vsup
+  let s1 = (1 - b1)*$vsup
+  let s0 = (1 - b0)*$vsup
+  set s2 = "$&s2"
+  set s1 = "$&s1"
+  set s0 = "$&s0"
+  alter vband2 dc = $s2
+  alter vband1 dc = $s1
+  alter vband0 dc = $s0
+  foreach vc 0.4 1.4
+    alter vset dc = $vc
+    tran 12p 80n 60n 12p
+    meas tran tstart when v(ck)=$vhalf rise=2
+    meas tran tstop when v(ck)=$vhalf rise=10
+    let fk = 8/(tstop - tstart)/1e6
+    if (fk lt 100) or (fk gt 5000)
+      echo "ERROR: band $k at $vc V runs at $&fk MHz"
+      quit 1
+    end
+    set fval = "$&fk"
+    setplot const
+    if $vc = 0.4
+      let flo[$k] = $fval
+    else
+      let fhi[$k] = $fval
+    end
+  end
+end
+
+* pick the band that reaches the target nearest mid-range
+setplot const
+let best = -1
+let bestdist = 10
+let vest = 0.9
+foreach k 0 1 2 3 4 5 6 7
+  let fl = flo[$k]
+  let fh = fhi[$k]
+  if (fl le $target) and (fh ge $target)
+    let ve = 0.4 + ($target - fl)/(fh - fl)
+    if abs(ve - 0.9) lt bestdist
+      let bestdist = abs(ve - 0.9)
+      let best = $k
+      let vest = ve
+    end
+  end
+end
+if best lt 0
+  echo "ERROR: no band reaches $target MHz"
+  quit 1
+end
+let b2 = floor(best/4)
+let b1 = floor(best/2) - 2*b2
+let b0 = best - 2*floor(best/2)
+let s2 = (1 - b2)*$vsup
+let s1 = (1 - b1)*$vsup
+let s0 = (1 - b0)*$vsup
+set s2 = "$&s2"
+set s1 = "$&s1"
+set s0 = "$&s0"
+alter vband2 dc = $s2
+alter vband1 dc = $s1
+alter vband0 dc = $s0
+
+* find the lock voltage by secant steps from the nearer end of the band
+let fl = flo[best]
+let fh = fhi[best]
+if vest lt 0.9
+  let vprev = 0.4
+  let fprev = fl
+else
+  let vprev = 1.4
+  let fprev = fh
+end
+let vnow = vest
+repeat 3
+  set vtext = "$&vnow"
+  alter vset dc = $vtext
+  tran 12p 80n 60n 12p
+  meas tran tstart when v(ck)=$vhalf rise=2
+  meas tran tstop when v(ck)=$vhalf rise=10
+  let fnow = 8/(tstop - tstart)/1e6
+  set vtext = "$&vnow"
+  set ftext = "$&fnow"
+  set vptext = "$&vprev"
+  set fptext = "$&fprev"
+  setplot const
+  let vnow = $vtext
+  let fnow = $ftext
+  let vprev = $vptext
+  let fprev = $fptext
+  let vnext = vnow + ($target - fnow)*(vnow - vprev)/(fnow - fprev)
+  let vnext = (vnext lt 0.4)*0.4 + (vnext gt 1.4)*1.4 + (vnext ge 0.4)*(vnext le 1.4)*vnext
+  let vprev = vnow
+  let fprev = fnow
+  let vnow = vnext
+end
+
+* measure gain, power and edges at the lock voltage
+let fside = vector(2)
+let vlock = vnow
+set vtext = "$&vlock"
+alter vset dc = $vtext
+tran 12p 80n 60n 12p
+meas tran tstart when v(ck)=$vhalf rise=2
+meas tran tstop when v(ck)=$vhalf rise=10
+meas tran tfall when v(ck)=$vhalf fall=2
+meas tran iosc avg i(vddosc) from=60n to=80n
+meas tran trise trig v(ck) val=$vten rise=3 targ v(ck) val=$vninety rise=3
+meas tran tdrop trig v(ck) val=$vninety fall=3 targ v(ck) val=$vten fall=3
+let period = (tstop - tstart)/8
+let flock = 1/period/1e6
+let high = tfall - tstart
+let high = high - period*floor(high/period)
+let duty = high/period*100
+let power = -iosc*$vsup*1e3
+let trise_ps = trise*1e12
+let tfall_ps = tdrop*1e12
+set flocktext = "$&flock"
+set dutytext = "$&duty"
+set powertext = "$&power"
+set risetext = "$&trise_ps"
+set falltext = "$&tfall_ps"
+foreach dv -0.05 0.05
+  let vside = vlock + $dv
+  set vtext = "$&vside"
+  alter vset dc = $vtext
+  tran 12p 80n 60n 12p
+  meas tran tstart when v(ck)=$vhalf rise=2
+  meas tran tstop when v(ck)=$vhalf rise=10
+  let fs = 8/(tstop - tstart)/1e6
+  set fstext = "$&fs"
+  setplot const
+  if $dv lt 0
+    let fside[0] = $fstext
+  else
+    let fside[1] = $fstext
+  end
+end
+
+* report
+setplot const
+let flock = $flocktext
+let kvco = (fside[1] - fside[0])/0.1
+let vlock = vlock + ($target - flock)/kvco
+foreach k 0 1 2 3 4 5 6 7
+  let x = flo[$k]
+  echo "f_lo_b{$k}_mhz = $&x"
+  let x = fhi[$k]
+  echo "f_hi_b{$k}_mhz = $&x"
+  let x = fhi[$k] - flo[$k]
+  echo "kvco_b{$k}_mhz_per_v = $&x"
+  let x = (fhi[$k]/flo[$k] - 1)*100
+  echo "tune_b{$k}_pct = $&x"
+end
+let overlap = vector(7)
+let step = vector(7)
+foreach k 0 1 2 3 4 5 6
+  let overlap[$k] = (fhi[$k] - flo[$k+1])/flo[$k+1]*100
+  let step[$k] = (flo[$k+1]/flo[$k] - 1)*100
+  let x = overlap[$k]
+  echo "overlap_b{$k}_pct = $&x"
+  let x = step[$k]
+  echo "step_b{$k}_pct = $&x"
+end
+let x = vecmin(flo)
+echo "f_lo_mhz = $&x"
+let x = vecmax(fhi)
+echo "f_hi_mhz = $&x"
+let x = vecmin(overlap)
+echo "overlap_pct = $&x"
+let x = vecmax(step)
+echo "step_max_pct = $&x"
+let x = vecmin((fhi/flo - 1)*100)
+echo "tune_min_pct = $&x"
+echo "lock_band = $&best"
+echo "vctl_lock_v = $&vlock"
+echo "f_lock_run_mhz = $flocktext"
+echo "kvco_mhz_per_v = $&kvco"
+echo "vco_power_mw = $powertext"
+echo "ck_duty_pct = $dutytext"
+echo "ck_rise_ps = $risetext"
+echo "ck_fall_ps = $falltext"
+quit 0
+.endc
+.end

@@ -1,0 +1,149 @@
+* three-stage ring oscillator with band capacitors
+.subckt vco vctl band2 band1 band0 ibias ck ckd vdd vss
+
+* mirror the bias reference
+xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode reference, wide so that ibias sits near 0.6 V at 10 uA
+xmfix vring ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=38 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 38 x reference, 320 uA into vring, 1 um for flicker
+xmpn nref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference for the steering bias
+xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 4 um long, 0.85 V reference for the pair gate and the tails
+cw_nref nref vss 3f $ wire estimate
+
+* steer current out of the ring supply
+xmtaila sa nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 x 20 um for about 100 uA, 4 um for flicker
+xmtailb sb nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mtaila
+xmpaira vdd vctl sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt so that it steers from vctl 0.5 V, 0.25 um keeps vctl load near 0.1 pF
+xmpairb vring nref sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mpaira, sinks its share from vring
+xrdeg sa sb vss sky130_fd_pr__res_high_po_0p35 l=6 $ about 6 kOhm, spreads the steering over 0.6 to 1.4 V
+xcring vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds vring against the switching current
+cw_sa sa vss 2f $ wire estimate
+cw_sb sb vss 2f $ wire estimate
+cw_vring vring vss 5f $ wire estimate, ring supply strap
+
+* ring
+xmpa1 a1 a3 vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length, twice the length gave 1.0 GHz unloaded
+xmna1 a1 a3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width for a mid-swing trip point
+xmpb1 b1 b3 vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length, twice the length gave 1.0 GHz unloaded
+xmnb1 b1 b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width for a mid-swing trip point
+xmpla1 a1 b1 vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the inverter, holds the halves apart without stalling
+xmnla1 a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the inverter
+xmplb1 b1 a1 vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the inverter, holds the halves apart without stalling
+xmnlb1 b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the inverter
+xmpa2 a2 a1 vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length, twice the length gave 1.0 GHz unloaded
+xmna2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width for a mid-swing trip point
+xmpb2 b2 b1 vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length, twice the length gave 1.0 GHz unloaded
+xmnb2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width for a mid-swing trip point
+xmpla2 a2 b2 vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the inverter, holds the halves apart without stalling
+xmnla2 a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the inverter
+xmplb2 b2 a2 vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the inverter, holds the halves apart without stalling
+xmnlb2 b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the inverter
+xmpa3 a3 a2 vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length, twice the length gave 1.0 GHz unloaded
+xmna3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width for a mid-swing trip point
+xmpb3 b3 b2 vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum length, twice the length gave 1.0 GHz unloaded
+xmnb3 b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width for a mid-swing trip point
+xmpla3 a3 b3 vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the inverter, holds the halves apart without stalling
+xmnla3 a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the inverter
+xmplb3 b3 a3 vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the inverter, holds the halves apart without stalling
+xmnlb3 b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the inverter
+
+* trim band 7
+xcfix1 a1 b1 sky130_fd_pr__cap_mim_m3_1 w=0.969 l=0.969 $ 1.9 fF across the pair puts band 7 at 1.48 GHz
+xcfix2 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=0.969 l=0.969 $ 1.9 fF across the pair puts band 7 at 1.48 GHz
+xcfix3 a3 b3 sky130_fd_pr__cap_mim_m3_1 w=0.969 l=0.969 $ 1.9 fF across the pair puts band 7 at 1.48 GHz
+
+* wire estimates, ring
+cw_a1 a1 vss 2f $ wire estimate
+cw_b1 b1 vss 2f $ wire estimate
+cw_a2 a2 vss 2f $ wire estimate
+cw_b2 b2 vss 2f $ wire estimate
+cw_a3 a3 vss 2f $ wire estimate
+cw_b3 b3 vss 2f $ wire estimate
+
+* invert band code
+xmpi2 nb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum for a mid trip point
+xmni2 nb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static select
+xmpi1 nb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum for a mid trip point
+xmni1 nb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static select
+xmpi0 nb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum for a mid trip point
+xmni0 nb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static select
+cw_nb2 nb2 vss 3f $ wire estimate, select line along the bank
+cw_nb1 nb1 vss 3f $ wire estimate, select line along the bank
+cw_nb0 nb0 vss 3f $ wire estimate, select line along the bank
+
+* switch band capacitor 1 in below code 1
+xcba1 a1 xa1 sky130_fd_pr__cap_mim_m3_1 w=2.919 l=2.919 $ 17.0 fF, sized for a 10.2 % step
+xcbb1 b1 xb1 sky130_fd_pr__cap_mim_m3_1 w=2.919 l=2.919 $ 17.0 fF, matches cba1
+xmsw12 xa1 nb2 x11 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 in series
+xmsw11 x11 nb1 x12 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 in series
+xmsw10 x12 nb0 xb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 in series
+
+* switch band capacitor 2 in below code 2
+xcba2 a2 xa2 sky130_fd_pr__cap_mim_m3_1 w=2.697 l=2.697 $ 14.5 fF, sized for a 10.2 % step
+xcbb2 b2 xb2 sky130_fd_pr__cap_mim_m3_1 w=2.697 l=2.697 $ 14.5 fF, matches cba2
+xmsw22 xa2 nb2 x21 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 in series
+xmsw21 x21 nb1 xb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 in series
+
+* switch band capacitor 3 in below code 3
+xcba3 a3 xa3 sky130_fd_pr__cap_mim_m3_1 w=2.499 l=2.499 $ 12.5 fF, sized for a 10.2 % step
+xcbb3 b3 xb3 sky130_fd_pr__cap_mim_m3_1 w=2.499 l=2.499 $ 12.5 fF, matches cba3
+xmsw32 xa3 nb2 x3m vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ in series with a pair
+xmsw31 x3m nb1 xb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ in series with nb2
+xmsw30 x3m nb0 xb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ in series with nb2
+
+* switch band capacitor 4 in below code 4
+xcba4 a1 xa4 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44 $ 11.9 fF, sized for a 10.2 % step
+xcbb4 b1 xb4 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44 $ 11.9 fF, matches cba4
+xmsw42 xa4 nb2 xb4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance times plate below 10 ps
+
+* switch band capacitor 5 in below code 5
+xcba5 a2 xa5 sky130_fd_pr__cap_mim_m3_1 w=1.828 l=1.828 $ 6.7 fF, sized for a 10.2 % step
+xcbb5 b2 xb5 sky130_fd_pr__cap_mim_m3_1 w=1.828 l=1.828 $ 6.7 fF, matches cba5
+xmsw52 xa5 nb2 xb5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
+xmsw51 xa5 nb1 x5m vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 in series
+xmsw50 x5m nb0 xb5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 in series
+
+* switch band capacitor 6 in below code 6
+xcba6 a3 xa6 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 10.6 fF, sized for a 10.2 % step
+xcbb6 b3 xb6 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 10.6 fF, matches cba6
+xmsw62 xa6 nb2 xb6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
+xmsw61 xa6 nb1 xb6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
+
+* switch band capacitor 7 in below code 7
+xcba7 a1 xa7 sky130_fd_pr__cap_mim_m3_1 w=1.353 l=1.353 $ 3.7 fF, sized for a 10.2 % step
+xcbb7 b1 xb7 sky130_fd_pr__cap_mim_m3_1 w=1.353 l=1.353 $ 3.7 fF, matches cba7
+xmsw72 xa7 nb2 xb7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
+xmsw71 xa7 nb1 xb7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
+xmsw70 xa7 nb0 xb7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
+
+* wire estimates, band switches
+cw_xa1 xa1 vss 0.5f $ wire estimate
+cw_xb1 xb1 vss 0.5f $ wire estimate
+cw_xa2 xa2 vss 0.5f $ wire estimate
+cw_xb2 xb2 vss 0.5f $ wire estimate
+cw_xa3 xa3 vss 0.5f $ wire estimate
+cw_xb3 xb3 vss 0.5f $ wire estimate
+cw_xa4 xa4 vss 0.5f $ wire estimate
+cw_xb4 xb4 vss 0.5f $ wire estimate
+cw_xa5 xa5 vss 0.5f $ wire estimate
+cw_xb5 xb5 vss 0.5f $ wire estimate
+cw_xa6 xa6 vss 0.5f $ wire estimate
+cw_xb6 xb6 vss 0.5f $ wire estimate
+cw_xa7 xa7 vss 0.5f $ wire estimate
+cw_xb7 xb7 vss 0.5f $ wire estimate
+
+* convert to single-ended
+xmda da a3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift from the 1.25 V ring swing
+xmdb db b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches mda
+xmpda da db vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross-coupled load, weaker than the nmos
+xmpdb db da vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches mpda
+cw_da da vss 1f $ wire estimate
+cw_db db vss 1f $ wire estimate
+
+* buffer ck and ckd
+xmpe e da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low trip point evens the duty of ck
+xmne e da vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the pmos width for the low trip point
+xmpck ck e vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the divider input and 8 fF of wire in 40 ps
+xmnck ck e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pmos width
+xmpckd ckd db vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ low trip point evens the duty of ckd
+xmnckd ckd db vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the pmos width for the low trip point
+cw_e e vss 1f $ wire estimate
+.ends vco

@@ -1,0 +1,46 @@
+#!/usr/bin/env bash
+# Logic bench and reset test under Icarus Verilog
+set -uo pipefail
+
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+OUT=${LOGIC_DIR:-$ROOT/build/logic}
+export TMPDIR=/tmp
+mkdir -p "$OUT"
+cd "$ROOT"
+
+total_passed=0
+total_failed=0
+
+# Compile and run one bench, then read its verdict line
+run_bench() {
+  local name=$1
+  shift
+  echo "run.sh: compiling $name"
+  if ! iverilog -g2012 -Wall -Wno-timescale -o "$OUT/$name.vvp" "$@" > "$OUT/$name.compile.log" 2>&1; then
+    cat "$OUT/$name.compile.log"
+    echo "run.sh: ERROR: $name did not compile"
+    total_failed=$((total_failed + 1))
+    return
+  fi
+  echo "run.sh: running $name"
+  timeout 600 vvp -n "$OUT/$name.vvp" > "$OUT/$name.log" 2>&1
+  grep -E "^(case|reset test|  )" "$OUT/$name.log" || true
+  local verdict
+  verdict=$(grep -E "^[0-9]+ passed, [0-9]+ failed$" "$OUT/$name.log" | tail -1)
+  if [ -z "$verdict" ]; then
+    tail -20 "$OUT/$name.log"
+    echo "run.sh: ERROR: $name gave no verdict"
+    total_failed=$((total_failed + 1))
+    return
+  fi
+  grep -E "^[a-z_0-9]+ = " "$OUT/$name.log"
+  echo "run.sh: $name: $verdict"
+  total_passed=$((total_passed + $(echo "$verdict" | cut -d' ' -f1)))
+  total_failed=$((total_failed + $(echo "$verdict" | cut -d' ' -f3)))
+}
+
+run_bench logic_tb rtl/isletclk_*.sv tb/isletclk_logic_tb.sv
+run_bench reset_tb rtl/isletclk_*.sv rtl/isletclk_cosim.v tb/isletclk_reset_tb.sv
+
+echo "$total_passed passed, $total_failed failed"
+[ "$total_failed" -eq 0 ]

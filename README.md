@@ -1,0 +1,58 @@
+# isletclk
+
+isletclk is a fractional-N ring PLL for the DRAM PHY of a SKY130 system-on-chip. It multiplies a
+100 MHz reference to any frequency from 800 to 1,066.67 MHz and corrects the output duty cycle
+to 50 %, from 1.8 V ± 5 % between −40 and 125 °C. A digital-to-time converter (DTC) between the
+divider and the phase-frequency detector cancels the delta-sigma quantization error, and a
+sign-error LMS loop scales the converter from a 1-bit phase detector, so the loop can be wide
+and still quiet.
+
+```
+refclk ─► PFD (refbuf) ───────────────────────► PFD core ─ up/dn ─► CP ─► LF ─ vctl ─► VCO ─┬─► DCC ─► clkout
+             │ refb                      ▲ fbd                     ▲ icp     ▲ force  ▲ band │
+             └─► BBPD ◄─ aligner ◄─ fbd  │                         │         │        │      │ ck
+                   │ sgn      ▲ pa       │                         │         │        │      ▼
+   LOGIC (fbd domain) ────────┴──────────┼─────────────────────────┴─────────┴────────┘    DIV 2/3 chain
+     MASH 1-1 ─ n ───────────────────────┼──────────────────────────────────────────────────► │
+     LMS, EF1 ─ th[63:0] ─────► DTC ─────┘ fbd                                       fb ◄──────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+You need the tools of this machine (ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
+Verilog, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command, which is the project's
+sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item is listed in `signoff/pending`.
+
+```
+make          # the closed transistor loop at the typical corner
+make test     # builds everything, runs the tests, then signoff run on each configuration
+```
+
+`make model CORNER=ss_125C_1v71` runs the block benches at one corner, `make plots` redraws the
+figures in `doc/`, and `make r1` runs the loop with cancellation off for comparison.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit per block, and the analog top `isletclk.sp` |
+| `benches/` | one ngspice testbench per block, and the loop deck; `benches/standin/` holds behavioural stand-ins used while closing the loop |
+| `rtl/`, `tb/` | the logic in SystemVerilog, its self-checking testbench and reset test |
+| `scripts/` | the bench runner, the command benches and the measurements |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes and plots |
+
+## Corners
+
+Every bench runs through `scripts/spice_run.py`. Under sign-off it includes the header that
+`signoff` writes for the corner and then the kit's own parameter files for that corner's
+transistors, poly resistors and MIM capacitors. This is needed because the header keeps the
+continuous transistor models at their typical values and the passives at nominal at every
+corner. Only temperature and supply would otherwise change. `tests/test_spice_run.py` checks
+that an inverter is slower at ss and faster at ff, and that a poly resistor moves with the
+corner.
