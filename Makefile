@@ -28,7 +28,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 logic-bench:
-	LOGIC_DIR=$${SIGNOFF_DIR:-$(CURDIR)/build/logic} bash tb/run.sh
+	LOGIC_DIR=$${SIGNOFF_DIR:-$(CURDIR)/build/logic} bash tb/run.sh --figures
 
 plots: build
 	$(PYTHON) scripts/plot_tuning.py

@@ -171,7 +171,8 @@ foreach code 0 1 2 3 4 5 6 7 8 16 24 32 40 48 56 64
   let half = v(vdtc)[0] / 2
   let delay = -1
   let current = 1
-  meas tran delay trig v(fb) val=$&half rise=2 targ v(fbd) val=$&half rise=2
+  * Take the last fbd edge, because at ss the first pulse after the operating point is lost
+  meas tran delay trig v(fb) val=$&half rise=2 targ v(fbd) val=$&half rise=last
   meas tran current avg i(vdtc) from=11n to=21n
   if delay < 0
     echo "ERROR: measure failed at code $code"
@@ -190,8 +191,8 @@ foreach code 0 1 2 3 4 5 6 7 8 16 24 32 40 48 56 64
   * read the fbd high time, which the falling edge sets
   let high_start = -1
   let high_stop = -1
-  meas tran high_start when v(fbd)=$&half rise=2
-  meas tran high_stop when v(fbd)=$&half fall=2
+  meas tran high_start when v(fbd)=$&half rise=last
+  meas tran high_stop when v(fbd)=$&half fall=last
   if high_stop < high_start
     echo "ERROR: measure failed for the fbd high time"
     quit 1

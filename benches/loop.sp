@@ -129,11 +129,11 @@ cw_clkload clkload 0 20f $ wire estimate
 set num_threads=1
 * Restore the truncation tolerance that the bridges lower, which halves the time points
 set xtrtol=7
-save v(xtop.refb) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(clkout) i(vdda) v(n0) v(n1) v(n2) v(n3)
+save v(refclk) v(xtop.refb) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(clkout) i(vdda) v(n0) v(n1) v(n2) v(n3)
 tran 20p 2u 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata loop_waves.txt v(xtop.refb) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(clkout) i(vdda) v(n0) v(n1) v(n2) v(n3)
+wrdata loop_waves.txt v(refclk) v(xtop.refb) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(clkout) i(vdda) v(n0) v(n1) v(n2) v(n3)
 rusage time
 .endc
 .end

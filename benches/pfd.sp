@@ -63,6 +63,26 @@ foreach off -500e-12 -100e-12 0 100e-12 500e-12
   end
 end
 
+* reset after an edge that comes once the other input has fallen
+* Both flops must clear within the cycle, for fbd late and for refclk late, as in acquisition.
+set late_ok = 1
+foreach late fbd ref
+  if $late eq fbd
+    alter @vfbd[pulse] = [ $vsup 0 7n 50p 50p 1.95n 10n ]
+  else
+    alter @vref[pulse] = [ $vsup 0 7n 50p 50p 1.95n 10n ]
+    alter @vfbd[pulse] = [ $vsup 0 1n 50p 50p 4.95n 10n ]
+  end
+  tran 5p 61n 0 10p
+  meas tran uplate max v(up) from=58.5n to=60.5n
+  meas tran dnlate max v(dn) from=58.5n to=60.5n
+  echo "late $late: up $&uplate V, dn $&dnlate V"
+  if ( uplate > 0.1 * $vsup | dnlate > 0.1 * $vsup )
+    set late_ok = 0
+  end
+end
+alter @vref[pulse] = [ $vsup 0 1n 50p 50p 4.95n 10n ]
+
 * hold in reset with en low
 alter @vfbd[pulse] = [ $vsup 0 1.5n 50p 50p 4.95n 10n ]
 alter ven dc=$vsup
@@ -81,6 +101,7 @@ end
 echo "pfd_reset_ps = $reset_ps"
 echo "pfd_gain_check = $gain_ok"
 echo "pfd_en_hold = $en_hold"
+echo "pfd_late_reset = $late_ok"
 echo "pfd_power_mw = $power_mw"
 quit 0
 .endc

@@ -33,3 +33,179 @@ Repeated time points in waveform files
 Overrides that did not override
    ``--param`` values were placed ahead of the deck, and ngspice keeps the last definition of a
    parameter, so a deck's own default won. The runner now places overrides last.
+
+Oscillator and bias
+-------------------
+
+Control path out of saturation
+   A single degenerated NMOS fed vctl's current into a PMOS diode mirror. The diode drops 1.2 to
+   1.3 V, so the NMOS entered triode above vctl = 1.1 V and KVCO peaked at 394 MHz/V at lock.
+   A degenerated low-threshold steering pair, whose reference side draws straight from the ring
+   supply, replaced it.
+
+Band decoder too large
+   A static-gate decoder of the band code took 34 devices. Pass-gate networks driven by the
+   inverted bits brought the oscillator to 65 devices in all.
+
+Duty of ck
+   The level shifter's weak pull-up shortened the high time to 38 %. Lower trip points in the
+   inverters after it give 48 % on ck and about 52 % on ckd.
+
+Start-up device at ss
+   The kit has no valid model bin at ss for a 0.42/20 um PMOS (a fatal parameter check). The
+   start-up pull-up uses L = 10 um instead.
+
+Band overlap at ss
+   At ss each band tunes only 13.4 %, because the steering resistor is high there, and band
+   steps widen to 11 % because the MIM capacitors are 11.5 % high while the MOS parasitics are
+   not. Overlap is 2.5 % against 5 %. Raising the steering current lifts KVCO at tt above
+   250 MHz/V, and a wider control device gave only 14.6 % of tuning. MOS band capacitors that
+   track the parasitics, or a control stage that works down to 0.4 V, are the next candidates.
+
+vmid at ss
+   A 12 kOhm / 12 kOhm divider took 1.16 us to bring 24 pF to 99 % at ss. It is now
+   10 kOhm / 10 kOhm.
+
+Detector, pump and filter
+-------------------------
+
+Reset pulse too long
+   A 10 kOhm and 20 fF delay in the PFD reset gave 580 ps, because every rising edge through a
+   sky130 PMOS is slow. The gate loop alone gives about 180 ps, so the RC became a small trim.
+
+BBPD load skewed the PFD
+   The sampler's load on refb offset the PFD by about 10 ps. The PFD flop now has its own
+   buffered copy of the reference, with a matching dummy on the fbd side.
+
+PFD gain error at ss
+   A flop set shortly before the reset clears faster than one set long before, because its qb
+   is still falling. This leaves 8 to 10 ps of gain error at ss, 0.1 ps beyond the bench's
+   10 ps check. Wider qb and q pull-downs reduced it but did not remove it.
+
+Unequal switch loads in the pump
+   The PMOS switches load up and upb about twice as much as the NMOS switches load dn and dnb,
+   so the up pulse was narrower. The up drivers are trimmed to 0.85 times their first size.
+
+Pump buffer range
+   A five-transistor buffer with a PMOS diode load could not follow vctl above 1.1 V. A folded
+   cascode with NMOS and PMOS input pairs holds the offset within 3 mV from 0.3 to 1.5 V.
+
+Cascodes after the switches
+   With the cascodes after the switches, the switched node floated down while off and took a
+   fixed extra charge from vctl on every pulse. The order is cascode, then switch, with the
+   buffer holding the off branch.
+
+Switch charge injection
+   Injection added about 2.5 % of mismatch. Half-size antiphase dummy switches bring it to 1 %
+   at tt.
+
+Pump headroom at ss
+   At ss and vctl = 1.4 V only 0.31 V is left for source, cascode and switch, so the up current
+   drops by 8 to 10 %. Wider sources and a higher cascode bias reached 8.9 %, so the pump's
+   2 % window is 0.5 to 1.27 V at ss.
+
+Force settling
+   One force gate on vctl took 1,027 ns at ss, because C1 charges through R. A second gate on
+   the node between R and C1 brings it to 195 to 266 ns.
+
+Divider
+-------
+
+Range extension out of phase
+   Holding the second cell's mode input high for moduli below 8 let that cell run free out of
+   phase, and every change from 4..7 to 8..15 gave one wrong period. The cell is now held in the
+   state it has at an fb edge while n3 is low.
+
+Falling-edge clocking
+   Clocking each cell from the falling output of the one before mixed bits of two words. The
+   chain stays on rising edges, with the register for n on fb.
+
+fb high time
+   The TSPC output falls one stage sooner than it rises, which left 1.498 ns of high time at
+   1,280 MHz and modulus 8. A weak pull-up in the first fb buffer delays the falling edge.
+
+Converter and phase detector
+----------------------------
+
+Plain inverter chain
+   A chain of inverters driving capacitors changes by about 2.5 times between ss and ff and
+   cannot give both 2.6 ns at ff and at most 5 ns at ss. A poly resistor in each stage makes the
+   unit follow R times C, and the span moves by 8 % over the corners.
+
+One slow node
+   A single heavily loaded node would take longer than fb's high time and swallow the pulse.
+   Eight nodes of eight units keep each stage under 0.7 ns.
+
+Weak switches
+   Minimum LVT switches were barely on at nodes that fall when fb rises, so such a unit counted
+   for about 45 % and INL reached 1.5 LSB at tt. Doubled switches give 0.7 LSB at tt and 1.06 at
+   ss, and wider ones again would push t0 past 1 ns at ss.
+
+Sampler offset
+   The first sampler compared fbd with its complement on the refb clock, so an fbd up to 100 ps
+   late was still called early. The input pair now compares the aligned fbd edge with the
+   delayed refb edge, with a dummy that matches the clock load.
+
+First converter edge
+   The operating point charges every load to the full node voltage, which added 0.7 ns of span
+   to the first edge. The bench measures the second fb edge.
+
+Duty-cycle corrector
+--------------------
+
+One control on both starving gates
+   Driving both starving devices of one inverter from the control put both near threshold at
+   mid, and the output stuck. A steering pair with mirrored currents replaced it.
+
+Cliff in the duty curve
+   A pull-up that could be steered to zero gave a cliff in duty against control, and a limit
+   cycle of about 25 mV at 60 % input. A 4.5 uA floor in each branch and a second skewing stage
+   removed it.
+
+Mirror out of saturation
+   A 1 um wide PMOS diode had too much overdrive, so its 5x copies left saturation. It is now
+   4 um wide.
+
+Complement threshold
+   The complement inverter's rise and fall differed by 15 ps at ff and read 48.96 %. A PMOS of
+   1.4 um centres it.
+
+Slow output rise
+   An 8 um output PMOS gave a 163 ps rise tail, so the average read 1.1 % low. It is now 14 um.
+
+Logic
+-----
+
+Wide output vector
+   vlnggen reads output bits with an int shift and passes five arguments to its port macro for
+   ports wider than 64 bits, so one 96-bit output failed to compile while ngspice still exited
+   0. The logic model has three 32-bit output words, and the build script checks their order
+   and that the library exists.
+
+Parameter overrides refused
+   Verilator refuses a 32-bit value on a sized parameter. The wrapper's parameters are plain
+   integers, narrowed inside.
+
+Illegal modulus at start
+   Verilator starts every register at zero, so n = 0 could reach the divider before reset. The
+   wrapper shows the preset codes until a reset has reached the logic.
+
+P checked in the bench
+   Built with P = 1 or P = 3, x runs away and 8 or 9 checks fail, so the bench shows that P = 2
+   is exact for the pipeline.
+
+Stand-ins
+---------
+
+Integrator at the operating point
+   The stand-in oscillator's phase integrator is an open circuit at DC, and its phase reached
+   1e15 at the operating point. It integrates only for time above zero.
+
+Decisions stepped over
+   With a 20 ps maximum step, ngspice could step over both detector edges at once. The stand-in
+   decides from the difference of two ramps, which stays constant while both run.
+
+Counting on the oscillator edge
+   The stand-in divider switches exactly on the ck edge, so a count between fb edges could land
+   on that edge and read one cycle off. The loop bench counts between points half an oscillator
+   period ahead of each fb edge.

@@ -128,11 +128,19 @@ def read_x(log_text):
     return values[0] / 2 ** 15, values[-1] / 2 ** 15
 
 
+def edges_per_cycle(ref, edges):
+    """Count the edges within half a reference period of each reference edge."""
+    half = 0.5 / FREF
+    return (np.searchsorted(edges, ref + half, side="right")
+            - np.searchsorted(edges, ref - half, side="right"))
+
+
 def analyse(folder, vdd, kvco):
     """Measure lock, error, power and spur from the loop's waveforms."""
     t, wave = measure.load_wrdata(folder / "loop_waves.txt")
     level = vdd / 2
-    ref = measure.crossings(t, wave["v(xtop.refb)"], level, "rise", 0.1 * vdd)
+    # The detector compares its two inputs, refclk and fbd, through matched buffers
+    ref = measure.crossings(t, wave["v(refclk)"], level, "rise", 0.1 * vdd)
     fbd = measure.crossings(t, wave["v(fbd)"], level, "rise", 0.1 * vdd)
     fb = measure.crossings(t, wave["v(xtop.fb)"], level, "rise", 0.1 * vdd)
     ck = measure.crossings(t, wave["v(xtop.ck)"], level, "rise", 0.1 * vdd)
@@ -155,8 +163,15 @@ def analyse(folder, vdd, kvco):
     # that very edge and count it in either period.
     counts = measure.count_periods(ck, fb - 0.5 * period)
 
-    # Reference cycles before the step
+    # Reference cycles before the step, from the last slipped cycle on
+    # A cycle with no fbd edge or two of them is a slip, so it is not locked, and the comparison
+    # starts after the last one.
     ref_before = ref[(ref > RESET_RELEASE) & (ref < STEP_TIME - 1e-9)]
+    slips = np.nonzero(edges_per_cycle(ref_before, fbd) != 1)[0]
+    if len(slips):
+        ref_before = ref_before[slips[-1] + 1:]
+    if len(ref_before) < 2:
+        raise BenchError("the loop slipped cycles up to the phase step")
     errors = measure.phase_errors(ref_before, fbd)
     cycle_counts, cycle_expected = [], []
     for edge in ref_before + errors:
@@ -171,6 +186,7 @@ def analyse(folder, vdd, kvco):
         raise BenchError(f"no locked cycle before the step (last error "
                          f"{errors[-1] * 1e12:.0f} ps)")
     settle = measure.settle_time(ref_before, errors, LOCK_TOL, ref_before[0])
+    slipped = len(slips)
 
     # Response to the phase step
     ref_after = ref[(ref > STEP_TIME + 1e-9) & (ref < STOP_TIME - 5e-9)]
@@ -188,7 +204,8 @@ def analyse(folder, vdd, kvco):
             "step_peak_ps": float(np.max(np.abs(step_errors))) * 1e12,
             "ref_spur_dbc": spur,
             "power_mw": power,
-            "cycles_compared": len(errors)}, (ref_before, errors, ref_after, step_errors)
+            "cycles_compared": len(errors),
+            "slipped_cycles": slipped}, (ref_before, errors, ref_after, step_errors)
 
 
 def main():

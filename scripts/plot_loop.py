@@ -29,10 +29,11 @@ def main():
     folder = Path(args.run) / "loop"
     print(f"plot_loop: reading {folder}")
     t, wave = measure.load_wrdata(folder / "loop_waves.txt")
-    vdd = float(np.max(wave["v(xtop.refb)"]))
-    ref = measure.crossings(t, wave["v(xtop.refb)"], vdd / 2, "rise", 0.1 * vdd)
+    vdd = float(np.max(wave["v(refclk)"]))
+    ref = measure.crossings(t, wave["v(refclk)"], vdd / 2, "rise", 0.1 * vdd)
     fbd = measure.crossings(t, wave["v(fbd)"], vdd / 2, "rise", 0.1 * vdd)
     ref = ref[(ref > bench_loop.RESET_RELEASE) & (ref < t[-1] - 5e-9)]
+    ref = ref[bench_loop.edges_per_cycle(ref, fbd) == 1]
     errors = measure.phase_errors(ref, fbd)
 
     # Draw vctl and the detector error
@@ -45,7 +46,7 @@ def main():
     bottom.axhline(-100, color="grey", linewidth=0.5)
     bottom.axvline(bench_loop.STEP_TIME * 1e6, color="red", linewidth=0.5)
     bottom.set_ylim(-600, 600)
-    bottom.set_ylabel("fbd - refb (ps)")
+    bottom.set_ylabel("fbd - refclk (ps)")
     bottom.set_xlabel("time (us)")
     figure.tight_layout()
     figure.savefig(args.out)

@@ -82,28 +82,20 @@ xqbdp0 qbd qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xqbdp1 qbd g3d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
 xqbdp2 qbd clr vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
 
-* detect both flops set
-xdetp0 det_s0 g2u vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS stack split in both orders so both inputs load alike
-xdetp1 det g2d det_s0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS stack split in both orders so both inputs load alike
-xdetp2 det_s1 g2d vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS stack split in both orders so both inputs load alike
-xdetp3 det g2u det_s1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS stack split in both orders so both inputs load alike
-xdetn0 det g2u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS stack split in both orders so both inputs load alike
-xdetn1 det g2d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS stack split in both orders so both inputs load alike
-
-* trim the reset delay
-* The gate delays of the loop set most of the pulse. They spread less than the process alone,
-* because the slow corner is hot and the fast one cold. The small RC centres the pulse in the
-* 150 to 250 ps window, and a larger one would widen the spread, since R and C both rise at ss.
-xrd det rcd vss sky130_fd_pr__res_high_po_0p35 l=1.0 $ about 2 kOhm with the heads
-xcd rcd vss sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07 $ 3 fF, near the smallest MIM
-
-* clear both flops while en is low or after the delay
+* clear both flops when both are set or while en is low
+* One AOI gate watches the held outputs and the enable. The outputs are watched, not the gated
+* first stage, because that stage returns high as soon as its clock falls, and an fbd edge that
+* came after refb had fallen then set both flops with no reset. The two-high NMOS stack sets
+* the reset delay together with the flops. The release is kept slow on purpose, because a
+* flop whose clock is still high sets again if clr rises before its internal latch settles.
 xbenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 xbenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
-xclrp0 clr_s0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls down six gate inputs, only the falling edge is timed
-xclrp1 clr rcd clr_s0 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls down six gate inputs, only the falling edge is timed
-xclrn0 clr enb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down six gate inputs, only the falling edge is timed
-xclrn1 clr rcd vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls down six gate inputs, only the falling edge is timed
+xclrn0 clr enb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the reset while en is low, not timed
+xclrn1 clr qu clr_s2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ series pair sets the reset delay, 2.2 um centres it in 150 to 250 ps
+xclrn2 clr_s2 qd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ series pair sets the reset delay, 2.2 um centres it in 150 to 250 ps
+xclrp0 clr_s0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, so clr is held until the flop latches settle
+xclrp1 clr qu clr_s0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow release, as above
+xclrp2 clr qd clr_s0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow release, as above
 
 * drive up and upb with aligned edges
 * The PMOS pump switches load up and upb about twice as much as the NMOS switches load dn
@@ -135,8 +127,6 @@ cw_fbdi fbdi vss 1f
 cw_refc refc vss 2f
 cw_fbdc fbdc vss 2f
 cw_fbdx fbdx vss 1f
-cw_det det vss 1f
-cw_rcd rcd vss 1f
 cw_enb enb vss 1f
 cw_clr clr vss 3f
 cw_g1u g1u vss 1f

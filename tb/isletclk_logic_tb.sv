@@ -2,9 +2,7 @@
 
 `timescale 1ps / 1fs
 
-module isletclk_logic_tb #(
-  parameter int P = 2
-);
+module isletclk_logic_tb;
 
   localparam real T_REF       = 10000.0;
   localparam real T_ZERO      = 600.0;
@@ -34,9 +32,8 @@ module isletclk_logic_tb #(
   logic signed [13:0] ierr_code;
   logic               clip, dtc_short, settled;
 
-  isletclk_logic #(
-    .P (P)
-  ) dut (
+  // Keep the logic's own pipeline depth, which is the one the loop runs with
+  isletclk_logic dut (
     .fbd         (fbd),
     .rst_n       (rst_n),
     .sgn         (sgn),

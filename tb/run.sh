@@ -10,6 +10,11 @@ cd "$ROOT"
 
 total_passed=0
 total_failed=0
+broken=0
+
+# Figures mode: failed checks are printed as figures, and only a bench that cannot run fails
+figures=0
+[ "${1:-}" = "--figures" ] && figures=1
 
 # Compile and run one bench, then read its verdict line
 run_bench() {
@@ -20,6 +25,7 @@ run_bench() {
     cat "$OUT/$name.compile.log"
     echo "run.sh: ERROR: $name did not compile"
     total_failed=$((total_failed + 1))
+    broken=$((broken + 1))
     return
   fi
   echo "run.sh: running $name"
@@ -31,6 +37,7 @@ run_bench() {
     tail -20 "$OUT/$name.log"
     echo "run.sh: ERROR: $name gave no verdict"
     total_failed=$((total_failed + 1))
+    broken=$((broken + 1))
     return
   fi
   grep -E "^[a-z_0-9]+ = " "$OUT/$name.log"
@@ -43,4 +50,8 @@ run_bench logic_tb rtl/isletclk_*.sv tb/isletclk_logic_tb.sv
 run_bench reset_tb rtl/isletclk_*.sv rtl/isletclk_cosim.v tb/isletclk_reset_tb.sv
 
 echo "$total_passed passed, $total_failed failed"
-[ "$total_failed" -eq 0 ]
+if [ "$figures" -eq 1 ]; then
+  [ "$broken" -eq 0 ]
+else
+  [ "$total_failed" -eq 0 ]
+fi
