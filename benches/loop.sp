@@ -129,6 +129,9 @@ cw_clkload clkload 0 20f $ wire estimate
 set num_threads=1
 * Restore the truncation tolerance that the bridges lower, which halves the time points
 set xtrtol=7
+* Bound the transient operating point that ngspice falls back on when gmin and source stepping
+* fail (ff), because its default of 10 us keeps the ring running for many minutes.
+optran 1 1 1 1n 30n 0
 save v(refclk) v(xtop.refb) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(clkout) i(vdda) v(n0) v(n1) v(n2) v(n3)
 tran 20p 2u 0 20p
 set wr_singlescale

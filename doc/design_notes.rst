@@ -34,6 +34,57 @@ Overrides that did not override
    ``--param`` values were placed ahead of the deck, and ngspice keeps the last definition of a
    parameter, so a deck's own default won. The runner now places overrides last.
 
+Closing the loop
+----------------
+
+Detector lock-up during acquisition
+   With the transistor PFD swapped into the stand-in loop, up and dn both stuck high 64 ns into
+   the run and the pump stopped. The reset detector watched the first, clock-gated stage of
+   each flop, which returns high as soon as its clock falls, so an fbd edge that came after
+   refb had fallen set both flops with nothing to clear them. The block bench never saw it
+   because its edges always overlapped. One AOI gate now watches the held outputs and the
+   enable. The PFD bench has a case with each input arriving after the other has fallen
+   (row pfd_late_edge), and the original circuit is kept as a planted fault.
+
+Reset pulse after the fix
+   Watching the held outputs added two gate delays, and the pulse grew to 326 ps at tt and
+   423 ps at ss. Folding detection, delay and enable into the one AOI gate and sizing its NMOS
+   stack gives 156, 190 and 246 ps at ff, tt and ss.
+
+Flop set again after reset
+   At ff the late-edge case passed or failed depending only on the order of the include files.
+   The AOI released clr as soon as a flop output fell, before the flop's weak internal latch
+   had settled, so a flop whose clock was still high could set again. The AOI's pull-up is now
+   weak and long, which holds clr until the latch settles and leaves the timed falling edge
+   alone.
+
+Static offset read at the wrong node
+   The first transistor loop sat 140 ps off, with fbd ahead of refb. refb is the detector's
+   buffered reference output, about 0.1 ns behind refclk, while the detector compares refclk
+   with fbd through matched buffers. The loop bench now measures the PFD time error between
+   refclk and fbd at the detector's inputs.
+
+Cycle slips during acquisition
+   While acquiring, a reference cycle can hold two fbd edges, and the pairing of edges refused
+   the whole run. Such a cycle is now counted as a slip, and the lock count starts after the
+   last one.
+
+Converter bench at ss
+   At ss the converter lost its first pulse after the operating point at high codes, so the
+   bench found no second fbd edge and stopped. It now measures from the second fb edge to the
+   last fbd edge. The running pulses were never lost.
+
+Logic bench tested its own P
+   The logic testbench passed its own pipeline depth into the logic, so a wrong default in the
+   RTL, which the loop uses, went unseen. This was found when a planted fault with P = 3 passed.
+   The testbench now instantiates the logic with its own default.
+
+Loop run time
+   The 2 us transistor loop takes about 35 to 40 CPU minutes at one corner, more than the
+   30 minutes aimed at. The next release moves the corners to the two-run form of the
+   specification (a settling run with behavioural oscillator and divider fitted to their
+   benches, and ten reference cycles on transistors alone).
+
 Oscillator and bias
 -------------------
 

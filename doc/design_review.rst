@@ -24,9 +24,10 @@ Findings on the plan
        adding delay in proportion to ierr doubles the residue instead of cancelling it.
      - D = 32 - EF1(32 x ierr), and the BBPD polarized so that x rises when the residue
        correlates positively with ierr.
-     - Logic testbench (``tb/``): residue with cancellation at least 15 dB below the
-       uncancelled one. Transistor loop (``make r1``): PFD error with cancellation on against
-       off, recorded in the datasheet. The model's cut over 10,000 cycles is still owed.
+     - Logic testbench (``tb/``, row logic_bench): residue with cancellation at least 15 dB
+       below the uncancelled one, and a planted fault with the wrong pipeline depth. Transistor
+       loop at tt: PFD error with cancellation (``make``) against the converter held at
+       mid-code (``make r1``), in the datasheet. The model's cut over 10,000 cycles is owed.
    * - R2
      - serious
      - Bandwidth read as the open-loop crossover puts the closed-loop -3 dB point near
@@ -41,14 +42,16 @@ Findings on the plan
      - Band code decoded to seven sized capacitors, geometric steps of at most 10.4 %, each band
        tuning at least 17 %, ring current from the beta multiplier.
      - Oscillator bench (``benches/vco.sp``) in bench model at all three corners (rows
-       range_low, range_high, band_overlap). The crossing runs are owed.
+       range_low, range_high, band_overlap). Overlap is 2.5 % at ss and stays pending. The
+       crossing runs are owed.
    * - R4
      - serious
      - At an integer channel ierr is zero, so x never moves and calibration ends at once.
      - The modulator adds r(n) - r(n-1) at FRAC = 0, and calibration ends on the mean of s ierr
        while the sum of abs(ierr) is large.
-     - Dither is in the modulator (``rtl/``) with its testbench case. The calibration exit, the
-       sgn-stuck-high case and the model at 800 MHz are owed with the sequencer.
+     - Dither and the calibration monitor are in the logic, and the testbench runs 800 MHz
+       from 0.5 and 1.5 times the optimum and the sgn-stuck-high case (row logic_calfail). The
+       model at 800 MHz at each corner is owed.
    * - R5
      - serious
      - A halved unit still spans two oscillator periods at ss, so the short-converter flag
@@ -74,8 +77,8 @@ Findings on the plan
      - 31 aligner steps sized at ss leave a span of only +-81 ps at ff.
      - A 6-bit binary-weighted aligner, tPA at most 10 ps at ss and a span of at least +-150 ps
        at ff.
-     - BBPD bench (``benches/bbpd.sp``) in bench model at all three corners. The crossing runs
-       are owed.
+     - BBPD bench (``benches/bbpd.sp``) in bench model at all three corners, which measures
+       the aligner's step and span. The crossing runs are owed.
    * - R9
      - serious
      - Codes clocked by fbd with no timing budget let the divider read a half-changed modulus
@@ -84,7 +87,7 @@ Findings on the plan
        n on its own output edge.
      - Divider bench with n changing 0.9 ns before the latching edge, moduli 7 to 15 switched
        every cycle at 1.2 times the top frequency, in bench model at all three corners (row
-       divider_moduli). The loop at ss is owed with row lock.
+       divider_moduli). The transistor loop runs at ss too (row lock).
    * - R10
      - minor
      - NINT of 14 or 15 with a fraction asks for moduli the divider cannot reach.
@@ -104,6 +107,8 @@ Findings on the plan
 
 Cases from the second review
 ----------------------------
+
+A second review of the plan, by reading only, found three more cases. Each held for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -128,12 +133,35 @@ Cases from the second review
      - The logic can capture sgn one cycle early or late at different corners, and one cycle of
        slip reverses the LMS update.
      - The BBPD relaunches sgn on the falling edge of fbd, and P is counted from that launch.
-     - The BBPD bench measures the time from fbd falling to a settled sgn. The arrival
-       constraint in the logic's flow is owed with the flow.
+     - The BBPD bench measures the time from fbd falling to a settled sgn at every corner (own
+       row sgn_launch, at most 2 ns). The logic captures sgn with P = 2 counted from that
+       launch, and a planted fault with P = 3 fails the logic bench. The arrival constraint in
+       the logic's flow is owed with the flow.
    * - S3
      - serious
      - A preset change from 1,066.67 to 800 MHz leaves the first accumulator at 2/3, so ierr
        reaches 4/3 and D clips.
      - Both accumulators and the ierr pipeline are cleared on reset, on entry to acquisition and
        whenever a new channel takes effect.
-     - Logic testbench case changing the channel from 10 2/3 to 8.
+     - Logic testbench case changing the channel from 10 2/3 to 8, one of the checks of row
+       logic_bench.
+
+Found while closing the loop
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - serious
+     - The PFD's reset detector watched each flop's clock-gated stage, so an fbd edge after refb
+       had fallen left both flops set and the pump stopped during acquisition.
+     - An AOI gate on the held outputs and the enable, with a slow release.
+     - PFD bench case with each input late (own row pfd_late_edge, at every corner), and the
+       original circuit as a planted fault.

@@ -28,6 +28,7 @@ STOP_TIME = 2.0e-6
 RESET_FALL = 2e-9
 RESET_RELEASE = 15e-9
 LOCK_TOL = 100e-12
+WINDOW = 50
 VCTL_OFFSET = 0.020
 START_ERROR = 300e-12
 PRERUN = 40e-9
@@ -86,8 +87,16 @@ def build_logic(folder, preset, cancel):
 def write_setup(path, vdd, preset, library, ref_delay):
     """Write the corner-dependent part of the loop deck."""
     vctl = preset["vctl"] + VCTL_OFFSET
+    # Start every code at its preset
+    # The logic's outputs read 0 until its first evaluation, so without these the operating
+    # point would be solved with every code at 1 (band 7, icp 15, D 64).
+    codes = {"band": (preset["band"], 3), "icp": (ICP_CODE, 4), "n": (NINT, 4), "pa": (32, 6)}
+    levels = [f"v({name}{bit})={vdd * ((value >> bit) & 1):.3f}"
+              for name, (value, width) in codes.items() for bit in range(width)]
+    levels += [f"v(th{bit})={vdd if bit < 32 else 0:.3f}" for bit in range(64)]
     lines = ["* corner setup",
              f".ic v(xtop.vctl)={vctl:.4f} v(xtop.xlf.zero)={vctl:.4f}",
+             *(".ic " + " ".join(levels[i:i + 8]) for i in range(0, len(levels), 8)),
              f"vref refsrc 0 pwl({reference_pwl(vdd, ref_delay)})",
              f"vrst pre_rst_n 0 pwl(0 {vdd} {RESET_FALL:.3e} {vdd} {RESET_FALL + 50e-12:.3e} 0 "
              f"{RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.3e} {vdd})"]
@@ -173,20 +182,28 @@ def analyse(folder, vdd, kvco):
     if len(ref_before) < 2:
         raise BenchError("the loop slipped cycles up to the phase step")
     errors = measure.phase_errors(ref_before, fbd)
-    cycle_counts, cycle_expected = [], []
-    for edge in ref_before + errors:
-        k = int(np.argmin(np.abs(fbd - edge)))
-        j = index[k]
-        if j < 1 or j - 1 >= len(counts):
-            raise BenchError("a compared edge has no whole fb period before it")
-        cycle_counts.append(counts[j - 1])
-        cycle_expected.append(int(moduli[j - 1]))
+
+    # Compare from the first cycle whose fb period is whole
+    periods = [index[int(np.argmin(np.abs(fbd - edge)))] - 1 for edge in ref_before + errors]
+    first = next((i for i, j in enumerate(periods) if j >= 0), None)
+    if first is None or any(j < 0 or j >= len(counts) for j in periods[first:]):
+        raise BenchError("a compared edge has no whole fb period before it")
+    ref_before, errors, periods = ref_before[first:], errors[first:], periods[first:]
+    cycle_counts = [counts[j] for j in periods]
+    cycle_expected = [int(moduli[j]) for j in periods]
     locked = measure.lock_cycles(errors, cycle_counts, cycle_expected, LOCK_TOL)
-    if locked == 0:
-        raise BenchError(f"no locked cycle before the step (last error "
-                         f"{errors[-1] * 1e12:.0f} ps)")
-    settle = measure.settle_time(ref_before, errors, LOCK_TOL, ref_before[0])
-    slipped = len(slips)
+    if len(errors) < WINDOW:
+        raise BenchError(f"only {len(errors)} cycles after the last slip, need {WINDOW}")
+    figures = {"lock_cycles": locked,
+               "window_err_ps": measure.rms(errors[-WINDOW:]) * 1e12,
+               "start_err_ps": errors[0] * 1e12,
+               "cycles_compared": len(errors),
+               "slipped_cycles": len(slips)}
+    if locked:
+        figures["phase_err_ps"] = measure.rms(errors[-locked:]) * 1e12
+        figures["mean_err_ps"] = float(np.mean(errors[-locked:])) * 1e12
+        settle = measure.settle_time(ref_before, errors, LOCK_TOL, ref_before[0])
+        figures["settle_ns"] = (settle - RESET_RELEASE) * 1e9
 
     # Response to the phase step
     ref_after = ref[(ref > STEP_TIME + 1e-9) & (ref < STOP_TIME - 5e-9)]
@@ -196,16 +213,10 @@ def analyse(folder, vdd, kvco):
     keep = (t >= window[0]) & (t <= window[1])
     spur = measure.ref_spur_dbc(t[keep], wave["v(xtop.vctl)"][keep], kvco, FREF)
     power = measure.mean_power_mw(t, wave["i(vdda)"], vdd, *window)
-    return {"lock_cycles": locked,
-            "phase_err_ps": measure.rms(errors[-locked:]) * 1e12,
-            "mean_err_ps": float(np.mean(errors[-locked:])) * 1e12,
-            "settle_ns": (settle - RESET_RELEASE) * 1e9,
-            "start_err_ps": errors[0] * 1e12,
-            "step_peak_ps": float(np.max(np.abs(step_errors))) * 1e12,
-            "ref_spur_dbc": spur,
-            "power_mw": power,
-            "cycles_compared": len(errors),
-            "slipped_cycles": slipped}, (ref_before, errors, ref_after, step_errors)
+    figures.update({"step_peak_ps": float(np.max(np.abs(step_errors))) * 1e12,
+                    "ref_spur_dbc": spur,
+                    "power_mw": power})
+    return figures
 
 
 def main():
@@ -251,7 +262,7 @@ def main():
                            standins=standins)
         cpu = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start) / 60
         print(f"loop: transient took {(time.time() - wall) / 60:.1f} min", file=sys.stderr)
-        figures, _ = analyse(loop_folder, vdd, preset["kvco"])
+        figures = analyse(loop_folder, vdd, preset["kvco"])
         x_first, x_last = read_x(log_text)
     except (BenchError, ValueError) as exc:
         print(f"FAILED loop at {args.corner}: {exc}")

@@ -141,6 +141,8 @@ def check_log(log_text):
 def run(deck, corner="tt_27C_1v80", out=None, timeout=3600, params=None, standins=()):
     """Run one deck at one corner and return its figures and log."""
     deck = Path(deck)
+    if out is None and os.environ.get("SIGNOFF_DIR"):
+        out = Path(os.environ["SIGNOFF_DIR"]) / deck.stem
     out = Path(out or ROOT / "build" / "bench" / deck.stem / corner).resolve()
     out.mkdir(parents=True, exist_ok=True)
     header = out / "header.spice"

@@ -125,3 +125,12 @@ def test_stand_ins_refused_under_signoff(tmp_path, monkeypatch):
     deck.write_text("* deck\n.end\n")
     with pytest.raises(spice_run.BenchError):
         spice_run.run(deck, out=tmp_path / "out", standins=["vco"])
+
+
+def test_signoff_runs_work_in_their_own_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "sample_7"))
+    deck = tmp_path / "probe.sp"
+    deck.write_text("* probe\nvdd vdd 0 {vdd}\nr1 vdd 0 1k\n.control\nop\necho \"ok = 1\"\n.endc\n.end\n")
+    found, _ = spice_run.run(deck)
+    assert found["ok"] == 1
+    assert (tmp_path / "sample_7" / "probe" / "run.sp").is_file()

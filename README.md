@@ -34,7 +34,13 @@ make test     # builds everything, runs the tests, then signoff run on each conf
 ```
 
 `make model CORNER=ss_125C_1v71` runs the block benches at one corner, `make plots` redraws the
-figures in `doc/`, and `make r1` runs the loop with cancellation off for comparison.
+figures in `doc/`, and `make r1` runs the loop with the converter held at mid-code for
+comparison. `make test` takes about an hour on an 8-core machine, most of it in the closed loop,
+which runs at each of the three corners.
+
+`.ci/run` installs the Python packages that the tests import (numpy, scipy, pytest) and the
+Debian packages make, rsync and patch, then calls `make test`. ngspice 45 with d_cosim,
+Verilator, Icarus Verilog, the PDK and `signoff` are expected on the machine as it comes.
 
 ## Repository
 
