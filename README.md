@@ -19,7 +19,30 @@ refclk ─► PFD (refbuf) ─────────────────�
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematics (transistor netlists with junction areas and estimated wire
+loads) unless a row says model. "Model bench" is `signoff sim signoff/isletclk.toml model
+--corner C`, and "loop" is `python3 scripts/bench_loop.py --corner C` (what `make` runs at tt).
+Random jitter is not given: it needs the noise estimate from .noise and impulse sensitivity,
+which is not built yet.
+
+| Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Run |
+|---|---|---|---|---|---|
+| range_low (MHz) | ≤ 800 | 622.0 | 593.3 | 677.2 | model bench |
+| range_high (MHz) | ≥ 1,066.67 | 1,474.2 | 1,368.5 | 1,659.2 | model bench |
+| band_overlap (%) | ≥ 5 | 8.95 | **2.63, pending** | 16.0 | model bench |
+| dtc_span (ns) | ≥ 2.6 at ff | 4.16 | 5.78 | 3.05 | model bench |
+| divider_moduli (miscounts) | 0 | 0 | 0 | 0 | model bench, 77 periods at 1.2 f_hi |
+| duty (%), 45 % in | 48 to 52 | 49.91 | 50.49 | 49.59 | `signoff sim ... dcc` |
+| duty_mismatch (%), 20 samples | 48 to 52 | 49.60 to 50.25 | 50.07 to 50.92 | 49.41 to 49.84 | `signoff sim ... dcc --samples 20` |
+LOOP_ROWS
+| bandwidth, phase margin, jitter, cancellation, lock time, x tracking, flags | see limits | pending | pending | pending | z-domain model not built |
+| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | | | `make logic-bench` (Icarus) |
+| flow_route, slack, power_logic | see limits | pending | | | logic flow not built |
+
+The project adds two rows of its own: pfd_late_edge (the PFD clears when one input arrives after
+the other has fallen) and sgn_launch (sgn settles within 2 ns of the falling fbd edge). Both
+are met at every corner in the model bench. Every open item, with its reason, is in
+`signoff/pending`, which `make test` prints.
 
 ## Quick start
 
