@@ -54,7 +54,62 @@ Ports
 Closed loop
 -----------
 
-LOOP_TABLE
+The closed loop runs at 1,066.67 MHz (NINT 10, FRAC 2/3) from the preset band, pump code 7 and
+the converter scale x from the corner's converter bench, with vctl 20 mV above its lock value
+and a 300 ps start error. It runs 2 us with a 20 ps maximum step, and the reference steps by
+250 ps at 1.2 us. Every analog block is on transistors, and the logic runs through d_cosim and
+Verilator, each bridge output driving a kit inverter. The tt and ff figures come from
+``python3 scripts/bench_loop.py --corner C`` (``make`` at tt), and the ss figures from the same
+bench inside ``make test`` in a clean clone, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+     - Row
+   * - cycles in lock before the step
+     - 58
+     - 70
+     - 0 (18 slips)
+     - lock_typical, lock: at least 50
+   * - PFD time error over the locked cycles (ps rms)
+     - 32.9
+     - 44.7
+     - not locked
+     -
+   * - settling from the start (ns)
+     - 613
+     - 484
+     - not locked
+     -
+   * - reference spur (dBc)
+     - -66.0
+     - -69.4
+     - -59.4
+     - ref_spur: at most -32
+   * - analog power, locked (mW)
+     - 3.19
+     - 3.08
+     - 3.51
+     - power: at most 12 at tt
+   * - x first and last (optimum)
+     - 0.4503, 0.4487 (0.4503)
+     - 0.3242, 0.3239 (0.3243)
+     - not locked
+     -
+   * - CPU minutes of the transient
+     - 38.6
+     - 43.2 (a loaded machine)
+     - 52.4 (wall)
+     - aim: 30
+
+With the converter held at mid-code (``make r1``, tt, first start of the bench) the PFD error
+over the last 50 cycles before the step is 517.7 ps rms, against 36.8 ps with cancellation in
+the run with the same start. Random jitter is not given, because the noise estimate from .noise
+and impulse sensitivity is not built yet and the devices of a transient run are silent.
 
 Block figures
 -------------

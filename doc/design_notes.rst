@@ -79,6 +79,24 @@ Logic bench tested its own P
    RTL, which the loop uses, went unseen. This was found when a planted fault with P = 3 passed.
    The testbench now instantiates the logic with its own default.
 
+Codes at the operating point
+   The logic's co-simulated outputs read 0 until its first evaluation, so after the output
+   inverters the operating point was solved with band 7, icp 15, n 15 and D 64. The pump's
+   bias node, which carries about 6 pF, then had to settle again after the codes changed, and
+   the first transistor loop swung vctl down to 0.4 V before it locked at 643 ns, 55 cycles
+   before the phase step. The loop bench now places initial conditions on the code nodes at
+   their preset values, which gave 58 cycles and 613 ns. The swing itself remains. The PFD is
+   enabled as the logic leaves reset, and the logic's reset synchronizer holds n at NINT for
+   its first fbd edges, so fb comes about 0.6 ns early in each of them. The next release of the
+   loop bench enables the PFD a few fbd cycles after the logic starts, so that the 300 ps start
+   error is the only one.
+
+Operating point at ff
+   At ff gmin and source stepping both failed, and ngspice fell back on a transient operating
+   point of 10 us by default, in which the ring kept running for more than 12 minutes. The loop
+   deck bounds that fallback to 30 ns, which changes nothing at a corner where the ordinary
+   operating point converges.
+
 Loop run time
    The 2 us transistor loop takes about 35 to 40 CPU minutes at one corner, more than the
    30 minutes aimed at. The next release moves the corners to the two-run form of the

@@ -26,8 +26,9 @@ Findings on the plan
        correlates positively with ierr.
      - Logic testbench (``tb/``, row logic_bench): residue with cancellation at least 15 dB
        below the uncancelled one, and a planted fault with the wrong pipeline depth. Transistor
-       loop at tt: PFD error with cancellation (``make``) against the converter held at
-       mid-code (``make r1``), in the datasheet. The model's cut over 10,000 cycles is owed.
+       loop at tt, last 50 cycles before the phase step: 36.8 ps rms with cancellation
+       (``make``) against 517.7 ps with the converter held at mid-code (``make r1``), both with
+       the first start of the loop bench. The model's cut over 10,000 cycles is owed.
    * - R2
      - serious
      - Bandwidth read as the open-loop crossover puts the closed-loop -3 dB point near
@@ -103,7 +104,9 @@ Findings on the plan
      - A 3 us transistor loop was estimated at 10 to 70 minutes a corner with no fallback.
      - A 2 us run with the phase step inside it, CPU minutes recorded, and the two-run form
        where a corner takes over 30 minutes.
-     - Loop bench (``scripts/bench_loop.py``) prints its CPU minutes at each corner.
+     - Loop bench (``scripts/bench_loop.py``) prints its CPU minutes at each corner: 38.6 at
+       tt, 24.2 at ss (first start) alone on the machine. That is over 30 minutes at tt, so
+       the two-run form of the specification is planned for the next release.
 
 Cases from the second review
 ----------------------------

@@ -179,8 +179,25 @@ def analyse(folder, vdd, kvco):
     slips = np.nonzero(edges_per_cycle(ref_before, fbd) != 1)[0]
     if len(slips):
         ref_before = ref_before[slips[-1] + 1:]
-    if len(ref_before) < 2:
-        raise BenchError("the loop slipped cycles up to the phase step")
+    figures = {"lock_cycles": 0, "slipped_cycles": len(slips)}
+    if len(ref_before) >= 2:
+        figures.update(lock_figures(ref_before, fbd, index, counts, moduli, len(slips)))
+
+    # Response to the phase step, where no cycle slips
+    ref_after = ref[(ref > STEP_TIME + 1e-9) & (ref < STOP_TIME - 5e-9)]
+    if np.all(edges_per_cycle(ref_after, fbd) == 1):
+        step_errors = measure.phase_errors(ref_after, fbd)
+        figures["step_peak_ps"] = float(np.max(np.abs(step_errors))) * 1e12
+
+    window = (STEP_TIME - 40 / FREF, STEP_TIME - 1e-9)
+    keep = (t >= window[0]) & (t <= window[1])
+    figures["ref_spur_dbc"] = measure.ref_spur_dbc(t[keep], wave["v(xtop.vctl)"][keep], kvco, FREF)
+    figures["power_mw"] = measure.mean_power_mw(t, wave["i(vdda)"], vdd, *window)
+    return figures
+
+
+def lock_figures(ref_before, fbd, index, counts, moduli, slipped):
+    """Lock count, errors and settling over the cycles after the last slip."""
     errors = measure.phase_errors(ref_before, fbd)
 
     # Compare from the first cycle whose fb period is whole
@@ -192,30 +209,17 @@ def analyse(folder, vdd, kvco):
     cycle_counts = [counts[j] for j in periods]
     cycle_expected = [int(moduli[j]) for j in periods]
     locked = measure.lock_cycles(errors, cycle_counts, cycle_expected, LOCK_TOL)
-    if len(errors) < WINDOW:
-        raise BenchError(f"only {len(errors)} cycles after the last slip, need {WINDOW}")
-    figures = {"lock_cycles": locked,
-               "window_err_ps": measure.rms(errors[-WINDOW:]) * 1e12,
-               "start_err_ps": errors[0] * 1e12,
-               "cycles_compared": len(errors),
-               "slipped_cycles": len(slips)}
+
+    figures = {"lock_cycles": locked, "cycles_compared": len(errors)}
+    if len(errors) >= WINDOW:
+        figures["window_err_ps"] = measure.rms(errors[-WINDOW:]) * 1e12
+    if not slipped:
+        figures["start_err_ps"] = errors[0] * 1e12
     if locked:
         figures["phase_err_ps"] = measure.rms(errors[-locked:]) * 1e12
         figures["mean_err_ps"] = float(np.mean(errors[-locked:])) * 1e12
         settle = measure.settle_time(ref_before, errors, LOCK_TOL, ref_before[0])
         figures["settle_ns"] = (settle - RESET_RELEASE) * 1e9
-
-    # Response to the phase step
-    ref_after = ref[(ref > STEP_TIME + 1e-9) & (ref < STOP_TIME - 5e-9)]
-    step_errors = measure.phase_errors(ref_after, fbd)
-
-    window = (STEP_TIME - 40 / FREF, STEP_TIME - 1e-9)
-    keep = (t >= window[0]) & (t <= window[1])
-    spur = measure.ref_spur_dbc(t[keep], wave["v(xtop.vctl)"][keep], kvco, FREF)
-    power = measure.mean_power_mw(t, wave["i(vdda)"], vdd, *window)
-    figures.update({"step_peak_ps": float(np.max(np.abs(step_errors))) * 1e12,
-                    "ref_spur_dbc": spur,
-                    "power_mw": power})
     return figures
 
 

@@ -143,3 +143,14 @@ def test_read_x_needs_the_logic_report():
     assert bench_loop.read_x("\nlogic: edge=0 x=16384 pa=32\nlogic: edge=64 x=8192 pa=31\n") == (0.5, 0.25)
     with pytest.raises(BenchError):
         bench_loop.read_x("no report here\n")
+
+
+def test_slip_just_before_the_step_is_measured(tmp_path):
+    errors = errors_before_step(0)
+    write_waves(tmp_path, errors, extra_fbd=[25.5e-9 + 116 * 1e-8 + 3e-9])
+    figures = bench_loop.analyse(tmp_path, VDD, 200e6)
+    assert figures["slipped_cycles"] == 1
+    assert figures["lock_cycles"] == 0
+    assert "phase_err_ps" not in figures
+    assert figures["ref_spur_dbc"] < 0
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)

@@ -21,7 +21,8 @@ refclk ─► PFD (refbuf) ─────────────────�
 
 All figures are from schematics (transistor netlists with junction areas and estimated wire
 loads) unless a row says model. "Model bench" is `signoff sim signoff/isletclk.toml model
---corner C`, and "loop" is `python3 scripts/bench_loop.py --corner C` (what `make` runs at tt).
+--corner C`, and "loop" is `python3 scripts/bench_loop.py --corner C` (what `make` runs at tt),
+with the ss loop figures taken from the same bench inside `make test` in a clean clone.
 Random jitter is not given: it needs the noise estimate from .noise and impulse sensitivity,
 which is not built yet.
 
@@ -34,10 +35,21 @@ which is not built yet.
 | divider_moduli (miscounts) | 0 | 0 | 0 | 0 | model bench, 77 periods at 1.2 f_hi |
 | duty (%), 45 % in | 48 to 52 | 49.91 | 50.49 | 49.59 | `signoff sim ... dcc` |
 | duty_mismatch (%), 20 samples | 48 to 52 | 49.60 to 50.25 | 50.07 to 50.92 | 49.41 to 49.84 | `signoff sim ... dcc --samples 20` |
-LOOP_ROWS
+| lock_typical (cycles in lock before the step) | ≥ 50 at tt | 58 | | | loop |
+| lock (cycles in lock before the step) | ≥ 50 | 58 | 70 | **0, pending** | loop |
+| ref_spur (dBc) | ≤ −32 | −66.0 | −69.4 | −59.4 | loop |
+| power (mW, analog blocks, locked) | ≤ 12 at tt | 3.19 | | | loop |
+| model_match | ≤ 20 % | pending | pending | pending | z-domain model not built |
 | bandwidth, phase margin, jitter, cancellation, lock time, x tracking, flags | see limits | pending | pending | pending | z-domain model not built |
 | logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | | | `make logic-bench` (Icarus) |
 | flow_route, slack, power_logic | see limits | pending | | | logic flow not built |
+
+At tt the loop locks 613 ns after the start, with a PFD time error of 32.9 ps rms over the
+locked cycles. With the converter held at mid-code (`make r1`) the error over the last 50
+cycles before the step is 517.7 ps rms against 36.8 ps with cancellation, both in the first
+start of the loop bench. One loop corner takes 25 to 40 CPU minutes. At ff the loop does not
+lock, because its operating point fails and the fallback drops the initial conditions (see
+`signoff/pending`).
 
 The project adds two rows of its own: pfd_late_edge (the PFD clears when one input arrives after
 the other has fallen) and sgn_launch (sgn settles within 2 ns of the falling fbd edge). Both
