@@ -106,6 +106,9 @@ bench inside ``make test`` in a clean clone, all on the schematic.
      - 52.4 (wall)
      - aim: 30
 
+At ff the figures are from the runner's own netlist. Inside ``make test`` the ff start run
+times out, as described under row lock in ``signoff/pending``.
+
 With the converter held at mid-code (``make r1``, tt, first start of the bench) the PFD error
 over the last 50 cycles before the step is 517.7 ps rms, against 36.8 ps with cancellation in
 the run with the same start. Random jitter is not given, because the noise estimate from .noise

@@ -95,7 +95,11 @@ Operating point at ff
    At ff gmin and source stepping both failed, and ngspice fell back on a transient operating
    point of 10 us by default, in which the ring kept running for more than 12 minutes. The loop
    deck bounds that fallback to 30 ns, which changes nothing at a corner where the ordinary
-   operating point converges.
+   operating point converges. With the runner's own netlist the ff loop then ran, but the
+   fallback had dropped the initial conditions, so the loop started at 904 MHz and slipped up
+   to the phase step. With the netlist that signoff composes, the fallback repeated without
+   end and the 40 ns start run timed out after an hour. The start run is now limited to 15
+   minutes, and row lock stays open at ff until the operating point converges there.
 
 Loop run time
    The 2 us transistor loop takes about 35 to 40 CPU minutes at one corner, more than the

@@ -32,6 +32,7 @@ WINDOW = 50
 VCTL_OFFSET = 0.020
 START_ERROR = 300e-12
 PRERUN = 40e-9
+PRERUN_TIMEOUT = 900
 ICP_CODE = 7
 
 # Logic boundary, in the order of the co-simulated vectors (MSB first)
@@ -121,7 +122,7 @@ def first_edge(folder, vdd, preset, library, corner, standins):
     deck = folder / "prerun.sp"
     deck.write_text(text.replace("tran 20p 2u 0 20p", f"tran 20p {PRERUN:.3e} 0 20p"))
     print(f"loop: start run at {corner}", file=sys.stderr, flush=True)
-    run(deck, corner, folder, standins=standins)
+    run(deck, corner, folder, timeout=PRERUN_TIMEOUT, standins=standins)
     t, wave = measure.load_wrdata(folder / "loop_waves.txt")
     edges = measure.crossings(t, wave["v(fbd)"], vdd / 2, "rise", 0.1 * vdd)
     edges = edges[edges > RESET_RELEASE + 2e-9]
