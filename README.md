@@ -48,8 +48,8 @@ At tt the loop locks 613 ns after the start, with a PFD time error of 32.9 ps rm
 locked cycles. With the converter held at mid-code (`make r1`) the error over the last 50
 cycles before the step is 517.7 ps rms against 36.8 ps with cancellation, both in the first
 start of the loop bench. One loop corner takes 25 to 40 CPU minutes. At ff the loop does not
-lock, because its operating point fails and the fallback drops the initial conditions (see
-`signoff/pending`).
+lock: its operating point fails, and ngspice's fallback either drops the initial conditions or,
+with the netlist that signoff composes, never ends (see `signoff/pending`).
 
 The project adds two rows of its own: pfd_late_edge (the PFD clears when one input arrives after
 the other has fallen) and sgn_launch (sgn settles within 2 ns of the falling fbd edge). Both
