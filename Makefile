@@ -1,6 +1,8 @@
 # isletclk
 PYTHON ?= python3
 CORNER ?= tt_27C_1v80
+CONFIG := signoff/isletclk.toml
+SIM := signoff sim $(CONFIG)
 export TMPDIR := /tmp
 
 .PHONY: all loop r1 build cosim pytest logic-bench model plots test clean
@@ -9,15 +11,15 @@ all: loop
 
 # Closed loop at one corner
 loop: build
-	$(PYTHON) scripts/bench_loop.py --corner $(CORNER)
+	$(SIM) loop --corner $(CORNER) --out build/make/loop_$(CORNER)
 
 # Loop with the converter held at mid-code, for the cancellation comparison
 r1: build
-	$(PYTHON) scripts/bench_loop.py --corner $(CORNER) --no-cancel --out build/loop/$(CORNER)_nocancel
+	LOOP_CANCEL=0 $(SIM) loop --corner $(CORNER) --out build/make/loop_$(CORNER)_nocancel
 
-# Block figures at one corner
-model: build
-	$(PYTHON) scripts/bench_model.py --corner $(CORNER)
+# Block figures and the model at one corner
+model:
+	$(SIM) model --corner $(CORNER) --out build/make/model_$(CORNER)
 
 build: cosim
 
@@ -32,11 +34,11 @@ logic-bench:
 
 plots: build
 	$(PYTHON) scripts/plot_tuning.py
-	$(PYTHON) scripts/plot_loop.py --run build/loop/tt_27C_1v80
+	$(PYTHON) scripts/plot_loop.py --run build/make/loop_tt_27C_1v80
 
 # Everything CI runs
 test: build pytest
-	signoff run signoff/isletclk.toml; status=$$?; \
+	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

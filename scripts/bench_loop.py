@@ -46,11 +46,11 @@ OUTPUTS = CODES + DEBUG + WORD
 BRIDGED = CODES + WORD
 
 
-def presets(corner, folder, standins=()):
+def presets(corner, folder):
     """Find the band, vctl and converter scale for 1,066.67 MHz at this corner."""
     def deck(name):
         print(f"loop: {name} bench at {corner}", file=sys.stderr, flush=True)
-        return run(ROOT / "benches" / f"{name}.sp", corner, folder / name, standins=standins)[0]
+        return run(ROOT / "benches" / f"{name}.sp", corner, folder / name)[0]
 
     with ThreadPoolExecutor(2) as pool:
         vco, dtc = pool.map(deck, ["vco", "dtc"])
@@ -112,7 +112,7 @@ def write_setup(path, vdd, preset, library, ref_delay):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def first_edge(folder, vdd, preset, library, corner, standins):
+def first_edge(folder, vdd, preset, library, corner):
     """Run the loop's start alone and return its first fbd edge after reset."""
     folder.mkdir(parents=True, exist_ok=True)
     write_setup(folder / "loop_setup.sp", vdd, preset, library, PRERUN)
@@ -122,7 +122,7 @@ def first_edge(folder, vdd, preset, library, corner, standins):
     deck = folder / "prerun.sp"
     deck.write_text(text.replace("tran 20p 2u 0 20p", f"tran 20p {PRERUN:.3e} 0 20p"))
     print(f"loop: start run at {corner}", file=sys.stderr, flush=True)
-    run(deck, corner, folder, timeout=PRERUN_TIMEOUT, standins=standins)
+    run(deck, corner, folder, timeout=PRERUN_TIMEOUT)
     t, wave = measure.load_wrdata(folder / "loop_waves.txt")
     edges = measure.crossings(t, wave["v(fbd)"], vdd / 2, "rise", 0.1 * vdd)
     edges = edges[edges > RESET_RELEASE + 2e-9]
@@ -228,27 +228,26 @@ def main():
     parser = argparse.ArgumentParser(description="closed transistor loop at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--no-cancel", action="store_true", help="converter code held at 32")
+    parser.add_argument("--no-cancel", action="store_true",
+                        default=os.environ.get("LOOP_CANCEL", "1") == "0",
+                        help="converter code held at 32 (also LOOP_CANCEL=0)")
     parser.add_argument("--ref-delay", type=float,
                         help="first reference edge (s); by default placed from a short run")
     parser.add_argument("--preset", help="BAND:VCTL:KVCO_MHZ_PER_V:TUNIT_PS, skipping the block "
                         "benches (design work only)")
-    parser.add_argument("--standin", default="",
-                        help="comma-separated blocks taken from benches/standin/ (design work only)")
     args = parser.parse_args()
     folder = Path(args.out or ROOT / "build" / "loop" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD") or __import__("spice_run").corners()[args.corner]["vdd"])
 
     try:
-        standins = [name for name in args.standin.split(",") if name]
         if args.preset:
             band, vctl, kvco, tunit = (float(part) for part in args.preset.split(":"))
             fout = (NINT + FRAC) * FREF
             preset = {"band": int(band), "vctl": vctl, "kvco": kvco * 1e6, "tunit_ps": tunit,
                       "x_opt": 1 / (fout * 32 * tunit * 1e-12)}
         else:
-            preset = presets(args.corner, folder, standins)
+            preset = presets(args.corner, folder)
         print(f"loop: band {preset['band']}, vctl {preset['vctl']:.3f} V, "
               f"KVCO {preset['kvco'] / 1e6:.0f} MHz/V, x {preset['x_opt']:.3f}",
               file=sys.stderr, flush=True)
@@ -257,14 +256,13 @@ def main():
         library = build_logic(folder / "cosim", preset, not args.no_cancel)
         ref_delay = args.ref_delay
         if ref_delay is None:
-            ref_delay = first_edge(folder / "prerun", vdd, preset, library, args.corner,
-                                   standins) - START_ERROR
+            ref_delay = first_edge(folder / "prerun", vdd, preset, library,
+                                   args.corner) - START_ERROR
         write_setup(loop_folder / "loop_setup.sp", vdd, preset, library, ref_delay)
         start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         wall = time.time()
         print(f"loop: transient at {args.corner}", file=sys.stderr, flush=True)
-        _, log_text = run(ROOT / "benches" / "loop.sp", args.corner, loop_folder, timeout=5400,
-                           standins=standins)
+        _, log_text = run(ROOT / "benches" / "loop.sp", args.corner, loop_folder, timeout=5400)
         cpu = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start) / 60
         print(f"loop: transient took {(time.time() - wall) / 60:.1f} min", file=sys.stderr)
         figures = analyse(loop_folder, vdd, preset["kvco"])

@@ -2,6 +2,7 @@
 """Divider stimulus and edge count"""
 
 import argparse
+import os
 import random
 import sys
 from pathlib import Path
@@ -135,6 +136,8 @@ def verdict(errors, periods):
 
 
 def supply(corner):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
     return float(corners()[corner]["vdd"])
 
 
