@@ -7,12 +7,15 @@ Benches and tools
 -----------------
 
 Corners that were not corners
-   The model header that sign-off writes for a corner includes the typical parameter files of
-   the continuous transistor models and the nominal ones of the poly resistor and MIM capacitor
-   at every corner, so an inverter had exactly the same delay at ss and ff as at tt when run at
-   the same temperature and supply. The bench runner now includes the kit's parameter files for
-   the corner's process, resistance and capacitance after that header, and
-   ``tests/test_spice_run.py`` checks that the delay and the resistance move with the corner.
+   The first loop's notes said that the header which sign-off writes for a corner keeps the
+   typical transistor parameters and the nominal passives at every corner. That was wrong. At
+   ss the header includes parameters_fet_ss, res_high and cap_high, and a probe inverter gives
+   61.5, 73.0 and 51.8 ps at tt, ss and ff at equal supply and temperature. The difference came
+   from the project's own header copy, which the bench runner wrote for runs outside sign-off
+   and which it tested in place of sign-off's, and from the runner including the corner files
+   a second time behind sign-off's header. The runner now composes every deck from the header
+   and netlist that sign-off writes and refuses to run without them, and every make target
+   goes through ``signoff sim``, so ``make`` and ``signoff run`` give the same figures.
 
 A missing logic model did not stop the loop
    ngspice printed that d_cosim could not load the logic's library, then went on simulating

@@ -90,10 +90,6 @@ Verilator, Icarus Verilog, the PDK and `signoff` are expected on the machine as 
 
 ## Corners
 
-Every bench runs through `scripts/spice_run.py`. Under sign-off it includes the header that
-`signoff` writes for the corner and then the kit's own parameter files for that corner's
-transistors, poly resistors and MIM capacitors. This is needed because the header keeps the
-continuous transistor models at their typical values and the passives at nominal at every
-corner. Only temperature and supply would otherwise change. `tests/test_spice_run.py` checks
-that an inverter is slower at ss and faster at ff, and that a poly resistor moves with the
-corner.
+Every bench runs on the header and netlist that `signoff` writes for the corner, through
+`scripts/spice_run.py`, which refuses to run without them. The make targets call
+`signoff sim`, so `make` and `make test` compose the same decks and give the same figures.
