@@ -12,28 +12,30 @@ xb0 cp0 vco0 dcc0 vmid0 vdd0 0 bias
 xb1 cp1 vco1 dcc1 vmid1 vdd1 0 bias
 xb2 cp2 vco2 dcc2 vmid2 vdd2 0 bias
 
-* consumer diodes, fed from their own supply
+* consumer diodes on their own supply, each sized as in its block
 vmcp0 lcp0 cp0 0
 vmvco0 lvco0 vco0 0
 vmdcc0 ldcc0 dcc0 0
 xlcp0 lcp0 lcp0 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlvco0 lvco0 lvco0 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlvco0 lvco0 lvco0 vload vload sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xldcc0 ldcc0 ldcc0 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vmvco1 lvco1 vco1 0
 xlcp1 cp1 cp1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlvco1 lvco1 lvco1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlvco1 lvco1 lvco1 vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xldcc1 dcc1 dcc1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vmvco2 lvco2 vco2 0
 xlcp2 cp2 cp2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlvco2 lvco2 lvco2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlvco2 lvco2 lvco2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xldcc2 dcc2 dcc2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* filter preset: force rises at 1 us through a kit inverter and a transmission gate
+* filter preset: force rises at 1 us through a kit inverter and a gate sized as the filter's
+* The gate copies the filter's larger force gate, whose low-threshold NMOS still conducts with
+* vmid at 0.86 V at ss and -40 C, where a standard 2 um NMOS and 4 um PMOS took 2.2 us.
 vforce forceb 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 xinv forceb 0 0 vload vload force sky130_fd_sc_hd__inv_1
 xinvb force 0 0 vload vload forcen sky130_fd_sc_hd__inv_1
-xtgn vmid0 force filt 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtgp vmid0 forcen filt vload sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgn vmid0 force filt 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtgp vmid0 forcen filt vload sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 cfilt filt 0 24p
 .ic v(filt)=0
 

@@ -49,10 +49,14 @@ set vninety = "$&vninety"
 setplot const
 let flo = vector(8)
 let fhi = vector(8)
+let fnlo = vector(8)
+let fnhi = vector(8)
+let fmid = vector(8)
 
-* sweep every band at both ends of the control range
-* Each run skips 60 ns of start-up and times 8 periods of ck, with a 12 ps step (at least 50 a
-* cycle up to 1.6 GHz). The start-up kick on the 3 pF mirror gate takes about 50 ns to settle.
+* sweep every band near both ends and at the middle of the control range
+* Each run skips 60 ns of start-up and times 8 periods of ck in the next 30 ns, with a 12 ps
+* step (50 a cycle at 1.67 GHz, 46 at the 1.81 GHz top of band 7 at ff). The 30 ns window
+* still holds ten rising edges at 350 MHz, below the slowest band at any corner.
 foreach k 0 1 2 3 4 5 6 7
   let b2 = floor($k/4)
   let b1 = floor($k/2) - 2*b2
@@ -66,9 +70,9 @@ foreach k 0 1 2 3 4 5 6 7
   alter vband2 dc = $s2
   alter vband1 dc = $s1
   alter vband0 dc = $s0
-  foreach vc 0.4 1.4
+  foreach vc 0.4 0.5 0.9 1.3 1.4
     alter vset dc = $vc
-    tran 12p 80n 60n 12p
+    tran 12p 90n 60n 12p
     meas tran tstart when v(ck)=$vhalf rise=2
     meas tran tstop when v(ck)=$vhalf rise=10
     let fk = 8/(tstop - tstart)/1e6
@@ -80,7 +84,17 @@ foreach k 0 1 2 3 4 5 6 7
     setplot const
     if $vc = 0.4
       let flo[$k] = $fval
-    else
+    end
+    if $vc = 0.5
+      let fnlo[$k] = $fval
+    end
+    if $vc = 0.9
+      let fmid[$k] = $fval
+    end
+    if $vc = 1.3
+      let fnhi[$k] = $fval
+    end
+    if $vc = 1.4
       let fhi[$k] = $fval
     end
   end
@@ -134,7 +148,7 @@ let vnow = vest
 repeat 3
   set vtext = "$&vnow"
   alter vset dc = $vtext
-  tran 12p 80n 60n 12p
+  tran 12p 90n 60n 12p
   meas tran tstart when v(ck)=$vhalf rise=2
   meas tran tstop when v(ck)=$vhalf rise=10
   let fnow = 8/(tstop - tstart)/1e6
@@ -159,11 +173,11 @@ let fside = vector(2)
 let vlock = vnow
 set vtext = "$&vlock"
 alter vset dc = $vtext
-tran 12p 80n 60n 12p
+tran 12p 90n 60n 12p
 meas tran tstart when v(ck)=$vhalf rise=2
 meas tran tstop when v(ck)=$vhalf rise=10
 meas tran tfall when v(ck)=$vhalf fall=2
-meas tran iosc avg i(vddosc) from=60n to=80n
+meas tran iosc avg i(vddosc) from=60n to=90n
 meas tran trise trig v(ck) val=$vten rise=3 targ v(ck) val=$vninety rise=3
 meas tran tdrop trig v(ck) val=$vninety fall=3 targ v(ck) val=$vten fall=3
 let period = (tstop - tstart)/8
@@ -183,7 +197,7 @@ foreach dv -0.05 0.05
   let vside = vlock + $dv
   set vtext = "$&vside"
   alter vset dc = $vtext
-  tran 12p 80n 60n 12p
+  tran 12p 90n 60n 12p
   meas tran tstart when v(ck)=$vhalf rise=2
   meas tran tstop when v(ck)=$vhalf rise=10
   let fs = 8/(tstop - tstart)/1e6
@@ -210,7 +224,37 @@ foreach k 0 1 2 3 4 5 6 7
   echo "kvco_b{$k}_mhz_per_v = $&x"
   let x = (fhi[$k]/flo[$k] - 1)*100
   echo "tune_b{$k}_pct = $&x"
+  let x = flo[$k]
+  echo "f_b{$k}_0v4_mhz = $&x"
+  let x = fnlo[$k]
+  echo "f_b{$k}_0v5_mhz = $&x"
+  let x = fmid[$k]
+  echo "f_b{$k}_0v9_mhz = $&x"
+  let x = fnhi[$k]
+  echo "f_b{$k}_1v3_mhz = $&x"
+  let x = fhi[$k]
+  echo "f_b{$k}_1v4_mhz = $&x"
+  let x = (fnlo[$k] - flo[$k])/0.1
+  echo "kvco_lo_b{$k}_mhz_per_v = $&x"
+  let x = (fhi[$k] - fnhi[$k])/0.1
+  echo "kvco_hi_b{$k}_mhz_per_v = $&x"
 end
+
+* gain range over the bands that reach into 800 to 1,066.67 MHz
+let kmin = 1e6
+let kmax = 0
+foreach k 0 1 2 3 4 5 6 7
+  if (fhi[$k] ge 800) and (flo[$k] le $target)
+    let klo = (fnlo[$k] - flo[$k])/0.1
+    let khi = (fhi[$k] - fnhi[$k])/0.1
+    let kmin = (klo lt kmin)*klo + (klo ge kmin)*kmin
+    let kmin = (khi lt kmin)*khi + (khi ge kmin)*kmin
+    let kmax = (klo gt kmax)*klo + (klo le kmax)*kmax
+    let kmax = (khi gt kmax)*khi + (khi le kmax)*kmax
+  end
+end
+echo "kvco_used_min_mhz_per_v = $&kmin"
+echo "kvco_used_max_mhz_per_v = $&kmax"
 let overlap = vector(7)
 let step = vector(7)
 foreach k 0 1 2 3 4 5 6

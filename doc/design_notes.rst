@@ -270,6 +270,54 @@ P checked in the bench
    Built with P = 1 or P = 3, x runs away and 8 or 9 checks fail, so the bench shows that P = 2
    is exact for the pipeline.
 
+force is a keyword
+   The architecture names the filter's hold pin force, which SystemVerilog reserves. The top
+   module declares it as the escaped name ``\force`` and the sequencer calls it hold_vctl
+   inside. Instances connect it as ``.\force (net)``, and cocotb reads it as ``dut.force``.
+
+Two reset synchronizers one edge apart
+   The fbd-side control had a synchronizer of its own beside the datapath's, so the two could
+   release one fbd edge apart and move pfd_en against the modulator's clear. The control's
+   synchronizer is now chained from the datapath's, so the release order is fixed.
+
+Calibration stalled near a fraction of 2/3
+   At 1,066.67 MHz from 1.5 times the optimum x, cal_done came after 21,519 reference cycles
+   against the bench's bound of 10,000. With x held still, the median of the PFD error still
+   swung by 5 to 8 ps over about 2,000 cycles: the converter's first-order rounding residue is
+   deterministic, and at a fraction just off 2/3 its median wanders slowly. A bare BBPD sign
+   follows that median, which biased s x ierr and swung the balance point of x by 1.5 %, so
+   the 1,024-cycle calibration windows alternated in sign. Faster aligner gains, other
+   calibration steps and 1 to 3 ps of noise at the BBPD did not help. The aligner now adds a
+   fresh pseudo-random offset of -8 to +7 codes to pa at every edge while it runs, which
+   makes the mean sign linear in the residue. The offset is dropped on a rail, so a stuck sgn
+   still pins the aligner. The worst case in the bench now calibrates in 6,157 cycles.
+
+Calibration never ended at exact fractions
+   At fractions of 1/4, 3/8 and 1/2 (825, 850, 1,025 MHz and six more channels) the sum of
+   abs(ierr) over every 1,024-cycle window is exactly 256, so a floor that had to be exceeded
+   never passed and calibration ended in cal_fail. A bit-true model of the modulator over
+   3,000 random fractions found no other fraction below 270 away from near-integer ones,
+   which the floor exists to reject. The floor is now reached at 256, and the bench has cold
+   starts at 825 and 850 MHz.
+
+Lock granted window by window
+   The lock detector compared each window with its own start, so a loop slipping one cycle in
+   330 was granted lock again 1,792 cycles after lol. The detector now anchors the running
+   count at the first good window and judges every later window end against that anchor. Cold
+   start at 933.33 and 1,066.67 MHz takes about 1,070 cycles longer.
+
+Calibration that passed with sgn stuck
+   At a fractional channel the mean of ierr is about zero, so with sgn stuck the mean of
+   s x ierr also stays within 1/64 and the window test alone would raise cal_done. The
+   calibration monitor also requires the sign density to lie within 1/4 of even, which keeps
+   cal_done low in that case.
+
+Bench handover and pytest
+   Driving the APB straight after a read-only phase stopped the cocotb bench at the handover
+   between runs, so the harness waits 1 ns before it drives. The cocotb runner calls sys.exit
+   on the first failed case when it runs under pytest, which lost the verdicts, so the bench
+   runner clears PYTEST_CURRENT_TEST and reads the verdicts itself.
+
 Stand-ins
 ---------
 

@@ -1,10 +1,16 @@
 """Block figures that the model takes from the block benches."""
 
+import math
 from dataclasses import dataclass, field
 
 FREF_HZ = 100e6
 BANDS = 8
 CODES = 64
+ICP_CODES = 16
+
+
+class FigureError(ValueError):
+    pass
 
 
 def _geometric(first, ratio, count):
@@ -24,6 +30,7 @@ class Blocks:
     vctl_lo_v: float = 0.4
     vctl_hi_v: float = 1.4
     vco_tau_s: float = 0.0
+    vco_prompt_share: float = 1.0
 
     # pump and filter
     icp_step_a: float = 12.5e-6
@@ -42,6 +49,12 @@ class Blocks:
     bbpd_offset_s: float = 0.0
     pa_step_s: float = 7e-12
 
+    # supply power of the edge blocks, for their jitter
+    vdd_v: float = 1.8
+    dtc_power_w: float = 0.3e-3
+    pfd_power_w: float = 0.2e-3
+    div_power_w: float = 1.5e-3
+
     def tunit_s(self):
         return (self.dtc_delay_s[-1] - self.dtc_delay_s[0]) / CODES
 
@@ -54,3 +67,111 @@ class Blocks:
         share = (vctl - self.vctl_lo_v) / (self.vctl_hi_v - self.vctl_lo_v)
         return (self.kvco_lo_hz_per_v[band]
                 + share * (self.kvco_hi_hz_per_v[band] - self.kvco_lo_hz_per_v[band]))
+
+    def vctl_for(self, band, frequency_hz):
+        """Control voltage at which a band runs at frequency_hz, on the same line."""
+        share = (frequency_hz - self.f_lo_hz[band]) / (self.f_hi_hz[band] - self.f_lo_hz[band])
+        return self.vctl_lo_v + share * (self.vctl_hi_v - self.vctl_lo_v)
+
+
+def _number(figures, name, low=None, high=None):
+    if name not in figures:
+        raise FigureError(f"bench figure {name} is missing")
+    value = figures[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FigureError(f"bench figure {name} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise FigureError(f"bench figure {name} is not finite: {value}")
+    if (low is not None and value <= low) or (high is not None and value >= high):
+        raise FigureError(f"bench figure {name} = {value:g} lies outside ({low}, {high})")
+    return value
+
+
+def _dtc_curve(figures):
+    """Delay of every code, linear between the codes that the converter bench measured."""
+    measured = {}
+    for name in figures:
+        prefix, _, rest = name.partition("dtc_delay_")
+        if prefix or not rest.endswith("_ps"):
+            continue
+        code = rest[:-3]
+        if code.isdigit() and 0 <= int(code) <= CODES:
+            measured[int(code)] = _number(figures, name, 0, 20e3) * 1e-12
+    for code in (0, CODES // 2, CODES):
+        if code not in measured:
+            raise FigureError(f"bench figure dtc_delay_{code}_ps is missing")
+    codes = sorted(measured)
+    curve = []
+    for code in range(CODES + 1):
+        upper = next(c for c in codes if c >= code)
+        lower = max(c for c in codes if c <= code)
+        if upper == lower:
+            curve.append(measured[code])
+        else:
+            share = (code - lower) / (upper - lower)
+            curve.append(measured[lower] + share * (measured[upper] - measured[lower]))
+    if curve[-1] <= curve[0]:
+        raise FigureError("converter delay does not rise from code 0 to code 64")
+    return curve
+
+
+def from_figures(figures, corner):
+    """Fit Blocks to the block benches' figures at one corner; any missing or bad figure fails."""
+    blocks = Blocks(corner=corner)
+
+    # read the oscillator bands
+    span_v = blocks.vctl_hi_v - blocks.vctl_lo_v
+    for band in range(BANDS):
+        f_lo = _number(figures, f"f_lo_b{band}_mhz", 50, 5000) * 1e6
+        f_hi = _number(figures, f"f_hi_b{band}_mhz", 50, 5000) * 1e6
+        if f_hi <= f_lo:
+            raise FigureError(f"band {band} does not tune up: {f_lo / 1e6:g} to {f_hi / 1e6:g} MHz")
+        blocks.f_lo_hz[band] = f_lo
+        blocks.f_hi_hz[band] = f_hi
+
+        # Take the gain at each end where the oscillator bench prints it, else the band's mean
+        mean = _number(figures, f"kvco_b{band}_mhz_per_v", 0, 5000) * 1e6
+        if abs(mean - (f_hi - f_lo) / span_v) > 0.01 * mean:
+            raise FigureError(f"kvco_b{band}_mhz_per_v disagrees with its band ends")
+        low_name, high_name = f"kvco_lo_b{band}_mhz_per_v", f"kvco_hi_b{band}_mhz_per_v"
+        blocks.kvco_lo_hz_per_v[band] = (_number(figures, low_name, 0, 5000) * 1e6
+                                         if low_name in figures else mean)
+        blocks.kvco_hi_hz_per_v[band] = (_number(figures, high_name, 0, 5000) * 1e6
+                                         if high_name in figures else mean)
+    blocks.vco_tau_s = _number(figures, "vco_tau_ps", -1, 1e6) * 1e-12
+    blocks.vco_prompt_share = _number(figures, "vco_prompt_share", -0.01, 1.01)
+
+    # derive the pump current of each code from code 7 and the step
+    step = _number(figures, "cp_step_ua", 0, 100) * 1e-6
+    at_seven = 0.5 * (_number(figures, "cp_iup_ua", 0, 1000) + _number(figures, "cp_idn_ua", 0, 1000))
+    blocks.icp_step_a = step
+    blocks.icp_a = [at_seven * 1e-6 + (code - 7) * step for code in range(ICP_CODES)]
+
+    # Scale to the charge per event at speed where the pump's charge bench prints it
+    if "cp_charge_gain_ua" in figures:
+        at_speed = _number(figures, "cp_charge_gain_ua", 0, 1000) * 1e-6
+        blocks.icp_a = [current * at_speed / blocks.icp_a[7] for current in blocks.icp_a]
+        blocks.icp_step_a *= at_speed / (at_seven * 1e-6)
+    if blocks.icp_a[0] <= 0:
+        raise FigureError("pump current of code 0 comes out negative")
+
+    # read the filter
+    blocks.r_ohm = _number(figures, "lf_r_kohm", 0, 1000) * 1e3
+    blocks.c1_f = _number(figures, "lf_c1_pf", 0, 1000) * 1e-12
+    blocks.c2_f = _number(figures, "lf_c2_pf", 0, 1000) * 1e-12
+    blocks.vmid_v = _number(figures, "vmid_v", 0, 1.9)
+
+    # read the converter curve
+    curve = _dtc_curve(figures)
+    blocks.dtc_intrinsic_s = curve[0]
+    blocks.dtc_delay_s = [delay - curve[0] for delay in curve]
+    blocks.dtc_power_w = _number(figures, "dtc_power_mw", 0, 100) * 1e-3
+
+    # read the detectors and divider
+    blocks.pfd_reset_s = _number(figures, "pfd_reset_ps", 0, 2000) * 1e-12
+    blocks.pfd_power_w = _number(figures, "pfd_power_mw", 0, 100) * 1e-3
+    blocks.bbpd_offset_s = _number(figures, "bbpd_offset_ps", -1000, 1000) * 1e-12
+    blocks.pa_step_s = _number(figures, "bbpd_tpa_ps", 0, 1000) * 1e-12
+    blocks.div_power_w = _number(figures, "div_power_mw", 0, 100) * 1e-3
+    return blocks

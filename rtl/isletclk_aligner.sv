@@ -22,10 +22,15 @@ module isletclk_aligner #(
   localparam logic signed [WIDE_BITS-1:0] PROPORTION = WIDE_BITS'(1 << (FRAC - KP));
   localparam logic signed [WIDE_BITS-1:0] INTEGRAL   = WIDE_BITS'(1 << (FRAC - KI));
   localparam logic signed [WIDE_BITS-1:0] DRIFT_MAX  = WIDE_BITS'(1 << LIMIT);
+  localparam logic [22:0]                 SEED       = 23'h2b5c1d;
 
   logic signed [WIDE_BITS-1:0] phase, drift;
   logic signed [WIDE_BITS-1:0] phase_next, drift_next;
   logic                        pinned;
+
+  logic [22:0]                 noise, noise_next;
+  logic signed [7:0]           offset, spread;
+  logic                        rail;
 
   // Pull the detector's fbd input earlier when it reads late
   assign phase_next = late ? phase - PROPORTION - drift : phase + PROPORTION - drift;
@@ -53,6 +58,28 @@ module isletclk_aligner #(
     end
   end
 
-  assign pa = phase[FRAC +: 6];
+  // Step the spread sequence four bits an edge, x^23 + x^18 + 1
+  assign noise_next = {noise[18:0], noise[22:19] ^ noise[17:14]};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      noise <= SEED;
+    else if (restart)
+      noise <= SEED;
+    else if (enable)
+      noise <= noise_next;
+  end
+
+  // Spread pa by a fresh offset of -8 to +7 codes at every edge while the loop runs. The residue
+  // at the BBPD is deterministic, mostly the converter's rounding, and at a fraction near a third
+  // its median wanders by several ps over about 2,000 cycles. A bare sign follows that median and
+  // swings x by a few percent. The spread makes the mean sign linear in the residue and moves
+  // only the BBPD input, never the PFD's.
+  assign rail   = (phase == '0) || (phase == TOP);
+  assign offset = enable && !rail ? 8'($signed(noise[3:0])) : 8'sd0;
+  assign spread = $signed({2'b00, phase[FRAC +: 6]}) + offset;
+
+  // Report a rail without the spread, so a pinned aligner reads as pinned
+  assign pa = (spread < 0) ? 6'd0 : (spread > 63) ? 6'd63 : spread[5:0];
 
 endmodule

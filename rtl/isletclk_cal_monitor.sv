@@ -17,7 +17,7 @@ module isletclk_cal_monitor #(
   localparam int SUM_BITS = IERR_BITS + WINDOW_BITS + 1;
   localparam int BAL_BITS = WINDOW_BITS + 2;
 
-  // Mean of s ierr within 1/64, mean |ierr| above 1/4, sign density within 1/4 of even
+  // Mean of s ierr within 1/64, mean |ierr| at least 1/4, sign density within 1/4 of even
   localparam logic signed [SUM_BITS-1:0] CORR_LIMIT = SUM_BITS'(1 << (WINDOW_BITS + IERR_FRAC - 6));
   localparam logic signed [SUM_BITS-1:0] MAG_FLOOR  = SUM_BITS'(1 << (WINDOW_BITS + IERR_FRAC - 2));
   localparam logic signed [BAL_BITS-1:0] BAL_LIMIT  = BAL_BITS'(1 << (WINDOW_BITS - 1));
@@ -55,7 +55,7 @@ module isletclk_cal_monitor #(
         magnitude   <= '0;
         balance     <= '0;
         settled     <= (correlation_next <= CORR_LIMIT) && (correlation_next >= -CORR_LIMIT)
-                    && (magnitude_next > MAG_FLOOR)
+                    && (magnitude_next >= MAG_FLOOR)
                     && (balance_next < BAL_LIMIT) && (balance_next > -BAL_LIMIT);
       end else begin
         correlation <= correlation_next;

@@ -72,9 +72,9 @@ xmpc xp vbpc ps vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58
 xmnc xn vbnc ns vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ shared by all cells, wide so ns moves little over the codes
 
 * steer the currents
-xmup vctl upb xp vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 60 mV drop at 100 uA
+xmup vctl upb xp vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.24 V drop at vctl 0.9 V and 100 uA (tt), less as vctl rises
 xmupx vbuf up xp vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the up switch
-xmdn vctl dn xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 60 mV drop at 100 uA
+xmdn vctl dn xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.11 V drop at vctl 0.9 V and 100 uA (tt)
 xmdnx vbuf dnb xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the down switch
 
 * cancel the switch charge
@@ -87,23 +87,40 @@ xmdnxd vbuf dn vbuf vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=
 
 * hold vbuf at vctl
 * A folded cascode with both an NMOS and a PMOS input pair, because neither pair alone covers
-* 0.4 to 1.4 V. Its top sources and both cascodes reuse the pump bias at the pump current density.
-* The capacitor on vbuf carries the current of a pump pulse while the amplifier catches up.
-xman1 fold1 vctl ntail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold, weak inversion, works from about 0.65 V up
-xman2 fold2 vbuf ntail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the other input
-xmant ntail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ 25 uA tail
-xmap1 sink1 vctl ptail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short and wide keeps Vsg near 0.9 V, works up to about 0.75 V
-xmap2 sink2 vbuf ptail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the other input
-xmapt ptail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=10 $ 25 uA tail
-xmat1 fold1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=10 $ 25 uA, same density as the pump sources
-xmat2 fold2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=10 $ 25 uA, same density as the pump sources
-xmac1 mirror vbpc fold1 vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same density as the pump cascode
-xmac2 vbuf vbpc fold2 vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same density as the pump cascode
-xmbc1 mirror vbnc sink1 vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same density as the pump cascode
-xmbc2 vbuf vbnc sink2 vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same density as the pump cascode
-xmbm1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ low-voltage cascode mirror, up to 37.5 uA
-xmbm2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ matches the diode side
-xcbuf vbuf vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, a 100 fC pulse moves vbuf by 0.1 V
+* 0.4 to 1.4 V. The capacitor on vbuf carries the pump current of a pulse while the amplifier
+* catches up.
+xman1 fold1 vctl ntail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ low threshold, weak inversion, works from about 0.65 V up
+xman2 fold2 vbuf ntail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ matches the other input
+xmant ntail nbuf vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ 50 uA tail
+xmap1 sink1 vctl ptail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ short and wide keeps Vsg near 0.9 V, works up to about 0.75 V
+xmap2 sink2 vbuf ptail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ matches the other input
+xmapt ptail pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=20 $ 50 uA tail
+xmat1 fold1 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=20 $ 50 uA, same density as the pump sources
+xmat2 fold2 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=20 $ 50 uA, same density as the pump sources
+xmac1 mirror vbpb fold1 vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ same density as the pump cascode
+xmac2 vbuf vbpb fold2 vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ same density as the pump cascode
+xmbc1 mirror vbnb sink1 vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ same density as the pump cascode
+xmbc2 vbuf vbnb sink2 vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ same density as the pump cascode
+xmbm1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ low-voltage cascode mirror, up to 75 uA
+xmbm2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ matches the diode side
+xcbuf vbuf vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4 $ 4 pF, the 200 fC of a 2 ns pulse at code 7 is 50 mV
+
+* bias the buffer from its own diodes
+* The buffer tails and folding sources must not share ibias and vbn with the pump. The tail of
+* the pair that is turned off sits in triode, so its gate follows its moving source, and on
+* the pump lines each pulse shifted the pump current for the 100 ns those lines take to settle.
+xmnbb pbuf vbn vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 12.5 uA from the NMOS reference
+xmpbd pbuf pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=5 $ same density as the pump sources
+xmpbb nbuf ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=5 $ 12.5 uA from the PMOS reference
+xmnbd nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ same density as the pump sinks
+
+* isolate the buffer cascode gates
+* The buffer cascodes take vbpc and vbnc through 100 kOhm, so that their gate charge does not
+* reach the pump cascodes when the buffer swings.
+xrbp vbpc vbpb vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
+xrbn vbnc vbnb vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
+xcbp vbpb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the gate while the buffer swings
+xcbn vbnb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches vbpb
 
 * estimate wire loads
 cw_xp xp vss 2f
@@ -111,6 +128,10 @@ cw_xn xn vss 2f
 cw_vbuf vbuf vss 5f
 cw_vbpc vbpc vss 5f
 cw_vbnc vbnc vss 5f
+cw_vbpb vbpb vss 2f
+cw_pbuf pbuf vss 3f
+cw_nbuf nbuf vss 3f
+cw_vbnb vbnb vss 2f
 cw_vbn vbn vss 5f
 cw_pr pr vss 1f
 cw_pn pn vss 1f

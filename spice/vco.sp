@@ -2,18 +2,31 @@
 .subckt vco vctl band2 band1 band0 ibias ck ckd vdd vss
 
 * mirror the bias reference
-xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode reference, wide so that ibias sits near 0.6 V at 10 uA
-xmfix vring ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=38 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 38 x reference, 320 uA into vring, 1 um for flicker
-xmpn nref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference for the steering bias
-xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 4 um long, 0.85 V reference for the pair gate and the tails
+* Low-threshold devices leave room below ibias for the bias block's Vgs/R output, and keep mfix
+* in saturation with the ring supply at 1.4 V (ss, hot, 1.71 V).
+xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ diode reference, 2 um for flicker and output resistance
+xmfix vring ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.5 l=2 m=34 ad=9.135 as=9.135 pd=63.58 ps=63.58 $ 33.5 x reference, 440 uA into vring at tt, wide so it holds within 2 % with 0.3 V across it
+xmpn nref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ copy of the reference for the tails
+xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 4 um long, sets the tail density
+cw_ibias ibias vss 5f $ wire estimate, gate line along the mirror
 cw_nref nref vss 3f $ wire estimate
 
+* hold the steering reference at half the supply
+xrvt vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100 kOhm, 9 uA from the supply
+xrvb vref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ matches rvt, so vref sits at the middle of the 0.4 to 1.4 V window
+xcvref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF puts the noise corner of the divider at 1.8 MHz
+cw_vref vref vss 2f $ wire estimate
+
 * steer current out of the ring supply
-xmtaila sa nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 x 20 um for about 100 uA, 4 um for flicker
+* The input pair is native, so its sources sit only 0.1 to 0.3 V below vctl and the tails stay
+* in saturation down to vctl = 0.4 V. The gain then holds over the whole window. The
+* degeneration is xhigh poly because its negative temperature coefficient gives the hot
+* corners, where the ring draws more current, the larger share of steering.
+xmtaila sa nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 x 20 um for about 150 uA, 4 um for flicker
 xmtailb sb nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mtaila
-xmpaira vdd vctl sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt so that it steers from vctl 0.5 V, 0.25 um keeps vctl load near 0.1 pF
-xmpairb vring nref sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mpaira, sinks its share from vring
-xrdeg sa sb vss sky130_fd_pr__res_high_po_0p35 l=6 $ about 6 kOhm, spreads the steering over 0.6 to 1.4 V
+xmpaira vdd vctl sa vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.6 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native, 2 x 20 um so that 2/gm stays under a fifth of rdeg, about 70 fF of gate on vctl
+xmpairb vring vref sb vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.6 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mpaira, sinks its share from vring
+xrdeg sa sb vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4 $ about 8 kOhm, 22 % of tuning a band at tt
 xcring vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds vring against the switching current
 cw_sa sa vss 2f $ wire estimate
 cw_sb sb vss 2f $ wire estimate
@@ -46,9 +59,9 @@ xmplb3 b3 a3 vring vring sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmnlb3 b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the inverter
 
 * trim band 7
-xcfix1 a1 b1 sky130_fd_pr__cap_mim_m3_1 w=0.969 l=0.969 $ 1.9 fF across the pair puts band 7 at 1.48 GHz
-xcfix2 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=0.969 l=0.969 $ 1.9 fF across the pair puts band 7 at 1.48 GHz
-xcfix3 a3 b3 sky130_fd_pr__cap_mim_m3_1 w=0.969 l=0.969 $ 1.9 fF across the pair puts band 7 at 1.48 GHz
+xcfix1 a1 b1 sky130_fd_pr__cap_mim_m3_1 w=0.969 l=0.969 $ 1.9 fF across the pair trims band 7
+xcfix2 a2 b2 sky130_fd_pr__cap_mim_m3_1 w=0.969 l=0.969 $ 1.9 fF across the pair trims band 7
+xcfix3 a3 b3 sky130_fd_pr__cap_mim_m3_1 w=0.969 l=0.969 $ 1.9 fF across the pair trims band 7
 
 * wire estimates, ring
 cw_a1 a1 vss 2f $ wire estimate
@@ -70,46 +83,46 @@ cw_nb1 nb1 vss 3f $ wire estimate, select line along the bank
 cw_nb0 nb0 vss 3f $ wire estimate, select line along the bank
 
 * switch band capacitor 1 in below code 1
-xcba1 a1 xa1 sky130_fd_pr__cap_mim_m3_1 w=2.919 l=2.919 $ 17.0 fF, sized for a 10.2 % step
-xcbb1 b1 xb1 sky130_fd_pr__cap_mim_m3_1 w=2.919 l=2.919 $ 17.0 fF, matches cba1
+xcba1 a1 xa1 sky130_fd_pr__cap_mim_m3_1 w=3.199 l=3.199 $ 20.5 fF, sized for a 12.3 % step at tt
+xcbb1 b1 xb1 sky130_fd_pr__cap_mim_m3_1 w=3.199 l=3.199 $ 20.5 fF, matches cba1
 xmsw12 xa1 nb2 x11 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 in series
 xmsw11 x11 nb1 x12 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 in series
 xmsw10 x12 nb0 xb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 in series
 
 * switch band capacitor 2 in below code 2
-xcba2 a2 xa2 sky130_fd_pr__cap_mim_m3_1 w=2.697 l=2.697 $ 14.5 fF, sized for a 10.2 % step
-xcbb2 b2 xb2 sky130_fd_pr__cap_mim_m3_1 w=2.697 l=2.697 $ 14.5 fF, matches cba2
+xcba2 a2 xa2 sky130_fd_pr__cap_mim_m3_1 w=2.935 l=2.935 $ 17.2 fF, sized for a 12.3 % step at tt
+xcbb2 b2 xb2 sky130_fd_pr__cap_mim_m3_1 w=2.935 l=2.935 $ 17.2 fF, matches cba2
 xmsw22 xa2 nb2 x21 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 in series
 xmsw21 x21 nb1 xb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 in series
 
 * switch band capacitor 3 in below code 3
-xcba3 a3 xa3 sky130_fd_pr__cap_mim_m3_1 w=2.499 l=2.499 $ 12.5 fF, sized for a 10.2 % step
-xcbb3 b3 xb3 sky130_fd_pr__cap_mim_m3_1 w=2.499 l=2.499 $ 12.5 fF, matches cba3
+xcba3 a3 xa3 sky130_fd_pr__cap_mim_m3_1 w=2.735 l=2.735 $ 15.0 fF, sized for a 12.3 % step at tt
+xcbb3 b3 xb3 sky130_fd_pr__cap_mim_m3_1 w=2.735 l=2.735 $ 15.0 fF, matches cba3
 xmsw32 xa3 nb2 x3m vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ in series with a pair
 xmsw31 x3m nb1 xb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ in series with nb2
 xmsw30 x3m nb0 xb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ in series with nb2
 
 * switch band capacitor 4 in below code 4
-xcba4 a1 xa4 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44 $ 11.9 fF, sized for a 10.2 % step
-xcbb4 b1 xb4 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44 $ 11.9 fF, matches cba4
+xcba4 a1 xa4 sky130_fd_pr__cap_mim_m3_1 w=2.571 l=2.571 $ 13.2 fF, sized for a 12.3 % step at tt
+xcbb4 b1 xb4 sky130_fd_pr__cap_mim_m3_1 w=2.571 l=2.571 $ 13.2 fF, matches cba4
 xmsw42 xa4 nb2 xb4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance times plate below 10 ps
 
 * switch band capacitor 5 in below code 5
-xcba5 a2 xa5 sky130_fd_pr__cap_mim_m3_1 w=1.828 l=1.828 $ 6.7 fF, sized for a 10.2 % step
-xcbb5 b2 xb5 sky130_fd_pr__cap_mim_m3_1 w=1.828 l=1.828 $ 6.7 fF, matches cba5
+xcba5 a2 xa5 sky130_fd_pr__cap_mim_m3_1 w=2.056 l=2.056 $ 8.5 fF, sized for a 12.3 % step at tt
+xcbb5 b2 xb5 sky130_fd_pr__cap_mim_m3_1 w=2.056 l=2.056 $ 8.5 fF, matches cba5
 xmsw52 xa5 nb2 xb5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
 xmsw51 xa5 nb1 x5m vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 in series
 xmsw50 x5m nb0 xb5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 in series
 
 * switch band capacitor 6 in below code 6
-xcba6 a3 xa6 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 10.6 fF, sized for a 10.2 % step
-xcbb6 b3 xb6 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 10.6 fF, matches cba6
+xcba6 a3 xa6 sky130_fd_pr__cap_mim_m3_1 w=2.401 l=2.401 $ 11.5 fF, sized for a 12.3 % step at tt
+xcbb6 b3 xb6 sky130_fd_pr__cap_mim_m3_1 w=2.401 l=2.401 $ 11.5 fF, matches cba6
 xmsw62 xa6 nb2 xb6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
 xmsw61 xa6 nb1 xb6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
 
 * switch band capacitor 7 in below code 7
-xcba7 a1 xa7 sky130_fd_pr__cap_mim_m3_1 w=1.353 l=1.353 $ 3.7 fF, sized for a 10.2 % step
-xcbb7 b1 xb7 sky130_fd_pr__cap_mim_m3_1 w=1.353 l=1.353 $ 3.7 fF, matches cba7
+xcba7 a1 xa7 sky130_fd_pr__cap_mim_m3_1 w=1.514 l=1.514 $ 4.6 fF, sized for a 12.3 % step at tt
+xcbb7 b1 xb7 sky130_fd_pr__cap_mim_m3_1 w=1.514 l=1.514 $ 4.6 fF, matches cba7
 xmsw72 xa7 nb2 xb7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
 xmsw71 xa7 nb1 xb7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
 xmsw70 xa7 nb0 xb7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of the parallel paths
@@ -131,8 +144,8 @@ cw_xa7 xa7 vss 0.5f $ wire estimate
 cw_xb7 xb7 vss 0.5f $ wire estimate
 
 * convert to single-ended
-xmda da a3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift from the 1.25 V ring swing
-xmdb db b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches mda
+xmda da a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, flips the latch from a 1.1 V ring swing (ff, hot, 0.4 V)
+xmdb db b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches mda
 xmpda da db vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cross-coupled load, weaker than the nmos
 xmpdb db da vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches mpda
 cw_da da vss 1f $ wire estimate

@@ -4,6 +4,7 @@ set -uo pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 OUT=${LOGIC_DIR:-$ROOT/build/logic}
+PYTHON=${PYTHON:-python3}
 export TMPDIR=/tmp
 mkdir -p "$OUT"
 cd "$ROOT"
@@ -16,7 +17,25 @@ broken=0
 figures=0
 [ "${1:-}" = "--figures" ] && figures=1
 
-# Compile and run one bench, then read its verdict line
+# Read a bench's verdict line and figures from its log
+tally() {
+  local name=$1 log=$2
+  local verdict
+  verdict=$(grep -E "^[0-9]+ passed, [0-9]+ failed$" "$log" | tail -1)
+  if [ -z "$verdict" ]; then
+    tail -20 "$log"
+    echo "run.sh: ERROR: $name gave no verdict"
+    total_failed=$((total_failed + 1))
+    broken=$((broken + 1))
+    return
+  fi
+  grep -E "^[a-z_0-9]+ = " "$log"
+  echo "run.sh: $name: $verdict"
+  total_passed=$((total_passed + $(echo "$verdict" | cut -d' ' -f1)))
+  total_failed=$((total_failed + $(echo "$verdict" | cut -d' ' -f3)))
+}
+
+# Compile and run one Verilog bench
 run_bench() {
   local name=$1
   shift
@@ -31,22 +50,27 @@ run_bench() {
   echo "run.sh: running $name"
   timeout 600 vvp -n "$OUT/$name.vvp" > "$OUT/$name.log" 2>&1
   grep -E "^(case|reset test|  )" "$OUT/$name.log" || true
-  local verdict
-  verdict=$(grep -E "^[0-9]+ passed, [0-9]+ failed$" "$OUT/$name.log" | tail -1)
-  if [ -z "$verdict" ]; then
-    tail -20 "$OUT/$name.log"
-    echo "run.sh: ERROR: $name gave no verdict"
+  tally "$name" "$OUT/$name.log"
+}
+
+# Run the cocotb bench, which closes the logic around the plant
+run_cocotb() {
+  echo "run.sh: running the cocotb logic bench"
+  timeout 1800 "$PYTHON" tb/cocotb/run_bench.py --rtl "$ROOT/rtl" --out "$OUT/cocotb" \
+    > "$OUT/cocotb.log" 2>&1
+  local status=$?
+  grep -E "^(case|  miss|run_bench)" "$OUT/cocotb.log" || true
+  if [ "$status" -ne 0 ]; then
+    tail -20 "$OUT/cocotb.log"
+    echo "run.sh: ERROR: the cocotb bench could not run (exit $status)"
     total_failed=$((total_failed + 1))
     broken=$((broken + 1))
     return
   fi
-  grep -E "^[a-z_0-9]+ = " "$OUT/$name.log"
-  echo "run.sh: $name: $verdict"
-  total_passed=$((total_passed + $(echo "$verdict" | cut -d' ' -f1)))
-  total_failed=$((total_failed + $(echo "$verdict" | cut -d' ' -f3)))
+  tally cocotb "$OUT/cocotb.log"
 }
 
-run_bench logic_tb rtl/isletclk_*.sv tb/isletclk_logic_tb.sv
+run_cocotb
 run_bench reset_tb rtl/isletclk_*.sv rtl/isletclk_cosim.v tb/isletclk_reset_tb.sv
 
 echo "$total_passed passed, $total_failed failed"

@@ -1,0 +1,26 @@
+// Gray-coded fbd edge counter
+
+module isletclk_edge_counter #(
+  parameter int WIDTH = 12
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  output logic [WIDTH-1:0] gray
+);
+
+  logic [WIDTH-1:0] count, count_next;
+
+  assign count_next = count + 1'b1;
+
+  // Register the Gray word itself, so only one bit moves per edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count <= '0;
+      gray  <= '0;
+    end else begin
+      count <= count_next;
+      gray  <= count_next ^ (count_next >> 1);
+    end
+  end
+
+endmodule

@@ -1,0 +1,230 @@
+"""Tests of the sampled loop plant."""
+
+import math
+import statistics
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.blocks import Blocks  # noqa: E402
+from model.plant import Controls, Plant  # noqa: E402
+
+OPEN = Controls(band=4, icp=7, pfd_en=False, force=False)
+CLOSED = Controls(band=4, icp=7, pfd_en=True, force=False)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# Open loop: constant frequency
+
+def test_constant_frequency_error_integrates_to_phase():
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=0.9)
+    f = blocks.frequency_hz(4, 0.9)
+    modulus = 10
+    t_fbd = plant.start(modulus, 32, OPEN)
+    errors = [plant.error_s()]
+    for _ in range(10):
+        t_fbd = plant.feedback_edge(modulus, 32, OPEN)
+        errors.append(plant.error_s())
+    drift = modulus / f - 1 / blocks.fref_hz
+    report("drift_per_cycle_ps", drift * 1e12)
+    assert errors[10] - errors[0] == pytest.approx(10 * drift, rel=1e-9, abs=1e-17)
+    assert t_fbd - plant.t_fb == pytest.approx(blocks.dtc_intrinsic_s + blocks.dtc_delay_s[32])
+
+
+def test_converter_code_delays_fbd():
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=0.9)
+    first = plant.start(10, 0, OPEN) - plant.t_fb
+    second = plant.feedback_edge(10, 64, OPEN) - plant.t_fb
+    assert first == pytest.approx(blocks.dtc_intrinsic_s)
+    assert second == pytest.approx(blocks.dtc_intrinsic_s + 64 * 65e-12)
+
+
+def test_modulus_sets_next_period():
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=0.9)
+    f = blocks.frequency_hz(4, 0.9)
+    plant.start(9, 32, OPEN)
+    t0 = plant.t_fb
+    plant.feedback_edge(12, 32, OPEN)
+    t1 = plant.t_fb
+    plant.feedback_edge(12, 32, OPEN)
+    assert t1 - t0 == pytest.approx(9 / f, rel=1e-12)
+    assert plant.t_fb - t1 == pytest.approx(12 / f, rel=1e-12)
+
+
+# Filter: charge and voltage
+
+def test_held_charge_gives_vctl_step():
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=0.9)
+    plant.set_controls(CLOSED)
+    plant.pfd_state = 1
+    current = blocks.icp_a[7]
+    width = 300e-12
+    plant._advance(width)
+    peak = plant.vctl() - 0.9
+    plant.pfd_state = 0
+    plant._advance(50 * plant.tau_s)
+    step = plant.vctl() - 0.9
+    report("vctl_step_mv", step * 1e3)
+    assert step == pytest.approx(current * width / (blocks.c1_f + blocks.c2_f), rel=1e-9)
+
+    # Short pulse: nearly all charge lands on C2 first
+    assert peak == pytest.approx(current * width / blocks.c2_f, rel=0.02)
+
+
+def test_filter_matches_fine_steps():
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=0.9)
+    plant.set_controls(CLOSED)
+    plant.pfd_state = -1
+    current = -blocks.icp_a[7]
+    span = 2e-9
+    plant._advance(span)
+
+    # Integrate the two capacitor voltages in small steps
+    v2 = v1 = 0.9
+    steps = 200000
+    h = span / steps
+    for _ in range(steps):
+        through_r = (v2 - v1) / blocks.r_ohm
+        v2 += h * (current - through_r) / blocks.c2_f
+        v1 += h * through_r / blocks.c1_f
+    report("vctl_after_down_pulse_v", plant.vctl())
+    assert plant.vctl() == pytest.approx(v2, abs=2e-6)
+    assert plant.vctl() - plant.u == pytest.approx(v1, abs=2e-6)
+
+
+def test_force_ties_vctl_to_vmid():
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=1.3)
+    plant.start(10, 32, Controls(force=True))
+    plant.feedback_edge(10, 32, Controls(force=True))
+    assert plant.vctl() == pytest.approx(blocks.vmid_v)
+    assert plant.frequency_hz() == pytest.approx(blocks.frequency_hz(4, blocks.vmid_v))
+
+
+# Closed loop
+
+def lock(plant, modulus, edges):
+    plant.start(modulus, 32, CLOSED)
+    for _ in range(edges):
+        plant.feedback_edge(modulus, 32, CLOSED)
+
+
+def test_loop_locks_to_reference():
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=0.9)
+    lock(plant, 10, 600)
+    f = plant.frequency_hz()
+    report("locked_frequency_mhz", f / 1e6)
+    report("locked_error_ps", plant.error_s() * 1e12)
+    assert f == pytest.approx(10 * blocks.fref_hz, rel=1e-6)
+    assert abs(plant.error_s()) < 0.1e-12
+
+
+def test_pump_sign_raises_frequency_for_late_fbd():
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=0.9)
+    f_start = plant.frequency_hz()
+    modulus = math.ceil(f_start / blocks.fref_hz) + 1
+    plant.start(modulus, 32, CLOSED)
+    plant.feedback_edge(modulus, 32, CLOSED)
+    plant.feedback_edge(modulus, 32, CLOSED)
+    assert plant.vctl() > 0.9
+
+
+# Detector
+
+def test_sgn_follows_error_and_aligner():
+    blocks = Blocks(bbpd_offset_s=3e-12)
+    plant = Plant(blocks, vctl_v=0.9)
+    delay = blocks.dtc_intrinsic_s + blocks.dtc_delay_s[32]
+    plant.start(10, 32, OPEN, t_fb_s=plant.ref_start_s - delay + 20e-12)
+    report("start_error_ps", plant.error_s() * 1e12)
+    assert plant.error_s() == pytest.approx(20e-12, abs=1e-18)
+
+    # 20 ps late less 3 ps of offset: late at mid-code, early three 7 ps steps below
+    assert plant.sgn(32) == 1
+    assert plant.sgn(30) == 1
+    assert plant.sgn(29) == 0
+    assert plant.sgn(0) == 0
+    assert plant.sgn(63) == 1
+
+
+def test_reference_step_moves_edges():
+    blocks = Blocks()
+    plant = Plant(blocks, ref_step_s=250e-12, ref_step_at_s=50e-9)
+    assert plant.ref_time(4) == pytest.approx(45e-9)
+    assert plant.ref_time(5) == pytest.approx(55e-9 + 250e-12)
+
+
+def test_bad_code_fails():
+    plant = Plant(Blocks())
+    with pytest.raises(ValueError):
+        plant.start(10, 65, OPEN)
+
+
+def test_curved_tuning_law_is_refused():
+    class Curved(Blocks):
+        def frequency_hz(self, band, vctl):
+            return super().frequency_hz(band, vctl) + 50e6 * vctl ** 2
+
+    with pytest.raises(ValueError):
+        Plant(Curved())
+
+
+# fb-edge jitter
+
+def open_periods(jitter_s, seed, modulus=10, edges=4000):
+    plant = Plant(Blocks(), vctl_v=0.9, jitter_s=jitter_s, seed=seed)
+    times = [plant.start(modulus, 32, OPEN)]
+    for _ in range(edges):
+        times.append(plant.feedback_edge(modulus, 32, OPEN))
+    return [later - earlier for earlier, later in zip(times, times[1:])], plant
+
+
+def test_jitter_spreads_periods_by_sqrt_n():
+    quiet, plant = open_periods(0.0, 1)
+    noisy, _ = open_periods(1e-12, 1)
+    nominal = 10 / plant.frequency_hz()
+    spread = statistics.pstdev(noisy)
+    report("period_spread_ps", spread * 1e12)
+    assert max(abs(period - nominal) for period in quiet) < 1e-18
+    assert statistics.fmean(noisy) == pytest.approx(nominal, abs=0.1e-12)
+
+    # Each edge adds one step of jitter x sqrt(10) to a walk, so a period spreads by that step
+    assert spread == pytest.approx(math.sqrt(10) * 1e-12, rel=0.08)
+
+
+def test_jitter_walks_the_phase():
+    noisy, plant = open_periods(1e-12, 3, edges=2000)
+    nominal = 10 / plant.frequency_hz()
+    drift = [sum(noisy[:k]) - k * nominal for k in (500, 2000)]
+
+    # The edge error adds up like a random walk rather than staying bounded
+    report("walk_after_500_edges_ps", drift[0] * 1e12)
+    report("walk_after_2000_edges_ps", drift[1] * 1e12)
+    assert max(abs(value) for value in drift) > 20e-12
+
+
+def test_jitter_repeats_with_its_seed():
+    first, _ = open_periods(0.5e-12, 11, edges=50)
+    again, _ = open_periods(0.5e-12, 11, edges=50)
+    other, _ = open_periods(0.5e-12, 12, edges=50)
+    assert first == again
+    assert first != other
+
+
+@pytest.mark.parametrize("jitter_s", [-1e-12, math.nan, math.inf])
+def test_bad_jitter_fails(jitter_s):
+    with pytest.raises(ValueError):
+        Plant(Blocks(), jitter_s=jitter_s)
