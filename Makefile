@@ -5,13 +5,26 @@ CONFIG := signoff/isletclk.toml
 SIM := signoff sim $(CONFIG)
 export TMPDIR := /tmp
 
-.PHONY: all loop r1 build cosim pytest logic-bench model plots test clean
+.PHONY: all loop loop-full loop-800 x-start r1 build cosim pytest logic-bench model cp-sizing plots test clean
 
 all: loop
 
-# Closed loop at one corner
+# Closed loop at one corner, as CI runs it: settling run with oscillator and divider stand-ins,
+# then ten reference cycles on transistors alone
 loop: build
 	$(SIM) loop --corner $(CORNER) --out build/make/loop_$(CORNER)
+
+# Whole transistor loop at one corner
+loop-full: build
+	LOOP_FORM=full $(SIM) loop --corner $(CORNER) --out build/make/loop_full_$(CORNER)
+
+# Whole transistor loop at 800 MHz, integer with dither
+loop-800: build
+	LOOP_FORM=full LOOP_NINT=8 LOOP_FRAC=0 $(SIM) loop --corner $(CORNER) --out build/make/loop_800_$(CORNER)
+
+# Whole transistor loop with x starting at 0.8 of its optimum
+x-start: build
+	LOOP_FORM=full LOOP_X_START=0.8 $(SIM) loop --corner $(CORNER) --out build/make/x_start_$(CORNER)
 
 # Loop with the converter held at mid-code, for the cancellation comparison
 r1: build
@@ -20,6 +33,10 @@ r1: build
 # Block figures and the model at one corner
 model:
 	$(SIM) model --corner $(CORNER) --out build/make/model_$(CORNER)
+
+# Pump sizing table at one corner
+cp-sizing:
+	$(SIM) cp_sizing --corner $(CORNER) --out build/make/cp_sizing_$(CORNER)
 
 build: cosim
 
@@ -38,8 +55,12 @@ plots: build
 
 # Everything CI runs
 test: build pytest
+	signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
 	signoff run $(CONFIG); status=$$?; \
-	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+	wait $$crossings; cross=$$?; \
+	echo "---- signoff run signoff/crossings.toml"; cat build/crossings.log; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	[ $$status -eq 0 ] && [ $$cross -eq 0 ]
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * isletclk closed loop
-.include $ROOT/spice/isletclk.sp
+.include loop_top.sp
 .include loop_setup.sp
 .options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 
@@ -20,8 +20,10 @@ xtop refclk fbd sgn clkout band2 band1 band0 icp3 icp2 icp1 icp0 n3 n2 n1 n0
 + en force dcc_en vdda 0 isletclk
 
 * logic inputs
+xrefbuf refclk 0 0 vddd vddd log_ref sky130_fd_sc_hd__clkbuf_1
 xfbdbuf fbd 0 0 vddd vddd log_fbd sky130_fd_sc_hd__clkbuf_1
 xsgnbuf sgn 0 0 vddd vddd log_sgn sky130_fd_sc_hd__buf_1
+cw_logref log_ref 0 5f $ wire estimate, clock tree root
 cw_logfbd log_fbd 0 5f $ wire estimate, clock tree root
 cw_logsgn log_sgn 0 3f $ wire estimate
 
@@ -110,10 +112,9 @@ xo_th62 a_th62 0 0 vddd vddd th62 sky130_fd_sc_hd__inv_1
 xo_th63 a_th63 0 0 vddd vddd th63 sky130_fd_sc_hd__inv_1
 
 * mode pins
-* The detector is enabled with the logic's reset, the filter is released and the corrector runs.
-xo_en pre_rst_nb 0 0 vddd vddd en sky130_fd_sc_hd__inv_1
-vrstb pre_rst_nb 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
-xo_force vddd 0 0 vddd vddd force sky130_fd_sc_hd__inv_1
+* The logic raises pfd_en once its modulator runs and releases force. The corrector is held on.
+xo_en a_pfd_en 0 0 vddd vddd en sky130_fd_sc_hd__inv_1
+xo_force a_force 0 0 vddd vddd force sky130_fd_sc_hd__inv_1
 xo_dccen 0 0 0 vddd vddd dcc_en sky130_fd_sc_hd__inv_1
 
 * output load
@@ -132,11 +133,11 @@ set xtrtol=7
 * Bound the transient operating point that ngspice falls back on when gmin and source stepping
 * fail (ff), because its default of 10 us keeps the ring running for many minutes.
 optran 1 1 1 1n 30n 0
-save v(refclk) v(xtop.refb) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(clkout) i(vdda) v(n0) v(n1) v(n2) v(n3)
-tran 20p 2u 0 20p
+save v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3)
+tran 20p $&loop_stop 0 $&loop_tmax
 set wr_singlescale
 set wr_vecnames
-wrdata loop_waves.txt v(refclk) v(xtop.refb) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(clkout) i(vdda) v(n0) v(n1) v(n2) v(n3)
-rusage time
+wrdata loop_waves.txt v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3)
+rusage all
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed transistor loop at one corner."""
+"""Closed loop at one corner."""
 
 import argparse
 import math
@@ -16,119 +16,346 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spice_run import ROOT, BenchError, run  # noqa: E402
+from spice_run import ROOT, BenchError, corners, run  # noqa: E402
+import bench_model  # noqa: E402
 
 FREF = 100e6
-NINT = 10
-FRAC = 2 / 3
-FRAC_CODE = round(FRAC * 2 ** 20)
-STEP_TIME = 1.2e-6
+STEP_TIME = 1.05e-6
 STEP_PS = 250
-STOP_TIME = 2.0e-6
+STOP_TIME = 1.47e-6
 RESET_FALL = 2e-9
 RESET_RELEASE = 15e-9
 LOCK_TOL = 100e-12
 WINDOW = 50
+SPUR_CYCLES = 40
+STEP_CYCLES = 40
+BLOCK_DECKS = ["vco", "dtc", "cp", "lf", "pfd", "bbpd", "bias"]
+TRAN_CYCLES = 10
+TRAN_OFFSET = 60e-12
 VCTL_OFFSET = 0.020
 START_ERROR = 300e-12
-PRERUN = 40e-9
-PRERUN_TIMEOUT = 900
-ICP_CODE = 7
+# Largest time step, 50 a cycle for the transistor ring and 20 for the stand-in
+# The stand-in integrates its phase from the control voltage, so its period does not depend on
+# the step, and the edges that the transistor blocks see are placed by truncation control.
+RING_STEP = 20e-12
+SETTLE_STEP = 50e-12
+
+DECK = ROOT / "benches" / "loop.sp"
+STANDIN = ROOT / "benches" / "standin"
+BUILD_COSIM = ROOT / "scripts" / "build_cosim.sh"
+PRERUN_TIMEOUT = 1800
+LOOP_TIMEOUT = 5400
+
+LANDED_ICP = [7] * 8
 
 # Logic boundary, in the order of the co-simulated vectors (MSB first)
-INPUTS = ["fbd", "sgn", "rst_n"]
 CODES = ([f"n{i}" for i in range(3, -1, -1)] + [f"pa{i}" for i in range(5, -1, -1)]
-         + [f"band{i}" for i in range(2, -1, -1)] + [f"icp{i}" for i in range(3, -1, -1)])
-DEBUG = ([f"x{i}" for i in range(15, 7, -1)] + ["ierr_sign", "ierr_m2", "ierr_m1", "ierr_m0",
-                                                 "clip", "dtc_short", "settled"])
+         + [f"band{i}" for i in range(2, -1, -1)] + [f"icp{i}" for i in range(3, -1, -1)]
+         + ["pfd_en", "force"])
+DEBUG = [f"x{i}" for i in range(15, 7, -1)] + ["dtc_short", "lock", "lol", "cal_done", "dcc_en"]
 WORD = [f"th{i}" for i in range(63, -1, -1)]
 OUTPUTS = CODES + DEBUG + WORD
 BRIDGED = CODES + WORD
 
 
-def presets(corner, folder):
-    """Find the band, vctl and converter scale for 1,066.67 MHz at this corner."""
+class Channel:
+    def __init__(self, nint, frac, dither):
+        self.nint = nint
+        self.frac = frac
+        self.dither = dither
+        self.frac_code = round(frac * 2 ** 20)
+        self.fout = (nint + frac) * FREF
+
+
+def pump_table():
+    """Pump code of each band as the logic's registers reset, from the model's table."""
+    sys.path.insert(0, str(ROOT))
+    try:
+        from model.loop import ICP_RESET  # noqa: E402
+        table = [int(code) for code in ICP_RESET]
+        if len(table) != 8 or not all(0 <= code < 16 for code in table):
+            raise ValueError(f"not eight 4-bit codes: {ICP_RESET}")
+    except Exception as exc:  # the table is another block's code, so any failure is reported
+        stage(f"no pump code table from the model ({type(exc).__name__}: {exc}), "
+              "so every band uses code 7")
+        return list(LANDED_ICP)
+    return table
+
+
+def stage(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- block benches and fits
+
+def oscillator_fit(vco, fout, vdd):
+    """Band, control voltage, gain and stand-in parameters at fout from the oscillator bench."""
+    flo = [vco[f"f_lo_b{k}_mhz"] * 1e6 for k in range(8)]
+    fhi = [vco[f"f_hi_b{k}_mhz"] * 1e6 for k in range(8)]
+    if abs(fout - 3200e6 / 3) < 1e3:
+        band, vctl, kvco = int(vco["lock_band"]), vco["vctl_lock_v"], vco["kvco_mhz_per_v"] * 1e6
+    else:
+        # Take the band whose straight line reaches fout nearest mid-window
+        choices = [(abs(0.4 + (fout - flo[k]) / (fhi[k] - flo[k]) - 0.9), k) for k in range(8)
+                   if flo[k] <= fout <= fhi[k]]
+        if not choices:
+            raise BenchError(f"no band of the oscillator bench reaches {fout / 1e6:.2f} MHz")
+        band = min(choices)[1]
+        vctl = 0.4 + (fout - flo[band]) / (fhi[band] - flo[band])
+        kvco = fhi[band] - flo[band]
+    neighbour = band + 1 if band < 7 else band - 1
+    ratio = (flo[neighbour] / flo[band]) ** (1 / (neighbour - band))
+    edge = 0.5 * (vco["ck_rise_ps"] + vco["ck_fall_ps"]) * 1e-12
+    return {"band": band, "vctl": vctl, "kvco": kvco, "ratio": ratio, "edge": edge,
+            "current": vco["vco_power_mw"] * 1e-3 / vdd}
+
+
+def divider_delay(path, vdd, fin):
+    """Median time from the ck edge that ends a count to the fb edge it makes."""
+    t, wave = measure.load_wrdata(path, ["v(ck)", "v(fb)"])
+    ck = measure.crossings(t, wave["v(ck)"], vdd / 2, "rise", 0.1 * vdd)
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise", 0.1 * vdd)
+    fb = fb[fb > ck[0] + 2 / fin]
+    if len(fb) < 5:
+        raise BenchError(f"divider bench: {len(fb)} fb edges to fit the delay")
+
+    # Keep the delay within one input period, since whole periods only shift the count
+    last = ck[np.searchsorted(ck, fb, side="left") - 1]
+    return float(np.median(fb - last))
+
+
+def block_benches(corner, folder, channel, vdd):
+    """Run every block bench, the divider's at the loop's output frequency."""
     def deck(name):
-        print(f"loop: {name} bench at {corner}", file=sys.stderr, flush=True)
+        stage(f"{name} bench at {corner}")
         return run(ROOT / "benches" / f"{name}.sp", corner, folder / name)[0]
 
+    def divider():
+        stage(f"div bench at {corner}, {channel.fout / 1e6:.2f} MHz in")
+        out = folder / "div"
+        command = [sys.executable, str(ROOT / "scripts" / "div_stimulus.py"), "--run",
+                   str(ROOT / "benches" / "div.sp"), "--corner", corner,
+                   "--fin", f"{channel.fout:.6g}", "--out", str(out)]
+        proc = subprocess.run(command, capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise BenchError(f"divider bench failed: {proc.stdout[-1500:]}{proc.stderr[-1500:]}")
+        found = {}
+        for line in proc.stdout.splitlines():
+            name, _, value = line.partition("=")
+            if value:
+                found[name.strip()] = float(value)
+        if found.get("div_errors") != 0:
+            raise BenchError(f"divider bench miscounted {found.get('div_errors')} periods at "
+                             f"{channel.fout / 1e6:.2f} MHz, so no stand-in can be fitted")
+        found["div_delay_s"] = divider_delay(out / "div_edges.txt", vdd, channel.fout)
+        return found
+
     with ThreadPoolExecutor(2) as pool:
-        vco, dtc = pool.map(deck, ["vco", "dtc"])
-    fout = (NINT + FRAC) * FREF
-    x_opt = 1 / (fout * 32 * dtc["dtc_tunit_ps"] * 1e-12)
-    return {"band": int(vco["lock_band"]), "vctl": vco["vctl_lock_v"],
-            "kvco": vco["kvco_mhz_per_v"] * 1e6, "x_opt": x_opt,
-            "tunit_ps": dtc["dtc_tunit_ps"]}
+        jobs = {name: pool.submit(deck, name) for name in BLOCK_DECKS}
+        jobs["div"] = pool.submit(divider)
+        results = {name: job.result() for name, job in jobs.items()}
+    vco, dtc, div = results["vco"], results["dtc"], results["div"]
+
+    # Measure the oscillator's lag at the lock point, which the model's step response takes
+    stage(f"vco_step bench at {corner}")
+    step_folder = folder / "vco_step"
+    run(ROOT / "benches" / "vco_step.sp", corner, step_folder,
+        params={"step_band": int(vco["lock_band"]), "step_vctl": f"{vco['vctl_lock_v']:.5f}",
+                "step_dv": bench_model.STEP_V})
+    results["vco_step"] = bench_model.step_figures(step_folder)
+
+    preset = oscillator_fit(vco, channel.fout, vdd)
+    preset["tunit_ps"] = dtc["dtc_tunit_ps"]
+    preset["x_opt"] = 1 / (channel.fout * 32 * dtc["dtc_tunit_ps"] * 1e-12)
+    preset["div_delay"] = div["div_delay_s"]
+    preset["div_current"] = div["div_power_mw"] * 1e-3 / vdd
+    preset["figures"] = {name: value for found in results.values()
+                         for name, value in found.items()}
+    return preset
 
 
-def reference_pwl(vdd, delay):
-    """Reference clock with its phase step, as PWL points."""
-    points = ["0 0"]
-    period = 1 / FREF
-    edge = 30e-12
-    for k in range(int(STOP_TIME * FREF) + 1):
-        rise = delay + k * period + (STEP_PS * 1e-12 if delay + k * period >= STEP_TIME else 0)
-        fall = rise + period / 2
-        points.append(f"{rise:.5e} 0 {rise + edge:.5e} {vdd}")
-        points.append(f"{fall:.5e} {vdd} {fall + edge:.5e} 0")
-    return " ".join(points)
+# ---------------------------------------------------------------- deck parts
 
-
-def build_logic(folder, preset, cancel):
-    """Build the co-simulated logic with this corner's presets."""
-    env = dict(os.environ, COSIM_DIR=str(folder), BAND=str(preset["band"]), ICP=str(ICP_CODE),
-               X=f"{preset['x_opt'] if cancel else 0:.5f}", LMS_EN="1" if cancel else "0")
-    proc = subprocess.run(["bash", str(ROOT / "scripts" / "build_cosim.sh")], env=env,
+def build_logic(folder, preset, channel, x, lms):
+    """Build the co-simulated logic with this run's presets."""
+    env = dict(os.environ, COSIM_DIR=str(folder), BAND=str(preset["band"]),
+               ICP_TABLE=" ".join(str(code) for code in preset["icp_table"]), X=f"{x:.5f}",
+               LMS_EN="1" if lms else "0",
+               NINT=str(channel.nint), FRAC=str(channel.frac_code),
+               FRAC_EN="1" if channel.frac_code else "0",
+               DITHER_EN="1" if channel.dither else "0",
+               REPORT=os.environ.get("LOOP_REPORT", "8"))
+    proc = subprocess.run(["bash", str(BUILD_COSIM)], env=env,
                           capture_output=True, text=True)
     if proc.returncode != 0:
         raise BenchError(f"logic build failed: {proc.stdout[-1500:]}{proc.stderr[-500:]}")
     return folder / "isletclk_cosim.so"
 
 
-def write_setup(path, vdd, preset, library, ref_delay):
-    """Write the corner-dependent part of the loop deck."""
-    vctl = preset["vctl"] + VCTL_OFFSET
+def write_top(folder, preset, settling):
+    """Write the analog top that the loop deck includes, with stand-ins for the settling run."""
+    top = ROOT / "spice" / "isletclk.sp"
+    if not settling:
+        (folder / "loop_top.sp").write_text(f"* analog top\n.include {top}\n")
+        return
+    text = top.read_text()
+    swaps = {
+        r"^(xvco\b.*\s)vco\s*$": (r"\1vco_standin vco_f_lock={f:.6e} vco_v_lock={v:.5f} "
+                                  r"vco_kvco={k:.5e} vco_band_lock={b} vco_band_ratio={r:.5f} "
+                                  r"vco_edge={e:.4e} vco_current={i:.5e}"),
+        r"^(xdiv\b.*\s)div\s*$": r"\1div_standin div_delay={d:.4e} div_current={c:.5e}",
+    }
+    values = {"f": preset["fout"], "v": preset["vctl"], "k": preset["kvco"], "b": preset["band"],
+              "r": preset["ratio"], "e": preset["edge"], "i": preset["current"],
+              "d": preset["div_delay"], "c": preset["div_current"]}
+    for pattern, replacement in swaps.items():
+        text, count = re.subn(pattern, replacement.format(**values), text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"analog top: {count} lines match {pattern!r}, expected one")
+    (folder / "loop_top.sp").write_text(
+        f"* analog top, oscillator and divider as stand-ins\n"
+        f".include {STANDIN / 'vco.sp'}\n.include {STANDIN / 'div.sp'}\n{text}\n")
+
+
+def reference_pwl(vdd, first, stop, step_time):
+    """Reference clock from its first rising edge, with the phase step, as PWL points."""
+    points = ["0 0"]
+    period = 1 / FREF
+    edge = 30e-12
+    for k in range(int((stop - first) * FREF) + 2):
+        rise = first + k * period
+        if rise >= step_time:
+            rise += STEP_PS * 1e-12
+        fall = rise + period / 2
+        points.append(f"{rise:.6e} 0 {rise + edge:.6e} {vdd}")
+        points.append(f"{fall:.6e} {vdd} {fall + edge:.6e} 0")
+    return " ".join(points)
+
+
+def write_setup(path, vdd, preset, library, run_setup, settling):
+    """Write the run-dependent part of the loop deck."""
+    band = preset["band"]
+    vctl = run_setup["vctl"]
+    zero = run_setup.get("zero", vctl)
+
     # Start every code at its preset
     # The logic's outputs read 0 until its first evaluation, so without these the operating
     # point would be solved with every code at 1 (band 7, icp 15, D 64).
-    codes = {"band": (preset["band"], 3), "icp": (ICP_CODE, 4), "n": (NINT, 4), "pa": (32, 6)}
+    codes = {"band": (band, 3), "icp": (preset["icp_table"][band], 4),
+             "n": (run_setup["nint"], 4), "pa": (32, 6)}
     levels = [f"v({name}{bit})={vdd * ((value >> bit) & 1):.3f}"
               for name, (value, width) in codes.items() for bit in range(width)]
     levels += [f"v(th{bit})={vdd if bit < 32 else 0:.3f}" for bit in range(64)]
-    lines = ["* corner setup",
-             f".ic v(xtop.vctl)={vctl:.4f} v(xtop.xlf.zero)={vctl:.4f}",
+    levels += ["v(en)=0", "v(force)=0"]
+    reference = reference_pwl(vdd, run_setup["ref_first"], run_setup["stop"],
+                              run_setup["step_time"])
+    lines = ["* run setup",
+             f".csparam loop_stop={run_setup['stop']:.6e}",
+             f".csparam loop_tmax={SETTLE_STEP if settling else RING_STEP:.3e}",
+             f".ic v(xtop.vctl)={vctl:.4f} v(xtop.xlf.zero)={zero:.4f}",
              *(".ic " + " ".join(levels[i:i + 8]) for i in range(0, len(levels), 8)),
-             f"vref refsrc 0 pwl({reference_pwl(vdd, ref_delay)})",
+             f"vref refsrc 0 pwl({reference})",
              f"vrst pre_rst_n 0 pwl(0 {vdd} {RESET_FALL:.3e} {vdd} {RESET_FALL + 50e-12:.3e} 0 "
              f"{RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.3e} {vdd})"]
 
+    # Start the ring from one side
+    # With the ring at its balance point ck sits mid-rail, and at ff the initial operating point
+    # of ring and divider together then fails in gmin and source stepping. One side of the
+    # first stage held high puts ck low, where the divider's dynamic nodes settle.
+    if not settling:
+        lines.append(f".ic v(xtop.xvco.a1)={0.6 * vdd:.3f} v(xtop.xvco.b1)=0")
+
     # Bridge the logic
-    lines.append("aadc [log_fbd log_sgn pre_rst_n] [d_fbd d_sgn d_rst_n] bridge_in")
-    lines.append(f"alogic [d_fbd d_sgn d_rst_n] [{' '.join(f'q_{name}' for name in OUTPUTS)}] "
-                 "logic_model")
+    lines.append("aadc [log_ref log_fbd log_sgn pre_rst_n] [d_ref d_fbd d_sgn d_rst_n] bridge_in")
+    outputs = " ".join(f"q_{name}" for name in OUTPUTS)
+    lines.append(f"alogic [d_ref d_fbd d_sgn d_rst_n] [{outputs}] logic_model")
     lines.append(f"adac [{' '.join(f'q_{name}' for name in BRIDGED)}] "
                  f"[{' '.join(f'a_{name}' for name in BRIDGED)}] bridge_out")
     lines.append(f".model logic_model d_cosim(simulation=\"{library}\" delay=300p)")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def first_edge(folder, vdd, preset, library, corner):
-    """Run the loop's start alone and return its first fbd edge after reset."""
+# ---------------------------------------------------------------- runs
+
+def simulate(folder, vdd, preset, library, run_setup, settling, label, timeout):
+    """Run the loop deck once and return its waveforms' folder and log."""
     folder.mkdir(parents=True, exist_ok=True)
-    write_setup(folder / "loop_setup.sp", vdd, preset, library, PRERUN)
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    if "tran 20p 2u 0 20p" not in text:
-        raise BenchError("the loop deck's transient line has changed")
-    deck = folder / "prerun.sp"
-    deck.write_text(text.replace("tran 20p 2u 0 20p", f"tran 20p {PRERUN:.3e} 0 20p"))
-    print(f"loop: start run at {corner}", file=sys.stderr, flush=True)
-    run(deck, corner, folder, timeout=PRERUN_TIMEOUT)
-    t, wave = measure.load_wrdata(folder / "loop_waves.txt")
-    edges = measure.crossings(t, wave["v(fbd)"], vdd / 2, "rise", 0.1 * vdd)
-    edges = edges[edges > RESET_RELEASE + 2e-9]
+    write_top(folder, preset, settling)
+    write_setup(folder / "loop_setup.sp", vdd, preset, library, run_setup, settling)
+    stage(f"{label}, {run_setup['stop'] * 1e9:.0f} ns")
+    _, log_text = run(DECK, None, folder, timeout=timeout)
+    return log_text
+
+
+def rising(t, wave, vdd):
+    return measure.crossings(t, wave, vdd / 2, "rise", 0.1 * vdd)
+
+
+def detector_enable(t, wave, vdd):
+    """Rising edges of the detector enable after reset.
+
+    The bridged codes read 0 until the logic's first evaluation, 300 ps into the run, so en
+    pulses high once at the start, before any clock edge; that pulse is not counted.
+    """
+    edges = rising(t, wave["v(en)"], vdd)
+    return edges[edges > RESET_RELEASE]
+
+
+def place_start(folder, vdd, preset, library, run_setup, settling, start_error, label):
+    """Find the first compared fbd edge in a short run and place the reference before it.
+
+    The logic raises pfd_en once its modulator runs. The first fbd edge after that is the
+    first compared edge, and the reference is placed start_error ahead of it.
+    """
+    stop = RESET_RELEASE + 12 / FREF
+    setup = dict(run_setup, stop=stop, ref_first=RESET_FALL + 3e-9)
+    simulate(folder, vdd, preset, library, setup, settling, f"start of the {label}",
+             PRERUN_TIMEOUT)
+    t, wave = measure.load_wrdata(folder / "loop_waves.txt", ["v(fbd)", "v(en)"])
+    enable = detector_enable(t, wave, vdd)
+    if len(enable) != 1:
+        raise BenchError(f"{label}: pfd_en rose {len(enable)} times in the start run, "
+                         "expected once")
+    edges = rising(t, wave["v(fbd)"], vdd)
+    edges = edges[edges > enable[0] + 1e-9]
     if len(edges) == 0:
-        raise BenchError("no fbd edge in the start run")
-    return float(edges[0])
+        raise BenchError(f"{label}: no fbd edge after pfd_en in the start run")
+    compared = float(edges[0])
+    first = compared - start_error
+    first -= math.floor((first - RESET_FALL - 1e-9) * FREF) / FREF
+    stage(f"{label}: pfd_en at {enable[0] * 1e9:.1f} ns, first compared fbd edge at "
+          f"{compared * 1e9:.2f} ns")
+    return dict(run_setup, ref_first=first), compared
+
+
+def x_track(log_text):
+    """fbd edge counts and x values that the logic printed."""
+    found = re.findall(r"^\s*logic: edge=(\d+) x=(\d+)", log_text, re.MULTILINE)
+    if len(found) < 2:
+        raise BenchError(f"the logic printed x {len(found)} times, need 2 or more")
+    edges, codes = zip(*((int(edge), int(code)) for edge, code in found))
+    return np.array(edges), np.array(codes) / 2 ** 15
+
+
+def x_start_figures(log_text, corner, preset, channel, x_preset):
+    """Direction and rate of x from an x-start run, against the model's run from the same x."""
+    edges, xs = x_track(log_text)
+    rate = float(np.polyfit(edges, xs, 1)[0]) * 1000
+    figures = {"x_rate_per_kcycle": rate,
+               "x_toward_opt": 1 if (xs[-1] - xs[0]) * (preset["x_opt"] - xs[0]) > 0 else -1}
+    sys.path.insert(0, str(ROOT))
+    try:
+        from model import blocks, timedomain  # noqa: E402
+        fitted = blocks.from_figures(preset["figures"], corner)
+        model = timedomain.x_trajectory(fitted, channel.fout, x_preset, int(edges[-1]) + 1)
+    except Exception as exc:  # the model is another block's code, so any failure is reported
+        stage(f"no model x trajectory ({type(exc).__name__}: {exc})")
+        return figures
+    model = np.asarray(model)
+    cycles = np.arange(len(model))
+    figures["x_rate_model_per_kcycle"] = float(np.polyfit(cycles, model, 1)[0]) * 1000
+    figures["x_model_last"] = float(model[-1])
+    return figures
 
 
 def read_x(log_text):
@@ -138,146 +365,295 @@ def read_x(log_text):
     return values[0] / 2 ** 15, values[-1] / 2 ** 15
 
 
-def edges_per_cycle(ref, edges):
-    """Count the edges within half a reference period of each reference edge."""
-    half = 0.5 / FREF
-    return (np.searchsorted(edges, ref + half, side="right")
-            - np.searchsorted(edges, ref - half, side="right"))
+# ---------------------------------------------------------------- analysis
 
-
-def analyse(folder, vdd, kvco):
-    """Measure lock, error, power and spur from the loop's waveforms."""
+def load_edges(folder, vdd):
+    """Edges of the loop run, the moduli latched at each fb edge and each fb period's count."""
     t, wave = measure.load_wrdata(folder / "loop_waves.txt")
     level = vdd / 2
-    # The detector compares its two inputs, refclk and fbd, through matched buffers
-    ref = measure.crossings(t, wave["v(refclk)"], level, "rise", 0.1 * vdd)
-    fbd = measure.crossings(t, wave["v(fbd)"], level, "rise", 0.1 * vdd)
-    fb = measure.crossings(t, wave["v(xtop.fb)"], level, "rise", 0.1 * vdd)
-    ck = measure.crossings(t, wave["v(xtop.ck)"], level, "rise", 0.1 * vdd)
+    edges = {name: rising(t, wave[f"v({node})"], vdd)
+             for name, node in (("ref", "refclk"), ("fbd", "fbd"), ("fb", "xtop.fb"),
+                                ("ck", "xtop.ck"))}
+    enable = detector_enable(t, wave, vdd)
+    if len(enable) != 1:
+        raise BenchError(f"the detector enable rose {len(enable)} times, expected once")
 
     # Drop the edges of the oscillator's start
+    ck = edges["ck"]
+    if len(ck) < 20:
+        raise BenchError(f"{len(ck)} oscillator edges in the run")
     period = float(np.median(np.diff(ck)))
-    fb = fb[fb > ck[0] + period]
-    fbd = fbd[fbd > fb[0]]
+    fb = edges["fb"][edges["fb"] > ck[0] + period]
+    fbd = edges["fbd"][edges["fbd"] > fb[0]]
 
     # Pair each fbd edge with the fb edge that made it
     index = np.searchsorted(fb, fbd, side="left") - 1
     if np.any(index < 0) or np.any(fbd - fb[np.maximum(index, 0)] > 8e-9):
         raise BenchError("an fbd edge has no fb edge within 8 ns before it")
 
-    # Moduli latched at each fb edge
+    # Read the moduli latched at each fb edge
     bits = [np.interp(fb - 50e-12, t, wave[f"v(n{i})"]) > level for i in range(4)]
     moduli = sum(bit.astype(int) << i for i, bit in enumerate(bits))
+
     # Count between points half an oscillator period ahead of each fb edge
     # fb follows the ck edge that ends its count, so a boundary placed on fb itself can land on
     # that very edge and count it in either period.
     counts = measure.count_periods(ck, fb - 0.5 * period)
+    return {"t": t, "wave": wave, "ref": edges["ref"], "fbd": fbd, "index": index,
+            "moduli": moduli, "counts": counts, "enable": float(enable[0])}
 
-    # Reference cycles before the step, from the last slipped cycle on
-    # A cycle with no fbd edge or two of them is a slip, so it is not locked, and the comparison
-    # starts after the last one.
-    ref_before = ref[(ref > RESET_RELEASE) & (ref < STEP_TIME - 1e-9)]
-    slips = np.nonzero(edges_per_cycle(ref_before, fbd) != 1)[0]
+
+def compared_cycles(run, ref):
+    """Errors, counts and expected counts for the given reference edges."""
+    fbd, index = run["fbd"], run["index"]
+    errors = measure.phase_errors(ref, fbd)
+    periods = [int(index[int(np.argmin(np.abs(fbd - edge)))]) - 1 for edge in ref + errors]
+    if any(j < 0 or j >= len(run["counts"]) for j in periods):
+        raise BenchError("a compared edge has no whole fb period before it")
+    counts = [run["counts"][j] for j in periods]
+    expected = [int(run["moduli"][j]) for j in periods]
+    return errors, counts, expected
+
+
+def analyse(folder, vdd, kvco, step_time, stop):
+    """Lock, slips, errors, step response, spur and power of a settling or whole run."""
+    run = load_edges(folder, vdd)
+    ref, fbd = run["ref"], run["fbd"]
+
+    # Compare from the first reference edge after the detector is enabled
+    ref_before = ref[(ref > run["enable"]) & (ref < step_time)]
+    if len(ref_before) < 2:
+        raise BenchError(f"{len(ref_before)} reference edges between enable and step")
+    figures = {}
+    first = measure.edges_per_cycle(ref_before[:1], fbd, 1 / FREF)[0]
+    if first == 1:
+        figures["start_err_ps"] = float(measure.phase_errors(ref_before[:2], fbd)[0]) * 1e12
+
+    # Count slips before the step, and compare from the last one on
+    # A cycle with no fbd edge or two of them is a slip, so it is not locked.
+    slips = np.nonzero(measure.edges_per_cycle(ref_before, fbd, 1 / FREF) != 1)[0]
+    figures["slips_before_step"] = len(slips)
     if len(slips):
         ref_before = ref_before[slips[-1] + 1:]
-    figures = {"lock_cycles": 0, "slipped_cycles": len(slips)}
+    figures["lock_cycles"] = 0
+    locked = 0
     if len(ref_before) >= 2:
-        figures.update(lock_figures(ref_before, fbd, index, counts, moduli, len(slips)))
+        errors, counts, expected = compared_cycles(run, ref_before)
+        locked = measure.lock_cycles(errors, counts, expected, LOCK_TOL)
+        figures["lock_cycles"] = locked
+        if len(errors) >= WINDOW:
+            figures["window_err_ps"] = measure.rms(errors[-WINDOW:]) * 1e12
+        if locked:
+            figures["phase_err_ps"] = measure.rms(errors[-locked:]) * 1e12
+            figures["mean_err_ps"] = float(np.mean(errors[-locked:])) * 1e12
+            settle = measure.settle_time(ref_before, errors, LOCK_TOL, ref_before[0])
+            figures["settle_ns"] = (settle - run["enable"]) * 1e9
 
-    # Response to the phase step, where no cycle slips
-    ref_after = ref[(ref > STEP_TIME + 1e-9) & (ref < STOP_TIME - 5e-9)]
-    if np.all(edges_per_cycle(ref_after, fbd) == 1):
+    # Count slips after the step, and take its response where there are none
+    ref_after = ref[(ref > step_time) & (ref < stop - 2e-9)]
+    after = measure.edges_per_cycle(ref_after, fbd, 1 / FREF)
+    figures["slips_after_step"] = int(np.sum(after != 1))
+    step_errors = None
+    if figures["slips_after_step"] == 0 and len(ref_after) >= 2:
         step_errors = measure.phase_errors(ref_after, fbd)
         figures["step_peak_ps"] = float(np.max(np.abs(step_errors))) * 1e12
 
-    window = (STEP_TIME - 40 / FREF, STEP_TIME - 1e-9)
-    keep = (t >= window[0]) & (t <= window[1])
-    figures["ref_spur_dbc"] = measure.ref_spur_dbc(t[keep], wave["v(xtop.vctl)"][keep], kvco, FREF)
-    figures["power_mw"] = measure.mean_power_mw(t, wave["i(vdda)"], vdd, *window)
+    # Measure spur and power over the locked span only
+    t, wave = run["t"], run["wave"]
+    state = {}
+    try:
+        start, end = measure.locked_window(ref_before, locked, SPUR_CYCLES)
+    except ValueError as exc:
+        stage(f"no locked window for spur and power: {exc}")
+    else:
+        keep = (t >= start) & (t <= end)
+        figures["ref_spur_dbc"] = measure.ref_spur_dbc(t[keep], wave["v(xtop.vctl)"][keep],
+                                                       kvco, FREF)
+        figures["power_mw"] = measure.mean_power_mw(t, wave["i(vdda)"], vdd, start, end)
+        state = {"vctl": float(np.mean(wave["v(xtop.vctl)"][keep])),
+                 "zero": float(np.mean(wave["v(xtop.xlf.zero)"][keep]))}
+    return figures, step_errors, state
+
+
+def analyse_transistor(folder, vdd, start_error, target_error):
+    """Count, correction, error and power of the short transistor run."""
+    run = load_edges(folder, vdd)
+    ref = run["ref"][run["ref"] > run["enable"]][:TRAN_CYCLES]
+    if len(ref) < TRAN_CYCLES:
+        raise BenchError(f"transistor run: {len(ref)} compared reference edges, "
+                         f"need {TRAN_CYCLES}")
+    slips = int(np.sum(measure.edges_per_cycle(ref, run["fbd"], 1 / FREF) != 1))
+    figures = {"tran_slips": slips}
+    if slips:
+        return figures
+    errors, counts, expected = compared_cycles(run, ref)
+    figures["tran_count_errors"] = sum(1 for a, b in zip(counts, expected) if a != b)
+    figures["tran_err_first_ps"] = float(errors[0]) * 1e12
+    figures["tran_err_last_ps"] = float(errors[-1]) * 1e12
+    figures["tran_phase_err_ps"] = measure.rms(errors) * 1e12
+
+    # Judge the correction against the settled error it was moved from
+    # The error must move toward target_error, and end nearer to it than it began.
+    offset = errors - target_error
+    slope = np.polyfit(np.arange(len(offset)), offset, 1)[0]
+    toward = slope * np.sign(offset[0]) < 0
+    nearer = abs(np.mean(offset[-3:])) < abs(offset[0])
+    figures["tran_correction_sign"] = 1 if toward and nearer else -1
+
+    locked = measure.lock_cycles(errors, counts, expected, LOCK_TOL)
+    figures["tran_lock_cycles"] = locked
+    t, wave = run["t"], run["wave"]
+    try:
+        start, end = measure.locked_window(ref, locked, TRAN_CYCLES - 1)
+    except ValueError as exc:
+        stage(f"transistor run: no locked window for power: {exc}")
+    else:
+        figures["power_mw"] = measure.mean_power_mw(t, wave["i(vdda)"], vdd, start, end)
     return figures
 
 
-def lock_figures(ref_before, fbd, index, counts, moduli, slipped):
-    """Lock count, errors and settling over the cycles after the last slip."""
-    errors = measure.phase_errors(ref_before, fbd)
+def model_step_error(corner, preset, channel, step_errors, settled_error):
+    """Largest model-minus-run PFD error over the cycles after the step, in % of the step."""
+    sys.path.insert(0, str(ROOT))
+    try:
+        from model import blocks, loop  # noqa: E402
+        fitted = blocks.from_figures(preset["figures"], corner)
+        band = preset["band"]
+        model = loop.step_response(fitted, band, preset["icp_table"][band], channel.fout / FREF,
+                                   STEP_PS * 1e-12, STEP_CYCLES)
+    except Exception as exc:  # the model is another block's code, so any failure is reported
+        stage(f"no model step response ({type(exc).__name__}: {exc}), so step_err_pct is "
+              "not given")
+        return None
+    if step_errors is None or len(step_errors) < STEP_CYCLES:
+        raise BenchError("fewer than 40 compared cycles after the step")
+    measured = np.asarray(step_errors[:STEP_CYCLES]) - settled_error
+    difference = np.abs(np.asarray(model) - measured)
+    stage(f"model against run after the step, worst at cycle {int(np.argmax(difference))}")
+    return float(np.max(difference)) / (STEP_PS * 1e-12) * 100
 
-    # Compare from the first cycle whose fb period is whole
-    periods = [index[int(np.argmin(np.abs(fbd - edge)))] - 1 for edge in ref_before + errors]
-    first = next((i for i, j in enumerate(periods) if j >= 0), None)
-    if first is None or any(j < 0 or j >= len(counts) for j in periods[first:]):
-        raise BenchError("a compared edge has no whole fb period before it")
-    ref_before, errors, periods = ref_before[first:], errors[first:], periods[first:]
-    cycle_counts = [counts[j] for j in periods]
-    cycle_expected = [int(moduli[j]) for j in periods]
-    locked = measure.lock_cycles(errors, cycle_counts, cycle_expected, LOCK_TOL)
 
-    figures = {"lock_cycles": locked, "cycles_compared": len(errors)}
-    if len(errors) >= WINDOW:
-        figures["window_err_ps"] = measure.rms(errors[-WINDOW:]) * 1e12
-    if not slipped:
-        figures["start_err_ps"] = errors[0] * 1e12
-    if locked:
-        figures["phase_err_ps"] = measure.rms(errors[-locked:]) * 1e12
-        figures["mean_err_ps"] = float(np.mean(errors[-locked:])) * 1e12
-        settle = measure.settle_time(ref_before, errors, LOCK_TOL, ref_before[0])
-        figures["settle_ns"] = (settle - RESET_RELEASE) * 1e9
-    return figures
+# ---------------------------------------------------------------- main
+
+def cpu_minutes():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+
+
+def show(title, figures):
+    print(title)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed transistor loop at one corner")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    environ = os.environ.get
+    parser = argparse.ArgumentParser(description="closed loop at one corner")
+    parser.add_argument("--corner", default=environ("SIGNOFF_CORNER", "tt_27C_1v80"))
+    parser.add_argument("--out", default=environ("SIGNOFF_DIR"))
+    parser.add_argument("--form", choices=["split", "full"],
+                        default=environ("LOOP_FORM", "split"),
+                        help="settling run with stand-ins and a short transistor run, or the "
+                        "whole transistor loop (also LOOP_FORM)")
     parser.add_argument("--no-cancel", action="store_true",
-                        default=os.environ.get("LOOP_CANCEL", "1") == "0",
+                        default=environ("LOOP_CANCEL", "1") == "0",
                         help="converter code held at 32 (also LOOP_CANCEL=0)")
-    parser.add_argument("--ref-delay", type=float,
-                        help="first reference edge (s); by default placed from a short run")
-    parser.add_argument("--preset", help="BAND:VCTL:KVCO_MHZ_PER_V:TUNIT_PS, skipping the block "
-                        "benches (design work only)")
+    parser.add_argument("--x-start", type=float, default=float(environ("LOOP_X_START", "1")),
+                        help="x preset as a share of its optimum (also LOOP_X_START)")
+    parser.add_argument("--nint", type=int, default=int(environ("LOOP_NINT", "10")))
+    parser.add_argument("--frac", type=float, default=float(environ("LOOP_FRAC", str(2 / 3))))
     args = parser.parse_args()
+
+    channel = Channel(args.nint, args.frac, True)
     folder = Path(args.out or ROOT / "build" / "loop" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or __import__("spice_run").corners()[args.corner]["vdd"])
-
+    vdd = float(environ("SIGNOFF_VDD") or corners()[args.corner]["vdd"])
+    split = args.form == "split"
+    failures = []
+    started = cpu_minutes()
     try:
-        if args.preset:
-            band, vctl, kvco, tunit = (float(part) for part in args.preset.split(":"))
-            fout = (NINT + FRAC) * FREF
-            preset = {"band": int(band), "vctl": vctl, "kvco": kvco * 1e6, "tunit_ps": tunit,
-                      "x_opt": 1 / (fout * 32 * tunit * 1e-12)}
-        else:
-            preset = presets(args.corner, folder)
-        print(f"loop: band {preset['band']}, vctl {preset['vctl']:.3f} V, "
-              f"KVCO {preset['kvco'] / 1e6:.0f} MHz/V, x {preset['x_opt']:.3f}",
-              file=sys.stderr, flush=True)
-        loop_folder = folder / "loop"
-        loop_folder.mkdir(exist_ok=True)
-        library = build_logic(folder / "cosim", preset, not args.no_cancel)
-        ref_delay = args.ref_delay
-        if ref_delay is None:
-            ref_delay = first_edge(folder / "prerun", vdd, preset, library,
-                                   args.corner) - START_ERROR
-        write_setup(loop_folder / "loop_setup.sp", vdd, preset, library, ref_delay)
-        start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        wall = time.time()
-        print(f"loop: transient at {args.corner}", file=sys.stderr, flush=True)
-        _, log_text = run(ROOT / "benches" / "loop.sp", args.corner, loop_folder, timeout=5400)
-        cpu = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start) / 60
-        print(f"loop: transient took {(time.time() - wall) / 60:.1f} min", file=sys.stderr)
-        figures = analyse(loop_folder, vdd, preset["kvco"])
+        # Fit the blocks at this corner
+        preset = block_benches(args.corner, folder / "blocks", channel, vdd)
+        preset["fout"] = channel.fout
+        preset["icp_table"] = pump_table()
+        x_preset = 0.0 if args.no_cancel else args.x_start * preset["x_opt"]
+        stage(f"band {preset['band']}, vctl {preset['vctl']:.3f} V, "
+              f"KVCO {preset['kvco'] / 1e6:.0f} MHz/V, x_opt {preset['x_opt']:.4f}, "
+              f"x preset {x_preset:.4f}, icp {preset['icp_table'][preset['band']]}")
+        blocks_cpu = cpu_minutes() - started
+
+        # Settle the loop through the phase step
+        library = build_logic(folder / "cosim", preset, channel, x_preset, not args.no_cancel)
+        label = "settling run" if split else "whole transistor run"
+        run_setup = {"vctl": preset["vctl"] + VCTL_OFFSET, "nint": channel.nint,
+                     "stop": STOP_TIME, "step_time": STEP_TIME}
+        mark = cpu_minutes()
+        loop_folder = folder / ("settle" if split else "loop")
+        run_setup, _ = place_start(folder / "settle_start", vdd, preset, library, run_setup,
+                                   split, START_ERROR, label)
+
+        # Put the step boundary mid-cycle, so each reference edge falls clearly on one side
+        first = run_setup["ref_first"]
+        step_time = first + (math.floor((STEP_TIME - first) * FREF) + 0.5) / FREF
+        run_setup["step_time"] = step_time
+        log_text = simulate(loop_folder, vdd, preset, library, run_setup, split, label,
+                            LOOP_TIMEOUT)
+        loop_cpu = cpu_minutes() - mark
+        figures, step_errors, state = analyse(loop_folder, vdd, preset["kvco"], step_time,
+                                              STOP_TIME)
         x_first, x_last = read_x(log_text)
+        figures.update({"x_first": x_first, "x_last": x_last, "x_opt": preset["x_opt"],
+                        "icp_code": preset["icp_table"][preset["band"]], "band": preset["band"],
+                        "vctl_preset_v": preset["vctl"], "kvco_mhz_per_v": preset["kvco"] / 1e6,
+                        "cpu_minutes": loop_cpu})
+        if split:
+            figures.pop("power_mw", None)
+        if args.x_start != 1:
+            figures.update(x_start_figures(log_text, args.corner, preset, channel, x_preset))
+        step = None
+        if "mean_err_ps" in figures and step_errors is not None:
+            step = model_step_error(args.corner, preset, channel, step_errors,
+                                    figures["mean_err_ps"] * 1e-12)
+        if step is not None:
+            figures["step_err_pct"] = step
+        show(f"{label} at {args.corner}" + (", oscillator and divider as stand-ins fitted to "
+             "their benches" if split else ", every block on transistors"), figures)
+        if "ref_spur_dbc" not in figures:
+            failures.append(f"{label} not locked over {SPUR_CYCLES} cycles before the step, so "
+                            "ref_spur_dbc is not measured")
+
+        # Run ten locked cycles on transistors alone
+        if split and state:
+            mark = cpu_minutes()
+            tran_library = build_logic(folder / "cosim_tran", preset, channel, x_last,
+                                       not args.no_cancel)
+            settled = figures["mean_err_ps"] * 1e-12
+            target = settled - math.copysign(TRAN_OFFSET, settled)
+            tran_setup = {"vctl": state["vctl"], "zero": state["zero"], "nint": channel.nint,
+                          "step_time": 1.0}
+            tran_setup, compared = place_start(folder / "tran_start", vdd, preset, tran_library,
+                                               dict(tran_setup, stop=0), False, target,
+                                               "transistor run")
+            tran_setup["stop"] = compared + (TRAN_CYCLES + 0.5) / FREF
+            simulate(folder / "tran", vdd, preset, tran_library, tran_setup, False,
+                     "transistor run", LOOP_TIMEOUT)
+            tran = analyse_transistor(folder / "tran", vdd, target, settled)
+            tran["tran_cpu_minutes"] = cpu_minutes() - mark
+            show(f"transistor run at {args.corner}, {TRAN_CYCLES} reference cycles started in "
+                 "lock from the settling run", tran)
+            if "power_mw" not in tran:
+                failures.append("transistor run not locked, so power_mw is not measured")
+        elif split:
+            failures.append("no transistor run, since the settling run gave no locked state")
+        elif "power_mw" not in figures:
+            failures.append("power_mw is not measured, since the run did not lock")
+        print(f"block_cpu_minutes = {blocks_cpu:.6g}")
+        print(f"total_cpu_minutes = {cpu_minutes() - started:.6g}")
     except (BenchError, ValueError) as exc:
         print(f"FAILED loop at {args.corner}: {exc}")
         return 1
-
-    figures.update({"cpu_minutes": cpu, "x_first": x_first, "x_last": x_last,
-                    "x_opt": preset["x_opt"],
-                    "band": preset["band"], "vctl_lock_v": preset["vctl"],
-                    "kvco_mhz_per_v": preset["kvco"] / 1e6})
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    for failure in failures:
+        print(f"FAILED loop at {args.corner}: {failure}")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -185,6 +185,24 @@ def period_errors(counts, expected, latency=0, minimum=8):
     return sum(1 for count, modulus in pairs if count != modulus)
 
 
+def edges_per_cycle(ref_edges, edges, period):
+    """Return how many edges fall in (t_ref - period/2, t_ref + period/2] for each reference edge.
+
+    A locked cycle holds exactly one; none or two is a slip.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.ndim != 1 or not np.all(np.isfinite(ref)) or np.any(np.diff(ref) <= 0):
+        raise ValueError("reference edges must be finite and increasing")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be finite and increasing")
+    if not period > 0:
+        raise ValueError(f"period must be positive, not {period!r}")
+    half = 0.5 * period
+    return (np.searchsorted(edges, ref + half, side="right")
+            - np.searchsorted(edges, ref - half, side="right"))
+
+
 def phase_errors(ref_edges, fb_edges):
     """Return t_fb - t_ref (s) for each reference edge; positive when fb is late.
 
@@ -195,8 +213,7 @@ def phase_errors(ref_edges, fb_edges):
     fb = _edges(fb_edges, "fb edges", 1)
     half = 0.5 * float(np.median(np.diff(ref)))
     low = np.searchsorted(fb, ref - half, side="right")
-    high = np.searchsorted(fb, ref + half, side="right")
-    found = high - low
+    found = edges_per_cycle(ref, fb, 2 * half)
     if np.any(found != 1):
         k = int(np.argmax(found != 1))
         raise ValueError(f"reference edge {k} ({ref[k]:g} s) has {found[k]} fb edges within "
@@ -225,6 +242,26 @@ def lock_cycles(errors, counts, expected_counts, tol):
     good = (np.abs(errors) <= tol) & (counts == expected)
     bad = np.nonzero(~good)[0]
     return int(len(good) if len(bad) == 0 else len(good) - 1 - bad[-1])
+
+
+def locked_window(ref_edges, locked, cycles):
+    """Return (t_start, t_stop) of the last `cycles` reference periods, inside the locked span.
+
+    The last `locked` of ref_edges are locked cycles. The window ends on the last edge and
+    starts no earlier than the first locked edge, so it needs locked > cycles; otherwise the
+    figures it would give are not locked figures and it is refused.
+    """
+    ref = _edges(ref_edges, "reference edges", 2)
+    locked = int(locked)
+    cycles = int(cycles)
+    if cycles < 1:
+        raise ValueError(f"a window needs at least one period, not {cycles}")
+    if locked > len(ref):
+        raise ValueError(f"{locked} locked cycles but only {len(ref)} reference edges")
+    if locked <= cycles:
+        raise ValueError(f"{locked} locked cycles, a window of {cycles} periods needs "
+                         f"{cycles + 1} or more")
+    return float(ref[-cycles - 1]), float(ref[-1])
 
 
 def rms(values):

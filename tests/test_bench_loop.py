@@ -15,6 +15,11 @@ EDGE = 20e-12
 TCK = 1e-9
 MODULUS = 10
 DTC_DELAY = 1.5e-9
+FIRST_REF = 25.5e-9
+ENABLE = 20e-9
+STEP = 1.2e-6
+STOP = 2.0e-6
+KVCO = 200e6
 
 
 def square(grid, rises, high):
@@ -27,35 +32,36 @@ def square(grid, rises, high):
     return VDD * np.clip(wave, 0, 1)
 
 
-def write_waves(path, errors, count_slip=None, extra_fbd=None):
+def write_waves(path, errors, count_slip=None, extra_fbd=None, drop_fbd=None, current=-1e-3):
     """Write a loop run whose PFD error at reference edge k is errors[k] (fbd late positive)."""
     cycles = len(errors)
-    ref = 25.5e-9 + np.arange(cycles) * 1e-8
+    ref = FIRST_REF + np.arange(cycles) * 1e-8
 
-    # The divider runs before the first compared reference edge, as in the loop
+    # Run the divider before the first compared reference edge, as in the loop
     fbd = np.concatenate([[ref[0] - 1e-8], ref + np.asarray(errors)])
     if extra_fbd is not None:
         fbd = np.sort(np.append(fbd, extra_fbd))
+    if drop_fbd is not None:
+        fbd = np.delete(fbd, drop_fbd)
     fb = fbd - DTC_DELAY
     ck = np.arange(fb[0] - 3 * TCK, fb[-1] + 3 * TCK, TCK)
-    ck = ck[np.argsort(ck)]
     if count_slip is not None:
-        # one oscillator edge missing inside the chosen fb period
         k = count_slip
         ck = ck[~((ck > fb[k] + 0.3 * TCK) & (ck < fb[k] + 1.3 * TCK))]
     grid = np.unique(np.concatenate([np.linspace(0, ref[-1] + 5e-9, 4000),
                                      *(edges + offset for edges in (ref, fbd, fb, ck)
                                        for offset in (-EDGE, 0, EDGE / 2, EDGE, 3e-10))]))
     grid = grid[grid >= 0]
+    supply = np.full_like(grid, current)
     columns = {
         "v(refclk)": square(grid, ref, 5e-9),
-        "v(xtop.refb)": square(grid, ref + 1e-10, 5e-9),
         "v(fbd)": square(grid, fbd, 2e-9),
         "v(xtop.fb)": square(grid, fb, 2e-9),
         "v(xtop.ck)": square(grid, ck, TCK / 2),
         "v(xtop.vctl)": 0.9 + 1e-4 * np.sin(2 * np.pi * 100e6 * grid),
-        "v(clkout)": np.zeros_like(grid),
-        "i(vdda)": np.full_like(grid, -1e-3),
+        "v(xtop.xlf.zero)": np.full_like(grid, 0.9),
+        "v(en)": VDD * np.clip((grid - ENABLE) / EDGE, 0, 1),
+        "i(vdda)": supply,
     }
     # n = 10 = 1010b at every fb edge
     for bit in range(4):
@@ -67,76 +73,169 @@ def write_waves(path, errors, count_slip=None, extra_fbd=None):
             handle.write(f" {time:.12e} " + " ".join(f"{columns[n][i]:.6e}" for n in names) + "\n")
 
 
-def errors_before_step(settled, before=300e-12, after=30e-12):
-    """Errors per reference cycle, settled from cycle `settled` on, 199 cycles in all."""
+def errors_with_step(settled, before=300e-12, after=30e-12, step_decay=0.8):
+    """Errors per reference cycle, settled from cycle `settled` on, with the step at 1.2 us."""
     errors = np.full(199, after)
     errors[:settled] = before
+    step_edge = int(np.ceil((STEP - FIRST_REF) * 1e8))
+    k = np.arange(199 - step_edge)
+    errors[step_edge:] = after - 250e-12 * step_decay ** k
     return errors
+
+
+def analyse(path):
+    figures, step_errors, state = bench_loop.analyse(path, VDD, KVCO, STEP, STOP)
+    return figures
 
 
 def test_lock_count_from_the_step(tmp_path):
     print("loop analysis: 60 cycles out, then in")
-    write_waves(tmp_path, errors_before_step(60))
-    figures = bench_loop.analyse(tmp_path, VDD, 200e6)
+    write_waves(tmp_path, errors_with_step(60))
+    figures, step_errors, state = bench_loop.analyse(tmp_path, VDD, KVCO, STEP, STOP)
     # reference edges before 1.2 us: 25.5 ns + k * 10 ns < 1.199 us, so k = 0..117
     assert figures["lock_cycles"] == 118 - 60
     assert figures["phase_err_ps"] == pytest.approx(30, abs=0.5)
     assert figures["mean_err_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["start_err_ps"] == pytest.approx(300, abs=0.5)
     assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["slips_after_step"] == 0
+    assert step_errors[0] == pytest.approx(-220e-12, abs=1e-12)
+    assert state["vctl"] == pytest.approx(0.9, abs=1e-4)
 
 
 def test_late_fbd_reads_positive_and_early_negative(tmp_path):
-    write_waves(tmp_path, errors_before_step(0, after=60e-12))
-    assert bench_loop.analyse(tmp_path, VDD, 200e6)["mean_err_ps"] == pytest.approx(60, abs=0.5)
-    write_waves(tmp_path, errors_before_step(0, after=-60e-12))
-    assert bench_loop.analyse(tmp_path, VDD, 200e6)["mean_err_ps"] == pytest.approx(-60, abs=0.5)
+    print("loop analysis: sign of the error")
+    write_waves(tmp_path, errors_with_step(0, after=60e-12))
+    assert analyse(tmp_path)["mean_err_ps"] == pytest.approx(60, abs=0.5)
+    write_waves(tmp_path, errors_with_step(0, after=-60e-12))
+    assert analyse(tmp_path)["mean_err_ps"] == pytest.approx(-60, abs=0.5)
 
 
-def test_error_outside_window_is_not_locked(tmp_path):
-    write_waves(tmp_path, errors_before_step(0, after=150e-12))
-    figures = bench_loop.analyse(tmp_path, VDD, 200e6)
+def test_unlocked_run_gives_no_spur_or_power(tmp_path):
+    print("loop analysis: never within the lock window")
+    write_waves(tmp_path, errors_with_step(0, after=150e-12))
+    figures = analyse(tmp_path)
     assert figures["lock_cycles"] == 0
     assert "phase_err_ps" not in figures
+    assert "ref_spur_dbc" not in figures and "power_mw" not in figures
     assert figures["window_err_ps"] == pytest.approx(150, abs=0.5)
 
 
+def test_short_lock_gives_no_spur_or_power(tmp_path):
+    print("loop analysis: locked for fewer cycles than the spur window")
+    write_waves(tmp_path, errors_with_step(118 - 30))
+    figures = analyse(tmp_path)
+    assert figures["lock_cycles"] == 30
+    assert "ref_spur_dbc" not in figures and "power_mw" not in figures
+
+
+def test_unlocked_bench_exits_non_zero(tmp_path, monkeypatch, capsys):
+    print("loop bench: an unlocked settling run must fail")
+    write_waves(tmp_path, errors_with_step(0, after=150e-12))
+    preset = {"band": 4, "vctl": 0.9, "kvco": KVCO, "x_opt": 0.6, "tunit_ps": 30.0}
+
+    monkeypatch.setattr(bench_loop, "block_benches", lambda *args: dict(preset))
+    monkeypatch.setattr(bench_loop, "build_logic", lambda *args: tmp_path / "none.so")
+    monkeypatch.setattr(bench_loop, "place_start", lambda folder, vdd, p, lib, setup, *rest:
+                        (dict(setup, enable=ENABLE, ref_first=FIRST_REF), FIRST_REF))
+    monkeypatch.setattr(bench_loop, "simulate", lambda *args: "logic: edge=0 x=19661\n")
+    monkeypatch.setattr(bench_loop, "STEP_TIME", STEP)
+    monkeypatch.setattr(bench_loop, "STOP_TIME", STOP)
+    (tmp_path / "settle").mkdir()
+    (tmp_path / "loop_waves.txt").rename(tmp_path / "settle" / "loop_waves.txt")
+    monkeypatch.setattr(sys, "argv", ["bench_loop.py", "--corner", "tt_27C_1v80",
+                                      "--out", str(tmp_path)])
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert bench_loop.main() != 0
+    printed = capsys.readouterr().out
+    assert "lock_cycles = 0" in printed
+    assert "ref_spur_dbc =" not in printed and "power_mw =" not in printed
+    assert "FAILED" in printed
+
+
 def test_unequal_settling_in_both_orders(tmp_path):
-    write_waves(tmp_path, errors_before_step(40))
-    early = bench_loop.analyse(tmp_path, VDD, 200e6)["lock_cycles"]
-    write_waves(tmp_path, errors_before_step(80))
-    late = bench_loop.analyse(tmp_path, VDD, 200e6)["lock_cycles"]
+    write_waves(tmp_path, errors_with_step(40))
+    early = analyse(tmp_path)["lock_cycles"]
+    write_waves(tmp_path, errors_with_step(80))
+    late = analyse(tmp_path)["lock_cycles"]
     assert (early, late) == (78, 38)
 
 
 def test_miscounted_period_breaks_lock(tmp_path):
-    errors = errors_before_step(0)
-    write_waves(tmp_path, errors, count_slip=100)
-    figures = bench_loop.analyse(tmp_path, VDD, 200e6)
+    write_waves(tmp_path, errors_with_step(0), count_slip=100)
+    figures = analyse(tmp_path)
     assert 0 < figures["lock_cycles"] < 118 - 90
 
 
 def test_slipped_cycle_restarts_the_count(tmp_path):
-    errors = errors_before_step(0)
-    write_waves(tmp_path, errors, extra_fbd=[25.5e-9 + 50 * 1e-8 + 3e-9])
-    figures = bench_loop.analyse(tmp_path, VDD, 200e6)
-    assert figures["slipped_cycles"] == 1
+    write_waves(tmp_path, errors_with_step(0), extra_fbd=[FIRST_REF + 50 * 1e-8 + 3e-9])
+    figures = analyse(tmp_path)
+    assert figures["slips_before_step"] == 1
 
     # The extra edge also cuts the next fb period short, so that cycle miscounts too
     assert figures["lock_cycles"] == 118 - 52
 
 
+def test_slip_after_the_step_is_counted(tmp_path):
+    print("loop analysis: one cycle slipped after the step")
+    write_waves(tmp_path, errors_with_step(0), extra_fbd=[FIRST_REF + 140 * 1e-8 + 3e-9])
+    figures = analyse(tmp_path)
+    assert figures["slips_after_step"] == 1
+    assert "step_peak_ps" not in figures
+    assert figures["lock_cycles"] == 118
+
+
+def test_missed_edge_after_the_step_is_counted(tmp_path):
+    write_waves(tmp_path, errors_with_step(0), drop_fbd=[150])
+    assert analyse(tmp_path)["slips_after_step"] == 1
+
+
+def test_slip_just_before_the_step_leaves_no_locked_window(tmp_path):
+    write_waves(tmp_path, errors_with_step(0), extra_fbd=[FIRST_REF + 116 * 1e-8 + 3e-9])
+    figures = analyse(tmp_path)
+    assert figures["slips_before_step"] == 1
+    assert figures["lock_cycles"] == 0
+    assert "ref_spur_dbc" not in figures and "power_mw" not in figures
+
+
+def test_transistor_run_count_and_correction(tmp_path):
+    print("transistor run: error moves from -30 ps toward +30 ps")
+    errors = 30e-12 - 60e-12 * 0.8 ** np.arange(12)
+    write_waves(tmp_path, errors)
+    figures = bench_loop.analyse_transistor(tmp_path, VDD, -30e-12, 30e-12)
+    assert figures["tran_count_errors"] == 0
+    assert figures["tran_correction_sign"] == 1
+    assert figures["tran_err_first_ps"] == pytest.approx(-30, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+
+
+def test_transistor_run_wrong_sign(tmp_path):
+    print("transistor run: error moves away from the settled error")
+    errors = 30e-12 - 60e-12 * 1.1 ** np.arange(12)
+    write_waves(tmp_path, errors)
+    assert bench_loop.analyse_transistor(tmp_path, VDD, -30e-12, 30e-12)[
+        "tran_correction_sign"] == -1
+
+
+def test_transistor_run_miscount(tmp_path):
+    errors = np.full(12, 20e-12)
+    write_waves(tmp_path, errors, count_slip=4)
+    figures = bench_loop.analyse_transistor(tmp_path, VDD, 20e-12, 20e-12)
+    assert figures["tran_count_errors"] == 1
+
+
 def test_missing_waves_fail(tmp_path):
     with pytest.raises((BenchError, ValueError)):
-        bench_loop.analyse(tmp_path, VDD, 200e6)
+        analyse(tmp_path)
 
 
 def test_garbled_waves_fail(tmp_path):
-    write_waves(tmp_path, errors_before_step(10))
+    write_waves(tmp_path, errors_with_step(10))
     text = (tmp_path / "loop_waves.txt").read_text().splitlines()
     text[500] = text[500].replace("e", "x", 3)
     (tmp_path / "loop_waves.txt").write_text("\n".join(text) + "\n")
     with pytest.raises((BenchError, ValueError)):
-        bench_loop.analyse(tmp_path, VDD, 200e6)
+        analyse(tmp_path)
 
 
 def test_read_x_needs_the_logic_report():
@@ -145,12 +244,42 @@ def test_read_x_needs_the_logic_report():
         bench_loop.read_x("no report here\n")
 
 
-def test_slip_just_before_the_step_is_measured(tmp_path):
-    errors = errors_before_step(0)
-    write_waves(tmp_path, errors, extra_fbd=[25.5e-9 + 116 * 1e-8 + 3e-9])
-    figures = bench_loop.analyse(tmp_path, VDD, 200e6)
-    assert figures["slipped_cycles"] == 1
-    assert figures["lock_cycles"] == 0
-    assert "phase_err_ps" not in figures
-    assert figures["ref_spur_dbc"] < 0
-    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+def fake_model(monkeypatch, response, trajectory=None):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import blocks, loop, timedomain
+    monkeypatch.setattr(blocks, "from_figures", lambda figures, corner: object())
+    monkeypatch.setattr(loop, "step_response", lambda *args: list(response))
+    if trajectory is not None:
+        monkeypatch.setattr(timedomain, "x_trajectory", lambda *args: list(trajectory))
+
+
+def test_step_error_against_the_model(monkeypatch):
+    print("model match: a run equal to the model, then 25 ps off in one cycle")
+    model = -250e-12 * 0.8 ** np.arange(40)
+    fake_model(monkeypatch, model)
+    preset = {"band": 4, "icp_table": [7] * 8, "figures": {}}
+    channel = bench_loop.Channel(10, 2 / 3, True)
+    settled = 20e-12
+    assert bench_loop.model_step_error("tt", preset, channel, model + settled,
+                                       settled) == pytest.approx(0, abs=1e-9)
+    shifted = model + settled
+    shifted[7] += 25e-12
+    assert bench_loop.model_step_error("tt", preset, channel, shifted,
+                                       settled) == pytest.approx(10, rel=1e-6)
+    with pytest.raises(BenchError):
+        bench_loop.model_step_error("tt", preset, channel, shifted[:30], settled)
+
+
+def test_x_start_direction_and_rate(monkeypatch):
+    print("x start: x rises from 0.36 toward 0.45 at 1e-5 a cycle")
+    fake_model(monkeypatch, [], trajectory=0.36 + 2e-5 * np.arange(200))
+    log = "".join(f"\nlogic: edge={k} x={round((0.36 + 1e-5 * k) * 32768)} pa=32\n"
+                  for k in range(0, 200, 8))
+    preset = {"x_opt": 0.45, "figures": {}}
+    channel = bench_loop.Channel(10, 2 / 3, True)
+    figures = bench_loop.x_start_figures(log, "tt", preset, channel, 0.36)
+    assert figures["x_toward_opt"] == 1
+    assert figures["x_rate_per_kcycle"] == pytest.approx(0.01, rel=0.02)
+    assert figures["x_rate_model_per_kcycle"] == pytest.approx(0.02, rel=1e-6)
+    preset["x_opt"] = 0.30
+    assert bench_loop.x_start_figures(log, "tt", preset, channel, 0.36)["x_toward_opt"] == -1

@@ -316,3 +316,48 @@ def test_mean_power_refuses_bad_input():
         measure.mean_power_mw(t, np.full(11, -1e-3), 1.8, 0, 2e-9)
     with pytest.raises(ValueError, match="too few"):
         measure.mean_power_mw(t[:1], [-1e-3], 1.8, 0, 1e-9)
+
+
+# Slips and locked windows
+
+def test_edges_per_cycle_counts_slips():
+    ref = 5e-9 + np.arange(6) * 10e-9
+    fb = ref + 40e-12
+    assert list(measure.edges_per_cycle(ref, fb, 10e-9)) == [1] * 6
+    doubled = np.sort(np.append(fb, ref[2] + 3e-9))
+    assert list(measure.edges_per_cycle(ref, doubled, 10e-9)) == [1, 1, 2, 1, 1, 1]
+    assert list(measure.edges_per_cycle(ref, np.delete(fb, 4), 10e-9)) == [1, 1, 1, 1, 0, 1]
+
+
+def test_edges_per_cycle_window_edges():
+    ref = np.array([10e-9, 20e-9])
+    # An edge half a period after the reference belongs to it, half a period before does not
+    assert list(measure.edges_per_cycle(ref, [15e-9], 10e-9)) == [1, 0]
+    assert list(measure.edges_per_cycle(ref, [5e-9], 10e-9)) == [0, 0]
+
+
+def test_edges_per_cycle_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.edges_per_cycle([2e-9, 1e-9], [1e-9], 10e-9)
+    with pytest.raises(ValueError):
+        measure.edges_per_cycle([1e-9, 2e-9], [1e-9, np.nan], 10e-9)
+    with pytest.raises(ValueError):
+        measure.edges_per_cycle([1e-9, 2e-9], [1e-9], 0)
+
+
+def test_locked_window_inside_the_locked_span():
+    ref = np.arange(100) * 10e-9
+    start, stop = measure.locked_window(ref, 60, 40)
+    report("locked_window_start_ns", start * 1e9)
+    assert (start, stop) == (pytest.approx(590e-9), pytest.approx(990e-9))
+    assert start >= ref[-60]
+
+
+def test_locked_window_refuses_unlocked_and_short_spans():
+    ref = np.arange(100) * 10e-9
+    with pytest.raises(ValueError):
+        measure.locked_window(ref, 0, 40)
+    with pytest.raises(ValueError):
+        measure.locked_window(ref, 40, 40)
+    with pytest.raises(ValueError):
+        measure.locked_window(ref, 120, 40)

@@ -1,6 +1,7 @@
-* vco stand-in
-.subckt vco vctl band2 band1 band0 ibias ck ckd vdd vss
-+ params: fstand_center=1.06667e9 kstand=180e6 fstand_step=1.08 vco_edge=30p vco_supply=1.94m
+* oscillator stand-in
+.subckt vco_standin vctl band2 band1 band0 ibias ck ckd vdd vss
++ params: vco_f_lock=1.06667e9 vco_v_lock=0.9 vco_kvco=180e6 vco_band_lock=4 vco_band_ratio=1.08
++ vco_edge=30p vco_current=1.94m
 
 * decode band
 bband band 0 v=4*(0.5+0.5*tanh((v(band2)-(v(vdd)+v(vss))/2)/0.05))
@@ -8,8 +9,9 @@ bband band 0 v=4*(0.5+0.5*tanh((v(band2)-(v(vdd)+v(vss))/2)/0.05))
 + +(0.5+0.5*tanh((v(band0)-(v(vdd)+v(vss))/2)/0.05))
 rband band 0 1meg
 
-* frequency in GHz
-bfreq freq 0 v=max(0.1, (fstand_center*pwr(fstand_step, v(band)-4) + kstand*(v(vctl)-v(vss)-0.9))*1e-9)
+* frequency in GHz, linear about the lock point of the oscillator bench
+bfreq freq 0 v=max(0.1, (vco_f_lock*pwr(vco_band_ratio, v(band)-vco_band_lock)
++ + vco_kvco*(v(vctl)-v(vss)-vco_v_lock))*1e-9)
 rfreq freq 0 1meg
 
 * integrate phase in cycles
@@ -24,11 +26,11 @@ rphase phase 0 1e15
 bck ck vss v=(v(vdd)-v(vss))*(0.5+0.5*tanh(2.2/(6.2832*v(freq)*1e9*vco_edge)*sin(6.2832*v(phase))))
 bckd ckd vss v=(v(vdd)-v(vss))*(0.5+0.5*tanh(2.2/(6.2832*v(freq)*1e9*vco_edge)*sin(6.2832*v(phase))))
 
-* stand for the diode reference
+* load the bias leg
 * The bias current finds the usual diode-like level about 0.7 V below vdd.
 vdiode vdd ibias_ref dc 0.5
 rdiode ibias_ref ibias 20k
 
-* draw the budget current
-isupply vdd vss dc {vco_supply}
-.ends vco
+* draw the measured supply current
+isupply vdd vss dc {vco_current}
+.ends vco_standin
