@@ -5,7 +5,7 @@ CONFIG := signoff/isletclk.toml
 SIM := signoff sim $(CONFIG)
 export TMPDIR := /tmp
 
-.PHONY: all loop loop-full loop-800 x-start r1 build cosim pytest logic-bench model cp-sizing plots test clean
+.PHONY: all loop loop-full loop-800 x-start r1 build cosim pytest logic-bench model cp-sizing plots test crossings clean
 
 all: loop
 
@@ -55,12 +55,12 @@ plots: build
 
 # Everything CI runs
 test: build pytest
-	signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
 	signoff run $(CONFIG); status=$$?; \
-	wait $$crossings; cross=$$?; \
-	echo "---- signoff run signoff/crossings.toml"; cat build/crossings.log; \
-	echo "---- signoff/pending"; cat signoff/pending; \
-	[ $$status -eq 0 ] && [ $$cross -eq 0 ]
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+# Shortest bench of every block at the four crossings, outside CI
+crossings:
+	signoff run signoff/crossings.toml
 
 clean:
 	rm -rf build

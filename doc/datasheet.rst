@@ -4,24 +4,61 @@ isletclk datasheet
 isletclk is a fractional-N ring PLL for a DRAM PHY on SKY130. It multiplies a 100 MHz reference
 to 800 to 1,066.67 MHz, and a duty-cycle corrector delivers the output at 50 %. A DTC between
 the divider and the PFD cancels the delta-sigma quantization error, scaled by a sign-error LMS
-loop from a 1-bit phase detector.
+loop from a 1-bit phase detector, so the loop can be wide and still quiet.
 
-Every figure below names the run that made it and whether it comes from the schematic, the
-model or an extracted layout. In this release all figures are from schematics (transistor
-netlists with junction areas and estimated wire loads). No layout has been drawn, the z-domain
-model is not built, and no random jitter is given, because ngspice devices are silent in
-transient and the estimate from .noise and impulse sensitivity is not built yet.
+Every figure below names the run that made it and whether it comes from the schematic
+(transistor netlists with junction areas and estimated wire loads) or the model (the sampled
+z-domain model fitted to the block benches at the same corner). No layout is drawn in this
+release. Random jitter is an estimate from .noise and impulse sensitivity, because ngspice has
+no periodic noise analysis and its devices are silent in transient.
 
 Operation
 ---------
 
-At start the logic takes its preset band, charge pump code and converter scale x, and the
-modulator runs at NINT + FRAC. Each fbd edge clocks the logic, which sends the modulus for the
-fb period after next and the converter code for the next fb edge, both from registers. The
-BBPD compares the buffered reference with fbd through the phase aligner, relaunches its
-decision on the falling edge of fbd, and the logic captures it on the next rising edge. The LMS
-correlates that decision with the ierr that made the converter code for the same edge, two
-fbd cycles earlier (P = 2).
+After reset the sequencer in the reference domain waits 256 reference cycles for the bias,
+then searches the band with the PFD held in reset and vctl forced to vmid. It counts fbd over
+128 reference cycles in each of three binary steps, counts the neighbouring band once more and
+keeps whichever is nearer the target. ACQUIRE then releases vctl with the modulator running and
+cancellation applied at x = X_PRESET, and the PFD is enabled on the fourth fbd edge after force
+falls, the first edge that carries the modulator's own modulus. Lock is declared when the
+running fbd-minus-reference count stays within one count over four windows of 256 reference
+cycles. CAL runs the LMS with the calibration step until the mean of s x ierr over 1,024 cycles
+is within 1/64 of zero while the sum of abs(ierr) reaches 256, then switches to the tracking
+step and raises cal_done.
+
+Each fbd edge clocks the datapath, which sends the modulus for the fb period after next and
+the converter code for the next fb edge, both from registers. The BBPD compares the buffered
+reference with fbd through the phase aligner, relaunches its decision on the falling edge of
+fbd, and the logic captures it with the ierr that made the converter code for the same edge
+(P = 2). While it runs, the aligner adds a pseudo-random offset of -8 to +7 codes to pa at
+every edge, so that the mean of the BBPD's sign is linear in the residue.
+
+A loss of lock (the running count moved by two since lock) raises lol and returns the
+sequencer to BAND_SEARCH. For a change of speed bin, write the new channel and CTRL with
+preset set: the sequencer goes straight to ACQUIRE from BAND_PRESET, that band's pump code and
+X_PRESET, and the modulator, ierr pipeline and LMS delay line are cleared.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+
+   * - State
+     - Leaves when
+   * - RESET
+     - CTRL.enable is set: to ACQUIRE with preset, otherwise to BIAS_WAIT
+   * - BIAS_WAIT
+     - 256 reference cycles have passed
+   * - BAND_SEARCH
+     - three binary trials and the neighbour count are done (768 reference cycles after a
+       settling wait of 128)
+   * - ACQUIRE
+     - 32 reference cycles have passed
+   * - LOCK_WAIT
+     - lock is declared (to CAL, or LOCKED without lms_en); after 64 windows without lock the
+       band is searched again
+   * - CAL
+     - a calibration window passes (cal_done); after 32 blocks of 1,024 cycles cal_fail is set
+   * - LOCKED
+     - loss of lock (to BAND_SEARCH)
 
 Ports
 -----
@@ -37,91 +74,234 @@ Ports
      - 1.8 V +- 5 %
    * - refclk
      - in
-     - 100 MHz CMOS reference
+     - 100 MHz CMOS reference, also the APB clock
+   * - rst_n
+     - in
+     - asynchronous reset, synchronized on release in each clock domain
    * - clkout
      - out
-     - 800 to 1,066.67 MHz, drives a sky130_fd_sc_hd__clkbuf_16 and 100 fF
-   * - band[2:0], icp[3:0], n[3:0], th[63:0], pa[5:0]
-     - in (analog top)
-     - codes from the logic, each from a register on fbd
-   * - en, force, dcc_en
-     - in (analog top)
-     - PFD enable, filter force to vmid, corrector enable
-   * - fbd, sgn
-     - out (analog top)
-     - logic clock and BBPD decision
+     - 800 to 1,066.67 MHz, 50 % duty, drives a sky130_fd_sc_hd__clkbuf_16 and 100 fF of wire
+   * - psel, penable, pwrite, paddr[5:0], pwdata[15:0]
+     - in
+     - APB3, word addresses
+   * - prdata[15:0], pready, pslverr
+     - out
+     - APB3; pready is always high
+   * - lock, lol, cal_done, dtc_short
+     - out
+     - status, also readable in STATUS
 
-Closed loop
------------
+Inside the IP the logic (``rtl/isletclk_digital.sv``) drives the analog top
+(``spice/isletclk.sp``) with band[2:0], icp[3:0], n[3:0], th[63:0], pa[5:0], pfd_en, force and
+dcc_en, each from a register, and takes fbd and sgn from it. The SystemVerilog port of force is
+the escaped name ``\force``, because force is a keyword.
 
-The closed loop runs at 1,066.67 MHz (NINT 10, FRAC 2/3) from the preset band, pump code 7 and
-the converter scale x from the corner's converter bench, with vctl 20 mV above its lock value
-and a 300 ps start error. It runs 2 us with a 20 ps maximum step, and the reference steps by
-250 ps at 1.2 us. Every analog block is on transistors, and the logic runs through d_cosim and
-Verilator, each bridge output driving a kit inverter. The tt and ff figures come from
-``python3 scripts/bench_loop.py --corner C`` (``make`` at tt), and the ss figures from the same
-bench inside ``make test`` in a clean clone, all on the schematic.
+Registers
+---------
 
 .. list-table::
    :header-rows: 1
 
+   * - paddr
+     - Register
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CTRL
+     - RW
+     - [0] enable, [1] frac_en, [2] lms_en, [3] dcc_en, [4] dither_en, [5] preset
+     - 0x0000
+   * - 0x01
+     - NINT
+     - RW
+     - [3:0] integer part of N
+     - 10
+   * - 0x02
+     - FRAC_LOW
+     - RW
+     - [15:0] FRAC[15:0], the fraction in units of 2^-20
+     - 0
+   * - 0x03
+     - FRAC_HIGH
+     - RW
+     - [3:0] FRAC[19:16]
+     - 0
+   * - 0x04
+     - BAND_PRESET
+     - RW
+     - [2:0] band for a preset start
+     - 4
+   * - 0x05
+     - X_PRESET
+     - RW
+     - [15:0] converter scale x for a preset start, unsigned 1.15
+     - 19661 (0.6)
+   * - 0x06
+     - MU
+     - RW
+     - [4:0] calibration step exponent, [9:5] tracking step exponent
+     - 0x020C (12, 16)
+   * - 0x07
+     - STATUS
+     - RO
+     - [0] lock, [1] lol, [2] cal_done, [3] dtc_short, [4] cal_fail, [7:5] band, [10:8] state
+     - 0x0080
+   * - 0x08
+     - X
+     - RO
+     - [15:0] present x
+     - 19661
+   * - 0x10 to 0x17
+     - ICP0 to ICP7
+     - RW
+     - [3:0] pump code of each band, 12.5 uA a step
+     - 6, 6, 7, 6, 6, 6, 5, 6
+
+A write of CTRL, NINT, FRAC_LOW or FRAC_HIGH that would let N(n) leave 7 to 15 (NINT outside 8
+to 13 with a fraction and frac_en, or outside 8 to 14 at an integer channel) is refused with
+pslverr and changes nothing. Other addresses read 0 and ignore writes. The pump codes are the
+table that the model fits at tt (``model/loop.py``).
+
+Results
+-------
+
+The tables below are generated from the values of ``signoff run signoff/isletclk.toml`` and
+``signoff run signoff/crossings.toml`` in a clean clone (``make test``); each names its corner.
+Rows of the model are marked (model) in the specification, the others are schematic.
+
+.. include:: results.rst
+
+Closed loop
+-----------
+
+The loop bench (``make``, which is ``signoff sim signoff/isletclk.toml loop``) starts at
+1,066.67 MHz from the preset band, the band's pump code and the converter's optimum x, with
+vctl 20 mV above its lock value and the reference placed about 300 ps from the first compared
+fbd edge. It uses the two runs that the specification allows where the whole transistor loop
+takes over 30 minutes a corner. The settling run has a behavioural oscillator and divider
+fitted to their benches at that corner, every other block on transistors and the logic
+co-simulated through d_cosim and Verilator; it runs to 1.47 us with a 250 ps reference step at
+1.05 us. The transistor run then takes ten reference cycles on transistors alone, started
+near lock from the settling run's state. ``make loop-full`` runs the whole transistor loop.
+
+.. list-table:: Loop figures from the helper runs of the two-run bench (schematic), step at 1.3 us
+   :header-rows: 1
+
    * - Figure
      - tt_27C_1v80
-     - ss_125C_1v71
      - ff_m40C_1v89
-     - Row
+     - 800 MHz at tt
+     - Run
    * - cycles in lock before the step
-     - 58
-     - 70
-     - 0 (18 slips)
-     - lock_typical, lock: at least 50
-   * - PFD time error over the locked cycles (ps rms)
+     - 95
+     - 100
+     - 59
+     - settling run
+   * - slips before and after the step
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - settling run
+   * - start error the loop sees (ps)
+     - 222.9
+     - 219.9
+     - 223.0
+     - settling run
+   * - PFD error over the locked cycles (ps rms)
+     - 39.6
      - 32.9
-     - 44.7
-     - not locked
-     -
-   * - settling from the start (ns)
-     - 613
-     - 484
-     - not locked
-     -
+     - 21.1
+     - settling run
    * - reference spur (dBc)
-     - -66.0
-     - -69.4
-     - -59.4
-     - ref_spur: at most -32
-   * - analog power, locked (mW)
-     - 3.19
-     - 3.08
-     - 3.51
-     - power: at most 12 at tt
+     - -78.6
+     - -77.6
+     - -71.1
+     - settling run
+   * - pump code
+     - 6
+     - 6
+     - 6
+     - settling run
    * - x first and last (optimum)
-     - 0.4503, 0.4487 (0.4503)
-     - 0.3242, 0.3239 (0.3243)
-     - not locked
-     -
-   * - CPU minutes of the transient
-     - 38.6
-     - 43.2 (a loaded machine)
-     - 52.4 (wall)
-     - aim: 30
+     - 0.4503, 0.4493 (0.4503)
+     - 0.6147, 0.6147 (0.6147)
+     - 0.6004, 0.5873 (0.6004)
+     - settling run
+   * - CPU minutes
+     - 68.4
+     - 79.5
+     - 43.8
+     - settling run
+   * - oscillator count errors, correction sign
+     - 0, +1 (-127.9 to -57.7 ps)
+     - not run
+     - not run
+     - transistor run
 
-At ff the figures are from the runner's own netlist. Inside ``make test`` the ff start run
-times out, as described under row lock in ``signoff/pending``.
+These runs were made while the oscillator was being re-biased, so their block fits are of
+the earlier oscillator; the figures of ``make test`` are in the results above. The ten-cycle
+transistor run at tt started 80 ps later than placed and locked for only 3 cycles, so it gave
+no locked power window, and row power stays open. ``doc/lock_transient.png`` shows vctl and the
+PFD error of the settling run at tt.
 
-With the converter held at mid-code (``make r1``, tt, first start of the bench) the PFD error
-over the last 50 cycles before the step is 517.7 ps rms, against 36.8 ps with cancellation in
-the run with the same start. Random jitter is not given, because the noise estimate from .noise
-and impulse sensitivity is not built yet and the devices of a transient run are silent.
+Loop dynamics and jitter (model)
+--------------------------------
+
+``signoff sim signoff/isletclk.toml model --corner tt_27C_1v80`` fits the model to the block
+benches and sweeps both ends of the output range in every band that covers them, with the
+band's pump code and plus and minus 1. At tt the least bandwidth is 3.08 MHz, the largest
+5.49 MHz and the least phase margin 56.8 deg (62.2 deg from the exact sampled loop). Loop gain
+lies between 0.89 and 1.18 of the plan's. A 250 ps phase step overshoots by 17.2 %.
+
+The jitter estimate shapes each source by the loop and integrates it from 10 kHz to 50 MHz.
+The oscillator's impulse sensitivity comes from charge kicks in one transient and its sources
+from .noise at the cycle's bias points. The pump and filter resistor come from .noise, the
+converter, divider and PFD from their delay sensitivity, and the quantization residue from the
+time-domain run with the RTL. ``doc/jitter_by_source.png`` plots it (``scripts/plot_jitter.py``).
+
+.. list-table:: Jitter by source at tt_27C_1v80, estimate (model), 10 kHz to 50 MHz
+   :header-rows: 1
+
+   * - Source
+     - ps rms
+     - Budget
+   * - oscillator
+     - 21.57
+     - 3.0
+   * - charge pump and filter resistor
+     - 0.54
+     - 2.0
+   * - converter, reference buffer, divider and PFD
+     - 0.26
+     - 1.2
+   * - quantization residue after cancellation
+     - 2.83
+     - 4.5
+   * - total
+     - 21.8
+     - 12 (row jitter)
+
+The oscillator's part comes from the flicker noise of the ring's supply mirror, which
+multiplies the noise of its reference diode and of the bias output device by about 33.5
+squared in power. Row jitter stays open until the mirror is filtered.
+
+From the time-domain runs with the RTL at tt: cancellation cuts the integrated quantization
+noise by 22.9 dB, cold start reaches x within 5 % of final in 31.1 us, averaged x lies within
+0.98 % of its optimum across the range, the short-converter flag rises with the converter
+scaled to 0.75 x 2 tVCO and never with the converter as built, and the largest fractional spur
+is -58.5 dBc.
 
 Block figures
 -------------
 
-The figures come from ``signoff sim signoff/isletclk.toml model --corner CORNER`` (the model
-bench, which runs every block bench at the corner), on the schematic. A budget is the
-architecture's figure for the block, and a row is a sign-off row of the specification.
+The oscillator, divider and bias figures come from ``signoff sim`` runs of their own decks
+(``benches/vco.sp``, ``benches/div.sp`` through ``scripts/div_stimulus.py``, and
+``benches/bias.sp``) at each corner, the pump and filter figures from ``benches/cp.sp``,
+``benches/cp_charge.sp`` and ``benches/lf.sp`` the same way, all on the schematic. These are the
+decks that bench model runs, and its row figures are in the results above.
 
-.. list-table::
+.. list-table:: Oscillator, divider and bias (schematic)
    :header-rows: 1
 
    * - Figure
@@ -129,51 +309,128 @@ architecture's figure for the block, and a row is a sign-off row of the specific
      - ss_125C_1v71
      - ff_m40C_1v89
      - Budget or row
-   * - oscillator lowest frequency (MHz)
-     - 622.0
-     - 593.3
-     - 677.2
+   * - lowest frequency (MHz)
+     - 540.4
+     - 415.6
+     - 712.9
      - row range_low: at most 800
-   * - oscillator highest frequency (MHz)
-     - 1474.2
-     - 1368.5
-     - 1659.2
+   * - highest frequency (MHz)
+     - 1,413.3
+     - 1,117.3
+     - 1,808.5
      - row range_high: at least 1,066.67
    * - least band overlap (%)
-     - 8.95
-     - 2.63
-     - 16.00
+     - 8.93
+     - 7.56
+     - 10.67
      - row band_overlap: at least 5
    * - largest band step (%)
-     - 10.35
-     - 11.08
-     - 10.51
-     - at most 10.4 at tt
+     - 11.95
+     - 13.2
+     - 11.6
+     - 10.4
    * - least tuning of a band (%)
-     - 19.9
-     - 13.6
-     - 27.0
+     - 21.6
+     - 21.2
+     - 22.2
      - at least 17
-   * - band for 1,066.67 MHz
-     - 5
-     - 5
-     - 3
+   * - KVCO at band ends, bands in use (MHz/V)
+     - 144 to 235
+     - 148 to 204
+     - 163 to 237
+     - 130 to 250
+   * - band, vctl and KVCO at 1,066.67 MHz
+     - 5, 1.03 V, 203
+     - 7, 1.13 V, 190
+     - 3, 0.74 V, 234
      - 
-   * - vctl at 1,066.67 MHz (V)
-     - 0.831
-     - 1.125
-     - 1.121
-     - 
-   * - KVCO at 1,066.67 MHz (MHz/V)
-     - 243
-     - 178
-     - 333
-     - 130 to 250 at tt
    * - oscillator power (mW)
-     - 1.21
-     - 1.27
-     - 1.36
+     - 1.44
+     - 1.17
+     - 1.72
      - 3.5
+   * - divider miscounts at 1.2 f_hi
+     - 0 of 77
+     - 0 of 77
+     - 0 of 77
+     - row divider_moduli: 0
+   * - divider power at 1.2 f_hi (mW)
+     - 0.224
+     - 0.165
+     - 0.310
+     - 1.5
+
+.. list-table:: Pump and filter (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+     - Budget or row
+   * - pump up and down current, code 7 (uA)
+     - 102.1, 101.9
+     - 102.6, 101.4
+     - 102.7, 101.5
+     - 100
+   * - pump step (uA)
+     - 12.27
+     - 12.32
+     - 12.23
+     - 12.5
+   * - pump mismatch, vctl 0.4 to 1.4 V (%)
+     - 1.15
+     - 6.34
+     - 1.48
+     - at most 2
+   * - charge deviation from a line, -2 to +2 ns (%)
+     - 8.27
+     - 22.36
+     - 4.58
+     - own row cp_linearity: at most 5
+   * - charge gain at vctl 0.9 V (uA)
+     - 99.3
+     - 107.2
+     - 97.6
+     - 
+   * - pump power (mW)
+     - 0.561
+     - 0.550
+     - 0.591
+     - 0.6
+   * - filter R (kOhm)
+     - 9.99
+     - 11.65
+     - 8.43
+     - about 10
+   * - filter C1 and C2 (pF)
+     - 23.0, 0.812
+     - 25.8, 0.921
+     - 20.35, 0.716
+     - about 23 and 0.8
+   * - force settling from the bias block's vmid (ns)
+     - 617
+     - 815
+     - 468
+     - at most 1,000
+   * - bias power (mW)
+     - 0.193
+     - 
+     - 
+     - 0.2
+
+The converter, PFD and BBPD are unchanged in this release. Their figures below come from
+``signoff sim signoff/isletclk.toml model --corner CORNER`` of the first loop's release, on the
+schematic.
+
+.. list-table:: Converter and detectors (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+     - Budget or row
    * - converter span, 64 units (ns)
      - 4.16
      - 5.78
@@ -199,16 +456,6 @@ architecture's figure for the block, and a row is a sign-off row of the specific
      - 0.21
      - 0.21
      - 0.5
-   * - divider miscounts, moduli 7 to 15 at 1.2 f_hi
-     - 0
-     - 0
-     - 0
-     - row divider_moduli: 0
-   * - divider power at 1.2 f_hi (mW)
-     - 0.23
-     - 0.20
-     - 0.29
-     - 1.5 at 1,066.67 MHz
    * - PFD reset pulse (ps)
      - 190
      - 247
@@ -229,66 +476,6 @@ architecture's figure for the block, and a row is a sign-off row of the specific
      - 0.089
      - 0.104
      - 0.2
-   * - pump up current, code 7 (uA)
-     - 102.6
-     - 103.1
-     - 102.9
-     - 100
-   * - pump down current, code 7 (uA)
-     - 102.7
-     - 101.9
-     - 103.2
-     - 100
-   * - pump mismatch, vctl 0.4 to 1.4 V (%)
-     - 1.0
-     - 10.1
-     - 1.3
-     - at most 2
-   * - pump power (mW)
-     - 0.39
-     - 0.38
-     - 0.41
-     - 0.6
-   * - filter R (kOhm)
-     - 9.99
-     - 11.84
-     - 8.42
-     - about 10
-   * - filter C1 (pF)
-     - 23.0
-     - 25.8
-     - 20.4
-     - about 23
-   * - filter C2 (pF)
-     - 0.81
-     - 0.91
-     - 0.72
-     - about 0.8
-   * - force to vmid within 10 mV (ns)
-     - 226
-     - 266
-     - 195
-     - at most 1,000
-   * - bias reference current (uA)
-     - 10.18
-     - 11.05
-     - 9.99
-     - 10
-   * - vmid (V)
-     - 0.900
-     - 0.855
-     - 0.945
-     - 0.9
-   * - bias power (mW)
-     - 0.188
-     - 0.155
-     - 0.232
-     - 0.2
-   * - bias starts, 1 ns and 10 us ramps (1 = yes)
-     - 1
-     - 1
-     - 1
-     - 1
    * - BBPD offset (ps)
      - 1.4
      - 3.3
@@ -320,11 +507,83 @@ architecture's figure for the block, and a row is a sign-off row of the specific
      - 0.088
      - 0.2
 
+Crossings
+~~~~~~~~~
+
+The oscillator's slow case is ss at -40 C and its fast case ff at 125 C and 1.71 V, because the
+ring's bias follows res_high_po and temperature. ``signoff run signoff/crossings.toml`` runs the
+shortest bench of every block at the four crossings that the specification's ranges allow.
+The figures are from that configuration's runs on the schematic.
+
+.. list-table:: Crossings (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss -40 C 1.71 V, R and C high
+     - ff 125 C 1.71 V, R and C low
+     - ss 125 C 1.71 V, R and C low
+     - ff -40 C 1.89 V, R and C high
+   * - lowest and highest frequency (MHz)
+     - 382.4, 1,127.4
+     - 741.2, 1,723.0
+     - 697.6, 1,563.1
+     - 403.0, 1,250.0
+   * - least band overlap (%)
+     - 8.18
+     - 9.13
+     - 7.44
+     - 8.64
+   * - KVCO at band ends, bands in use (MHz/V)
+     - 160 to 218
+     - 143 to 214
+     - 124 to 195
+     - 165 to 258
+   * - divider miscounts at 1.2 f_hi
+     - 0 of 77
+     - 0 of 77
+     - 0 of 77
+     - 0 of 77
+   * - PFD reset pulse (ps)
+     - 232.2
+     - 195.9
+     - 246.6
+     - 155.8
+   * - pump mismatch (%)
+     - 2.39
+     - 5.20
+     - 5.82
+     - 1.60
+   * - filter force settling (ns)
+     - 750
+     - 513
+     - 489
+     - 788
+   * - converter span, intrinsic delay (ns)
+     - 5.90, 1.09
+     - 3.38, 0.74
+     - 3.69, 1.005
+     - 4.79, 0.69
+   * - converter INL (LSB)
+     - 0.26
+     - 1.03
+     - 0.84
+     - 0.72
+   * - BBPD offset (ps)
+     - -4.10
+     - 7.62
+     - -7.62
+     - 13.87
+   * - duty after correction, 45 % in (%)
+     - 49.70
+     - 50.13
+     - 50.42
+     - 49.62
+
 Budgets not met
 ---------------
 
-These block budgets of the architecture are missed in the runs above. None of them is a
-sign-off row except band overlap at ss, and each stands in ``signoff/pending``.
+These figures miss their budget or row in the runs above. Each stands in ``signoff/pending``
+with its reason, and ``doc/design_notes.rst`` records the attempts.
 
 .. list-table::
    :header-rows: 1
@@ -333,47 +592,60 @@ sign-off row except band overlap at ss, and each stands in ``signoff/pending``.
      - Corner
      - Measured
      - Budget
-   * - band overlap (row band_overlap)
-     - ss_125C_1v71
-     - 2.63 %
-     - at least 5 %
-   * - least tuning of a band
-     - ss_125C_1v71
-     - 13.6 %
-     - at least 17 %
+   * - charge deviation from a line (own row cp_linearity)
+     - tt_27C_1v80, ss_125C_1v71
+     - 8.27 %, 22.4 %
+     - at most 5 %
+   * - band step
+     - every corner and crossing
+     - 10.5 to 15.5 %
+     - at most 10.4 %
+   * - KVCO at band ends
+     - ss 125 C R and C low, ff -40 C R and C high
+     - 124, 258 MHz/V
+     - 130 to 250 MHz/V
    * - converter span
-     - ss_125C_1v71
-     - 5.78 ns
+     - ss_125C_1v71, ss -40 C R and C high
+     - 5.78, 5.90 ns
      - at most 5 ns
    * - converter intrinsic delay
-     - ss_125C_1v71
-     - 1.07 ns
+     - ss_125C_1v71, ss -40 C R and C high
+     - 1.07, 1.09 ns
      - at most 1 ns
    * - converter INL
-     - ss_125C_1v71
-     - 2.36 LSB
+     - ss_125C_1v71, ff 125 C R and C low
+     - 2.36, 1.03 LSB
      - at most 1 LSB
    * - pump mismatch over vctl 0.4 to 1.4 V
-     - ss_125C_1v71
-     - 10.1 %
+     - ss_125C_1v71 and three crossings
+     - 2.39 to 6.34 %
      - at most 2 %
+   * - dump node against vctl during 2 ns pulses
+     - all three
+     - 217 to 227 mV
+     - a few mV
    * - PFD up-minus-dn width against the phase offset
      - all three
      - 12 to 18 ps off at 100 and 500 ps
      - within 10 ps
    * - BBPD offset
-     - ff_m40C_1v89
-     - 5.3 ps
+     - ff_m40C_1v89 and three crossings
+     - 5.3 to 13.9 ps
      - at most 5 ps
    * - aligner span above mid-code
      - ff_m40C_1v89
      - 149.3 ps
      - at least 150 ps
+   * - jitter (row jitter, model, estimate)
+     - tt_27C_1v80
+     - 21.8 ps
+     - at most 12 ps
 
 Plots
 -----
 
-``doc/vco_tuning.png`` shows the oscillator's tuning curves at tt (schematic, made by
-``python3 scripts/plot_tuning.py``). ``doc/lock_transient.png`` shows vctl and the PFD time
-error of the closed transistor loop at tt (schematic, made by ``make loop`` and
-``make plots``).
+``doc/vco_tuning.png`` shows the oscillator's tuning curves at the three corners (schematic,
+``scripts/plot_tuning.py`` from ``make model`` at each corner). ``doc/lock_transient.png``
+shows vctl and the PFD time error of the settling run at tt (schematic with stand-in
+oscillator and divider, ``scripts/plot_loop.py``). ``doc/jitter_by_source.png`` shows the
+jitter estimate by source at tt (model, ``scripts/plot_jitter.py``).

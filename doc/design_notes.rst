@@ -104,11 +104,39 @@ Operating point at ff
    end and the 40 ns start run timed out after an hour. The start run is now limited to 15
    minutes, and row lock stays open at ff until the operating point converges there.
 
+Ring with no initial state
+   The ring has no defined state at the operating point, so ck sat mid-rail, and the ring and
+   the TSPC divider together defeated gmin and source stepping at ff. Either block alone
+   converged. Note that op ignores .ic, which hid the cause in the first probes. Transistor
+   runs of the loop now set ``.ic v(xtop.xvco.a1)=0.6*vdd v(xtop.xvco.b1)=0``, which puts ck
+   low, and the ff start then converges with true gmin stepping.
+
+Two co-simulated models in one run
+   A second d_cosim model in the same run (Verilator beside Verilator, or beside Icarus) stopped
+   ngspice with "Duplicate value 1 in cm_irreversible()" and exit -11. The divider stand-in of
+   the settling run is therefore behavioural, and the logic is the only co-simulated model.
+
+Enable pulse at time zero
+   The bridged codes read 0 until the logic's first evaluation, so every code, the detector's
+   enable among them, pulses for about 300 ps at time zero. The loop analysis ignores enable
+   edges before the logic's reset is released.
+
+Start placed 80 ps late
+   The reference is placed from a short start run, but the start run and the main run differ
+   in reference phase and so in how the logic evolves, and the first compared edge came about
+   77 ps later than placed (223 ps against 300 ps in the settling run, -128 ps against -50 ps
+   in the transistor run). The printed start_err_ps is the error the loop sees. The ten-cycle
+   transistor run locked only 3 cycles from -128 ps, too few for a locked power window.
+
 Loop run time
-   The 2 us transistor loop takes about 35 to 40 CPU minutes at one corner, more than the
-   30 minutes aimed at. The next release moves the corners to the two-run form of the
-   specification (a settling run with behavioural oscillator and divider fitted to their
-   benches, and ten reference cycles on transistors alone).
+   The 2 us transistor loop took 35 to 40 CPU minutes at one corner on the first blocks. With
+   the digital top in the loop and the repaired pump, the two-run form of the specification
+   takes about 70 to 80 CPU minutes a corner: 13 for the block benches, 68 to 80 for the
+   settling run with behavioural oscillator and divider, and 17 for ten reference cycles on
+   transistors. The stand-ins save only about 27 %, because device evaluation of the pump,
+   PFD, converter, BBPD, corrector and the 81 kit inverters takes about three quarters of the
+   time, and 28 % of the time points are rejected. The settling run now carries its phase
+   step at 1.05 us and stops at 1.47 us. The loop's run time stays open.
 
 Oscillator and bias
 -------------------
@@ -141,6 +169,46 @@ Band overlap at ss
 vmid at ss
    A 12 kOhm / 12 kOhm divider took 1.16 us to bring 24 pF to 99 % at ss. It is now
    10 kOhm / 10 kOhm.
+
+Oscillator current followed R and temperature
+   The beta multiplier's copy for the ring ranged from 6.5 to 18.1 uA over the corners and the
+   crossings, because it goes as 1/R squared and rises 60 % from cold to hot. The ring's
+   current now comes from a Vgs/R loop with a small share of the core current, which gives
+   10.5 to 16.0 uA and falls 16 % from cold to hot. The loop's output device needs about 0.2 V
+   across it, which a standard PMOS diode could not leave at ss and -40 C (1.28 V drop), so
+   the oscillator's mirror is now low-threshold.
+
+Flat tuning below 0.6 V
+   The low-threshold steering pair's tail fell into triode at low vctl, which left 10 MHz/V in
+   band 0. A native pair referenced to vdd/2 replaced it, and band 0 at tt now gives 128 MHz/V
+   at 0.4 to 0.5 V and 117 MHz/V at 1.3 to 1.4 V.
+
+Tuning fell at hot, low-R corners
+   The ring's fixed current drooped as its supply node rose towards 1.4 V. A wider mirror of
+   2 um length and xhigh_po degeneration, whose negative temperature coefficient offsets it,
+   keep each band's tuning at 18.3 % or more everywhere. KVCO still reaches 124 and
+   258 MHz/V at two crossings, because the ring current follows R to the power -1.2 while the
+   steering follows 1/R of its degeneration.
+
+Ring lost its edges at ff, hot
+   With low-threshold ring NMOS, vring fell to 1.01 V at vctl 0.4 V and bands 4 to 7 gave no
+   edges. The ring NMOS are standard threshold again, and the level shifter's inputs are
+   low-threshold.
+
+Oscillator control lag
+   A 10 mV vctl step lifted the steering reference by 1 mV, and that node, a few pF on a 10 uA
+   diode, took about 35 ns to recover, so the frequency followed vctl with a 37 ns lag and the
+   phase margin at tt was 27.7 deg in the model. The pair's other gate now has its own
+   reference, and 80 % of a step follows at once with the rest in 9.9 ns.
+
+Oscillator noise from the supply mirror
+   The ring's supply mirror multiplies the noise of its reference diode and of the bias
+   output device by about 33.5 squared in power, and its flicker noise gives 21.6 ps of the
+   21.8 ps jitter estimate at tt. A filtered mirror gate or a lower mirror ratio is next.
+
+Bench window too short
+   A 20 ns window could not hold 10 edges below 500 MHz, so the oscillator bench measures over
+   30 ns.
 
 Detector, pump and filter
 -------------------------
@@ -183,6 +251,31 @@ Pump headroom at ss
 Force settling
    One force gate on vctl took 1,027 ns at ss, because C1 charges through R. A second gate on
    the node between R and C1 brings it to 195 to 266 ns.
+
+Buffer bias shared with the pump
+   The dump-node buffer's tails and folding sources hung on the pump's ibias and vbn. The tail
+   of the pair that is off sits in triode, so its gate follows its source as vctl moves, and
+   each 2 ns pulse moved ibias by about 5 mV, which shifted the pump current by about 9 % for
+   the 100 ns that the line takes to settle. This was the kick of 30 to 45 mV per PFD event
+   that the loop showed. The buffer now has its own bias diodes, its cascode gates take their
+   bias through 100 kOhm and 0.2 pF, its tails are 50 uA and vbuf carries 4 pF. The charge
+   bench's deviation at vctl 0.9 V fell from 8.7 to 3.8 % at tt and from 9.6 to 6.3 % at ss.
+
+Up compliance with ripple
+   At vctl 1.2 V, repeated 2 ns up pulses carry vctl to about 1.5 V on C2, beyond the up
+   stack's headroom (the static 2 % edge is 1.42 V at ss and 1.55 V at tt), and the up charge
+   falls 13 % at tt and 30 % at ss. Three attempts at the cascode bias gave 22.4, 17.0 and
+   14.7 % at ss, the last two by unbalancing code 15. A steering switch that acts as the
+   cascode is next. It changes the load on the PFD's outputs.
+
+Stop time on a source edge
+   The charge bench stopped with "timestep too small" on every second run when its stop time
+   fell on a source edge. It now stops at 70.75 ns, clear of every edge.
+
+Filter settling from the bias block
+   With vmid from the bias block instead of an ideal source through 2 kOhm, force settling is
+   617 ns at tt and 815 ns at ss, against 226 and 266 ns before, still within the 1 us that
+   vmid is given.
 
 Divider
 -------
@@ -317,6 +410,33 @@ Bench handover and pytest
    between runs, so the harness waits 1 ns before it drives. The cocotb runner calls sys.exit
    on the first failed case when it runs under pytest, which lost the verdicts, so the bench
    runner clears PYTEST_CURRENT_TEST and reads the verdicts itself.
+
+Model
+-----
+
+Overshoot of the linear loop
+   The first loop's review compared the transistor overshoot with about 4 % for a linear loop
+   with the block figures. The sampled model with those same figures gives 13.6 %, and an
+   event-by-event run of pump and filter gives 13.6 % too. With the present blocks at tt the
+   model gives 17.2 %.
+
+KVCO from band averages
+   The oscillator's gain was taken as a band's mean slope, 205 MHz/V, against 248 MHz/V at
+   1,066.67 MHz. The oscillator bench prints the gain at both ends of each band, and the model
+   fits its tuning law to them.
+
+A kick that stayed on
+   An ngspice pulse of zero width stays on, so the first impulse-sensitivity bench applied a DC
+   current instead of a kick. The kick now has a width.
+
+Phase margins that wrapped
+   Negative phase margins wrapped to about 356 deg. The loop phase is unwrapped before the
+   margin is read.
+
+Residue weighted by the loop
+   Weighting the closed-loop quantization residue by the loop's gain squared was
+   ill-conditioned at low offsets, so the jitter estimate takes the residue from the
+   time-domain run with the RTL.
 
 Stand-ins
 ---------

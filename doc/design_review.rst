@@ -28,14 +28,15 @@ Findings on the plan
        below the uncancelled one, and a planted fault with the wrong pipeline depth. Transistor
        loop at tt, last 50 cycles before the phase step: 36.8 ps rms with cancellation
        (``make``) against 517.7 ps with the converter held at mid-code (``make r1``), both with
-       the first start of the loop bench. The model's cut over 10,000 cycles is owed.
+       the first start of the loop bench. The model's cut over 10,000 cycles at each corner is row cancellation (22.9 dB at tt, model).
    * - R2
      - serious
      - Bandwidth read as the open-loop crossover puts the closed-loop -3 dB point near
        8.75 MHz with the earlier filter.
      - Bandwidth is the -3 dB point of the sampled closed loop. R 10 kOhm, C1 23 pF, C2 0.8 pF.
-     - Not built yet: the model's loop function against a closed-form second-order loop, and
-       the band-end sweep with ICP code +-1 (rows bandwidth_min, bandwidth_max, phase_margin).
+     - ``tests/test_model_loop.py`` checks the model's loop against a second-order loop whose
+       -3 dB point is known, and bench model sweeps every band end with the code and plus and
+       minus 1 at each corner (rows bandwidth_min, bandwidth_max, phase_margin).
    * - R3
      - serious
      - Band overlap of 4.7 % at tt, uneven steps from a binary capacitor bank, and a top band
@@ -43,43 +44,46 @@ Findings on the plan
      - Band code decoded to seven sized capacitors, geometric steps of at most 10.4 %, each band
        tuning at least 17 %, ring current from the beta multiplier.
      - Oscillator bench (``benches/vco.sp``) in bench model at all three corners (rows
-       range_low, range_high, band_overlap). Overlap is 2.5 % at ss and stays pending. The
-       crossing runs are owed.
+       range_low, range_high, band_overlap), and ``signoff/crossings.toml`` at the four
+       crossings. Least overlap is 7.4 % over all seven.
    * - R4
      - serious
      - At an integer channel ierr is zero, so x never moves and calibration ends at once.
      - The modulator adds r(n) - r(n-1) at FRAC = 0, and calibration ends on the mean of s ierr
        while the sum of abs(ierr) is large.
-     - Dither and the calibration monitor are in the logic, and the testbench runs 800 MHz
-       from 0.5 and 1.5 times the optimum and the sgn-stuck-high case (row logic_calfail). The
-       model at 800 MHz at each corner is owed.
+     - Logic bench cases at 800 MHz from 0.5 and 1.5 times the optimum and with sgn stuck
+       high (rows logic_bench, logic_calfail), and the model's x runs at 800 MHz at each
+       corner (row x_tracking).
    * - R5
      - serious
      - A halved unit still spans two oscillator periods at ss, so the short-converter flag
        never rises.
      - The flag rises when filtered x exceeds 1 + 1/32 or D clips in more than 1 of 1,024
        cycles.
-     - The flag is in the logic with a testbench case. Rows short_flag and false_flag need the
-       model and are owed.
+     - Logic bench case, and the model's runs at each corner with the converter scaled and as
+       built (rows short_flag, false_flag).
    * - R6
      - serious
      - The pump stays active during band search and pulls vctl toward the target through the
        force gate, so the search can pick a band that cannot lock.
      - The PFD is held in reset while force is high, and vmid can charge the filter.
-     - The PFD bench checks that en low holds both outputs low. The band-search bench at ss
-       is owed with the sequencer.
+     - The PFD bench checks that en low holds both outputs low, and the sequencer holds pfd_en
+       low while force is high (reset test). A band-search bench on transistors at ss is
+       owed.
    * - R7
      - serious
      - A binary search by comparison can end on a band whose top is below the target.
      - After the search the neighbouring band is counted once more and the nearer one kept.
-     - Owed with the band search (model cold starts every 5 MHz at each corner).
+     - Logic bench cold starts at 800, 825, 850, 933.33 and 1,066.67 MHz check the chosen band.
+       Cold starts every 5 MHz at each corner are owed.
    * - R8
      - serious
      - 31 aligner steps sized at ss leave a span of only +-81 ps at ff.
      - A 6-bit binary-weighted aligner, tPA at most 10 ps at ss and a span of at least +-150 ps
        at ff.
      - BBPD bench (``benches/bbpd.sp``) in bench model at all three corners, which measures
-       the aligner's step and span. The crossing runs are owed.
+       the aligner's step and span, and the BBPD bench at the crossings in
+       ``signoff/crossings.toml``.
    * - R9
      - serious
      - Codes clocked by fbd with no timing budget let the divider read a half-changed modulus
@@ -93,20 +97,23 @@ Findings on the plan
      - minor
      - NINT of 14 or 15 with a fraction asks for moduli the divider cannot reach.
      - Such writes are refused with pslverr.
-     - Owed with the APB registers.
+     - Logic bench case writing NINT = 14 with a fraction, 15, 7 and 0: each gets pslverr and
+       changes no register.
    * - R11
      - minor
      - The budget gave the EF1 residue 1.5 ps where it leaves 4.3 to 5.0 ps at ss.
      - Budget raised to 4.5 ps and the total to 6 ps.
-     - Owed with the model's jitter by source (row jitter).
+     - The model's jitter by source at each corner (row jitter, ``doc/jitter_by_source.png``).
+       The quantization part is 2.8 ps at tt (model, estimate).
    * - R12
      - serious
      - A 3 us transistor loop was estimated at 10 to 70 minutes a corner with no fallback.
      - A 2 us run with the phase step inside it, CPU minutes recorded, and the two-run form
        where a corner takes over 30 minutes.
      - Loop bench (``scripts/bench_loop.py``) prints its CPU minutes at each corner: 38.6 at
-       tt, 24.2 at ss (first start) alone on the machine. That is over 30 minutes at tt, so
-       the two-run form of the specification is planned for the next release.
+       tt, 24.2 at ss (first start) alone on the machine. The loop bench now uses the
+       specification's two-run form, which still takes 70 to 80 CPU minutes a corner (case
+       L10).
 
 Cases from the second review
 ----------------------------
@@ -129,8 +136,9 @@ A second review of the plan, by reading only, found three more cases. Each held 
      - The lock detector keeps the running difference of fbd and reference counts across
        windows, grants lock only while it stays within one count over four windows, and raises
        lol when it has moved by two since lock.
-     - Not built yet: the lock detector comes with the sequencer, and this case stands in
-       ``signoff/pending``.
+     - Logic bench cases "lock while slipping" (the plant runs 0.3 % slow with its pump cut
+       after lock, lol within 916 reference cycles, and lock is not granted again) and "lock
+       held" (no lol over 10 windows), under row logic_bench.
    * - S2
      - serious
      - The logic can capture sgn one cycle early or late at different corners, and one cycle of
@@ -161,10 +169,113 @@ Found while closing the loop
      - Failing case
      - Fix
      - Test or run
-   * - L1
+   * - C1
      - serious
      - The PFD's reset detector watched each flop's clock-gated stage, so an fbd edge after refb
        had fallen left both flops set and the pump stopped during acquisition.
      - An AOI gate on the held outputs and the enable, with a slow release.
      - PFD bench case with each input late (own row pfd_late_edge, at every corner), and the
        original circuit as a planted fault.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed after it landed, by reading its netlists, benches and
+waveforms, running it at two more channels, and running the shortest block benches at the
+four crossings. Figures below are from the schematic unless they say model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - serious
+     - Spur and power were printed whatever the lock count, so ref_spur could pass at a corner
+       that never locked.
+     - Spur and power come only from a window inside the locked span. Otherwise the loop
+       bench prints no value and exits non-zero.
+     - ``tests/test_bench_loop.py`` (an unlocked run must fail) and the loop bench at every
+       corner (rows ref_spur, power).
+   * - L2
+     - serious
+     - The pump's dump-node buffer shared the pump's bias, so every PFD event kicked vctl by
+       30 to 45 mV and the PFD error overshot a 250 ps step by 60 to 76 %.
+     - The buffer has bias diodes of its own, filtered cascode gates, 50 uA tails and 4 pF on
+       vbuf. Its remaining miss at high vctl is the up stack's compliance against C2 ripple.
+     - Charge bench ``benches/cp_charge.sp`` in bench model at every corner (own row
+       cp_linearity): the landed pump gave 9.87, 24.67 and 9.07 % at tt, ss and ff, the
+       repaired one 8.27, 22.4 and 4.58 % against 5 %, pending. Row model_match in the loop
+       bench.
+   * - L3
+     - serious
+     - The ring's current followed res_high_po and temperature, so the crossings missed the
+       range, the overlap and the divider.
+     - A Vgs/R bias for the ring, a native steering pair, and bands re-spanned for the spread
+       measured at the crossings.
+     - ``signoff/crossings.toml``, whose corners are the four crossings (rows range_low,
+       range_high, band_overlap and divider_moduli met at all four), and bench model at the
+       three corners.
+   * - L4
+     - serious
+     - The project built its own corner header and included the corner files a second time,
+       so ``make`` and sign-off composed different decks.
+     - Every deck runs on the header and netlist that sign-off writes, and every make target
+       calls ``signoff sim``.
+     - ``tests/test_spice_run.py`` (the runner refuses to run without sign-off's files), and
+       ``make`` giving the figures of ``signoff sim``.
+   * - L5
+     - serious
+     - One pump code served every band and corner.
+     - ICP0 to ICP7 registers, reset to the table that the model fits at tt (6, 6, 7, 6, 6,
+       6, 5, 6). The loop and the model take the code of the chosen band.
+     - Model sweep of every band end with the code and plus and minus 1 (rows bandwidth_min,
+       bandwidth_max, phase_margin). The loop bench prints icp_code.
+   * - L6
+     - serious
+     - x started at its optimum, and the logic held N at NINT for its first edges, so the start
+       error was not the one stated.
+     - The PFD is enabled 4 fbd edges after force falls, once the modulator's first modulus
+       has reached the divider. The loop bench prints the start error that the loop sees.
+     - Reset test (pfd_en on the fourth edge), loop bench start_err_ps, and ``make x-start``
+       (not yet run to the end).
+   * - L7
+     - moderate
+     - Slips after the phase step were not counted.
+     - slips_after_step is printed and held by an own row.
+     - ``tests/test_bench_loop.py`` (a slipped step) and row slips_after_step.
+   * - L8
+     - moderate
+     - The tuning curve was flat below about 0.6 V, and KVCO at 1,066.67 MHz spanned 178 to
+       333 MHz/V over the corners.
+     - A native steering pair referenced to vdd/2.
+     - Oscillator bench gain at both ends of each band: 144 to 237 MHz/V at the three corners,
+       124 to 258 MHz/V at the crossings (pending).
+   * - L9
+     - moderate
+     - The filter bench fed vmid from an ideal source.
+     - vmid comes from the bias block.
+     - Filter bench in bench model and at the crossings: 617 ns at tt, 815 ns at ss.
+   * - L10
+     - moderate
+     - A loop corner took 33 to 52 CPU minutes.
+     - The two-run form of the specification in the loop bench.
+     - Loop bench CPU minutes. The two runs still take 70 to 80 CPU minutes a corner, so this
+       stays open (``signoff/pending``).
+   * - L11
+     - moderate
+     - At 800 MHz the locked loop showed PFD-error spikes of 80 to 100 ps every 10 to 20
+       cycles.
+     - The pump's bias kick of L2 is removed.
+     - Settling run at 800 MHz with the repaired pump: 59 locked cycles, peaks of 55.5 ps and
+       no spike. ``make loop-800`` on transistors is owed.
+   * - L12
+     - minor
+     - Stray files and unused imports.
+     - bsim4v5.out, mk/logic.mk and the orphan smoke deck removed, the pump sizing table wired
+       to ``make cp-sizing``, scipy dropped, matplotlib installed by CI.
+     - A fresh clone runs ``make test``.
