@@ -52,6 +52,7 @@ logic-bench:
 plots: build
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_loop.py --run build/make/loop_tt_27C_1v80
+	$(PYTHON) scripts/plot_jitter.py build/make/model_tt_27C_1v80
 
 # Everything CI runs
 test: build pytest

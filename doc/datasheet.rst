@@ -166,11 +166,158 @@ table that the model fits at tt (``model/loop.py``).
 Results
 -------
 
-The tables below are generated from the values of ``signoff run signoff/isletclk.toml`` and
-``signoff run signoff/crossings.toml`` in a clean clone (``make test``); each names its corner.
-Rows of the model are marked (model) in the specification, the others are schematic.
+The figures come from ``make test`` in a clean clone (``signoff run signoff/isletclk.toml``),
+on the schematic or from the model as the last column says. Loop figures come from the
+settling run, whose oscillator and divider are stand-ins, or from the ten-cycle transistor
+run, as marked. Each missed row stands in ``signoff/pending``.
 
-.. include:: results.rst
+.. list-table:: Sign-off rows
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+     - From
+   * - range_low (MHz)
+     - at most 800
+     - 540.4
+     - 415.6
+     - 712.9
+     - schematic
+   * - range_high (MHz)
+     - at least 1,066.67
+     - 1,413.3
+     - 1,117.3
+     - 1,808.5
+     - schematic
+   * - band_overlap (%)
+     - at least 5
+     - 8.93
+     - 7.56
+     - 10.67
+     - schematic
+   * - dtc_span (ns)
+     - at least 2.6 at ff
+     - 4.16
+     - 5.78
+     - 3.05
+     - schematic
+   * - divider_moduli (miscounts)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - duty (%), 45 % in
+     - 48 to 52
+     - 49.91
+     - 50.49
+     - 49.59
+     - schematic
+   * - duty_mismatch (%), 20 samples
+     - 48 to 52
+     - 49.60 to 50.25
+     - 50.07 to 50.92
+     - 49.41 to 49.84
+     - schematic
+   * - lock_typical, lock (cycles before the step)
+     - at least 50
+     - running
+     - running
+     - running
+     - loop, settling run
+   * - ref_spur (dBc)
+     - at most -32
+     - running
+     - running
+     - running
+     - loop, settling run
+   * - power (mW), tt
+     - at most 12
+     - not given
+     - 
+     - 
+     - loop, transistor run (3 locked cycles)
+   * - model_match (%)
+     - at most 20
+     - running
+     - running
+     - running
+     - loop, settling run against the model
+   * - bandwidth_min (MHz)
+     - at least 3
+     - 3.08
+     - 3.16
+     - 2.86
+     - model
+   * - bandwidth_max (MHz)
+     - at most 8
+     - 5.49
+     - 7.11
+     - 5.41
+     - model
+   * - phase_margin (deg)
+     - at least 50
+     - 56.8
+     - 51.7
+     - 53.7
+     - model
+   * - jitter (ps), estimate
+     - at most 12
+     - 21.7
+     - 17.5
+     - 26.2
+     - model
+   * - cancellation (dB)
+     - at least 15
+     - 22.8
+     - 20.4
+     - 25.5
+     - model
+   * - lock_time (us)
+     - at most 100
+     - 31.1
+     - 48.0
+     - 34.2
+     - model
+   * - x_tracking (%)
+     - at most 5
+     - 1.13
+     - 3.73
+     - 1.24
+     - model
+   * - short_flag, false_flag
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - model
+   * - frac_spur (dBc), stretch
+     - at most -38
+     - -58.2
+     - -54.6
+     - -61.6
+     - model
+   * - cp_linearity (%), own row
+     - at most 5
+     - 8.27
+     - 22.4
+     - 4.58
+     - schematic
+   * - pfd_late_edge, own row
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+   * - sgn_launch (ns), own row
+     - at most 2
+     - 0.27
+     - 0.36
+     - 0.21
+     - schematic
 
 Closed loop
 -----------
@@ -180,10 +327,13 @@ The loop bench (``make``, which is ``signoff sim signoff/isletclk.toml loop``) s
 vctl 20 mV above its lock value and the reference placed about 300 ps from the first compared
 fbd edge. It uses the two runs that the specification allows where the whole transistor loop
 takes over 30 minutes a corner. The settling run has a behavioural oscillator and divider
-fitted to their benches at that corner, every other block on transistors and the logic
-co-simulated through d_cosim and Verilator; it runs to 1.47 us with a 250 ps reference step at
-1.05 us. The transistor run then takes ten reference cycles on transistors alone, started
-near lock from the settling run's state. ``make loop-full`` runs the whole transistor loop.
+fitted to their benches at that corner, every other block in the loop on transistors and the
+logic co-simulated through d_cosim and Verilator. It runs to 1.47 us with a 250 ps reference
+step at 1.05 us. The duty-cycle corrector, which lies outside the loop behind the oscillator
+stand-in, is left out of the settling run with its 3 fF input load kept on ckd. The transistor
+run takes ten reference cycles on transistors alone, corrector included, started at the lock
+point that the block benches give, and runs beside the settling run. ``make loop-full`` runs
+the whole transistor loop.
 
 .. list-table:: Loop figures from the helper runs of the two-run bench (schematic), step at 1.3 us
    :header-rows: 1
@@ -248,7 +398,7 @@ PFD error of the settling run at tt.
 Loop dynamics and jitter (model)
 --------------------------------
 
-``signoff sim signoff/isletclk.toml model --corner tt_27C_1v80`` fits the model to the block
+``make model`` (``signoff sim signoff/isletclk.toml model``) fits the model to the block
 benches and sweeps both ends of the output range in every band that covers them, with the
 band's pump code and plus and minus 1. At tt the least bandwidth is 3.08 MHz, the largest
 5.49 MHz and the least phase margin 56.8 deg (62.2 deg from the exact sampled loop). Loop gain
@@ -286,11 +436,11 @@ The oscillator's part comes from the flicker noise of the ring's supply mirror, 
 multiplies the noise of its reference diode and of the bias output device by about 33.5
 squared in power. Row jitter stays open until the mirror is filtered.
 
-From the time-domain runs with the RTL at tt: cancellation cuts the integrated quantization
-noise by 22.9 dB, cold start reaches x within 5 % of final in 31.1 us, averaged x lies within
-0.98 % of its optimum across the range, the short-converter flag rises with the converter
-scaled to 0.75 x 2 tVCO and never with the converter as built, and the largest fractional spur
-is -58.5 dBc.
+From the time-domain runs with the RTL in ``make test`` at tt: cancellation cuts the
+integrated quantization noise by 22.8 dB, cold start reaches x within 5 % of final in 31.1 us,
+averaged x lies within 1.13 % of its optimum across the range, the short-converter flag rises
+with the converter scaled to 0.75 x 2 tVCO and never with the converter as built, and the
+largest fractional spur is -58.2 dBc. The other corners are in the results above.
 
 Block figures
 -------------

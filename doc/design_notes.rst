@@ -204,7 +204,11 @@ Oscillator control lag
 Oscillator noise from the supply mirror
    The ring's supply mirror multiplies the noise of its reference diode and of the bias
    output device by about 33.5 squared in power, and its flicker noise gives 21.6 ps of the
-   21.8 ps jitter estimate at tt. A filtered mirror gate or a lower mirror ratio is next.
+   21.8 ps jitter estimate at tt. Three estimates are recorded against the 12 ps of row jitter:
+   73.9 ps with the mirror's noise taken as unfiltered and the closed-loop residue weighted by
+   the loop, 18.6 ps on the earlier oscillator with the mirror's shared gate modelled, and
+   21.8 ps on the re-biased oscillator (17.5 ps at ss, 26.2 ps at ff). A filtered mirror gate or
+   a lower mirror ratio is next.
 
 Bench window too short
    A 20 ns window could not hold 10 edges below 500 MHz, so the oscillator bench measures over

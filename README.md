@@ -9,52 +9,52 @@ and still quiet.
 
 ```
 refclk ─► PFD (refbuf) ───────────────────────► PFD core ─ up/dn ─► CP ─► LF ─ vctl ─► VCO ─┬─► DCC ─► clkout
-             │ refb                      ▲ fbd                     ▲ icp     ▲ force  ▲ band │
-             └─► BBPD ◄─ aligner ◄─ fbd  │                         │         │        │      │ ck
-                   │ sgn      ▲ pa       │                         │         │        │      ▼
-   LOGIC (fbd domain) ────────┴──────────┼─────────────────────────┴─────────┴────────┘    DIV 2/3 chain
+             │ refb                      ▲ fbd      ▲ pfd_en       ▲ icp     ▲ force  ▲ band │
+             └─► BBPD ◄─ aligner ◄─ fbd  │          │              │         │        │      │ ck
+                   │ sgn      ▲ pa       │          │              │         │        │      ▼
+ apb ──► LOGIC (refclk and fbd) ─────────┼──────────┴──────────────┴─────────┴────────┘    DIV 2/3 chain
+     sequencer, band search, lock        │                                                     │
      MASH 1-1 ─ n ───────────────────────┼──────────────────────────────────────────────────► │
      LMS, EF1 ─ th[63:0] ─────► DTC ─────┘ fbd                                       fb ◄──────┘
 ```
 
 ## Results
 
-All figures are from schematics (transistor netlists with junction areas and estimated wire
-loads) unless a row says model. "Model bench" is `signoff sim signoff/isletclk.toml model
---corner C`, and "loop" is `python3 scripts/bench_loop.py --corner C` (what `make` runs at tt),
-with the ss loop figures taken from the same bench inside `make test` in a clean clone.
-Random jitter is not given: it needs the noise estimate from .noise and impulse sensitivity,
-which is not built yet.
+Figures from `make test` in a clean clone (`signoff run signoff/isletclk.toml`), on the
+schematic or from the model as the last column says. Loop figures come from the settling
+run (oscillator and divider as stand-ins) or the ten-cycle transistor run, as marked.
+A figure in bold misses its row and stands in `signoff/pending`.
 
-| Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Run |
+| Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
-| range_low (MHz) | ≤ 800 | 622.0 | 593.3 | 677.2 | model bench |
-| range_high (MHz) | ≥ 1,066.67 | 1,474.2 | 1,368.5 | 1,659.2 | model bench |
-| band_overlap (%) | ≥ 5 | 8.95 | **2.63, pending** | 16.0 | model bench |
-| dtc_span (ns) | ≥ 2.6 at ff | 4.16 | 5.78 | 3.05 | model bench |
-| divider_moduli (miscounts) | 0 | 0 | 0 | 0 | model bench, 77 periods at 1.2 f_hi |
-| duty (%), 45 % in | 48 to 52 | 49.91 | 50.49 | 49.59 | `signoff sim ... dcc` |
-| duty_mismatch (%), 20 samples | 48 to 52 | 49.60 to 50.25 | 50.07 to 50.92 | 49.41 to 49.84 | `signoff sim ... dcc --samples 20` |
-| lock_typical (cycles in lock before the step) | ≥ 50 at tt | 58 | | | loop |
-| lock (cycles in lock before the step) | ≥ 50 | 58 | 70 | **0, pending** | loop |
-| ref_spur (dBc) | ≤ −32 | −66.0 | −69.4 | −59.4 | loop |
-| power (mW, analog blocks, locked) | ≤ 12 at tt | 3.19 | | | loop |
-| model_match | ≤ 20 % | pending | pending | pending | z-domain model not built |
-| bandwidth, phase margin, jitter, cancellation, lock time, x tracking, flags | see limits | pending | pending | pending | z-domain model not built |
-| logic_bench, logic_calfail, logic_reset | 0, 1, 0 | 0, 1, 0 | | | `make logic-bench` (Icarus) |
-| flow_route, slack, power_logic | see limits | pending | | | logic flow not built |
+| range_low (MHz) | at most 800 | 540.4 | 415.6 | 712.9 | schematic |
+| range_high (MHz) | at least 1,066.67 | 1,413.3 | 1,117.3 | 1,808.5 | schematic |
+| band_overlap (%) | at least 5 | 8.93 | 7.56 | 10.67 | schematic |
+| dtc_span (ns) | at least 2.6 at ff | 4.16 | 5.78 | 3.05 | schematic |
+| divider_moduli (miscounts) | 0 | 0 | 0 | 0 | schematic |
+| duty (%), 45 % in | 48 to 52 | 49.91 | 50.49 | 49.59 | schematic |
+| duty_mismatch (%), 20 samples | 48 to 52 | 49.60 to 50.25 | 50.07 to 50.92 | 49.41 to 49.84 | schematic |
+| lock_typical, lock (cycles before the step) | at least 50 | running | running | running | loop, settling run |
+| ref_spur (dBc) | at most -32 | running | running | running | loop, settling run |
+| power (mW), tt | at most 12 | **not given** |  |  | loop, transistor run (3 locked cycles) |
+| model_match (%) | at most 20 | running | running | running | loop, settling run against the model |
+| bandwidth_min (MHz) | at least 3 | 3.08 | 3.16 | **2.86** | model |
+| bandwidth_max (MHz) | at most 8 | 5.49 | 7.11 | 5.41 | model |
+| phase_margin (deg) | at least 50 | 56.8 | 51.7 | 53.7 | model |
+| jitter (ps), estimate | at most 12 | **21.7** | **17.5** | **26.2** | model |
+| cancellation (dB) | at least 15 | 22.8 | 20.4 | 25.5 | model |
+| lock_time (us) | at most 100 | 31.1 | 48.0 | 34.2 | model |
+| x_tracking (%) | at most 5 | 1.13 | 3.73 | 1.24 | model |
+| short_flag, false_flag | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
+| frac_spur (dBc), stretch | at most -38 | -58.2 | -54.6 | -61.6 | model |
+| cp_linearity (%), own row | at most 5 | **8.27** | **22.4** | 4.58 | schematic |
+| pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
+| sgn_launch (ns), own row | at most 2 | 0.27 | 0.36 | 0.21 | schematic |
 
-At tt the loop locks 613 ns after the start, with a PFD time error of 32.9 ps rms over the
-locked cycles. With the converter held at mid-code (`make r1`) the error over the last 50
-cycles before the step is 517.7 ps rms against 36.8 ps with cancellation, both in the first
-start of the loop bench. One loop corner takes 25 to 40 CPU minutes. At ff the loop does not
-lock: its operating point fails, and ngspice's fallback either drops the initial conditions or,
-with the netlist that signoff composes, never ends (see `signoff/pending`).
-
-The project adds two rows of its own: pfd_late_edge (the PFD clears when one input arrives after
-the other has fallen) and sgn_launch (sgn settles within 2 ns of the falling fbd edge). Both
-are met at every corner in the model bench. Every open item, with its reason, is in
-`signoff/pending`, which `make test` prints.
+The full tables, with the block figures and the crossings, are in `doc/datasheet.rst`. Random
+jitter is an estimate from .noise and impulse sensitivity (model), because ngspice has no
+periodic noise analysis and its devices are silent in transient. Every open item, with its
+figure and reason, is in `signoff/pending`, which `make test` prints.
 
 ## Quick start
 
@@ -64,28 +64,49 @@ sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGN
 that every failing item is listed in `signoff/pending`.
 
 ```
-make          # the closed transistor loop at the typical corner
-make test     # builds everything, runs the tests, then signoff run on each configuration
+make          # the locked loop at the typical corner (signoff sim ... loop)
+make test     # builds everything, runs the tests, then signoff run on signoff/isletclk.toml
 ```
 
-`make model CORNER=ss_125C_1v71` runs the block benches at one corner, `make plots` redraws the
-figures in `doc/`, and `make r1` runs the loop with the converter held at mid-code for
-comparison. `make test` takes about an hour on an 8-core machine, most of it in the closed loop,
-which runs at each of the three corners.
+Other targets, each through `signoff sim` at `CORNER` (default `tt_27C_1v80`):
 
-`.ci/run` installs the Python packages that the tests import (numpy, scipy, pytest) and the
-Debian packages make, rsync and patch, then calls `make test`. ngspice 45 with d_cosim,
-Verilator, Icarus Verilog, the PDK and `signoff` are expected on the machine as it comes.
+| Target | Runs |
+|---|---|
+| `make model` | every block bench, the z-domain model, the jitter estimate and the model's runs with the RTL |
+| `make loop-full` | the whole transistor loop, without stand-ins |
+| `make loop-800` | the loop at 800 MHz (NINT 8, dither) |
+| `make x-start` | the loop from 0.8 times the optimum x, against the model's run from the same x |
+| `make r1` | the loop with the converter held at mid-code |
+| `make crossings` | `signoff run signoff/crossings.toml`, the shortest bench of every block at the four crossings |
+| `make logic-bench` | the cocotb bench around the model and the reset test, under Icarus |
+| `make plots` | the PNG plots in `doc/` |
+
+`make crossings` is run outside CI, as the specification asks of the crossing runs, and takes
+about 35 minutes on two cores. `.ci/run` installs the Python packages that the tests and plots
+import (numpy, pytest, matplotlib, cocotb) and the Debian packages make, rsync and patch, then
+calls `make test`. ngspice, Verilator, Icarus Verilog, the PDK and `signoff` are expected on
+the machine as it comes. `make test` takes more than the 45 minutes aimed at, most of it in the
+loop bench (see `loop_run_time` in `signoff/pending`).
+
+## Using the IP
+
+Program NINT and FRAC (20 bits over FRAC_LOW and FRAC_HIGH), then set CTRL.enable with
+frac_en, lms_en, dcc_en and dither_en. The sequencer waits for the bias, searches the band,
+acquires, locks and calibrates, and raises lock and then cal_done. To change speed bin, write
+the new channel and CTRL with preset set, and the loop restarts from BAND_PRESET and X_PRESET
+without a band search. Writes that would take the divider outside 7 to 15 are refused with
+pslverr. The register map and the start-up sequence are in `doc/datasheet.rst`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit per block, and the analog top `isletclk.sp` |
-| `benches/` | one ngspice testbench per block, and the loop deck; `benches/standin/` holds behavioural stand-ins used while closing the loop |
-| `rtl/`, `tb/` | the logic in SystemVerilog, its self-checking testbench and reset test |
-| `scripts/` | the bench runner, the command benches and the measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | one ngspice testbench per block, the noise and kick benches, and the loop deck; `benches/standin/` holds the oscillator and divider stand-ins of the settling run |
+| `rtl/`, `tb/` | the logic in SystemVerilog, its cocotb bench around the model and its reset test |
+| `model/` | the z-domain model, the plant that the RTL runs against, and the jitter estimate |
+| `scripts/` | the bench runner, the command benches, the measurements and the plots |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
 
 ## Corners
@@ -93,3 +114,5 @@ Verilator, Icarus Verilog, the PDK and `signoff` are expected on the machine as 
 Every bench runs on the header and netlist that `signoff` writes for the corner, through
 `scripts/spice_run.py`, which refuses to run without them. The make targets call
 `signoff sim`, so `make` and `make test` compose the same decks and give the same figures.
+The oscillator's slow and fast cases are crossings (ss at −40 °C, ff at 125 °C and 1.71 V),
+because its bias follows res_high_po and temperature. `signoff/crossings.toml` holds them.
