@@ -224,28 +224,40 @@ run, as marked. Each missed row stands in ``signoff/pending``.
      - schematic
    * - lock_typical, lock (cycles before the step)
      - at least 50
-     - running
-     - running
-     - running
-     - loop, settling run
+     - 0
+     - 0
+     - 0
+     - loop, settling run of commit 2ef5e05, start misplaced (see below)
+   * - start error the loop saw (ps)
+     - 300 aimed
+     - 1,156
+     - -1,650
+     - -1,565
+     - loop, settling run of commit 2ef5e05
    * - ref_spur (dBc)
      - at most -32
-     - running
-     - running
-     - running
-     - loop, settling run
+     - not given
+     - not given
+     - not given
+     - loop, no locked window
    * - power (mW), tt
      - at most 12
      - not given
      - 
      - 
      - loop, transistor run (3 locked cycles)
+   * - transistor run: count errors, correction sign
+     - 0, +1
+     - 0, +1
+     - 0, +1
+     - 0, +1
+     - loop, transistor run
    * - model_match (%)
      - at most 20
-     - running
-     - running
-     - running
-     - loop, settling run against the model
+     - not given
+     - not given
+     - not given
+     - loop, no locked settling run
    * - bandwidth_min (MHz)
      - at least 3
      - 3.08

@@ -128,6 +128,20 @@ Start placed 80 ps late
    in the transistor run). The printed start_err_ps is the error the loop sees. The ten-cycle
    transistor run locked only 3 cycles from -128 ps, too few for a locked power window.
 
+Start placed a whole edge off
+   In the clean-clone run of ``make test`` at commit 2ef5e05 the settling runs never locked:
+   the first compared edge came 1,156 ps late at tt and 1,650 and 1,565 ps early at ss and ff,
+   against the 300 ps aimed at. The start run places the reference from the first compared
+   fbd edge, but the main run then moves the reference by about 2 ns, and the sequencer runs
+   on refclk, so the modulator's first modulus reached the divider one fbd edge later or
+   earlier and the tenth fbd edge moved by one oscillator period (88.54 ns in the start run,
+   89.49 ns in the main run at tt). The start run is now repeated with the reference where it
+   was placed until the edge holds still within 20 ps, at most four times. Start runs at tt by
+   hand reproduced the failed edge with the failed placement (108.46 ns) and held within 15 ps
+   at the next placement. The whole loop was not run again with the fix before the release.
+   Note that pfd_en itself moves with the reference phase (99.03 ns against 99.96 ns), so
+   the preset start is not independent of refclk as the logic's start-up was meant to be.
+
 Loop run time
    The 2 us transistor loop took 35 to 40 CPU minutes at one corner on the first blocks. With
    the digital top in the loop and the repaired pump, the two-run form of the specification

@@ -44,6 +44,8 @@ DECK = ROOT / "benches" / "loop.sp"
 STANDIN = ROOT / "benches" / "standin"
 BUILD_COSIM = ROOT / "scripts" / "build_cosim.sh"
 PRERUN_TIMEOUT = 1800
+PLACEMENT_RUNS = 4
+PLACEMENT_TOL = 20e-12
 LOOP_TIMEOUT = 5400
 
 LANDED_ICP = [7] * 8
@@ -316,25 +318,34 @@ def place_start(folder, vdd, preset, library, run_setup, settling, start_error, 
     The logic raises pfd_en once its modulator runs. The first fbd edge after that is the
     first compared edge, and the reference is placed start_error ahead of it.
     """
+    # Repeat the start run with the reference where it was placed, until the edge holds still
+    # The sequencer runs on refclk, so moving the reference can move the modulator's start by
+    # a whole fbd edge, which put the first compared edge 1.1 to 1.7 ns off at every corner.
     stop = RESET_RELEASE + 12 / FREF
-    setup = dict(run_setup, stop=stop, ref_first=RESET_FALL + 3e-9)
-    simulate(folder, vdd, preset, library, setup, settling, f"start of the {label}",
-             PRERUN_TIMEOUT)
-    t, wave = measure.load_wrdata(folder / "loop_waves.txt", ["v(fbd)", "v(en)"])
-    enable = detector_enable(t, wave, vdd)
-    if len(enable) != 1:
-        raise BenchError(f"{label}: pfd_en rose {len(enable)} times in the start run, "
-                         "expected once")
-    edges = rising(t, wave["v(fbd)"], vdd)
-    edges = edges[edges > enable[0] + 1e-9]
-    if len(edges) == 0:
-        raise BenchError(f"{label}: no fbd edge after pfd_en in the start run")
-    compared = float(edges[0])
-    first = compared - start_error
-    first -= math.floor((first - RESET_FALL - 1e-9) * FREF) / FREF
-    stage(f"{label}: pfd_en at {enable[0] * 1e9:.1f} ns, first compared fbd edge at "
-          f"{compared * 1e9:.2f} ns")
-    return dict(run_setup, ref_first=first), compared
+    ref_first = RESET_FALL + 3e-9
+    for attempt in range(1, PLACEMENT_RUNS + 1):
+        setup = dict(run_setup, stop=stop, ref_first=ref_first)
+        simulate(folder, vdd, preset, library, setup, settling,
+                 f"start of the {label}, placement {attempt}", PRERUN_TIMEOUT)
+        t, wave = measure.load_wrdata(folder / "loop_waves.txt", ["v(fbd)", "v(en)"])
+        enable = detector_enable(t, wave, vdd)
+        if len(enable) != 1:
+            raise BenchError(f"{label}: pfd_en rose {len(enable)} times in the start run, "
+                             "expected once")
+        edges = rising(t, wave["v(fbd)"], vdd)
+        edges = edges[edges > enable[0] + 1e-9]
+        if len(edges) == 0:
+            raise BenchError(f"{label}: no fbd edge after pfd_en in the start run")
+        compared = float(edges[0])
+        first = compared - start_error
+        first -= math.floor((first - RESET_FALL - 1e-9) * FREF) / FREF
+        stage(f"{label}: pfd_en at {enable[0] * 1e9:.1f} ns, first compared fbd edge at "
+              f"{compared * 1e9:.2f} ns with the reference from {ref_first * 1e9:.3f} ns")
+        if abs(first - ref_first) < PLACEMENT_TOL:
+            return dict(run_setup, ref_first=first), compared
+        ref_first = first
+    raise BenchError(f"{label}: the first compared edge still moved after {PLACEMENT_RUNS} "
+                     "start runs")
 
 
 def x_track(log_text):

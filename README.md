@@ -34,10 +34,12 @@ A figure in bold misses its row and stands in `signoff/pending`.
 | divider_moduli (miscounts) | 0 | 0 | 0 | 0 | schematic |
 | duty (%), 45 % in | 48 to 52 | 49.91 | 50.49 | 49.59 | schematic |
 | duty_mismatch (%), 20 samples | 48 to 52 | 49.60 to 50.25 | 50.07 to 50.92 | 49.41 to 49.84 | schematic |
-| lock_typical, lock (cycles before the step) | at least 50 | running | running | running | loop, settling run |
-| ref_spur (dBc) | at most -32 | running | running | running | loop, settling run |
+| lock_typical, lock (cycles before the step) | at least 50 | **0** | **0** | **0** | loop, settling run of commit 2ef5e05, start misplaced (see below) |
+| start error the loop saw (ps) | 300 aimed | 1,156 | -1,650 | -1,565 | loop, settling run of commit 2ef5e05 |
+| ref_spur (dBc) | at most -32 | **not given** | **not given** | **not given** | loop, no locked window |
 | power (mW), tt | at most 12 | **not given** |  |  | loop, transistor run (3 locked cycles) |
-| model_match (%) | at most 20 | running | running | running | loop, settling run against the model |
+| transistor run: count errors, correction sign | 0, +1 | 0, +1 | 0, +1 | 0, +1 | loop, transistor run |
+| model_match (%) | at most 20 | **not given** | **not given** | **not given** | loop, no locked settling run |
 | bandwidth_min (MHz) | at least 3 | 3.08 | 3.16 | **2.86** | model |
 | bandwidth_max (MHz) | at most 8 | 5.49 | 7.11 | 5.41 | model |
 | phase_margin (deg) | at least 50 | 56.8 | 51.7 | 53.7 | model |
@@ -50,6 +52,16 @@ A figure in bold misses its row and stands in `signoff/pending`.
 | cp_linearity (%), own row | at most 5 | **8.27** | **22.4** | 4.58 | schematic |
 | pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
 | sgn_launch (ns), own row | at most 2 | 0.27 | 0.36 | 0.21 | schematic |
+
+In that run the loop's settling runs did not lock at any corner, because the loop bench placed
+the reference from a start run whose refclk phase differed from the main run's, which moved the
+modulator's start by one fbd edge (see `doc/design_notes.rst`, "Start placed a whole edge
+off"). The bench now repeats the start run until the placement holds. Start runs at tt with the
+reference where the failed run had it gave the failed run's edge (108.46 ns), and one more
+placement held within 15 ps, with the start error near 220 ps. The fix has not been run
+through the whole loop yet, so the loop rows above are those of the failed run. Earlier
+design runs of the same two-run bench, with the start placed within 80 ps, locked 95 cycles at
+tt and 100 at ff with spurs of -78.6 and -77.6 dBc (see the datasheet).
 
 The full tables, with the block figures and the crossings, are in `doc/datasheet.rst`. Random
 jitter is an estimate from .noise and impulse sensitivity (model), because ngspice has no
