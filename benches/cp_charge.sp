@@ -1,6 +1,11 @@
 Charge pump bench at speed: charge per PFD event against phase offset
 
-.options method=trap
+* KLU runs this bench about a quarter faster than the default sparse solver
+.options method=trap klu
+
+* control voltages, 0.6, 0.9 and 1.2 V by default or charge_vctl alone when it is set
+.param charge_vctl=-1
+.csparam charge_vctl={charge_vctl}
 
 * supplies
 vsup vdd 0 {vdd}
@@ -62,7 +67,13 @@ set err_worst = 0
 set start_worst = 0
 set failed = 0
 
-foreach vc 0.6 0.9 1.2
+if charge_vctl gt 0
+  set levels = ( $&charge_vctl )
+else
+  set levels = ( 0.6 0.9 1.2 )
+end
+
+foreach vc $levels
   alterparam vstart = $vc
   set qlist = ( )
   set tlist = ( )
@@ -150,6 +161,9 @@ foreach vc 0.6 0.9 1.2
     set err_worst = $err
   end
   if $vc = 0.9
+    set gain_mid = "$&gain_ua"
+  end
+  if charge_vctl gt 0
     set gain_mid = "$&gain_ua"
   end
 end

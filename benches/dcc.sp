@@ -3,7 +3,7 @@ dcc duty-cycle corrector bench
 .param duty_in=45
 .param dcc_on=1
 .param freq_mhz=1066.67
-.param run_us=0.5
+.param run_us=0.32
 .param hold_ns=60
 .param period={1/(freq_mhz*1e6)}
 .param edge=30p

@@ -1,6 +1,15 @@
 * oscillator testbench
 .options method=trap
 
+* run selection, all bands and the lock point by default
+* sweep_band 0 to 7 sweeps that band alone and 8 sweeps none. lock_band 0 to 7 runs the lock
+* search in that band from the given band ends, which the sweep would otherwise supply.
+.param sweep_band=-1 lock_band=-1 lock_flo=0 lock_fhi=0
+.csparam sweep_band={sweep_band}
+.csparam lock_band={lock_band}
+.csparam lock_flo={lock_flo}
+.csparam lock_fhi={lock_fhi}
+
 * supplies, the oscillator on its own so that its power can be read
 vdd vdd 0 {vdd}
 vddosc vddosc 0 {vdd}
@@ -58,6 +67,9 @@ let fmid = vector(8)
 * step (50 a cycle at 1.67 GHz, 46 at the 1.81 GHz top of band 7 at ff). The 30 ns window
 * still holds ten rising edges at 350 MHz, below the slowest band at any corner.
 foreach k 0 1 2 3 4 5 6 7
+  if (sweep_band ge 0) and (sweep_band ne $k)
+    continue
+  end
   let b2 = floor($k/4)
   let b1 = floor($k/2) - 2*b2
   let b0 = $k - 2*floor($k/2)
@@ -97,6 +109,34 @@ foreach k 0 1 2 3 4 5 6 7
     if $vc = 1.4
       let fhi[$k] = $fval
     end
+  end
+end
+
+* report a single band and stop
+setplot const
+if (sweep_band ge 0) and (sweep_band lt 8)
+  foreach k 0 1 2 3 4 5 6 7
+    if sweep_band eq $k
+      let x = flo[$k]
+      echo "f_b{$k}_0v4_mhz = $&x"
+      let x = fnlo[$k]
+      echo "f_b{$k}_0v5_mhz = $&x"
+      let x = fmid[$k]
+      echo "f_b{$k}_0v9_mhz = $&x"
+      let x = fnhi[$k]
+      echo "f_b{$k}_1v3_mhz = $&x"
+      let x = fhi[$k]
+      echo "f_b{$k}_1v4_mhz = $&x"
+    end
+  end
+  quit 0
+end
+
+* take the lock band's ends from the parameters when no band was swept
+foreach k 0 1 2 3 4 5 6 7
+  if lock_band eq $k
+    let flo[$k] = lock_flo
+    let fhi[$k] = lock_fhi
   end
 end
 
@@ -210,11 +250,22 @@ foreach dv -0.05 0.05
   end
 end
 
-* report
+* report the lock point alone when no band was swept
 setplot const
 let flock = $flocktext
 let kvco = (fside[1] - fside[0])/0.1
 let vlock = vlock + ($target - flock)/kvco
+if lock_band ge 0
+  echo "lock_band = $&best"
+  echo "vctl_lock_v = $&vlock"
+  echo "f_lock_run_mhz = $flocktext"
+  echo "kvco_mhz_per_v = $&kvco"
+  echo "vco_power_mw = $powertext"
+  echo "ck_duty_pct = $dutytext"
+  echo "ck_rise_ps = $risetext"
+  echo "ck_fall_ps = $falltext"
+  quit 0
+end
 foreach k 0 1 2 3 4 5 6 7
   let x = flo[$k]
   echo "f_lo_b{$k}_mhz = $&x"

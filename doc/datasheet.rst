@@ -156,20 +156,23 @@ Registers
      - ICP0 to ICP7
      - RW
      - [3:0] pump code of each band, 12.5 uA a step
-     - 6, 6, 7, 6, 6, 6, 5, 6
+     - 8, 8, 8, 7, 7, 6, 5, 5
 
 A write of CTRL, NINT, FRAC_LOW or FRAC_HIGH that would let N(n) leave 7 to 15 (NINT outside 8
 to 13 with a fraction and frac_en, or outside 8 to 14 at an integer channel) is refused with
 pslverr and changes nothing. Other addresses read 0 and ignore writes. The pump codes are the
-table that the model fits at tt (``model/loop.py``).
+table that the model fits to tt, ss and ff together (``scripts/icp_fit.py``).
 
 Results
 -------
 
-The figures come from ``make test`` in a clean clone (``signoff run signoff/isletclk.toml``),
-on the schematic or from the model as the last column says. Loop figures come from the
-settling run, whose oscillator and divider are stand-ins, or from the ten-cycle transistor
-run, as marked. Each missed row stands in ``signoff/pending``.
+The figures come from design runs through ``signoff sim`` on the release's blocks (bench
+model and the loop bench at each corner), on the schematic or from the model as the last
+column says. The duty-cycle rows come from the clean-clone run of ``make test`` at commit
+2ef5e05. Loop figures come from the settling run, whose oscillator and divider are
+stand-ins, or from the ten-cycle transistor run, as marked. The ss loop figures are that
+run's waveforms read with the corrected count boundary. Each missed row stands in
+``signoff/pending``.
 
 .. list-table:: Sign-off rows
    :header-rows: 1
@@ -184,11 +187,11 @@ run, as marked. Each missed row stands in ``signoff/pending``.
      - at most 800
      - 540.4
      - 415.6
-     - 712.9
+     - 712.8
      - schematic
    * - range_high (MHz)
      - at least 1,066.67
-     - 1,413.3
+     - 1,413.2
      - 1,117.3
      - 1,808.5
      - schematic
@@ -196,7 +199,7 @@ run, as marked. Each missed row stands in ``signoff/pending``.
      - at least 5
      - 8.93
      - 7.56
-     - 10.67
+     - 10.70
      - schematic
    * - dtc_span (ns)
      - at least 2.6 at ff
@@ -224,81 +227,81 @@ run, as marked. Each missed row stands in ``signoff/pending``.
      - schematic
    * - lock_typical, lock (cycles before the step)
      - at least 50
-     - 0
-     - 0
-     - 0
-     - loop, settling run of commit 2ef5e05, start misplaced (see below)
+     - 67
+     - 71
+     - 70
+     - loop, settling run
    * - start error the loop saw (ps)
      - 300 aimed
-     - 1,156
-     - -1,650
-     - -1,565
-     - loop, settling run of commit 2ef5e05
+     - 302
+     - 288
+     - 289
+     - loop, settling run
    * - ref_spur (dBc)
      - at most -32
-     - not given
-     - not given
-     - not given
-     - loop, no locked window
+     - -70.7
+     - -65.6
+     - -82.5
+     - loop, settling run
    * - power (mW), tt
      - at most 12
-     - not given
+     - 3.44
      - 
      - 
-     - loop, transistor run (3 locked cycles)
+     - loop, transistor run (10 locked cycles)
    * - transistor run: count errors, correction sign
      - 0, +1
      - 0, +1
      - 0, +1
-     - 0, +1
+     - 0, -1
      - loop, transistor run
    * - model_match (%)
      - at most 20
-     - not given
-     - not given
-     - not given
-     - loop, no locked settling run
+     - 22.1
+     - 30.9
+     - 16.4
+     - loop, settling run against the model
    * - bandwidth_min (MHz)
      - at least 3
-     - 3.08
-     - 3.16
-     - 2.86
+     - 3.28
+     - 3.15
+     - 3.65
      - model
    * - bandwidth_max (MHz)
      - at most 8
-     - 5.49
-     - 7.11
-     - 5.41
+     - 6.24
+     - 6.30
+     - 5.98
      - model
    * - phase_margin (deg)
      - at least 50
-     - 56.8
-     - 51.7
-     - 53.7
+     - 55.7
+     - 54.1
+     - 55.8
      - model
    * - jitter (ps), estimate
      - at most 12
-     - 21.7
-     - 17.5
-     - 26.2
+     - 8.97
+     - 9.48
+     - 8.87
      - model
    * - cancellation (dB)
      - at least 15
      - 22.8
      - 20.4
-     - 25.5
+     - 25.6
      - model
    * - lock_time (us)
      - at most 100
-     - 31.1
-     - 48.0
-     - 34.2
+     - 30.9
+     - 45.8
+     - 33.8
      - model
    * - x_tracking (%)
      - at most 5
      - 1.13
      - 3.73
-     - 1.24
+     - 1.20
      - model
    * - short_flag, false_flag
      - 1, 0
@@ -309,8 +312,8 @@ run, as marked. Each missed row stands in ``signoff/pending``.
    * - frac_spur (dBc), stretch
      - at most -38
      - -58.2
-     - -54.6
-     - -61.6
+     - -56.2
+     - -60.9
      - model
    * - cp_linearity (%), own row
      - at most 5
@@ -345,76 +348,105 @@ step at 1.05 us. The duty-cycle corrector, which lies outside the loop behind th
 stand-in, is left out of the settling run with its 3 fF input load kept on ckd. The transistor
 run takes ten reference cycles on transistors alone, corrector included, started at the lock
 point that the block benches give, and runs beside the settling run. ``make loop-full`` runs
-the whole transistor loop.
+the whole transistor loop. For row model_match the bench fits the share of the divider's
+quantization error that the converter leaves to the locked cycles before the step and takes
+it out of the cycles after it, because the linear model carries no quantization.
 
-.. list-table:: Loop figures from the helper runs of the two-run bench (schematic), step at 1.3 us
+.. list-table:: Loop figures from the loop bench at each corner (schematic)
    :header-rows: 1
 
    * - Figure
      - tt_27C_1v80
+     - ss_125C_1v71
      - ff_m40C_1v89
-     - 800 MHz at tt
      - Run
+   * - band, pump code
+     - 5, 6
+     - 7, 5
+     - 3, 7
+     - settling run
+   * - start error the loop sees (ps)
+     - 302
+     - 288
+     - 289
+     - settling run
+   * - settling time from pfd_en (ns)
+     - 289
+     - 249
+     - 259
+     - settling run
    * - cycles in lock before the step
-     - 95
-     - 100
-     - 59
+     - 67
+     - 71
+     - 70
      - settling run
    * - slips before and after the step
      - 0, 0
      - 0, 0
      - 0, 0
      - settling run
-   * - start error the loop sees (ps)
-     - 222.9
-     - 219.9
-     - 223.0
+   * - PFD error over the last 50 cycles before the step (ps rms)
+     - 36.3
+     - 21.4
+     - 20.5
      - settling run
-   * - PFD error over the locked cycles (ps rms)
-     - 39.6
-     - 32.9
-     - 21.1
+   * - converter residue gain (% of the divider's error)
+     - -5.3
+     - 1.3
+     - -0.2
      - settling run
    * - reference spur (dBc)
-     - -78.6
-     - -77.6
-     - -71.1
+     - -70.7
+     - -65.6
+     - -82.5
      - settling run
-   * - pump code
-     - 6
-     - 6
-     - 6
-     - settling run
+   * - largest model-minus-run error after the step (% of 250 ps)
+     - 22.1
+     - 30.9
+     - 16.4
+     - settling run against the model
    * - x first and last (optimum)
-     - 0.4503, 0.4493 (0.4503)
-     - 0.6147, 0.6147 (0.6147)
-     - 0.6004, 0.5873 (0.6004)
+     - 0.4503, 0.4489 (0.4503)
+     - 0.3242, 0.3243 (0.3243)
+     - 0.6147, 0.6145 (0.6147)
      - settling run
-   * - CPU minutes
-     - 68.4
-     - 79.5
-     - 43.8
+   * - ngspice analysis minutes
+     - 60.8
+     - 51.8
+     - 53.3
      - settling run
-   * - oscillator count errors, correction sign
-     - 0, +1 (-127.9 to -57.7 ps)
-     - not run
-     - not run
+   * - count errors, correction sign
+     - 0, +1
+     - 0, +1
+     - 0, -1
+     - transistor run
+   * - first and last error (ps), 10 cycles
+     - -57.9, -56.7
+     - -60.7, -46.3
+     - -60.9, -102.3
+     - transistor run
+   * - locked cycles, power (mW)
+     - 10, 3.44
+     - 10, 2.53
+     - 0, not given
      - transistor run
 
-These runs were made while the oscillator was being re-biased, so their block fits are of
-the earlier oscillator; the figures of ``make test`` are in the results above. The ten-cycle
-transistor run at tt started 80 ps later than placed and locked for only 3 cycles, so it gave
-no locked power window, and row power stays open. ``doc/lock_transient.png`` shows vctl and the
-PFD error of the settling run at tt.
+The transistor run aims at -60 ps. At ff its error held near -55 ps for six cycles, went to
+-125 ps and turned back at the last cycle, so its correction reads -1 and row tran_correction
+stays open there. Row power is stated at tt. The step response of the transistor loop crosses
+zero about three cycles before the model's, and row model_match stays open at tt and ss.
+``doc/lock_transient.png`` shows vctl and the PFD error of the settling run at tt.
 
 Loop dynamics and jitter (model)
 --------------------------------
 
 ``make model`` (``signoff sim signoff/isletclk.toml model``) fits the model to the block
 benches and sweeps both ends of the output range in every band that covers them, with the
-band's pump code and plus and minus 1. At tt the least bandwidth is 3.08 MHz, the largest
-5.49 MHz and the least phase margin 56.8 deg (62.2 deg from the exact sampled loop). Loop gain
-lies between 0.89 and 1.18 of the plan's. A 250 ps phase step overshoots by 17.2 %.
+band's pump code and plus and minus 1. The pump codes (8, 8, 8, 7, 7, 6, 5, 5) are fitted to
+tt, ss and ff together. At tt the least bandwidth is 3.28 MHz, the largest 6.24 MHz and the
+least phase margin 55.7 deg (62.8 deg from the exact sampled loop). A 250 ps phase step
+overshoots by 17.1 %. These model figures come from ``signoff sim`` runs of bench model at
+each corner on the present blocks (design runs, not ``make test``).
 
 The jitter estimate shapes each source by the loop and integrates it from 10 kHz to 50 MHz.
 The oscillator's impulse sensitivity comes from charge kicks in one transient and its sources
@@ -429,7 +461,7 @@ time-domain run with the RTL. ``doc/jitter_by_source.png`` plots it (``scripts/p
      - ps rms
      - Budget
    * - oscillator
-     - 21.57
+     - 8.59
      - 3.0
    * - charge pump and filter resistor
      - 0.54
@@ -438,18 +470,21 @@ time-domain run with the RTL. ``doc/jitter_by_source.png`` plots it (``scripts/p
      - 0.26
      - 1.2
    * - quantization residue after cancellation
-     - 2.83
+     - 2.49
      - 4.5
    * - total
-     - 21.8
+     - 8.97
      - 12 (row jitter)
 
-The oscillator's part comes from the flicker noise of the ring's supply mirror, which
-multiplies the noise of its reference diode and of the bias output device by about 33.5
-squared in power. Row jitter stays open until the mirror is filtered.
+At ss and ff the total is 9.48 and 8.87 ps. Most of the oscillator's part comes from the
+ring's supply mirror, which multiplies the noise of its reference diode by about 33.5 squared
+in power. A 20 pF MOS capacitor from the mirror gate to vdd puts the mirror's pole near
+0.7 MHz, and the ring current settles within 0.2 % by the end of BIAS_WAIT at every corner.
+The oscillator's part is over its 3 ps budget, and the total meets row jitter. At ss the
+total misses the stretch row jitter_stretch (9 ps), which gates nothing.
 
-From the time-domain runs with the RTL in ``make test`` at tt: cancellation cuts the
-integrated quantization noise by 22.8 dB, cold start reaches x within 5 % of final in 31.1 us,
+From the time-domain runs with the RTL in bench model at tt: cancellation cuts the
+integrated quantization noise by 22.8 dB, cold start reaches x within 5 % of final in 30.9 us,
 averaged x lies within 1.13 % of its optimum across the range, the short-converter flag rises
 with the converter scaled to 0.75 x 2 tVCO and never with the converter as built, and the
 largest fractional spur is -58.2 dBc. The other corners are in the results above.
@@ -798,10 +833,10 @@ with its reason, and ``doc/design_notes.rst`` records the attempts.
      - ff_m40C_1v89
      - 149.3 ps
      - at least 150 ps
-   * - jitter (row jitter, model, estimate)
+   * - oscillator part of the jitter (model, estimate)
      - tt_27C_1v80
-     - 21.8 ps
-     - at most 12 ps
+     - 8.59 ps
+     - at most 3 ps
 
 Plots
 -----

@@ -37,6 +37,23 @@ Overrides that did not override
    ``--param`` values were placed ahead of the deck, and ngspice keeps the last definition of a
    parameter, so a deck's own default won. The runner now places overrides last.
 
+Bench model ran one deck after another
+   Bench model took about 21 minutes a corner in the clean-clone CI run, because the
+   oscillator's eight bands ran in one deck of 12 minutes, and the kick bench and the
+   time-domain runs waited behind it. The oscillator now runs one band a run plus a lock run,
+   the pump's charge one control voltage a run, and a small scheduler starts each job once
+   the jobs it needs are done, longest chain first. On the same circuits 291 printed figures
+   came out identical at tt. KLU was tried on every transient deck and kept only on the pump's
+   charge bench (15.1 s against 10.9 s a run); on the ring's decks it gave no clear gain. The
+   ring's 60 ns start was not shortened, because its frequency still drifts by 1.5e-4 between
+   15 and 60 ns.
+
+Duty-cycle bench longer than its settling
+   The corrector's bench ran 0.5 us after the hold, and its control node moved by 1 mV over
+   the last 0.2 us. It now runs 0.32 us, which moves duty at tt from 49.915 % to 49.868 % with
+   the control node 0.7 mV from its final value, and its 60 mismatch runs, which are queued
+   ahead of the loop in ``make test``, take about 40 s each instead of 54 s.
+
 Closing the loop
 ----------------
 
@@ -122,11 +139,14 @@ Enable pulse at time zero
    edges before the logic's reset is released.
 
 Start placed 80 ps late
-   The reference is placed from a short start run, but the start run and the main run differ
-   in reference phase and so in how the logic evolves, and the first compared edge came about
-   77 ps later than placed (223 ps against 300 ps in the settling run, -128 ps against -50 ps
-   in the transistor run). The printed start_err_ps is the error the loop sees. The ten-cycle
-   transistor run locked only 3 cycles from -128 ps, too few for a locked power window.
+   The reference is placed from a short start run, yet the first compared edge came about
+   77 ps later than placed in every run (223 ps against 300 ps in the settling run, -128 ps
+   against -50 ps in the transistor run), and the ten-cycle transistor run then locked only 3
+   cycles, too few for a locked power window. The placement took the source's edge for
+   refclk, but refclk comes through the reference buffer's two kit inverters, 71 to 95 ps
+   later (ff to ss). The start run now measures that delay and allows for it. The settling
+   runs then started at 302, 288 and 289 ps (tt, ss, ff), and the transistor run at tt started
+   at -58 ps and locked all 10 cycles (3.44 mW).
 
 Start placed a whole edge off
    In the clean-clone run of ``make test`` at commit 2ef5e05 the settling runs never locked:
@@ -142,6 +162,30 @@ Start placed a whole edge off
    Note that pfd_en itself moves with the reference phase (99.03 ns against 99.96 ns), so
    the preset start is not independent of refclk as the logic's start-up was meant to be.
 
+Counting on a ck edge at ss
+   At ss the settling run counted 11 and 9 in place of 10 and 10 in four pairs of cycles, and
+   lock was granted for only 21 cycles before the step. The divider stand-in's delay there
+   comes near half an oscillator period, so the count boundary, half a period ahead of each fb
+   edge, fell on a ck edge. The boundary is now placed midway between ck edges from the median
+   lag of fb behind its ck edge, and the same run reads 71 locked cycles with no count error.
+
+Model and transistors apart on the phase step
+   Row model_match compares the model's response to the 250 ps step with the settling run's
+   PFD error over 40 cycles. In the clean-clone CI run no settling run locked, so it had no
+   value. The settled error of the transistor loop carries a pattern of about 40 ps rms, the
+   quantization error that the converter leaves (its gain is a few % off), which the linear
+   model has no term for. Three attempts, largest difference in % of the step (tt / ss / ff):
+
+   - settled error taken as the locked window's mean: 31.5 % at tt (ss and ff not locked then);
+   - the residue fitted to the divider's running phase error over the locked cycles before the
+     step and taken out of the cycles after it: 19.2 % at tt on the same run;
+   - with the model also taking the pump's charge per event at speed, as bench model does:
+     22.1 / 30.9 / 16.4 %.
+
+   The transistor loop crosses zero about three cycles earlier than the model and its tail
+   sits about 25 ps higher, which a loop gain some 30 % above the model's would explain. Its
+   source is not found yet, and the row stays open.
+
 Loop run time
    The 2 us transistor loop took 35 to 40 CPU minutes at one corner on the first blocks. With
    the digital top in the loop and the repaired pump, the two-run form of the specification
@@ -150,7 +194,10 @@ Loop run time
    transistors. The stand-ins save only about 27 %, because device evaluation of the pump,
    PFD, converter, BBPD, corrector and the 81 kit inverters takes about three quarters of the
    time, and 28 % of the time points are rejected. The settling run now carries its phase
-   step at 1.05 us and stops at 1.47 us. The loop's run time stays open.
+   step at 1.05 us and stops at 1.47 us. With the divider stand-in's flops slowed to 30 ps the
+   settling run at tt rejects 20 % of its time points in place of 28 % and took 1,484 s of
+   analysis in place of 1,664 s. The block benches now sweep the oscillator one band a run
+   beside the other blocks. The loop's run time stays open.
 
 Oscillator and bias
 -------------------
@@ -216,13 +263,29 @@ Oscillator control lag
    reference, and 80 % of a step follows at once with the rest in 9.9 ns.
 
 Oscillator noise from the supply mirror
-   The ring's supply mirror multiplies the noise of its reference diode and of the bias
-   output device by about 33.5 squared in power, and its flicker noise gives 21.6 ps of the
-   21.8 ps jitter estimate at tt. Three estimates are recorded against the 12 ps of row jitter:
-   73.9 ps with the mirror's noise taken as unfiltered and the closed-loop residue weighted by
-   the loop, 18.6 ps on the earlier oscillator with the mirror's shared gate modelled, and
-   21.8 ps on the re-biased oscillator (17.5 ps at ss, 26.2 ps at ff). A filtered mirror gate or
-   a lower mirror ratio is next.
+   The ring's supply mirror multiplies the noise of its reference diode and of the bias feed
+   by about 33.5 squared in power. Three estimates gave 73.9, 18.6 and 21.8 ps against the
+   12 ps of row jitter, and two faults of the estimate hid where the noise came from. The bias
+   output device was copied with its gate and source held, although the Vgs/R loop holds both
+   and suppresses its noise, and that one device gave about 86 % of the mirror's noise power.
+   The supply sources were also reduced to white plus 1/f from their 10 kHz and 100 MHz points,
+   which read the shelf below the mirror's pole about 2.5 times low at 1 MHz, where the loop
+   passes most oscillator noise. The estimate now copies the whole Vgs/R loop and integrates
+   the supply spectra as measured at four points a decade, which gives 14.1 ps for the
+   unchanged oscillator at tt. Most of what remains in the loop's band is the thermal noise of
+   the reference diode. A 20 pF MOS capacitor from the mirror gate to vdd lowers the mirror's
+   pole from about 2.4 to 0.7 MHz and gives 8.97, 9.48 and 8.87 ps at tt, ss and ff. A series
+   resistor ahead of the capacitor only adds its own noise for the same settling time, because
+   the diode's 1/gm of about 8 kOhm already forms the filter.
+
+Mirror gate start-up
+   After a fast supply ramp the mirror gate starts at vdd and only the 13 uA reference pulls
+   it down, so the gate slews before it settles and the start takes about ten time constants.
+   With 20 pF added, the ring current after a 1 ns ramp is 0.28 %, 1.32 % and 0.05 % low at
+   2 us and 0.025 %, 0.19 % and 0.002 % low at 2.56 us (tt, ss, ff), when the sequencer
+   leaves BIAS_WAIT. More capacitance would miss that window at ss. A capacitor to vss would
+   start fast, but the gate would no longer follow vdd and the ring current would carry the
+   supply's ripple.
 
 Bench window too short
    A 20 ns window could not hold 10 edges below 500 MHz, so the oscillator bench measures over
@@ -456,6 +519,30 @@ Residue weighted by the loop
    ill-conditioned at low offsets, so the jitter estimate takes the residue from the
    time-domain run with the RTL.
 
+Pump table fitted at one corner
+   The reset pump codes (6, 6, 7, 6, 6, 6, 5, 6) were fitted at tt alone. Bands 0 and 1 lie
+   below the output range at tt, so they were fitted at their band centres, but at ff they
+   carry 800 to 983 MHz, where code 6 less one gave 2.86 MHz against at least 3 MHz. Fitting
+   at three corners was not enough at first, because the fit still counted a band's centre
+   at a corner that never uses the band, and because it centred the gain ratio on 1 without
+   asking that the codes either side also stay inside the limits (one step is a larger share
+   of the current at low codes). Four attempts on the model with the block figures of the
+   clean-clone CI run (tt / ss / ff):
+
+   =======================================================  ==================  ==================
+   Rule                                                     bw_min (MHz)        Result
+   =======================================================  ==================  ==================
+   gain ratio at three corners, (6,6,6,6,6,6,5,5)           3.08 / 3.16 / 2.86  misses at ff
+   gain ratio at in-range ends, (7,7,7,6,6,5,5,4)           2.87 / 2.72 / 3.24  misses at tt, ss
+   gain window on the codes either side, (8,8,7,7,6,6,5,5)  3.08 / 3.16 / 3.31  meets, 2.6 % spare
+   margin of the sampled loop, (8,8,8,7,7,6,5,5)            3.28 / 3.16 / 3.63  meets
+   =======================================================  ==================  ==================
+
+   The table now scores each code, with its neighbours, on the sampled loop's bandwidth and
+   margin at the in-range band ends of every corner (scripts/icp_fit.py refits it from saved
+   model logs). The limiting point is band 6 at ss (815 to 992 MHz), where code 5 alone keeps
+   code 4 above 3 MHz and code 6 below the largest bandwidth.
+
 Stand-ins
 ---------
 
@@ -466,6 +553,19 @@ Integrator at the operating point
 Decisions stepped over
    With a 20 ps maximum step, ngspice could step over both detector edges at once. The stand-in
    decides from the difference of two ramps, which stays constant while both run.
+
+Divider stand-in rang under the trapezoidal rule
+   The settling runs of the clean-clone CI run unlocked by one oscillator period every few
+   hundred nanoseconds (at tt 717 ns and 1,317 ns): the divider stand-in counted 9 where the
+   modulus was 10, and 11 or 13 where it was 10 or 12. Its flops tracked with 3 ps time
+   constants under a 50 ps largest step, and the trapezoidal rule rings on such a node, so a
+   flop could keep a wrong level when its clock phase ended. The same ringing made the start
+   placement swing between two edges one period apart, which the four start runs could not
+   settle. A free-running test of the stand-in with the modulus stepped at irregular times
+   counted wrong in 106 of 169 periods with trap and in none with gear. The flops now track
+   with 30 ps time constants, which the largest step cannot ring, and the test (now
+   tests/test_standin_div.py) counts every period right. The start placement then held at
+   the second start run.
 
 Counting on the oscillator edge
    The stand-in divider switches exactly on the ck edge, so a count between fb edges could land

@@ -104,7 +104,7 @@ Findings on the plan
      - The budget gave the EF1 residue 1.5 ps where it leaves 4.3 to 5.0 ps at ss.
      - Budget raised to 4.5 ps and the total to 6 ps.
      - The model's jitter by source at each corner (row jitter, ``doc/jitter_by_source.png``).
-       The quantization part is 2.8 ps at tt (model, estimate).
+       The quantization part is 2.49, 3.05 and 2.13 ps at tt, ss and ff (model, estimate).
    * - R12
      - serious
      - A 3 us transistor loop was estimated at 10 to 70 minutes a corner with no fallback.
@@ -210,7 +210,8 @@ four crossings. Figures below are from the schematic unless they say model.
      - Charge bench ``benches/cp_charge.sp`` in bench model at every corner (own row
        cp_linearity): the landed pump gave 9.87, 24.67 and 9.07 % at tt, ss and ff, the
        repaired one 8.27, 22.4 and 4.58 % against 5 %, pending. Row model_match in the loop
-       bench.
+       bench, with the converter's quantization residue taken out: 22.1, 30.9 and 16.4 %
+       against 20 % (design runs), pending.
    * - L3
      - serious
      - The ring's current followed res_high_po and temperature, so the crossings missed the
@@ -231,8 +232,9 @@ four crossings. Figures below are from the schematic unless they say model.
    * - L5
      - serious
      - One pump code served every band and corner.
-     - ICP0 to ICP7 registers, reset to the table that the model fits at tt (6, 6, 7, 6, 6,
-       6, 5, 6). The loop and the model take the code of the chosen band.
+     - ICP0 to ICP7 registers, reset to the table that the model fits to tt, ss and ff
+       together (8, 8, 8, 7, 7, 6, 5, 5). The loop and the model take the code of the chosen
+       band.
      - Model sweep of every band end with the code and plus and minus 1 (rows bandwidth_min,
        bandwidth_max, phase_margin). The loop bench prints icp_code.
    * - L6
@@ -240,9 +242,11 @@ four crossings. Figures below are from the schematic unless they say model.
      - x started at its optimum, and the logic held N at NINT for its first edges, so the start
        error was not the one stated.
      - The PFD is enabled 4 fbd edges after force falls, once the modulator's first modulus
-       has reached the divider. The loop bench prints the start error that the loop sees.
-     - Reset test (pfd_en on the fourth edge), loop bench start_err_ps, and ``make x-start``
-       (not yet run to the end).
+       has reached the divider. The loop bench places the reference from start runs,
+       allowing for the reference buffer's delay, and prints the start error that the loop
+       sees.
+     - Reset test (pfd_en on the fourth edge), loop bench start_err_ps (302, 288 and 289 ps
+       against 300 ps aimed at, design runs), and ``make x-start`` (not yet run to the end).
    * - L7
      - moderate
      - Slips after the phase step were not counted.
@@ -264,8 +268,8 @@ four crossings. Figures below are from the schematic unless they say model.
      - moderate
      - A loop corner took 33 to 52 CPU minutes.
      - The two-run form of the specification in the loop bench.
-     - Loop bench CPU minutes. The two runs still take 70 to 80 CPU minutes a corner, so this
-       stays open (``signoff/pending``).
+     - Loop bench CPU minutes. The two runs still take 75 to 91 CPU minutes a corner on a
+       loaded machine, so this stays open (``signoff/pending``).
    * - L11
      - moderate
      - At 800 MHz the locked loop showed PFD-error spikes of 80 to 100 ps every 10 to 20

@@ -9,8 +9,12 @@ from model.blocks import BANDS, CODES, ICP_CODES, Blocks
 
 RANGE_HZ = (800e6, 3200e6 / 3)
 
-# pump code of each band as the registers reset, icp_table() of the tt fit
-ICP_RESET = (6, 6, 7, 6, 6, 6, 5, 6)
+# pump code of each band as the registers reset, icp_table() of the tt, ss and ff fits together
+ICP_RESET = (8, 8, 8, 7, 7, 6, 5, 5)
+
+# the specification's bandwidth and phase margin, which the pump code keeps the loop inside
+BANDWIDTH_WINDOW_HZ = (3e6, 8e6)
+MARGIN_MIN_DEG = 50.0
 
 # centre of the loop, the architecture's tt design point
 PLAN_ICP_A = 100e-6
@@ -219,23 +223,49 @@ def band_ends(blocks, band):
     return low, high
 
 
-def icp_table(blocks, *others):
-    """ICP0 to ICP7: the code that keeps each band's loop gain nearest the plan's centre.
+def window_margin(blocks, band, icp_code, frequency_hz):
+    """Least log distance of bandwidth and phase margin from their limits.
 
-    With fits of other corners given, the code serves all of them, as one reset table must.
+    It is negative outside the window and -inf where the loop has no bandwidth or crossover.
+    """
+    try:
+        loop = loop_for(blocks, band, icp_code, frequency_hz / blocks.fref_hz)
+        bandwidth = bandwidth_hz(loop)
+        margin, _ = phase_margin_deg(loop)
+    except LoopError:
+        return -math.inf
+    if margin <= 0:
+        return -math.inf
+    low, high = BANDWIDTH_WINDOW_HZ
+    return min(math.log(bandwidth / low), math.log(high / bandwidth), math.log(margin / MARGIN_MIN_DEG))
+
+
+def icp_table(blocks, *others):
+    """ICP0 to ICP7: for each band, the code that keeps the loop furthest inside the window
+    together with the codes one below and one above it, as the sweep checks them.
+
+    Every band end in range at every given corner counts. A band that no corner uses is fitted
+    at its centre. With fits of other corners given, the code serves all of them, as one reset
+    table must.
     """
     fits = (blocks,) + others
     table = []
     for band in range(BANDS):
-        points = []
-        for fit in fits:
-            ends = band_ends(fit, band) or (math.sqrt(fit.f_lo_hz[band] * fit.f_hi_hz[band]),)
-            points += [(fit, f) for f in ends]
+        points = [(fit, f) for fit in fits for f in (band_ends(fit, band) or ())]
+        if not points:
+            points = [(fit, math.sqrt(fit.f_lo_hz[band] * fit.f_hi_hz[band])) for fit in fits]
 
-        # Pick the code whose worst end lies nearest a ratio of 1 on a log scale
-        def distance(code):
-            return max(abs(math.log(loop_gain_ratio(fit, band, code, f))) for fit, f in points)
-        table.append(min(range(ICP_CODES), key=distance))
+        # Score each code by the worst of itself and its neighbours at every point
+        margins = [[window_margin(fit, band, code, f) for code in range(ICP_CODES)]
+                   for fit, f in points]
+
+        def worst(code):
+            near = range(max(code - 1, 0), min(code + 1, ICP_CODES - 1) + 1)
+            return min(row[k] for row in margins for k in near)
+        best = max(range(ICP_CODES), key=worst)
+        if worst(best) == -math.inf:
+            raise LoopError(f"no pump code keeps band {band} and its neighbours measurable")
+        table.append(best)
     return table
 
 

@@ -51,14 +51,21 @@ class Spectrum:
 
 @dataclass
 class OscillatorNoise:
-    """Ring noise as timing-rate density: white (1/Hz) and flicker (1/Hz times Hz)."""
+    """Ring noise as timing-rate density: white (1/Hz) and flicker (1/Hz times Hz), plus the
+    supply sources' measured current spectra times the supply rate squared."""
     white: float = 0.0
     flicker: float = 0.0
     parts: dict = field(default_factory=dict)
+    supply: list = field(default_factory=list)
+    supply_rate: float = 0.0
 
     def rate_density(self, frequency_hz):
         """One-sided density of d(x)/dt, where x is the output's timing error."""
-        return self.white + self.flicker / np.asarray(frequency_hz)
+        f = np.asarray(frequency_hz)
+        density = self.white + self.flicker / f
+        for spectrum in self.supply:
+            density = density + self.supply_rate ** 2 * spectrum(f)
+        return density
 
 
 # Oscillator sensitivities
@@ -151,7 +158,8 @@ def ring_noise(phases, sensitivity, device_spectra, ring_nodes, supply_rate, sup
 
     device_spectra maps each device that drives the kicked node to its (white, flicker) at
     evenly spaced phases of the cycle. Every ring node is taken to see the same sensitivity and
-    sources, shifted in phase. The supply sources are DC-biased and see the supply rate.
+    sources, shifted in phase. The supply sources are DC-biased Spectrum objects and see the
+    supply rate.
     """
     ring_white = ring_flicker = 0.0
     for points in device_spectra.values():
@@ -164,11 +172,19 @@ def ring_noise(phases, sensitivity, device_spectra, ring_nodes, supply_rate, sup
         # weight white noise by the mean square of h and flicker by the square of its mean
         ring_white += ring_nodes * float(np.mean(white * h ** 2))
         ring_flicker += ring_nodes * float(np.mean(np.sqrt(flicker) * h)) ** 2
-    supply_white = sum(w for w, _ in supply_spectra) * supply_rate ** 2
-    supply_flicker = sum(f for _, f in supply_spectra) * supply_rate ** 2
-    return OscillatorNoise(white=ring_white + supply_white, flicker=ring_flicker + supply_flicker,
-                           parts={"ring_white": ring_white, "ring_flicker": ring_flicker,
-                                  "supply_white": supply_white, "supply_flicker": supply_flicker})
+
+    # keep the supply spectra as measured, because a filtered mirror gate is not white plus 1/f
+    # The two-point split is printed beside them for comparison with earlier runs.
+    splits = [spectrum.white_and_flicker() for spectrum in supply_spectra]
+    supply_white = sum(w for w, _ in splits) * supply_rate ** 2
+    supply_flicker = sum(f for _, f in splits) * supply_rate ** 2
+    parts = {"ring_white": ring_white, "ring_flicker": ring_flicker,
+             "supply_white": supply_white, "supply_flicker": supply_flicker}
+    for name, frequency in (("100khz", 1e5), ("1mhz", 1e6)):
+        parts[f"supply_rate_{name}"] = (
+            sum(float(spectrum(frequency)) for spectrum in supply_spectra) * supply_rate ** 2)
+    return OscillatorNoise(white=ring_white, flicker=ring_flicker, parts=parts,
+                           supply=list(supply_spectra), supply_rate=supply_rate)
 
 
 # Edge jitter of the blocks in the reference and feedback paths
@@ -330,10 +346,12 @@ def jitter(blocks, band, icp_code, n_ratio, oscillator, pump, resistor, residue_
 
 DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$",
                     re.IGNORECASE)
+KIT_PASSIVE = re.compile(r"^(x\S+)\s+((?:\S+\s+)+?)(sky130_fd_pr__(?:res|cap)\S*)\s*(.*)$", re.IGNORECASE)
+PLAIN_PASSIVE = re.compile(r"^([rc]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 
 
-def subckt_devices(path, name):
-    """Transistor lines of one subcircuit: (instance, drain, gate, source, bulk, model, params)."""
+def subckt_lines(path, name):
+    """Element lines inside one subcircuit, with comments cut off."""
     lines, inside = [], False
     for raw in Path(path).read_text().splitlines():
         text = raw.split("$")[0].strip()
@@ -343,25 +361,48 @@ def subckt_devices(path, name):
             continue
         if inside and low.startswith(".ends"):
             break
-        match = DEVICE.match(text) if inside else None
-        if match:
-            lines.append(match.groups())
+        if inside:
+            lines.append(text)
+    return lines
+
+
+def subckt_devices(path, name):
+    """Transistor lines of one subcircuit: (instance, drain, gate, source, bulk, model, params)."""
+    lines = [match.groups() for match in map(DEVICE.match, subckt_lines(path, name)) if match]
     if not lines:
         raise NoiseError(f"no transistors found in subcircuit {name} of {path}")
     return lines
 
 
-def noise_deck(copies, sensed, points, title):
+def subckt_passives(path, name):
+    """Resistor and capacitor lines of one subcircuit: (instance, nodes, value or model and
+    parameters)."""
+    lines = []
+    for text in subckt_lines(path, name):
+        kit = KIT_PASSIVE.match(text)
+        plain = PLAIN_PASSIVE.match(text)
+        if kit:
+            lines.append((kit.group(1), tuple(kit.group(2).split()),
+                          f"{kit.group(3)} {kit.group(4)}".strip()))
+        elif plain:
+            lines.append((plain.group(1), (plain.group(2), plain.group(3)), plain.group(4)))
+    return lines
+
+
+def noise_deck(copies, sensed, points, title, passives=None, per_decade=1):
     """A deck of device copies that prints the drain current noise of the sensed ones.
 
     copies maps a label to (device, terminals), where terminals maps each of the device's nodes
     to a bias in volts, held by its own source, or to the name of a net shared with other copies.
     A sensed copy's drain must be held, and its current is read by a unit transresistance.
+    passives maps a label to (element, terminals) in the same way, for resistors and
+    capacitors that sit on the shared nets.
     """
     body = [f"* {title}, written by model/noise.py", ""]
     body.append("* device copies, each terminal held at its bias or tied to a shared net")
     control = ["set num_threads=1", "op"]
     decades = int(round(math.log10(points[1] / points[0])))
+    count = decades * per_decade + 1
     for label, (device, terminals) in copies.items():
         instance, drain, gate, source, bulk, model, params = device
         nets = []
@@ -379,22 +420,41 @@ def noise_deck(copies, sensed, points, title):
             if isinstance(terminals[drain], str):
                 raise NoiseError(f"sensed copy {label} has no held drain")
             body.append(f"h_{label} o_{label} 0 vd_{label} 1")
-            control.append(f"noise v(o_{label}) vd_{label} dec 1 {points[0]:g} {points[1]:g}")
+            control.append(f"noise v(o_{label}) vd_{label} dec {per_decade} {points[0]:g} {points[1]:g}")
             control.append("setplot previous")
-            for k in range(decades + 1):
+            control.append(f"if length(onoise_spectrum) ne {count}")
+            control.append(f'  echo "ERROR: noise of {label} has the wrong number of points"')
+            control.append("  quit 1")
+            control.append("end")
+            for k in range(count):
                 control.append(f"let value = onoise_spectrum[{k}]")
                 control.append(f'echo "nz_{label}_{k} = $&value"')
+
+    # passives on the shared nets
+    for label, (element, terminals) in (passives or {}).items():
+        instance, nodes, rest = element
+        nets = []
+        for k, node in enumerate(nodes):
+            value = terminals[node]
+            if isinstance(value, str):
+                nets.append(value)
+                continue
+            net = f"n{k}_{label}"
+            body.append(f"vn{k}_{label} {net} 0 dc {value:.6f}")
+            nets.append(net)
+        body.append(f"{instance[0]}_{label} {' '.join(nets)} {rest}")
     return "\n".join(body + ["", ".control"] + control + ["quit 0", ".endc", ".end", ""])
 
 
-def read_spectra(found, labels, points):
+def read_spectra(found, labels, points, per_decade=1):
     """Per-copy Spectrum from the figures that noise_deck printed."""
     decades = int(round(math.log10(points[1] / points[0])))
-    frequency = [points[0] * 10 ** k for k in range(decades + 1)]
+    count = decades * per_decade + 1
+    frequency = [points[0] * 10 ** (k / per_decade) for k in range(count)]
     spectra = {}
     for label in labels:
         values = []
-        for k in range(decades + 1):
+        for k in range(count):
             key = f"nz_{label}_{k}"
             if key not in found:
                 raise NoiseError(f"noise deck printed no {key}")

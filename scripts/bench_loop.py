@@ -29,7 +29,10 @@ LOCK_TOL = 100e-12
 WINDOW = 50
 SPUR_CYCLES = 40
 STEP_CYCLES = 40
-BLOCK_DECKS = ["vco", "dtc", "cp", "lf", "pfd", "bbpd", "bias"]
+RESIDUE_CYCLES = 20
+BLOCK_DECKS = ["dtc", "cp", "lf", "pfd", "bbpd", "bias"]
+# the pump's charge per event at speed, at the control voltage where bench model takes it
+CHARGE_VCTL = 0.9
 TRAN_CYCLES = 10
 TRAN_OFFSET = 60e-12
 VCTL_OFFSET = 0.020
@@ -152,19 +155,35 @@ def block_benches(corner, folder, channel, vdd):
         found["div_delay_s"] = divider_delay(out / "div_edges.txt", vdd, channel.fout)
         return found
 
-    with ThreadPoolExecutor(2) as pool:
-        jobs = {name: pool.submit(deck, name) for name in BLOCK_DECKS}
-        jobs["div"] = pool.submit(divider)
-        results = {name: job.result() for name, job in jobs.items()}
-    vco, dtc, div = results["vco"], results["dtc"], results["div"]
+    def charge():
+        stage(f"cp_charge bench at {corner}, vctl {CHARGE_VCTL} V")
+        return run(ROOT / "benches" / "cp_charge.sp", corner, folder / "cp_charge",
+                   params={"charge_vctl": CHARGE_VCTL})[0]
 
     # Measure the oscillator's lag at the lock point, which the model's step response takes
-    stage(f"vco_step bench at {corner}")
-    step_folder = folder / "vco_step"
-    run(ROOT / "benches" / "vco_step.sp", corner, step_folder,
-        params={"step_band": int(vco["lock_band"]), "step_vctl": f"{vco['vctl_lock_v']:.5f}",
-                "step_dv": bench_model.STEP_V})
-    results["vco_step"] = bench_model.step_figures(step_folder)
+    def step(done):
+        lock = done["vco_lock"]
+        stage(f"vco_step bench at {corner}")
+        run(ROOT / "benches" / "vco_step.sp", corner, folder / "vco_step",
+            params={"step_band": int(lock["lock_band"]), "step_vctl": f"{lock['vctl_lock_v']:.5f}",
+                    "step_dv": bench_model.STEP_V})
+        return bench_model.step_figures(folder / "vco_step")
+
+    # Sweep the oscillator one band a run, beside the other blocks
+    seconds = bench_model.SECONDS
+    schedule = bench_model.Schedule(2)
+    bench_model.add_oscillator(schedule, corner, folder)
+    for name in BLOCK_DECKS:
+        schedule.add(name, lambda done, name=name: deck(name), seconds=seconds[name])
+    schedule.add("div", lambda done: divider(), seconds=seconds["div"])
+    schedule.add("cp_charge", lambda done: charge(), seconds=seconds["cp_charge"])
+    schedule.add("vco_step", step, ["vco_lock"], seconds["vco_step"])
+    done, errors = schedule.run()
+    if errors:
+        raise BenchError("; ".join(f"{name}: {error}" for name, error in errors.items()))
+    results = {name: done[name] for name in BLOCK_DECKS + ["div", "cp_charge", "vco_step"]}
+    results["vco"] = bench_model.oscillator_figures(done)
+    vco, dtc, div = results["vco"], results["dtc"], results["div"]
 
     preset = oscillator_fit(vco, channel.fout, vdd)
     preset["tunit_ps"] = dtc["dtc_tunit_ps"]
@@ -321,13 +340,13 @@ def place_start(folder, vdd, preset, library, run_setup, settling, start_error, 
     # Repeat the start run with the reference where it was placed, until the edge holds still
     # The sequencer runs on refclk, so moving the reference can move the modulator's start by
     # a whole fbd edge, which put the first compared edge 1.1 to 1.7 ns off at every corner.
-    stop = RESET_RELEASE + 12 / FREF
+    stop = RESET_RELEASE + 10.5 / FREF
     ref_first = RESET_FALL + 3e-9
     for attempt in range(1, PLACEMENT_RUNS + 1):
         setup = dict(run_setup, stop=stop, ref_first=ref_first)
         simulate(folder, vdd, preset, library, setup, settling,
                  f"start of the {label}, placement {attempt}", PRERUN_TIMEOUT)
-        t, wave = measure.load_wrdata(folder / "loop_waves.txt", ["v(fbd)", "v(en)"])
+        t, wave = measure.load_wrdata(folder / "loop_waves.txt", ["v(fbd)", "v(en)", "v(refclk)"])
         enable = detector_enable(t, wave, vdd)
         if len(enable) != 1:
             raise BenchError(f"{label}: pfd_en rose {len(enable)} times in the start run, "
@@ -337,10 +356,20 @@ def place_start(folder, vdd, preset, library, run_setup, settling, start_error, 
         if len(edges) == 0:
             raise BenchError(f"{label}: no fbd edge after pfd_en in the start run")
         compared = float(edges[0])
-        first = compared - start_error
+
+        # Allow for the reference buffer between the source and refclk
+        # Its two kit inverters put refclk about 80 ps after the source edge, which had placed
+        # every start that much later than aimed at.
+        ref = rising(t, wave["v(refclk)"], vdd)
+        if len(ref) < 2:
+            raise BenchError(f"{label}: {len(ref)} refclk edges in the start run")
+        sources = ref_first + np.round((ref - ref_first) * FREF) / FREF
+        buffer_delay = float(np.median(ref - sources))
+        first = compared - start_error - buffer_delay
         first -= math.floor((first - RESET_FALL - 1e-9) * FREF) / FREF
         stage(f"{label}: pfd_en at {enable[0] * 1e9:.1f} ns, first compared fbd edge at "
-              f"{compared * 1e9:.2f} ns with the reference from {ref_first * 1e9:.3f} ns")
+              f"{compared * 1e9:.2f} ns with the reference from {ref_first * 1e9:.3f} ns, "
+              f"refclk {buffer_delay * 1e12:.0f} ps after its source")
         if abs(first - ref_first) < PLACEMENT_TOL:
             return dict(run_setup, ref_first=first), compared
         ref_first = first
@@ -415,10 +444,12 @@ def load_edges(folder, vdd):
     bits = [np.interp(fb - 50e-12, t, wave[f"v(n{i})"]) > level for i in range(4)]
     moduli = sum(bit.astype(int) << i for i, bit in enumerate(bits))
 
-    # Count between points half an oscillator period ahead of each fb edge
-    # fb follows the ck edge that ends its count, so a boundary placed on fb itself can land on
-    # that very edge and count it in either period.
-    counts = measure.count_periods(ck, fb - 0.5 * period)
+    # Count between points midway between ck edges, ahead of each fb edge
+    # fb follows the ck edge that ends its count by the divider's delay, which comes near half
+    # a period at ss, so a boundary at a fixed offset from fb could land on a ck edge and count
+    # it in either period.
+    lag = float(np.median(fb - ck[np.searchsorted(ck, fb, side="left") - 1]))
+    counts = measure.count_periods(ck, fb - lag - 0.5 * period)
     return {"t": t, "wave": wave, "ref": edges["ref"], "fbd": fbd, "index": index,
             "moduli": moduli, "counts": counts, "enable": float(enable[0])}
 
@@ -435,8 +466,12 @@ def compared_cycles(run, ref):
     return errors, counts, expected
 
 
-def analyse(folder, vdd, kvco, step_time, stop):
-    """Lock, slips, errors, step response, spur and power of a settling or whole run."""
+def analyse(folder, vdd, kvco, step_time, stop, ratio):
+    """Lock, slips, errors, step response, spur and power of a settling or whole run.
+
+    Returns the figures and the PFD error of each cycle after the step with the settled error
+    and the quantization residue taken out, or None where the run gives no such response.
+    """
     run = load_edges(folder, vdd)
     ref, fbd = run["ref"], run["fbd"]
 
@@ -478,9 +513,23 @@ def analyse(folder, vdd, kvco, step_time, stop):
         step_errors = measure.phase_errors(ref_after, fbd)
         figures["step_peak_ps"] = float(np.max(np.abs(step_errors))) * 1e12
 
+    # Take the quantization residue out of the step response
+    # The converter leaves a few % of the divider's quantization error in every cycle, a fixed
+    # pattern that the linear model does not carry, so its share is fitted over the locked
+    # cycles before the step and removed from every cycle after it.
+    residual = None
+    if step_errors is not None and locked >= RESIDUE_CYCLES:
+        span = np.concatenate([ref_before[-locked:], ref_after])
+        errors, _, expected = compared_cycles(run, span)
+        phase = measure.quantization_phase(expected, ratio, 1 / (ratio * FREF))
+        gain, offset = measure.residue_fit(errors[:locked], phase[:locked])
+        cleaned = np.asarray(errors) - gain * phase - offset
+        figures["residue_gain_pct"] = gain * 100
+        figures["residue_rms_ps"] = measure.rms(cleaned[:locked]) * 1e12
+        residual = cleaned[locked:]
+
     # Measure spur and power over the locked span only
     t, wave = run["t"], run["wave"]
-    state = {}
     try:
         start, end = measure.locked_window(ref_before, locked, SPUR_CYCLES)
     except ValueError as exc:
@@ -490,9 +539,7 @@ def analyse(folder, vdd, kvco, step_time, stop):
         figures["ref_spur_dbc"] = measure.ref_spur_dbc(t[keep], wave["v(xtop.vctl)"][keep],
                                                        kvco, FREF)
         figures["power_mw"] = measure.mean_power_mw(t, wave["i(vdda)"], vdd, start, end)
-        state = {"vctl": float(np.mean(wave["v(xtop.vctl)"][keep])),
-                 "zero": float(np.mean(wave["v(xtop.xlf.zero)"][keep]))}
-    return figures, step_errors, state
+    return figures, residual
 
 
 def analyse_transistor(folder, vdd, start_error, target_error):
@@ -532,7 +579,7 @@ def analyse_transistor(folder, vdd, start_error, target_error):
     return figures
 
 
-def model_step_error(corner, preset, channel, step_errors, settled_error):
+def model_step_error(corner, preset, channel, residual):
     """Largest model-minus-run PFD error over the cycles after the step, in % of the step."""
     sys.path.insert(0, str(ROOT))
     try:
@@ -545,9 +592,9 @@ def model_step_error(corner, preset, channel, step_errors, settled_error):
         stage(f"no model step response ({type(exc).__name__}: {exc}), so step_err_pct is "
               "not given")
         return None
-    if step_errors is None or len(step_errors) < STEP_CYCLES:
-        raise BenchError("fewer than 40 compared cycles after the step")
-    measured = np.asarray(step_errors[:STEP_CYCLES]) - settled_error
+    if len(residual) < STEP_CYCLES:
+        raise BenchError(f"{len(residual)} compared cycles after the step, need {STEP_CYCLES}")
+    measured = np.asarray(residual[:STEP_CYCLES])
     difference = np.abs(np.asarray(model) - measured)
     stage(f"model against run after the step, worst at cycle {int(np.argmax(difference))}")
     return float(np.max(difference)) / (STEP_PS * 1e-12) * 100
@@ -557,6 +604,14 @@ def model_step_error(corner, preset, channel, step_errors, settled_error):
 
 def cpu_minutes():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+
+
+def analysis_minutes(log_text):
+    """Transient analysis time that ngspice reports for one run, in minutes."""
+    found = re.findall(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", log_text, re.MULTILINE)
+    if not found:
+        raise BenchError("ngspice reported no transient analysis time")
+    return float(found[-1]) / 60
 
 
 def transistor_run(folder, vdd, preset, channel, x, lms):
@@ -571,8 +626,11 @@ def transistor_run(folder, vdd, preset, channel, x, lms):
     setup, compared = place_start(folder / "tran_start", vdd, preset, library,
                                   dict(setup, stop=0), False, target, "transistor run")
     setup["stop"] = compared + (TRAN_CYCLES + 0.5) / FREF
-    simulate(folder / "tran", vdd, preset, library, setup, False, "transistor run", LOOP_TIMEOUT)
-    return analyse_transistor(folder / "tran", vdd, target, 0.0)
+    log_text = simulate(folder / "tran", vdd, preset, library, setup, False, "transistor run",
+                        LOOP_TIMEOUT)
+    figures = analyse_transistor(folder / "tran", vdd, target, 0.0)
+    figures["tran_cpu_minutes"] = analysis_minutes(log_text)
+    return figures
 
 
 def show(title, figures):
@@ -628,7 +686,6 @@ def main():
         label = "settling run" if split else "whole transistor run"
         run_setup = {"vctl": preset["vctl"] + VCTL_OFFSET, "nint": channel.nint,
                      "stop": STOP_TIME, "step_time": STEP_TIME}
-        mark = cpu_minutes()
         loop_folder = folder / ("settle" if split else "loop")
         run_setup, _ = place_start(folder / "settle_start", vdd, preset, library, run_setup,
                                    split, START_ERROR, label)
@@ -639,22 +696,20 @@ def main():
         run_setup["step_time"] = step_time
         log_text = simulate(loop_folder, vdd, preset, library, run_setup, split, label,
                             LOOP_TIMEOUT)
-        loop_cpu = cpu_minutes() - mark
-        figures, step_errors, state = analyse(loop_folder, vdd, preset["kvco"], step_time,
-                                              STOP_TIME)
+        figures, residual = analyse(loop_folder, vdd, preset["kvco"], step_time, STOP_TIME,
+                                    channel.nint + channel.frac_code / 2 ** 20)
         x_first, x_last = read_x(log_text)
         figures.update({"x_first": x_first, "x_last": x_last, "x_opt": preset["x_opt"],
                         "icp_code": preset["icp_table"][preset["band"]], "band": preset["band"],
                         "vctl_preset_v": preset["vctl"], "kvco_mhz_per_v": preset["kvco"] / 1e6,
-                        "cpu_minutes": loop_cpu})
+                        "cpu_minutes": analysis_minutes(log_text)})
         if split:
             figures.pop("power_mw", None)
         if args.x_start != 1:
             figures.update(x_start_figures(log_text, args.corner, preset, channel, x_preset))
         step = None
-        if "mean_err_ps" in figures and step_errors is not None:
-            step = model_step_error(args.corner, preset, channel, step_errors,
-                                    figures["mean_err_ps"] * 1e-12)
+        if residual is not None:
+            step = model_step_error(args.corner, preset, channel, residual)
         if step is not None:
             figures["step_err_pct"] = step
         show(f"{label} at {args.corner}" + (", oscillator and divider as stand-ins fitted to "

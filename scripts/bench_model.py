@@ -6,14 +6,14 @@ import math
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spice_run import ROOT, BenchError, corners, run  # noqa: E402
+from spice_run import ROOT, BenchError, corners, run, signoff_files  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from model import loop as zloop  # noqa: E402
@@ -22,6 +22,20 @@ from model.blocks import BANDS, FigureError, from_figures  # noqa: E402
 
 DECKS = ["vco", "dtc", "bbpd", "pfd", "cp", "cp_charge", "lf", "bias"]
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+
+# oscillator sweep, as in benches/vco.sp
+TARGET_MHZ = 1066.67
+SWEEP_POINTS = ["0v4", "0v5", "0v9", "1v3", "1v4"]
+SWEEP_LOW_V = 0.4
+SWEEP_NEAR_V = 0.1
+SWEEP_MIDDLE_V = 0.9
+USED_FROM_MHZ = 800
+CHARGE_VCTL = [0.6, 0.9, 1.2]
+
+# Run times at tt on a busy machine (s), used only to start the longest chains first
+SECONDS = {"vco_band": 50, "vco_lock": 60, "div": 90, "vco_step": 50, "vco_isf": 260,
+           "noise_vco": 5, "cp_charge": 80, "pfd": 110, "dtc": 60, "bbpd": 20, "cp": 20,
+           "lf": 1, "bias": 4, "noise_cp": 1, "noise_lf": 1, "timedomain": 110}
 
 # oscillator step and kicks, as set in benches/vco_step.sp and benches/vco_isf.sp
 STEP_V = 0.01
@@ -35,6 +49,7 @@ RING_NODES = 6
 # ring device noise
 PHASES = 16
 NOISE_POINTS = (1e4, 1e8)
+NOISE_PER_DECADE = 4
 NOISE_GRID_HZ = [1e4 * 10 ** (k / 2) for k in range(9)]
 PUMP_CODE_MEASURED = 7
 
@@ -42,9 +57,10 @@ OUTPUT_N = 32 / 3
 STEP_TEST_S = 250e-12
 
 
-def run_deck(name, corner, folder, params=None):
-    print(f"model: {name} at {corner}", file=sys.stderr, flush=True)
-    found, _ = run(ROOT / "benches" / f"{name}.sp", corner, folder / name, params=params)
+def run_deck(name, corner, folder, params=None, label=None):
+    label = label or name
+    print(f"model: {label} at {corner}", file=sys.stderr, flush=True)
+    found, _ = run(ROOT / "benches" / f"{name}.sp", corner, folder / label, params=params)
     return found
 
 
@@ -64,6 +80,148 @@ def run_divider(corner, folder, fin_hz):
         if value:
             found[name.strip()] = float(value)
     return found
+
+
+class Schedule:
+    """Jobs on a pool of threads, each started once those it needs are done, longest chain first."""
+
+    def __init__(self, workers):
+        self.workers = max(1, workers)
+        self.jobs = {}
+
+    def add(self, name, action, after=(), seconds=1.0):
+        missing = [need for need in after if need not in self.jobs]
+        if missing:
+            raise ValueError(f"job {name} needs unknown jobs {missing}")
+        self.jobs[name] = (action, tuple(after), seconds)
+
+    def chains(self):
+        """Seconds from the start of each job to the end of the longest chain that it opens."""
+        found = {}
+        for name in reversed(list(self.jobs)):
+            later = [found[other] for other, job in self.jobs.items() if name in job[1]]
+            found[name] = self.jobs[name][2] + max(later, default=0.0)
+        return found
+
+    def run(self):
+        """Run every job; return the results and the errors, each by job name."""
+        chains = self.chains()
+        waiting = dict(self.jobs)
+        results, errors = {}, {}
+        condition = threading.Condition()
+
+        def worker():
+            while True:
+                with condition:
+                    while True:
+                        if not waiting:
+                            return
+                        ready = [name for name, job in waiting.items()
+                                 if all(need in results or need in errors for need in job[1])]
+                        if ready:
+                            break
+                        condition.wait()
+                    name = max(ready, key=lambda job: chains[job])
+                    action, after, _ = waiting.pop(name)
+                    failed = [need for need in after if need in errors]
+                try:
+                    if failed:
+                        raise BenchError(f"not run, {', '.join(failed)} failed")
+                    outcome, problem = action(results), None
+                except Exception as exc:  # noqa: BLE001
+                    outcome, problem = None, exc
+                with condition:
+                    if problem is None:
+                        results[name] = outcome
+                    else:
+                        errors[name] = problem
+                    condition.notify_all()
+
+        threads = [threading.Thread(target=worker) for _ in range(self.workers)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        return results, errors
+
+
+# Oscillator sweep, one band a run
+
+def sweep_summary(points):
+    """Band ends, gains, steps and overlaps from the swept points, as benches/vco.sp prints them."""
+    bands = sorted(points)
+    if bands != list(range(BANDS)):
+        raise BenchError(f"oscillator sweep holds bands {bands}, not 0 to {BANDS - 1}")
+    low = {k: points[k]["0v4"] for k in bands}
+    near_low = {k: points[k]["0v5"] for k in bands}
+    near_high = {k: points[k]["1v3"] for k in bands}
+    high = {k: points[k]["1v4"] for k in bands}
+    found = {}
+    for k in bands:
+        found[f"f_lo_b{k}_mhz"] = low[k]
+        found[f"f_hi_b{k}_mhz"] = high[k]
+        found[f"kvco_b{k}_mhz_per_v"] = high[k] - low[k]
+        found[f"tune_b{k}_pct"] = (high[k] / low[k] - 1) * 100
+        for label in SWEEP_POINTS:
+            found[f"f_b{k}_{label}_mhz"] = points[k][label]
+        found[f"kvco_lo_b{k}_mhz_per_v"] = (near_low[k] - low[k]) / SWEEP_NEAR_V
+        found[f"kvco_hi_b{k}_mhz_per_v"] = (high[k] - near_high[k]) / SWEEP_NEAR_V
+
+    # gain range over the bands that reach into 800 to 1,066.67 MHz
+    used = [k for k in bands if high[k] >= USED_FROM_MHZ and low[k] <= TARGET_MHZ]
+    gains = [found[f"kvco_{end}_b{k}_mhz_per_v"] for k in used for end in ("lo", "hi")]
+    found["kvco_used_min_mhz_per_v"] = min(gains + [1e6])
+    found["kvco_used_max_mhz_per_v"] = max(gains + [0.0])
+
+    overlaps, steps = [], []
+    for k in bands[:-1]:
+        overlaps.append((high[k] - low[k + 1]) / low[k + 1] * 100)
+        steps.append((low[k + 1] / low[k] - 1) * 100)
+        found[f"overlap_b{k}_pct"] = overlaps[-1]
+        found[f"step_b{k}_pct"] = steps[-1]
+    found["f_lo_mhz"] = min(low.values())
+    found["f_hi_mhz"] = max(high.values())
+    found["overlap_pct"] = min(overlaps)
+    found["step_max_pct"] = max(steps)
+    found["tune_min_pct"] = min(found[f"tune_b{k}_pct"] for k in bands)
+    return found
+
+
+def lock_band(points, target_mhz=TARGET_MHZ):
+    """Band whose straight line reaches the target nearest mid-range, first band on a tie."""
+    best, distance = None, 10.0
+    for k in sorted(points):
+        low, high = points[k]["0v4"], points[k]["1v4"]
+        if low <= target_mhz <= high:
+            estimate = SWEEP_LOW_V + (target_mhz - low) / (high - low)
+            if abs(estimate - SWEEP_MIDDLE_V) < distance:
+                best, distance = k, abs(estimate - SWEEP_MIDDLE_V)
+    if best is None:
+        raise BenchError(f"no band reaches {target_mhz} MHz")
+    return best
+
+
+def band_points(found, band):
+    names = {label: f"f_b{band}_{label}_mhz" for label in SWEEP_POINTS}
+    missing = [name for name in names.values() if name not in found]
+    if missing:
+        raise BenchError(f"oscillator band {band} printed no {', '.join(missing)}")
+    return {label: found[name] for label, name in names.items()}
+
+
+def charge_summary(parts):
+    """Worst deviation, vbuf error and start of the pump's charge runs, and the gain at 0.9 V."""
+    names = ("cp_charge_dev_pct", "cp_charge_gain_ua", "cp_vbuf_err_mv", "cp_vbuf_start_mv")
+    for vctl, found in parts.items():
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise BenchError(f"pump charge run at {vctl} V printed no {', '.join(missing)}")
+    if 0.9 not in parts:
+        raise BenchError("pump charge run at 0.9 V is missing")
+    return {"cp_charge_dev_pct": max(found["cp_charge_dev_pct"] for found in parts.values()),
+            "cp_charge_gain_ua": parts[0.9]["cp_charge_gain_ua"],
+            "cp_vbuf_err_mv": max(found["cp_vbuf_err_mv"] for found in parts.values()),
+            "cp_vbuf_start_mv": max(found["cp_vbuf_start_mv"] for found in parts.values())}
 
 
 # Oscillator step and kicks
@@ -95,23 +253,37 @@ def node_vector(node, instance="xvco"):
 
 
 def noise_devices():
-    """Ring, mirror, steering and bias feed devices whose noise the estimate takes."""
-    devices = noise.subckt_devices(ROOT / "spice" / "vco.sp", "vco")
+    """Ring, mirror, steering and bias feed devices whose noise the estimate takes, and the
+    passives on the mirror gate and in the feed loop, from the netlist that signoff composed."""
+    _, netlist = signoff_files()
+    devices = noise.subckt_devices(netlist, "vco")
     ring = [d for d in devices if d[1] == "a1"]
     mirror = [d for d in devices if d[2] == "ibias"]
     steering = [d for d in devices if d[1] == "vring" and d[2] != "ibias" and d not in ring]
-    feed = [d for d in noise.subckt_devices(ROOT / "spice" / "bias.sp", "bias") if d[1] == "ib_vco"]
-    return ring, mirror, steering, feed
+
+    # take the whole Vgs/R loop behind the bias output, because it holds the output's gate and
+    # source and so suppresses the output device's own noise
+    bias = noise.subckt_devices(netlist, "bias")
+    outputs = [d for d in bias if d[1] == "ib_vco"]
+    if len(outputs) != 1:
+        raise noise.NoiseError("the bias block has no single output device on ib_vco")
+    loop_nets = set(outputs[0][2:4]) - {"vdd", "vss"}
+    feed = [d for d in bias if set(d[1:4]) & loop_nets]
+    passives = {"xvco": [e for e in noise.subckt_passives(netlist, "vco") if "ibias" in e[1]],
+                "xbias": [e for e in noise.subckt_passives(netlist, "bias") if set(e[1]) & loop_nets]}
+    return ring, mirror, steering, feed, passives
 
 
 def run_kicks(corner, folder, params):
     """Run the kick bench, recording every node that the noise copies are biased from."""
-    ring, mirror, steering, feed = noise_devices()
+    ring, mirror, steering, feed, passives = noise_devices()
     vectors = {"v(ck)", "v(xvco.a1)", "v(vddosc)"}
     for device in ring + mirror + steering:
         vectors |= {node_vector(node) for node in device[1:5]}
     for device in feed:
         vectors |= {node_vector(node, "xbias") for node in device[1:5]}
+    for instance, elements in passives.items():
+        vectors |= {node_vector(node, instance) for element in elements for node in element[1]}
     vectors -= {None, "supply"}
     text = (ROOT / "benches" / "vco_isf.sp").read_text()
     marker = "wrdata vco_isf_flat.txt v(ck)"
@@ -167,18 +339,26 @@ def bias_points(t, vectors, a1_rises, nodes, instance="xvco"):
 def oscillator_noise(corner, folder, kicks):
     """Ring and supply noise from the kicks and from .noise at the cycle's bias points."""
     phases, sensitivity, supply_rate, t, vectors, a1_rises = kicks
-    ring, mirror, steering, feed = noise_devices()
+    ring, mirror, steering, feed, passives = noise_devices()
     sources = [d for d in mirror if d[1] == "vring"]
-    if not ring or len(sources) != 1 or len(feed) != 1:
+    outputs = [d for d in feed if d[1] == "ib_vco"]
+    if not ring or len(sources) != 1 or len(outputs) != 1:
         raise noise.NoiseError("ring node a1, the vring source or the bias output device "
-                               "not found in spice/vco.sp and spice/bias.sp")
+                               "not found in the vco and bias subcircuits")
     nodes = {node for d in ring + mirror + steering for node in d[1:5]}
+    nodes |= {node for element in passives["xvco"] for node in element[1]}
     points, means = bias_points(t, vectors, a1_rises, nodes)
-    _, feed_means = bias_points(t, vectors, a1_rises, set(feed[0][1:5]), "xbias")
+    feed_nodes = {node for d in feed for node in d[1:5]}
+    feed_nodes |= {node for element in passives["xbias"] for node in element[1]}
+    _, feed_means = bias_points(t, vectors, a1_rises, feed_nodes, "xbias")
 
     # copy the ring devices at each phase and the rest at the cycle mean
-    # The mirror keeps its shared gate net, so that its gate capacitance filters the
-    # reference's noise before it reaches vring as in the oscillator.
+    # The mirror keeps its shared gate net with its capacitors, so that they filter the
+    # reference's noise before it reaches vring as in the oscillator. The feed loop keeps its
+    # own nets and finds its operating point in the noise deck.
+    mirror_nets = {"ibias": "mirror_gate"}
+    feed_nets = {"ib_vco": "mirror_gate"}
+    feed_nets.update({net: f"feed_{net}" for net in set(outputs[0][2:4]) - {"vdd", "vss"}})
     copies = {}
     for k in range(PHASES):
         for device in ring:
@@ -186,8 +366,11 @@ def oscillator_noise(corner, folder, kicks):
     for device in steering:
         copies[f"dc_{device[0]}"] = (device, means)
     for device in mirror:
-        copies[f"dc_{device[0]}"] = (device, dict(means, ibias="mirror_gate"))
-    copies["bias_feed"] = (feed[0], dict(feed_means, ib_vco="mirror_gate"))
+        copies[f"dc_{device[0]}"] = (device, dict(means, **mirror_nets))
+    for device in feed:
+        copies[f"feed_{device[0]}"] = (device, dict(feed_means, **feed_nets))
+    elements = {f"dc_{e[0]}": (e, dict(means, **mirror_nets)) for e in passives["xvco"]}
+    elements.update({f"feed_{e[0]}": (e, dict(feed_means, **feed_nets)) for e in passives["xbias"]})
     sensed = [label for label in copies if label.startswith("p")]
     sensed += [f"dc_{d[0]}" for d in steering + sources]
 
@@ -195,14 +378,16 @@ def oscillator_noise(corner, folder, kicks):
     deck_folder.mkdir(parents=True, exist_ok=True)
     deck = deck_folder / "noise_vco.sp"
     deck.write_text(noise.noise_deck(copies, sensed, NOISE_POINTS,
-                                     "oscillator device noise at the cycle's bias points"))
-    print(f"model: noise_vco at {corner}, {len(copies)} device copies", file=sys.stderr, flush=True)
+                                     "oscillator device noise at the cycle's bias points",
+                                     passives=elements, per_decade=NOISE_PER_DECADE))
+    print(f"model: noise_vco at {corner}, {len(copies)} device copies, {len(elements)} passives",
+          file=sys.stderr, flush=True)
     found, _ = run(deck, corner, deck_folder)
-    spectra = noise.read_spectra(found, sensed, NOISE_POINTS)
+    spectra = noise.read_spectra(found, sensed, NOISE_POINTS, NOISE_PER_DECADE)
 
     ring_spectra = {d[0]: [spectra[f"p{k}_{d[0]}"].white_and_flicker() for k in range(PHASES)]
                     for d in ring}
-    supply_spectra = [spectra[f"dc_{d[0]}"].white_and_flicker() for d in steering + sources]
+    supply_spectra = [spectra[f"dc_{d[0]}"] for d in steering + sources]
     result = noise.ring_noise(phases, sensitivity, ring_spectra, RING_NODES, supply_rate,
                               supply_spectra)
     extra = {"isf_kicks": len(phases), "isf_peak_ps_per_fc": float(np.max(np.abs(sensitivity))) * 1e-3,
@@ -225,20 +410,30 @@ def spectrum_of(figures, prefix, scale=1.0):
 
 # Model
 
-def quantization(blocks, folder, failures, found):
+def fitted_blocks(figures, corner):
+    blocks = from_figures(figures, corner)
+    blocks.vdd_v = float(os.environ.get("SIGNOFF_VDD") or corners()[corner]["vdd"])
+    return blocks
+
+
+def timedomain_figures(figures, corner, folder):
+    """Time-domain figures of the model with the RTL, which need the block figures only."""
+    from model.timedomain import run_all
+    return run_all(fitted_blocks(figures, corner), folder / "timedomain")
+
+
+def quantization(blocks, timedomain, failures, found):
     """Quantization jitter at the output from the time-domain runs, with the own EF1 residue
     kept for its density and as a check."""
-    try:
-        from model.timedomain import run_all
-        found.update(run_all(blocks, folder / "timedomain"))
-    except Exception as exc:  # noqa: BLE001
-        failures.append(f"timedomain: {type(exc).__name__}: {exc}")
+    if isinstance(timedomain, Exception):
+        failures.append(f"timedomain: {type(timedomain).__name__}: {timedomain}")
+    else:
+        found.update(timedomain)
     return noise.ef1_residue(blocks, OUTPUT_N)
 
 
-def model_figures(figures, corner, folder, failures, oscillator, kick_extra):
-    blocks = from_figures(figures, corner)
-    blocks.vdd_v = float(os.environ.get("SIGNOFF_VDD") or corners()[corner]["vdd"])
+def model_figures(figures, corner, timedomain, failures, oscillator, kick_extra, folder):
+    blocks = fitted_blocks(figures, corner)
     found = {}
 
     # pump code per band, loop sweep with the codes as reset, and phase step
@@ -259,7 +454,7 @@ def model_figures(figures, corner, folder, failures, oscillator, kick_extra):
     # jitter by source at 1,066.67 MHz
     pump = spectrum_of(figures, "noise_cp", blocks.icp_a[table[band]] / blocks.icp_a[PUMP_CODE_MEASURED])
     resistor = spectrum_of(figures, "noise_lf")
-    samples = quantization(blocks, folder, failures, found)
+    samples = quantization(blocks, timedomain, failures, found)
     result, frequency, densities = noise.jitter(blocks, band, table[band], OUTPUT_N, oscillator,
                                                 pump, resistor, samples)
     for name, value in result.pop("edge_jitter_fs").items():
@@ -283,6 +478,98 @@ def model_figures(figures, corner, folder, failures, oscillator, kick_extra):
     return found
 
 
+def add_oscillator(schedule, corner, folder):
+    """Sweep each band in its own run, then find the lock point in the band that the sweep picks."""
+    bands = [f"vco_b{band}" for band in range(BANDS)]
+    for band, name in enumerate(bands):
+        schedule.add(name, lambda done, band=band, name=name: run_deck(
+            "vco", corner, folder, {"sweep_band": band}, name), seconds=SECONDS["vco_band"])
+
+    def lock(done):
+        points = swept(done)
+        band = lock_band(points)
+        params = {"sweep_band": BANDS, "lock_band": band, "lock_flo": points[band]["0v4"],
+                  "lock_fhi": points[band]["1v4"]}
+        return run_deck("vco", corner, folder, params, "vco_lock")
+
+    schedule.add("vco_lock", lock, bands, SECONDS["vco_lock"])
+    return bands
+
+
+def swept(done):
+    return {band: band_points(done[f"vco_b{band}"], band) for band in range(BANDS)}
+
+
+def oscillator_figures(done):
+    """Every figure that benches/vco.sp prints in one run, from the band runs and the lock run."""
+    figures = {}
+    for band in range(BANDS):
+        figures.update(done[f"vco_b{band}"])
+    figures.update(sweep_summary(swept(done)))
+    figures.update(done["vco_lock"])
+    return figures
+
+
+def add_benches(schedule, corner, folder):
+    """Block benches, with the oscillator swept one band a run and the pump one level a run."""
+    bands = add_oscillator(schedule, corner, folder)
+    schedule.add("div", lambda done: run_divider(
+        corner, folder, 1.2 * sweep_summary(swept(done))["f_hi_mhz"] * 1e6), bands, SECONDS["div"])
+
+    def step(done):
+        found = done["vco_lock"]
+        params = {"step_band": int(found["lock_band"]), "step_vctl": f"{found['vctl_lock_v']:.5f}",
+                  "step_dv": STEP_V}
+        printed = run_deck("vco_step", corner, folder, params)
+        return dict(printed, **step_figures(folder / "vco_step"))
+
+    def kicks(done):
+        found = done["vco_lock"]
+        return run_kicks(corner, folder, {"isf_band": int(found["lock_band"]),
+                                          "isf_vctl": f"{found['vctl_lock_v']:.5f}",
+                                          "isf_period": f"{1e-6 / found['f_lock_run_mhz']:.6e}"})
+
+    schedule.add("vco_step", step, ["vco_lock"], SECONDS["vco_step"])
+    schedule.add("vco_isf", kicks, ["vco_lock"], SECONDS["vco_isf"])
+
+    for vctl in CHARGE_VCTL:
+        schedule.add(f"cp_charge_{vctl}", lambda done, vctl=vctl: run_deck(
+            "cp_charge", corner, folder, {"charge_vctl": vctl}, f"cp_charge_{vctl}"),
+            seconds=SECONDS["cp_charge"])
+    for name in DECKS + ["noise_cp", "noise_lf"]:
+        if name not in ("vco", "cp_charge"):
+            schedule.add(name, lambda done, name=name: run_deck(name, corner, folder),
+                         seconds=SECONDS[name])
+
+
+def merged(done, errors, failures):
+    """Figures in the order the benches print them, with each failed job listed once."""
+    figures = {}
+    order = ([f"vco_b{band}" for band in range(BANDS)] + ["vco_lock"] + DECKS[1:]
+             + ["div", "vco_step", "vco_isf", "noise_cp", "noise_lf"])
+    for name in order:
+        if name == "vco_lock" and all(f"vco_b{band}" in done for band in range(BANDS)):
+            try:
+                figures.update(sweep_summary(swept(done)))
+            except BenchError as exc:
+                failures.append(f"vco: {exc}")
+        if name == "cp_charge":
+            parts = {vctl: done[f"cp_charge_{vctl}"] for vctl in CHARGE_VCTL
+                     if f"cp_charge_{vctl}" in done}
+            if len(parts) == len(CHARGE_VCTL):
+                try:
+                    figures.update(charge_summary(parts))
+                except BenchError as exc:
+                    failures.append(f"cp_charge: {exc}")
+            continue
+        if name in done:
+            figures.update(done[name])
+    for name, exc in errors.items():
+        failures.append(f"{name}: {exc}" if isinstance(exc, BenchError)
+                        else f"{name}: {type(exc).__name__}: {exc}")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="block figures and the model at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
@@ -290,63 +577,41 @@ def main():
     args = parser.parse_args()
     folder = Path(args.out or ROOT / "build" / "model" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-
-    figures = {}
     failures = []
 
-    # run the block benches
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(run_deck, name, args.corner, folder) for name in DECKS}
-        for name, job in jobs.items():
-            try:
-                figures.update(job.result())
-            except BenchError as exc:
-                failures.append(f"{name}: {exc}")
+    # schedule the block benches, the time-domain runs and the oscillator noise
+    schedule = Schedule(WORKERS)
+    add_benches(schedule, args.corner, folder)
+    blocks = [name for name in schedule.jobs if name not in ("vco_isf", "noise_cp", "noise_lf")]
 
-        # run the divider, oscillator step, kicks and noise benches that follow the oscillator
-        later = {}
-        if "f_hi_mhz" in figures:
-            later["div"] = pool.submit(run_divider, args.corner, folder, 1.2 * figures["f_hi_mhz"] * 1e6)
-        else:
-            failures.append("div: not run, the oscillator bench gave no f_hi_mhz")
-        lock = ("lock_band", "vctl_lock_v", "f_lock_run_mhz")
-        if all(name in figures for name in lock):
-            band, vctl = int(figures["lock_band"]), figures["vctl_lock_v"]
-            period = 1e-6 / figures["f_lock_run_mhz"]
-            later["vco_step"] = pool.submit(run_deck, "vco_step", args.corner, folder,
-                                            {"step_band": band, "step_vctl": f"{vctl:.5f}",
-                                             "step_dv": STEP_V})
-            later["vco_isf"] = pool.submit(run_kicks, args.corner, folder,
-                                           {"isf_band": band, "isf_vctl": f"{vctl:.5f}",
-                                            "isf_period": f"{period:.6e}"})
-        else:
-            failures.append("vco_step, vco_isf: not run, the oscillator bench gave no lock point")
-        for name in ("noise_cp", "noise_lf"):
-            later[name] = pool.submit(run_deck, name, args.corner, folder)
-        for name, job in later.items():
-            try:
-                figures.update(job.result())
-            except BenchError as exc:
-                failures.append(f"{name}: {exc}")
+    def timedomain(done):
+        return timedomain_figures(merged(done, {}, []), args.corner, folder)
 
-    # read the oscillator's lag, sensitivity and device noise
-    oscillator = kick_extra = None
-    try:
-        if "vco_step" in later and not any(f.startswith("vco_step") for f in failures):
-            figures.update(step_figures(folder / "vco_step"))
-        if "vco_isf" in later and not any(f.startswith("vco_isf") for f in failures):
-            kicks = kick_analysis(folder / "vco_isf", 1e-6 / figures["f_lock_run_mhz"])
-            oscillator, kick_extra = oscillator_noise(args.corner, folder, kicks)
-    except (BenchError, ValueError, KeyError, noise.NoiseError) as exc:
+    def kicked(done):
+        kicks = kick_analysis(folder / "vco_isf", 1e-6 / done["vco_lock"]["f_lock_run_mhz"])
+        return oscillator_noise(args.corner, folder, kicks)
+
+    schedule.add("timedomain", timedomain, blocks, SECONDS["timedomain"])
+    schedule.add("noise_vco", kicked, ["vco_lock", "vco_isf"], SECONDS["noise_vco"])
+    done, errors = schedule.run()
+
+    # The time-domain runs fail into the model's list, as the model reads their figures
+    timedomain_result = done.pop("timedomain", None)
+    if "timedomain" in errors:
+        timedomain_result = errors.pop("timedomain")
+    oscillator, kick_extra = done.pop("noise_vco", (None, None))
+    if "noise_vco" in errors:
+        exc = errors.pop("noise_vco")
         failures.append(f"oscillator noise: {type(exc).__name__}: {exc}")
+    figures = merged(done, errors, failures)
 
     # fit and run the model
     if oscillator is None or failures:
         failures.append("model: not run, block figures are missing")
     else:
         try:
-            figures.update(model_figures(figures, args.corner, folder, failures, oscillator,
-                                         kick_extra))
+            figures.update(model_figures(figures, args.corner, timedomain_result, failures,
+                                         oscillator, kick_extra, folder))
         except (FigureError, zloop.LoopError, noise.NoiseError, ValueError) as exc:
             failures.append(f"model: {type(exc).__name__}: {exc}")
 

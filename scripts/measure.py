@@ -264,6 +264,41 @@ def locked_window(ref_edges, locked, cycles):
     return float(ref[-cycles - 1]), float(ref[-1])
 
 
+def quantization_phase(moduli, ratio, vco_period):
+    """Return the divider's running phase error (s) at each compared edge.
+
+    moduli[k] is the count of the fb period that ends at compared edge k, and ratio the mean
+    division ratio, so a longer count puts that edge later and reads positive.
+    """
+    moduli = np.asarray(moduli, dtype=float)
+    if moduli.ndim != 1 or len(moduli) == 0 or not np.all(np.isfinite(moduli)):
+        raise ValueError("moduli must be a non-empty list of numbers")
+    if not (ratio > 0 and vco_period > 0):
+        raise ValueError("ratio and vco_period must be positive")
+    return np.cumsum(moduli - ratio) * vco_period
+
+
+def residue_fit(errors, phase, minimum=20):
+    """Return (gain, offset) of errors = gain * phase + offset by least squares.
+
+    With a constant phase there is nothing to fit a gain to, so the gain is 0.
+    """
+    errors = np.asarray(errors, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if errors.shape != phase.shape or errors.ndim != 1:
+        raise ValueError(f"{errors.shape} errors against {phase.shape} phases")
+    if len(errors) < minimum:
+        raise ValueError(f"{len(errors)} cycles to fit the residue, need {minimum}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(phase))):
+        raise ValueError("errors and phases must be finite")
+    centred = phase - np.mean(phase)
+    spread = float(np.sum(centred ** 2))
+    if spread == 0:
+        return 0.0, float(np.mean(errors))
+    gain = float(np.sum(centred * (errors - np.mean(errors))) / spread)
+    return gain, float(np.mean(errors) - gain * np.mean(phase))
+
+
 def rms(values):
     """Return the root mean square about zero (no mean is removed)."""
     values = np.asarray(values, dtype=float)

@@ -11,6 +11,14 @@ xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=
 cw_ibias ibias vss 5f $ wire estimate, gate line along the mirror
 cw_nref nref vss 3f $ wire estimate
 
+* filter the mirror gate
+* The diode's 1/gm of about 8 kOhm and 29 pF on the gate form a pole near 0.7 MHz, below the loop
+* bandwidth, which keeps the diode's and the bias feed's noise out of the 34 x mirror. A series
+* resistor adds its own noise for the same settling, so there is none. After a 1 ns supply ramp
+* the gate slews at the reference current, and the ring current is within 0.2 % of final 2.56 us
+* later, when the sequencer leaves BIAS_WAIT.
+xcgate vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 pF to vdd, so the gate follows supply steps; more slows the start past BIAS_WAIT
+
 * hold the steering reference at half the supply
 xrvt vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100 kOhm, 9 uA from the supply
 xrvb vref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ matches rvt, so vref sits at the middle of the 0.4 to 1.4 V window

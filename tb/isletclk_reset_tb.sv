@@ -95,7 +95,7 @@ module isletclk_reset_tb;
   task automatic check_reset_values(input string where, input bit with_preset);
     check(soc.n == 4'd10 && soc.th == {32'd0, {32{1'b1}}} && soc.pa == 6'd32,
           $sformatf("SoC n %0d, D %0d, pa %0d %s", soc.n, $countones(soc.th), soc.pa, where));
-    check(soc.band == 3'd4 && soc.icp == 4'd6 && soc.x == 16'd19661,
+    check(soc.band == 3'd4 && soc.icp == 4'd7 && soc.x == 16'd19661,
           $sformatf("SoC band %0d, icp %0d, x %0d %s", soc.band, soc.icp, soc.x, where));
     check(soc.hold && !soc.pfd_en && !soc.dcc_en,
           $sformatf("SoC force %b, pfd_en %b, dcc_en %b %s", soc.hold, soc.pfd_en, soc.dcc_en, where));
@@ -214,7 +214,7 @@ module isletclk_reset_tb;
     $display("  pfd_en on fbd edge %0d after force fell", pfd_edge - force_edge);
     check(force_edge >= 0 && pfd_edge - force_edge == 4, "pfd_en rises 4 fbd edges after force falls");
 
-    check(soc.band == 3'd4 && soc.icp == 4'd6, "SoC after the CTRL write: preset band and its icp");
+    check(soc.band == 3'd4 && soc.icp == 4'd7, "SoC after the CTRL write: preset band and its icp");
 
     // Reset again while running
     $display("reset test: reset while running");

@@ -84,14 +84,14 @@ def errors_with_step(settled, before=300e-12, after=30e-12, step_decay=0.8):
 
 
 def analyse(path):
-    figures, step_errors, state = bench_loop.analyse(path, VDD, KVCO, STEP, STOP)
+    figures, residual = bench_loop.analyse(path, VDD, KVCO, STEP, STOP, MODULUS)
     return figures
 
 
 def test_lock_count_from_the_step(tmp_path):
     print("loop analysis: 60 cycles out, then in")
     write_waves(tmp_path, errors_with_step(60))
-    figures, step_errors, state = bench_loop.analyse(tmp_path, VDD, KVCO, STEP, STOP)
+    figures, residual = bench_loop.analyse(tmp_path, VDD, KVCO, STEP, STOP, MODULUS)
     # reference edges before 1.2 us: 25.5 ns + k * 10 ns < 1.199 us, so k = 0..117
     assert figures["lock_cycles"] == 118 - 60
     assert figures["phase_err_ps"] == pytest.approx(30, abs=0.5)
@@ -99,8 +99,9 @@ def test_lock_count_from_the_step(tmp_path):
     assert figures["start_err_ps"] == pytest.approx(300, abs=0.5)
     assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
     assert figures["slips_after_step"] == 0
-    assert step_errors[0] == pytest.approx(-220e-12, abs=1e-12)
-    assert state["vctl"] == pytest.approx(0.9, abs=1e-4)
+    # The settled 30 ps is taken out, and a constant modulus leaves no residue to fit
+    assert residual[0] == pytest.approx(-250e-12, abs=1e-12)
+    assert figures["residue_gain_pct"] == 0
 
 
 def test_late_fbd_reads_positive_and_early_negative(tmp_path):
@@ -138,7 +139,8 @@ def test_unlocked_bench_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench_loop, "build_logic", lambda *args: tmp_path / "none.so")
     monkeypatch.setattr(bench_loop, "place_start", lambda folder, vdd, p, lib, setup, *rest:
                         (dict(setup, enable=ENABLE, ref_first=FIRST_REF), FIRST_REF))
-    monkeypatch.setattr(bench_loop, "simulate", lambda *args: "logic: edge=0 x=19661\n")
+    monkeypatch.setattr(bench_loop, "simulate", lambda *args: "logic: edge=0 x=19661\n"
+                        "Transient analysis time = 60\n")
     monkeypatch.setattr(bench_loop, "STEP_TIME", STEP)
     monkeypatch.setattr(bench_loop, "STOP_TIME", STOP)
     (tmp_path / "settle").mkdir()
@@ -259,15 +261,15 @@ def test_step_error_against_the_model(monkeypatch):
     fake_model(monkeypatch, model)
     preset = {"band": 4, "icp_table": [7] * 8, "figures": {}}
     channel = bench_loop.Channel(10, 2 / 3, True)
-    settled = 20e-12
-    assert bench_loop.model_step_error("tt", preset, channel, model + settled,
-                                       settled) == pytest.approx(0, abs=1e-9)
-    shifted = model + settled
+    assert bench_loop.model_step_error("tt", preset, channel, model) == pytest.approx(0, abs=1e-9)
+    shifted = model.copy()
     shifted[7] += 25e-12
-    assert bench_loop.model_step_error("tt", preset, channel, shifted,
-                                       settled) == pytest.approx(10, rel=1e-6)
+    assert bench_loop.model_step_error("tt", preset, channel, shifted) == pytest.approx(10, rel=1e-6)
+    shifted = model.copy()
+    shifted[12] -= 50e-12
+    assert bench_loop.model_step_error("tt", preset, channel, shifted) == pytest.approx(20, rel=1e-6)
     with pytest.raises(BenchError):
-        bench_loop.model_step_error("tt", preset, channel, shifted[:30], settled)
+        bench_loop.model_step_error("tt", preset, channel, shifted[:30])
 
 
 def test_x_start_direction_and_rate(monkeypatch):
@@ -283,3 +285,11 @@ def test_x_start_direction_and_rate(monkeypatch):
     assert figures["x_rate_model_per_kcycle"] == pytest.approx(0.02, rel=1e-6)
     preset["x_opt"] = 0.30
     assert bench_loop.x_start_figures(log, "tt", preset, channel, 0.36)["x_toward_opt"] == -1
+
+
+def test_analysis_minutes_reads_the_last_report():
+    print("loop run time from the ngspice log")
+    log = "Transient analysis time = 12.5\nother = 1\n  Transient analysis time = 1483.61\n"
+    assert bench_loop.analysis_minutes(log) == pytest.approx(1483.61 / 60)
+    with pytest.raises(BenchError):
+        bench_loop.analysis_minutes("Total analysis time = 3\n")

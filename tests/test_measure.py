@@ -361,3 +361,46 @@ def test_locked_window_refuses_unlocked_and_short_spans():
         measure.locked_window(ref, 40, 40)
     with pytest.raises(ValueError):
         measure.locked_window(ref, 120, 40)
+
+
+def test_quantization_phase_runs_with_the_moduli():
+    print("quantization phase of 10, 11, 11 against 32/3")
+    phase = measure.quantization_phase([10, 11, 11, 10, 11, 11], 32 / 3, 1e-9)
+    assert phase[0] == pytest.approx(-2 / 3 * 1e-9)
+    assert phase[1] == pytest.approx(-1 / 3 * 1e-9)
+    assert phase[2] == pytest.approx(0, abs=1e-21)
+    assert phase[5] == pytest.approx(0, abs=1e-21)
+
+
+def test_quantization_phase_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.quantization_phase([], 10.5, 1e-9)
+    with pytest.raises(ValueError):
+        measure.quantization_phase([10, float("nan")], 10.5, 1e-9)
+    with pytest.raises(ValueError):
+        measure.quantization_phase([10, 11], 10.5, -1e-9)
+
+
+def test_residue_fit_finds_gain_and_offset_of_either_sign():
+    print("residue fit: 4 % and -4 % of a known phase plus 10 ps")
+    phase = measure.quantization_phase([10, 11, 11, 12, 10, 9, 11, 11] * 4, 10.75, 0.9e-9)
+    for gain in (0.04, -0.04):
+        errors = gain * phase + 10e-12
+        fitted, offset = measure.residue_fit(errors, phase)
+        assert fitted == pytest.approx(gain, rel=1e-6)
+        assert offset == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_residue_fit_with_a_constant_phase_has_no_gain():
+    fitted, offset = measure.residue_fit(np.full(30, 5e-12), np.zeros(30))
+    assert fitted == 0
+    assert offset == pytest.approx(5e-12)
+
+
+def test_residue_fit_refuses_short_and_mismatched_input():
+    with pytest.raises(ValueError):
+        measure.residue_fit(np.zeros(10), np.zeros(10))
+    with pytest.raises(ValueError):
+        measure.residue_fit(np.zeros(30), np.zeros(29))
+    with pytest.raises(ValueError):
+        measure.residue_fit(np.full(30, np.nan), np.zeros(30))

@@ -49,13 +49,15 @@ isupply vdd vss dc {div_current}
 .ends div_standin
 
 * edge-triggered flop on logic levels 0 to 1
-* The master tracks while ck is fully low and the slave while it is fully high, with 3 ps time
-* constants, so the two never track together.
+* The master tracks while ck is fully low and the slave while it is fully high, so the two never
+* track together. Each tracks with a 30 ps time constant, not less: with 50 ps steps the
+* trapezoidal rule rings on a faster node, and the flop then kept a wrong level in up to 106 of
+* 169 periods of a free-running test.
 .subckt div_standin_flop d low high q m
-bm 0 m i=33m*(v(d)-v(m))*v(low)
+bm 0 m i=3.3m*(v(d)-v(m))*v(low)
 cm m 0 100f
 rm m 0 1e9
-bs 0 q i=33m*(v(m)-v(q))*v(high)
+bs 0 q i=3.3m*(v(m)-v(q))*v(high)
 cq q 0 100f
 rq q 0 1e9
 .ends div_standin_flop

@@ -1,0 +1,194 @@
+"""Model bench scheduling and the split oscillator and pump sweeps"""
+
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import bench_model  # noqa: E402
+from spice_run import BenchError  # noqa: E402
+
+SWEEP = ROOT / "tests" / "cases" / "vco_sweep_tt.txt"
+LABELS = {"0v4": 0.4, "0v5": 0.5, "0v9": 0.9, "1v3": 1.3, "1v4": 1.4}
+
+
+def printed(path=SWEEP):
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        name, _, value = line.partition("=")
+        found[name.strip()] = float(value)
+    return found
+
+
+def points_of(found):
+    return {band: bench_model.band_points(found, band) for band in range(8)}
+
+
+def line_points(low, high):
+    """A band that tunes on a straight line from low at 0.4 V to high at 1.4 V."""
+    return {label: low + (high - low) * (vctl - 0.4) for label, vctl in LABELS.items()}
+
+
+# Sweep summary
+
+def test_summary_matches_the_whole_deck():
+    print("comparing the summary of the split sweep with the one-run oscillator bench at tt")
+    found = printed()
+    summary = bench_model.sweep_summary(points_of(found))
+    assert len(summary) == 8 * 11 + 2 + 7 * 2 + 5
+    for name, value in summary.items():
+        assert value == pytest.approx(found[name], rel=2e-5, abs=2e-4), name
+
+
+def test_summary_on_straight_bands():
+    points = {k: line_points(500 + 100 * k, 600 + 100 * k) for k in range(8)}
+    summary = bench_model.sweep_summary(points)
+    assert summary["kvco_b3_mhz_per_v"] == pytest.approx(100)
+    assert summary["kvco_lo_b3_mhz_per_v"] == pytest.approx(100)
+    assert summary["tune_b0_pct"] == pytest.approx(20)
+    assert summary["overlap_b0_pct"] == pytest.approx(0)
+    assert summary["step_b0_pct"] == pytest.approx(20)
+    assert summary["step_max_pct"] == pytest.approx(20)
+    assert summary["f_lo_mhz"] == 500 and summary["f_hi_mhz"] == 1300
+    assert summary["tune_min_pct"] == pytest.approx(100 / 12)
+
+
+def test_summary_takes_the_lowest_overlap_and_largest_step_either_way():
+    for low_first in (True, False):
+        points = {k: line_points(500 + 100 * k, 620 + 100 * k) for k in range(8)}
+        tight = 2 if low_first else 5
+        points[tight] = line_points(500 + 100 * tight, 601 + 100 * tight)
+        summary = bench_model.sweep_summary(points)
+        assert summary["overlap_pct"] == pytest.approx(100 / (600 + 100 * tight))
+        assert summary["overlap_pct"] == summary[f"overlap_b{tight}_pct"]
+
+
+def test_used_gain_range_skips_bands_outside_800_to_target():
+    points = {k: line_points(500 + 100 * k, 600 + 100 * k) for k in range(8)}
+    points[0] = {"0v4": 500, "0v5": 501, "0v9": 550, "1v3": 590, "1v4": 600}
+    points[4] = {"0v4": 900, "0v5": 950, "0v9": 960, "1v3": 980, "1v4": 1000}
+    summary = bench_model.sweep_summary(points)
+    assert summary["kvco_used_min_mhz_per_v"] == pytest.approx(100)
+    assert summary["kvco_used_max_mhz_per_v"] == pytest.approx(500)
+
+
+def test_summary_needs_every_band():
+    points = {k: line_points(500 + 100 * k, 600 + 100 * k) for k in range(7)}
+    with pytest.raises(BenchError, match="bands"):
+        bench_model.sweep_summary(points)
+
+
+def test_band_points_fail_on_a_missing_point():
+    found = printed()
+    del found["f_b3_1v3_mhz"]
+    with pytest.raises(BenchError, match="f_b3_1v3_mhz"):
+        bench_model.band_points(found, 3)
+
+
+# Lock band
+
+def test_lock_band_matches_the_whole_deck():
+    found = printed()
+    assert bench_model.lock_band(points_of(found)) == found["lock_band"] == 5
+
+
+def test_lock_band_takes_the_nearer_middle_either_order():
+    for first, second in ((2, 3), (3, 2)):
+        points = {k: line_points(100 + k, 200 + k) for k in range(8)}
+        points[first] = line_points(1000, 1100)
+        points[second] = line_points(900, 1200)
+        assert bench_model.lock_band(points) == second
+
+
+def test_lock_band_fails_when_no_band_reaches():
+    points = {k: line_points(100 + 10 * k, 200 + 10 * k) for k in range(8)}
+    with pytest.raises(BenchError, match="no band"):
+        bench_model.lock_band(points)
+
+
+# Pump charge
+
+def charge(dev, gain, err, start):
+    return {"cp_charge_dev_pct": dev, "cp_charge_gain_ua": gain, "cp_vbuf_err_mv": err,
+            "cp_vbuf_start_mv": start}
+
+
+def test_charge_takes_worst_and_middle_gain_either_order():
+    for swap in (False, True):
+        low, high = charge(8.3, 95, 210, 1.4), charge(2.0, 105, 230, 0.2)
+        if swap:
+            low, high = high, low
+        parts = {0.6: low, 0.9: charge(4.0, 99.3, 220, 0.5), 1.2: high}
+        summary = bench_model.charge_summary(parts)
+        assert summary == {"cp_charge_dev_pct": 8.3, "cp_charge_gain_ua": 99.3,
+                           "cp_vbuf_err_mv": 230, "cp_vbuf_start_mv": 1.4}
+
+
+def test_charge_fails_on_missing_figure_or_level():
+    parts = {0.6: charge(1, 2, 3, 4), 0.9: charge(1, 2, 3, 4), 1.2: charge(1, 2, 3, 4)}
+    del parts[1.2]["cp_vbuf_err_mv"]
+    with pytest.raises(BenchError, match="1.2 V"):
+        bench_model.charge_summary(parts)
+    with pytest.raises(BenchError, match="0.9 V"):
+        bench_model.charge_summary({0.6: charge(1, 2, 3, 4)})
+
+
+# Schedule
+
+def test_schedule_runs_after_needs_and_longest_chain_first():
+    print("running a schedule of four jobs on one worker")
+    order = []
+    schedule = bench_model.Schedule(1)
+    schedule.add("short", lambda done: order.append("short") or 1, seconds=5)
+    schedule.add("head", lambda done: order.append("head") or 2, seconds=1)
+    schedule.add("tail", lambda done: order.append("tail") or done["head"] * 10, ["head"], 10)
+    schedule.add("last", lambda done: order.append("last") or 0, ["short", "tail"], 1)
+    results, errors = schedule.run()
+    assert errors == {}
+    assert order == ["head", "tail", "short", "last"]
+    assert results["tail"] == 20
+
+
+def test_schedule_passes_failures_on():
+    def broken(done):
+        raise BenchError("deck failed")
+
+    schedule = bench_model.Schedule(2)
+    schedule.add("broken", broken)
+    schedule.add("after", lambda done: 1, ["broken"])
+    schedule.add("alone", lambda done: 2)
+    results, errors = schedule.run()
+    assert results == {"alone": 2}
+    assert str(errors["broken"]) == "deck failed"
+    assert "not run, broken failed" in str(errors["after"])
+
+
+def test_schedule_keeps_to_its_workers():
+    running, peak = [0], [0]
+    guard = threading.Lock()
+
+    def job(done):
+        with guard:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        time.sleep(0.05)
+        with guard:
+            running[0] -= 1
+
+    schedule = bench_model.Schedule(2)
+    for index in range(6):
+        schedule.add(f"job{index}", job)
+    schedule.run()
+    assert peak[0] == 2
+
+
+def test_schedule_refuses_unknown_need():
+    schedule = bench_model.Schedule(1)
+    with pytest.raises(ValueError, match="unknown"):
+        schedule.add("after", lambda done: 1, ["absent"])
