@@ -166,12 +166,10 @@ table that the model fits to tt, ss and ff together (``scripts/icp_fit.py``).
 Results
 -------
 
-The figures come from design runs through ``signoff sim`` on the release's blocks (bench
-model and the loop bench at each corner), on the schematic or from the model as the last
-column says. The duty-cycle rows come from the clean-clone run of ``make test`` at commit
-2ef5e05. Loop figures come from the settling run, whose oscillator and divider are
-stand-ins, or from the ten-cycle transistor run, as marked. The ss loop figures are that
-run's waveforms read with the corrected count boundary. Each missed row stands in
+The figures come from the clean-clone run of ``.ci/run`` (``make test``, which is ``signoff run
+signoff/isletclk.toml``) at commit ec827de, on the schematic or from the model as the last
+column says. Loop figures come from the settling run, whose oscillator and divider are
+stand-ins, or from the ten-cycle transistor run, as marked. Each missed row stands in
 ``signoff/pending``.
 
 .. list-table:: Sign-off rows
@@ -215,15 +213,15 @@ run's waveforms read with the corrected count boundary. Each missed row stands i
      - schematic
    * - duty (%), 45 % in
      - 48 to 52
-     - 49.91
-     - 50.49
-     - 49.59
+     - 49.87
+     - 50.50
+     - 49.60
      - schematic
    * - duty_mismatch (%), 20 samples
      - 48 to 52
-     - 49.60 to 50.25
-     - 50.07 to 50.92
-     - 49.41 to 49.84
+     - 49.55 to 50.21
+     - 50.18 to 50.88
+     - 49.41 to 49.85
      - schematic
    * - lock_typical, lock (cycles before the step)
      - at least 50
@@ -352,7 +350,7 @@ the whole transistor loop. For row model_match the bench fits the share of the d
 quantization error that the converter leaves to the locked cycles before the step and takes
 it out of the cycles after it, because the linear model carries no quantization.
 
-.. list-table:: Loop figures from the loop bench at each corner (schematic)
+.. list-table:: Loop figures from the loop bench at each corner in the same run (schematic)
    :header-rows: 1
 
    * - Figure
@@ -411,9 +409,9 @@ it out of the cycles after it, because the linear model carries no quantization.
      - 0.6147, 0.6145 (0.6147)
      - settling run
    * - ngspice analysis minutes
-     - 60.8
-     - 51.8
-     - 53.3
+     - 23.2
+     - 22.4
+     - 23.2
      - settling run
    * - count errors, correction sign
      - 0, +1
@@ -445,8 +443,8 @@ benches and sweeps both ends of the output range in every band that covers them,
 band's pump code and plus and minus 1. The pump codes (8, 8, 8, 7, 7, 6, 5, 5) are fitted to
 tt, ss and ff together. At tt the least bandwidth is 3.28 MHz, the largest 6.24 MHz and the
 least phase margin 55.7 deg (62.8 deg from the exact sampled loop). A 250 ps phase step
-overshoots by 17.1 %. These model figures come from ``signoff sim`` runs of bench model at
-each corner on the present blocks (design runs, not ``make test``).
+overshoots by 17.1 %. These model figures come from bench model in the clean-clone run of
+``make test`` at commit ec827de.
 
 The jitter estimate shapes each source by the loop and integrates it from 10 kHz to 50 MHz.
 The oscillator's impulse sensitivity comes from charge kicks in one transient and its sources
@@ -710,7 +708,9 @@ Crossings
 The oscillator's slow case is ss at -40 C and its fast case ff at 125 C and 1.71 V, because the
 ring's bias follows res_high_po and temperature. ``signoff run signoff/crossings.toml`` runs the
 shortest bench of every block at the four crossings that the specification's ranges allow.
-The figures are from that configuration's runs on the schematic.
+The figures are from that configuration's runs on the schematic, made before the
+oscillator's mirror gate took its 20 pF capacitor. The capacitor carries no DC current, and at
+tt it moved the oscillator's figures by about 6e-5, but the crossings have not been run again.
 
 .. list-table:: Crossings (schematic)
    :header-rows: 1

@@ -268,8 +268,8 @@ four crossings. Figures below are from the schematic unless they say model.
      - moderate
      - A loop corner took 33 to 52 CPU minutes.
      - The two-run form of the specification in the loop bench.
-     - Loop bench CPU minutes. The two runs still take 75 to 91 CPU minutes a corner on a
-       loaded machine, so this stays open (``signoff/pending``).
+     - Loop bench CPU minutes. The two runs still take 64 to 81 CPU minutes a corner in the
+       clean-clone run of ``make test``, so this stays open (``signoff/pending``).
    * - L11
      - moderate
      - At 800 MHz the locked loop showed PFD-error spikes of 80 to 100 ps every 10 to 20

@@ -20,13 +20,11 @@ refclk ─► PFD (refbuf) ─────────────────�
 
 ## Results
 
-Figures from design runs of the release's benches through `signoff sim`, on the schematic or
-from the model as the last column says: bench model at each corner for the block and model
-rows, and the loop bench at each corner for the loop rows. Loop figures come from the settling
-run (oscillator and divider as stand-ins) or the ten-cycle transistor run, as marked. The
-block rows of the duty-cycle corrector come from the clean-clone run of `make test` at commit
-2ef5e05, before its bench was shortened. A figure in bold misses its row and stands in
-`signoff/pending`.
+Figures from the clean-clone run of `.ci/run` (`make test`, which is `signoff run
+signoff/isletclk.toml`) at commit ec827de, on the schematic or from the model as the last
+column says. Loop figures come from the settling run (oscillator and divider as stand-ins) or
+the ten-cycle transistor run, as marked. A figure in bold misses its row and stands in
+`signoff/pending`. That run ended SIGNOFF OPEN, with 27 of 34 spec items passed.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
@@ -35,8 +33,8 @@ block rows of the duty-cycle corrector come from the clean-clone run of `make te
 | band_overlap (%) | at least 5 | 8.93 | 7.56 | 10.70 | schematic |
 | dtc_span (ns) | at least 2.6 at ff | 4.16 | 5.78 | 3.05 | schematic |
 | divider_moduli (miscounts) | 0 | 0 | 0 | 0 | schematic |
-| duty (%), 45 % in | 48 to 52 | 49.91 | 50.49 | 49.59 | schematic |
-| duty_mismatch (%), 20 samples | 48 to 52 | 49.60 to 50.25 | 50.07 to 50.92 | 49.41 to 49.84 | schematic |
+| duty (%), 45 % in | 48 to 52 | 49.87 | 50.50 | 49.60 | schematic |
+| duty_mismatch (%), 20 samples | 48 to 52 | 49.55 to 50.21 | 50.18 to 50.88 | 49.41 to 49.85 | schematic |
 | lock_typical, lock (cycles before the step) | at least 50 | 67 | 71 | 70 | loop, settling run |
 | start error the loop saw (ps) | 300 aimed | 302 | 288 | 289 | loop, settling run |
 | ref_spur (dBc) | at most -32 | -70.7 | -65.6 | -82.5 | loop, settling run |
@@ -58,13 +56,12 @@ block rows of the duty-cycle corrector come from the clean-clone run of `make te
 | pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
 | sgn_launch (ns), own row | at most 2 | 0.27 | 0.36 | 0.21 | schematic |
 
-The loop rows come from the loop bench at each corner on the release's blocks. At ss that run
-read 21 locked cycles, because its count boundary fell on an oscillator edge; the figures above
-are the same run's waveforms read with the corrected boundary (see `doc/design_notes.rst`,
-"Counting on a ck edge at ss"). In the clean-clone run of `make test` at commit 2ef5e05 no
-settling run locked, because the divider stand-in rang under the trapezoidal rule and
-miscounted, and the start was placed one oscillator period off; both are fixed. The jitter
-row is met after the estimate was corrected and the oscillator's mirror gate was filtered.
+In the clean-clone run at commit 2ef5e05 no settling run locked, because the divider stand-in
+rang under the trapezoidal rule and miscounted, and the start was placed one oscillator period
+off. Both are fixed, and so are the reference buffer's 80 ps that every start placement missed
+and a count boundary that fell on an oscillator edge at ss (see `doc/design_notes.rst`). The
+jitter row is met after the estimate was corrected and the oscillator's mirror gate was
+filtered.
 
 The full tables, with the block figures and the crossings, are in `doc/datasheet.rst`. Random
 jitter is an estimate from .noise and impulse sensitivity (model), because ngspice has no
