@@ -842,7 +842,11 @@ Plots
 -----
 
 ``doc/vco_tuning.png`` shows the oscillator's tuning curves at the three corners (schematic,
-``scripts/plot_tuning.py`` from ``make model`` at each corner). ``doc/lock_transient.png``
-shows vctl and the PFD time error of the settling run at tt (schematic with stand-in
-oscillator and divider, ``scripts/plot_loop.py``). ``doc/jitter_by_source.png`` shows the
-jitter estimate by source at tt (model, ``scripts/plot_jitter.py``).
+``scripts/plot_tuning.py`` from bench model at each corner). It was drawn before the
+oscillator's mirror gate took its 20 pF capacitor, which moved the oscillator's figures at tt
+by about 6e-5. ``doc/lock_transient.png`` shows vctl and the PFD time error of the settling
+run at tt (schematic with stand-in oscillator and divider, ``scripts/plot_loop.py``), from a
+design run of the loop bench whose settling run printed the same figures as the clean-clone
+run at commit ec827de. ``doc/jitter_by_source.png`` shows the jitter estimate by source
+(model, ``scripts/plot_jitter.py``) from design runs of bench model that printed the same
+rj_ps as the clean-clone run (8.97, 9.48 and 8.87 ps).
