@@ -46,6 +46,7 @@ set idle = "$vsup $vsup 1n 50p 50p 1n 10n"
 set idleb = "0 0 1n 50p 50p 1n 10n"
 
 * sweep vctl at code 7, up pulses then down pulses
+* Each run stops half a period after the fifth pulse, the one that is measured.
 foreach vc 0.4 0.9 1.4
   alter vvctl dc=$vc
 
@@ -53,7 +54,7 @@ foreach vc 0.4 0.9 1.4
   alter @vupbsrc[pulse] = [ $pulse_onb ]
   alter @vdnsrc[pulse] = [ $idle ]
   alter @vdnbsrc[pulse] = [ $idleb ]
-  tran 10p 60n 0 50p
+  tran 10p 50.5n 0 50p
   meas tran ton when v(up)=v(half) rise=1 from=40n
   meas tran toff when v(up)=v(half) fall=1 from=40n
   meas tran charge integ i(vvctl) from=40n to=50n
@@ -67,7 +68,7 @@ foreach vc 0.4 0.9 1.4
   alter @vupbsrc[pulse] = [ $idleb ]
   alter @vdnsrc[pulse] = [ $pulse_on ]
   alter @vdnbsrc[pulse] = [ $pulse_onb ]
-  tran 10p 60n 0 50p
+  tran 10p 50.5n 0 50p
   meas tran ton when v(dn)=v(half) rise=1 from=40n
   meas tran toff when v(dn)=v(half) fall=1 from=40n
   meas tran charge integ i(vvctl) from=40n to=50n
@@ -110,7 +111,7 @@ foreach code 0 15
   alter @vupbsrc[pulse] = [ $pulse_onb ]
   alter @vdnsrc[pulse] = [ $idle ]
   alter @vdnbsrc[pulse] = [ $idleb ]
-  tran 10p 60n 0 50p
+  tran 10p 50.5n 0 50p
   meas tran ton when v(up)=v(half) rise=1 from=40n
   meas tran toff when v(up)=v(half) fall=1 from=40n
   meas tran charge integ i(vvctl) from=40n to=50n
@@ -120,7 +121,7 @@ foreach code 0 15
   alter @vupbsrc[pulse] = [ $idleb ]
   alter @vdnsrc[pulse] = [ $pulse_on ]
   alter @vdnbsrc[pulse] = [ $pulse_onb ]
-  tran 10p 60n 0 50p
+  tran 10p 50.5n 0 50p
   meas tran ton when v(dn)=v(half) rise=1 from=40n
   meas tran toff when v(dn)=v(half) fall=1 from=40n
   meas tran charge integ i(vvctl) from=40n to=50n

@@ -2,6 +2,8 @@ Charge pump bench at speed: charge per PFD event against phase offset
 
 * KLU runs this bench about a quarter faster than the default sparse solver
 .options method=trap klu
+* save only what the measurements read, which shortens the long runs
+.save v(vdd) v(vctl) v(xcp.vbuf) i(vmeas)
 
 * control voltages, 0.6, 0.9 and 1.2 V by default or charge_vctl alone when it is set
 .param charge_vctl=-1

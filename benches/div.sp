@@ -1,6 +1,8 @@
 Divider testbench with the modulus switched every period
 .include div_stimulus.sp
 .options method=trap
+* save only what the measurements read, which shortens the long runs
+.save v(ck) v(fb) i(vdiv)
 .csparam supply={vdd}
 
 * supply the divider from its own source

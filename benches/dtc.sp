@@ -1,5 +1,7 @@
 * dtc testbench: delay curve, linearity and power
 .options method=trap
+* save only what the measurements read, which shortens the long runs
+.save v(fb) v(fbd) v(vdtc) i(vdtc) i(vfbsense)
 .param dcode=0
 
 * supplies

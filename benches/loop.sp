@@ -133,11 +133,16 @@ set xtrtol=7
 * Bound the transient operating point that ngspice falls back on when gmin and source stepping
 * fail (ff), because its default of 10 us keeps the ring running for many minutes.
 optran 1 1 1 1n 30n 0
-save v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3)
+* Save the stand-in's phase in the settling run, which counts the oscillator's cycles by it
+set phase = ""
+if $&loop_standin > 0
+  set phase = "v(xtop.vco_phase)"
+end
+save v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3) $phase
 tran 20p $&loop_stop 0 $&loop_tmax
 set wr_singlescale
 set wr_vecnames
-wrdata loop_waves.txt v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3)
+wrdata loop_waves.txt v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3) $phase
 rusage all
 .endc
 .end

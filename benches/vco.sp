@@ -1,5 +1,7 @@
 * oscillator testbench
 .options method=trap
+* save only what the measurements read, which shortens the long runs
+.save v(ck) v(vdd) i(vddosc)
 
 * run selection, all bands and the lock point by default
 * sweep_band 0 to 7 sweeps that band alone and 8 sweeps none. lock_band 0 to 7 runs the lock
@@ -63,9 +65,11 @@ let fnhi = vector(8)
 let fmid = vector(8)
 
 * sweep every band near both ends and at the middle of the control range
-* Each run skips 60 ns of start-up and times 8 periods of ck in the next 30 ns, with a 12 ps
-* step (50 a cycle at 1.67 GHz, 46 at the 1.81 GHz top of band 7 at ff). The 30 ns window
-* still holds ten rising edges at 350 MHz, below the slowest band at any corner.
+* Each run skips 60 ns of start-up and times 8 periods of ck, with a 12 ps step (50 a cycle at
+* 1.67 GHz, 46 at the 1.81 GHz top of band 7 at ff). A run stops 11 periods of a floor frequency
+* after the skip, which leaves a period spare after the tenth rising edge. The floor is 350 MHz,
+* below the slowest band at any corner, for the first point of a band, and then the point below,
+* because the frequency rises with vctl.
 foreach k 0 1 2 3 4 5 6 7
   if (sweep_band ge 0) and (sweep_band ne $k)
     continue
@@ -82,9 +86,14 @@ foreach k 0 1 2 3 4 5 6 7
   alter vband2 dc = $s2
   alter vband1 dc = $s1
   alter vband0 dc = $s0
+  set fbound = 350
   foreach vc 0.4 0.5 0.9 1.3 1.4
     alter vset dc = $vc
-    tran 12p 90n 60n 12p
+    let tend = 60e-9 + 11/($fbound*1e6)
+    if tend gt 90e-9
+      let tend = 90e-9
+    end
+    tran 12p $&tend 60n 12p
     meas tran tstart when v(ck)=$vhalf rise=2
     meas tran tstop when v(ck)=$vhalf rise=10
     let fk = 8/(tstop - tstart)/1e6
@@ -93,6 +102,7 @@ foreach k 0 1 2 3 4 5 6 7
       quit 1
     end
     set fval = "$&fk"
+    set fbound = "$&fk"
     setplot const
     if $vc = 0.4
       let flo[$k] = $fval
@@ -175,8 +185,10 @@ alter vband1 dc = $s1
 alter vband0 dc = $s0
 
 * find the lock voltage by secant steps from the nearer end of the band
+* The band's low end is the floor frequency of these runs.
 let fl = flo[best]
 let fh = fhi[best]
+set fbound = "$&fl"
 if vest lt 0.9
   let vprev = 0.4
   let fprev = fl
@@ -188,7 +200,11 @@ let vnow = vest
 repeat 3
   set vtext = "$&vnow"
   alter vset dc = $vtext
-  tran 12p 90n 60n 12p
+  let tend = 60e-9 + 11/($fbound*1e6)
+  if tend gt 90e-9
+    let tend = 90e-9
+  end
+  tran 12p $&tend 60n 12p
   meas tran tstart when v(ck)=$vhalf rise=2
   meas tran tstop when v(ck)=$vhalf rise=10
   let fnow = 8/(tstop - tstart)/1e6
@@ -237,7 +253,11 @@ foreach dv -0.05 0.05
   let vside = vlock + $dv
   set vtext = "$&vside"
   alter vset dc = $vtext
-  tran 12p 90n 60n 12p
+  let tend = 60e-9 + 11/($fbound*1e6)
+  if tend gt 90e-9
+    let tend = 90e-9
+  end
+  tran 12p $&tend 60n 12p
   meas tran tstart when v(ck)=$vhalf rise=2
   meas tran tstop when v(ck)=$vhalf rise=10
   let fs = 8/(tstop - tstart)/1e6

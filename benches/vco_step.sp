@@ -1,5 +1,7 @@
 * oscillator step response testbench
 .options method=trap
+* save only what the measurements read, which shortens the long runs
+.save v(ck) v(vctl)
 .param step_band=6 step_vctl=0.9 step_dv=0.01 step_on=1
 
 * supplies, the oscillator on its own as in the oscillator bench

@@ -339,11 +339,13 @@ The loop bench (``make``, which is ``signoff sim signoff/isletclk.toml loop``) s
 1,066.67 MHz from the preset band, the band's pump code and the converter's optimum x, with
 vctl 20 mV above its lock value and the reference placed about 300 ps from the first compared
 fbd edge. It uses the two runs that the specification allows where the whole transistor loop
-takes over 30 minutes a corner. The settling run has a behavioural oscillator and divider
-fitted to their benches at that corner, every other block in the loop on transistors and the
-logic co-simulated through d_cosim and Verilator. It runs to 1.47 us with a 250 ps reference
-step at 1.05 us. The duty-cycle corrector, which lies outside the loop behind the oscillator
-stand-in, is left out of the settling run with its 3 fF input load kept on ckd. The transistor
+takes over 30 minutes a corner. The settling run has one behavioural stand-in for the
+oscillator and divider, fitted to their benches at that corner, which counts the divider's
+periods in its integrated phase and gives fb the divider's measured delay. Every other block in
+the loop is on transistors and the logic is co-simulated through d_cosim and Verilator. It runs
+to 1.47 us with a 250 ps reference step at 1.05 us. The duty-cycle corrector, which lies outside
+the loop, is left out of the settling run with its 3 fF input load kept on ckd, which the
+stand-in holds still. The transistor
 run takes ten reference cycles on transistors alone, corrector included, started at the lock
 point that the block benches give, and runs beside the settling run. ``make loop-full`` runs
 the whole transistor loop. For row model_match the bench fits the share of the divider's

@@ -48,6 +48,15 @@ Bench model ran one deck after another
    ring's 60 ns start was not shortened, because its frequency still drifts by 1.5e-4 between
    15 and 60 ns.
 
+   Each oscillator run now stops 11 periods of a known lower-bound frequency after that 60 ns
+   start, the kick bench takes 30 kicks in place of 33 and runs its supply step for 100 ns, and
+   every deck saves only the vectors it measures. Run beside the old decks at tt this saves
+   about 13 % of the bench's CPU time with every figure outside the kick bench unchanged.
+   Starting the pump's charge events 10 ns earlier was tried and dropped, because it moved
+   cp_charge_dev_pct at 0.9 V from 3.81 to 3.76 %, and a shorter start of the oscillator runs
+   was dropped because the ring still drifts by up to 200 ppm there (the mirror gate settles
+   over microseconds).
+
 Duty-cycle bench longer than its settling
    The corrector's bench ran 0.5 us after the hold, and its control node moved by 1 mV over
    the last 0.2 us. It now runs 0.32 us, which moves duty at tt from 49.915 % to 49.868 % with
@@ -162,6 +171,20 @@ Start placed a whole edge off
    Note that pfd_en itself moves with the reference phase (99.03 ns against 99.96 ns), so
    the preset start is not independent of refclk as the logic's start-up was meant to be.
 
+Codes at zero after the reset edge
+   The ten-cycle transistor run at ff moved away from its target (row tran_correction -1),
+   because it started inside a pump bias transient. The co-simulation wrapper showed the
+   logic's codes from the reset's falling edge on, but Verilator starts the derived core reset
+   at 0, so it gives no edge, and the fbd-domain registers took their reset values only at the
+   first fbd edge. From 2.3 to 4.9 ns n, band and icp read 0, and the pump's code stepped 7,
+   15, 7, 0, 7. When its units came back on, their gate banks shared charge with the bias
+   lines: vbn fell from 690 to 365 mV and took about 145 ns to recover, and at vctl 0.74 V
+   (ff) vbuf ran up to 443 mV above vctl until about 240 ns. The compared cycles start at
+   about 105 ns, so each event added about 12 fC of up charge while fbd led, and the error ran
+   from -61 to -125 ps. The wrapper now switches to the logic's codes at the first fbd edge in
+   reset. The RTL resets asynchronously, so the chip has no such window. A rerun of the ff
+   transistor run with the wrapper fixed read +1 (-56.5 to +52.1 ps).
+
 Counting on a ck edge at ss
    At ss the settling run counted 11 and 9 in place of 10 and 10 in four pairs of cycles, and
    lock was granted for only 21 cycles before the step. The divider stand-in's delay there
@@ -182,9 +205,13 @@ Model and transistors apart on the phase step
    - with the model also taking the pump's charge per event at speed, as bench model does:
      22.1 / 30.9 / 16.4 %.
 
-   The transistor loop crosses zero about three cycles earlier than the model and its tail
-   sits about 25 ps higher, which a loop gain some 30 % above the model's would explain. Its
-   source is not found yet, and the row stays open.
+   The transistor loop crossed zero about three cycles earlier than the model and its tail sat
+   about 25 ps higher. The cause was the detector: up minus dn stepped by about 23 ps across
+   zero phase error (see the detector notes below), which acts as a bang-bang term beside the
+   linear pump. It adds charge in the direction of every error, so the loop closes faster and
+   overshoots further. With the detector repaired the tt run gives 13.9 % (fourth attempt). The
+   oscillator's fitted control lag was also checked: taking it out of the model moves the tt
+   figure by 0.5 %.
 
 Loop run time
    The 2 us transistor loop took 35 to 40 CPU minutes at one corner on the first blocks. With
@@ -197,7 +224,15 @@ Loop run time
    step at 1.05 us and stops at 1.47 us. With the divider stand-in's flops slowed to 30 ps the
    settling run at tt rejects 20 % of its time points in place of 28 % and took 1,484 s of
    analysis in place of 1,664 s. The block benches now sweep the oscillator one band a run
-   beside the other blocks. The loop's run time stays open.
+   beside the other blocks.
+
+   The block benches, the settling run and the transistor run now share one schedule. The
+   oscillator, divider and converter benches that the runs need come first, and the other
+   benches run beside the two runs. The transistor run's ten cycles stand for its second start
+   run, which saves one 120 ns run on transistors, and the run is repeated only where its first
+   compared edge moved. At tt the settling run then started 10.5 minutes into the bench in
+   place of 18. The settling run's own time then fell with the single stand-in for oscillator
+   and divider (see Stand-ins). The loop's run time stays open.
 
 Oscillator and bias
 -------------------
@@ -306,6 +341,38 @@ PFD gain error at ss
    A flop set shortly before the reset clears faster than one set long before, because its qb
    is still falling. This leaves 8 to 10 ps of gain error at ss, 0.1 ps beyond the bench's
    10 ps check. Wider qb and q pull-downs reduced it but did not remove it.
+
+Step in up minus dn across zero
+   The pulse of the input that arrived second was 15 to 22 ps shorter than at zero offset, so
+   up minus dn stepped by 21 to 27 ps across zero at every corner, and the pump's charge had a
+   slope of 117 uA across +-0.1 ns against 99 to 103 uA elsewhere at tt. The flop set second
+   had not reached the rail when clr fell (q at 1.46 V against 1.78 V) and cleared about 10 ps
+   sooner. The reset gate is slower when both inputs arrive together, but that delays up and
+   dn alike. The q pull-up is now 6 um, the g2 stack 4 um and the q pull-down stack 6 um, so q
+   reaches the rail and falls steeply from any level. The step is now 8.6, 10.3 and 6.4 ps at
+   tt, ss and ff, the slope across zero 110.6 uA, and the detector's power 0.124 mW in place
+   of 0.096 mW at tt. The pump's charge per ps between 190 and 290 ps pulses, about 6 % above
+   its long-pulse average, is what remains of the bend.
+
+Late edge lost at ss
+   With the stronger flops, the 0.42/0.6 release devices of the reset gate left clr at 0.8 V
+   4 ns after a reset at ss, so the next fbd edge was missed and up stuck high. The release
+   devices are now 1.5/0.6 (enable) and 0.84/0.6 (q inputs), and the g1 pull-down 1 um, so the
+   latch settles before release.
+
+Pump bias after a code change
+   A change of the pump's current code pulls vbn down by up to 320 mV and ib_cp up by 90 mV,
+   because the units' gate banks share charge with the bias lines, and vbn takes about 145 ns
+   to recover through the 10 to 12.5 uA references. At vctl 0.74 V the dump buffer cannot
+   hold the surplus, and vbuf runs up to 443 mV above vctl for up to 240 ns. The sequencer's
+   BAND_SETTLE (320 ns) covers a band change, but a preset start (START_PRESET to ACQUIRE) has
+   no wait. Keeping the unit gates on their bias lines and switching the units' drains is the
+   direction, not taken yet (pending row cp_code_step).
+
+Reset pulse spread
+   The stronger flops shortened the reset pulse. Slowing the reset gate's pair to 1.8 um gave
+   147 ps at ff and 250 ps at ss. A kit poly resistor under a 3 um pair spreads less over the
+   corners and gives 151 and 250 ps.
 
 Unequal switch loads in the pump
    The PMOS switches load up and upb about twice as much as the NMOS switches load dn and dnb,
@@ -563,11 +630,37 @@ Divider stand-in rang under the trapezoidal rule
    placement swing between two edges one period apart, which the four start runs could not
    settle. A free-running test of the stand-in with the modulus stepped at irregular times
    counted wrong in 106 of 169 periods with trap and in none with gear. The flops now track
-   with 30 ps time constants, which the largest step cannot ring, and the test (now
-   tests/test_standin_div.py) counts every period right. The start placement then held at
-   the second start run.
+   with 30 ps time constants, which the largest step cannot ring, and a free-running test
+   counted every period right. The start placement then held at the second start run.
 
 Counting on the oscillator edge
    The stand-in divider switches exactly on the ck edge, so a count between fb edges could land
    on that edge and read one cycle off. The loop bench counts between points half an oscillator
    period ahead of each fb edge.
+
+One stand-in for oscillator and divider
+   The settling run took 48 time points a nanosecond at tt, where its 50 ps largest step asks
+   for 20, because the stand-in oscillator's 1 GHz edges and the divider stand-in's flops set
+   the step. Softer ck edges changed nothing, and slower flops saved 7 %. Oscillator and
+   divider are now one stand-in (benches/standin/vco_div.sp) that counts the divider's periods
+   in its integrated phase, so ck stays still and only fb moves, once a period. A 300 ns probe
+   of the tt settling run took 10,337 time points and 201 s in place of 14,310 and 354 s. A
+   100 ps largest step on top of it took fewer points but longer (281 s), so the step stays.
+   The transistor run keeps the transistor oscillator and divider, and tests/test_standin.py
+   checks the stand-in's count and edge placement.
+
+Boundary drift in the stand-in
+   The first version held the phases of the last and next fb edges in nodes that followed each
+   other within windows of the phase. ngspice's time step error is relative to a node's value,
+   which reaches 1,600 cycles, so after 90 edges the next boundary was half a cycle off.
+   Reading every state rounded to whole cycles stopped the drift, but a node passing through
+   whole values on its way then opened another node's window, and the counts went wrong. The
+   count now steps on windows of the phase alone (masters, then boundary and modulus, then the
+   count), so no state moves while another reads it.
+
+fb crossings between time points
+   A 30 ps tanh edge behind a delay line crossed up to 24 ps off its place with 50 ps steps,
+   and a filter on it still left 15 ps. fb is now a ramp linear in phase, with the divider's
+   delay taken in phase at the present frequency. Its 10 to 90 % edge is 100 ps, so two time
+   points fall on it and the crossing holds within 0.001 cycle. The converter's first stage
+   sees this slower edge in the settling run only.

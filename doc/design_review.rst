@@ -211,7 +211,9 @@ four crossings. Figures below are from the schematic unless they say model.
        cp_linearity): the landed pump gave 9.87, 24.67 and 9.07 % at tt, ss and ff, the
        repaired one 8.27, 22.4 and 4.58 % against 5 %, pending. Row model_match in the loop
        bench, with the converter's quantization residue taken out: 22.1, 30.9 and 16.4 %
-       against 20 % (design runs), pending.
+       against 20 % in the clean-clone run at commit ec827de. The detector's step of about
+       23 ps in up minus dn across zero was then repaired, and design runs read 15.8 % at tt
+       and 22.4 % at ss, pending.
    * - L3
      - serious
      - The ring's current followed res_high_po and temperature, so the crossings missed the

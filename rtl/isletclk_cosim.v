@@ -92,9 +92,13 @@ module isletclk_cosim #(
 
   // Show the reset codes until a reset has reached the logic, since the
   // simulator starts every register at zero and n = 0 is no legal modulus
+  // The derived core reset starts at 0 in this simulator, so it gives no edge,
+  // and the fbd-domain registers take their reset values only at the first fbd
+  // edge in reset. Switching at the reset edge showed n, band and icp at 0 for 2.6 ns,
+  // which upset the pump's bias for 150 ns.
   reg live = 1'b0;
 
-  always @(posedge fbd or negedge rst_n)
+  always @(posedge fbd)
     if (!rst_n)
       live <= 1'b1;
 

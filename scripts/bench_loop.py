@@ -8,8 +8,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +48,10 @@ PRERUN_TIMEOUT = 1800
 PLACEMENT_RUNS = 4
 PLACEMENT_TOL = 20e-12
 LOOP_TIMEOUT = 5400
+# worker threads, and each loop run's seconds for the schedule's order
+WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
+SETTLE_SECONDS = 1500
+TRAN_SECONDS = 1000
 
 LANDED_ICP = [7] * 8
 
@@ -110,8 +112,7 @@ def oscillator_fit(vco, fout, vdd):
         kvco = fhi[band] - flo[band]
     neighbour = band + 1 if band < 7 else band - 1
     ratio = (flo[neighbour] / flo[band]) ** (1 / (neighbour - band))
-    edge = 0.5 * (vco["ck_rise_ps"] + vco["ck_fall_ps"]) * 1e-12
-    return {"band": band, "vctl": vctl, "kvco": kvco, "ratio": ratio, "edge": edge,
+    return {"band": band, "vctl": vctl, "kvco": kvco, "ratio": ratio,
             "current": vco["vco_power_mw"] * 1e-3 / vdd}
 
 
@@ -129,69 +130,55 @@ def divider_delay(path, vdd, fin):
     return float(np.median(fb - last))
 
 
-def block_benches(corner, folder, channel, vdd):
-    """Run every block bench, the divider's at the loop's output frequency."""
-    def deck(name):
-        stage(f"{name} bench at {corner}")
-        return run(ROOT / "benches" / f"{name}.sp", corner, folder / name)[0]
+def divider(corner, folder, channel, vdd):
+    """Divider bench at the loop's output frequency, with the delay that the stand-in takes."""
+    found = bench_model.run_divider(corner, folder, channel.fout)
+    if found.get("div_errors") != 0:
+        raise BenchError(f"divider bench miscounted {found.get('div_errors')} periods at "
+                         f"{channel.fout / 1e6:.2f} MHz, so no stand-in can be fitted")
+    found["div_delay_s"] = divider_delay(folder / "div" / "div_edges.txt", vdd, channel.fout)
+    return found
 
-    def divider():
-        stage(f"div bench at {corner}, {channel.fout / 1e6:.2f} MHz in")
-        out = folder / "div"
-        command = [sys.executable, str(ROOT / "scripts" / "div_stimulus.py"), "--run",
-                   str(ROOT / "benches" / "div.sp"), "--corner", corner,
-                   "--fin", f"{channel.fout:.6g}", "--out", str(out)]
-        proc = subprocess.run(command, capture_output=True, text=True)
-        if proc.returncode != 0:
-            raise BenchError(f"divider bench failed: {proc.stdout[-1500:]}{proc.stderr[-1500:]}")
-        found = {}
-        for line in proc.stdout.splitlines():
-            name, _, value = line.partition("=")
-            if value:
-                found[name.strip()] = float(value)
-        if found.get("div_errors") != 0:
-            raise BenchError(f"divider bench miscounted {found.get('div_errors')} periods at "
-                             f"{channel.fout / 1e6:.2f} MHz, so no stand-in can be fitted")
-        found["div_delay_s"] = divider_delay(out / "div_edges.txt", vdd, channel.fout)
-        return found
 
-    def charge():
-        stage(f"cp_charge bench at {corner}, vctl {CHARGE_VCTL} V")
-        return run(ROOT / "benches" / "cp_charge.sp", corner, folder / "cp_charge",
-                   params={"charge_vctl": CHARGE_VCTL})[0]
+def add_block_benches(schedule, corner, folder, channel, vdd):
+    """Add every block bench to the schedule; return the jobs that the fit needs."""
+    seconds = bench_model.SECONDS
+    bands = bench_model.add_oscillator(schedule, corner, folder)
+    schedule.add("div", lambda done: divider(corner, folder, channel, vdd),
+                 seconds=seconds["div"])
+    for name in BLOCK_DECKS:
+        schedule.add(name, lambda done, name=name: bench_model.run_deck(name, corner, folder),
+                     seconds=seconds[name])
+    schedule.add("cp_charge", lambda done: bench_model.run_deck(
+        "cp_charge", corner, folder, {"charge_vctl": CHARGE_VCTL}), seconds=seconds["cp_charge"])
 
     # Measure the oscillator's lag at the lock point, which the model's step response takes
     def step(done):
         lock = done["vco_lock"]
-        stage(f"vco_step bench at {corner}")
-        run(ROOT / "benches" / "vco_step.sp", corner, folder / "vco_step",
-            params={"step_band": int(lock["lock_band"]), "step_vctl": f"{lock['vctl_lock_v']:.5f}",
-                    "step_dv": bench_model.STEP_V})
+        bench_model.run_deck("vco_step", corner, folder, {
+            "step_band": int(lock["lock_band"]), "step_vctl": f"{lock['vctl_lock_v']:.5f}",
+            "step_dv": bench_model.STEP_V})
         return bench_model.step_figures(folder / "vco_step")
 
-    # Sweep the oscillator one band a run, beside the other blocks
-    seconds = bench_model.SECONDS
-    schedule = bench_model.Schedule(2)
-    bench_model.add_oscillator(schedule, corner, folder)
-    for name in BLOCK_DECKS:
-        schedule.add(name, lambda done, name=name: deck(name), seconds=seconds[name])
-    schedule.add("div", lambda done: divider(), seconds=seconds["div"])
-    schedule.add("cp_charge", lambda done: charge(), seconds=seconds["cp_charge"])
     schedule.add("vco_step", step, ["vco_lock"], seconds["vco_step"])
-    done, errors = schedule.run()
-    if errors:
-        raise BenchError("; ".join(f"{name}: {error}" for name, error in errors.items()))
-    results = {name: done[name] for name in BLOCK_DECKS + ["div", "cp_charge", "vco_step"]}
-    results["vco"] = bench_model.oscillator_figures(done)
-    vco, dtc, div = results["vco"], results["dtc"], results["div"]
+    return bands + ["vco_lock", "div", "dtc"]
 
+
+def fit_preset(done, channel, vdd, x_start, cancel):
+    """Stand-in parameters, band, control voltage and x preset from the benches the runs need."""
+    vco, dtc, div = bench_model.oscillator_figures(done), done["dtc"], done["div"]
     preset = oscillator_fit(vco, channel.fout, vdd)
+    preset["fout"] = channel.fout
+    preset["icp_table"] = pump_table()
     preset["tunit_ps"] = dtc["dtc_tunit_ps"]
     preset["x_opt"] = 1 / (channel.fout * 32 * dtc["dtc_tunit_ps"] * 1e-12)
+    preset["x"] = x_start * preset["x_opt"] if cancel else 0.0
     preset["div_delay"] = div["div_delay_s"]
     preset["div_current"] = div["div_power_mw"] * 1e-3 / vdd
-    preset["figures"] = {name: value for found in results.values()
-                         for name, value in found.items()}
+    preset["figures"] = dict(vco, **dtc, **div)
+    stage(f"band {preset['band']}, vctl {preset['vctl']:.3f} V, "
+          f"KVCO {preset['kvco'] / 1e6:.0f} MHz/V, x_opt {preset['x_opt']:.4f}, "
+          f"x preset {preset['x']:.4f}, icp {preset['icp_table'][preset['band']]}")
     return preset
 
 
@@ -220,31 +207,37 @@ def write_top(folder, preset, settling):
         (folder / "loop_top.sp").write_text(f"* analog top\n.include {top}\n")
         return
     text = top.read_text()
-    swaps = {
-        r"^(xvco\b.*\s)vco\s*$": (r"\1vco_standin vco_f_lock={f:.6e} vco_v_lock={v:.5f} "
-                                  r"vco_kvco={k:.5e} vco_band_lock={b} vco_band_ratio={r:.5f} "
-                                  r"vco_edge={e:.4e} vco_current={i:.5e}"),
-        r"^(xdiv\b.*\s)div\s*$": r"\1div_standin div_delay={d:.4e} div_current={c:.5e}",
-    }
-    values = {"f": preset["fout"], "v": preset["vctl"], "k": preset["kvco"], "b": preset["band"],
-              "r": preset["ratio"], "e": preset["edge"], "i": preset["current"],
-              "d": preset["div_delay"], "c": preset["div_current"]}
-    for pattern, replacement in swaps.items():
-        text, count = re.subn(pattern, replacement.format(**values), text, flags=re.MULTILINE)
-        if count != 1:
-            raise BenchError(f"analog top: {count} lines match {pattern!r}, expected one")
+
+    # Put the divided oscillator in place of the oscillator and the divider
+    # It carries the divider's count in its phase, so ck stays still and its 1 GHz edges no
+    # longer set the time step.
+    oscillator = re.findall(r"^xvco((?:\s+\S+){9})\s+vco\s*$", text, flags=re.MULTILINE)
+    divider = re.findall(r"^xdiv((?:\s+\S+){8})\s+div\s*$", text, flags=re.MULTILINE)
+    if len(oscillator) != 1 or len(divider) != 1:
+        raise BenchError(f"analog top: {len(oscillator)} oscillator and {len(divider)} divider "
+                         "lines, expected one each")
+    vctl, band2, band1, band0, ibias, ck, ckd, vdd, vss = oscillator[0].split()
+    _, n3, n2, n1, n0, fb, _, _ = divider[0].split()
+    standin = (f"xvco {vctl} {band2} {band1} {band0} {ibias} {ck} {ckd} {n3} {n2} {n1} {n0} {fb} "
+               f"vco_phase {vdd} {vss} vco_div_standin vco_f_lock={preset['fout']:.6e} "
+               f"vco_v_lock={preset['vctl']:.5f} vco_kvco={preset['kvco']:.5e} "
+               f"vco_band_lock={preset['band']} vco_band_ratio={preset['ratio']:.5f} "
+               f"vco_current={preset['current']:.5e} div_delay={preset['div_delay']:.4e} "
+               f"div_current={preset['div_current']:.5e}")
+    text = re.sub(r"^xvco\b.*\svco\s*$", standin, text, flags=re.MULTILINE)
+    text = re.sub(r"^xdiv\b.*\sdiv\s*$", "* divider inside the oscillator stand-in", text,
+                  flags=re.MULTILINE)
 
     # Leave the corrector out of the settling run, keeping its input load on ckd
-    # It lies outside the loop, behind the oscillator stand-in, and its 1 GHz edges took about a
-    # third of the run's time. The transistor run keeps it.
+    # It lies outside the loop, and the stand-in holds ckd still. The transistor run keeps it.
     text, count = re.subn(r"^xdcc\b.*\sdcc\s*$",
                           "cdcc_in ckd vss 3f $ corrector input, 1.65 um of gate at 0.15 um\n"
                           "rdcc_park clkout vss 1meg $ output held low", text, flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"analog top: {count} corrector lines, expected one")
     (folder / "loop_top.sp").write_text(
-        f"* analog top, oscillator and divider as stand-ins\n"
-        f".include {STANDIN / 'vco.sp'}\n.include {STANDIN / 'div.sp'}\n{text}\n")
+        f"* analog top, oscillator and divider as one stand-in\n"
+        f".include {STANDIN / 'vco_div.sp'}\n{text}\n")
 
 
 def reference_pwl(vdd, first, stop, step_time):
@@ -282,6 +275,7 @@ def write_setup(path, vdd, preset, library, run_setup, settling):
     lines = ["* run setup",
              f".csparam loop_stop={run_setup['stop']:.6e}",
              f".csparam loop_tmax={SETTLE_STEP if settling else RING_STEP:.3e}",
+             f".csparam loop_standin={1 if settling else 0}",
              f".ic v(xtop.vctl)={vctl:.4f} v(xtop.xlf.zero)={zero:.4f}",
              *(".ic " + " ".join(levels[i:i + 8]) for i in range(0, len(levels), 8)),
              f"vref refsrc 0 pwl({reference})",
@@ -331,50 +325,73 @@ def detector_enable(t, wave, vdd):
     return edges[edges > RESET_RELEASE]
 
 
-def place_start(folder, vdd, preset, library, run_setup, settling, start_error, label):
-    """Find the first compared fbd edge in a short run and place the reference before it.
+def placement(folder, vdd, ref_first, start_error, label):
+    """Reference start that puts refclk start_error ahead of the run's first compared fbd edge.
 
     The logic raises pfd_en once its modulator runs. The first fbd edge after that is the
-    first compared edge, and the reference is placed start_error ahead of it.
+    first compared edge. Returns the new reference start and that edge.
     """
-    # Repeat the start run with the reference where it was placed, until the edge holds still
-    # The sequencer runs on refclk, so moving the reference can move the modulator's start by
-    # a whole fbd edge, which put the first compared edge 1.1 to 1.7 ns off at every corner.
-    stop = RESET_RELEASE + 10.5 / FREF
+    t, wave = measure.load_wrdata(folder / "loop_waves.txt", ["v(fbd)", "v(en)", "v(refclk)"])
+    enable = detector_enable(t, wave, vdd)
+    if len(enable) != 1:
+        raise BenchError(f"{label}: pfd_en rose {len(enable)} times, expected once")
+    edges = rising(t, wave["v(fbd)"], vdd)
+    edges = edges[edges > enable[0] + 1e-9]
+    if len(edges) == 0:
+        raise BenchError(f"{label}: no fbd edge after pfd_en")
+    compared = float(edges[0])
+
+    # Allow for the reference buffer between the source and refclk
+    # Its two kit inverters put refclk about 80 ps after the source edge, which had placed
+    # every start that much later than aimed at.
+    ref = rising(t, wave["v(refclk)"], vdd)
+    if len(ref) < 2:
+        raise BenchError(f"{label}: {len(ref)} refclk edges")
+    sources = ref_first + np.round((ref - ref_first) * FREF) / FREF
+    buffer_delay = float(np.median(ref - sources))
+    first = compared - start_error - buffer_delay
+    first -= math.floor((first - RESET_FALL - 1e-9) * FREF) / FREF
+    stage(f"{label}: pfd_en at {enable[0] * 1e9:.1f} ns, first compared fbd edge at "
+          f"{compared * 1e9:.2f} ns with the reference from {ref_first * 1e9:.3f} ns, "
+          f"refclk {buffer_delay * 1e12:.0f} ps after its source")
+    return first, compared
+
+
+def placed_run(folder, vdd, preset, library, run_setup, settling, start_error, label, complete,
+               confirm_in_run=False):
+    """Run the deck with the reference placed start_error ahead of the first compared edge.
+
+    Short start runs place the reference until the first compared edge holds still. The
+    sequencer runs on refclk, so moving the reference can move the modulator's start by a whole
+    fbd edge, which put the first compared edge 1.1 to 1.7 ns off at every corner. With
+    confirm_in_run the run itself stands for the second start run, and is repeated from its own
+    placement where the edge moved, which saves a start run where start runs are long.
+    complete(setup, compared) fills in the run's stop and step.
+    """
+    start = folder.parent / f"{folder.name}_start"
     ref_first = RESET_FALL + 3e-9
     for attempt in range(1, PLACEMENT_RUNS + 1):
-        setup = dict(run_setup, stop=stop, ref_first=ref_first)
-        simulate(folder, vdd, preset, library, setup, settling,
+        simulate(start, vdd, preset, library,
+                 dict(run_setup, ref_first=ref_first, stop=RESET_RELEASE + 10.5 / FREF), settling,
                  f"start of the {label}, placement {attempt}", PRERUN_TIMEOUT)
-        t, wave = measure.load_wrdata(folder / "loop_waves.txt", ["v(fbd)", "v(en)", "v(refclk)"])
-        enable = detector_enable(t, wave, vdd)
-        if len(enable) != 1:
-            raise BenchError(f"{label}: pfd_en rose {len(enable)} times in the start run, "
-                             "expected once")
-        edges = rising(t, wave["v(fbd)"], vdd)
-        edges = edges[edges > enable[0] + 1e-9]
-        if len(edges) == 0:
-            raise BenchError(f"{label}: no fbd edge after pfd_en in the start run")
-        compared = float(edges[0])
-
-        # Allow for the reference buffer between the source and refclk
-        # Its two kit inverters put refclk about 80 ps after the source edge, which had placed
-        # every start that much later than aimed at.
-        ref = rising(t, wave["v(refclk)"], vdd)
-        if len(ref) < 2:
-            raise BenchError(f"{label}: {len(ref)} refclk edges in the start run")
-        sources = ref_first + np.round((ref - ref_first) * FREF) / FREF
-        buffer_delay = float(np.median(ref - sources))
-        first = compared - start_error - buffer_delay
-        first -= math.floor((first - RESET_FALL - 1e-9) * FREF) / FREF
-        stage(f"{label}: pfd_en at {enable[0] * 1e9:.1f} ns, first compared fbd edge at "
-              f"{compared * 1e9:.2f} ns with the reference from {ref_first * 1e9:.3f} ns, "
-              f"refclk {buffer_delay * 1e12:.0f} ps after its source")
-        if abs(first - ref_first) < PLACEMENT_TOL:
-            return dict(run_setup, ref_first=first), compared
+        first, compared = placement(start, vdd, ref_first, start_error, f"start of the {label}")
+        if confirm_in_run or abs(first - ref_first) < PLACEMENT_TOL:
+            break
         ref_first = first
-    raise BenchError(f"{label}: the first compared edge still moved after {PLACEMENT_RUNS} "
-                     "start runs")
+    else:
+        raise BenchError(f"{label}: the first compared edge still moved after {PLACEMENT_RUNS} "
+                         "start runs")
+
+    for attempt in range(1, PLACEMENT_RUNS):
+        setup = complete(dict(run_setup, ref_first=first), compared)
+        log_text = simulate(folder, vdd, preset, library, setup, settling, label, LOOP_TIMEOUT)
+        held, compared = placement(folder, vdd, first, start_error, label)
+        if abs(held - first) < PLACEMENT_TOL:
+            return setup, log_text
+        stage(f"{label}: the first compared edge moved by {(held - first) * 1e12:.0f} ps, so "
+              "the run is repeated from its own placement")
+        first = held
+    raise BenchError(f"{label}: the first compared edge still moved after {PLACEMENT_RUNS} runs")
 
 
 def x_track(log_text):
@@ -428,11 +445,19 @@ def load_edges(folder, vdd):
         raise BenchError(f"the detector enable rose {len(enable)} times, expected once")
 
     # Drop the edges of the oscillator's start
-    ck = edges["ck"]
-    if len(ck) < 20:
-        raise BenchError(f"{len(ck)} oscillator edges in the run")
-    period = float(np.median(np.diff(ck)))
-    fb = edges["fb"][edges["fb"] > ck[0] + period]
+    # The stand-in of the settling run carries its phase in cycles, which counts each period.
+    # The transistor run has ck, which is counted between fb edges.
+    phase = wave.get("v(xtop.vco_phase)")
+    if phase is not None:
+        fb = edges["fb"][np.interp(edges["fb"], t, phase) > 1.5]
+        if len(fb) < 2:
+            raise BenchError(f"{len(fb)} fb edges in the run")
+    else:
+        ck = edges["ck"]
+        if len(ck) < 20:
+            raise BenchError(f"{len(ck)} oscillator edges in the run")
+        period = float(np.median(np.diff(ck)))
+        fb = edges["fb"][edges["fb"] > ck[0] + period]
     fbd = edges["fbd"][edges["fbd"] > fb[0]]
 
     # Pair each fbd edge with the fb edge that made it
@@ -448,8 +473,11 @@ def load_edges(folder, vdd):
     # fb follows the ck edge that ends its count by the divider's delay, which comes near half
     # a period at ss, so a boundary at a fixed offset from fb could land on a ck edge and count
     # it in either period.
-    lag = float(np.median(fb - ck[np.searchsorted(ck, fb, side="left") - 1]))
-    counts = measure.count_periods(ck, fb - lag - 0.5 * period)
+    if phase is not None:
+        counts = [int(n) for n in np.rint(np.diff(np.interp(fb, t, phase)))]
+    else:
+        lag = float(np.median(fb - ck[np.searchsorted(ck, fb, side="left") - 1]))
+        counts = measure.count_periods(ck, fb - lag - 0.5 * period)
     return {"t": t, "wave": wave, "ref": edges["ref"], "fbd": fbd, "index": index,
             "moduli": moduli, "counts": counts, "enable": float(enable[0])}
 
@@ -614,20 +642,41 @@ def analysis_minutes(log_text):
     return float(found[-1]) / 60
 
 
-def transistor_run(folder, vdd, preset, channel, x, lms):
+def settling_run(folder, vdd, preset, channel, split, cancel):
+    """Settle the loop through the phase step; return its figures, residual and log."""
+    library = build_logic(folder / "cosim", preset, channel, preset["x"], cancel)
+    label = "settling run" if split else "whole transistor run"
+    run_setup = {"vctl": preset["vctl"] + VCTL_OFFSET, "nint": channel.nint,
+                 "stop": STOP_TIME, "step_time": STEP_TIME}
+
+    # Put the step boundary mid-cycle, so each reference edge falls clearly on one side
+    def complete(setup, compared):
+        first = setup["ref_first"]
+        return dict(setup, step_time=first + (math.floor((STEP_TIME - first) * FREF) + 0.5) / FREF)
+
+    loop_folder = folder / ("settle" if split else "loop")
+    setup, log_text = placed_run(loop_folder, vdd, preset, library, run_setup, split, START_ERROR,
+                                 label, complete)
+    figures, residual = analyse(loop_folder, vdd, preset["kvco"], setup["step_time"], STOP_TIME,
+                                channel.nint + channel.frac_code / 2 ** 20)
+    return figures, residual, log_text
+
+
+def transistor_run(folder, vdd, preset, channel, cancel):
     """Ten reference cycles on transistors alone, started at the block benches' lock point.
 
     The run needs nothing from the settling run, so the two run side by side.
     """
-    library = build_logic(folder / "cosim_tran", preset, channel, x, lms)
+    library = build_logic(folder / "cosim_tran", preset, channel, preset["x"], cancel)
     target = -TRAN_OFFSET
     setup = {"vctl": preset["vctl"], "zero": preset["vctl"], "nint": channel.nint,
-             "step_time": 1.0}
-    setup, compared = place_start(folder / "tran_start", vdd, preset, library,
-                                  dict(setup, stop=0), False, target, "transistor run")
-    setup["stop"] = compared + (TRAN_CYCLES + 0.5) / FREF
-    log_text = simulate(folder / "tran", vdd, preset, library, setup, False, "transistor run",
-                        LOOP_TIMEOUT)
+             "step_time": 1.0, "stop": 0}
+
+    def complete(setup, compared):
+        return dict(setup, stop=compared + (TRAN_CYCLES + 0.5) / FREF)
+
+    _, log_text = placed_run(folder / "tran", vdd, preset, library, setup, False, target,
+                             "transistor run", complete, confirm_in_run=True)
     figures = analyse_transistor(folder / "tran", vdd, target, 0.0)
     figures["tran_cpu_minutes"] = analysis_minutes(log_text)
     return figures
@@ -637,6 +686,14 @@ def show(title, figures):
     print(title)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def block_figures(done):
+    """Every block figure of the finished benches, as bench model prints them."""
+    figures = bench_model.oscillator_figures(done)
+    for name in BLOCK_DECKS + ["div", "cp_charge", "vco_step"]:
+        figures.update(done[name])
+    return figures
 
 
 def main():
@@ -662,77 +719,66 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(environ("SIGNOFF_VDD") or corners()[args.corner]["vdd"])
     split = args.form == "split"
-    failures = []
+    cancel = not args.no_cancel
+    label = "settling run" if split else "whole transistor run"
     started = cpu_minutes()
-    try:
-        # Fit the blocks at this corner
-        preset = block_benches(args.corner, folder / "blocks", channel, vdd)
-        preset["fout"] = channel.fout
-        preset["icp_table"] = pump_table()
-        x_preset = 0.0 if args.no_cancel else args.x_start * preset["x_opt"]
-        stage(f"band {preset['band']}, vctl {preset['vctl']:.3f} V, "
-              f"KVCO {preset['kvco'] / 1e6:.0f} MHz/V, x_opt {preset['x_opt']:.4f}, "
-              f"x preset {x_preset:.4f}, icp {preset['icp_table'][preset['band']]}")
-        blocks_cpu = cpu_minutes() - started
 
-        # Start the ten-cycle transistor run beside the settling run
-        pool = ThreadPoolExecutor(1)
-        if split:
-            tran_job = pool.submit(transistor_run, folder, vdd, preset, channel, x_preset,
-                                   not args.no_cancel)
+    # Run the benches that the fit needs first, then both loop runs beside the others
+    schedule = bench_model.Schedule(WORKERS)
+    needs = add_block_benches(schedule, args.corner, folder / "blocks", channel, vdd)
+    schedule.add("fit", lambda done: fit_preset(done, channel, vdd, args.x_start, cancel), needs)
+    schedule.add("settle", lambda done: settling_run(folder, vdd, done["fit"], channel, split,
+                                                     cancel), ["fit"], SETTLE_SECONDS)
+    if split:
+        schedule.add("tran", lambda done: transistor_run(folder, vdd, done["fit"], channel,
+                                                         cancel), ["fit"], TRAN_SECONDS)
+    done, errors = schedule.run()
+    failures = [f"{name}: {exc}" for name, exc in errors.items()]
 
-        # Settle the loop through the phase step
-        library = build_logic(folder / "cosim", preset, channel, x_preset, not args.no_cancel)
-        label = "settling run" if split else "whole transistor run"
-        run_setup = {"vctl": preset["vctl"] + VCTL_OFFSET, "nint": channel.nint,
-                     "stop": STOP_TIME, "step_time": STEP_TIME}
-        loop_folder = folder / ("settle" if split else "loop")
-        run_setup, _ = place_start(folder / "settle_start", vdd, preset, library, run_setup,
-                                   split, START_ERROR, label)
-
-        # Put the step boundary mid-cycle, so each reference edge falls clearly on one side
-        first = run_setup["ref_first"]
-        step_time = first + (math.floor((STEP_TIME - first) * FREF) + 0.5) / FREF
-        run_setup["step_time"] = step_time
-        log_text = simulate(loop_folder, vdd, preset, library, run_setup, split, label,
-                            LOOP_TIMEOUT)
-        figures, residual = analyse(loop_folder, vdd, preset["kvco"], step_time, STOP_TIME,
-                                    channel.nint + channel.frac_code / 2 ** 20)
-        x_first, x_last = read_x(log_text)
-        figures.update({"x_first": x_first, "x_last": x_last, "x_opt": preset["x_opt"],
-                        "icp_code": preset["icp_table"][preset["band"]], "band": preset["band"],
-                        "vctl_preset_v": preset["vctl"], "kvco_mhz_per_v": preset["kvco"] / 1e6,
-                        "cpu_minutes": analysis_minutes(log_text)})
-        if split:
-            figures.pop("power_mw", None)
-        if args.x_start != 1:
-            figures.update(x_start_figures(log_text, args.corner, preset, channel, x_preset))
-        step = None
-        if residual is not None:
-            step = model_step_error(args.corner, preset, channel, residual)
-        if step is not None:
-            figures["step_err_pct"] = step
+    # Compare the settling run's step with the model's
+    if "settle" in done:
+        figures, residual, log_text = done["settle"]
+        preset = done["fit"]
+        try:
+            x_first, x_last = read_x(log_text)
+            figures.update({"x_first": x_first, "x_last": x_last, "x_opt": preset["x_opt"],
+                            "icp_code": preset["icp_table"][preset["band"]],
+                            "band": preset["band"], "vctl_preset_v": preset["vctl"],
+                            "kvco_mhz_per_v": preset["kvco"] / 1e6,
+                            "cpu_minutes": analysis_minutes(log_text)})
+            if split:
+                figures.pop("power_mw", None)
+            missing = [name for name in BLOCK_DECKS + ["cp_charge", "vco_step"]
+                       if name not in done]
+            if missing:
+                stage(f"no model comparison without the {', '.join(missing)} benches")
+            else:
+                preset = dict(preset, figures=block_figures(done))
+                if args.x_start != 1:
+                    figures.update(x_start_figures(log_text, args.corner, preset, channel,
+                                                   preset["x"]))
+                if residual is not None:
+                    step = model_step_error(args.corner, preset, channel, residual)
+                    if step is not None:
+                        figures["step_err_pct"] = step
+        except (BenchError, ValueError) as exc:
+            failures.append(f"{label}: {exc}")
         show(f"{label} at {args.corner}" + (", oscillator and divider as stand-ins fitted to "
              "their benches" if split else ", every block on transistors"), figures)
         if "ref_spur_dbc" not in figures:
             failures.append(f"{label} not locked over {SPUR_CYCLES} cycles before the step, so "
                             "ref_spur_dbc is not measured")
-
-        # Collect the ten-cycle transistor run
-        if split:
-            tran = tran_job.result()
-            show(f"transistor run at {args.corner}, {TRAN_CYCLES} reference cycles started at the "
-                 "block benches' lock point", tran)
-            # Leave power unprinted, so that its row alone fails and the settling figures stand
-            if "power_mw" not in tran:
-                stage("transistor run not locked over a power window, so power_mw is not given")
-        elif "power_mw" not in figures:
+        if not split and "power_mw" not in figures:
             failures.append("power_mw is not measured, since the run did not lock")
-        print(f"block_cpu_minutes = {blocks_cpu:.6g}")
-        print(f"total_cpu_minutes = {cpu_minutes() - started:.6g}")
-    except (BenchError, ValueError) as exc:
-        print(f"FAILED loop at {args.corner}: {exc}")
-        return 1
+
+    # Leave power unprinted where the transistor run has no locked window
+    # Its row alone then fails, and the settling figures stand.
+    if "tran" in done:
+        show(f"transistor run at {args.corner}, {TRAN_CYCLES} reference cycles started at the "
+             "block benches' lock point", done["tran"])
+        if "power_mw" not in done["tran"]:
+            stage("transistor run not locked over a power window, so power_mw is not given")
+    print(f"total_cpu_minutes = {cpu_minutes() - started:.6g}")
     for failure in failures:
         print(f"FAILED loop at {args.corner}: {failure}")
     return 1 if failures else 0

@@ -32,17 +32,18 @@ SWEEP_MIDDLE_V = 0.9
 USED_FROM_MHZ = 800
 CHARGE_VCTL = [0.6, 0.9, 1.2]
 
-# Run times at tt on a busy machine (s), used only to start the longest chains first
-SECONDS = {"vco_band": 50, "vco_lock": 60, "div": 90, "vco_step": 50, "vco_isf": 260,
-           "noise_vco": 5, "cp_charge": 80, "pfd": 110, "dtc": 60, "bbpd": 20, "cp": 20,
-           "lf": 1, "bias": 4, "noise_cp": 1, "noise_lf": 1, "timedomain": 110}
+# CPU seconds at tt, used only to start the longest chains first
+SECONDS = {"vco_band": 50, "vco_lock": 60, "div": 140, "vco_step": 60, "vco_isf": 270,
+           "noise_vco": 3, "cp_charge": 110, "pfd": 140, "dtc": 57, "bbpd": 17, "cp": 24,
+           "lf": 1, "bias": 6, "noise_cp": 2, "noise_lf": 1, "timedomain": 145}
 
 # oscillator step and kicks, as set in benches/vco_step.sp and benches/vco_isf.sp
 STEP_V = 0.01
 STEP_AT_S = 80e-9
 KICK_CHARGE_C = 2e-15
 KICK_AT_S = 80e-9 + 7.5e-12
-KICK_SPACING = 8 + 1 / 30
+KICKS = 30
+KICK_SPACING = 8 + 1 / KICKS
 RING_CURRENT_A = 5e-6
 RING_NODES = 6
 
@@ -274,6 +275,18 @@ def noise_devices():
     return ring, mirror, steering, feed, passives
 
 
+def kick_deck(text, vectors):
+    """The kick bench with the plain run saving and writing v(ck) and the given vectors."""
+    listed = " ".join(sorted(set(vectors) - {"v(ck)"}))
+    lines = text.splitlines()
+    for marker in (".save v(ck)", "wrdata vco_isf_flat.txt v(ck)"):
+        if not any(line.startswith(marker) for line in lines):
+            raise BenchError(f"benches/vco_isf.sp has no line '{marker}'")
+        lines = [f"{marker} {listed}" if line.startswith(marker) else line for line in lines]
+    lines[0] += ", nodes listed by scripts/bench_model.py"
+    return "\n".join(lines) + "\n"
+
+
 def run_kicks(corner, folder, params):
     """Run the kick bench, recording every node that the noise copies are biased from."""
     ring, mirror, steering, feed, passives = noise_devices()
@@ -285,16 +298,9 @@ def run_kicks(corner, folder, params):
     for instance, elements in passives.items():
         vectors |= {node_vector(node, instance) for element in elements for node in element[1]}
     vectors -= {None, "supply"}
-    text = (ROOT / "benches" / "vco_isf.sp").read_text()
-    marker = "wrdata vco_isf_flat.txt v(ck)"
-    if marker not in text:
-        raise BenchError("benches/vco_isf.sp has no plain-run wrdata line")
-    lines = [f"wrdata vco_isf_flat.txt v(ck) {' '.join(sorted(vectors - {'v(ck)'}))}"
-             if line.startswith(marker) else line for line in text.splitlines()]
-    lines[0] += ", nodes listed by scripts/bench_model.py"
     deck = folder / "vco_isf" / "vco_isf.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text(kick_deck((ROOT / "benches" / "vco_isf.sp").read_text(), vectors))
     print(f"model: vco_isf at {corner}", file=sys.stderr, flush=True)
     found, _ = run(deck, corner, folder / "vco_isf", params=params)
     return found
@@ -309,7 +315,9 @@ def kick_analysis(folder, period_s):
     a1_rises = measure.crossings(t, a1, level)
 
     spacing = period_s * KICK_SPACING
-    kicks = [KICK_AT_S + k * spacing for k in range(int((t[-1] - KICK_AT_S) / spacing))]
+    kicks = [KICK_AT_S + k * spacing for k in range(KICKS)]
+    if t[-1] < kicks[-1] + spacing * 0.9:
+        raise BenchError(f"kick run ends at {t[-1] * 1e9:.1f} ns, before kick {KICKS} settles")
     phases, sensitivity = noise.kick_sensitivity(flat, kicked, kicks, a1_rises, KICK_CHARGE_C)
     supply_rate = noise.supply_sensitivity(flat, offset, RING_CURRENT_A)
     return phases, sensitivity, supply_rate, t, vectors, a1_rises
@@ -527,7 +535,8 @@ def add_benches(schedule, corner, folder):
         found = done["vco_lock"]
         return run_kicks(corner, folder, {"isf_band": int(found["lock_band"]),
                                           "isf_vctl": f"{found['vctl_lock_v']:.5f}",
-                                          "isf_period": f"{1e-6 / found['f_lock_run_mhz']:.6e}"})
+                                          "isf_period": f"{1e-6 / found['f_lock_run_mhz']:.6e}",
+                                          "isf_kicks": KICKS})
 
     schedule.add("vco_step", step, ["vco_lock"], SECONDS["vco_step"])
     schedule.add("vco_isf", kicks, ["vco_lock"], SECONDS["vco_isf"])

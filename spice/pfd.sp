@@ -19,16 +19,19 @@ xbfbd3n fbdx fbdi vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 p
 xbfbd3p fbdx fbdi vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ dummy, matches the load on refi
 
 * up flop (D tied high)
-xg1un0 g1u_s0 g4u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch keeper, not timed
-xg1un1 g1u g2u g1u_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch keeper, not timed
+* q must reach the rail well before clr falls. A flop that was set only one reset delay
+* earlier otherwise starts its fall from a lower level and clears about 10 ps sooner than
+* the other, which adds a step of about 20 ps to up minus dn across zero phase error.
+xg1un0 g1u_s0 g4u vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um so g1 falls before a slow clr release and blocks a second set
+xg1un1 g1u g2u g1u_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xg1up0 g1u g4u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch keeper, not timed
 xg1up1 g1u g2u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch keeper, not timed
-xg2un0 g2u_s0 clr vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2un1 g2u_s1 g1u g2u_s0 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2un2 g2u refc g2u_s1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2up0 g2u clr vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2up1 g2u g1u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2up2 g2u refc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
+xg2un0 g2u_s0 clr vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um stack pulls g2 down hard enough to switch the 6 um q pull-up quickly
+xg2un1 g2u_s1 g1u g2u_s0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+xg2un2 g2u refc g2u_s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+xg2up0 g2u clr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um lifts g2 quickly after clr falls, so q falls steeply
+xg2up1 g2u g1u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while the flop is set
+xg2up2 g2u refc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while the flop is set
 xg3un0 g3u_s0 g4u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset-side latch, not timed
 xg3un1 g3u_s1 g2u g3u_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset-side latch, not timed
 xg3un2 g3u refc g3u_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset-side latch, not timed
@@ -39,28 +42,28 @@ xg4un0 g4u_s0 g3u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xg4un1 g4u clr g4u_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
 xg4up0 g4u g3u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
 xg4up1 g4u clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
-xqun0 qu_s0 qbu vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um NMOS stack and 2 um PMOS drive both output paths
-xqun1 qu g2u qu_s0 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um NMOS stack and 2 um PMOS drive both output paths
-xqup0 qu qbu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3 um NMOS stack and 2 um PMOS drive both output paths
-xqup1 qu g2u vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 um NMOS stack and 2 um PMOS drive both output paths
-xqbun0 qbu_s0 qu vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbun1 qbu_s1 g3u qbu_s0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbun2 qbu clr qbu_s1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbup0 qbu qu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbup1 qbu g3u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbup2 qbu clr vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
+xqun0 qu_s0 qbu vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um stack gives q a steep fall that hardly depends on its starting level
+xqun1 qu g2u qu_s0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as above
+xqup0 qu qbu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, not timed
+xqup1 qu g2u vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um brings q to the rail before clr falls, even for the later input
+xqbun0 qbu_s0 qu vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um stack settles qb before the reset
+xqbun1 qbu_s1 g3u qbu_s0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as above
+xqbun2 qbu clr qbu_s1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as above
+xqbup0 qbu qu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, not timed
+xqbup1 qbu g3u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, not timed
+xqbup2 qbu clr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um raises qb ahead of g2 at reset
 
 * dn flop (D tied high)
-xg1dn0 g1d_s0 g4d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch keeper, not timed
-xg1dn1 g1d g2d g1d_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch keeper, not timed
+xg1dn0 g1d_s0 g4d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um so g1 falls before a slow clr release and blocks a second set
+xg1dn1 g1d g2d g1d_s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xg1dp0 g1d g4d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch keeper, not timed
 xg1dp1 g1d g2d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch keeper, not timed
-xg2dn0 g2d_s0 clr vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2dn1 g2d_s1 g1d g2d_s0 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2dn2 g2d fbdc g2d_s1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2dp0 g2d clr vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2dp1 g2d g1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
-xg2dp2 g2d fbdc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 um NMOS stack for a fast set, 2 um clr PMOS for a fast reset, others minimum
+xg2dn0 g2d_s0 clr vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um stack pulls g2 down hard enough to switch the 6 um q pull-up quickly
+xg2dn1 g2d_s1 g1d g2d_s0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+xg2dn2 g2d fbdc g2d_s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+xg2dp0 g2d clr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um lifts g2 quickly after clr falls, so q falls steeply
+xg2dp1 g2d g1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while the flop is set
+xg2dp2 g2d fbdc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while the flop is set
 xg3dn0 g3d_s0 g4d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset-side latch, not timed
 xg3dn1 g3d_s1 g2d g3d_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset-side latch, not timed
 xg3dn2 g3d fbdc g3d_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset-side latch, not timed
@@ -71,31 +74,33 @@ xg4dn0 g4d_s0 g3d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xg4dn1 g4d clr g4d_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
 xg4dp0 g4d g3d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
 xg4dp1 g4d clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not timed
-xqdn0 qd_s0 qbd vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um NMOS stack and 2 um PMOS drive both output paths
-xqdn1 qd g2d qd_s0 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um NMOS stack and 2 um PMOS drive both output paths
-xqdp0 qd qbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3 um NMOS stack and 2 um PMOS drive both output paths
-xqdp1 qd g2d vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 um NMOS stack and 2 um PMOS drive both output paths
-xqbdn0 qbd_s0 qd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbdn1 qbd_s1 g3d qbd_s0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbdn2 qbd clr qbd_s1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbdp0 qbd qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbdp1 qbd g3d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
-xqbdp2 qbd clr vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 um NMOS stack settles qb before the reset, 2 um clr PMOS for a fast reset
+xqdn0 qd_s0 qbd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um stack gives q a steep fall that hardly depends on its starting level
+xqdn1 qd g2d qd_s0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as above
+xqdp0 qd qbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, not timed
+xqdp1 qd g2d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um brings q to the rail before clr falls, even for the later input
+xqbdn0 qbd_s0 qd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um stack settles qb before the reset
+xqbdn1 qbd_s1 g3d qbd_s0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as above
+xqbdn2 qbd clr qbd_s1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as above
+xqbdp0 qbd qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, not timed
+xqbdp1 qbd g3d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, not timed
+xqbdp2 qbd clr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um raises qb ahead of g2 at reset
 
 * clear both flops when both are set or while en is low
 * One AOI gate watches the held outputs and the enable. The outputs are watched, not the gated
 * first stage, because that stage returns high as soon as its clock falls, and an fbd edge that
-* came after refb had fallen then set both flops with no reset. The two-high NMOS stack sets
-* the reset delay together with the flops. The release is kept slow on purpose, because a
-* flop whose clock is still high sets again if clr rises before its internal latch settles.
+* came after refb had fallen then set both flops with no reset. The poly resistor under the
+* NMOS pair takes part of the reset delay, because it spreads less over the corners than the
+* gates do. The release is kept slow on purpose, because a flop whose clock is still high sets
+* again if clr rises before its internal latch settles, but it must end before the next edge.
 xbenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 xbenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
 xclrn0 clr enb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the reset while en is low, not timed
-xclrn1 clr qu clr_s2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ series pair sets the reset delay, 2.2 um centres it in 150 to 250 ps
-xclrn2 clr_s2 qd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ series pair sets the reset delay, 2.2 um centres it in 150 to 250 ps
-xclrp0 clr_s0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, so clr is held until the flop latches settle
-xclrp1 clr qu clr_s0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow release, as above
-xclrp2 clr qd clr_s0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow release, as above
+xclrn1 clr qu clr_s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um pair, so the resistor below takes a share of the reset delay
+xclrn2 clr_s2 qd clr_s3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as above
+xrclr clr_s3 vss vss sky130_fd_pr__res_high_po_2p85 l=0.4 $ trims the reset pulse to about 196 ps at tt and 150 to 250 ps at ss and ff
+xclrp0 clr_s0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5/0.6 releases clr before an fbd edge 4 ns after the reset at ss
+xclrp1 clr qu clr_s0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84/0.6, slow release, as above
+xclrp2 clr qd clr_s0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84/0.6, slow release, as above
 
 * drive up and upb with aligned edges
 * The PMOS pump switches load up and upb about twice as much as the NMOS switches load dn
@@ -129,6 +134,7 @@ cw_fbdc fbdc vss 2f
 cw_fbdx fbdx vss 1f
 cw_enb enb vss 1f
 cw_clr clr vss 3f
+cw_clr_s3 clr_s3 vss 1f
 cw_g1u g1u vss 1f
 cw_g2u g2u vss 1f
 cw_g3u g3u vss 1f

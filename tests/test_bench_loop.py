@@ -32,7 +32,8 @@ def square(grid, rises, high):
     return VDD * np.clip(wave, 0, 1)
 
 
-def write_waves(path, errors, count_slip=None, extra_fbd=None, drop_fbd=None, current=-1e-3):
+def write_waves(path, errors, count_slip=None, extra_fbd=None, drop_fbd=None, current=-1e-3,
+                phase=False):
     """Write a loop run whose PFD error at reference edge k is errors[k] (fbd late positive)."""
     cycles = len(errors)
     ref = FIRST_REF + np.arange(cycles) * 1e-8
@@ -63,6 +64,18 @@ def write_waves(path, errors, count_slip=None, extra_fbd=None, drop_fbd=None, cu
         "v(en)": VDD * np.clip((grid - ENABLE) / EDGE, 0, 1),
         "i(vdda)": supply,
     }
+    # Count by the stand-in's phase in place of ck, as the settling run does
+    # The phase gains MODULUS cycles from one fb edge to the next, one fewer over a slipped count.
+    if phase:
+        counts = np.full(len(fb) - 1, float(MODULUS))
+        if count_slip is not None:
+            counts[count_slip] -= 1
+        cycles = 2.4 + np.concatenate([[0.0], np.cumsum(counts)])
+        columns["v(xtop.ck)"] = np.zeros_like(grid)
+        columns["v(xtop.vco_phase)"] = np.interp(grid, fb, cycles, left=None, right=None)
+        columns["v(xtop.vco_phase)"] += np.where(grid < fb[0], (grid - fb[0]) / TCK, 0)
+        columns["v(xtop.vco_phase)"] += np.where(grid > fb[-1], (grid - fb[-1]) / TCK, 0)
+
     # n = 10 = 1010b at every fb edge
     for bit in range(4):
         columns[f"v(n{bit})"] = np.full_like(grid, VDD * ((MODULUS >> bit) & 1))
@@ -133,14 +146,15 @@ def test_short_lock_gives_no_spur_or_power(tmp_path):
 def test_unlocked_bench_exits_non_zero(tmp_path, monkeypatch, capsys):
     print("loop bench: an unlocked settling run must fail")
     write_waves(tmp_path, errors_with_step(0, after=150e-12))
-    preset = {"band": 4, "vctl": 0.9, "kvco": KVCO, "x_opt": 0.6, "tunit_ps": 30.0}
+    preset = {"band": 4, "vctl": 0.9, "kvco": KVCO, "x_opt": 0.6, "x": 0.6, "tunit_ps": 30.0,
+              "icp_table": [7] * 8}
 
-    monkeypatch.setattr(bench_loop, "block_benches", lambda *args: dict(preset))
+    monkeypatch.setattr(bench_loop, "add_block_benches", lambda *args: [])
+    monkeypatch.setattr(bench_loop, "fit_preset", lambda *args: dict(preset))
     monkeypatch.setattr(bench_loop, "build_logic", lambda *args: tmp_path / "none.so")
-    monkeypatch.setattr(bench_loop, "place_start", lambda folder, vdd, p, lib, setup, *rest:
-                        (dict(setup, enable=ENABLE, ref_first=FIRST_REF), FIRST_REF))
-    monkeypatch.setattr(bench_loop, "simulate", lambda *args: "logic: edge=0 x=19661\n"
-                        "Transient analysis time = 60\n")
+    monkeypatch.setattr(bench_loop, "placed_run", lambda folder, vdd, p, lib, setup, *rest:
+                        (dict(setup, ref_first=FIRST_REF, step_time=STEP),
+                         "logic: edge=0 x=19661\nTransient analysis time = 60\n"))
     monkeypatch.setattr(bench_loop, "STEP_TIME", STEP)
     monkeypatch.setattr(bench_loop, "STOP_TIME", STOP)
     (tmp_path / "settle").mkdir()
@@ -293,3 +307,47 @@ def test_analysis_minutes_reads_the_last_report():
     assert bench_loop.analysis_minutes(log) == pytest.approx(1483.61 / 60)
     with pytest.raises(BenchError):
         bench_loop.analysis_minutes("Total analysis time = 3\n")
+
+
+def fake_placements(monkeypatch, firsts):
+    """Make each run's placement read the next of firsts; return the runs' setups."""
+    runs = []
+    answers = iter(firsts)
+    monkeypatch.setattr(bench_loop, "simulate", lambda folder, vdd, p, lib, setup, *rest:
+                        runs.append((folder.name, setup)) or "log")
+    monkeypatch.setattr(bench_loop, "placement", lambda *args: (next(answers), 50e-9))
+    return runs
+
+
+def complete(setup, compared):
+    return dict(setup, stop=compared + 1e-7)
+
+
+def test_placed_run_ends_where_the_edge_holds(tmp_path, monkeypatch):
+    print("loop bench: start runs until the edge holds, then the run, which confirms it")
+    runs = fake_placements(monkeypatch, [7.1e-9, 7.105e-9, 7.105e-9])
+    setup, log = bench_loop.placed_run(tmp_path / "settle", VDD, {}, None, {"stop": 0}, True,
+                                       300e-12, "run", complete)
+    assert [name for name, _ in runs] == ["settle_start", "settle_start", "settle"]
+    assert runs[1][1]["ref_first"] == pytest.approx(7.1e-9)
+    assert setup["ref_first"] == pytest.approx(7.105e-9) and setup["stop"] == pytest.approx(1.5e-7)
+    assert log == "log"
+
+
+def test_placed_run_repeats_where_the_edge_moved(tmp_path, monkeypatch):
+    print("loop bench: a run whose first compared edge moved is repeated from its own placement")
+    runs = fake_placements(monkeypatch, [7.1e-9, 3.2e-9, 3.21e-9])
+    setup, _ = bench_loop.placed_run(tmp_path / "tran", VDD, {}, None, {"stop": 0}, False,
+                                     -60e-12, "run", complete, confirm_in_run=True)
+    assert [name for name, _ in runs] == ["tran_start", "tran", "tran"]
+    assert runs[1][1]["ref_first"] == pytest.approx(7.1e-9)
+    assert setup["ref_first"] == pytest.approx(3.2e-9)
+
+
+def test_placed_run_fails_where_the_edge_never_holds(tmp_path, monkeypatch):
+    print("loop bench: a placement that never holds fails")
+    runs = fake_placements(monkeypatch, [1e-9 * k for k in range(1, 10)])
+    with pytest.raises(BenchError):
+        bench_loop.placed_run(tmp_path / "settle", VDD, {}, None, {"stop": 0}, True, 300e-12,
+                              "run", complete)
+    assert len(runs) == bench_loop.PLACEMENT_RUNS

@@ -5,6 +5,7 @@ import threading
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -192,3 +193,61 @@ def test_schedule_refuses_unknown_need():
     schedule = bench_model.Schedule(1)
     with pytest.raises(ValueError, match="unknown"):
         schedule.add("after", lambda done: 1, ["absent"])
+
+
+# Kick bench
+
+def test_kick_deck_saves_and_writes_the_listed_vectors():
+    text = (ROOT / "benches" / "vco_isf.sp").read_text()
+    deck = bench_model.kick_deck(text, {"v(ck)", "v(xvco.a2)", "v(ibvco)"}).splitlines()
+    assert ".save v(ck) v(ibvco) v(xvco.a2)" in deck
+    assert "wrdata vco_isf_flat.txt v(ck) v(ibvco) v(xvco.a2)" in deck
+    assert "wrdata vco_isf_kick.txt v(ck)" in deck
+    assert deck[0].endswith("nodes listed by scripts/bench_model.py")
+
+
+def test_kick_deck_fails_without_its_save_line():
+    text = (ROOT / "benches" / "vco_isf.sp").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(".save"))
+    with pytest.raises(BenchError, match="save"):
+        bench_model.kick_deck(text, {"v(ck)", "v(xvco.a1)"})
+
+
+PERIOD_S = 1e-9
+KICK_SHIFT_S = 1e-12
+RING_RATE = 1e-3
+
+
+def write_wave(path, t, columns):
+    rows = np.column_stack([t] + list(columns.values()))
+    header = " ".join(["time"] + list(columns))
+    np.savetxt(path, rows, header=header, comments="", fmt="%.9e")
+
+
+def kick_files(folder, stop_s):
+    """Plain, kicked and supply runs of a sine oscillator, each kick delaying later edges 1 ps."""
+    t = np.arange(0, stop_s, 5e-12)
+    spacing = PERIOD_S * bench_model.KICK_SPACING
+    kicks = bench_model.KICK_AT_S + spacing * np.arange(bench_model.KICKS)
+    delay = KICK_SHIFT_S * np.searchsorted(kicks, t)
+    plain = np.sin(2 * np.pi * t / PERIOD_S)
+    write_wave(folder / "vco_isf_flat.txt", t, {"v(ck)": plain, "v(xvco.a1)": plain})
+    write_wave(folder / "vco_isf_kick.txt", t, {"v(ck)": np.sin(2 * np.pi * (t - delay) / PERIOD_S)})
+    write_wave(folder / "vco_isf_ring.txt", t,
+               {"v(ck)": np.sin(2 * np.pi * t / (PERIOD_S * (1 + RING_RATE)))})
+
+
+def test_kick_analysis_reads_every_kick_and_the_supply_rate(tmp_path):
+    spacing = PERIOD_S * bench_model.KICK_SPACING
+    kick_files(tmp_path, bench_model.KICK_AT_S + spacing * bench_model.KICKS)
+    phases, sensitivity, rate, *_ = bench_model.kick_analysis(tmp_path, PERIOD_S)
+    assert len(phases) == bench_model.KICKS
+    assert np.allclose(sensitivity, KICK_SHIFT_S / bench_model.KICK_CHARGE_C, rtol=0.02)
+    assert rate == pytest.approx(RING_RATE / bench_model.RING_CURRENT_A, rel=0.02)
+
+
+def test_kick_analysis_fails_when_the_run_stops_before_the_last_kick(tmp_path):
+    spacing = PERIOD_S * bench_model.KICK_SPACING
+    kick_files(tmp_path, bench_model.KICK_AT_S + spacing * (bench_model.KICKS - 1.5))
+    with pytest.raises(BenchError, match="before kick"):
+        bench_model.kick_analysis(tmp_path, PERIOD_S)

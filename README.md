@@ -114,7 +114,7 @@ pslverr. The register map and the start-up sequence are in `doc/datasheet.rst`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit per block, and the analog top `isletclk.sp` |
-| `benches/` | one ngspice testbench per block, the noise and kick benches, and the loop deck; `benches/standin/` holds the oscillator and divider stand-ins of the settling run |
+| `benches/` | one ngspice testbench per block, the noise and kick benches, and the loop deck; `benches/standin/` holds the settling run's stand-in for oscillator and divider together |
 | `rtl/`, `tb/` | the logic in SystemVerilog, its cocotb bench around the model and its reset test |
 | `model/` | the z-domain model, the plant that the RTL runs against, and the jitter estimate |
 | `scripts/` | the bench runner, the command benches, the measurements and the plots |
