@@ -167,9 +167,9 @@ Results
 -------
 
 The figures come from the clean-clone run of ``.ci/run`` (``make test``, which is ``signoff run
-signoff/isletclk.toml``) at commit ec827de, on the schematic or from the model as the last
-column says. Loop figures come from the settling run, whose oscillator and divider are
-stand-ins, or from the ten-cycle transistor run, as marked. Each missed row stands in
+signoff/isletclk.toml``) at commit 6016d81, on the schematic or from the model as the last
+column says. Loop figures come from the settling run, whose oscillator and divider are one
+stand-in, or from the ten-cycle transistor run, as marked. Each missed row stands in
 ``signoff/pending``.
 
 .. list-table:: Sign-off rows
@@ -225,81 +225,93 @@ stand-ins, or from the ten-cycle transistor run, as marked. Each missed row stan
      - schematic
    * - lock_typical, lock (cycles before the step)
      - at least 50
-     - 67
-     - 71
-     - 70
+     - 64
+     - 65
+     - 68
      - loop, settling run
    * - start error the loop saw (ps)
      - 300 aimed
-     - 302
-     - 288
-     - 289
+     - 300
+     - 300
+     - 301
      - loop, settling run
    * - ref_spur (dBc)
      - at most -32
-     - -70.7
-     - -65.6
-     - -82.5
+     - -71.8
+     - -65.7
+     - -88.8
+     - loop, settling run
+   * - slips_after_step
+     - 0
+     - 0
+     - 0
+     - 0
      - loop, settling run
    * - power (mW), tt
      - at most 12
-     - 3.44
+     - 3.54
      - 
      - 
      - loop, transistor run (10 locked cycles)
-   * - transistor run: count errors, correction sign
-     - 0, +1
-     - 0, +1
-     - 0, +1
-     - 0, -1
+   * - tran_count (count errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - loop, transistor run
+   * - tran_correction (sign)
+     - +1
+     - +1
+     - +1
+     - +1
      - loop, transistor run
    * - model_match (%)
      - at most 20
-     - 22.1
-     - 30.9
-     - 16.4
+     - 15.8
+     - 22.4
+     - 12.0
      - loop, settling run against the model
    * - bandwidth_min (MHz)
      - at least 3
-     - 3.28
-     - 3.15
-     - 3.65
+     - 3.27
+     - 3.12
+     - 3.61
      - model
    * - bandwidth_max (MHz)
      - at most 8
-     - 6.24
-     - 6.30
-     - 5.98
+     - 6.21
+     - 6.23
+     - 5.91
      - model
    * - phase_margin (deg)
      - at least 50
      - 55.7
-     - 54.1
+     - 54.3
      - 55.8
      - model
    * - jitter (ps), estimate
      - at most 12
-     - 8.97
-     - 9.48
-     - 8.87
+     - 9.04
+     - 9.53
+     - 8.93
      - model
    * - cancellation (dB)
      - at least 15
      - 22.8
-     - 20.4
+     - 20.3
      - 25.6
      - model
    * - lock_time (us)
      - at most 100
-     - 30.9
-     - 45.8
-     - 33.8
+     - 30.8
+     - 48.5
+     - 34.2
      - model
    * - x_tracking (%)
      - at most 5
-     - 1.13
-     - 3.73
-     - 1.20
+     - 1.23
+     - 3.55
+     - 1.28
      - model
    * - short_flag, false_flag
      - 1, 0
@@ -310,14 +322,14 @@ stand-ins, or from the ten-cycle transistor run, as marked. Each missed row stan
    * - frac_spur (dBc), stretch
      - at most -38
      - -58.2
-     - -56.2
-     - -60.9
+     - -56.3
+     - -60.4
      - model
    * - cp_linearity (%), own row
      - at most 5
-     - 8.27
-     - 22.4
-     - 4.58
+     - 7.62
+     - 21.4
+     - 4.23
      - schematic
    * - pfd_late_edge, own row
      - 1
@@ -366,19 +378,19 @@ it out of the cycles after it, because the linear model carries no quantization.
      - 3, 7
      - settling run
    * - start error the loop sees (ps)
-     - 302
-     - 288
-     - 289
+     - 300
+     - 300
+     - 301
      - settling run
    * - settling time from pfd_en (ns)
-     - 289
-     - 249
-     - 259
+     - 319
+     - 309
+     - 279
      - settling run
    * - cycles in lock before the step
-     - 67
-     - 71
-     - 70
+     - 64
+     - 65
+     - 68
      - settling run
    * - slips before and after the step
      - 0, 0
@@ -386,55 +398,55 @@ it out of the cycles after it, because the linear model carries no quantization.
      - 0, 0
      - settling run
    * - PFD error over the last 50 cycles before the step (ps rms)
-     - 36.3
-     - 21.4
-     - 20.5
+     - 32.5
+     - 18.3
+     - 16.6
      - settling run
    * - converter residue gain (% of the divider's error)
-     - -5.3
-     - 1.3
-     - -0.2
+     - -5.1
+     - 0.9
+     - -0.3
      - settling run
    * - reference spur (dBc)
-     - -70.7
-     - -65.6
-     - -82.5
+     - -71.8
+     - -65.7
+     - -88.8
      - settling run
    * - largest model-minus-run error after the step (% of 250 ps)
-     - 22.1
-     - 30.9
-     - 16.4
+     - 15.8
+     - 22.4
+     - 12.0
      - settling run against the model
    * - x first and last (optimum)
-     - 0.4503, 0.4489 (0.4503)
+     - 0.4503, 0.4491 (0.4503)
      - 0.3242, 0.3243 (0.3243)
-     - 0.6147, 0.6145 (0.6147)
+     - 0.6147, 0.6144 (0.6147)
      - settling run
    * - ngspice analysis minutes
-     - 23.2
-     - 22.4
-     - 23.2
+     - 20.3
+     - 19.0
+     - 21.7
      - settling run
    * - count errors, correction sign
      - 0, +1
      - 0, +1
-     - 0, -1
+     - 0, +1
      - transistor run
    * - first and last error (ps), 10 cycles
-     - -57.9, -56.7
-     - -60.7, -46.3
-     - -60.9, -102.3
+     - -58.1, -22.7
+     - -59.5, 1.3
+     - -58.6, 50.6
      - transistor run
    * - locked cycles, power (mW)
-     - 10, 3.44
-     - 10, 2.53
-     - 0, not given
+     - 10, 3.54
+     - 10, 2.62
+     - 10, 4.16
      - transistor run
 
-The transistor run aims at -60 ps. At ff its error held near -55 ps for six cycles, went to
--125 ps and turned back at the last cycle, so its correction reads -1 and row tran_correction
-stays open there. Row power is stated at tt. The step response of the transistor loop crosses
-zero about three cycles before the model's, and row model_match stays open at tt and ss.
+The transistor run aims at -60 ps and moves toward zero at every corner. At ff its error
+overshoots to about +50 ps within the ten cycles, because the preset control voltage leaves
+the ring about 0.05 % slow. Row power is stated at tt. Row model_match is met at tt and ff and
+stays open at ss, where the pump's charge still bends across zero.
 ``doc/lock_transient.png`` shows vctl and the PFD error of the settling run at tt.
 
 Loop dynamics and jitter (model)
@@ -443,10 +455,10 @@ Loop dynamics and jitter (model)
 ``make model`` (``signoff sim signoff/isletclk.toml model``) fits the model to the block
 benches and sweeps both ends of the output range in every band that covers them, with the
 band's pump code and plus and minus 1. The pump codes (8, 8, 8, 7, 7, 6, 5, 5) are fitted to
-tt, ss and ff together. At tt the least bandwidth is 3.28 MHz, the largest 6.24 MHz and the
+tt, ss and ff together. At tt the least bandwidth is 3.27 MHz, the largest 6.21 MHz and the
 least phase margin 55.7 deg (62.8 deg from the exact sampled loop). A 250 ps phase step
-overshoots by 17.1 %. These model figures come from bench model in the clean-clone run of
-``make test`` at commit ec827de.
+overshoots by 17.2 %. These model figures come from bench model in the clean-clone run of
+``make test`` at commit 6016d81.
 
 The jitter estimate shapes each source by the loop and integrates it from 10 kHz to 50 MHz.
 The oscillator's impulse sensitivity comes from charge kicks in one transient and its sources
@@ -461,31 +473,33 @@ time-domain run with the RTL. ``doc/jitter_by_source.png`` plots it (``scripts/p
      - ps rms
      - Budget
    * - oscillator
-     - 8.59
+     - 8.67
      - 3.0
    * - charge pump and filter resistor
-     - 0.54
+     - 0.55
      - 2.0
    * - converter, reference buffer, divider and PFD
      - 0.26
      - 1.2
    * - quantization residue after cancellation
-     - 2.49
+     - 2.48
      - 4.5
    * - total
-     - 8.97
+     - 9.04
      - 12 (row jitter)
 
-At ss and ff the total is 9.48 and 8.87 ps. Most of the oscillator's part comes from the
+At ss and ff the total is 9.53 and 8.93 ps. The kick bench now takes 30 kicks in place of 33,
+and the estimate's resolution on the ring's flicker term is about 20 % (the same run's kicks
+taken in different subsets). Most of the oscillator's part comes from the
 ring's supply mirror, which multiplies the noise of its reference diode by about 33.5 squared
 in power. A 20 pF MOS capacitor from the mirror gate to vdd puts the mirror's pole near
 0.7 MHz, and the ring current settles within 0.2 % by the end of BIAS_WAIT at every corner.
-The oscillator's part is over its 3 ps budget, and the total meets row jitter. At ss the
-total misses the stretch row jitter_stretch (9 ps), which gates nothing.
+The oscillator's part is over its 3 ps budget, and the total meets row jitter. At tt and ss
+the total misses the stretch row jitter_stretch (9 ps), which gates nothing.
 
 From the time-domain runs with the RTL in bench model at tt: cancellation cuts the
-integrated quantization noise by 22.8 dB, cold start reaches x within 5 % of final in 30.9 us,
-averaged x lies within 1.13 % of its optimum across the range, the short-converter flag rises
+integrated quantization noise by 22.8 dB, cold start reaches x within 5 % of final in 30.8 us,
+averaged x lies within 1.23 % of its optimum across the range, the short-converter flag rises
 with the converter scaled to 0.75 x 2 tVCO and never with the converter as built, and the
 largest fractional spur is -58.2 dBc. The other corners are in the results above.
 
@@ -580,15 +594,15 @@ decks that bench model runs, and its row figures are in the results above.
      - 6.34
      - 1.48
      - at most 2
-   * - charge deviation from a line, -2 to +2 ns (%)
-     - 8.27
-     - 22.36
-     - 4.58
+   * - charge deviation from a line, -2 to +2 ns (%), with the repaired detector
+     - 7.62
+     - 21.40
+     - 4.23
      - own row cp_linearity: at most 5
-   * - charge gain at vctl 0.9 V (uA)
-     - 99.3
-     - 107.2
-     - 97.6
+   * - charge gain at vctl 0.9 V (uA), with the repaired detector
+     - 98.8
+     - 106.2
+     - 96.5
      - 
    * - pump power (mW)
      - 0.561
@@ -616,9 +630,11 @@ decks that bench model runs, and its row figures are in the results above.
      - 
      - 0.2
 
-The converter, PFD and BBPD are unchanged in this release. Their figures below come from
+The converter and BBPD are unchanged in this release. Their figures below come from
 ``signoff sim signoff/isletclk.toml model --corner CORNER`` of the first loop's release, on the
-schematic.
+schematic. The PFD's flops were strengthened in this release, so that the input that arrives
+second is no longer cleared early. Its figures come from ``signoff sim signoff/isletclk.toml pfd
+--corner CORNER`` design runs of the repaired detector.
 
 .. list-table:: Converter and detectors (schematic)
    :header-rows: 1
@@ -654,9 +670,9 @@ schematic.
      - 0.21
      - 0.5
    * - PFD reset pulse (ps)
-     - 190
-     - 247
-     - 156
+     - 196
+     - 250
+     - 151
      - 150 to 250
    * - PFD clears after a late edge (1 = yes)
      - 1
@@ -664,14 +680,19 @@ schematic.
      - 1
      - own row pfd_late_edge: 1
    * - PFD up-minus-dn width within 10 ps (1 = yes)
-     - 0
-     - 0
-     - 0
      - 1
+     - 1
+     - 1
+     - 1
+   * - PFD up minus dn less the offset, worst of +-100 and +-500 ps (ps)
+     - 5.2
+     - 6.8
+     - 4.7
+     - within 10
    * - PFD power (mW)
-     - 0.096
-     - 0.089
-     - 0.104
+     - 0.124
+     - 0.115
+     - 0.135
      - 0.2
    * - BBPD offset (ps)
      - 1.4
@@ -713,6 +734,8 @@ shortest bench of every block at the four crossings that the specification's ran
 The figures are from that configuration's runs on the schematic, made before the
 oscillator's mirror gate took its 20 pF capacitor. The capacitor carries no DC current, and at
 tt it moved the oscillator's figures by about 6e-5, but the crossings have not been run again.
+The PFD rows marked as repaired come from ``signoff sim signoff/crossings.toml pfd`` design
+runs of the repaired detector at each crossing.
 
 .. list-table:: Crossings (schematic)
    :header-rows: 1
@@ -742,11 +765,16 @@ tt it moved the oscillator's figures by about 6e-5, but the crossings have not b
      - 0 of 77
      - 0 of 77
      - 0 of 77
-   * - PFD reset pulse (ps)
-     - 232.2
-     - 195.9
-     - 246.6
-     - 155.8
+   * - PFD reset pulse (ps), repaired detector
+     - 244.4
+     - 194.5
+     - 245.0
+     - 156.0
+   * - PFD up minus dn less the offset, worst (ps), repaired detector
+     - 5.4
+     - 9.8
+     - 7.3
+     - 4.4
    * - pump mismatch (%)
      - 2.39
      - 5.20
@@ -793,7 +821,7 @@ with its reason, and ``doc/design_notes.rst`` records the attempts.
      - Budget
    * - charge deviation from a line (own row cp_linearity)
      - tt_27C_1v80, ss_125C_1v71
-     - 8.27 %, 22.4 %
+     - 7.62 %, 21.4 %
      - at most 5 %
    * - band step
      - every corner and crossing
@@ -823,10 +851,6 @@ with its reason, and ``doc/design_notes.rst`` records the attempts.
      - all three
      - 217 to 227 mV
      - a few mV
-   * - PFD up-minus-dn width against the phase offset
-     - all three
-     - 12 to 18 ps off at 100 and 500 ps
-     - within 10 ps
    * - BBPD offset
      - ff_m40C_1v89 and three crossings
      - 5.3 to 13.9 ps
@@ -837,7 +861,7 @@ with its reason, and ``doc/design_notes.rst`` records the attempts.
      - at least 150 ps
    * - oscillator part of the jitter (model, estimate)
      - tt_27C_1v80
-     - 8.59 ps
+     - 8.67 ps
      - at most 3 ps
 
 Plots
@@ -847,8 +871,8 @@ Plots
 ``scripts/plot_tuning.py`` from bench model at each corner). It was drawn before the
 oscillator's mirror gate took its 20 pF capacitor, which moved the oscillator's figures at tt
 by about 6e-5. ``doc/lock_transient.png`` shows vctl and the PFD time error of the settling
-run at tt (schematic with stand-in oscillator and divider, ``scripts/plot_loop.py``), from a
-design run of the loop bench whose settling run printed the same figures as the clean-clone
-run at commit ec827de. ``doc/jitter_by_source.png`` shows the jitter estimate by source
-(model, ``scripts/plot_jitter.py``) from design runs of bench model that printed the same
-rj_ps as the clean-clone run (8.97, 9.48 and 8.87 ps).
+run at tt (schematic with one stand-in for oscillator and divider, ``scripts/plot_loop.py``),
+from a design run of the loop bench on the tree of commit 6016d81 whose settling run printed
+the figures above. ``doc/jitter_by_source.png`` shows the jitter estimate by source (model,
+``scripts/plot_jitter.py``) from bench model in the clean-clone run at commit 6016d81 (9.04,
+9.53 and 8.93 ps).

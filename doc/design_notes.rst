@@ -232,7 +232,13 @@ Loop run time
    run, which saves one 120 ns run on transistors, and the run is repeated only where its first
    compared edge moved. At tt the settling run then started 10.5 minutes into the bench in
    place of 18. The settling run's own time then fell with the single stand-in for oscillator
-   and divider (see Stand-ins). The loop's run time stays open.
+   and divider (see Stand-ins). In the clean-clone run at commit 6016d81 the settling runs took
+   17 to 22 minutes of analysis, but the spec check still took 69 minutes: the loop benches
+   started 18 minutes in, behind bench model and the duty-cycle mismatch runs, and the
+   transistor runs at tt and ff were each run twice, because their first compared edge moved
+   by 57 and 94 ps once the reference was placed. Confirming the placement with a second
+   start run of 120 ns in place of the ten-cycle run itself is the next step. The loop's run
+   time stays open.
 
 Oscillator and bias
 -------------------

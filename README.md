@@ -21,10 +21,11 @@ refclk ─► PFD (refbuf) ─────────────────�
 ## Results
 
 Figures from the clean-clone run of `.ci/run` (`make test`, which is `signoff run
-signoff/isletclk.toml`) at commit ec827de, on the schematic or from the model as the last
-column says. Loop figures come from the settling run (oscillator and divider as stand-ins) or
-the ten-cycle transistor run, as marked. A figure in bold misses its row and stands in
-`signoff/pending`. That run ended SIGNOFF OPEN, with 27 of 34 spec items passed.
+signoff/isletclk.toml`) at commit 6016d81, on the schematic or from the model as the last
+column says. Loop figures come from the settling run (one stand-in for oscillator and divider)
+or the ten-cycle transistor run, as marked. A figure in bold misses its row and stands in
+`signoff/pending`. Its spec check passed 28 of 34 items, every failure on the pending list, in
+69 minutes.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
@@ -35,33 +36,33 @@ the ten-cycle transistor run, as marked. A figure in bold misses its row and sta
 | divider_moduli (miscounts) | 0 | 0 | 0 | 0 | schematic |
 | duty (%), 45 % in | 48 to 52 | 49.87 | 50.50 | 49.60 | schematic |
 | duty_mismatch (%), 20 samples | 48 to 52 | 49.55 to 50.21 | 50.18 to 50.88 | 49.41 to 49.85 | schematic |
-| lock_typical, lock (cycles before the step) | at least 50 | 67 | 71 | 70 | loop, settling run |
-| start error the loop saw (ps) | 300 aimed | 302 | 288 | 289 | loop, settling run |
-| ref_spur (dBc) | at most -32 | -70.7 | -65.6 | -82.5 | loop, settling run |
+| lock_typical, lock (cycles before the step) | at least 50 | 64 | 65 | 68 | loop, settling run |
+| start error the loop saw (ps) | 300 aimed | 300 | 300 | 301 | loop, settling run |
+| ref_spur (dBc) | at most -32 | -71.8 | -65.7 | -88.8 | loop, settling run |
 | slips_after_step | 0 | 0 | 0 | 0 | loop, settling run |
-| power (mW), tt | at most 12 | 3.44 |  |  | loop, transistor run (10 locked cycles) |
+| power (mW), tt | at most 12 | 3.54 |  |  | loop, transistor run (10 locked cycles) |
 | tran_count (count errors) | 0 | 0 | 0 | 0 | loop, transistor run |
-| tran_correction (sign) | +1 | +1 | +1 | **-1** | loop, transistor run |
-| model_match (%) | at most 20 | **22.1** | **30.9** | 16.4 | loop, settling run against the model |
-| bandwidth_min (MHz) | at least 3 | 3.28 | 3.15 | 3.65 | model |
-| bandwidth_max (MHz) | at most 8 | 6.24 | 6.30 | 5.98 | model |
-| phase_margin (deg) | at least 50 | 55.7 | 54.1 | 55.8 | model |
-| jitter (ps), estimate | at most 12 | 8.97 | 9.48 | 8.87 | model |
-| cancellation (dB) | at least 15 | 22.8 | 20.4 | 25.6 | model |
-| lock_time (us) | at most 100 | 30.9 | 45.8 | 33.8 | model |
-| x_tracking (%) | at most 5 | 1.13 | 3.73 | 1.20 | model |
+| tran_correction (sign) | +1 | +1 | +1 | +1 | loop, transistor run |
+| model_match (%) | at most 20 | 15.8 | **22.4** | 12.0 | loop, settling run against the model |
+| bandwidth_min (MHz) | at least 3 | 3.27 | 3.12 | 3.61 | model |
+| bandwidth_max (MHz) | at most 8 | 6.21 | 6.23 | 5.91 | model |
+| phase_margin (deg) | at least 50 | 55.7 | 54.3 | 55.8 | model |
+| jitter (ps), estimate | at most 12 | 9.04 | 9.53 | 8.93 | model |
+| cancellation (dB) | at least 15 | 22.8 | 20.3 | 25.6 | model |
+| lock_time (us) | at most 100 | 30.8 | 48.5 | 34.2 | model |
+| x_tracking (%) | at most 5 | 1.23 | 3.55 | 1.28 | model |
 | short_flag, false_flag | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
-| frac_spur (dBc), stretch | at most -38 | -58.2 | -56.2 | -60.9 | model |
-| cp_linearity (%), own row | at most 5 | **8.27** | **22.4** | 4.58 | schematic |
+| frac_spur (dBc), stretch | at most -38 | -58.2 | -56.3 | -60.4 | model |
+| cp_linearity (%), own row | at most 5 | **7.62** | **21.4** | 4.23 | schematic |
 | pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
 | sgn_launch (ns), own row | at most 2 | 0.27 | 0.36 | 0.21 | schematic |
 
-In the clean-clone run at commit 2ef5e05 no settling run locked, because the divider stand-in
-rang under the trapezoidal rule and miscounted, and the start was placed one oscillator period
-off. Both are fixed, and so are the reference buffer's 80 ps that every start placement missed
-and a count boundary that fell on an oscillator edge at ss (see `doc/design_notes.rst`). The
-jitter row is met after the estimate was corrected and the oscillator's mirror gate was
-filtered.
+The detector's up minus dn stepped by about 23 ps across zero phase error, which acted as a
+bang-bang term beside the pump and made the loop close faster than the model. With the
+detector repaired, row model_match is met at tt and ff. The ten-cycle transistor run at ff
+had started inside a pump bias transient that the co-simulation wrapper's reset made, and now
+moves toward its target at every corner. The settling run takes about half its former time on
+one stand-in for oscillator and divider (see `doc/design_notes.rst`).
 
 The full tables, with the block figures and the crossings, are in `doc/datasheet.rst`. Random
 jitter is an estimate from .noise and impulse sensitivity (model), because ngspice has no
