@@ -3,6 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIG := signoff/isletclk.toml
 SIM := signoff sim $(CONFIG)
+LONG := signoff sim signoff/long.toml
 export TMPDIR := /tmp
 
 .PHONY: all loop loop-full loop-800 x-start r1 build cosim pytest logic-bench model cp-sizing plots test crossings clean
@@ -16,15 +17,15 @@ loop: build
 
 # Whole transistor loop at one corner
 loop-full: build
-	LOOP_FORM=full $(SIM) loop --corner $(CORNER) --out build/make/loop_full_$(CORNER)
+	LOOP_FORM=full $(LONG) loop --corner $(CORNER) --out build/make/loop_full_$(CORNER)
 
 # Whole transistor loop at 800 MHz, integer with dither
 loop-800: build
-	LOOP_FORM=full LOOP_NINT=8 LOOP_FRAC=0 $(SIM) loop --corner $(CORNER) --out build/make/loop_800_$(CORNER)
+	LOOP_FORM=full LOOP_NINT=8 LOOP_FRAC=0 $(LONG) loop --corner $(CORNER) --out build/make/loop_800_$(CORNER)
 
 # Whole transistor loop with x starting at 0.8 of its optimum
 x-start: build
-	LOOP_FORM=full LOOP_X_START=0.8 $(SIM) loop --corner $(CORNER) --out build/make/x_start_$(CORNER)
+	LOOP_FORM=full LOOP_X_START=0.8 $(LONG) loop --corner $(CORNER) --out build/make/x_start_$(CORNER)
 
 # Loop with the converter held at mid-code, for the cancellation comparison
 r1: build

@@ -17,10 +17,11 @@ vsup vdd 0 {vdd}
 .ic v(vctl)={vstart} v(xlf.zero)={vstart}
 
 * reference and feedback at 100 MHz through kit inverters
-* The sources are inverted, so refclk rises 3 ns into every 10 ns period from the second on,
-* and fbd rises the phase offset later.
-vref refsrc 0 pulse({vdd} 0 13n 50p 50p 4.95n 10n)
-vfbd fbdsrc 0 pulse({vdd} 0 13n 50p 50p 4.95n 10n)
+* The sources are inverted, so refclk rises 3 ns into every 10 ns period and fbd rises the
+* phase offset later. The first event comes 3 ns after the operating point. An idle first
+* period moved no event's charge by more than 0.5 fC, and vbuf's error by 2 mV at ss.
+vref refsrc 0 pulse({vdd} 0 3n 50p 50p 4.95n 10n)
+vfbd fbdsrc 0 pulse({vdd} 0 3n 50p 50p 4.95n 10n)
 xdref refsrc 0 0 vdd vdd refclk sky130_fd_sc_hd__inv_2
 xdfbd fbdsrc 0 0 vdd vdd fbd sky130_fd_sc_hd__inv_2
 
@@ -83,11 +84,11 @@ foreach vc $levels
 
   foreach off $offsets
     reset
-    let td = 13e-9 + $off * 1e-9
+    let td = 3e-9 + $off * 1e-9
     alter @vfbd[pulse] = [ $vsup 0 $&td 50p 50p 4.95n 10n ]
     * Stop the run clear of every source edge, because a stop time on an edge ended
     * alternate runs with a time step too small.
-    tran 5p 70.75n 0 20p
+    tran 5p 60.75n 0 20p
 
     * check that vbuf starts at vctl
     let start = abs(v(xcp.vbuf)[0] - v(vctl)[0]) * 1e3
@@ -100,7 +101,7 @@ foreach vc $levels
     * on vctl sits ahead of vmeas, so the first periods after the operating point read low.
     let k = $primed + 1
     while k <= $events
-      let t1 = k * 10e-9
+      let t1 = (k - 1) * 10e-9
       let t2 = t1 + 10e-9
       let qev = 1
       meas tran qev integ i(vmeas) from=$&t1 to=$&t2

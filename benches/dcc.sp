@@ -31,7 +31,9 @@ xdut ckd dcc_en clkout vdcc 0 dcc
 xload clkout 0 0 vsup vsup clkload sky130_fd_sc_hd__clkbuf_16
 cwire clkout 0 100f
 
-.options method=trap
+* save only the measured vectors, and solve with KLU for speed
+.options method=trap klu
+.save v(clkout) v(ckd) v(xdut.ctl) i(vdcc)
 .control
 set num_threads=1
 let t_step = t_period/50
@@ -122,6 +124,7 @@ echo "dcc_power_mw = $&power"
 echo "dcc_ctl_v = $&ctl_end"
 let drift = 1e3*(ctl_end - ctl_early)
 echo "dcc_ctl_drift_mv = $&drift"
+rusage trantime
 quit 0
 .endc
 .end

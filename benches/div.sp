@@ -46,6 +46,7 @@ linearize v(ck) v(fb)
 set wr_singlescale
 set wr_vecnames
 wrdata div_edges.txt v(ck) v(fb)
+rusage trantime
 quit 0
 .endc
 .end

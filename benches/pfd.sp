@@ -1,6 +1,7 @@
 PFD bench: reset pulse, gain, enable hold and power
 
 .options method=trap
+.save v(vdd) v(up) v(dn) v(half) i(vpfd)
 
 * supplies
 vsup vdd 0 {vdd}
@@ -38,14 +39,28 @@ set reset_ps = -1
 set power_mw = -1
 
 * sweep the phase offset, positive when refclk leads fbd
+* The detector keeps no state from one cycle to the next, so the edges are read in the second
+* cycle. Only the run at zero offset goes on, for two more cycles of supply current.
 foreach off -500e-12 -100e-12 0 100e-12 500e-12
   let td = 1e-9 + $off
   alter @vfbd[pulse] = [ $vsup 0 $&td 50p 50p 4.95n 10n ]
-  tran 5p 60n 0 10p
-  meas tran urise when v(up)=v(half) rise=1 from=48n
-  meas tran ufall when v(up)=v(half) fall=1 from=48n
-  meas tran drise when v(dn)=v(half) rise=1 from=48n
-  meas tran dfall when v(dn)=v(half) fall=1 from=48n
+  if abs($off) > 50e-12
+    tran 5p 14n 0 10p
+  else
+    tran 5p 30n 0 10p
+  end
+  let urise = -1
+  let ufall = -1
+  let drise = -1
+  let dfall = -1
+  meas tran urise when v(up)=v(half) rise=1 from=8n
+  meas tran ufall when v(up)=v(half) fall=1 from=8n
+  meas tran drise when v(dn)=v(half) rise=1 from=8n
+  meas tran dfall when v(dn)=v(half) fall=1 from=8n
+  if ( urise < 0 | drise < 0 | ufall < urise | dfall < drise )
+    echo "ERROR: pfd edges not found at offset $off"
+    quit 1
+  end
   let wup = ufall - urise
   let wdn = dfall - drise
   let err = abs(wup - wdn - $off)
@@ -57,7 +72,7 @@ foreach off -500e-12 -100e-12 0 100e-12 500e-12
   else
     let overlap = (min(ufall, dfall) - max(urise, drise)) * 1e12
     set reset_ps = "$&overlap"
-    meas tran ipfd avg i(vpfd) from=40n to=60n
+    meas tran ipfd avg i(vpfd) from=10n to=30n
     let pw = -ipfd * $vsup * 1e3
     set power_mw = "$&pw"
   end
@@ -66,16 +81,19 @@ end
 * reset after an edge that comes once the other input has fallen
 * Both flops must clear within the cycle, for fbd late and for refclk late, as in acquisition.
 set late_ok = 1
-foreach late fbd ref
-  if $late eq fbd
+* Select the case by number, because a bare word in an if is read as a vector name.
+foreach case 1 2
+  if $case = 1
+    set late = fbd
     alter @vfbd[pulse] = [ $vsup 0 7n 50p 50p 1.95n 10n ]
   else
+    set late = ref
     alter @vref[pulse] = [ $vsup 0 7n 50p 50p 1.95n 10n ]
     alter @vfbd[pulse] = [ $vsup 0 1n 50p 50p 4.95n 10n ]
   end
-  tran 5p 61n 0 10p
-  meas tran uplate max v(up) from=58.5n to=60.5n
-  meas tran dnlate max v(dn) from=58.5n to=60.5n
+  tran 5p 21n 0 10p
+  meas tran uplate max v(up) from=18.5n to=20.5n
+  meas tran dnlate max v(dn) from=18.5n to=20.5n
   echo "late $late: up $&uplate V, dn $&dnlate V"
   if ( uplate > 0.1 * $vsup | dnlate > 0.1 * $vsup )
     set late_ok = 0

@@ -213,6 +213,19 @@ Model and transistors apart on the phase step
    oscillator's fitted control lag was also checked: taking it out of the model moves the tt
    figure by 0.5 %.
 
+   With the detector repaired, the clean-clone run at commit 6016d81 still read 15.8 / 22.4 /
+   12.0 %. The remaining difference was the comparison, not a block. The settling run starts
+   300 ps off with vctl 20 mV high, and the step comes 95 compared cycles later, when the
+   start's tail still lies 28 / 40 / 18 ps above the run's mean over its locked cycles. The
+   residual keeps that tail, while the model was a loop settled at zero error. The model now
+   starts from the bench's own start error and vctl offset, with every gain from the block
+   benches at the same corner, and is taken from its own mean over the same locked cycles. On
+   the waveforms of that clean-clone run this gives 4.9 / 7.1 / 5.0 %. Two other attempts on
+   the same waveforms did not explain the miss: the pump's measured charge curve in the settled
+   model (12.8 / 20.5 / 13.2 %), and that curve added to the started model (3.8 / 5.4 / 6.7 %,
+   worse at ff). The pump's charge does bend across zero (about 120 uA across +-0.1 ns against
+   a fitted 106 uA at ss), but it is not what set the figure.
+
 Loop run time
    The 2 us transistor loop took 35 to 40 CPU minutes at one corner on the first blocks. With
    the digital top in the loop and the repaired pump, the two-run form of the specification

@@ -189,15 +189,27 @@ def converter_delay_s(blocks: Blocks):
 
 def step_response(blocks, band, icp_code, n_ratio, step_s, cycles):
     """PFD error t_fb - t_ref of each reference cycle after the reference steps late by step_s."""
+    return start_response(blocks, band, icp_code, n_ratio, 0.0, 0.0, step_s, 0, cycles)
+
+
+def start_response(blocks, band, icp_code, n_ratio, start_s, vctl_offset_v, step_s, step_cycle,
+                   cycles):
+    """PFD error of each reference cycle from a start in which the first compared edge reads
+    start_s and vctl sits vctl_offset_v above its lock value, with the reference stepping late
+    by step_s from cycle step_cycle on."""
     loop = loop_for(blocks, band, icp_code, n_ratio)
     if not 0 <= loop.delay_s < loop.period_s:
         raise LoopError(f"loop delay {loop.delay_s:g} s is not within one reference period")
     kernel = [-loop.gain() * loop.charge_response(m * loop.period_s - loop.delay_s)
               for m in range(cycles + 1)]
+
+    # A vctl above its lock value shortens every fb period by the same time
+    drift = loop.period_s * loop.kvco_hz_per_v * vctl_offset_v / (n_ratio * loop.fref_hz)
     errors = []
     for n in range(cycles):
+        free = start_s - n * drift - (step_s if n >= step_cycle else 0.0)
         fb = sum(kernel[m] * errors[n - m] for m in range(1, n + 1))
-        errors.append(fb - step_s)
+        errors.append(fb + free)
     return errors
 
 

@@ -4,6 +4,7 @@ import dataclasses
 import json
 import math
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -31,6 +32,7 @@ TRACK_CYCLES = 12000
 AVERAGE_EDGES = 4096
 FLAG_EDGES = 2048
 LOCK_SHARE = 0.05
+PARTS = 3
 
 # Flat-top window (ISO 18431-2 coefficients), for line amplitudes within 0.01 dB
 FLAT_TOP = (1.0, 1.933, 1.286, 0.388, 0.0322)
@@ -175,36 +177,64 @@ def plan(blocks):
     return runs
 
 
-def simulate(runs, folder, rtl=None):
-    """Run every case of the plan in one simulator process, one after another."""
+def split(runs, parts):
+    """Runs in at most `parts` groups of about equal length, each longest run first."""
+    groups = [[] for _ in range(max(1, min(parts, len(runs))))]
+    for run in sorted(runs, key=lambda run: -run["cycles"]):
+        min(groups, key=lambda group: sum(run["cycles"] for run in group)).append(run)
+    return groups
+
+
+def simulate_part(folder, rtl):
+    """Run every case of the plan in `folder` in one simulator process, one after another."""
     sys.path.insert(0, str(BENCH))
     import run_bench
 
+    runner = run_bench.build(rtl, folder)
+    run_bench.simulate(runner, rtl, folder, "test_figures",
+                       {"FIGURES_PLAN": str(folder / "plan.json"), "FIGURES_DIR": str(folder)})
+
+
+def simulate(runs, folder, rtl=None, parts=PARTS):
+    """Run the plan's cases in up to `parts` simulator processes side by side."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    plan_file = folder / "plan.json"
-    plan_file.write_text(json.dumps(runs, indent=1))
-    for run in runs:
-        (folder / f"{run['name']}.npz").unlink(missing_ok=True)
     rtl = Path(rtl or os.environ.get("ISLETCLK_RTL") or ROOT / "rtl").resolve()
-    runner = run_bench.build(rtl, folder)
-    try:
-        run_bench.simulate(runner, rtl, folder, "test_figures",
-                           {"FIGURES_PLAN": str(plan_file), "FIGURES_DIR": str(folder)})
-    except Exception as exc:
-        raise RunError(f"model runs failed: {exc}") from exc
 
+    # Start one process a group, each in its own folder
+    started = []
+    for index, group in enumerate(split(runs, parts)):
+        part = folder / f"part{index}"
+        part.mkdir(exist_ok=True)
+        (part / "plan.json").write_text(json.dumps(group, indent=1))
+        for run in group:
+            (part / f"{run['name']}.npz").unlink(missing_ok=True)
+        log = open(part / "simulate.log", "w")
+        command = [sys.executable, "-m", "model.timedomain", "--part", str(part), "--rtl", str(rtl)]
+        started.append((part, group, log, subprocess.Popen(command, cwd=ROOT, stdout=log,
+                                                           stderr=subprocess.STDOUT)))
+
+    # Wait for all, then read each run's result
+    failed = []
+    for part, group, log, process in started:
+        process.wait()
+        log.close()
+        if process.returncode != 0:
+            failed.append(f"{part.name} exited {process.returncode}, see {part / 'simulate.log'}")
+    if failed:
+        raise RunError(f"model runs failed: {'; '.join(failed)}")
     found = {}
-    for run in runs:
-        path = folder / f"{run['name']}.npz"
-        if not path.exists():
-            raise RunError(f"run {run['name']} left no result")
-        data = dict(np.load(path))
-        bad = {name: int(data[name]) for name in ("unknown_edges", "thermometer_errors", "late_codes")
-               if int(data[name])}
-        if bad:
-            raise RunError(f"run {run['name']}: {bad}")
-        found[run["name"]] = data
+    for part, group, _, _ in started:
+        for run in group:
+            path = part / f"{run['name']}.npz"
+            if not path.exists():
+                raise RunError(f"run {run['name']} left no result")
+            data = dict(np.load(path))
+            bad = {name: int(data[name]) for name in ("unknown_edges", "thermometer_errors",
+                                                      "late_codes") if int(data[name])}
+            if bad:
+                raise RunError(f"run {run['name']}: {bad}")
+            found[run["name"]] = data
     return found
 
 
@@ -304,7 +334,12 @@ def main():
 
     parser = argparse.ArgumentParser(description="time-domain figures of the model with the RTL")
     parser.add_argument("--out", default=str(ROOT / "build" / "timedomain" / "tt"))
+    parser.add_argument("--part", help="run the plan in this folder and leave its results there")
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"))
     args = parser.parse_args()
+    if args.part:
+        simulate_part(Path(args.part).resolve(), Path(args.rtl).resolve())
+        return
     figures = run_all(Blocks(), args.out)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

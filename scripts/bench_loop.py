@@ -15,6 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from spice_run import ROOT, BenchError, corners, run  # noqa: E402
+from spice_run import figures as printed  # noqa: E402
+import div_stimulus  # noqa: E402
 import bench_model  # noqa: E402
 
 FREF = 100e6
@@ -47,11 +49,17 @@ BUILD_COSIM = ROOT / "scripts" / "build_cosim.sh"
 PRERUN_TIMEOUT = 1800
 PLACEMENT_RUNS = 4
 PLACEMENT_TOL = 20e-12
+# First reference start of the start runs, near where placement ended at 1,066.67 MHz in the
+# settling and transistor runs of the three corners (10.7 to 12.8 ns, and 7.9 ns once)
+# A start farther off moved the code changes against the ring by several ns, and with them the
+# compared edge by up to 190 ps, which cost a start run or a repeated run.
+REF_GUESS = 11e-9
 LOOP_TIMEOUT = 5400
+FULL_TIMEOUT = 14400
 # worker threads, and each loop run's seconds for the schedule's order
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
-SETTLE_SECONDS = 1500
-TRAN_SECONDS = 1000
+SETTLE_SECONDS = 1700
+TRAN_SECONDS = 1500
 
 LANDED_ICP = [7] * 8
 
@@ -131,13 +139,20 @@ def divider_delay(path, vdd, fin):
 
 
 def divider(corner, folder, channel, vdd):
-    """Divider bench at the loop's output frequency, with the delay that the stand-in takes."""
-    found = bench_model.run_divider(corner, folder, channel.fout)
-    if found.get("div_errors") != 0:
-        raise BenchError(f"divider bench miscounted {found.get('div_errors')} periods at "
-                         f"{channel.fout / 1e6:.2f} MHz, so no stand-in can be fitted")
-    found["div_delay_s"] = divider_delay(folder / "div" / "div_edges.txt", vdd, channel.fout)
-    return found
+    """Divider counting 9 at the loop's output frequency, with the delay that the stand-in takes.
+
+    Bench model switches every modulus each period above the top band's frequency, so the
+    divider bench's constant start run is enough here. Its delay is within 0.3 ps of the whole
+    bench's at the three corners.
+    """
+    out = folder / "div"
+    stage(f"divider at {channel.fout / 1e6:.2f} MHz, constant start run")
+    div_stimulus.reference_edges(ROOT / "benches" / "div.sp", corner, channel.fout, out)
+    found = printed((out / "run.log").read_text(errors="replace"))
+    if "div_power_mw" not in found:
+        raise BenchError("divider start run printed no div_power_mw")
+    return {"div_power_mw": found["div_power_mw"],
+            "div_delay_s": divider_delay(out / div_stimulus.EDGES_FILE, vdd, channel.fout)}
 
 
 def add_block_benches(schedule, corner, folder, channel, vdd):
@@ -153,14 +168,9 @@ def add_block_benches(schedule, corner, folder, channel, vdd):
         "cp_charge", corner, folder, {"charge_vctl": CHARGE_VCTL}), seconds=seconds["cp_charge"])
 
     # Measure the oscillator's lag at the lock point, which the model's step response takes
-    def step(done):
-        lock = done["vco_lock"]
-        bench_model.run_deck("vco_step", corner, folder, {
-            "step_band": int(lock["lock_band"]), "step_vctl": f"{lock['vctl_lock_v']:.5f}",
-            "step_dv": bench_model.STEP_V})
-        return bench_model.step_figures(folder / "vco_step")
-
-    schedule.add("vco_step", step, ["vco_lock"], seconds["vco_step"])
+    schedule.add("vco_step", lambda done: bench_model.oscillator_step(corner, folder,
+                                                                      done["vco_lock"]),
+                 ["vco_lock"], seconds["vco_step"])
     return bands + ["vco_lock", "div", "dtc"]
 
 
@@ -200,6 +210,13 @@ def build_logic(folder, preset, channel, x, lms):
     return folder / "isletclk_cosim.so"
 
 
+def only_line(text, pattern, label):
+    found = list(re.finditer(pattern, text, flags=re.MULTILINE))
+    if len(found) != 1:
+        raise BenchError(f"analog top: {len(found)} {label} lines, expected one")
+    return found[0]
+
+
 def write_top(folder, preset, settling):
     """Write the analog top that the loop deck includes, with stand-ins for the settling run."""
     top = ROOT / "spice" / "isletclk.sp"
@@ -211,30 +228,26 @@ def write_top(folder, preset, settling):
     # Put the divided oscillator in place of the oscillator and the divider
     # It carries the divider's count in its phase, so ck stays still and its 1 GHz edges no
     # longer set the time step.
-    oscillator = re.findall(r"^xvco((?:\s+\S+){9})\s+vco\s*$", text, flags=re.MULTILINE)
-    divider = re.findall(r"^xdiv((?:\s+\S+){8})\s+div\s*$", text, flags=re.MULTILINE)
-    if len(oscillator) != 1 or len(divider) != 1:
-        raise BenchError(f"analog top: {len(oscillator)} oscillator and {len(divider)} divider "
-                         "lines, expected one each")
-    vctl, band2, band1, band0, ibias, ck, ckd, vdd, vss = oscillator[0].split()
-    _, n3, n2, n1, n0, fb, _, _ = divider[0].split()
+    oscillator = only_line(text, r"^xvco((?:\s+\S+){9})\s+vco\s*$", "oscillator")
+    divider = only_line(text, r"^xdiv((?:\s+\S+){8})\s+div\s*$", "divider")
+    corrector = only_line(text, r"^xdcc\b.*\sdcc\s*$", "corrector")
+    vctl, band2, band1, band0, ibias, ck, ckd, vdd, vss = oscillator.group(1).split()
+    _, n3, n2, n1, n0, fb, _, _ = divider.group(1).split()
     standin = (f"xvco {vctl} {band2} {band1} {band0} {ibias} {ck} {ckd} {n3} {n2} {n1} {n0} {fb} "
                f"vco_phase {vdd} {vss} vco_div_standin vco_f_lock={preset['fout']:.6e} "
                f"vco_v_lock={preset['vctl']:.5f} vco_kvco={preset['kvco']:.5e} "
                f"vco_band_lock={preset['band']} vco_band_ratio={preset['ratio']:.5f} "
                f"vco_current={preset['current']:.5e} div_delay={preset['div_delay']:.4e} "
                f"div_current={preset['div_current']:.5e}")
-    text = re.sub(r"^xvco\b.*\svco\s*$", standin, text, flags=re.MULTILINE)
-    text = re.sub(r"^xdiv\b.*\sdiv\s*$", "* divider inside the oscillator stand-in", text,
-                  flags=re.MULTILINE)
 
     # Leave the corrector out of the settling run, keeping its input load on ckd
     # It lies outside the loop, and the stand-in holds ckd still. The transistor run keeps it.
-    text, count = re.subn(r"^xdcc\b.*\sdcc\s*$",
-                          "cdcc_in ckd vss 3f $ corrector input, 1.65 um of gate at 0.15 um\n"
-                          "rdcc_park clkout vss 1meg $ output held low", text, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError(f"analog top: {count} corrector lines, expected one")
+    replaced = [(oscillator, standin),
+                (divider, "* divider inside the oscillator stand-in"),
+                (corrector, "cdcc_in ckd vss 3f $ corrector input, 1.65 um of gate at 0.15 um\n"
+                            "rdcc_park clkout vss 1meg $ output held low")]
+    for match, line in sorted(replaced, key=lambda item: item[0].start(), reverse=True):
+        text = text[:match.start()] + line + text[match.end():]
     (folder / "loop_top.sp").write_text(
         f"* analog top, oscillator and divider as one stand-in\n"
         f".include {STANDIN / 'vco_div.sp'}\n{text}\n")
@@ -307,7 +320,7 @@ def simulate(folder, vdd, preset, library, run_setup, settling, label, timeout):
     write_top(folder, preset, settling)
     write_setup(folder / "loop_setup.sp", vdd, preset, library, run_setup, settling)
     stage(f"{label}, {run_setup['stop'] * 1e9:.0f} ns")
-    _, log_text = run(DECK, None, folder, timeout=timeout)
+    _, log_text = run(DECK, None, folder, timeout=timeout, cache=False)
     return log_text
 
 
@@ -349,42 +362,46 @@ def placement(folder, vdd, ref_first, start_error, label):
         raise BenchError(f"{label}: {len(ref)} refclk edges")
     sources = ref_first + np.round((ref - ref_first) * FREF) / FREF
     buffer_delay = float(np.median(ref - sources))
-    first = compared - start_error - buffer_delay
-    first -= math.floor((first - RESET_FALL - 1e-9) * FREF) / FREF
+    first = window_start(compared - start_error - buffer_delay)
     stage(f"{label}: pfd_en at {enable[0] * 1e9:.1f} ns, first compared fbd edge at "
           f"{compared * 1e9:.2f} ns with the reference from {ref_first * 1e9:.3f} ns, "
           f"refclk {buffer_delay * 1e12:.0f} ps after its source")
     return first, compared
 
 
-def placed_run(folder, vdd, preset, library, run_setup, settling, start_error, label, complete,
-               confirm_in_run=False):
-    """Run the deck with the reference placed start_error ahead of the first compared edge.
+def start_runs(folder, vdd, preset, library, run_setup, settling, start_error, label,
+               ref_first=None, confirm_in_run=False):
+    """Short start runs that place the reference start_error ahead of the first compared edge.
 
-    Short start runs place the reference until the first compared edge holds still. The
-    sequencer runs on refclk, so moving the reference can move the modulator's start by a whole
-    fbd edge, which put the first compared edge 1.1 to 1.7 ns off at every corner. With
-    confirm_in_run the run itself stands for the second start run, and is repeated from its own
-    placement where the edge moved, which saves a start run where start runs are long.
-    complete(setup, compared) fills in the run's stop and step.
+    The runs repeat until the edge holds still. The sequencer runs on refclk, so moving the
+    reference can move the modulator's start by a whole fbd edge, which put the first compared
+    edge 1.1 to 1.7 ns off at every corner. With confirm_in_run one start run is enough, and the
+    run itself confirms the placement. Returns the reference start and the compared edge.
     """
     start = folder.parent / f"{folder.name}_start"
-    ref_first = RESET_FALL + 3e-9
+    ref_first = REF_GUESS if ref_first is None else ref_first
     for attempt in range(1, PLACEMENT_RUNS + 1):
         simulate(start, vdd, preset, library,
                  dict(run_setup, ref_first=ref_first, stop=RESET_RELEASE + 10.5 / FREF), settling,
                  f"start of the {label}, placement {attempt}", PRERUN_TIMEOUT)
         first, compared = placement(start, vdd, ref_first, start_error, f"start of the {label}")
         if confirm_in_run or abs(first - ref_first) < PLACEMENT_TOL:
-            break
+            return first, compared
         ref_first = first
-    else:
-        raise BenchError(f"{label}: the first compared edge still moved after {PLACEMENT_RUNS} "
-                         "start runs")
+    raise BenchError(f"{label}: the first compared edge still moved after {PLACEMENT_RUNS} "
+                     "start runs")
 
+
+def confirmed_run(folder, vdd, preset, library, run_setup, settling, start_error, label, complete,
+                  first, compared):
+    """Run the deck from a placement, and again from its own where the compared edge moved.
+
+    complete(setup, compared) fills in the run's stop and step.
+    """
     for attempt in range(1, PLACEMENT_RUNS):
         setup = complete(dict(run_setup, ref_first=first), compared)
-        log_text = simulate(folder, vdd, preset, library, setup, settling, label, LOOP_TIMEOUT)
+        timeout = LOOP_TIMEOUT if settling or setup["stop"] < STEP_TIME else FULL_TIMEOUT
+        log_text = simulate(folder, vdd, preset, library, setup, settling, label, timeout)
         held, compared = placement(folder, vdd, first, start_error, label)
         if abs(held - first) < PLACEMENT_TOL:
             return setup, log_text
@@ -392,6 +409,20 @@ def placed_run(folder, vdd, preset, library, run_setup, settling, start_error, l
               "the run is repeated from its own placement")
         first = held
     raise BenchError(f"{label}: the first compared edge still moved after {PLACEMENT_RUNS} runs")
+
+
+def placed_run(folder, vdd, preset, library, run_setup, settling, start_error, label, complete,
+               confirm_in_run=False, ref_first=None):
+    """Start runs, then the run itself from where they placed the reference."""
+    first, compared = start_runs(folder, vdd, preset, library, run_setup, settling, start_error,
+                                 label, ref_first, confirm_in_run)
+    return confirmed_run(folder, vdd, preset, library, run_setup, settling, start_error, label,
+                         complete, first, compared)
+
+
+def window_start(first):
+    """The same reference start moved by whole periods into the start runs' window."""
+    return first - math.floor((first - RESET_FALL - 1e-9) * FREF) / FREF
 
 
 def x_track(log_text):
@@ -507,7 +538,7 @@ def analyse(folder, vdd, kvco, step_time, stop, ratio):
     ref_before = ref[(ref > run["enable"]) & (ref < step_time)]
     if len(ref_before) < 2:
         raise BenchError(f"{len(ref_before)} reference edges between enable and step")
-    figures = {}
+    figures = {"cycles_before_step": len(ref_before)}
     first = measure.edges_per_cycle(ref_before[:1], fbd, 1 / FREF)[0]
     if first == 1:
         figures["start_err_ps"] = float(measure.phase_errors(ref_before[:2], fbd)[0]) * 1e12
@@ -607,15 +638,29 @@ def analyse_transistor(folder, vdd, start_error, target_error):
     return figures
 
 
-def model_step_error(corner, preset, channel, residual):
-    """Largest model-minus-run PFD error over the cycles after the step, in % of the step."""
+def model_step_error(corner, preset, channel, residual, before, locked):
+    """Largest model-minus-run PFD error over the cycles after the step, in % of the step.
+
+    before is the number of compared cycles from the run's first one to the step, and locked
+    the number of cycles before the step whose mean the run's residual was taken from. The
+    model starts as the run does and is taken from its mean over the same cycles.
+    """
+    if before is None or locked is None or not 0 < locked <= before:
+        raise BenchError(f"{locked} locked cycles in {before} compared cycles before the step")
     sys.path.insert(0, str(ROOT))
     try:
         from model import blocks, loop  # noqa: E402
         fitted = blocks.from_figures(preset["figures"], corner)
         band = preset["band"]
-        model = loop.step_response(fitted, band, preset["icp_table"][band], channel.fout / FREF,
-                                   STEP_PS * 1e-12, STEP_CYCLES)
+        code = preset["icp_table"][band]
+        ratio = channel.fout / FREF
+        # Start the model as the run starts, because the run is still settling at the step
+        # The start's tail lies 18 to 40 ps above its mean over the locked cycles there, which
+        # the run's residual keeps and a loop settled at zero error lacks.
+        whole = np.asarray(loop.start_response(fitted, band, code, ratio, START_ERROR,
+                                               VCTL_OFFSET, STEP_PS * 1e-12, before,
+                                               before + STEP_CYCLES))
+        model = whole[before:] - np.mean(whole[before - locked:before])
     except Exception as exc:  # the model is another block's code, so any failure is reported
         stage(f"no model step response ({type(exc).__name__}: {exc}), so step_err_pct is "
               "not given")
@@ -758,7 +803,9 @@ def main():
                     figures.update(x_start_figures(log_text, args.corner, preset, channel,
                                                    preset["x"]))
                 if residual is not None:
-                    step = model_step_error(args.corner, preset, channel, residual)
+                    step = model_step_error(args.corner, preset, channel, residual,
+                                            int(figures["cycles_before_step"]),
+                                            int(figures["lock_cycles"]))
                     if step is not None:
                         figures["step_err_pct"] = step
         except (BenchError, ValueError) as exc:

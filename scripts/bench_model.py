@@ -34,7 +34,7 @@ CHARGE_VCTL = [0.6, 0.9, 1.2]
 
 # CPU seconds at tt, used only to start the longest chains first
 SECONDS = {"vco_band": 50, "vco_lock": 60, "div": 140, "vco_step": 60, "vco_isf": 270,
-           "noise_vco": 3, "cp_charge": 110, "pfd": 140, "dtc": 57, "bbpd": 17, "cp": 24,
+           "noise_vco": 3, "cp_charge": 110, "pfd": 65, "dtc": 57, "bbpd": 17, "cp": 24,
            "lf": 1, "bias": 6, "noise_cp": 2, "noise_lf": 1, "timedomain": 145}
 
 # oscillator step and kicks, as set in benches/vco_step.sp and benches/vco_isf.sp
@@ -518,18 +518,19 @@ def oscillator_figures(done):
     return figures
 
 
+def oscillator_step(corner, folder, lock):
+    """The oscillator's response to a small vctl step at the lock point."""
+    params = {"step_band": int(lock["lock_band"]), "step_vctl": f"{lock['vctl_lock_v']:.5f}",
+              "step_dv": STEP_V}
+    printed = run_deck("vco_step", corner, folder, params)
+    return dict(printed, **step_figures(folder / "vco_step"))
+
+
 def add_benches(schedule, corner, folder):
     """Block benches, with the oscillator swept one band a run and the pump one level a run."""
     bands = add_oscillator(schedule, corner, folder)
     schedule.add("div", lambda done: run_divider(
         corner, folder, 1.2 * sweep_summary(swept(done))["f_hi_mhz"] * 1e6), bands, SECONDS["div"])
-
-    def step(done):
-        found = done["vco_lock"]
-        params = {"step_band": int(found["lock_band"]), "step_vctl": f"{found['vctl_lock_v']:.5f}",
-                  "step_dv": STEP_V}
-        printed = run_deck("vco_step", corner, folder, params)
-        return dict(printed, **step_figures(folder / "vco_step"))
 
     def kicks(done):
         found = done["vco_lock"]
@@ -538,7 +539,8 @@ def add_benches(schedule, corner, folder):
                                           "isf_period": f"{1e-6 / found['f_lock_run_mhz']:.6e}",
                                           "isf_kicks": KICKS})
 
-    schedule.add("vco_step", step, ["vco_lock"], SECONDS["vco_step"])
+    schedule.add("vco_step", lambda done: oscillator_step(corner, folder, done["vco_lock"]),
+                 ["vco_lock"], SECONDS["vco_step"])
     schedule.add("vco_isf", kicks, ["vco_lock"], SECONDS["vco_isf"])
 
     for vctl in CHARGE_VCTL:

@@ -19,6 +19,7 @@ SKIPPED_PERIODS = 2
 MINIMUM_PERIODS = 30
 SETUP_BEFORE_EDGE = 0.9e-9
 BIT_EDGE = 50e-12
+MAX_STEP = 18.75e-12
 EDGES_FILE = "div_edges.txt"
 STIMULUS_FILE = "div_stimulus.sp"
 
@@ -93,7 +94,10 @@ def write_stimulus(path, fin, words, edges, stop, power_window):
         pairs = bit_pwl(bit, words, edges, PREROLL_MODULUS)
         text = " ".join(f"{t:.6e} {{{value:g}*vdd}}" for t, value in pairs)
         lines.append(f"vn{bit} n{bit}_src 0 pwl({text})")
-    lines.append(f".tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}")
+    # Cap the largest step at MAX_STEP, the one at 1,066.67 MHz, and not at a fiftieth of a faster
+    # input period, because the divider's own edges set the accuracy (delay within 2 ps)
+    step = period / 50
+    lines.append(f".tran {step:.4e} {stop:.6e} 0 {max(step, MAX_STEP):.4e}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -152,7 +152,7 @@ def test_unlocked_bench_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench_loop, "add_block_benches", lambda *args: [])
     monkeypatch.setattr(bench_loop, "fit_preset", lambda *args: dict(preset))
     monkeypatch.setattr(bench_loop, "build_logic", lambda *args: tmp_path / "none.so")
-    monkeypatch.setattr(bench_loop, "placed_run", lambda folder, vdd, p, lib, setup, *rest:
+    monkeypatch.setattr(bench_loop, "placed_run", lambda folder, vdd, p, lib, setup, *rest, **kw:
                         (dict(setup, ref_first=FIRST_REF, step_time=STEP),
                          "logic: edge=0 x=19661\nTransient analysis time = 60\n"))
     monkeypatch.setattr(bench_loop, "STEP_TIME", STEP)
@@ -269,23 +269,6 @@ def fake_model(monkeypatch, response, trajectory=None):
         monkeypatch.setattr(timedomain, "x_trajectory", lambda *args: list(trajectory))
 
 
-def test_step_error_against_the_model(monkeypatch):
-    print("model match: a run equal to the model, then 25 ps off in one cycle")
-    model = -250e-12 * 0.8 ** np.arange(40)
-    fake_model(monkeypatch, model)
-    preset = {"band": 4, "icp_table": [7] * 8, "figures": {}}
-    channel = bench_loop.Channel(10, 2 / 3, True)
-    assert bench_loop.model_step_error("tt", preset, channel, model) == pytest.approx(0, abs=1e-9)
-    shifted = model.copy()
-    shifted[7] += 25e-12
-    assert bench_loop.model_step_error("tt", preset, channel, shifted) == pytest.approx(10, rel=1e-6)
-    shifted = model.copy()
-    shifted[12] -= 50e-12
-    assert bench_loop.model_step_error("tt", preset, channel, shifted) == pytest.approx(20, rel=1e-6)
-    with pytest.raises(BenchError):
-        bench_loop.model_step_error("tt", preset, channel, shifted[:30])
-
-
 def test_x_start_direction_and_rate(monkeypatch):
     print("x start: x rises from 0.36 toward 0.45 at 1e-5 a cycle")
     fake_model(monkeypatch, [], trajectory=0.36 + 2e-5 * np.arange(200))
@@ -351,3 +334,49 @@ def test_placed_run_fails_where_the_edge_never_holds(tmp_path, monkeypatch):
         bench_loop.placed_run(tmp_path / "settle", VDD, {}, None, {"stop": 0}, True, 300e-12,
                               "run", complete)
     assert len(runs) == bench_loop.PLACEMENT_RUNS
+
+
+def test_window_start_moves_by_whole_periods():
+    print("loop bench: a reference start is moved into the start runs' window")
+    assert bench_loop.window_start(13.16e-9) == pytest.approx(3.16e-9)
+    assert bench_loop.window_start(11.498e-9) == pytest.approx(11.498e-9)
+    assert bench_loop.window_start(2.9e-9) == pytest.approx(12.9e-9)
+
+
+def test_start_runs_begin_at_the_guess(tmp_path, monkeypatch):
+    print("loop bench: the first start run takes the reference from the guess")
+    runs = fake_placements(monkeypatch, [11.02e-9, 11.021e-9])
+    first, compared = bench_loop.start_runs(tmp_path / "settle", VDD, {}, None, {"stop": 0}, True,
+                                            300e-12, "run")
+    assert runs[0][1]["ref_first"] == pytest.approx(bench_loop.REF_GUESS)
+    assert runs[1][1]["ref_first"] == pytest.approx(11.02e-9)
+    assert first == pytest.approx(11.021e-9) and len(runs) == 2
+
+
+def write_divider_run(out, delay, power="div_power_mw = 0.1442\n", fin=1e9, modulus=9):
+    """ck square wave at fin and fb rising delay after every modulus-th ck edge."""
+    out.mkdir(parents=True, exist_ok=True)
+    t = np.arange(0, 60e-9, 5e-12)
+    ck = np.where((t * fin) % 1 < 0.5, VDD, 0.0)
+    fb = np.zeros_like(t)
+    for k in range(modulus, 60, modulus):
+        fb[(t >= k / fin + delay) & (t < k / fin + delay + 2e-9)] = VDD
+    rows = "\n".join(f"{a:.6e} {b:.4f} {c:.4f}" for a, b, c in zip(t, ck, fb))
+    (out / "div_edges.txt").write_text("time v(ck) v(fb)\n" + rows + "\n")
+    (out / "run.log").write_text(power)
+
+
+def test_loop_divider_takes_delay_and_power_from_the_start_run(tmp_path, monkeypatch):
+    print("loop bench: divider delay and current from the constant start run")
+    channel = bench_loop.Channel(10, 0, True)
+    channel.fout = 1e9
+    monkeypatch.setattr(bench_loop.div_stimulus, "reference_edges",
+                        lambda deck, corner, fin, out: write_divider_run(out, 360e-12))
+    found = bench_loop.divider("tt", tmp_path, channel, VDD)
+    assert found["div_delay_s"] == pytest.approx(360e-12, abs=6e-12)
+    assert found["div_power_mw"] == pytest.approx(0.1442)
+
+    monkeypatch.setattr(bench_loop.div_stimulus, "reference_edges",
+                        lambda deck, corner, fin, out: write_divider_run(out, 360e-12, power=""))
+    with pytest.raises(BenchError):
+        bench_loop.divider("tt", tmp_path / "again", channel, VDD)

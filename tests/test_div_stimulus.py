@@ -132,6 +132,28 @@ def test_bits_switch_before_latching_edge():
     assert middle == pytest.approx(21e-9 - div.SETUP_BEFORE_EDGE)
 
 
+def transient_card(path):
+    cards = [line.split() for line in path.read_text().splitlines() if line.startswith(".tran")]
+    assert len(cards) == 1
+    return [float(field) for field in cards[0][1:]]
+
+
+def test_step_cap_above_the_loop_frequency(tmp_path):
+    print("checking the transient steps")
+    div.write_stimulus(tmp_path / "fast.sp", 2e9, [], [], 1e-8, (0.0, 1e-8))
+    step, stop, start, largest = transient_card(tmp_path / "fast.sp")
+    assert step == pytest.approx(10e-12, rel=1e-3)
+    assert largest == pytest.approx(18.75e-12, rel=1e-3)
+    assert (stop, start) == (pytest.approx(1e-8), 0.0)
+
+
+def test_period_sets_the_step_below_the_cap(tmp_path):
+    div.write_stimulus(tmp_path / "slow.sp", 0.8e9, [], [], 1e-8, (0.0, 1e-8))
+    step, _, _, largest = transient_card(tmp_path / "slow.sp")
+    assert step == pytest.approx(25e-12, rel=1e-3)
+    assert largest == pytest.approx(25e-12, rel=1e-3)
+
+
 # verdict
 def test_short_run_fails():
     assert div.verdict(0, div.MINIMUM_PERIODS) == 0

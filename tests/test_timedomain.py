@@ -1,5 +1,6 @@
 """Tests of the time-domain measurements."""
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -176,3 +177,50 @@ def test_plan_covers_every_figure():
     assert {"qn_off", "qn_on", "spur_933", "cold_800", "cold_805", "cold_933", "cold_1067",
             "short"} <= names
     assert sum(name.startswith("track_") for name in names) == 6
+
+
+def plan_of(lengths):
+    return [{"name": f"run{k}", "cycles": cycles} for k, cycles in enumerate(lengths)]
+
+
+def test_split_balances_and_keeps_every_run():
+    print("time-domain runs: split into groups of about equal length")
+    runs = plan_of([12000, 12000, 12000, 15000, 15000, 15000, 15000] + [12000] * 7)
+    groups = timedomain.split(runs, 3)
+    assert sorted(run["name"] for group in groups for run in group) == sorted(r["name"] for r in runs)
+    totals = sorted(sum(run["cycles"] for run in group) for group in groups)
+    assert totals == [54000, 63000, 63000]
+    assert len(timedomain.split(runs[:2], 3)) == 2
+    assert len(timedomain.split(runs, 1)) == 1
+
+
+class FakeProcess:
+    """Stands in for one part's simulator process, leaving each run's result in its folder."""
+
+    def __init__(self, command, cwd, stdout, stderr, fail=(), skip=()):
+        self.part = Path(command[command.index("--part") + 1])
+        self.returncode = 1 if self.part.name in fail else 0
+        for run in json.loads((self.part / "plan.json").read_text()):
+            if run["name"] not in skip:
+                np.savez(self.part / f"{run['name']}.npz", cycles=run["cycles"], unknown_edges=0,
+                         thermometer_errors=0, late_codes=0)
+
+    def wait(self):
+        return self.returncode
+
+
+def test_simulate_gathers_every_part(tmp_path, monkeypatch):
+    print("time-domain runs: results gathered from three parts")
+    monkeypatch.setattr(timedomain.subprocess, "Popen", FakeProcess)
+    found = timedomain.simulate(plan_of([100, 200, 300, 400]), tmp_path, rtl=tmp_path)
+    assert {name: int(data["cycles"]) for name, data in found.items()} == \
+        {"run0": 100, "run1": 200, "run2": 300, "run3": 400}
+    assert len(list(tmp_path.glob("part*/plan.json"))) == 3
+
+
+@pytest.mark.parametrize("fault", [{"fail": ("part1",)}, {"skip": ("run2",)}])
+def test_simulate_fails_on_a_failed_or_missing_run(tmp_path, monkeypatch, fault):
+    monkeypatch.setattr(timedomain.subprocess, "Popen",
+                        lambda *args, **kwargs: FakeProcess(*args, **kwargs, **fault))
+    with pytest.raises(timedomain.RunError):
+        timedomain.simulate(plan_of([100, 200, 300, 400]), tmp_path, rtl=tmp_path)
