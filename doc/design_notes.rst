@@ -249,9 +249,84 @@ Loop run time
    17 to 22 minutes of analysis, but the spec check still took 69 minutes: the loop benches
    started 18 minutes in, behind bench model and the duty-cycle mismatch runs, and the
    transistor runs at tt and ff were each run twice, because their first compared edge moved
-   by 57 and 94 ps once the reference was placed. Confirming the placement with a second
-   start run of 120 ns in place of the ten-cycle run itself is the next step. The loop's run
-   time stays open.
+   by 57 and 94 ps once the reference was placed.
+
+   The start runs now begin from a reference at 11 ns, near where placement ended at every
+   corner, in place of 5 ns. A reference moved by 5.7 to 7.8 ns shifts the logic's code
+   changes against the ring's edges, and that moved the compared edge by up to 190 ps. From
+   11 ns the settling run's placement holds after its second start run, and the transistor
+   run moves the reference by about 0.2 ns, so the ten-cycle run confirms it (design run at
+   ff_m40C_1v89). Seeding the transistor run from the settling run's placement was tried
+   first and dropped, because at ss the stand-in's first compared edge lies 5.4 ns from the
+   transistors'.
+
+Block runs done twice
+   Bench model and the loop bench ran the same oscillator, converter, pump, detector,
+   sampler, bias and filter benches at each corner, and the planted pump fault ran them all
+   again at three corners. The runner now keeps every finished block run in build/cache
+   under a digest of the composed deck, the corner's header, the files that the deck
+   includes and the subcircuits that it reaches, with the project's root and the run's folder
+   taken out. The second bench that asks for a run waits for the first and copies its log and
+   waveforms. The digest covers the subcircuits reached from the deck, because the two
+   benches' netlists differ by two kit cells that neither block bench uses, and a fault's
+   copy of the project must still rerun every bench that instantiates the patched block.
+
+   The loop bench also ran the divider's whole modulus sequence at the loop's frequency,
+   though it needs only the divider's delay and current there. It now runs the constant start
+   of that bench alone, whose delay is within 0.3 ps of the whole bench's at the three corners
+   of the clean-clone run. Bench model still switches every modulus above the top band.
+
+Time-domain cases one after another
+   Bench model's fourteen runs of the model with the RTL ran in one simulator process, which
+   took 110 s at tt. They now run in three processes of about equal length, in 48 s. One
+   figure moved: lock_933_us read 21.875 us in the single process and 22.145 us alone, because
+   a case in a shared process starts where the previous one left the simulator's time and the
+   reference's phase. The grouping is fixed, so the figures repeat.
+
+Timing an unchanged deck
+   A rerun of an unchanged deck came back from the cache and repeated its analysis time to
+   the last digit. Timing runs set BENCH_CACHE=off.
+
+Detector bench read in the fifth cycle
+   The detector bench ran 60 ns per offset and read its edges in the fifth cycle. The
+   detector keeps no state from cycle to cycle, but the first cycle after the operating point
+   is not settled (197.94 ps of overlap at tt against 195.88 ps later), so the edges are now
+   read in the second cycle, which agrees with the fifth within 0.03 ps at tt, ss and ff. The
+   bench's time points fell from 47,305 to 17,245. Saving fewer vectors exposed a fault of the
+   late-edge cases: ``if $late eq fbd`` read fbd as a vector name, which existed only while
+   every vector was saved, so with ``.save`` the same case ran twice. The cases are now chosen
+   by number. A larger time step was tried and dropped, because at 25 ps the reset pulse moved
+   by 0.9 ps.
+
+Charge bench idle first period
+   The pump's charge bench waited 10 ns after the operating point before its first event. The
+   events now start 3 ns in, which moves no event's charge by more than 0.5 fC and
+   cp_charge_dev_pct at 0.9 V from 3.21 to 3.07 % at tt, with 13.6 % fewer time points. A
+   largest step of 30 to 100 ps, trtol=1 and a tighter reltol with a longer step were tried and
+   dropped, because each moved cp_charge_dev_pct by 0.5 to 1.4 points or scattered the charge
+   at 0.1 ns by 1.5 fC.
+
+Duty and divider steps
+   The corrector's bench keeps its step of a fiftieth of the period. The step is an exact
+   fraction of the period, so every cycle's crossing falls at the same point of the time grid
+   and the interpolation error does not average out over the 20 measured cycles; a step of a
+   fortieth moved the input duty by 0.20 points. The bench now saves only its measured
+   vectors and solves with KLU, about 8 % faster. Its run length stays, because 20 ns less
+   moved the ss duty by 0.06 points. The divider's delay error grows as the square of the
+   largest step in picoseconds, not as a share of the period, so its largest step is now an
+   absolute 18.75 ps, the step at 1,066.67 MHz, which makes bench model's divider run 9 to
+   26 % shorter with the delay within 1.9 ps.
+
+Oscillator runs kept at 60 ns
+   A 40 ns start for the oscillator's band points saved 14 to 17 % of their time points with
+   every band figure within 0.1 % and gain within 1 %, but it moved the lock voltage by 20 to
+   90 uV, and that alone moved the step bench's fitted lag by one step of its 2.3 % grid and
+   the kicks' mean sensitivity by 8 % at ss. The floating nodes of the open band switches
+   charge through their junctions for microseconds, so the frequency still creeps at the skip
+   (1,340 ppm from 60 to 200 ns for band 7 at 1.4 V at ss). Kicks from 30 ns, 200 steps a
+   cycle for the kick bench and an earlier or finer vctl step were tried and dropped for the
+   same reason. One shared start-up per band was dropped, because settling vctl through 10
+   kOhm and 1 pF to 0.1 % of a gain takes about 46 ns a point.
 
 Oscillator and bias
 -------------------
