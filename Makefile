@@ -56,8 +56,10 @@ plots: build
 	$(PYTHON) scripts/plot_jitter.py build/make/model_tt_27C_1v80
 
 # Everything CI runs
+# Two model workers a corner, so that the duty-cycle mismatch runs, which signoff starts ahead of
+# the loop bench, share the cores with fewer threads and the loop starts sooner
 test: build pytest
-	signoff run $(CONFIG); status=$$?; \
+	MODEL_WORKERS=2 signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # Shortest bench of every block at the four crossings, outside CI
