@@ -167,7 +167,7 @@ Results
 -------
 
 The figures come from the clean-clone run of ``.ci/run`` (``make test``, which is ``signoff run
-signoff/isletclk.toml``) at commit 6016d81, on the schematic or from the model as the last
+signoff/isletclk.toml``) at commit 211e5f2, on the schematic or from the model as the last
 column says. Loop figures come from the settling run, whose oscillator and divider are one
 stand-in, or from the ten-cycle transistor run, as marked. Each missed row stands in
 ``signoff/pending``.
@@ -231,15 +231,15 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - loop, settling run
    * - start error the loop saw (ps)
      - 300 aimed
+     - 298
      - 300
      - 300
-     - 301
      - loop, settling run
    * - ref_spur (dBc)
      - at most -32
-     - -71.8
+     - -71.7
      - -65.7
-     - -88.8
+     - -89.8
      - loop, settling run
    * - slips_after_step
      - 0
@@ -267,10 +267,10 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - loop, transistor run
    * - model_match (%)
      - at most 20
-     - 15.8
-     - 22.4
-     - 12.0
-     - loop, settling run against the model
+     - 4.57
+     - 7.69
+     - 5.61
+     - loop, settling run against the model started as the run
    * - bandwidth_min (MHz)
      - at least 3
      - 3.27
@@ -305,7 +305,7 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - at most 100
      - 30.8
      - 48.5
-     - 34.2
+     - 33.7
      - model
    * - x_tracking (%)
      - at most 5
@@ -327,7 +327,7 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - model
    * - cp_linearity (%), own row
      - at most 5
-     - 7.62
+     - 7.60
      - 21.4
      - 4.23
      - schematic
@@ -364,7 +364,7 @@ the whole transistor loop. For row model_match the bench fits the share of the d
 quantization error that the converter leaves to the locked cycles before the step and takes
 it out of the cycles after it, because the linear model carries no quantization.
 
-.. list-table:: Loop figures from the loop bench at each corner in the same run (schematic)
+.. list-table:: Loop figures from the loop bench at each corner in the clean-clone run of make test at commit 211e5f2 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -378,9 +378,9 @@ it out of the cycles after it, because the linear model carries no quantization.
      - 3, 7
      - settling run
    * - start error the loop sees (ps)
+     - 298
      - 300
      - 300
-     - 301
      - settling run
    * - settling time from pfd_en (ns)
      - 319
@@ -398,34 +398,34 @@ it out of the cycles after it, because the linear model carries no quantization.
      - 0, 0
      - settling run
    * - PFD error over the last 50 cycles before the step (ps rms)
-     - 32.5
+     - 32.3
      - 18.3
-     - 16.6
+     - 16.9
      - settling run
    * - converter residue gain (% of the divider's error)
      - -5.1
      - 0.9
-     - -0.3
+     - -0.2
      - settling run
    * - reference spur (dBc)
-     - -71.8
+     - -71.7
      - -65.7
-     - -88.8
+     - -89.8
      - settling run
    * - largest model-minus-run error after the step (% of 250 ps)
-     - 15.8
-     - 22.4
-     - 12.0
-     - settling run against the model
+     - 4.57
+     - 7.69
+     - 5.61
+     - settling run against the model started as the run
    * - x first and last (optimum)
      - 0.4503, 0.4491 (0.4503)
      - 0.3242, 0.3243 (0.3243)
      - 0.6147, 0.6144 (0.6147)
      - settling run
    * - ngspice analysis minutes
-     - 20.3
-     - 19.0
-     - 21.7
+     - 16.5
+     - 14.8
+     - 17.3
      - settling run
    * - count errors, correction sign
      - 0, +1
@@ -433,9 +433,9 @@ it out of the cycles after it, because the linear model carries no quantization.
      - 0, +1
      - transistor run
    * - first and last error (ps), 10 cycles
-     - -58.1, -22.7
-     - -59.5, 1.3
-     - -58.6, 50.6
+     - -61.2, -22.5
+     - -61.9, 1.0
+     - -57.6, 49.5
      - transistor run
    * - locked cycles, power (mW)
      - 10, 3.54
@@ -445,9 +445,64 @@ it out of the cycles after it, because the linear model carries no quantization.
 
 The transistor run aims at -60 ps and moves toward zero at every corner. At ff its error
 overshoots to about +50 ps within the ten cycles, because the preset control voltage leaves
-the ring about 0.05 % slow. Row power is stated at tt. Row model_match is met at tt and ff and
-stays open at ss, where the pump's charge still bends across zero.
+the ring about 0.05 % slow. Row power is stated at tt. For row model_match the model starts
+from the bench's own start error and control voltage, because the run is still settling when
+the step comes, and it is taken from its own mean over the run's locked cycles.
 ``doc/lock_transient.png`` shows vctl and the PFD error of the settling run at tt.
+
+Two whole transistor loops were run at tt_27C_1v80 outside CI, every block on transistors,
+1.47 us each with the step at 1.05 us (``signoff sim signoff/long.toml loop``, schematic).
+``make loop-800`` runs at 800 MHz (NINT 8, FRAC 0, dither on) and ``make x-start`` at
+1,066.67 MHz from 0.8 times the converter's optimum x. The x-start run's bench stopped on its
+analysis, because its lock window was too short to decide a settling time. Its figures come
+from analysing the same run's waveforms again with the repaired analysis.
+
+.. list-table:: Whole transistor loops at tt_27C_1v80 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - make loop-800
+     - make x-start
+   * - band, pump code
+     - 3, 7
+     - 5, 6
+   * - start error the loop sees (ps)
+     - 299
+     - 299
+   * - cycles in lock before the step
+     - 64
+     - 1
+   * - slips before and after the step
+     - 0, 0
+     - 0, 0
+   * - PFD error over the last 50 cycles before the step (ps rms)
+     - 20.4
+     - 84.8
+   * - reference spur (dBc)
+     - -67.3
+     - not locked
+   * - power (mW)
+     - 3.31
+     - not locked
+   * - x first and last (optimum)
+     - 0.6004, 0.5858 (0.6004)
+     - 0.3602, 0.3648 (0.4503)
+   * - x rate, run and model (per 1,000 cycles)
+     - not measured (x preset at its optimum)
+     - 0.026, 0.061
+   * - largest model-minus-run error after the step (% of 250 ps)
+     - 45.0
+     - not locked
+   * - ngspice analysis minutes
+     - 60.3
+     - 66.4
+
+At 800 MHz the loop holds lock, but single cycles still spike by 70 to 90 ps above the
+loop's response every 8 to 45 cycles, as the first loop's review found there. The spikes stay
+inside the 100 ps lock window, and they alone make the model's step response miss this run by
+45 %. Their cause is not found yet. From 0.8 times its optimum, x moves toward the optimum at less than half the rate that
+the model gives for the same run, and the PFD error, with a fifth of the divider's
+quantization error left in it, stays outside the 100 ps lock window.
 
 Loop dynamics and jitter (model)
 --------------------------------
@@ -458,7 +513,7 @@ band's pump code and plus and minus 1. The pump codes (8, 8, 8, 7, 7, 6, 5, 5) a
 tt, ss and ff together. At tt the least bandwidth is 3.27 MHz, the largest 6.21 MHz and the
 least phase margin 55.7 deg (62.8 deg from the exact sampled loop). A 250 ps phase step
 overshoots by 17.2 %. These model figures come from bench model in the clean-clone run of
-``make test`` at commit 6016d81.
+``make test`` at commit 211e5f2.
 
 The jitter estimate shapes each source by the loop and integrates it from 10 kHz to 50 MHz.
 The oscillator's impulse sensitivity comes from charge kicks in one transient and its sources

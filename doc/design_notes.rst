@@ -260,6 +260,14 @@ Loop run time
    first and dropped, because at ss the stand-in's first compared edge lies 5.4 ns from the
    transistors'.
 
+   With these changes and the shared block runs below, ``make test`` took 48 minutes in the
+   clean-clone run at commit 211e5f2 (spec check 39, faults 8), against 93. The loop benches
+   started 11 minutes in, no transistor run was repeated, and the loop bench took 39 to 49
+   CPU minutes a corner. At ss the settling run still needed three start runs, because its
+   placement lies at 7.9 ns, 3.1 ns from the first guess. The remaining 3 minutes over the
+   45 aimed at lie in the settling runs' start runs and in the duty-cycle mismatch runs that
+   signoff starts ahead of the loop benches.
+
 Block runs done twice
    Bench model and the loop bench ran the same oscillator, converter, pump, detector,
    sampler, bias and filter benches at each corner, and the planted pump fault ran them all

@@ -212,8 +212,9 @@ four crossings. Figures below are from the schematic unless they say model.
        repaired one 8.27, 22.4 and 4.58 % against 5 %, pending. Row model_match in the loop
        bench, with the converter's quantization residue taken out: 22.1, 30.9 and 16.4 %
        against 20 % in the clean-clone run at commit ec827de. The detector's step of about
-       23 ps in up minus dn across zero was then repaired, and design runs read 15.8 % at tt
-       and 22.4 % at ss, pending.
+       23 ps in up minus dn across zero was then repaired (15.8 and 22.4 % at tt and ss), and
+       the model now starts as the settling run does: 4.57, 7.69 and 5.61 % in the clean-clone
+       run at commit 211e5f2, met.
    * - L3
      - serious
      - The ring's current followed res_high_po and temperature, so the crossings missed the
@@ -248,7 +249,10 @@ four crossings. Figures below are from the schematic unless they say model.
        allowing for the reference buffer's delay, and prints the start error that the loop
        sees.
      - Reset test (pfd_en on the fourth edge), loop bench start_err_ps (302, 288 and 289 ps
-       against 300 ps aimed at, design runs), and ``make x-start`` (not yet run to the end).
+       against 300 ps aimed at, design runs), and ``make x-start`` at tt, the whole transistor
+       loop from 0.8 times the optimum x: x moves toward the optimum at 0.026 per 1,000
+       cycles against the model's 0.061 for the same run, so the rate is not met (pending
+       x_start_rate).
    * - L7
      - moderate
      - Slips after the phase step were not counted.
@@ -270,15 +274,19 @@ four crossings. Figures below are from the schematic unless they say model.
      - moderate
      - A loop corner took 33 to 52 CPU minutes.
      - The two-run form of the specification in the loop bench.
-     - Loop bench CPU minutes. The two runs still take 64 to 81 CPU minutes a corner in the
-       clean-clone run of ``make test``, so this stays open (``signoff/pending``).
+     - Loop bench CPU minutes: 39 to 49 a corner in the clean-clone run of ``make test`` at
+       commit 211e5f2, with the block runs shared with bench model. ``make test`` took 48
+       minutes against the 45 aimed at, so this stays open (``signoff/pending``).
    * - L11
      - moderate
      - At 800 MHz the locked loop showed PFD-error spikes of 80 to 100 ps every 10 to 20
        cycles.
      - The pump's bias kick of L2 is removed.
-     - Settling run at 800 MHz with the repaired pump: 59 locked cycles, peaks of 55.5 ps and
-       no spike. ``make loop-800`` on transistors is owed.
+     - ``make loop-800`` at tt, the whole transistor loop at 800 MHz (NINT 8, dither): 64
+       locked cycles before the step and no slip, but single cycles still spike by 70 to 90 ps
+       above the loop's response (cycles 46 and 90 before the step, 10, 25 and 33 after it),
+       inside the 100 ps lock window. The cause is not found, so L11 stays open
+       (``signoff/pending``).
    * - L12
      - minor
      - Stray files and unused imports.

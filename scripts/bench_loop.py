@@ -26,6 +26,7 @@ STOP_TIME = 1.47e-6
 RESET_FALL = 2e-9
 RESET_RELEASE = 15e-9
 LOCK_TOL = 100e-12
+SETTLE_HOLD = 3
 WINDOW = 50
 SPUR_CYCLES = 40
 STEP_CYCLES = 40
@@ -560,7 +561,10 @@ def analyse(folder, vdd, kvco, step_time, stop, ratio):
         if locked:
             figures["phase_err_ps"] = measure.rms(errors[-locked:]) * 1e12
             figures["mean_err_ps"] = float(np.mean(errors[-locked:])) * 1e12
-            settle = measure.settle_time(ref_before, errors, LOCK_TOL, ref_before[0])
+
+        # Leave settling unprinted where too few cycles at the end decide it
+        if locked >= SETTLE_HOLD:
+            settle = measure.settle_time(ref_before, errors, LOCK_TOL, ref_before[0], SETTLE_HOLD)
             figures["settle_ns"] = (settle - run["enable"]) * 1e9
 
     # Count slips after the step, and take its response where there are none

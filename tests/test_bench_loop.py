@@ -135,6 +135,23 @@ def test_unlocked_run_gives_no_spur_or_power(tmp_path):
     assert figures["window_err_ps"] == pytest.approx(150, abs=0.5)
 
 
+@pytest.mark.parametrize("locked", [1, 2])
+def test_lock_too_short_to_settle_gives_no_settling(tmp_path, locked):
+    print(f"loop analysis: in the lock window for the last {locked} cycles only")
+    write_waves(tmp_path, errors_with_step(118 - locked))
+    figures = analyse(tmp_path)
+    assert figures["lock_cycles"] == locked
+    assert "settle_ns" not in figures
+    assert "ref_spur_dbc" not in figures
+
+
+def test_lock_of_three_cycles_settles(tmp_path):
+    write_waves(tmp_path, errors_with_step(118 - 3))
+    figures = analyse(tmp_path)
+    assert figures["lock_cycles"] == 3
+    assert figures["settle_ns"] > 0
+
+
 def test_short_lock_gives_no_spur_or_power(tmp_path):
     print("loop analysis: locked for fewer cycles than the spur window")
     write_waves(tmp_path, errors_with_step(118 - 30))

@@ -21,11 +21,11 @@ refclk ─► PFD (refbuf) ─────────────────�
 ## Results
 
 Figures from the clean-clone run of `.ci/run` (`make test`, which is `signoff run
-signoff/isletclk.toml`) at commit 6016d81, on the schematic or from the model as the last
+signoff/isletclk.toml`) at commit 211e5f2, on the schematic or from the model as the last
 column says. Loop figures come from the settling run (one stand-in for oscillator and divider)
 or the ten-cycle transistor run, as marked. A figure in bold misses its row and stands in
-`signoff/pending`. Its spec check passed 28 of 34 items, every failure on the pending list, in
-69 minutes.
+`signoff/pending`. Its spec check passed 29 of 34 items, every failure on the pending list, in
+39 minutes, and the whole of `make test` took 48 minutes.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
@@ -37,32 +37,32 @@ or the ten-cycle transistor run, as marked. A figure in bold misses its row and 
 | duty (%), 45 % in | 48 to 52 | 49.87 | 50.50 | 49.60 | schematic |
 | duty_mismatch (%), 20 samples | 48 to 52 | 49.55 to 50.21 | 50.18 to 50.88 | 49.41 to 49.85 | schematic |
 | lock_typical, lock (cycles before the step) | at least 50 | 64 | 65 | 68 | loop, settling run |
-| start error the loop saw (ps) | 300 aimed | 300 | 300 | 301 | loop, settling run |
-| ref_spur (dBc) | at most -32 | -71.8 | -65.7 | -88.8 | loop, settling run |
+| start error the loop saw (ps) | 300 aimed | 298 | 300 | 300 | loop, settling run |
+| ref_spur (dBc) | at most -32 | -71.7 | -65.7 | -89.8 | loop, settling run |
 | slips_after_step | 0 | 0 | 0 | 0 | loop, settling run |
 | power (mW), tt | at most 12 | 3.54 |  |  | loop, transistor run (10 locked cycles) |
 | tran_count (count errors) | 0 | 0 | 0 | 0 | loop, transistor run |
 | tran_correction (sign) | +1 | +1 | +1 | +1 | loop, transistor run |
-| model_match (%) | at most 20 | 15.8 | **22.4** | 12.0 | loop, settling run against the model |
+| model_match (%) | at most 20 | 4.57 | 7.69 | 5.61 | loop, settling run against the model started as the run |
 | bandwidth_min (MHz) | at least 3 | 3.27 | 3.12 | 3.61 | model |
 | bandwidth_max (MHz) | at most 8 | 6.21 | 6.23 | 5.91 | model |
 | phase_margin (deg) | at least 50 | 55.7 | 54.3 | 55.8 | model |
 | jitter (ps), estimate | at most 12 | 9.04 | 9.53 | 8.93 | model |
 | cancellation (dB) | at least 15 | 22.8 | 20.3 | 25.6 | model |
-| lock_time (us) | at most 100 | 30.8 | 48.5 | 34.2 | model |
+| lock_time (us) | at most 100 | 30.8 | 48.5 | 33.7 | model |
 | x_tracking (%) | at most 5 | 1.23 | 3.55 | 1.28 | model |
 | short_flag, false_flag | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
 | frac_spur (dBc), stretch | at most -38 | -58.2 | -56.3 | -60.4 | model |
-| cp_linearity (%), own row | at most 5 | **7.62** | **21.4** | 4.23 | schematic |
+| cp_linearity (%), own row | at most 5 | **7.60** | **21.4** | 4.23 | schematic |
 | pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
 | sgn_launch (ns), own row | at most 2 | 0.27 | 0.36 | 0.21 | schematic |
 
-The detector's up minus dn stepped by about 23 ps across zero phase error, which acted as a
-bang-bang term beside the pump and made the loop close faster than the model. With the
-detector repaired, row model_match is met at tt and ff. The ten-cycle transistor run at ff
-had started inside a pump bias transient that the co-simulation wrapper's reset made, and now
-moves toward its target at every corner. The settling run takes about half its former time on
-one stand-in for oscillator and divider (see `doc/design_notes.rst`).
+Row model_match is now met at every corner. The settling run is still settling from its start
+when the phase step comes, and the model now starts from the same start error and control
+voltage, with every gain from the block benches at that corner. Bench model and the loop bench
+share their block runs through a cache, and the planted pump fault reruns only the benches
+that instantiate the pump, which took `make test` from 93 to 48 minutes (see
+`doc/design_notes.rst`).
 
 The full tables, with the block figures and the crossings, are in `doc/datasheet.rst`. Random
 jitter is an estimate from .noise and impulse sensitivity (model), because ngspice has no
@@ -98,8 +98,11 @@ Other targets, each through `signoff sim` at `CORNER` (default `tt_27C_1v80`):
 about 35 minutes on two cores. `.ci/run` installs the Python packages that the tests and plots
 import (numpy, pytest, matplotlib, cocotb) and the Debian packages make, rsync and patch, then
 calls `make test`. ngspice, Verilator, Icarus Verilog, the PDK and `signoff` are expected on
-the machine as it comes. `make test` takes more than the 45 minutes aimed at, most of it in the
-loop bench (see `loop_run_time` in `signoff/pending`).
+the machine as it comes. `make test` took 48 minutes on 8 cores in the last clean-clone run,
+more than the 45 aimed at, most of it in the loop bench, which signoff starts behind the 60
+duty-cycle mismatch runs (see `loop_run_time` in `signoff/pending`). `make loop-full`,
+`make loop-800` and `make x-start` run the whole transistor loop for about 90 minutes a corner
+through `signoff/long.toml`, which allows the longer run.
 
 ## Using the IP
 
