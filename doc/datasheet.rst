@@ -927,7 +927,7 @@ Plots
 oscillator's mirror gate took its 20 pF capacitor, which moved the oscillator's figures at tt
 by about 6e-5. ``doc/lock_transient.png`` shows vctl and the PFD time error of the settling
 run at tt (schematic with one stand-in for oscillator and divider, ``scripts/plot_loop.py``),
-from a design run of the loop bench on the tree of commit 6016d81 whose settling run printed
-the figures above. ``doc/jitter_by_source.png`` shows the jitter estimate by source (model,
+from the clean-clone run of ``make test`` at commit 211e5f2 whose settling run printed the
+figures above. ``doc/jitter_by_source.png`` shows the jitter estimate by source (model,
 ``scripts/plot_jitter.py``) from bench model in the clean-clone run at commit 6016d81 (9.04,
 9.53 and 8.93 ps).
