@@ -180,8 +180,8 @@ def plan(blocks):
 def split(runs, parts):
     """Runs in at most `parts` groups of about equal length, each longest run first."""
     groups = [[] for _ in range(max(1, min(parts, len(runs))))]
-    for run in sorted(runs, key=lambda run: -run["cycles"]):
-        min(groups, key=lambda group: sum(run["cycles"] for run in group)).append(run)
+    for run in sorted(runs, key=lambda case: -case["cycles"]):
+        min(groups, key=lambda group: sum(case["cycles"] for case in group)).append(run)
     return groups
 
 
