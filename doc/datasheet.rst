@@ -876,8 +876,12 @@ with its reason, and ``doc/design_notes.rst`` records the attempts.
      - Budget
    * - charge deviation from a line (own row cp_linearity)
      - tt_27C_1v80, ss_125C_1v71
-     - 7.62 %, 21.4 %
+     - 7.60 %, 21.4 %
      - at most 5 %
+   * - detector reset pulse
+     - ss_125C_1v71
+     - 250.01 ps
+     - 150 to 250 ps
    * - band step
      - every corner and crossing
      - 10.5 to 15.5 %
