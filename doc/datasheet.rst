@@ -504,6 +504,56 @@ inside the 100 ps lock window, and they alone make the model's step response mis
 the model gives for the same run, and the PFD error, with a fifth of the divider's
 quantization error left in it, stays outside the 100 ps lock window.
 
+``make loop-full`` runs the whole transistor loop at 1,066.67 MHz at each corner, from the
+same start as the settling run (``signoff sim signoff/long.toml loop``, schematic). The three
+runs were started after the clean-clone run of ``make test``, and those not finished when the
+session ended are marked.
+
+.. list-table:: Whole transistor loop at 1,066.67 MHz, make loop-full (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - start error the loop sees (ps)
+     - not finished in this session
+     - 299
+     - not finished in this session
+   * - cycles in lock before the step
+     - not finished in this session
+     - 50
+     - not finished in this session
+   * - slips before and after the step
+     - not finished in this session
+     - 0, 0
+     - not finished in this session
+   * - PFD error over the last 50 cycles before the step (ps rms)
+     - not finished in this session
+     - 47.8
+     - not finished in this session
+   * - reference spur (dBc)
+     - not finished in this session
+     - -56.3
+     - not finished in this session
+   * - power (mW)
+     - not finished in this session
+     - 3.13
+     - not finished in this session
+   * - largest model-minus-run error after the step (% of 250 ps)
+     - not finished in this session
+     - 14.6
+     - not finished in this session
+   * - ngspice analysis minutes
+     - not finished in this session
+     - 55.0
+     - not finished in this session
+
+At ss the whole transistor loop locks for 50 cycles before the step, the row's least, and its
+error over the last 50 cycles is 47.8 ps rms against 18.3 ps in the settling run, a
+difference between the transistor oscillator and divider and their stand-in that is not
+analysed yet.
+
 Loop dynamics and jitter (model)
 --------------------------------
 
