@@ -517,39 +517,40 @@ session ended are marked.
      - ss_125C_1v71
      - ff_m40C_1v89
    * - start error the loop sees (ps)
-     - not finished in this session
+     - 301
      - 299
      - not finished in this session
    * - cycles in lock before the step
-     - not finished in this session
+     - 61
      - 50
      - not finished in this session
    * - slips before and after the step
-     - not finished in this session
+     - 0, 0
      - 0, 0
      - not finished in this session
    * - PFD error over the last 50 cycles before the step (ps rms)
-     - not finished in this session
+     - 31.7
      - 47.8
      - not finished in this session
    * - reference spur (dBc)
-     - not finished in this session
+     - -68.4
      - -56.3
      - not finished in this session
    * - power (mW)
-     - not finished in this session
+     - 3.57
      - 3.13
      - not finished in this session
    * - largest model-minus-run error after the step (% of 250 ps)
-     - not finished in this session
+     - 4.6
      - 14.6
      - not finished in this session
    * - ngspice analysis minutes
-     - not finished in this session
+     - 71.1
      - 55.0
      - not finished in this session
 
-At ss the whole transistor loop locks for 50 cycles before the step, the row's least, and its
+At tt the whole transistor loop locks for 61 cycles and agrees with the model within 4.6 %.
+At ss it locks for 50 cycles before the step, the row's least, and its
 error over the last 50 cycles is 47.8 ps rms against 18.3 ps in the settling run, a
 difference between the transistor oscillator and divider and their stand-in that is not
 analysed yet.
