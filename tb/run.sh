@@ -48,7 +48,7 @@ run_bench() {
     return
   fi
   echo "run.sh: running $name"
-  timeout 600 vvp -n "$OUT/$name.vvp" > "$OUT/$name.log" 2>&1
+  vvp -n "$OUT/$name.vvp" > "$OUT/$name.log" 2>&1
   grep -E "^(case|reset test|  )" "$OUT/$name.log" || true
   tally "$name" "$OUT/$name.log"
 }
@@ -56,7 +56,7 @@ run_bench() {
 # Run the cocotb bench, which closes the logic around the plant
 run_cocotb() {
   echo "run.sh: running the cocotb logic bench"
-  timeout 1800 "$PYTHON" tb/cocotb/run_bench.py --rtl "$ROOT/rtl" --out "$OUT/cocotb" \
+  "$PYTHON" tb/cocotb/run_bench.py --rtl "$ROOT/rtl" --out "$OUT/cocotb" \
     > "$OUT/cocotb.log" 2>&1
   local status=$?
   grep -E "^(case|  miss|run_bench)" "$OUT/cocotb.log" || true

@@ -3,20 +3,12 @@
 import os
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import spice_run  # noqa: E402
-
-@pytest.fixture(autouse=True)
-def own_cache(tmp_path, monkeypatch):
-    """Keep every test's cache of runs in its own folder."""
-    monkeypatch.setattr(spice_run, "CACHE", tmp_path / "cache")
-    monkeypatch.delenv("BENCH_CACHE", raising=False)
-    return tmp_path / "cache"
 
 
 @pytest.fixture
@@ -89,7 +81,7 @@ def test_failed_simulation_fails(tmp_path, signoff_env):
     deck.write_text("* broken\nvdd vdd 0 {vdd}\nr1 vdd nowhere_model 1k\nxq a b unknown_cell\n"
                     ".control\ntran 1p 1n\n.endc\n.end\n")
     with pytest.raises(spice_run.BenchError):
-        spice_run.run(deck, out=tmp_path / "out", timeout=120)
+        spice_run.run(deck, out=tmp_path / "out")
 
 
 def test_signoff_runs_work_in_their_own_folder(tmp_path, monkeypatch, signoff_env):
@@ -101,168 +93,28 @@ def test_signoff_runs_work_in_their_own_folder(tmp_path, monkeypatch, signoff_en
     assert (tmp_path / "sample_7" / "probe" / "run.sp").is_file()
 
 
-# cache of block runs
+# every run simulates
 
-NETLIST = """* The cells of bench model
-* top
-.subckt top a y vdd vss
-xinner a y vdd vss inner
-.ends top
-.param lf_r_w=0.69
-* inner
-.subckt inner a y vdd vss
-r1 a y 1k
-.ends inner
-* spare
-.subckt spare a y
-r1 a y 2k
-.ends spare
+COUNTER = """* counter
+.control
+op
+echo "runs = 1"
+.endc
+.end
 """
 
 
-def test_used_netlist_follows_instances():
-    text = spice_run.used_netlist(NETLIST, "xdut in out vdd 0 top\n")
-    assert ".subckt top" in text and ".subckt inner" in text
-    assert ".param lf_r_w=0.69" in text
-    assert "spare" not in text and "The cells" not in text
-
-
-def test_used_netlist_of_a_deck_without_cells():
-    assert spice_run.used_netlist(NETLIST, "r1 a 0 1k\n") == ".param lf_r_w=0.69"
-
-
-def composed(tmp_path, name, header_text, netlist_text, body):
-    folder = tmp_path / name
-    folder.mkdir()
-    header = folder / "header.spice"
-    header.write_text(header_text)
-    netlist = folder / "cells.spice"
-    netlist.write_text(netlist_text)
-    out = folder / "out"
-    out.mkdir()
-    deck = folder / "deck.sp"
-    deck.write_text("* title\n" + body)
-    return spice_run.compose(deck, header, netlist, out), header, netlist, out
-
-
-def key_of(tmp_path, name, header_text=".temp 27\n", netlist_text=NETLIST,
-           body="xdut a y vdd 0 top\n.end\n"):
-    return spice_run.cache_key(*composed(tmp_path, name, header_text, netlist_text, body))
-
-
-def test_key_ignores_folders_comments_and_unused_cells(tmp_path):
-    first = key_of(tmp_path, "model")
-    other = NETLIST.replace("bench model", "bench loop") + ".subckt extra a\n.ends extra\n"
-    assert key_of(tmp_path, "loop", netlist_text=other) == first
-    assert key_of(tmp_path, "spare", netlist_text=NETLIST.replace("2k", "3k")) == first
-
-
-@pytest.mark.parametrize("change", ["header", "used cell", "deck"])
-def test_key_follows_what_the_run_reads(tmp_path, change):
-    first = key_of(tmp_path, "first")
-    if change == "header":
-        second = key_of(tmp_path, "second", header_text=".temp 125\n")
-    elif change == "used cell":
-        second = key_of(tmp_path, "second", netlist_text=NETLIST.replace("1k", "1.1k"))
-    else:
-        second = key_of(tmp_path, "second", body="xdut a y vdd 0 top\n.param x=2\n.end\n")
-    assert second != first
-
-
-def test_key_reads_included_files(tmp_path):
-    body = ".include stimulus.sp\nxdut a y vdd 0 top\n.end\n"
-    run_deck, header, netlist, out = composed(tmp_path, "a", ".temp 27\n", NETLIST, body)
-    assert spice_run.cache_key(run_deck, header, netlist, out) is None
-    (out / "stimulus.sp").write_text("v1 a 0 pwl(0 0 1n 1)\n")
-    first = spice_run.cache_key(run_deck, header, netlist, out)
-    (out / "stimulus.sp").write_text("v1 a 0 pwl(0 0 1n 1.8)\n")
-    assert first is not None
-    assert spice_run.cache_key(run_deck, header, netlist, out) != first
-
-
-def test_cached_runs_once_and_copies(tmp_path):
-    calls = []
-
-    def action(out):
-        def write():
-            calls.append(out)
-            (out / "run.log").write_text("f = 1\n")
-            (out / "edges.txt").write_text("1 2\n")
-        return write
-
-    first, second = tmp_path / "first", tmp_path / "second"
-    first.mkdir()
-    second.mkdir()
-    spice_run.cached("k1", first, action(first), "deck")
-    spice_run.cached("k1", second, action(second), "deck")
-    assert calls == [first]
-    assert (second / "run.log").read_text() == "f = 1\n"
-    assert (second / "edges.txt").is_file()
-
-
-def test_failed_run_is_not_kept(tmp_path):
-    out = tmp_path / "out"
-    out.mkdir()
-    calls = []
-
-    def failing():
-        calls.append(1)
-        raise spice_run.BenchError("ngspice exited 1")
-
-    for _ in range(2):
-        with pytest.raises(spice_run.BenchError):
-            spice_run.cached("k2", out, failing, "deck")
-    assert len(calls) == 2
-
-
-def test_entry_without_its_mark_reruns(tmp_path, own_cache):
-    (own_cache / "k3").mkdir(parents=True)
-    (own_cache / "k3" / "run.log").write_text("f = 5\n")
-    out = tmp_path / "out"
-    out.mkdir()
-    calls = []
-    spice_run.cached("k3", out, lambda: calls.append(1) or (out / "run.log").write_text("f = 1\n"),
-                     "deck")
-    assert calls == [1]
-    assert (out / "run.log").read_text() == "f = 1\n"
-
-
-def test_two_threads_share_one_run(tmp_path):
-    release = threading.Event()
-    calls = []
-
-    def slow(out):
-        def write():
-            calls.append(out)
-            release.wait()
-            (out / "run.log").write_text("f = 1\n")
-        return write
-
-    folders = [tmp_path / f"run{k}" for k in range(2)]
-    threads = []
-    for folder in folders:
-        folder.mkdir()
-        threads.append(threading.Thread(target=spice_run.cached,
-                                        args=("k4", folder, slow(folder), "deck")))
-    for thread in threads:
-        thread.start()
-    release.set()
-    for thread in threads:
-        thread.join()
-    assert len(calls) == 1
-    assert all((folder / "run.log").read_text() == "f = 1\n" for folder in folders)
-
-
-def test_run_reads_a_second_run_from_the_cache(tmp_path, monkeypatch, signoff_env, capfd):
-    deck = tmp_path / "probe.sp"
-    deck.write_text("* probe\nvdd vdd 0 {vdd}\nr1 vdd 0 1k\n.control\nop\n"
-                    "echo \"ok = 1\"\n.endc\n.end\n")
+def test_same_deck_twice_simulates_twice(tmp_path, signoff_env):
+    deck = tmp_path / "counter.sp"
+    deck.write_text(COUNTER)
     spice_run.run(deck, out=tmp_path / "first")
-    found, _ = spice_run.run(deck, out=tmp_path / "second")
-    assert found["ok"] == 1
-    assert "read from" in capfd.readouterr().err
+    (tmp_path / "first" / "run.log").write_text("runs = 99\n")
+    found, text = spice_run.run(deck, out=tmp_path / "second")
+    assert found["runs"] == 1
+    assert "runs = 99" not in text
 
-    monkeypatch.setenv("BENCH_CACHE", "off")
-    monkeypatch.setattr(spice_run, "cached", lambda *args: pytest.fail("cache used"))
-    found, _ = spice_run.run(deck, out=tmp_path / "third")
-    assert found["ok"] == 1
+
+def test_cpu_minutes_counts_children(tmp_path, signoff_env):
+    before = spice_run.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert spice_run.cpu_minutes() > before

@@ -62,8 +62,7 @@ wrdata {folder / 'waves.txt'} v(phase) v(fb) v(fbload) v(n0) v(n1) v(n2) v(n3)
 .endc
 .end
 """)
-    proc = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,
-                          timeout=600)
+    proc = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
     return folder / "waves.txt"
 
