@@ -73,6 +73,12 @@ run_cocotb() {
 run_cocotb
 run_bench reset_tb rtl/isletclk_*.sv rtl/isletclk_cosim.v tb/isletclk_reset_tb.sv
 
+# Report the CPU minutes of the processes that the bench waited for
+# times runs in this shell, since a pipeline's subshell has no children of its own
+times > "$OUT/times.txt"
+tail -1 "$OUT/times.txt" | awk '{ total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] }
+  printf "cpu_minutes = %.4g\n", total / 60 }'
+
 echo "$total_passed passed, $total_failed failed"
 if [ "$figures" -eq 1 ]; then
   [ "$broken" -eq 0 ]
