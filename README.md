@@ -131,13 +131,11 @@ Every bench runs on the header and netlist that `signoff` writes for the corner,
 `scripts/spice_run.py`, which refuses to run without them. The make targets call
 `signoff sim`, so `make` and `make test` compose the same decks and give the same figures.
 
-Bench model and the loop bench run many of the same block benches at a corner. The runner
-keeps each finished run in `build/cache`, under a digest of the composed deck, the corner's
-header, the files that the deck includes and the subcircuits that it instantiates. A later run
-with the same digest, in either bench or in a planted fault's copy of the project, copies the
-stored log and waveforms instead of simulating again, and says so in its bench's log. Any
-change to a deck, a parameter, the corner or a used subcircuit gives a new digest, so a fault
-in the pump reruns every bench that instantiates the pump. The settling and transistor runs of
-the loop are never taken from the cache. Set `BENCH_CACHE=off` to simulate every run.
+Every bench measures what it uses in its own runs. No run is read from another bench, an
+earlier run or a planted fault's copy, and the runner keeps nothing between runs. Runs are
+bounded by simulated time and cycle counts, and the only wall-clock bound is the number of
+minutes that `signoff/isletclk.toml` gives each bench, at least three times its measured time
+(see "Bench run times" in `doc/design_notes.rst`).
+
 The oscillator's slow and fast cases are crossings (ss at −40 °C, ff at 125 °C and 1.71 V),
 because its bias follows res_high_po and temperature. `signoff/crossings.toml` holds them.
