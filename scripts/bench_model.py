@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spice_run import ROOT, BenchError, corners, run, signoff_files  # noqa: E402
+from spice_run import ROOT, BenchError, corners, cpu_minutes, run, signoff_files  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from model import loop as zloop  # noqa: E402
@@ -21,6 +21,9 @@ from model import noise  # noqa: E402
 from model.blocks import BANDS, FigureError, from_figures  # noqa: E402
 
 DECKS = ["vco", "dtc", "bbpd", "pfd", "cp", "cp_charge", "lf", "bias"]
+
+# decks of the short form besides the oscillator and the charge run, which the loop sweep reads
+SHORT_DECKS = ["dtc", "cp", "lf"]
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 
 # oscillator sweep, as in benches/vco.sp
@@ -31,6 +34,13 @@ SWEEP_NEAR_V = 0.1
 SWEEP_MIDDLE_V = 0.9
 USED_FROM_MHZ = 800
 CHARGE_VCTL = [0.6, 0.9, 1.2]
+CHARGE_GAIN_VCTL = 0.9
+
+# Figures of the fit that the loop sweep never reads, as bench figure and Blocks field. The
+# short form runs none of their benches.
+SWEEP_UNREAD = {"pfd_reset_ps": "pfd_reset_s", "pfd_power_mw": "pfd_power_w",
+                "bbpd_offset_ps": "bbpd_offset_s", "bbpd_tpa_ps": "pa_step_s",
+                "div_power_mw": "div_power_w", "vmid_v": "vmid_v"}
 
 # CPU seconds at tt, used only to start the longest chains first
 SECONDS = {"vco_band": 50, "vco_lock": 60, "div": 140, "vco_step": 60, "vco_isf": 270,
@@ -208,6 +218,15 @@ def band_points(found, band):
     if missing:
         raise BenchError(f"oscillator band {band} printed no {', '.join(missing)}")
     return {label: found[name] for label, name in names.items()}
+
+
+def charge_gain(parts):
+    """Charge per event at speed, from the pump's charge run at 0.9 V."""
+    if CHARGE_GAIN_VCTL not in parts:
+        raise BenchError(f"pump charge run at {CHARGE_GAIN_VCTL} V is missing")
+    if "cp_charge_gain_ua" not in parts[CHARGE_GAIN_VCTL]:
+        raise BenchError(f"pump charge run at {CHARGE_GAIN_VCTL} V printed no cp_charge_gain_ua")
+    return {"cp_charge_gain_ua": parts[CHARGE_GAIN_VCTL]["cp_charge_gain_ua"]}
 
 
 def charge_summary(parts):
@@ -440,12 +459,31 @@ def quantization(blocks, timedomain, failures, found):
     return noise.ef1_residue(blocks, OUTPUT_N)
 
 
-def model_figures(figures, corner, timedomain, failures, oscillator, kick_extra, folder):
-    blocks = fitted_blocks(figures, corner)
-    found = {}
+def sweep_blocks(figures, corner):
+    """Blocks for the loop sweep alone, fitted without the detector, divider and bias benches.
 
-    # pump code per band, loop sweep with the codes as reset, and phase step
-    # The sweep holds the reset codes at every corner, because the chip keeps one table.
+    The fields that the sweep never reads are set to NaN, so that a sweep that comes to read
+    one prints no figure rather than a made-up one.
+    """
+    needed = ["cp_charge_gain_ua"] + [f"kvco_{end}_b{band}_mhz_per_v" for band in range(BANDS)
+                                      for end in ("lo", "hi")]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise FigureError(f"bench figures {', '.join(missing)} are missing")
+
+    # Fill the unread figures with any number in range, then blank their fields
+    blocks = fitted_blocks(dict(figures, **{name: 1.0 for name in SWEEP_UNREAD}), corner)
+    for name in SWEEP_UNREAD.values():
+        setattr(blocks, name, math.nan)
+    return blocks
+
+
+def loop_figures(blocks, corner):
+    """Pump code per band, and the loop sweep with the codes as reset.
+
+    The sweep holds the reset codes at every corner, because the chip keeps one table.
+    """
+    found = {}
     for band, code in enumerate(zloop.icp_table(blocks)):
         found[f"icp_b{band}"] = code
     table = list(zloop.ICP_RESET)
@@ -455,6 +493,15 @@ def model_figures(figures, corner, timedomain, failures, oscillator, kick_extra,
             for f in zloop.band_ends(blocks, band)]
     ratios = [zloop.loop_gain_ratio(blocks, band, table[band], f) for band, f in ends]
     found["gain_ratio_min"], found["gain_ratio_max"] = min(ratios), max(ratios)
+    return found
+
+
+def model_figures(figures, corner, timedomain, failures, oscillator, kick_extra, folder):
+    blocks = fitted_blocks(figures, corner)
+
+    # loop sweep and phase step
+    found = loop_figures(blocks, corner)
+    table = list(zloop.ICP_RESET)
     band = int(figures["lock_band"])
     step = zloop.step_response(blocks, band, table[band], OUTPUT_N, STEP_TEST_S, 40)
     found["step_overshoot_pct"] = max(step) / STEP_TEST_S * 100
@@ -526,9 +573,27 @@ def oscillator_step(corner, folder, lock):
     return dict(printed, **step_figures(folder / "vco_step"))
 
 
-def add_benches(schedule, corner, folder):
-    """Block benches, with the oscillator swept one band a run and the pump one level a run."""
+def add_benches(schedule, corner, folder, short=False):
+    """Block benches, with the oscillator swept one band a run and the pump one level a run.
+
+    The short form takes only those that the loop sweep reads, with the pump's charge run at
+    0.9 V alone.
+    """
     bands = add_oscillator(schedule, corner, folder)
+    schedule.add("vco_step", lambda done: oscillator_step(corner, folder, done["vco_lock"]),
+                 ["vco_lock"], SECONDS["vco_step"])
+    for vctl in [CHARGE_GAIN_VCTL] if short else CHARGE_VCTL:
+        schedule.add(f"cp_charge_{vctl}", lambda done, vctl=vctl: run_deck(
+            "cp_charge", corner, folder, {"charge_vctl": vctl}, f"cp_charge_{vctl}"),
+            seconds=SECONDS["cp_charge"])
+    decks = SHORT_DECKS if short else [name for name in DECKS + ["noise_cp", "noise_lf"]
+                                       if name not in ("vco", "cp_charge")]
+    for name in decks:
+        schedule.add(name, lambda done, name=name: run_deck(name, corner, folder),
+                     seconds=SECONDS[name])
+    if short:
+        return
+
     schedule.add("div", lambda done: run_divider(
         corner, folder, 1.2 * sweep_summary(swept(done))["f_hi_mhz"] * 1e6), bands, SECONDS["div"])
 
@@ -539,22 +604,12 @@ def add_benches(schedule, corner, folder):
                                           "isf_period": f"{1e-6 / found['f_lock_run_mhz']:.6e}",
                                           "isf_kicks": KICKS})
 
-    schedule.add("vco_step", lambda done: oscillator_step(corner, folder, done["vco_lock"]),
-                 ["vco_lock"], SECONDS["vco_step"])
     schedule.add("vco_isf", kicks, ["vco_lock"], SECONDS["vco_isf"])
 
-    for vctl in CHARGE_VCTL:
-        schedule.add(f"cp_charge_{vctl}", lambda done, vctl=vctl: run_deck(
-            "cp_charge", corner, folder, {"charge_vctl": vctl}, f"cp_charge_{vctl}"),
-            seconds=SECONDS["cp_charge"])
-    for name in DECKS + ["noise_cp", "noise_lf"]:
-        if name not in ("vco", "cp_charge"):
-            schedule.add(name, lambda done, name=name: run_deck(name, corner, folder),
-                         seconds=SECONDS[name])
 
-
-def merged(done, errors, failures):
+def merged(done, errors, failures, short=False):
     """Figures in the order the benches print them, with each failed job listed once."""
+    levels = [CHARGE_GAIN_VCTL] if short else CHARGE_VCTL
     figures = {}
     order = ([f"vco_b{band}" for band in range(BANDS)] + ["vco_lock"] + DECKS[1:]
              + ["div", "vco_step", "vco_isf", "noise_cp", "noise_lf"])
@@ -565,11 +620,11 @@ def merged(done, errors, failures):
             except BenchError as exc:
                 failures.append(f"vco: {exc}")
         if name == "cp_charge":
-            parts = {vctl: done[f"cp_charge_{vctl}"] for vctl in CHARGE_VCTL
+            parts = {vctl: done[f"cp_charge_{vctl}"] for vctl in levels
                      if f"cp_charge_{vctl}" in done}
-            if len(parts) == len(CHARGE_VCTL):
+            if len(parts) == len(levels):
                 try:
-                    figures.update(charge_summary(parts))
+                    figures.update(charge_gain(parts) if short else charge_summary(parts))
                 except BenchError as exc:
                     failures.append(f"cp_charge: {exc}")
             continue
@@ -581,26 +636,40 @@ def merged(done, errors, failures):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="block figures and the model at one corner")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args()
-    folder = Path(args.out or ROOT / "build" / "model" / args.corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+def short_main(corner, folder):
+    """Block benches that the loop sweep reads, the fit and the sweep, with no model runs."""
+    failures = []
+    schedule = Schedule(WORKERS)
+    add_benches(schedule, corner, folder, short=True)
+    done, errors = schedule.run()
+    figures = merged(done, errors, failures, short=True)
+
+    # fit the loop's blocks and sweep
+    if failures:
+        failures.append("loop sweep: not run, block figures are missing")
+    else:
+        try:
+            figures.update(loop_figures(sweep_blocks(figures, corner), corner))
+        except (FigureError, zloop.LoopError, ValueError) as exc:
+            failures.append(f"loop sweep: {type(exc).__name__}: {exc}")
+    return figures, failures
+
+
+def whole_main(corner, folder):
+    """Every block bench, the oscillator noise, the model's runs with the RTL and the model."""
     failures = []
 
     # schedule the block benches, the time-domain runs and the oscillator noise
     schedule = Schedule(WORKERS)
-    add_benches(schedule, args.corner, folder)
+    add_benches(schedule, corner, folder)
     blocks = [name for name in schedule.jobs if name not in ("vco_isf", "noise_cp", "noise_lf")]
 
     def timedomain(done):
-        return timedomain_figures(merged(done, {}, []), args.corner, folder)
+        return timedomain_figures(merged(done, {}, []), corner, folder)
 
     def kicked(done):
         kicks = kick_analysis(folder / "vco_isf", 1e-6 / done["vco_lock"]["f_lock_run_mhz"])
-        return oscillator_noise(args.corner, folder, kicks)
+        return oscillator_noise(corner, folder, kicks)
 
     schedule.add("timedomain", timedomain, blocks, SECONDS["timedomain"])
     schedule.add("noise_vco", kicked, ["vco_lock", "vco_isf"], SECONDS["noise_vco"])
@@ -621,13 +690,29 @@ def main():
         failures.append("model: not run, block figures are missing")
     else:
         try:
-            figures.update(model_figures(figures, args.corner, timedomain_result, failures,
+            figures.update(model_figures(figures, corner, timedomain_result, failures,
                                          oscillator, kick_extra, folder))
         except (FigureError, zloop.LoopError, noise.NoiseError, ValueError) as exc:
             failures.append(f"model: {type(exc).__name__}: {exc}")
+    return figures, failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block figures and the model at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--short", action="store_true",
+                        help="only the block benches that the loop sweep reads, and the sweep")
+    args = parser.parse_args()
+    form = "short" if args.short else "model"
+    folder = Path(args.out or ROOT / "build" / form / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"model: {form} form at {args.corner}, {WORKERS} workers", file=sys.stderr, flush=True)
+    figures, failures = (short_main if args.short else whole_main)(args.corner, folder)
 
     for name in sorted(figures):
         print(f"{name} = {figures[name]:.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.6g}")
     for failure in failures:
         print(f"FAILED {failure}")
     return 1 if failures else 0

@@ -251,3 +251,152 @@ def test_kick_analysis_fails_when_the_run_stops_before_the_last_kick(tmp_path):
     kick_files(tmp_path, bench_model.KICK_AT_S + spacing * (bench_model.KICKS - 1.5))
     with pytest.raises(BenchError, match="before kick"):
         bench_model.kick_analysis(tmp_path, PERIOD_S)
+
+
+# Short form
+
+BLOCKS = ROOT / "tests" / "cases" / "model_figures_tt.txt"
+SHORT_JOBS = {f"vco_b{band}" for band in range(8)} | {"vco_lock", "vco_step", "cp_charge_0.9",
+                                                      "dtc", "cp", "lf"}
+
+
+def test_charge_gain_takes_the_middle_level():
+    middle, other = charge(4.0, 99.3, 220, 0.5), charge(1, 50, 3, 4)
+    assert bench_model.charge_gain({0.9: middle}) == {"cp_charge_gain_ua": 99.3}
+    assert bench_model.charge_gain({0.6: other, 0.9: middle}) == {"cp_charge_gain_ua": 99.3}
+    assert bench_model.charge_gain({0.9: middle, 1.2: other}) == {"cp_charge_gain_ua": 99.3}
+
+
+def test_charge_gain_fails_on_missing_level_or_figure():
+    with pytest.raises(BenchError, match="0.9 V is missing"):
+        bench_model.charge_gain({0.6: charge(1, 2, 3, 4)})
+    with pytest.raises(BenchError, match="printed no cp_charge_gain_ua"):
+        bench_model.charge_gain({0.9: {"cp_charge_dev_pct": 1.0}})
+
+
+def whole_figures():
+    """Block figures at tt with the gain at each band end and the charge gain at speed."""
+    found = printed(BLOCKS)
+    for band in range(8):
+        mean = found[f"kvco_b{band}_mhz_per_v"]
+        found[f"kvco_lo_b{band}_mhz_per_v"] = 0.85 * mean
+        found[f"kvco_hi_b{band}_mhz_per_v"] = 1.2 * mean
+    found["cp_charge_gain_ua"] = 96.5
+    return found
+
+
+def short_figures():
+    return {name: value for name, value in whole_figures().items()
+            if name not in bench_model.SWEEP_UNREAD}
+
+
+def test_sweep_fit_equals_the_whole_fit_but_for_the_unread_fields():
+    whole = bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80")
+    short = bench_model.sweep_blocks(short_figures(), "tt_27C_1v80")
+    for name, value in vars(whole).items():
+        if name in bench_model.SWEEP_UNREAD.values():
+            assert np.isnan(getattr(short, name)), name
+        else:
+            assert getattr(short, name) == value, name
+
+
+def test_short_sweep_gives_the_whole_forms_loop_figures():
+    print("loop sweep of the short fit against the whole fit at tt")
+    whole = bench_model.loop_figures(bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80"),
+                                     "tt_27C_1v80")
+    short = bench_model.loop_figures(bench_model.sweep_blocks(short_figures(), "tt_27C_1v80"),
+                                     "tt_27C_1v80")
+    print(f"bw_max_mhz = {short['bw_max_mhz']:.4g}")
+    assert short == whole
+    assert {"bw_min_mhz", "bw_max_mhz", "pm_min_deg", "gain_ratio_min", "gain_ratio_max"} <= set(short)
+    assert [short[f"icp_b{band}"] for band in range(8)] == [whole[f"icp_b{band}"] for band in range(8)]
+    assert all(np.isfinite(value) for value in short.values())
+
+
+@pytest.mark.parametrize("name", ["cp_charge_gain_ua", "kvco_hi_b6_mhz_per_v", "lf_r_kohm",
+                                  "vco_tau_ps", "dtc_delay_64_ps"])
+def test_sweep_fit_fails_on_a_missing_figure(name):
+    figures = short_figures()
+    del figures[name]
+    with pytest.raises(bench_model.FigureError, match=name):
+        bench_model.sweep_blocks(figures, "tt_27C_1v80")
+
+
+def test_short_form_schedules_only_the_sweeps_benches(tmp_path):
+    short = bench_model.Schedule(1)
+    bench_model.add_benches(short, "tt_27C_1v80", tmp_path, short=True)
+    assert set(short.jobs) == SHORT_JOBS
+    whole = bench_model.Schedule(1)
+    bench_model.add_benches(whole, "tt_27C_1v80", tmp_path)
+    assert set(whole.jobs) - SHORT_JOBS == {"cp_charge_0.6", "cp_charge_1.2", "div", "vco_isf",
+                                            "pfd", "bbpd", "bias", "noise_cp", "noise_lf"}
+
+
+def fake_benches(monkeypatch, broken=()):
+    """Canned block benches for the short form, from the tt cases; return the jobs run."""
+    sweep, blocks = printed(), whole_figures()
+    ran = []
+
+    def run_deck(name, corner, folder, params=None, label=None):
+        label = label or name
+        ran.append(label)
+        if label in broken:
+            raise BenchError(f"{label}: ngspice exited 1")
+        if label.startswith("vco_b"):
+            band = int(label[5:])
+            return {name: value for name, value in sweep.items() if name.startswith(f"f_b{band}_")}
+        if label == "vco_lock":
+            return {name: sweep[name] for name in ("lock_band", "vctl_lock_v", "f_lock_run_mhz")}
+        if label.startswith("cp_charge_"):
+            return charge(4.0, blocks["cp_charge_gain_ua"], 220, 0.5)
+        prefix = {"cp": "cp_", "lf": "lf_", "dtc": "dtc_"}[label]
+        return {name: value for name, value in blocks.items() if name.startswith(prefix)
+                and name != "cp_charge_gain_ua"}
+
+    def oscillator_step(corner, folder, lock):
+        ran.append("vco_step")
+        return {name: blocks[name] for name in ("vco_tau_ps", "vco_prompt_share")}
+
+    monkeypatch.setattr(bench_model, "run_deck", run_deck)
+    monkeypatch.setattr(bench_model, "oscillator_step", oscillator_step)
+    return ran
+
+
+def test_short_form_prints_the_sweep_from_its_own_benches(tmp_path, monkeypatch):
+    print("short form on canned block benches at tt")
+    ran = fake_benches(monkeypatch)
+    figures, failures = bench_model.short_main("tt_27C_1v80", tmp_path)
+    assert failures == []
+    assert set(ran) == SHORT_JOBS
+    assert figures["cp_charge_gain_ua"] == 96.5
+    assert figures["lock_band"] == 5
+    for name in ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "gain_ratio_min", "gain_ratio_max",
+                 "f_lo_mhz", "overlap_pct", "vco_tau_ps", "lf_r_kohm", "dtc_delay_64_ps"] + \
+            [f"icp_b{band}" for band in range(8)]:
+        assert name in figures, name
+    for name in ["cp_charge_dev_pct", "pfd_reset_ps", "div_errors", "qn_cancel_db", "rj_ps",
+                 "lock_us", "step_overshoot_pct"]:
+        assert name not in figures, name
+    assert figures["bw_min_mhz"] < figures["bw_max_mhz"]
+
+
+@pytest.mark.parametrize("broken", ["cp", "cp_charge_0.9", "vco_b3", "vco_lock"])
+def test_short_form_fails_on_a_failed_bench(tmp_path, monkeypatch, broken):
+    fake_benches(monkeypatch, broken=(broken,))
+    figures, failures = bench_model.short_main("tt_27C_1v80", tmp_path)
+    assert any(failure.startswith(f"{broken}:") for failure in failures)
+    assert "loop sweep: not run, block figures are missing" in failures
+    assert "bw_max_mhz" not in figures
+
+
+@pytest.mark.parametrize("failures, status", [([], 0), (["cp: ngspice exited 1"], 1)])
+def test_main_prints_cpu_minutes_either_way(tmp_path, monkeypatch, capsys, failures, status):
+    monkeypatch.setattr(bench_model, "short_main", lambda corner, folder: ({"bw_max_mhz": 6.25},
+                                                                         list(failures)))
+    monkeypatch.setattr(bench_model, "cpu_minutes", lambda: 12.5)
+    monkeypatch.setattr(sys, "argv", ["bench_model.py", "--short", "--out", str(tmp_path)])
+    assert bench_model.main() == status
+    lines = capsys.readouterr().out.splitlines()
+    assert "bw_max_mhz = 6.25" in lines
+    assert "cpu_minutes = 12.5" in lines
+    assert ("FAILED cp: ngspice exited 1" in lines) == bool(failures)

@@ -1,5 +1,6 @@
 """Tests of the time-domain measurements."""
 
+import dataclasses
 import json
 import math
 import sys
@@ -12,6 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import timedomain  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
+from model.plant import expected_band, optimum_x  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "scripts"))
+from spice_run import cpu_minutes  # noqa: E402
 
 FS = 100e6
 COUNT = 10000
@@ -224,3 +229,37 @@ def test_simulate_fails_on_a_failed_or_missing_run(tmp_path, monkeypatch, fault)
                         lambda *args, **kwargs: FakeProcess(*args, **kwargs, **fault))
     with pytest.raises(timedomain.RunError):
         timedomain.simulate(plan_of([100, 200, 300, 400]), tmp_path, rtl=tmp_path)
+
+
+# Run order in one simulator process
+
+ORDER_CYCLES = 300
+
+
+def order_case(name, fout_hz, preset, x_ratio=1.0):
+    blocks = Blocks()
+    return dict(name=name, fout_hz=fout_hz, cycles=ORDER_CYCLES, lms=True, preset=preset,
+                band=expected_band(blocks, fout_hz) if preset else None,
+                x_start=x_ratio * optimum_x(blocks, fout_hz) if preset else None,
+                blocks=dataclasses.asdict(blocks))
+
+
+def test_case_gives_the_same_result_alone_and_after_another(tmp_path):
+    print(f"time-domain runs: one case alone and after another, {ORDER_CYCLES} cycles each")
+    before = cpu_minutes()
+    first = order_case("cold", timedomain.F_LOW, preset=False)
+    second = order_case("track", timedomain.F_MID, preset=True, x_ratio=1.5)
+    alone = timedomain.simulate([second], tmp_path / "alone", parts=1)["track"]
+    after = timedomain.simulate([first, second], tmp_path / "after", parts=1)
+    assert set(after) == {"cold", "track"}
+
+    # the simulator runs count in the CPU that bench model prints
+    assert cpu_minutes() > before
+
+    report("t_start_alone_ns", float(alone["t_start"]) * 1e9)
+    report("t_start_after_ns", float(after["track"]["t_start"]) * 1e9)
+    assert len(alone["t_s"]) >= ORDER_CYCLES - 10
+    assert set(alone) == set(after["track"])
+    for name in alone:
+        assert np.array_equal(alone[name], after["track"][name]), name
+    assert not np.array_equal(after["cold"]["band"], after["track"]["band"])

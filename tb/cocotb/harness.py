@@ -136,6 +136,10 @@ class Loop:
 
         # Leave any read-only phase that the caller ended in before driving
         await Timer(1, unit="ns")
+
+        # Pull refclk low first, because a clock stopped by the run before is left high and
+        # would then give no rising edge at the origin
+        dut.refclk.value = 0
         dut.rst_n.value = 0
         dut.fbd.value = 0
         dut.sgn.value = 0
