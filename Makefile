@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 LONG := signoff sim signoff/long.toml
 export TMPDIR := /tmp
 
-.PHONY: all loop loop-full loop-800 x-start r1 build cosim pytest logic-bench model cp-sizing plots test crossings clean
+.PHONY: all loop loop-866 loop-full loop-800 x-start r1 build cosim pytest logic-bench model cp-sizing plots test crossings clean
 
 all: loop
 
@@ -14,6 +14,10 @@ all: loop
 # then ten reference cycles on transistors alone
 loop: build
 	$(SIM) loop --corner $(CORNER) --out build/make/loop_$(CORNER)
+
+# Closed loop in its CI form at 866.67 MHz (NINT 8, FRAC 2/3)
+loop-866: build
+	LOOP_NINT=8 LOOP_FRAC=0.66666667 $(SIM) loop --corner $(CORNER) --out build/make/loop_866_$(CORNER)
 
 # Whole transistor loop at one corner
 loop-full: build

@@ -8,6 +8,11 @@ vcp vddcp 0 {vdd}
 vhalf half 0 {vdd/2}
 iib ibias 0 dc 10u
 
+* run selection, the sweep at code 7 by default
+* pump_vctl above 0 measures up and down at pump_code and pump_vctl alone.
+.param pump_code=7 pump_vctl=-1
+.csparam pump_vctl={pump_vctl}
+
 * vctl held by a source, the measurement point
 vvctl vctl 0 0.9
 
@@ -21,11 +26,11 @@ xdupb upbsrc 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
 xddn dnsrc 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
 xddnb dnbsrc 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
 
-* current code through kit inverters, code 7
-v3 c3 0 {vdd}
-v2 c2 0 0
-v1 c1 0 0
-v0 c0 0 0
+* current code through kit inverters, so the sources carry the inverted code
+v3 c3 0 {pump_code >= 8 ? 0 : vdd}
+v2 c2 0 {floor(pump_code / 4) - 2 * floor(pump_code / 8) > 0.5 ? 0 : vdd}
+v1 c1 0 {floor(pump_code / 2) - 2 * floor(pump_code / 4) > 0.5 ? 0 : vdd}
+v0 c0 0 {pump_code - 2 * floor(pump_code / 2) > 0.5 ? 0 : vdd}
 xd3 c3 0 0 vdd vdd icp3 sky130_fd_sc_hd__inv_1
 xd2 c2 0 0 vdd vdd icp2 sky130_fd_sc_hd__inv_1
 xd1 c1 0 0 vdd vdd icp1 sky130_fd_sc_hd__inv_1
@@ -44,6 +49,40 @@ set pulse_on = "$vsup 0 1n 50p 50p 1n 10n"
 set pulse_onb = "0 $vsup 1n 50p 50p 1n 10n"
 set idle = "$vsup $vsup 1n 50p 50p 1n 10n"
 set idleb = "0 0 1n 50p 50p 1n 10n"
+
+* measure the one code and control voltage alone when asked
+if pump_vctl gt 0
+  set vc = "$&pump_vctl"
+  alter vvctl dc=$vc
+  alter @vupsrc[pulse] = [ $pulse_on ]
+  alter @vupbsrc[pulse] = [ $pulse_onb ]
+  alter @vdnsrc[pulse] = [ $idle ]
+  alter @vdnbsrc[pulse] = [ $idleb ]
+  tran 10p 50.5n 0 50p
+  meas tran ton when v(up)=v(half) rise=1 from=40n
+  meas tran toff when v(up)=v(half) fall=1 from=40n
+  meas tran charge integ i(vvctl) from=40n to=50n
+  let iup = charge / (toff - ton) * 1e6
+  set i_up = "$&iup"
+  alter @vupsrc[pulse] = [ $idle ]
+  alter @vupbsrc[pulse] = [ $idleb ]
+  alter @vdnsrc[pulse] = [ $pulse_on ]
+  alter @vdnbsrc[pulse] = [ $pulse_onb ]
+  tran 10p 50.5n 0 50p
+  meas tran ton when v(dn)=v(half) rise=1 from=40n
+  meas tran toff when v(dn)=v(half) fall=1 from=40n
+  meas tran charge integ i(vvctl) from=40n to=50n
+  let idn = -charge / (toff - ton) * 1e6
+  set i_dn = "$&idn"
+  echo "vctl $vc V: up $i_up uA, down $i_dn uA"
+  if ( $i_up <= 0 | $i_dn <= 0 )
+    echo "ERROR: pump current has the wrong sign at vctl $vc"
+    quit 1
+  end
+  echo "cp_code_iup_ua = $i_up"
+  echo "cp_code_idn_ua = $i_dn"
+  quit 0
+end
 
 * sweep vctl at code 7, up pulses then down pulses
 * Each run stops half a period after the fifth pulse, the one that is measured.

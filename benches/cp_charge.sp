@@ -31,11 +31,12 @@ xden ensrc 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 vforce forcesrc 0 {vdd}
 xdforce forcesrc 0 0 vdd vdd force sky130_fd_sc_hd__inv_1
 
-* current code 7 through kit inverters
-v3 c3 0 {vdd}
-v2 c2 0 0
-v1 c1 0 0
-v0 c0 0 0
+* current code through kit inverters, code 7 unless charge_code is set
+.param charge_code=7
+v3 c3 0 {charge_code >= 8 ? 0 : vdd}
+v2 c2 0 {floor(charge_code / 4) - 2 * floor(charge_code / 8) > 0.5 ? 0 : vdd}
+v1 c1 0 {floor(charge_code / 2) - 2 * floor(charge_code / 4) > 0.5 ? 0 : vdd}
+v0 c0 0 {charge_code - 2 * floor(charge_code / 2) > 0.5 ? 0 : vdd}
 xd3 c3 0 0 vdd vdd icp3 sky130_fd_sc_hd__inv_1
 xd2 c2 0 0 vdd vdd icp2 sky130_fd_sc_hd__inv_1
 xd1 c1 0 0 vdd vdd icp1 sky130_fd_sc_hd__inv_1

@@ -6,11 +6,15 @@
 * run selection, all bands and the lock point by default
 * sweep_band 0 to 7 sweeps that band alone and 8 sweeps none. lock_band 0 to 7 runs the lock
 * search in that band from the given band ends, which the sweep would otherwise supply.
-.param sweep_band=-1 lock_band=-1 lock_flo=0 lock_fhi=0
+* channel_band 0 to 7 finds the bands that reach lock_mhz by a walk that starts in that band,
+* and then runs the lock search there, with sweep_band 8.
+.param sweep_band=-1 lock_band=-1 lock_flo=0 lock_fhi=0 lock_mhz=1066.67 channel_band=-1
 .csparam sweep_band={sweep_band}
 .csparam lock_band={lock_band}
 .csparam lock_flo={lock_flo}
 .csparam lock_fhi={lock_fhi}
+.csparam lock_mhz={lock_mhz}
+.csparam channel_band={channel_band}
 
 * supplies, the oscillator on its own so that its power can be read
 vdd vdd 0 {vdd}
@@ -142,6 +146,162 @@ if (sweep_band ge 0) and (sweep_band lt 8)
   quit 0
 end
 
+* walk to the bands that reach the target in channel mode
+* The walk moves one band at a time toward the target until a band reaches it, then takes in
+* its neighbours on both sides while they reach it too. Both band ends rise with the band, so
+* it finds the bands that the whole sweep finds, from each band's 0.4 and 1.4 V points.
+setplot const
+let walk_runs = 0
+if channel_band ge 0
+  let flo = vector(8)*0
+  let fhi = vector(8)*0
+  let k = channel_band
+  let home = -1
+  let stage = 0
+  let moved = 0
+  while stage lt 3
+    let vc = 0
+    let todo = 1
+
+    * search for a band that reaches the target
+    if (todo = 1) and (stage = 0) and (flo[k] = 0)
+      let vc = 0.4
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 0) and (fhi[k] = 0)
+      let vc = 1.4
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 0) and (lock_mhz gt fhi[k])
+      if (k = 7) or (moved lt 0)
+        echo "ERROR: no band reaches $&lock_mhz MHz"
+        quit 1
+      end
+      let k = k + 1
+      let moved = 1
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 0) and (lock_mhz lt flo[k])
+      if (k = 0) or (moved gt 0)
+        echo "ERROR: no band reaches $&lock_mhz MHz"
+        quit 1
+      end
+      let k = k - 1
+      let moved = -1
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 0)
+      let home = k
+      let stage = 1
+      let todo = 0
+      if home = 0
+        let stage = 2
+      else
+        let k = home - 1
+      end
+      if (stage = 2) and (home = 7)
+        let stage = 3
+      end
+      if (stage = 2) and (home lt 7)
+        let k = home + 1
+      end
+    end
+
+    * take in the bands below while they reach the target
+    if (todo = 1) and (stage = 1) and (fhi[k] = 0)
+      let vc = 1.4
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 1) and ((fhi[k] lt lock_mhz) or (k = 0))
+      if (flo[k] = 0) and (fhi[k] ge lock_mhz)
+        let vc = 0.4
+      else
+        let stage = 2
+        let k = home + 1
+        if home = 7
+          let stage = 3
+        end
+      end
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 1) and (flo[k] = 0)
+      let vc = 0.4
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 1)
+      let k = k - 1
+      let todo = 0
+    end
+
+    * and the bands above
+    if (todo = 1) and (stage = 2) and (flo[k] = 0)
+      let vc = 0.4
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 2) and ((flo[k] gt lock_mhz) or (k = 7))
+      if (fhi[k] = 0) and (flo[k] le lock_mhz)
+        let vc = 1.4
+      else
+        let stage = 3
+      end
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 2) and (fhi[k] = 0)
+      let vc = 1.4
+      let todo = 0
+    end
+    if (todo = 1) and (stage = 2)
+      let k = k + 1
+      let todo = 0
+    end
+
+    * run the chosen end of band k
+    * The floor frequency is that of the band's low end once it is known, as in the sweep.
+    if vc gt 0
+      let b2 = floor(k/4)
+      let b1 = floor(k/2) - 2*b2
+      let b0 = k - 2*floor(k/2)
+      let s2 = (1 - b2)*$vsup
+      let s1 = (1 - b1)*$vsup
+      let s0 = (1 - b0)*$vsup
+      set s2 = "$&s2"
+      set s1 = "$&s1"
+      set s0 = "$&s0"
+      alter vband2 dc = $s2
+      alter vband1 dc = $s1
+      alter vband0 dc = $s0
+      set kk = "$&k"
+      set vtext = "$&vc"
+      let fbound = 350
+      if (vc gt 1) and (flo[k] gt 0)
+        let fbound = flo[k]
+      end
+      let tend = 60e-9 + 11/(fbound*1e6)
+      if tend gt 90e-9
+        let tend = 90e-9
+      end
+      alter vset dc = $vtext
+      tran 12p $&tend 60n 12p
+      meas tran tstart when v(ck)=$vhalf rise=2
+      meas tran tstop when v(ck)=$vhalf rise=10
+      let fk = 8/(tstop - tstart)/1e6
+      if (fk lt 100) or (fk gt 5000)
+        echo "ERROR: band $kk at $vtext V runs at $&fk MHz"
+        quit 1
+      end
+      set fval = "$&fk"
+      setplot const
+      if vc lt 1
+        let flo[$kk] = $fval
+      else
+        let fhi[$kk] = $fval
+      end
+      let walk_runs = walk_runs + 1
+      echo "walk: band $kk at $vtext V runs at $fval MHz"
+    end
+  end
+end
+
 * take the lock band's ends from the parameters when no band was swept
 foreach k 0 1 2 3 4 5 6 7
   if lock_band eq $k
@@ -158,8 +318,8 @@ let vest = 0.9
 foreach k 0 1 2 3 4 5 6 7
   let fl = flo[$k]
   let fh = fhi[$k]
-  if (fl le $target) and (fh ge $target)
-    let ve = 0.4 + ($target - fl)/(fh - fl)
+  if (fl le lock_mhz) and (fh ge lock_mhz)
+    let ve = 0.4 + (lock_mhz - fl)/(fh - fl)
     if abs(ve - 0.9) lt bestdist
       let bestdist = abs(ve - 0.9)
       let best = $k
@@ -168,7 +328,7 @@ foreach k 0 1 2 3 4 5 6 7
   end
 end
 if best lt 0
-  echo "ERROR: no band reaches $target MHz"
+  echo "ERROR: no band reaches $&lock_mhz MHz"
   quit 1
 end
 let b2 = floor(best/4)
@@ -217,7 +377,7 @@ repeat 3
   let fnow = $ftext
   let vprev = $vptext
   let fprev = $fptext
-  let vnext = vnow + ($target - fnow)*(vnow - vprev)/(fnow - fprev)
+  let vnext = vnow + (lock_mhz - fnow)*(vnow - vprev)/(fnow - fprev)
   let vnext = (vnext lt 0.4)*0.4 + (vnext gt 1.4)*1.4 + (vnext ge 0.4)*(vnext le 1.4)*vnext
   let vprev = vnow
   let fprev = fnow
@@ -274,7 +434,7 @@ end
 setplot const
 let flock = $flocktext
 let kvco = (fside[1] - fside[0])/0.1
-let vlock = vlock + ($target - flock)/kvco
+let vlock = vlock + (lock_mhz - flock)/kvco
 if lock_band ge 0
   echo "lock_band = $&best"
   echo "vctl_lock_v = $&vlock"
@@ -284,6 +444,31 @@ if lock_band ge 0
   echo "ck_duty_pct = $dutytext"
   echo "ck_rise_ps = $risetext"
   echo "ck_fall_ps = $falltext"
+  quit 0
+end
+if channel_band ge 0
+  echo "lock_band = $&best"
+  echo "lock_mhz = $&lock_mhz"
+  echo "vctl_lock_v = $&vlock"
+  echo "f_lock_run_mhz = $flocktext"
+  echo "kvco_mhz_per_v = $&kvco"
+  echo "vco_power_mw = $powertext"
+  echo "ck_duty_pct = $dutytext"
+  echo "ck_rise_ps = $risetext"
+  echo "ck_fall_ps = $falltext"
+  foreach k 0 1 2 3 4 5 6 7
+    if flo[$k] gt 0
+      let x = flo[$k]
+      echo "f_lo_b{$k}_mhz = $&x"
+    end
+    if fhi[$k] gt 0
+      let x = fhi[$k]
+      echo "f_hi_b{$k}_mhz = $&x"
+    end
+  end
+  * the walk's runs and the six of the lock search
+  let x = walk_runs + 6
+  echo "vco_channel_runs = $&x"
   quit 0
 end
 foreach k 0 1 2 3 4 5 6 7

@@ -175,3 +175,61 @@ def from_figures(figures, corner):
     blocks.pa_step_s = _number(figures, "bbpd_tpa_ps", 0, 1000) * 1e-12
     blocks.div_power_w = _number(figures, "div_power_mw", 0, 100) * 1e-3
     return blocks
+
+
+def at_lock_point(figures, corner):
+    """Blocks for the one band of a channel, linear through its measured lock point.
+
+    The band's line passes through lock_mhz at vctl_lock_v with the local gain kvco_mhz_per_v,
+    and the other bands are that line scaled by vco_band_ratio a band, so that they stand
+    aside. The pump's current at the band's code is its charge per event at speed. vmid_v is
+    set to the lock voltage, because no bias bench runs, and so the band search in the model
+    picks this band.
+    """
+    blocks = Blocks(corner=corner)
+
+    # place the band's line through the lock point
+    band = _number(figures, "lock_band", -0.5, BANDS - 0.5)
+    if band != int(band):
+        raise FigureError(f"lock_band {band:g} is not a whole band")
+    band = int(band)
+    lock_hz = _number(figures, "lock_mhz", 50, 5000) * 1e6
+    vctl = _number(figures, "vctl_lock_v", blocks.vctl_lo_v - 0.4, blocks.vctl_hi_v + 0.4)
+    kvco = _number(figures, "kvco_mhz_per_v", 0, 5000) * 1e6
+    ratio = _number(figures, "vco_band_ratio", 1, 2)
+    low = lock_hz + kvco * (blocks.vctl_lo_v - vctl)
+    if low <= 0:
+        raise FigureError(f"band {band} line reaches 0 Hz above {blocks.vctl_lo_v} V")
+    for other in range(BANDS):
+        scale = ratio ** (other - band)
+        blocks.f_lo_hz[other] = low * scale
+        blocks.f_hi_hz[other] = (lock_hz + kvco * (blocks.vctl_hi_v - vctl)) * scale
+        blocks.kvco_lo_hz_per_v[other] = kvco * scale
+        blocks.kvco_hi_hz_per_v[other] = kvco * scale
+    blocks.vmid_v = vctl
+    blocks.vco_tau_s = _number(figures, "vco_tau_ps", -1, 1e6) * 1e-12
+    blocks.vco_prompt_share = _number(figures, "vco_prompt_share", -0.01, 1.01)
+
+    # scale the other pump codes from the measured one
+    # Only the band's own code is measured. The others matter only where the logic moves
+    # the code, and are taken in proportion to code + 1, as the pump adds one unit a code.
+    code = _number(figures, "icp_code", -0.5, ICP_CODES - 0.5)
+    if code != int(code):
+        raise FigureError(f"icp_code {code:g} is not a whole code")
+    code = int(code)
+    at_code = _number(figures, "cp_charge_gain_ua", 0, 1000) * 1e-6
+    blocks.icp_step_a = at_code / (code + 1)
+    blocks.icp_a = [blocks.icp_step_a * (other + 1) for other in range(ICP_CODES)]
+
+    # read the filter, converter, detectors and divider
+    blocks.r_ohm = _number(figures, "lf_r_kohm", 0, 1000) * 1e3
+    blocks.c1_f = _number(figures, "lf_c1_pf", 0, 1000) * 1e-12
+    blocks.c2_f = _number(figures, "lf_c2_pf", 0, 1000) * 1e-12
+    curve = _dtc_curve(figures)
+    blocks.dtc_intrinsic_s = curve[0]
+    blocks.dtc_delay_s = [delay - curve[0] for delay in curve]
+    blocks.dtc_power_w = _number(figures, "dtc_power_mw", 0, 100) * 1e-3
+    blocks.bbpd_offset_s = _number(figures, "bbpd_offset_ps", -1000, 1000) * 1e-12
+    blocks.pa_step_s = _number(figures, "bbpd_tpa_ps", 0, 1000) * 1e-12
+    blocks.div_power_w = _number(figures, "div_power_mw", 0, 100) * 1e-3
+    return blocks

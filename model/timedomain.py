@@ -329,6 +329,20 @@ def x_trajectory(blocks: Blocks, fout_hz, x_start, cycles, folder=None):
     return [float(code) / 32768 for code in data["x"][latest]]
 
 
+def channel_run(blocks: Blocks, fout_hz, band, x_start, cycles, folder, lms=True, vctl_start_v=None):
+    """Records of one preset run at fout_hz in the given band from x_start, in `folder`.
+
+    The plant holds vctl at vmid while force is high, so vctl_start_v stands in for vmid and
+    the loop starts from it when force falls.
+    """
+    start = dataclasses.replace(blocks)
+    if vctl_start_v is not None:
+        start.vmid_v = float(vctl_start_v)
+    run = dict(name="channel", fout_hz=fout_hz, cycles=int(cycles), lms=lms, preset=True,
+               band=int(band), x_start=x_start, blocks=dataclasses.asdict(start))
+    return simulate([run], folder)["channel"]
+
+
 def main():
     import argparse
 

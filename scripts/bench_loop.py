@@ -8,6 +8,8 @@ import re
 import resource
 import subprocess
 import sys
+import time
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +21,7 @@ from spice_run import figures as printed  # noqa: E402
 import div_stimulus  # noqa: E402
 import bench_model  # noqa: E402
 
+BANDS = bench_model.BANDS
 FREF = 100e6
 STEP_TIME = 1.05e-6
 STEP_PS = 250
@@ -31,9 +34,10 @@ WINDOW = 50
 SPUR_CYCLES = 40
 STEP_CYCLES = 40
 RESIDUE_CYCLES = 20
-BLOCK_DECKS = ["dtc", "cp", "lf", "pfd", "bbpd", "bias"]
-# the pump's charge per event at speed, at the control voltage where bench model takes it
-CHARGE_VCTL = 0.9
+# Largest period in reference cycles of a fractional channel whose spur lines are measured
+SPUR_PERIOD_MAX = 16
+# Band where the oscillator's walk to the channel starts
+WALK_START = 4
 TRAN_CYCLES = 10
 TRAN_OFFSET = 60e-12
 VCTL_OFFSET = 0.020
@@ -47,7 +51,6 @@ SETTLE_STEP = 50e-12
 DECK = ROOT / "benches" / "loop.sp"
 STANDIN = ROOT / "benches" / "standin"
 BUILD_COSIM = ROOT / "scripts" / "build_cosim.sh"
-PRERUN_TIMEOUT = 1800
 PLACEMENT_RUNS = 4
 PLACEMENT_TOL = 20e-12
 # First reference start of the start runs, near where placement ended at 1,066.67 MHz in the
@@ -55,12 +58,18 @@ PLACEMENT_TOL = 20e-12
 # A start farther off moved the code changes against the ring by several ns, and with them the
 # compared edge by up to 190 ps, which cost a start run or a repeated run.
 REF_GUESS = 11e-9
-LOOP_TIMEOUT = 5400
-FULL_TIMEOUT = 14400
-# worker threads, and each loop run's seconds for the schedule's order
+# Take the settling run's end state this long before its last reference edge, with the pump idle
+END_MARGIN = 2e-9
+# Reference cycles of the model's run, which locks within about 100 from its harness's start
+MODEL_CYCLES = 400
+
+# worker threads, and each job's CPU seconds at tt for the schedule's order
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
-SETTLE_SECONDS = 1700
-TRAN_SECONDS = 1500
+SECONDS = {"vco_channel": 130, "div": 140, "dtc": 57, "lf": 1, "bbpd": 17, "vco_step": 60,
+           "cp": 5, "cp_charge": 40, "model_run": 40, "settle": 1700, "tran_start": 540,
+           "tran": 960}
+# jobs whose figures the model comparison reads
+MODEL_JOBS = ["vco_channel", "dtc", "div", "lf", "bbpd", "cp_charge", "vco_step"]
 
 LANDED_ICP = [7] * 8
 
@@ -102,27 +111,45 @@ def stage(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-# ---------------------------------------------------------------- block benches and fits
+# ---------------------------------------------------------------- block runs and fits
 
-def oscillator_fit(vco, fout, vdd):
-    """Band, control voltage, gain and stand-in parameters at fout from the oscillator bench."""
-    flo = [vco[f"f_lo_b{k}_mhz"] * 1e6 for k in range(8)]
-    fhi = [vco[f"f_hi_b{k}_mhz"] * 1e6 for k in range(8)]
-    if abs(fout - 3200e6 / 3) < 1e3:
-        band, vctl, kvco = int(vco["lock_band"]), vco["vctl_lock_v"], vco["kvco_mhz_per_v"] * 1e6
-    else:
-        # Take the band whose straight line reaches fout nearest mid-window
-        choices = [(abs(0.4 + (fout - flo[k]) / (fhi[k] - flo[k]) - 0.9), k) for k in range(8)
-                   if flo[k] <= fout <= fhi[k]]
-        if not choices:
-            raise BenchError(f"no band of the oscillator bench reaches {fout / 1e6:.2f} MHz")
-        band = min(choices)[1]
-        vctl = 0.4 + (fout - flo[band]) / (fhi[band] - flo[band])
-        kvco = fhi[band] - flo[band]
-    neighbour = band + 1 if band < 7 else band - 1
-    ratio = (flo[neighbour] / flo[band]) ** (1 / (neighbour - band))
-    return {"band": band, "vctl": vctl, "kvco": kvco, "ratio": ratio,
-            "current": vco["vco_power_mw"] * 1e-3 / vdd}
+def oscillator_channel(corner, folder, channel):
+    """The ring's band, lock voltage and local gain at the channel, from the walk of the ring bench."""
+    params = {"sweep_band": BANDS, "channel_band": WALK_START,
+              "lock_mhz": f"{channel.fout / 1e6:.6f}"}
+    found = bench_model.run_deck("vco", corner, folder, params, "vco_channel")
+    names = ["lock_band", "lock_mhz", "vctl_lock_v", "kvco_mhz_per_v", "vco_power_mw",
+             "vco_channel_runs"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"oscillator channel run printed no {', '.join(missing)}")
+    band = int(found["lock_band"])
+    for end in ("lo", "hi"):
+        if f"f_{end}_b{band}_mhz" not in found:
+            raise BenchError(f"oscillator channel run printed no f_{end}_b{band}_mhz")
+    stage(f"oscillator at {channel.fout / 1e6:.2f} MHz: band {band} from "
+          f"{found['vco_channel_runs']:.0f} ring runs")
+    return found
+
+
+def band_ratio(vco, band):
+    """Frequency ratio of one band to the next, from the walk's ends of the band and a neighbour."""
+    neighbour = band + 1 if band < BANDS - 1 else band - 1
+    for end in ("lo", "hi"):
+        names = (f"f_{end}_b{band}_mhz", f"f_{end}_b{neighbour}_mhz")
+        if all(name in vco for name in names):
+            ratio = (vco[names[1]] / vco[names[0]]) ** (1 / (neighbour - band))
+            if not 1 < ratio < 2:
+                raise BenchError(f"bands {band} and {neighbour} give a band ratio of {ratio:g}")
+            return ratio
+    raise BenchError(f"no end of band {neighbour} measured beside band {band}")
+
+
+def oscillator_fit(vco, vdd):
+    """Band, control voltage, gain and stand-in parameters from the ring's own lock point."""
+    band = int(vco["lock_band"])
+    return {"band": band, "vctl": vco["vctl_lock_v"], "kvco": vco["kvco_mhz_per_v"] * 1e6,
+            "ratio": band_ratio(vco, band), "current": vco["vco_power_mw"] * 1e-3 / vdd}
 
 
 def divider_delay(path, vdd, fin):
@@ -156,29 +183,58 @@ def divider(corner, folder, channel, vdd):
             "div_delay_s": divider_delay(out / div_stimulus.EDGES_FILE, vdd, channel.fout)}
 
 
+def pump_current(corner, folder, preset):
+    """Pump current up and down at the band's code, at the lock voltage."""
+    code = preset["icp_table"][preset["band"]]
+    found = bench_model.run_deck("cp", corner, folder, {"pump_code": code,
+                                                        "pump_vctl": f"{preset['vctl']:.4f}"},
+                                 "cp_code")
+    missing = [name for name in ("cp_code_iup_ua", "cp_code_idn_ua") if name not in found]
+    if missing:
+        raise BenchError(f"pump run at code {code} printed no {', '.join(missing)}")
+    return found
+
+
+def pump_charge(corner, folder, preset):
+    """Charge per PFD event at speed at the band's code, at the lock voltage."""
+    code = preset["icp_table"][preset["band"]]
+    found = bench_model.run_deck("cp_charge", corner, folder,
+                                 {"charge_code": code, "charge_vctl": f"{preset['vctl']:.4f}"},
+                                 "cp_charge_code")
+    if "cp_charge_gain_ua" not in found:
+        raise BenchError(f"pump charge run at code {code} printed no cp_charge_gain_ua")
+    return found
+
+
 def add_block_benches(schedule, corner, folder, channel, vdd):
-    """Add every block bench to the schedule; return the jobs that the fit needs."""
-    seconds = bench_model.SECONDS
-    bands = bench_model.add_oscillator(schedule, corner, folder)
+    """Add the block runs that the start and the model comparison need; return the fit's."""
+    schedule.add("vco_channel", lambda done: oscillator_channel(corner, folder, channel),
+                 seconds=SECONDS["vco_channel"])
     schedule.add("div", lambda done: divider(corner, folder, channel, vdd),
-                 seconds=seconds["div"])
-    for name in BLOCK_DECKS:
+                 seconds=SECONDS["div"])
+    for name in ("dtc", "lf", "bbpd"):
         schedule.add(name, lambda done, name=name: bench_model.run_deck(name, corner, folder),
-                     seconds=seconds[name])
-    schedule.add("cp_charge", lambda done: bench_model.run_deck(
-        "cp_charge", corner, folder, {"charge_vctl": CHARGE_VCTL}), seconds=seconds["cp_charge"])
+                     seconds=SECONDS[name])
 
     # Measure the oscillator's lag at the lock point, which the model's step response takes
     schedule.add("vco_step", lambda done: bench_model.oscillator_step(corner, folder,
-                                                                      done["vco_lock"]),
-                 ["vco_lock"], seconds["vco_step"])
-    return bands + ["vco_lock", "div", "dtc"]
+                                                                      done["vco_channel"]),
+                 ["vco_channel"], SECONDS["vco_step"])
+    return ["vco_channel", "div", "dtc"]
+
+
+def add_pump_benches(schedule, corner, folder):
+    """Add the pump's runs at the code and voltage that the fit gives."""
+    schedule.add("cp", lambda done: pump_current(corner, folder, done["fit"]), ["fit"],
+                 SECONDS["cp"])
+    schedule.add("cp_charge", lambda done: pump_charge(corner, folder, done["fit"]), ["fit"],
+                 SECONDS["cp_charge"])
 
 
 def fit_preset(done, channel, vdd, x_start, cancel):
-    """Stand-in parameters, band, control voltage and x preset from the benches the runs need."""
-    vco, dtc, div = bench_model.oscillator_figures(done), done["dtc"], done["div"]
-    preset = oscillator_fit(vco, channel.fout, vdd)
+    """Stand-in parameters, band, control voltage and x preset from the runs the start needs."""
+    vco, dtc, div = done["vco_channel"], done["dtc"], done["div"]
+    preset = oscillator_fit(vco, vdd)
     preset["fout"] = channel.fout
     preset["icp_table"] = pump_table()
     preset["tunit_ps"] = dtc["dtc_tunit_ps"]
@@ -187,10 +243,21 @@ def fit_preset(done, channel, vdd, x_start, cancel):
     preset["div_delay"] = div["div_delay_s"]
     preset["div_current"] = div["div_power_mw"] * 1e-3 / vdd
     preset["figures"] = dict(vco, **dtc, **div)
-    stage(f"band {preset['band']}, vctl {preset['vctl']:.3f} V, "
-          f"KVCO {preset['kvco'] / 1e6:.0f} MHz/V, x_opt {preset['x_opt']:.4f}, "
-          f"x preset {preset['x']:.4f}, icp {preset['icp_table'][preset['band']]}")
+    stage(f"band {preset['band']}, vctl {preset['vctl']:.4f} V, "
+          f"KVCO {preset['kvco'] / 1e6:.1f} MHz/V, band ratio {preset['ratio']:.4f}, "
+          f"x_opt {preset['x_opt']:.4f}, x preset {preset['x']:.4f}, "
+          f"icp {preset['icp_table'][preset['band']]}")
     return preset
+
+
+def model_inputs(done, preset):
+    """Figures of the one-band model, from this bench's own block runs."""
+    figures = {}
+    for name in MODEL_JOBS:
+        figures.update(done[name])
+    figures["icp_code"] = preset["icp_table"][preset["band"]]
+    figures["vco_band_ratio"] = preset["ratio"]
+    return figures
 
 
 # ---------------------------------------------------------------- deck parts
@@ -315,13 +382,13 @@ def write_setup(path, vdd, preset, library, run_setup, settling):
 
 # ---------------------------------------------------------------- runs
 
-def simulate(folder, vdd, preset, library, run_setup, settling, label, timeout):
+def simulate(folder, vdd, preset, library, run_setup, settling, label):
     """Run the loop deck once and return its waveforms' folder and log."""
     folder.mkdir(parents=True, exist_ok=True)
     write_top(folder, preset, settling)
     write_setup(folder / "loop_setup.sp", vdd, preset, library, run_setup, settling)
     stage(f"{label}, {run_setup['stop'] * 1e9:.0f} ns")
-    _, log_text = run(DECK, None, folder, timeout=timeout, cache=False)
+    _, log_text = run(DECK, None, folder)
     return log_text
 
 
@@ -384,7 +451,7 @@ def start_runs(folder, vdd, preset, library, run_setup, settling, start_error, l
     for attempt in range(1, PLACEMENT_RUNS + 1):
         simulate(start, vdd, preset, library,
                  dict(run_setup, ref_first=ref_first, stop=RESET_RELEASE + 10.5 / FREF), settling,
-                 f"start of the {label}, placement {attempt}", PRERUN_TIMEOUT)
+                 f"start of the {label}, placement {attempt}")
         first, compared = placement(start, vdd, ref_first, start_error, f"start of the {label}")
         if confirm_in_run or abs(first - ref_first) < PLACEMENT_TOL:
             return first, compared
@@ -401,8 +468,7 @@ def confirmed_run(folder, vdd, preset, library, run_setup, settling, start_error
     """
     for attempt in range(1, PLACEMENT_RUNS):
         setup = complete(dict(run_setup, ref_first=first), compared)
-        timeout = LOOP_TIMEOUT if settling or setup["stop"] < STEP_TIME else FULL_TIMEOUT
-        log_text = simulate(folder, vdd, preset, library, setup, settling, label, timeout)
+        log_text = simulate(folder, vdd, preset, library, setup, settling, label)
         held, compared = placement(folder, vdd, first, start_error, label)
         if abs(held - first) < PLACEMENT_TOL:
             return setup, log_text
@@ -435,7 +501,7 @@ def x_track(log_text):
     return np.array(edges), np.array(codes) / 2 ** 15
 
 
-def x_start_figures(log_text, corner, preset, channel, x_preset):
+def x_start_figures(log_text, corner, preset, channel, x_preset, folder):
     """Direction and rate of x from an x-start run, against the model's run from the same x."""
     edges, xs = x_track(log_text)
     rate = float(np.polyfit(edges, xs, 1)[0]) * 1000
@@ -444,8 +510,9 @@ def x_start_figures(log_text, corner, preset, channel, x_preset):
     sys.path.insert(0, str(ROOT))
     try:
         from model import blocks, timedomain  # noqa: E402
-        fitted = blocks.from_figures(preset["figures"], corner)
-        model = timedomain.x_trajectory(fitted, channel.fout, x_preset, int(edges[-1]) + 1)
+        fitted = blocks.at_lock_point(preset["figures"], corner)
+        model = timedomain.x_trajectory(fitted, channel.fout, x_preset, int(edges[-1]) + 1,
+                                        folder)
     except Exception as exc:  # the model is another block's code, so any failure is reported
         stage(f"no model x trajectory ({type(exc).__name__}: {exc})")
         return figures
@@ -461,6 +528,13 @@ def read_x(log_text):
     if not values:
         raise BenchError("the logic printed no x")
     return values[0] / 2 ** 15, values[-1] / 2 ** 15
+
+
+def read_pa(log_text):
+    values = re.findall(r"^\s*logic: .*\bpa=(\d+)", log_text, re.MULTILINE)
+    if not values:
+        raise BenchError("the logic printed no pa")
+    return int(values[-1])
 
 
 # ---------------------------------------------------------------- analysis
@@ -526,11 +600,126 @@ def compared_cycles(run, ref):
     return errors, counts, expected
 
 
-def analyse(folder, vdd, kvco, step_time, stop, ratio):
-    """Lock, slips, errors, step response, spur and power of a settling or whole run.
+def spur_lines(frac, fref=FREF):
+    """Offsets below fref/2 of the lines that a fractional channel's pattern puts on vctl, and
+    the pattern's period in reference cycles. An integer channel has none, with a period of 1.
+    """
+    if not 0 <= frac < 1:
+        raise ValueError(f"fraction {frac} is not within 0 to 1")
+    pattern = Fraction(frac).limit_denominator(SPUR_PERIOD_MAX)
+    if abs(float(pattern) - frac) > 1e-6:
+        raise ValueError(f"fraction {frac} repeats over no period of {SPUR_PERIOD_MAX} "
+                         "reference cycles or fewer")
+    period = pattern.denominator
+    return [k * fref / period for k in range(1, period) if 2 * k < period], period
+
+
+def _line_amplitudes(t, values, frequencies):
+    """Amplitude of each frequency in values, fitted together with an offset and a ramp."""
+    columns = [np.ones_like(t), t - t.mean()]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * (t - t[0])
+        columns += [np.cos(phase), np.sin(phase)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+    return [math.hypot(coefficients[2 + 2 * k], coefficients[3 + 2 * k])
+            for k in range(len(frequencies))]
+
+
+def _largest_sideband(amplitudes, offsets, kvco_hz_per_v):
+    """Largest narrowband FM sideband (dBc) of vctl lines at offsets, and its offset."""
+    if not kvco_hz_per_v > 0:
+        raise ValueError(f"oscillator gain {kvco_hz_per_v!r} is not positive")
+    levels = [20 * math.log10(max(kvco_hz_per_v * amplitude / (2 * offset), 1e-30))
+              for amplitude, offset in zip(amplitudes, offsets)]
+    index = int(np.argmax(levels))
+    return levels[index], offsets[index]
+
+
+def frac_spur_dbc(t, vctl, kvco_hz_per_v, offsets, period, start, cycles, fref=FREF,
+                  points=64):
+    """Largest fractional spur (dBc) on vctl over `cycles` reference periods from start.
+
+    Every multiple of fref/period up to fref is fitted, so that the reference ripple and the
+    other lines stay out of each line's fit, and cycles must hold whole periods of the pattern.
+    Returns the level and its offset.
+    """
+    t, vctl = measure._series(t, vctl)
+    if not offsets:
+        raise ValueError("no spur offsets to measure")
+    if cycles < 2 * period or cycles % period:
+        raise ValueError(f"{cycles} reference periods hold no two or more whole patterns of "
+                         f"{period}")
+    step = 1.0 / fref
+    if start < t[0] or start + cycles * step > t[-1] + 1e-12:
+        raise ValueError(f"{cycles} reference periods from {start * 1e9:.2f} ns lie outside "
+                         f"the run, {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns")
+
+    # Resample the window uniformly and fit every line of the pattern
+    grid = start + np.arange(cycles * points) * (step / points)
+    ripple = np.interp(grid, t, vctl)
+    multiples = [offset * period / fref for offset in offsets]
+    if any(abs(k - round(k)) > 1e-6 or not 1 <= round(k) <= period for k in multiples):
+        raise ValueError(f"offsets {offsets} are not multiples of fref/{period}")
+    amplitudes = _line_amplitudes(grid, ripple, [k * fref / period for k in range(1, period + 1)])
+    return _largest_sideband([amplitudes[round(k) - 1] for k in multiples], offsets,
+                             kvco_hz_per_v)
+
+
+def sampled_frac_spur_dbc(samples, kvco_hz_per_v, offsets, period, fref=FREF):
+    """Largest fractional spur (dBc) from vctl sampled once a reference cycle."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise ValueError("vctl samples must be a list of finite numbers")
+    if not offsets:
+        raise ValueError("no spur offsets to measure")
+    if len(samples) < 2 * period or len(samples) % period:
+        raise ValueError(f"{len(samples)} samples hold no two or more whole patterns of "
+                         f"{period}")
+    if any(not 0 < 2 * offset < fref for offset in offsets):
+        raise ValueError(f"offsets {offsets} do not lie below fref/2")
+    t = np.arange(len(samples)) / fref
+    return _largest_sideband(_line_amplitudes(t, samples, offsets), offsets, kvco_hz_per_v)
+
+
+def spur_window(period):
+    """Reference cycles of the spur window, whole periods of the channel's pattern."""
+    return (SPUR_CYCLES // period) * period
+
+
+def model_frac_spur(data, before, kvco_hz_per_v, offsets, period):
+    """Fractional spur of the model's run, and how many cycles later than the settling run's
+    its window starts.
+
+    before counts the settling run's compared cycles up to the step, and the model's cycles are
+    counted from its own first compared one, where force has fallen and pfd_en is high. The
+    window is the settling run's where the model is locked there, else the first locked one
+    after it, because the harness starts the model's phase where the bench's start can't put it.
+    """
+    force = np.asarray(data["force"])
+    enabled = np.asarray(data["pfd_en"])
+    compared = np.flatnonzero((enabled == 1) & (force == 0))
+    if not len(compared):
+        raise BenchError("the model's run never compared an edge")
+    cycles = spur_window(period)
+    if before < cycles:
+        raise BenchError(f"{before} cycles before the step hold no spur window of {cycles}")
+    first = int(compared[0]) + int(before) - cycles
+    errors = np.abs(np.asarray(data["error_s"], dtype=float))
+    for start in range(first, len(errors) - cycles + 1):
+        if np.max(errors[start:start + cycles]) <= LOCK_TOL:
+            level, offset = sampled_frac_spur_dbc(data["vctl"][start:start + cycles],
+                                                  kvco_hz_per_v, offsets, period)
+            return level, offset, start - first
+    raise BenchError(f"the model's run is locked over no {cycles} cycles from cycle "
+                     f"{before - cycles} of its {len(errors) - compared[0]} compared cycles")
+
+
+def analyse(folder, vdd, kvco, step_time, stop, ratio, frac=0.0):
+    """Lock, slips, errors, step response, spurs and power of a settling or whole run.
 
     Returns the figures and the PFD error of each cycle after the step with the settled error
     and the quantization residue taken out, or None where the run gives no such response.
+    frac is the channel's fraction, whose spur lines are measured where it has any.
     """
     run = load_edges(folder, vdd)
     ref, fbd = run["ref"], run["fbd"]
@@ -602,6 +791,15 @@ def analyse(folder, vdd, kvco, step_time, stop, ratio):
         figures["ref_spur_dbc"] = measure.ref_spur_dbc(t[keep], wave["v(xtop.vctl)"][keep],
                                                        kvco, FREF)
         figures["power_mw"] = measure.mean_power_mw(t, wave["i(vdda)"], vdd, start, end)
+
+    # Take the fractional spur over whole periods of the channel's pattern
+    offsets, period = spur_lines(frac)
+    if offsets and locked > spur_window(period):
+        start, _ = measure.locked_window(ref_before, locked, spur_window(period))
+        level, offset = frac_spur_dbc(t, wave["v(xtop.vctl)"], kvco, offsets, period, start,
+                                      spur_window(period))
+        figures["frac_spur_dbc"] = level
+        figures["frac_spur_offset_mhz"] = offset / 1e6
     return figures, residual
 
 
@@ -654,7 +852,7 @@ def model_step_error(corner, preset, channel, residual, before, locked):
     sys.path.insert(0, str(ROOT))
     try:
         from model import blocks, loop  # noqa: E402
-        fitted = blocks.from_figures(preset["figures"], corner)
+        fitted = blocks.at_lock_point(preset["figures"], corner)
         band = preset["band"]
         code = preset["icp_table"][band]
         ratio = channel.fout / FREF
@@ -680,7 +878,8 @@ def model_step_error(corner, preset, channel, residual, before, locked):
 # ---------------------------------------------------------------- main
 
 def cpu_minutes():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def analysis_minutes(log_text):
@@ -707,26 +906,69 @@ def settling_run(folder, vdd, preset, channel, split, cancel):
     setup, log_text = placed_run(loop_folder, vdd, preset, library, run_setup, split, START_ERROR,
                                  label, complete)
     figures, residual = analyse(loop_folder, vdd, preset["kvco"], setup["step_time"], STOP_TIME,
-                                channel.nint + channel.frac_code / 2 ** 20)
+                                channel.nint + channel.frac_code / 2 ** 20, channel.frac)
     return figures, residual, log_text
 
 
-def transistor_run(folder, vdd, preset, channel, cancel):
-    """Ten reference cycles on transistors alone, started at the block benches' lock point.
+def end_state(folder, vdd, log_text, figures):
+    """vctl, the filter's zero node, x and pa where the settling run ends, and its settled error.
 
-    The run needs nothing from the settling run, so the two run side by side.
+    The filter's two nodes are taken together with the pump idle, just before the last
+    reference edge, so that they hold its charge and the current through its resistor.
     """
-    library = build_logic(folder / "cosim_tran", preset, channel, preset["x"], cancel)
-    target = -TRAN_OFFSET
+    if "mean_err_ps" not in figures:
+        raise BenchError("the settling run has no locked cycles before the step, so it gives "
+                         "no settled state to start the transistor run from")
+    t, wave = measure.load_wrdata(folder / "loop_waves.txt",
+                                  ["v(refclk)", "v(xtop.vctl)", "v(xtop.xlf.zero)"])
+    ref = rising(t, wave["v(refclk)"], vdd)
+    if len(ref) < 2:
+        raise BenchError(f"the settling run holds {len(ref)} reference edges")
+    at = float(ref[-1]) - END_MARGIN
+    _, x = read_x(log_text)
+    return {"t": at, "vctl": float(np.interp(at, t, wave["v(xtop.vctl)"])),
+            "zero": float(np.interp(at, t, wave["v(xtop.xlf.zero)"])), "x": x,
+            "pa": read_pa(log_text), "settled_error": figures["mean_err_ps"] * 1e-12}
+
+
+def transistor_start(folder, vdd, preset, channel, cancel):
+    """Reference placement of the ten-cycle transistor run, from a start run at the preset.
+
+    It needs nothing from the settling run, so the two run side by side, and the ten cycles
+    confirm the placement in their own run.
+    """
+    library = build_logic(folder / "cosim_tran_start", preset, channel, preset["x"], cancel)
     setup = {"vctl": preset["vctl"], "zero": preset["vctl"], "nint": channel.nint,
              "step_time": 1.0, "stop": 0}
+    return start_runs(folder / "tran", vdd, preset, library, setup, False, -TRAN_OFFSET,
+                      "transistor run", confirm_in_run=True)
+
+
+def transistor_run(folder, vdd, preset, channel, cancel, placed, state):
+    """Ten reference cycles on transistors alone, from the settling run's end state.
+
+    The run starts TRAN_OFFSET ahead of the settled error and is judged against it. The logic
+    takes the end state's x as its preset, and the aligner starts at 32, since the logic has no
+    preset for pa.
+    """
+    target = state["settled_error"] - TRAN_OFFSET
+    stage(f"transistor run from the settling run's end at {state['t'] * 1e9:.2f} ns: vctl "
+          f"{state['vctl']:.4f} V, zero {state['zero']:.4f} V, x {state['x']:.5f}, pa "
+          f"{state['pa']} (started at 32), settled error {state['settled_error'] * 1e12:.1f} ps")
+    library = build_logic(folder / "cosim_tran", preset, channel, state["x"], cancel)
+    setup = {"vctl": state["vctl"], "zero": state["zero"], "nint": channel.nint,
+             "step_time": 1.0, "stop": 0}
+
+    # Move the start run's placement to the settled error, since it aimed at -TRAN_OFFSET
+    first, compared = placed
+    first = window_start(first - state["settled_error"])
 
     def complete(setup, compared):
         return dict(setup, stop=compared + (TRAN_CYCLES + 0.5) / FREF)
 
-    _, log_text = placed_run(folder / "tran", vdd, preset, library, setup, False, target,
-                             "transistor run", complete, confirm_in_run=True)
-    figures = analyse_transistor(folder / "tran", vdd, target, 0.0)
+    _, log_text = confirmed_run(folder / "tran", vdd, preset, library, setup, False, target,
+                                "transistor run", complete, first, compared)
+    figures = analyse_transistor(folder / "tran", vdd, target, state["settled_error"])
     figures["tran_cpu_minutes"] = analysis_minutes(log_text)
     return figures
 
@@ -737,12 +979,36 @@ def show(title, figures):
         print(f"{name} = {value:.6g}")
 
 
-def block_figures(done):
-    """Every block figure of the finished benches, as bench model prints them."""
-    figures = bench_model.oscillator_figures(done)
-    for name in BLOCK_DECKS + ["div", "cp_charge", "vco_step"]:
-        figures.update(done[name])
-    return figures
+def block_figures(done, preset):
+    """The block runs' own figures at the channel, beside the names the loop already prints."""
+    found = {}
+    picks = {"vco_channel": ["lock_mhz", "f_lock_run_mhz", "vco_channel_runs", "vco_power_mw"],
+             "vco_step": ["vco_tau_ps", "vco_prompt_share"],
+             "cp": ["cp_code_iup_ua", "cp_code_idn_ua"],
+             "cp_charge": ["cp_charge_gain_ua", "cp_charge_dev_pct"],
+             "lf": ["lf_r_kohm", "lf_c1_pf", "lf_c2_pf"],
+             "dtc": ["dtc_tunit_ps"], "bbpd": ["bbpd_offset_ps", "bbpd_tpa_ps"]}
+    for job, names in picks.items():
+        for name in names:
+            if job in done and name in done[job]:
+                found[name] = done[job][name]
+    if "div" in done:
+        found["div_delay_ps"] = done["div"]["div_delay_s"] * 1e12
+    if preset is not None and "ratio" in preset:
+        found["vco_band_ratio"] = preset["ratio"]
+    return found
+
+
+def model_run(folder, corner, preset, channel, cancel, done):
+    """The model with the RTL from the settling run's preset, for its fractional spur."""
+    sys.path.insert(0, str(ROOT))
+    from model import blocks, timedomain  # noqa: E402
+    fitted = blocks.at_lock_point(model_inputs(done, preset), corner)
+    stage(f"model with the RTL, {MODEL_CYCLES} cycles from x {preset['x']:.4f} and vctl "
+          f"{preset['vctl'] + VCTL_OFFSET:.4f} V")
+    return timedomain.channel_run(fitted, channel.fout, preset["band"], preset["x"],
+                                  MODEL_CYCLES, folder / "model_channel", lms=cancel,
+                                  vctl_start_v=preset["vctl"] + VCTL_OFFSET)
 
 
 def main():
@@ -750,10 +1016,10 @@ def main():
     parser = argparse.ArgumentParser(description="closed loop at one corner")
     parser.add_argument("--corner", default=environ("SIGNOFF_CORNER", "tt_27C_1v80"))
     parser.add_argument("--out", default=environ("SIGNOFF_DIR"))
-    parser.add_argument("--form", choices=["split", "full"],
+    parser.add_argument("--form", choices=["split", "full", "blocks"],
                         default=environ("LOOP_FORM", "split"),
-                        help="settling run with stand-ins and a short transistor run, or the "
-                        "whole transistor loop (also LOOP_FORM)")
+                        help="settling run with stand-ins and a short transistor run, the "
+                        "whole transistor loop, or the block runs alone (also LOOP_FORM)")
     parser.add_argument("--no-cancel", action="store_true",
                         default=environ("LOOP_CANCEL", "1") == "0",
                         help="converter code held at 32 (also LOOP_CANCEL=0)")
@@ -770,21 +1036,41 @@ def main():
     split = args.form == "split"
     cancel = not args.no_cancel
     label = "settling run" if split else "whole transistor run"
-    started = cpu_minutes()
+    started, wall = cpu_minutes(), time.monotonic()
+    offsets, period = spur_lines(channel.frac)
+    stage(f"channel NINT {channel.nint} FRAC {channel.frac_code}, {channel.fout / 1e6:.4f} MHz, "
+          f"{args.form} form")
 
-    # Run the benches that the fit needs first, then both loop runs beside the others
+    # Run the block runs that the start needs first, then the loop runs beside the rest
     schedule = bench_model.Schedule(WORKERS)
     needs = add_block_benches(schedule, args.corner, folder / "blocks", channel, vdd)
     schedule.add("fit", lambda done: fit_preset(done, channel, vdd, args.x_start, cancel), needs)
-    schedule.add("settle", lambda done: settling_run(folder, vdd, done["fit"], channel, split,
-                                                     cancel), ["fit"], SETTLE_SECONDS)
+    add_pump_benches(schedule, args.corner, folder / "blocks")
+    if args.form != "blocks":
+        schedule.add("settle", lambda done: settling_run(folder, vdd, done["fit"], channel, split,
+                                                         cancel), ["fit"], SECONDS["settle"])
+        if offsets:
+            schedule.add("model_run", lambda done: model_run(folder, args.corner, done["fit"],
+                                                             channel, cancel, done),
+                         ["fit"] + MODEL_JOBS, SECONDS["model_run"])
     if split:
-        schedule.add("tran", lambda done: transistor_run(folder, vdd, done["fit"], channel,
-                                                         cancel), ["fit"], TRAN_SECONDS)
+        schedule.add("tran_start", lambda done: transistor_start(folder, vdd, done["fit"],
+                                                                 channel, cancel),
+                     ["fit"], SECONDS["tran_start"])
+
+        def ten_cycles(done):
+            figures, _, log_text = done["settle"]
+            state = end_state(folder / "settle", vdd, log_text, figures)
+            return transistor_run(folder, vdd, done["fit"], channel, cancel, done["tran_start"],
+                                  state)
+
+        schedule.add("tran", ten_cycles, ["settle", "tran_start"], SECONDS["tran"])
     done, errors = schedule.run()
     failures = [f"{name}: {exc}" for name, exc in errors.items()]
+    show(f"block runs at {args.corner} for {channel.fout / 1e6:.4f} MHz",
+         block_figures(done, done.get("fit")))
 
-    # Compare the settling run's step with the model's
+    # Compare the settling run's step and spur with the model's
     if "settle" in done:
         figures, residual, log_text = done["settle"]
         preset = done["fit"]
@@ -797,21 +1083,26 @@ def main():
                             "cpu_minutes": analysis_minutes(log_text)})
             if split:
                 figures.pop("power_mw", None)
-            missing = [name for name in BLOCK_DECKS + ["cp_charge", "vco_step"]
-                       if name not in done]
+            missing = [name for name in MODEL_JOBS if name not in done]
             if missing:
-                stage(f"no model comparison without the {', '.join(missing)} benches")
+                failures.append(f"no model comparison without the {', '.join(missing)} runs")
             else:
-                preset = dict(preset, figures=block_figures(done))
+                preset = dict(preset, figures=model_inputs(done, preset))
                 if args.x_start != 1:
                     figures.update(x_start_figures(log_text, args.corner, preset, channel,
-                                                   preset["x"]))
+                                                   preset["x"], folder / "model_x"))
                 if residual is not None:
                     step = model_step_error(args.corner, preset, channel, residual,
                                             int(figures["cycles_before_step"]),
                                             int(figures["lock_cycles"]))
                     if step is not None:
                         figures["step_err_pct"] = step
+            if offsets and "frac_spur_dbc" in figures and "model_run" in done:
+                level, _, late = model_frac_spur(done["model_run"],
+                                                 int(figures["cycles_before_step"]),
+                                                 preset["kvco"], offsets, period)
+                figures["frac_spur_model_dbc"] = level
+                figures["frac_spur_model_late_cycles"] = late
         except (BenchError, ValueError) as exc:
             failures.append(f"{label}: {exc}")
         show(f"{label} at {args.corner}" + (", oscillator and divider as stand-ins fitted to "
@@ -819,17 +1110,23 @@ def main():
         if "ref_spur_dbc" not in figures:
             failures.append(f"{label} not locked over {SPUR_CYCLES} cycles before the step, so "
                             "ref_spur_dbc is not measured")
+        if offsets and "frac_spur_dbc" not in figures:
+            failures.append(f"{label} not locked over {spur_window(period)} cycles before the "
+                            "step, so frac_spur_dbc is not measured")
+        if offsets and "frac_spur_model_dbc" not in figures:
+            failures.append("frac_spur_model_dbc is not measured")
         if not split and "power_mw" not in figures:
             failures.append("power_mw is not measured, since the run did not lock")
 
     # Leave power unprinted where the transistor run has no locked window
     # Its row alone then fails, and the settling figures stand.
     if "tran" in done:
-        show(f"transistor run at {args.corner}, {TRAN_CYCLES} reference cycles started at the "
-             "block benches' lock point", done["tran"])
+        show(f"transistor run at {args.corner}, {TRAN_CYCLES} reference cycles started from the "
+             "settling run's end state", done["tran"])
         if "power_mw" not in done["tran"]:
             stage("transistor run not locked over a power window, so power_mw is not given")
     print(f"total_cpu_minutes = {cpu_minutes() - started:.6g}")
+    print(f"wall_minutes = {(time.monotonic() - wall) / 60:.6g}")
     for failure in failures:
         print(f"FAILED loop at {args.corner}: {failure}")
     return 1 if failures else 0

@@ -164,10 +164,17 @@ def test_unlocked_bench_exits_non_zero(tmp_path, monkeypatch, capsys):
     print("loop bench: an unlocked settling run must fail")
     write_waves(tmp_path, errors_with_step(0, after=150e-12))
     preset = {"band": 4, "vctl": 0.9, "kvco": KVCO, "x_opt": 0.6, "x": 0.6, "tunit_ps": 30.0,
-              "icp_table": [7] * 8}
+              "ratio": 1.1, "icp_table": [7] * 8}
 
     monkeypatch.setattr(bench_loop, "add_block_benches", lambda *args: [])
+    monkeypatch.setattr(bench_loop, "add_pump_benches", lambda *args: None)
+    monkeypatch.setattr(bench_loop, "MODEL_JOBS", [])
     monkeypatch.setattr(bench_loop, "fit_preset", lambda *args: dict(preset))
+    monkeypatch.setattr(bench_loop, "transistor_start", lambda *args: (FIRST_REF, 50e-9))
+
+    def no_model(*args):
+        raise BenchError("no model in this test")
+    monkeypatch.setattr(bench_loop, "model_run", no_model)
     monkeypatch.setattr(bench_loop, "build_logic", lambda *args: tmp_path / "none.so")
     monkeypatch.setattr(bench_loop, "placed_run", lambda folder, vdd, p, lib, setup, *rest, **kw:
                         (dict(setup, ref_first=FIRST_REF, step_time=STEP),
@@ -280,7 +287,7 @@ def test_read_x_needs_the_logic_report():
 def fake_model(monkeypatch, response, trajectory=None):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
     from model import blocks, loop, timedomain
-    monkeypatch.setattr(blocks, "from_figures", lambda figures, corner: object())
+    monkeypatch.setattr(blocks, "at_lock_point", lambda figures, corner: object())
     monkeypatch.setattr(loop, "step_response", lambda *args: list(response))
     if trajectory is not None:
         monkeypatch.setattr(timedomain, "x_trajectory", lambda *args: list(trajectory))
@@ -293,12 +300,13 @@ def test_x_start_direction_and_rate(monkeypatch):
                   for k in range(0, 200, 8))
     preset = {"x_opt": 0.45, "figures": {}}
     channel = bench_loop.Channel(10, 2 / 3, True)
-    figures = bench_loop.x_start_figures(log, "tt", preset, channel, 0.36)
+    figures = bench_loop.x_start_figures(log, "tt", preset, channel, 0.36, Path("unused"))
     assert figures["x_toward_opt"] == 1
     assert figures["x_rate_per_kcycle"] == pytest.approx(0.01, rel=0.02)
     assert figures["x_rate_model_per_kcycle"] == pytest.approx(0.02, rel=1e-6)
     preset["x_opt"] = 0.30
-    assert bench_loop.x_start_figures(log, "tt", preset, channel, 0.36)["x_toward_opt"] == -1
+    assert bench_loop.x_start_figures(log, "tt", preset, channel, 0.36,
+                                      Path("unused"))["x_toward_opt"] == -1
 
 
 def test_analysis_minutes_reads_the_last_report():

@@ -92,7 +92,7 @@ def test_start_and_step_add_and_settle():
 
 def fitted(monkeypatch, alpha):
     from model import blocks
-    monkeypatch.setattr(blocks, "from_figures", lambda figures, corner: first_order_blocks(alpha))
+    monkeypatch.setattr(blocks, "at_lock_point", lambda figures, corner: first_order_blocks(alpha))
     return {"band": 2, "icp_table": [7] * 8, "figures": {}}
 
 
