@@ -65,9 +65,9 @@ MODEL_CYCLES = 400
 
 # worker threads, and each job's CPU seconds at tt for the schedule's order
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
-SECONDS = {"vco_channel": 130, "div": 140, "dtc": 57, "lf": 1, "bbpd": 17, "vco_step": 60,
-           "cp": 5, "cp_charge": 40, "model_run": 40, "settle": 1700, "tran_start": 540,
-           "tran": 960}
+SECONDS = {"vco_channel": 130, "div": 20, "dtc": 57, "lf": 1, "bbpd": 17, "vco_step": 60,
+           "cp": 5, "cp_charge": 40, "model_run": 30, "settle": 560, "tran_start": 215,
+           "tran": 320}
 # jobs whose figures the model comparison reads
 MODEL_JOBS = ["vco_channel", "dtc", "div", "lf", "bbpd", "cp_charge", "vco_step"]
 
