@@ -44,7 +44,7 @@ cd "$OUT"
 cp "$ROOT"/rtl/isletclk_cosim.v "$ROOT"/rtl/isletclk_*.sv .
 SOURCES=$(ls isletclk_*.sv)
 
-timeout 600 ngspice -b "$VLNGGEN" -- --top-module isletclk_cosim -O3 \
+ngspice -b "$VLNGGEN" -- --top-module isletclk_cosim -O3 \
   -GBAND="$BAND" "${ICP_FLAGS[@]}" -GX_PRESET="$X_CODE" -GNINT="$NINT" -GFRAC="$FRAC" \
   -GFRAC_EN="$FRAC_EN" -GDITHER_EN="$DITHER_EN" -GLMS_EN="$LMS_EN" \
   -GMU_CAL="$MU_CAL" -GMU_TRACK="$MU_TRACK" -GINVERT="$INVERT" -GREPORT="$REPORT" \
