@@ -116,8 +116,17 @@ def _dtc_curve(figures):
     return curve
 
 
-def from_figures(figures, corner):
-    """Fit Blocks to the block benches' figures at one corner; any missing or bad figure fails."""
+# fields that only the detector, divider and bias benches give
+DETECTOR_FIELDS = ("vmid_v", "pfd_reset_s", "pfd_power_w", "bbpd_offset_s", "pa_step_s",
+                   "div_power_w")
+
+
+def from_figures(figures, corner, loop_only=False):
+    """Fit Blocks to the block benches' figures at one corner; any missing or bad figure fails.
+
+    With loop_only the detector, divider and bias figures are not read, and their fields are
+    NaN, so that a model run that comes to need one gives no figure rather than a default.
+    """
     blocks = Blocks(corner=corner)
 
     # read the oscillator bands
@@ -160,15 +169,19 @@ def from_figures(figures, corner):
     blocks.r_ohm = _number(figures, "lf_r_kohm", 0, 1000) * 1e3
     blocks.c1_f = _number(figures, "lf_c1_pf", 0, 1000) * 1e-12
     blocks.c2_f = _number(figures, "lf_c2_pf", 0, 1000) * 1e-12
-    blocks.vmid_v = _number(figures, "vmid_v", 0, 1.9)
 
     # read the converter curve
     curve = _dtc_curve(figures)
     blocks.dtc_intrinsic_s = curve[0]
     blocks.dtc_delay_s = [delay - curve[0] for delay in curve]
     blocks.dtc_power_w = _number(figures, "dtc_power_mw", 0, 100) * 1e-3
+    if loop_only:
+        for name in DETECTOR_FIELDS:
+            setattr(blocks, name, math.nan)
+        return blocks
 
-    # read the detectors and divider
+    # read the bias, detectors and divider
+    blocks.vmid_v = _number(figures, "vmid_v", 0, 1.9)
     blocks.pfd_reset_s = _number(figures, "pfd_reset_ps", 0, 2000) * 1e-12
     blocks.pfd_power_w = _number(figures, "pfd_power_mw", 0, 100) * 1e-3
     blocks.bbpd_offset_s = _number(figures, "bbpd_offset_ps", -1000, 1000) * 1e-12

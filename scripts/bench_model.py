@@ -36,12 +36,6 @@ USED_FROM_MHZ = 800
 CHARGE_VCTL = [0.6, 0.9, 1.2]
 CHARGE_GAIN_VCTL = 0.9
 
-# Figures of the fit that the loop sweep never reads, as bench figure and Blocks field. The
-# short form runs none of their benches.
-SWEEP_UNREAD = {"pfd_reset_ps": "pfd_reset_s", "pfd_power_mw": "pfd_power_w",
-                "bbpd_offset_ps": "bbpd_offset_s", "bbpd_tpa_ps": "pa_step_s",
-                "div_power_mw": "div_power_w", "vmid_v": "vmid_v"}
-
 # CPU seconds at tt, used only to start the longest chains first
 SECONDS = {"vco_band": 50, "vco_lock": 60, "div": 140, "vco_step": 60, "vco_isf": 270,
            "noise_vco": 3, "cp_charge": 110, "pfd": 65, "dtc": 57, "bbpd": 17, "cp": 24,
@@ -462,19 +456,16 @@ def quantization(blocks, timedomain, failures, found):
 def sweep_blocks(figures, corner):
     """Blocks for the loop sweep alone, fitted without the detector, divider and bias benches.
 
-    The fields that the sweep never reads are set to NaN, so that a sweep that comes to read
-    one prints no figure rather than a made-up one.
+    The fit falls back on the band's mean gain and the static pump current where the gains at
+    the band ends or the charge at speed are missing, which the short form must measure.
     """
     needed = ["cp_charge_gain_ua"] + [f"kvco_{end}_b{band}_mhz_per_v" for band in range(BANDS)
                                       for end in ("lo", "hi")]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise FigureError(f"bench figures {', '.join(missing)} are missing")
-
-    # Fill the unread figures with any number in range, then blank their fields
-    blocks = fitted_blocks(dict(figures, **{name: 1.0 for name in SWEEP_UNREAD}), corner)
-    for name in SWEEP_UNREAD.values():
-        setattr(blocks, name, math.nan)
+    blocks = from_figures(figures, corner, loop_only=True)
+    blocks.vdd_v = float(os.environ.get("SIGNOFF_VDD") or corners()[corner]["vdd"])
     return blocks
 
 

@@ -13,6 +13,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import bench_model  # noqa: E402
 from spice_run import BenchError  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.blocks import DETECTOR_FIELDS  # noqa: E402
+
 SWEEP = ROOT / "tests" / "cases" / "vco_sweep_tt.txt"
 LABELS = {"0v4": 0.4, "0v5": 0.5, "0v9": 0.9, "1v3": 1.3, "1v4": 1.4}
 
@@ -285,16 +288,20 @@ def whole_figures():
     return found
 
 
+# figures of the detector, divider and bias benches, which the short form does not run
+UNREAD = ("pfd_reset_ps", "pfd_power_mw", "bbpd_offset_ps", "bbpd_tpa_ps", "div_power_mw",
+          "vmid_v")
+
+
 def short_figures():
-    return {name: value for name, value in whole_figures().items()
-            if name not in bench_model.SWEEP_UNREAD}
+    return {name: value for name, value in whole_figures().items() if name not in UNREAD}
 
 
 def test_sweep_fit_equals_the_whole_fit_but_for_the_unread_fields():
     whole = bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80")
     short = bench_model.sweep_blocks(short_figures(), "tt_27C_1v80")
     for name, value in vars(whole).items():
-        if name in bench_model.SWEEP_UNREAD.values():
+        if name in DETECTOR_FIELDS:
             assert np.isnan(getattr(short, name)), name
         else:
             assert getattr(short, name) == value, name
