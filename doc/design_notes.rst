@@ -271,29 +271,36 @@ Loop run time
 Block runs done twice
    Bench model and the loop bench ran the same oscillator, converter, pump, detector,
    sampler, bias and filter benches at each corner, and the planted pump fault ran them all
-   again at three corners. The runner now keeps every finished block run in build/cache
-   under a digest of the composed deck, the corner's header, the files that the deck
-   includes and the subcircuits that it reaches, with the project's root and the run's folder
-   taken out. The second bench that asks for a run waits for the first and copies its log and
-   waveforms. The digest covers the subcircuits reached from the deck, because the two
-   benches' netlists differ by two kit cells that neither block bench uses, and a fault's
-   copy of the project must still rerun every bench that instantiates the patched block.
+   again at three corners. A cache of block runs in build/cache, keyed by a digest of the
+   composed deck, took make test from 93 to 48 minutes, but then one bench and a fault's copy
+   read what another bench wrote, and the key left out the kit's model files and the
+   simulator. The cache is gone, and each bench now runs only what it uses. The loop bench
+   runs the ring at its own channel, the pump at its code, the filter, the converter, the
+   sampler and the divider's constant start, in about 2.5 minutes in place of the whole block
+   set. Bench model has a short form with the block benches that the bandwidth and margin
+   sweep reads, and the pump fault reruns that form alone at tt.
 
-   The loop bench also ran the divider's whole modulus sequence at the loop's frequency,
-   though it needs only the divider's delay and current there. It now runs the constant start
-   of that bench alone, whose delay is within 0.3 ps of the whole bench's at the three corners
-   of the clean-clone run. Bench model still switches every modulus above the top band.
+   The loop bench's divider run is the constant start of the divider bench at the loop's
+   frequency, whose delay is within 0.3 ps of the whole bench's. Bench model still switches
+   every modulus above the top band.
 
 Time-domain cases one after another
    Bench model's fourteen runs of the model with the RTL ran in one simulator process, which
-   took 110 s at tt. They now run in three processes of about equal length, in 48 s. One
-   figure moved: lock_933_us read 21.875 us in the single process and 22.145 us alone, because
-   a case in a shared process starts where the previous one left the simulator's time and the
-   reference's phase. The grouping is fixed, so the figures repeat.
+   took 110 s at tt. They now run in three processes of about equal length, in 48 s. A case in
+   a shared process then gave other figures than alone (lock_933_us 21.875 us against
+   22.145 us). Each run stops its reference clock on a rising edge, so refclk was left high,
+   and the next run had no rising edge at its origin and started a reference cycle behind its
+   plant (t_start 255 ns in place of 245 ns). The harness now drives refclk low with reset
+   before every run, and a test runs one case alone and after another in one process and
+   requires identical records. At tt this moved lock_us from 30.825 to 31.035 us, x_err_pct
+   from 1.23 to 1.28 % and frac_spur_dbc from -58.24 to -58.75 dBc (model, bench model at tt
+   with the same block figures).
 
-Timing an unchanged deck
-   A rerun of an unchanged deck came back from the cache and repeated its analysis time to
-   the last digit. Timing runs set BENCH_CACHE=off.
+Stand-in figures in the short form
+   The first short form of bench model filled the detector, divider and bias figures, which
+   the loop sweep never reads, with placeholder numbers, because the fit demanded them.
+   ``from_figures`` now fits the loop alone on request and leaves those fields NaN, so that
+   a model run that comes to read one gives no figure.
 
 Detector bench read in the fifth cycle
    The detector bench ran 60 ns per offset and read its edges in the fifth cycle. The

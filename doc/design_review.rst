@@ -293,3 +293,101 @@ four crossings. Figures below are from the schematic unless they say model.
      - bsim4v5.out, mk/logic.mk and the orphan smoke deck removed, the pump sizing table wired
        to ``make cp-sizing``, scipy dropped, matplotlib installed by CI.
      - A fresh clone runs ``make test``.
+
+Review of the model and corners
+-------------------------------
+
+The model, the logic and the corners were reviewed after three landings of that work, by
+reading netlists, benches and waveforms, running CI again in a clean clone, and trying cases
+that the benches do not run on the transistors, the model, the corrector and the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - serious
+     - The bench runner kept every block run in a cache that bench loop and the planted pump
+       fault's copy read, and its key left out the kit's model files and the simulator.
+     - No cache. Bench loop runs only the ring at its own channel, the pump at its code, the
+       filter, the converter, the sampler (whose figures the model's own run reads) and the
+       divider. Bench model has a short form (block figures, bandwidth and margin) that the
+       pump fault reruns alone at tt, and the whole form for the locked rows.
+     - ``tests/test_spice_run.py`` (a deck run twice simulates twice). CI_PLACEHOLDER_M1
+   * - M2
+     - serious
+     - Bench loop stopped ngspice after fixed numbers of seconds, and a busy machine hit them.
+     - Every run is bounded by simulated time and cycle counts. Signoff's minutes per bench,
+       at least three times each bench's measured time, are the only wall-clock bound.
+     - "Bench run times" in ``doc/design_notes.rst`` gives each bench's wall and CPU minutes
+       and its bound. No timeout remains in ``scripts/``, ``model/`` or ``tb/``.
+   * - M3
+     - serious
+     - The preset control voltage came from a straight line through the band's ends, 20 to
+       25 mV off the ring's lock point at 866.67 MHz at ss, so the ten-cycle run started 0.4 %
+       fast.
+     - The ring bench walks to the channel's band and finds the lock voltage and its local
+       slope at the run's own channel, which set the preset and the stand-in's gain. The
+       ten-cycle run starts from the settling run's end state (vctl, the filter's zero node, x,
+       band and pump code; the aligner code starts at 32, because the logic has no preset for
+       it).
+     - ``make loop-866`` at every corner, recorded in the datasheet. LOOP866_PLACEHOLDER
+   * - M4
+     - serious
+     - The corrector's loop rings with a 50 to 60 ns period, and its bench read duty while ctl
+       still moved.
+     - Not built yet: a damped corrector loop and a bench that runs until ctl has settled.
+     - Not built yet (``signoff/pending``).
+   * - M5
+     - serious
+     - The converter's single steps alternate near 44 and 77 ps at tt, which leaves a period-3
+       residue and a fractional spur in the loop.
+     - The loop bench now prints the settling run's fractional spur beside the model's for the
+       same channel, start and x. Equal converter units are not built yet.
+     - Loop bench figures frac_spur_dbc and frac_spur_model_dbc. The converter bench at speed
+       is not built yet (``signoff/pending``).
+   * - M6
+     - moderate
+     - After a preset relock at the optimum x, cal_done rose one cycle after lock.
+     - Not built yet: the calibration window starts when CAL is entered.
+     - Not built yet (``signoff/pending``).
+   * - M7
+     - moderate
+     - A slowly written speed-bin change raised lol and started a band search.
+     - Not built yet: shadowed channel, band, x and pump-code registers applied on the CTRL
+       write.
+     - Not built yet (``signoff/pending``).
+   * - M8
+     - moderate
+     - The model's time-domain runs depended on their order in one simulator process.
+     - Each run drives refclk low with reset before its origin, because a run stopped on a
+       rising edge left it high, and the next run then started a reference cycle late.
+     - ``tests/test_timedomain.py`` runs one case alone and after another in one process and
+       requires identical records.
+   * - M9
+     - moderate
+     - x moved toward its optimum at 0.026 per 1,000 cycles on the transistors against the
+       model's 0.061.
+     - Not built yet: the comparison over 20 seeds of the model.
+     - Not built yet (``signoff/pending``, x_start_rate).
+   * - M10
+     - moderate
+     - The open band switches left their nodes floating, so the ring drifted after a start.
+     - RING_PLACEHOLDER
+     - RING_TEST_PLACEHOLDER
+   * - M11
+     - minor
+     - The datasheet gave BAND_SEARCH as 768 reference cycles, the RTL takes 736.
+     - Not built yet.
+     - Not built yet (``signoff/pending``).
+   * - M12
+     - minor
+     - CI installed make, rsync and patch but took iverilog, verilator and the C++ compiler
+       from the machine.
+     - ``.ci/run`` installs g++, iverilog and verilator too.
+     - ``.ci/run`` in a clean clone with an empty HOME.
