@@ -681,6 +681,21 @@ def sampled_frac_spur_dbc(samples, kvco_hz_per_v, offsets, period, fref=FREF):
     return _largest_sideband(_line_amplitudes(t, samples, offsets), offsets, kvco_hz_per_v)
 
 
+def fbd_sampled_frac_spur_dbc(t, vctl, ref_edges, fbd_edges, kvco_hz_per_v, offsets, period,
+                              fref=FREF):
+    """Largest fractional spur (dBc) from vctl read at the fbd edge of each reference edge.
+
+    The model's run records vctl at its fbd edges, so this is the settling run's figure to set
+    beside the model's. It differs from frac_spur_dbc, which fits the whole waveform.
+    """
+    t, vctl = measure._series(t, vctl)
+    edges = np.asarray(ref_edges, dtype=float) + measure.phase_errors(ref_edges, fbd_edges)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError(f"fbd edges from {edges[0] * 1e9:.2f} to {edges[-1] * 1e9:.2f} ns lie "
+                         f"outside the run, {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns")
+    return sampled_frac_spur_dbc(np.interp(edges, t, vctl), kvco_hz_per_v, offsets, period, fref)
+
+
 def spur_window(period):
     """Reference cycles of the spur window, whole periods of the channel's pattern."""
     return (SPUR_CYCLES // period) * period
@@ -800,6 +815,11 @@ def analyse(folder, vdd, kvco, step_time, stop, ratio, frac=0.0):
                                       spur_window(period))
         figures["frac_spur_dbc"] = level
         figures["frac_spur_offset_mhz"] = offset / 1e6
+
+        # Read the same window at its fbd edges, as the model's figure is read
+        window = ref_before[-spur_window(period) - 1:-1]
+        figures["frac_spur_sampled_dbc"], _ = fbd_sampled_frac_spur_dbc(
+            t, wave["v(xtop.vctl)"], window, run["fbd"], kvco, offsets, period)
     return figures, residual
 
 

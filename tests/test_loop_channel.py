@@ -111,6 +111,54 @@ def test_sampled_spur_refuses_bad_samples():
         bench_loop.sampled_frac_spur_dbc(samples, KVCO, [FREF / 3], 3)
 
 
+def test_fbd_sampled_spur_known_line_and_factor_two():
+    print("frac spur at fbd edges: a 33.3 MHz line read 20 ps after each reference edge")
+    t = np.linspace(0, 500e-9, 40001)
+    ref = 40e-9 + np.arange(39) * 10e-9
+    fbd = np.concatenate([[5e-9], ref + 20e-12, [470e-9]])
+    levels = []
+    for amplitude in (1e-4, 2e-4):
+        level, offset = bench_loop.fbd_sampled_frac_spur_dbc(t, ripple(t, [(FREF / 3, amplitude)]),
+                                                             ref, fbd, KVCO, [FREF / 3], 3)
+        print(f"frac_spur_sampled_dbc = {level:.3f} dBc")
+        assert level == pytest.approx(sideband_dbc(amplitude, FREF / 3), abs=0.05)
+        assert offset == pytest.approx(FREF / 3)
+        levels.append(level)
+    assert levels[1] - levels[0] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_fbd_sampled_spur_reads_at_the_fbd_edge_not_the_reference():
+    print("frac spur at fbd edges: a pattern that exists only at the late fbd edges")
+    t = np.linspace(0, 500e-9, 200001)
+    ref = 40e-9 + np.arange(39) * 10e-9
+    fbd = ref + 2e-9
+    pattern = 2e-4 * np.cos(2 * np.pi * np.arange(39) / 3)
+    wave = np.full_like(t, 0.9)
+    for edge, value in zip(fbd, pattern):
+        wave += value * np.exp(-((t - edge) / 100e-12) ** 2)
+    level, _ = bench_loop.fbd_sampled_frac_spur_dbc(t, wave, ref, fbd, KVCO, [FREF / 3], 3)
+    assert level == pytest.approx(sideband_dbc(2e-4, FREF / 3), abs=0.05)
+    quiet, _ = bench_loop.fbd_sampled_frac_spur_dbc(t, wave, ref, ref - 2e-9, KVCO, [FREF / 3], 3)
+    assert quiet < level - 60
+
+
+def test_fbd_sampled_spur_refuses_missing_edges_and_bad_waves():
+    t = np.linspace(0, 500e-9, 40001)
+    wave = ripple(t, [(FREF / 3, 1e-4)])
+    ref = 40e-9 + np.arange(39) * 10e-9
+    fbd = ref + 20e-12
+    with pytest.raises(ValueError):
+        bench_loop.fbd_sampled_frac_spur_dbc(t, wave, ref, np.delete(fbd, 7), KVCO, [FREF / 3], 3)
+    with pytest.raises(ValueError):
+        bench_loop.fbd_sampled_frac_spur_dbc(t, wave, ref[:38], fbd, KVCO, [FREF / 3], 3)
+    with pytest.raises(ValueError):
+        bench_loop.fbd_sampled_frac_spur_dbc(t[t < 300e-9], wave[t < 300e-9], ref, fbd, KVCO,
+                                             [FREF / 3], 3)
+    wave[100] = np.nan
+    with pytest.raises(ValueError):
+        bench_loop.fbd_sampled_frac_spur_dbc(t, wave, ref, fbd, KVCO, [FREF / 3], 3)
+
+
 def model_data(cycles=160, start=12, amplitude=2e-4, error=20e-12):
     k = np.arange(cycles)
     on = (k >= start).astype(int)
@@ -156,7 +204,9 @@ def test_settling_analysis_prints_the_frac_spur(tmp_path):
     write_waves(tmp_path, errors_with_step(0))
     figures, _ = bench_loop.analyse(tmp_path, VDD, KVCO, 1.2e-6, 2.0e-6, 10)
     assert "frac_spur_dbc" not in figures
+    assert "frac_spur_sampled_dbc" not in figures
     figures, _ = bench_loop.analyse(tmp_path, VDD, KVCO, 1.2e-6, 2.0e-6, 10, 2 / 3)
+    assert figures["frac_spur_sampled_dbc"] < figures["ref_spur_dbc"] - 40
 
     # The synthetic vctl holds a 100 MHz ripple alone, so the 33.3 MHz line is far below it
     assert figures["frac_spur_dbc"] < figures["ref_spur_dbc"] - 40
