@@ -19,8 +19,10 @@ BENCH = ROOT / "tb" / "cocotb"
 
 F_LOW = 800e6
 F_JUST_ABOVE = 805e6
-F_MID = 933.33e6
-F_HIGH = 1066.67e6
+# the channels 9 + 1/3 and 10 + 2/3, not the rounded decimal frequencies, whose
+# fractions are 3 ppm off and give the modulator another pattern
+F_MID = 2800e6 / 3
+F_HIGH = 3200e6 / 3
 BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 50e6
 
