@@ -17,6 +17,8 @@ PREROLL_MODULUS = 9
 PREROLL_PERIODS = 6
 SKIPPED_PERIODS = 2
 MINIMUM_PERIODS = 30
+LOW_FIN = 800e6
+LOW_HOLD = 3
 SETUP_BEFORE_EDGE = 0.9e-9
 BIT_EDGE = 50e-12
 MAX_STEP = 18.75e-12
@@ -59,6 +61,15 @@ def random_sequence(low, high, length, seed):
         if set(sequence) == set(values):
             return sequence
     raise ValueError("no sequence found that holds every modulus")
+
+
+def held_sequence(low, high, hold, seed):
+    """Return every modulus once in seeded order, each held for hold periods."""
+    if hold < 1:
+        raise ValueError(f"hold of {hold} periods")
+    values = list(range(low, high + 1))
+    random.Random(seed).shuffle(values)
+    return [value for value in values for _ in range(hold)]
 
 
 def latch_edges(reference, words, period):
@@ -139,6 +150,16 @@ def verdict(errors, periods):
     return 1 if errors else 0
 
 
+def combine(results):
+    """Return (errors, periods, exit code) of the runs, each of which must pass on its own."""
+    if not results:
+        raise ValueError("no divider run to combine")
+    errors = sum(result[0] for result in results)
+    periods = sum(result[1] for result in results)
+    code = max(verdict(result[0], result[1]) for result in results)
+    return errors, periods, code
+
+
 def supply(corner):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
@@ -191,6 +212,7 @@ def main():
     parser.add_argument("--run", required=True, help="deck, benches/div.sp")
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--fin", type=float, default=1.8e9, help="input clock in Hz")
+    parser.add_argument("--low", type=float, default=LOW_FIN, help="input clock of the held run in Hz")
     parser.add_argument("--out", required=True)
     parser.add_argument("--moduli", default="7-15", help="LOW-HIGH")
     parser.add_argument("--length", type=int, help="random sequence of this many periods instead of every step")
@@ -205,15 +227,24 @@ def main():
         words = random_sequence(low, high, args.length, args.seed)
     else:
         words = transition_tour(low, high, args.seed, start=low)
+    held = held_sequence(low, high, LOW_HOLD, args.seed)
+
+    # Switch every period at the top, and hold each modulus at the low end, where the dynamic
+    # nodes wait longest
     try:
-        errors, periods, power = run_sequence(args.run, args.corner, args.fin, args.out, words)
+        top = run_sequence(args.run, args.corner, args.fin, Path(args.out) / "top", words)
+        bottom = run_sequence(args.run, args.corner, args.low, Path(args.out) / "low", held)
+        errors, periods, code = combine([top, bottom])
     except (BenchError, ValueError) as error:
         print(f"FAILED: {error}", file=sys.stderr)
         return 1
     print(f"div_errors = {errors}")
     print(f"div_periods = {periods}")
-    print(f"div_power_mw = {power:.6g}")
-    return verdict(errors, periods)
+    print(f"div_power_mw = {top[2]:.6g}")
+    print(f"div_errors_top = {top[0]}")
+    print(f"div_errors_low = {bottom[0]}")
+    print(f"div_power_low_mw = {bottom[2]:.6g}")
+    return code
 
 
 if __name__ == "__main__":

@@ -2,9 +2,12 @@
 .subckt div ck n3 n2 n1 n0 fb vdd vss
 
 * divide ck by 2 or 3 in cell 0 (a0 = ~a0 & ~(m0 & p0))
+* In each cell the modulus bit gates the stack transistor next to x and the mode the one next to
+* ground. With the mode next to x, the stack node floated at up to 1.3 V while the bit was low,
+* and the next mode pulse shared it onto x in the hold phase (x at 0.65 V at ff, 866.67 MHz).
 xm1 c0a_x a0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, x falls within half a ck cycle at ss
-xm2 c0a_x m0 c0a_s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, m0 and p0 settle a cycle early
-xm3 c0a_s p0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, m0 and p0 settle a cycle early
+xm2 c0a_x p0 c0a_s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, p0 holds for the period and shields x from c0a_s
+xm3 c0a_s m0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, m0 settles a cycle early
 xm4 c0a_u a0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series charge x in half a ck cycle
 xm5 c0a_v m0 c0a_u vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 xm6 c0a_v p0 c0a_u vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
@@ -33,8 +36,8 @@ xm26 m0 m0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 
 * divide a0 by 2 or 3 in cell 1 (a1 = ~a1 & ~(m1 & p1))
 xm27 c1a_x a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ lvt, runs at half of ck
-xm28 c1a_x m1 c1a_s vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ lvt, runs at half of ck
-xm29 c1a_s p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ lvt, runs at half of ck
+xm28 c1a_x p1 c1a_s vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ lvt, p1 holds for the period and shields x from c1a_s
+xm29 c1a_s m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ lvt, runs at half of ck
 xm30 c1a_u a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
 xm31 c1a_v m1 c1a_u vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
 xm32 c1a_v p1 c1a_u vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
@@ -66,8 +69,8 @@ xm52 c1m_h c1m_y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=
 * so it rejoins in step when n3 rises.
 xm53 c2a_x a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt, runs at a quarter of ck
 xm54 c2a_x n3b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
-xm55 c2a_x m2 c2a_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
-xm56 c2a_s p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
+xm55 c2a_x p2 c2a_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt, p2 shields x from c2a_s
+xm56 c2a_s m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
 xm57 c2a_u a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ four in series at a quarter of ck
 xm58 c2a_t n3b c2a_u vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ four in series
 xm59 c2a_v m2 c2a_t vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ four in series

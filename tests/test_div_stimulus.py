@@ -159,3 +159,100 @@ def test_short_run_fails():
     assert div.verdict(0, div.MINIMUM_PERIODS) == 0
     assert div.verdict(0, div.MINIMUM_PERIODS - 1) == 1
     assert div.verdict(1, 80) == 1
+
+
+def test_held_sequence_holds_every_modulus():
+    print("checking the held sequence of the low-end run")
+    sequence = div.held_sequence(7, 15, 3, seed=1)
+    assert len(sequence) == 27
+    assert sorted(set(sequence)) == list(range(7, 16))
+    runs = [sequence[i:i + 3] for i in range(0, 27, 3)]
+    assert all(len(set(run)) == 1 for run in runs)
+    assert [run[0] for run in runs] != list(range(7, 16))
+    assert div.held_sequence(7, 15, 3, seed=1) == sequence
+
+
+def test_held_sequence_refuses_no_hold():
+    with pytest.raises(ValueError):
+        div.held_sequence(7, 15, 0, seed=1)
+
+
+# both runs
+def test_combine_counts_both_runs():
+    print("checking that both runs count")
+    assert div.combine([(0, 80, 0.3), (0, 31, 0.1)]) == (0, 111, 0)
+    assert div.combine([(2, 80, 0.3), (0, 31, 0.1)]) == (2, 111, 1)
+    assert div.combine([(0, 80, 0.3), (3, 31, 0.1)]) == (3, 111, 1)
+
+
+def test_combine_fails_a_short_run_either_way_round():
+    short = (0, div.MINIMUM_PERIODS - 1, 0.1)
+    long = (0, 80, 0.3)
+    assert div.combine([long, short])[2] == 1
+    assert div.combine([short, long])[2] == 1
+
+
+def test_combine_without_runs_raises():
+    with pytest.raises(ValueError):
+        div.combine([])
+
+
+def fake_runs(monkeypatch, results):
+    calls = []
+
+    def fake(deck, corner, fin, out, words):
+        calls.append((fin, Path(out).name, list(words)))
+        result = results[len(calls) - 1]
+        if isinstance(result, Exception):
+            raise result
+        return result
+
+    monkeypatch.setattr(div, "run_sequence", fake)
+    return calls
+
+
+def run_main(monkeypatch, tmp_path, extra=()):
+    arguments = ["div_stimulus.py", "--run", "benches/div.sp", "--fin", "2e9", "--out", str(tmp_path)]
+    monkeypatch.setattr(sys, "argv", arguments + list(extra))
+    return div.main()
+
+
+def test_main_runs_top_and_low_end(monkeypatch, tmp_path, capsys):
+    calls = fake_runs(monkeypatch, [(0, 80, 0.31), (1, 31, 0.12)])
+    assert run_main(monkeypatch, tmp_path) == 1
+    assert [(fin, name) for fin, name, _ in calls] == [(2e9, "top"), (800e6, "low")]
+    assert len(calls[0][2]) == 73
+    assert calls[1][2] == div.held_sequence(7, 15, div.LOW_HOLD, 1)
+    printed = capsys.readouterr().out
+    assert "div_errors = 1\n" in printed
+    assert "div_periods = 111\n" in printed
+    assert "div_power_mw = 0.31\n" in printed
+    assert "div_errors_low = 1\n" in printed
+    assert "div_power_low_mw = 0.12\n" in printed
+
+
+def test_main_passes_clean_runs(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, [(0, 80, 0.31), (0, 31, 0.12)])
+    assert run_main(monkeypatch, tmp_path) == 0
+    assert "div_errors = 0\n" in capsys.readouterr().out
+
+
+def test_main_fails_when_the_low_run_breaks(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, [(0, 80, 0.31), div.BenchError("divider did not settle to 9")])
+    assert run_main(monkeypatch, tmp_path) == 1
+    assert "div_errors" not in capsys.readouterr().out
+
+
+def test_main_takes_the_low_frequency(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, [(0, 80, 0.31), (0, 31, 0.12)])
+    run_main(monkeypatch, tmp_path, ["--low", "9e8"])
+    assert calls[1][0] == 9e8
+
+
+def test_borrowed_cycles_count_twice():
+    # a period two cycles short and a later one two long keep the mean at 9
+    print("checking the miscount seen at ff and 866.67 MHz")
+    t, ck, fb = synthetic([9, 9, 9, 7, 9, 11, 9, 9])
+    counts, _ = div.count_periods(t, ck, fb, LEVEL)
+    assert counts == [9, 7, 9, 11, 9]
+    assert div.compare(counts, [9] * 5) == 2
