@@ -296,6 +296,22 @@ Time-domain cases one after another
    from 1.23 to 1.28 % and frac_spur_dbc from -58.24 to -58.75 dBc (model, bench model at tt
    with the same block figures).
 
+Unlike spur measures compared
+   The loop bench first printed the model's fractional spur beside the settling run's as one
+   measure. The model records vctl once a reference cycle at the fbd edges, while the settling
+   run's figure fits the whole vctl waveform, which read 2.8 dB apart on the same tt run. The
+   bench now also prints the settling run's vctl read at its own fbd edges
+   (frac_spur_sampled_dbc), the measure that the model's figure uses.
+
+Model channels rounded from decimal frequencies
+   The model ran its fractional cases at 1,066.67e6 and 933.33e6 Hz, whose 20-bit fractions
+   (699054 and 349490) are about 3 ppm off 10 + 2/3 and 9 + 1/3 (699051 and 349525). The
+   modulator then runs a long pattern in place of the period-3 one, and the largest spur moved
+   by 6.6 to 7.2 dB (model runs at tt with the RTL). The model now runs 3,200/3 and 2,800/3 MHz.
+   At tt this moved frac_spur_dbc from -58.75 to -51.7 dBc and qn_cancel_db from 22.8 to
+   19.2 dB (model, bench model at tt). The logic bench keeps its decimal channels, because its
+   checks judge the logic at any programmed channel.
+
 Stand-in figures in the short form
    The first short form of bench model filled the detector, divider and bias figures, which
    the loop sweep never reads, with placeholder numbers, because the fit demanded them.
@@ -549,6 +565,19 @@ Falling-edge clocking
 fb high time
    The TSPC output falls one stage sooner than it rises, which left 1.498 ns of high time at
    1,280 MHz and modulus 8. A weak pull-up in the first fb buffer delays the falling edge.
+
+Floating stack node at low frequency
+   At ff_m40C_1v89 the divider counted 9, 7, 9, 11, 9 with its modulus held at 9 and 866.67 MHz
+   in, and 9, 7, 9, 7 at 800 MHz, while it counted right at 1.2 times the top band. In each 2/3
+   cell the mode transistor sat next to x and the modulus-bit transistor next to ground, so
+   with the bit low the node between them floated at up to 1.3 V. The next mode pulse shared
+   that charge onto the undriven x (0.65 V), which half-opened the next stage, and with a0
+   high for 1.15 ns at 866.67 MHz, y leaked from 1.98 to 0.6 V (at 2.17 GHz a0 is high for only
+   0.46 ns). The modulus bit, which holds for a whole period, now gates the device next to x
+   and the mode the one next to ground, so each mode pulse drains the stack node. The
+   divider bench also runs at 800 MHz, with each modulus held for three periods, and
+   div_errors counts both runs (design runs at the three corners and the four crossings,
+   schematic).
 
 Converter and phase detector
 ----------------------------
