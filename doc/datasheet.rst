@@ -48,8 +48,9 @@ X_PRESET, and the modulator, ierr pipeline and LMS delay line are cleared.
    * - BIAS_WAIT
      - 256 reference cycles have passed
    * - BAND_SEARCH
-     - three binary trials and the neighbour count are done (768 reference cycles after a
-       settling wait of 128)
+     - three binary trials and the neighbour count are done (736 reference cycles: a
+       settling wait of 128 and a count of 128 for the first trial, then 32 and 128 for each
+       of the other three)
    * - ACQUIRE
      - 32 reference cycles have passed
    * - LOCK_WAIT
