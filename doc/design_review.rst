@@ -383,8 +383,8 @@ that the benches do not run on the transistors, the model, the corrector and the
    * - M11
      - minor
      - The datasheet gave BAND_SEARCH as 768 reference cycles, the RTL takes 736.
-     - Not built yet.
-     - Not built yet (``signoff/pending``).
+     - The datasheet gives the 736 cycles (128 + 128 + 3 x 160).
+     - Not built yet: the logic bench printing the state durations (``signoff/pending``).
    * - M12
      - minor
      - CI installed make, rsync and patch but took iverilog, verilator and the C++ compiler
