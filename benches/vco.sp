@@ -471,6 +471,34 @@ if channel_band ge 0
   echo "vco_channel_runs = $&x"
   quit 0
 end
+
+* time the lock band at 60 ns and at 1 us after a start
+* One run at the lock voltage compares the 8 periods after 60 ns with the 8 periods that end
+* near 1 us. Open band switches that float would show here as a drift of hundreds of ppm.
+setplot const
+set vtext = "$&vlock"
+alter vset dc = $vtext
+let tlate = 1e-6 - 9.5/(flock*1e6)
+set tlatetext = "$&tlate"
+tran 12p 1u 60n 12p
+meas tran tearly when v(ck)=$vhalf rise=2
+meas tran tearlystop when v(ck)=$vhalf rise=10
+meas tran tlatestart when v(ck)=$vhalf rise=1 td=$tlatetext
+meas tran tlatestop when v(ck)=$vhalf rise=9 td=$tlatetext
+if (tlatestart lt $tlatetext) or (tlatestop gt 1e-6) or (tearlystop gt 100e-9)
+  echo "ERROR: drift run timed no edges in its windows"
+  quit 1
+end
+let fearly = 8/(tearlystop - tearly)/1e6
+let flate = 8/(tlatestop - tlatestart)/1e6
+let drift = (flate/fearly - 1)*1e6
+set earlytext = "$&fearly"
+set latetext = "$&flate"
+set drifttext = "$&drift"
+setplot const
+echo "f_drift_early_mhz = $earlytext"
+echo "f_drift_late_mhz = $latetext"
+echo "vco_drift_ppm = $drifttext"
 foreach k 0 1 2 3 4 5 6 7
   let x = flo[$k]
   echo "f_lo_b{$k}_mhz = $&x"

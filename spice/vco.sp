@@ -151,6 +151,38 @@ cw_xb6 xb6 vss 0.5f $ wire estimate
 cw_xa7 xa7 vss 0.5f $ wire estimate
 cw_xb7 xb7 vss 0.5f $ wire estimate
 
+* hold the band-switch nodes
+* An open switch would leave its nodes floating. The ring's swing then pumps them through the
+* switch junctions, and the charge that the start state leaves on the band capacitors sets
+* their level, so the frequency drifts for microseconds after a start (0.2 % at ss between
+* two start states). Each node therefore has a small sink to ground, which pulls it down until
+* the bottom of its swing returns the sink current through the junctions. That level is
+* reached within 20 ns of any start. The sinks also hold a closed switch's node at ground,
+* where it wants to be, so they need no decode. More current settles faster but loads the
+* open capacitors: 1.6 uA a sink slowed band 6 at ss by 3 %, and 0.4 uA by 1.8 %.
+xmhref nhold ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ an eighth of the reference, about 1.6 uA
+xmhold nhold nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four sinks wide, so that each sink carries 0.4 uA
+cw_nhold nhold vss 2f $ wire estimate, gate line along the bank
+xmha1 xa1 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xa1 of band capacitor 1
+xmh11 x11 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x11 of band capacitor 1
+xmh12 x12 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x12 of band capacitor 1
+xmhb1 xb1 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xb1 of band capacitor 1
+xmha2 xa2 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xa2 of band capacitor 2
+xmh21 x21 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x21 of band capacitor 2
+xmhb2 xb2 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xb2 of band capacitor 2
+xmha3 xa3 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xa3 of band capacitor 3
+xmh3m x3m nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x3m of band capacitor 3
+xmhb3 xb3 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xb3 of band capacitor 3
+xmha4 xa4 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xa4 of band capacitor 4
+xmhb4 xb4 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xb4 of band capacitor 4
+xmha5 xa5 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xa5 of band capacitor 5
+xmh5m x5m nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x5m of band capacitor 5
+xmhb5 xb5 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xb5 of band capacitor 5
+xmha6 xa6 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xa6 of band capacitor 6
+xmhb6 xb6 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xb6 of band capacitor 6
+xmha7 xa7 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xa7 of band capacitor 7
+xmhb7 xb7 nhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xb7 of band capacitor 7
+
 * convert to single-ended
 xmda da a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, flips the latch from a 1.1 V ring swing (ff, hot, 0.4 V)
 xmdb db b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches mda
