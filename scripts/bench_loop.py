@@ -42,10 +42,13 @@ TRAN_CYCLES = 10
 TRAN_OFFSET = 60e-12
 VCTL_OFFSET = 0.020
 START_ERROR = 300e-12
-# Largest time step, 50 a cycle for the transistor ring and 20 for the stand-in
-# The stand-in integrates its phase from the control voltage, so its period does not depend on
-# the step, and the edges that the transistor blocks see are placed by truncation control.
-RING_STEP = 20e-12
+# Largest time step, the ring bench's 12 ps for the transistor ring and 50 ps for the stand-in
+# The ring ran about 0.05 % slower at 20 ps than at the 12 ps with which the ring bench finds
+# its lock point, and over the ten-cycle run that offset alone decided the correction's sign
+# at ss. The stand-in integrates its phase from the control voltage, so its period does not
+# depend on the step, and the edges that the transistor blocks see are placed by truncation
+# control.
+RING_STEP = 12e-12
 SETTLE_STEP = 50e-12
 
 DECK = ROOT / "benches" / "loop.sp"
