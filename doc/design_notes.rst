@@ -226,6 +226,18 @@ Model and transistors apart on the phase step
    worse at ff). The pump's charge does bend across zero (about 120 uA across +-0.1 ns against
    a fitted 106 uA at ss), but it is not what set the figure.
 
+Preset off the ring's lock point
+   The loop bench set its preset control voltage and the stand-in's gain from a straight line
+   through the lock band's ends. At 866.67 MHz that line lay 11 to 13 mV above the ring's
+   measured lock point (tt and ss), and the band's mean slope 1.3 to 1.6 % above its local
+   slope at tt, so the ten-cycle transistor run, started at that preset, began off frequency.
+   The ring bench now has a channel mode that walks from a band to the channel's band in 12 to
+   16 ring runs, in place of the 40 of the whole sweep, then finds the lock voltage by secant
+   steps and the local slope over +-50 mV at the run's own channel. These set the preset and
+   the stand-in, the pump runs at the band's code, and the ten-cycle run starts from the
+   settling run's end state (vctl, the filter's zero node, x, band and pump code). The logic
+   has no preset for the aligner, so pa starts at 32 where the settling run ended near 35.
+
 Loop run time
    The 2 us transistor loop took 35 to 40 CPU minutes at one corner on the first blocks. With
    the digital top in the loop and the repaired pump, the two-run form of the specification
@@ -446,6 +458,27 @@ Mirror gate start-up
    leaves BIAS_WAIT. More capacitance would miss that window at ss. A capacitor to vss would
    start fast, but the gate would no longer follow vdd and the ring current would carry the
    supply's ripple.
+
+Floating band-switch nodes
+   An open band switch left its nodes floating, so the charge that the start state put on the
+   band capacitor, and the ring's swing pumping it through the switch junctions, set their
+   level. The loop starts the ring with its first stage the other way round from the ring
+   bench, and at ss_125C_1v71 (band 6, 0.679 V) that alone put the ring 0.20 % apart, 868.35
+   against 866.62 MHz over 60 to 80 ns, drifting up for microseconds in both cases (scratch
+   decks with the ring bench's surroundings, schematic). At tt the two starts were 0.035 %
+   apart. Every switch node now has a 0.4 uA sink to ground from one eighth of the reference,
+   which settles its level within 20 to 40 ns of either start and also holds a closed switch's
+   node at ground, so no decode is needed. The sinks load the open capacitors and slow band 6
+   at ss by 1.8 %. The oscillator bench prints the lock band's drift from 60 ns to 1 us
+   (vco_drift_ppm), which is -145 ppm at tt and -379 ppm at the ss -40 C crossing after the
+   fix, a drift that the switch nodes no longer explain and whose cause is not found.
+
+Ring slower at the loop's time step
+   With the switch nodes held, the ring in the loop still ran 0.05 % slower at ss than the ring
+   bench at the same control voltage, because the loop's transistor runs used a largest step of
+   20 ps and the ring bench 12 ps. Over the ten-cycle run that offset adds about 6 ps a cycle,
+   and the error ran from -65 through the settled -5 ps to +39 ps, so tran_correction read -1.
+   The loop's transistor runs now take the ring bench's 12 ps.
 
 Bench window too short
    A 20 ns window could not hold 10 edges below 500 MHz, so the oscillator bench measures over
