@@ -351,19 +351,29 @@ Closed loop
 The loop bench (``make``, which is ``signoff sim signoff/isletclk.toml loop``) starts at
 1,066.67 MHz from the preset band, the band's pump code and the converter's optimum x, with
 vctl 20 mV above its lock value and the reference placed about 300 ps from the first compared
-fbd edge. It uses the two runs that the specification allows where the whole transistor loop
-takes over 30 minutes a corner. The settling run has one behavioural stand-in for the
-oscillator and divider, fitted to their benches at that corner, which counts the divider's
-periods in its integrated phase and gives fb the divider's measured delay. Every other block in
-the loop is on transistors and the logic is co-simulated through d_cosim and Verilator. It runs
-to 1.47 us with a 250 ps reference step at 1.05 us. The duty-cycle corrector, which lies outside
-the loop, is left out of the settling run with its 3 fF input load kept on ckd, which the
-stand-in holds still. The transistor
-run takes ten reference cycles on transistors alone, corrector included, started at the lock
-point that the block benches give, and runs beside the settling run. ``make loop-full`` runs
-the whole transistor loop. For row model_match the bench fits the share of the divider's
-quantization error that the converter leaves to the locked cycles before the step and takes
-it out of the cycles after it, because the linear model carries no quantization.
+fbd edge. ``make loop-866`` runs the same bench at 866.67 MHz (NINT 8, FRAC 2/3). The bench
+first measures what its start and its model comparison need, at the run's own channel and
+corner: the ring's band, lock voltage and local gain at the channel and its lag there, the
+pump's current and charge per event at the band's code, the filter, the converter, the
+sampler and the divider's constant start at the channel. The preset control voltage is the
+ring's measured lock point.
+
+It then uses the two runs that the specification allows where the whole transistor loop takes
+over 30 minutes a corner. The settling run has one behavioural stand-in for the oscillator and
+divider, fitted to the ring's lock point and local gain and the divider's delay, which counts
+the divider's periods in its integrated phase. Every other block in the loop is on transistors
+and the logic is co-simulated through d_cosim and Verilator. It runs to 1.47 us with a 250 ps
+reference step at 1.05 us. The duty-cycle corrector, which lies outside the loop, is left out
+of the settling run with its 3 fF input load kept on ckd, which the stand-in holds still. The
+transistor run then takes ten reference cycles on transistors alone, corrector included, from
+the settling run's end state (vctl, the filter's zero node, x, band and pump code; the aligner
+code starts at 32, because the logic has no preset for it), with the reference placed 60 ps
+off the settled error. Its reference placement comes from a short start run beside the
+settling run. ``make loop-full`` runs the whole transistor loop. For row model_match the bench
+fits the share of the divider's quantization error that the converter leaves to the locked
+cycles before the step and takes it out of the cycles after it, because the linear model
+carries no quantization. The model is built from the same block runs, with the band's line
+through the measured lock point.
 
 .. list-table:: Loop figures from the loop bench at each corner in the clean-clone run of make test at commit 211e5f2 (schematic)
    :header-rows: 1
