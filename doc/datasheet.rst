@@ -461,6 +461,96 @@ from the bench's own start error and control voltage, because the run is still s
 the step comes, and it is taken from its own mean over the run's locked cycles.
 ``doc/lock_transient.png`` shows vctl and the PFD error of the settling run at tt.
 
+``make loop-866`` was run at each corner outside CI on the tree of commit c99c65b, whose loop
+bench, circuits and model are those of this release (schematic; ``signoff sim
+signoff/isletclk.toml loop`` with NINT 8 and FRAC 2/3, two workers a run, the three corners
+side by side).
+
+.. list-table:: Loop bench at 866.67 MHz, make loop-866 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+     - Run
+   * - band, pump code
+     - 3, 7
+     - 6, 5
+     - 1, 8
+     - block runs
+   * - preset vctl, the ring's lock point (V), and local KVCO (MHz/V)
+     - 1.0623, 165.5
+     - 0.7685, 178.0
+     - 0.7501, 190.5
+     - block runs
+   * - start error the loop sees (ps)
+     - 299
+     - 299
+     - 302
+     - settling run
+   * - cycles in lock before the step, slips before and after
+     - 70, 0, 0
+     - 64, 0, 0
+     - 71, 0, 0
+     - settling run
+   * - PFD error over the last 50 cycles before the step (ps rms)
+     - 23.6
+     - 26.1
+     - 15.9
+     - settling run
+   * - converter residue gain (%), residue (ps rms)
+     - -2.39, 30.7
+     - -2.78, 28.5
+     - 0.14, 28.1
+     - settling run
+   * - reference spur (dBc)
+     - -73.3
+     - -66.4
+     - -85.8
+     - settling run
+   * - fractional spur at 33.3 MHz (dBc): whole waveform, at the fbd edges
+     - -51.2, -53.9
+     - -50.8, -52.3
+     - -63.2, -67.4
+     - settling run
+   * - the model's fractional spur at the fbd edges (dBc), its window's lag (cycles)
+     - -51.1, 11
+     - -48.9, 27
+     - -70.3, 0
+     - model with the RTL from the same start and x
+   * - largest model-minus-run error after the step (% of 250 ps)
+     - 5.64
+     - 6.68
+     - 4.91
+     - settling run against the model
+   * - count errors, correction sign
+     - 0, +1
+     - 0, +1
+     - 0, +1
+     - transistor run
+   * - first and last error (ps), 10 cycles
+     - -44.9, 22.3
+     - -64.7, 18.1
+     - -51.3, 26.9
+     - transistor run
+   * - power (mW)
+     - 3.38
+     - 2.99
+     - 3.97
+     - transistor run
+   * - wall and CPU minutes of the bench
+     - 11.0, 15.3
+     - 13.3, 17.3
+     - 12.3, 17.5
+     - whole bench
+
+At 866.67 MHz every loop row is met at the three corners: rows tran_correction read +1 and
+model_match lies within 6.7 %. The ten-cycle runs move from about 60 ps off the settled error
+back through it within ten cycles. Before the band-switch nodes were held and the transistor
+ring took the ring bench's 12 ps step, the ss run read -1 (see ``doc/design_notes.rst``,
+"Floating band-switch nodes" and "Ring slower at the loop's time step").
+
 Two whole transistor loops were run at tt_27C_1v80 outside CI, every block on transistors,
 1.47 us each with the step at 1.05 us (``signoff sim signoff/long.toml loop``, schematic).
 ``make loop-800`` runs at 800 MHz (NINT 8, FRAC 0, dither on) and ``make x-start`` at
