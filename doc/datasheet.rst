@@ -661,6 +661,62 @@ analysed yet.
 Loop dynamics and jitter (model)
 --------------------------------
 
+The settling run's fractional spur
+   In the settling run at 1,066.67 MHz at tt, vctl carries a 33.3 MHz line of -45.9 dBc over a
+   39-cycle locked window before the step (schematic, design run of the loop bench), where
+   bench model printed -58.75 dBc (model) in the release before. The two figures measure
+   different things. Model runs with the RTL, started as the settling run and using the loop
+   bench's blocks, split the 12.9 dB as the table shows (tt, design runs).
+
+.. list-table:: From the settling run's fractional spur to bench model's (tt)
+   :header-rows: 1
+
+   * - Step
+     - dB
+     - Level (dBc)
+   * - settling run, 33.3 MHz line fitted over the whole vctl waveform (schematic)
+     -
+     - -45.9
+   * - the same window read once a cycle at the fbd edges (schematic)
+     - -2.8
+     - -48.6
+   * - the model over its own window, 15 cycles later (model)
+     - +1.8
+     - -46.9
+   * - the model settled, later windows of 39 cycles
+     - -0.5
+     - -47.4
+   * - the model converged, windows after cycle 2,000
+     - -16.5
+     - -63.9
+   * - output phase in place of vctl
+     - +4.8
+     - -59.1
+   * - 10,000 cycles in place of 39
+     - -16.4
+     - -75.4
+   * - the largest line from 10 kHz to 50 MHz in place of the 33.3 MHz line (at 3.45 MHz)
+     - +23.0
+     - -52.4
+   * - the model's channel rounded from 1,066.67 MHz (FRAC 699054 in place of 699051)
+     - -6.6
+     - -59.0
+   * - bench model's blocks and the worse of 1,066.67 and 933.33 MHz
+     - +0.3
+     - -58.75
+
+The settling run's line is therefore a figure of a loop just after lock, over a short
+window, and the transistors and the model agree on it within 2 dB. The model's fractional
+cases ran at channels rounded from the decimal frequencies, which gave the modulator another
+pattern. They now run at exactly 10 + 2/3 and 9 + 1/3, and bench model's frac_spur_dbc reads
+-51.7 dBc at tt (model, design run; the clean-clone figures are in the results). In the model,
+most of the line comes from rounding the converter code to whole units, because two thirds of
+a period is 9.61 units, which leaves a period-3 residue of about +-27 ps even with equal
+steps. The converter's unequal single steps, which the model carries over codes 0 to 8 only
+(it reads every eighth code above), add about 1.7 dB. The converter's single steps over the
+codes in use (18 to 43) are not measured yet.
+
+
 ``make model`` (``signoff sim signoff/isletclk.toml model``) fits the model to the block
 benches and sweeps both ends of the output range in every band that covers them, with the
 band's pump code and plus and minus 1. The pump codes (8, 8, 8, 7, 7, 6, 5, 5) are fitted to
