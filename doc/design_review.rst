@@ -336,7 +336,9 @@ that the benches do not run on the transistors, the model, the corrector and the
        ten-cycle run starts from the settling run's end state (vctl, the filter's zero node, x,
        band and pump code; the aligner code starts at 32, because the logic has no preset for
        it).
-     - ``make loop-866`` at every corner, recorded in the datasheet. LOOP866_PLACEHOLDER
+     - ``make loop-866`` at every corner, recorded in the datasheet: 64 to 71 locked cycles,
+       tran_correction +1 and model_match 4.9 to 6.7 % (design runs at commit c99c65b,
+       settling run with stand-ins and ten cycles on transistors, schematic).
    * - M4
      - serious
      - The corrector's loop rings with a 50 to 60 ns period, and its bench read duty while ctl
@@ -348,7 +350,9 @@ that the benches do not run on the transistors, the model, the corrector and the
      - The converter's single steps alternate near 44 and 77 ps at tt, which leaves a period-3
        residue and a fractional spur in the loop.
      - The loop bench now prints the settling run's fractional spur beside the model's for the
-       same channel, start and x. Equal converter units are not built yet.
+       same channel, start and x, read the same way. Model runs put most of that line on
+       rounding the converter code to whole units and about 1.7 dB on the unequal steps
+       (datasheet). Equal converter units are not built yet.
      - Loop bench figures frac_spur_dbc and frac_spur_model_dbc. The converter bench at speed
        is not built yet (``signoff/pending``).
    * - M6
@@ -378,8 +382,12 @@ that the benches do not run on the transistors, the model, the corrector and the
    * - M10
      - moderate
      - The open band switches left their nodes floating, so the ring drifted after a start.
-     - RING_PLACEHOLDER
-     - RING_TEST_PLACEHOLDER
+     - Every switch node has a 0.4 uA sink to ground, which settles its level within 20 to
+       40 ns of any start and holds a closed switch's node at ground.
+     - The oscillator bench prints the lock band's drift from 60 ns to 1 us (vco_drift_ppm),
+       and the range rows hold at the three corners and four crossings (design runs,
+       schematic). Reading the band ends after the drift is not built yet
+       (``signoff/pending``).
    * - M11
      - minor
      - The datasheet gave BAND_SEARCH as 768 reference cycles, the RTL takes 736.

@@ -86,6 +86,7 @@ Other targets, each through `signoff sim` at `CORNER` (default `tt_27C_1v80`):
 | Target | Runs |
 |---|---|
 | `make model` | every block bench, the z-domain model, the jitter estimate and the model's runs with the RTL |
+| `make loop-866` | the loop bench in its CI form at 866.67 MHz (NINT 8, FRAC 2/3) |
 | `make loop-full` | the whole transistor loop, without stand-ins |
 | `make loop-800` | the loop at 800 MHz (NINT 8, dither) |
 | `make x-start` | the loop from 0.8 times the optimum x, against the model's run from the same x |
@@ -95,14 +96,12 @@ Other targets, each through `signoff sim` at `CORNER` (default `tt_27C_1v80`):
 | `make plots` | the PNG plots in `doc/` |
 
 `make crossings` is run outside CI, as the specification asks of the crossing runs, and takes
-about 35 minutes on two cores. `.ci/run` installs the Python packages that the tests and plots
-import (numpy, pytest, matplotlib, cocotb) and the Debian packages make, rsync and patch, then
-calls `make test`. ngspice, Verilator, Icarus Verilog, the PDK and `signoff` are expected on
-the machine as it comes. `make test` took 48 minutes on 8 cores in the last clean-clone run,
-more than the 45 aimed at, most of it in the loop bench, which signoff starts behind the 60
-duty-cycle mismatch runs (see `loop_run_time` in `signoff/pending`). `make loop-full`,
-`make loop-800` and `make x-start` run the whole transistor loop for about 90 minutes a corner
-through `signoff/long.toml`, which allows the longer run.
+about 35 minutes on two cores. `.ci/run` installs the Debian packages that the build uses (make,
+rsync, patch, g++, Icarus Verilog and Verilator) and the Python packages that the tests and
+plots import (numpy, pytest, matplotlib, cocotb), then calls `make test`. ngspice, the PDK and
+`signoff` are expected on the machine as it comes. `make loop-full`, `make loop-800` and
+`make x-start` run the whole transistor loop for one to two hours a corner through
+`signoff/long.toml`, which allows the longer run.
 
 ## Using the IP
 
