@@ -96,10 +96,11 @@ Other targets, each through `signoff sim` at `CORNER` (default `tt_27C_1v80`):
 | `make plots` | the PNG plots in `doc/` |
 
 `make crossings` is run outside CI, as the specification asks of the crossing runs, and takes
-about 35 minutes on two cores. `.ci/run` installs the Debian packages that the build uses (make,
-rsync, patch, g++, Icarus Verilog and Verilator) and the Python packages that the tests and
-plots import (numpy, pytest, matplotlib, cocotb), then calls `make test`. ngspice, the PDK and
-`signoff` are expected on the machine as it comes. `make loop-full`, `make loop-800` and
+about 35 minutes on two cores. `.ci/run` installs the Debian packages make, rsync, patch, g++,
+iverilog and verilator and the Python packages that the tests and plots import (numpy, pytest,
+matplotlib, cocotb), then calls `make test`. ngspice, the PDK and `signoff` are expected on the
+machine as it comes, and where the machine puts a newer Icarus Verilog or Verilator ahead of
+Debian's on PATH (as this one does, Icarus Verilog 13 and Verilator 5.046), that one is used. `make loop-full`, `make loop-800` and
 `make x-start` run the whole transistor loop for one to two hours a corner through
 `signoff/long.toml`, which allows the longer run.
 
