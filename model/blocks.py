@@ -116,6 +116,17 @@ def _dtc_curve(figures):
     return curve
 
 
+def _filter_and_converter(blocks, figures):
+    """Read the filter's parts and the converter's delay curve and power into blocks."""
+    blocks.r_ohm = _number(figures, "lf_r_kohm", 0, 1000) * 1e3
+    blocks.c1_f = _number(figures, "lf_c1_pf", 0, 1000) * 1e-12
+    blocks.c2_f = _number(figures, "lf_c2_pf", 0, 1000) * 1e-12
+    curve = _dtc_curve(figures)
+    blocks.dtc_intrinsic_s = curve[0]
+    blocks.dtc_delay_s = [delay - curve[0] for delay in curve]
+    blocks.dtc_power_w = _number(figures, "dtc_power_mw", 0, 100) * 1e-3
+
+
 # fields that only the detector, divider and bias benches give
 DETECTOR_FIELDS = ("vmid_v", "pfd_reset_s", "pfd_power_w", "bbpd_offset_s", "pa_step_s",
                    "div_power_w")
@@ -165,16 +176,7 @@ def from_figures(figures, corner, loop_only=False):
     if blocks.icp_a[0] <= 0:
         raise FigureError("pump current of code 0 comes out negative")
 
-    # read the filter
-    blocks.r_ohm = _number(figures, "lf_r_kohm", 0, 1000) * 1e3
-    blocks.c1_f = _number(figures, "lf_c1_pf", 0, 1000) * 1e-12
-    blocks.c2_f = _number(figures, "lf_c2_pf", 0, 1000) * 1e-12
-
-    # read the converter curve
-    curve = _dtc_curve(figures)
-    blocks.dtc_intrinsic_s = curve[0]
-    blocks.dtc_delay_s = [delay - curve[0] for delay in curve]
-    blocks.dtc_power_w = _number(figures, "dtc_power_mw", 0, 100) * 1e-3
+    _filter_and_converter(blocks, figures)
     if loop_only:
         for name in DETECTOR_FIELDS:
             setattr(blocks, name, math.nan)
@@ -234,14 +236,8 @@ def at_lock_point(figures, corner):
     blocks.icp_step_a = at_code / (code + 1)
     blocks.icp_a = [blocks.icp_step_a * (other + 1) for other in range(ICP_CODES)]
 
-    # read the filter, converter, detectors and divider
-    blocks.r_ohm = _number(figures, "lf_r_kohm", 0, 1000) * 1e3
-    blocks.c1_f = _number(figures, "lf_c1_pf", 0, 1000) * 1e-12
-    blocks.c2_f = _number(figures, "lf_c2_pf", 0, 1000) * 1e-12
-    curve = _dtc_curve(figures)
-    blocks.dtc_intrinsic_s = curve[0]
-    blocks.dtc_delay_s = [delay - curve[0] for delay in curve]
-    blocks.dtc_power_w = _number(figures, "dtc_power_mw", 0, 100) * 1e-3
+    # read the filter, converter, sampler and divider
+    _filter_and_converter(blocks, figures)
     blocks.bbpd_offset_s = _number(figures, "bbpd_offset_ps", -1000, 1000) * 1e-12
     blocks.pa_step_s = _number(figures, "bbpd_tpa_ps", 0, 1000) * 1e-12
     blocks.div_power_w = _number(figures, "div_power_mw", 0, 100) * 1e-3
