@@ -61,8 +61,9 @@ PLACEMENT_TOL = 20e-12
 # A start farther off moved the code changes against the ring by several ns, and with them the
 # compared edge by up to 190 ps, which cost a start run or a repeated run.
 REF_GUESS = 11e-9
-# Take the settling run's end state this long before its last reference edge, with the pump idle
-END_MARGIN = 2e-9
+# Reference cycles over which the settling run's end state is averaged, whole periods of every
+# fractional pattern up to 4 cycles long
+END_CYCLES = 12
 # Reference cycles of the model's run, which locks within about 100 from its harness's start
 MODEL_CYCLES = 400
 
@@ -936,8 +937,11 @@ def settling_run(folder, vdd, preset, channel, split, cancel):
 def end_state(folder, vdd, log_text, figures):
     """vctl, the filter's zero node, x and pa where the settling run ends, and its settled error.
 
-    The filter's two nodes are taken together with the pump idle, just before the last
-    reference edge, so that they hold its charge and the current through its resistor.
+    The filter's two nodes are averaged over the last END_CYCLES reference cycles. The
+    modulator's pattern leaves a few mV between them at any one instant, and the transistor
+    run's modulator starts its pattern afresh, so an instant's charge would move vctl by about
+    1.4 mV once the resistor equalizes it (ss, 1,066.67 MHz), enough to run the ring 0.02 % off
+    through the ten cycles.
     """
     if "mean_err_ps" not in figures:
         raise BenchError("the settling run has no locked cycles before the step, so it gives "
@@ -945,12 +949,14 @@ def end_state(folder, vdd, log_text, figures):
     t, wave = measure.load_wrdata(folder / "loop_waves.txt",
                                   ["v(refclk)", "v(xtop.vctl)", "v(xtop.xlf.zero)"])
     ref = rising(t, wave["v(refclk)"], vdd)
-    if len(ref) < 2:
-        raise BenchError(f"the settling run holds {len(ref)} reference edges")
-    at = float(ref[-1]) - END_MARGIN
+    if len(ref) < END_CYCLES + 1:
+        raise BenchError(f"the settling run holds {len(ref)} reference edges, "
+                         f"need {END_CYCLES + 1}")
+    end = float(ref[-1])
+    grid = np.linspace(end - END_CYCLES / FREF, end, END_CYCLES * 64, endpoint=False)
     _, x = read_x(log_text)
-    return {"t": at, "vctl": float(np.interp(at, t, wave["v(xtop.vctl)"])),
-            "zero": float(np.interp(at, t, wave["v(xtop.xlf.zero)"])), "x": x,
+    return {"t": end, "vctl": float(np.mean(np.interp(grid, t, wave["v(xtop.vctl)"]))),
+            "zero": float(np.mean(np.interp(grid, t, wave["v(xtop.xlf.zero)"]))), "x": x,
             "pa": read_pa(log_text), "settled_error": figures["mean_err_ps"] * 1e-12}
 
 

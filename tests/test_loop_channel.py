@@ -282,15 +282,18 @@ def test_pump_runs_take_the_bands_code_and_lock_voltage(tmp_path, monkeypatch):
 LOG = "\nlogic: edge=0 x=29000 pa=32\nlogic: edge=8 x=29100 pa=30\nlogic: edge=16 x=29164 pa=29\n"
 
 
-def test_end_state_before_the_last_reference_edge(tmp_path):
-    print("end state: vctl and zero just before the last reference edge, last x and pa")
+def test_end_state_over_the_last_reference_cycles(tmp_path):
+    print("end state: vctl and zero averaged over the last 12 reference cycles, last x and pa")
     write_waves(tmp_path, errors_with_step(0))
     state = bench_loop.end_state(tmp_path, VDD, LOG, {"mean_err_ps": 25.0})
     # refclk crosses half the rail halfway up its 20 ps edge
     last_ref = FIRST_REF + 198 * 1e-8 + 10e-12
-    assert state["t"] == pytest.approx(last_ref - bench_loop.END_MARGIN, abs=2e-12)
-    expected = 0.9 + 1e-4 * np.sin(2 * np.pi * 100e6 * state["t"])
-    assert state["vctl"] == pytest.approx(expected, abs=2e-6)
+    assert state["t"] == pytest.approx(last_ref, abs=2e-12)
+
+    # The 100 MHz ripple averages out, where a sample 2 ns before the edge would read it
+    sample = 0.9 + 1e-4 * np.sin(2 * np.pi * 100e6 * (last_ref - 2e-9))
+    assert abs(sample - 0.9) > 5e-5
+    assert state["vctl"] == pytest.approx(0.9, abs=2e-6)
     assert state["zero"] == pytest.approx(0.9)
     assert state["x"] == pytest.approx(29164 / 32768)
     assert state["pa"] == 29
