@@ -280,6 +280,54 @@ Loop run time
    45 aimed at lie in the settling runs' start runs and in the duty-cycle mismatch runs that
    signoff starts ahead of the loop benches.
 
+Bench run times
+   Every run is bounded by simulated time or a cycle count, and the only wall-clock bound is
+   each bench's minutes in ``signoff/isletclk.toml``, at least three times its measured
+   time. The bench loop stopped ngspice after 1,800 and 5,400 s before, which a busy machine
+   hit. The table gives each bench's time at tt_27C_1v80 run alone through ``signoff sim``
+   (design runs, schematic), its printed CPU minutes in the clean-clone CI run at commit
+   7c40c91, where every bench ran side by side on 8 cores, and its bound.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Alone, wall / CPU minutes
+        - CI, CPU minutes a corner
+        - Minutes
+      * - model (whole form, two workers)
+        - 7.3 / 14.8
+        - 12.2 to 13.2
+        - 45
+      * - model_short (two workers, tt only)
+        - 3.8 / 7.6
+        - 6.3
+        - 20
+      * - loop (two workers alone, three in CI)
+        - 11.0 to 16.6 / 15.3 to 22.5
+        - 15.5 to 18.6 (wall 13.7 to 15.2)
+        - 90
+      * - dcc, one run
+        - 0.43 / 0.41
+        - 0.27 to 0.30
+        - 10
+      * - pfd
+        - 0.57 / 0.55
+        - 0.39 to 0.41
+        - 10
+      * - logic (no corner)
+        - 1.15 / 1.16
+        - about 1.2
+        - 10
+      * - cp_sizing (no row reads it)
+        - 1.33 / 1.31
+        - not run
+        - 5
+
+   The loop's alone times are the design runs at 866.67 and 1,066.67 MHz. In that CI run the
+   spec check took 1,195 s and the three planted faults 194 s, and ``.ci/run`` took 23.8
+   minutes in all, against 48 minutes before, with no cache.
+
 Block runs done twice
    Bench model and the loop bench ran the same oscillator, converter, pump, detector,
    sampler, bias and filter benches at each corner, and the planted pump fault ran them all
