@@ -931,26 +931,30 @@ def settling_run(folder, vdd, preset, channel, split, cancel):
                                  label, complete)
     figures, residual = analyse(loop_folder, vdd, preset["kvco"], setup["step_time"], STOP_TIME,
                                 channel.nint + channel.frac_code / 2 ** 20, channel.frac)
+    figures["step_ns"] = setup["step_time"] * 1e9
     return figures, residual, log_text
 
 
 def end_state(folder, vdd, log_text, figures):
-    """vctl, the filter's zero node, x and pa where the settling run ends, and its settled error.
+    """vctl, the filter's zero node, x and pa where the settling run ends its locked span, just
+    before the phase step, and its settled error over that span.
 
-    The filter's two nodes are averaged over the last END_CYCLES reference cycles. The
-    modulator's pattern leaves a few mV between them at any one instant, and the transistor
-    run's modulator starts its pattern afresh, so an instant's charge would move vctl by about
-    1.4 mV once the resistor equalizes it (ss, 1,066.67 MHz), enough to run the ring 0.02 % off
-    through the ten cycles.
+    The filter's two nodes are averaged over the last END_CYCLES reference cycles before the
+    step. The modulator's pattern leaves a few mV between them at any one instant, and the
+    transistor run's modulator starts its pattern afresh, so an instant's charge would move vctl
+    once the resistor equalizes it. After the step the filter still carries the step's recovery
+    current at the run's end (vctl 1.3 to 2.3 mV above the zero node, 0.4 us after the step),
+    which ran the transistor ring up to 0.04 % slow through the ten cycles.
     """
-    if "mean_err_ps" not in figures:
+    if "mean_err_ps" not in figures or "step_ns" not in figures:
         raise BenchError("the settling run has no locked cycles before the step, so it gives "
                          "no settled state to start the transistor run from")
     t, wave = measure.load_wrdata(folder / "loop_waves.txt",
                                   ["v(refclk)", "v(xtop.vctl)", "v(xtop.xlf.zero)"])
     ref = rising(t, wave["v(refclk)"], vdd)
+    ref = ref[ref < figures["step_ns"] * 1e-9]
     if len(ref) < END_CYCLES + 1:
-        raise BenchError(f"the settling run holds {len(ref)} reference edges, "
+        raise BenchError(f"the settling run holds {len(ref)} reference edges before the step, "
                          f"need {END_CYCLES + 1}")
     end = float(ref[-1])
     grid = np.linspace(end - END_CYCLES / FREF, end, END_CYCLES * 64, endpoint=False)

@@ -282,12 +282,13 @@ def test_pump_runs_take_the_bands_code_and_lock_voltage(tmp_path, monkeypatch):
 LOG = "\nlogic: edge=0 x=29000 pa=32\nlogic: edge=8 x=29100 pa=30\nlogic: edge=16 x=29164 pa=29\n"
 
 
-def test_end_state_over_the_last_reference_cycles(tmp_path):
-    print("end state: vctl and zero averaged over the last 12 reference cycles, last x and pa")
+def test_end_state_over_the_last_reference_cycles_before_the_step(tmp_path):
+    print("end state: vctl and zero averaged over the 12 reference cycles before the step")
     write_waves(tmp_path, errors_with_step(0))
-    state = bench_loop.end_state(tmp_path, VDD, LOG, {"mean_err_ps": 25.0})
     # refclk crosses half the rail halfway up its 20 ps edge
-    last_ref = FIRST_REF + 198 * 1e-8 + 10e-12
+    last_ref = FIRST_REF + 150 * 1e-8 + 10e-12
+    step_ns = (last_ref + 5e-9) * 1e9
+    state = bench_loop.end_state(tmp_path, VDD, LOG, {"mean_err_ps": 25.0, "step_ns": step_ns})
     assert state["t"] == pytest.approx(last_ref, abs=2e-12)
 
     # The 100 MHz ripple averages out, where a sample 2 ns before the edge would read it
@@ -302,12 +303,19 @@ def test_end_state_over_the_last_reference_cycles(tmp_path):
 
 def test_end_state_needs_a_locked_run_and_the_logic_report(tmp_path):
     write_waves(tmp_path, errors_with_step(0))
+    settled = {"mean_err_ps": 25.0, "step_ns": 1050.0}
     with pytest.raises(BenchError):
         bench_loop.end_state(tmp_path, VDD, LOG, {})
     with pytest.raises(BenchError):
-        bench_loop.end_state(tmp_path, VDD, "logic: edge=0 x=29000\n", {"mean_err_ps": 25.0})
+        bench_loop.end_state(tmp_path, VDD, LOG, {"mean_err_ps": 25.0})
+    with pytest.raises(BenchError):
+        bench_loop.end_state(tmp_path, VDD, "logic: edge=0 x=29000\n", settled)
     with pytest.raises((BenchError, ValueError)):
-        bench_loop.end_state(tmp_path / "none", VDD, LOG, {"mean_err_ps": 25.0})
+        bench_loop.end_state(tmp_path / "none", VDD, LOG, settled)
+
+    # A step before the twelfth reference edge leaves no whole window
+    with pytest.raises(BenchError):
+        bench_loop.end_state(tmp_path, VDD, LOG, dict(settled, step_ns=FIRST_REF * 1e9 + 50))
 
 
 @pytest.mark.parametrize("settled", [25e-12, -40e-12])
