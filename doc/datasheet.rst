@@ -366,9 +366,10 @@ and the logic is co-simulated through d_cosim and Verilator. It runs to 1.47 us 
 reference step at 1.05 us. The duty-cycle corrector, which lies outside the loop, is left out
 of the settling run with its 3 fF input load kept on ckd, which the stand-in holds still. The
 transistor run then takes ten reference cycles on transistors alone, corrector included, from
-the settling run's end state (vctl, the filter's zero node, x, band and pump code; the aligner
-code starts at 32, because the logic has no preset for it), with the reference placed 60 ps
-off the settled error. Its reference placement comes from a short start run beside the
+the settling run's settled end state: vctl and the filter's zero node averaged over its last
+twelve locked cycles before the phase step, its last x, and the band and pump code (the aligner
+code starts at 32, because the logic has no preset for it). The reference is placed 60 ps off
+the error that the settling run settled to. Its reference placement comes from a short start run beside the
 settling run. ``make loop-full`` runs the whole transistor loop. For row model_match the bench
 fits the share of the divider's quantization error that the converter leaves to the locked
 cycles before the step and takes it out of the cycles after it, because the linear model

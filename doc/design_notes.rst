@@ -238,6 +238,18 @@ Preset off the ring's lock point
    settling run's end state (vctl, the filter's zero node, x, band and pump code). The logic
    has no preset for the aligner, so pa starts at 32 where the settling run ended near 35.
 
+Ten-cycle run started off its lock
+   The first ten-cycle runs from the settling run's end state took vctl and the filter's zero
+   node at one instant 2 ns before the last reference edge. At ss_125C_1v71 and 1,066.67 MHz in
+   the clean-clone CI run at commit 7c40c91, zero lay 1.4 mV below vctl, and once the resistor
+   equalized them the ring ran slow, so the error ran from -49 to +47 ps about a settled -8.6 ps
+   and tran_correction read -1. Averaging over the run's last twelve cycles did not remove it:
+   0.4 us after the phase step the filter still carries the step's recovery current, with vctl
+   1.3 to 2.3 mV above the zero node at the three corners, and the error then ran from -68 to
+   +49 ps (design runs). The model gives a smooth return from -60 to -10 ps over the same ten
+   cycles. Over the twelve locked cycles before the step the two nodes lie within 1.1 mV of
+   each other, and the ten-cycle run now starts from that settled state.
+
 Loop run time
    The 2 us transistor loop took 35 to 40 CPU minutes at one corner on the first blocks. With
    the digital top in the loop and the repaired pump, the two-run form of the specification

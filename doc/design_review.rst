@@ -333,9 +333,9 @@ that the benches do not run on the transistors, the model, the corrector and the
        fast.
      - The ring bench walks to the channel's band and finds the lock voltage and its local
        slope at the run's own channel, which set the preset and the stand-in's gain. The
-       ten-cycle run starts from the settling run's end state (vctl, the filter's zero node, x,
-       band and pump code; the aligner code starts at 32, because the logic has no preset for
-       it).
+       ten-cycle run starts from the settling run's settled end state (vctl and the filter's
+       zero node over its last twelve locked cycles before the phase step, x, band and pump
+       code; the aligner code starts at 32, because the logic has no preset for it).
      - ``make loop-866`` at every corner, recorded in the datasheet: 64 to 71 locked cycles,
        tran_correction +1 and model_match 4.9 to 6.7 % (design runs at commit c99c65b,
        settling run with stand-ins and ten cycles on transistors, schematic).
