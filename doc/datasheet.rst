@@ -462,10 +462,10 @@ from the bench's own start error and control voltage, because the run is still s
 the step comes, and it is taken from its own mean over the run's locked cycles.
 ``doc/lock_transient.png`` shows vctl and the PFD error of the settling run at tt.
 
-``make loop-866`` was run at each corner outside CI on the tree of commit c99c65b, whose loop
+``make loop-866`` was run at each corner outside CI on the tree of commit a6a1f7f, whose loop
 bench, circuits and model are those of this release (schematic; ``signoff sim
-signoff/isletclk.toml loop`` with NINT 8 and FRAC 2/3, two workers a run, the three corners
-side by side).
+signoff/isletclk.toml loop`` with NINT 8 and FRAC 2/3, two workers a run, the three corners and
+one more loop run side by side).
 
 .. list-table:: Loop bench at 866.67 MHz, make loop-866 (schematic)
    :header-rows: 1
@@ -530,10 +530,10 @@ side by side).
      - 0, +1
      - 0, +1
      - transistor run
-   * - first and last error (ps), 10 cycles
-     - -44.9, 22.3
-     - -64.7, 18.1
-     - -51.3, 26.9
+   * - first and last error (ps), 10 cycles, about a settled error of
+     - -67.0, 13.2, -1.7
+     - -79.0, 2.1, -4.7
+     - -60.1, 24.1, 0.5
      - transistor run
    * - power (mW)
      - 3.38
@@ -541,16 +541,18 @@ side by side).
      - 3.97
      - transistor run
    * - wall and CPU minutes of the bench
-     - 11.0, 15.3
-     - 13.3, 17.3
-     - 12.3, 17.5
+     - 10.7, 14.7
+     - 10.1, 13.8
+     - 11.9, 16.5
      - whole bench
 
 At 866.67 MHz every loop row is met at the three corners: rows tran_correction read +1 and
-model_match lies within 6.7 %. The ten-cycle runs move from about 60 ps off the settled error
-back through it within ten cycles. Before the band-switch nodes were held and the transistor
-ring took the ring bench's 12 ps step, the ss run read -1 (see ``doc/design_notes.rst``,
-"Floating band-switch nodes" and "Ring slower at the loop's time step").
+model_match lies within 6.7 %. The ten-cycle runs move from 60 to 74 ps off the settled error
+back to it and past it by 6 to 24 ps within ten cycles, where the model returns to within
+10 ps without crossing. Before the band-switch nodes were held, the transistor ring took the
+ring bench's 12 ps step and the run started from the settled state before the phase step,
+the ss run read -1 (see ``doc/design_notes.rst``, "Floating band-switch nodes", "Ring slower
+at the loop's time step" and "Ten-cycle run started off its lock").
 
 Two whole transistor loops were run at tt_27C_1v80 outside CI, every block on transistors,
 1.47 us each with the step at 1.05 us (``signoff sim signoff/long.toml loop``, schematic).
