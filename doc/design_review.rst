@@ -337,7 +337,7 @@ that the benches do not run on the transistors, the model, the corrector and the
        zero node over its last twelve locked cycles before the phase step, x, band and pump
        code; the aligner code starts at 32, because the logic has no preset for it).
      - ``make loop-866`` at every corner, recorded in the datasheet: 64 to 71 locked cycles,
-       tran_correction +1 and model_match 4.9 to 6.7 % (design runs at commit c99c65b,
+       tran_correction +1 and model_match 4.9 to 6.7 % (design runs at commit a6a1f7f,
        settling run with stand-ins and ten cycles on transistors, schematic).
    * - M4
      - serious
