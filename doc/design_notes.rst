@@ -298,7 +298,7 @@ Bench run times
    time. The bench loop stopped ngspice after 1,800 and 5,400 s before, which a busy machine
    hit. The table gives each bench's time at tt_27C_1v80 run alone through ``signoff sim``
    (design runs, schematic), its printed CPU minutes in the clean-clone CI run at commit
-   7c40c91, where every bench ran side by side on 8 cores, and its bound.
+   72b79c8, where every bench ran side by side on 8 cores, and its bound.
 
    .. list-table::
       :header-rows: 1
@@ -309,27 +309,27 @@ Bench run times
         - Minutes
       * - model (whole form, two workers)
         - 7.3 / 14.8
-        - 12.2 to 13.2
+        - 13.6 to 14.4
         - 45
       * - model_short (two workers, tt only)
         - 3.8 / 7.6
-        - 6.3
+        - 6.4
         - 20
       * - loop (two workers alone, three in CI)
         - 11.0 to 16.6 / 15.3 to 22.5
-        - 15.5 to 18.6 (wall 13.7 to 15.2)
+        - 16.8 to 19.8 (wall 14.9 to 17.0)
         - 90
       * - dcc, one run
         - 0.43 / 0.41
-        - 0.27 to 0.30
+        - 0.24 to 0.40
         - 10
       * - pfd
         - 0.57 / 0.55
-        - 0.39 to 0.41
+        - 0.43 to 0.50
         - 10
       * - logic (no corner)
         - 1.15 / 1.16
-        - about 1.2
+        - 0.88
         - 10
       * - cp_sizing (no row reads it)
         - 1.33 / 1.31
@@ -337,8 +337,9 @@ Bench run times
         - 5
 
    The loop's alone times are the design runs at 866.67 and 1,066.67 MHz. In that CI run the
-   spec check took 1,195 s and the three planted faults 194 s, and ``.ci/run`` took 23.8
-   minutes in all, against 48 minutes before, with no cache.
+   spec check took 1,334 s and the three planted faults 178 s, and ``.ci/run`` took 25.9
+   minutes in all, against 48 minutes before, with no cache. The pump fault reruns bench
+   model's short form at tt alone.
 
 Block runs done twice
    Bench model and the loop bench ran the same oscillator, converter, pump, detector,

@@ -21,48 +21,53 @@ refclk ─► PFD (refbuf) ─────────────────�
 ## Results
 
 Figures from the clean-clone run of `.ci/run` (`make test`, which is `signoff run
-signoff/isletclk.toml`) at commit 211e5f2, on the schematic or from the model as the last
-column says. Loop figures come from the settling run (one stand-in for oscillator and divider)
-or the ten-cycle transistor run, as marked. A figure in bold misses its row and stands in
-`signoff/pending`. Its spec check passed 29 of 34 items, every failure on the pending list, in
-39 minutes, and the whole of `make test` took 48 minutes.
+signoff/isletclk.toml`) at commit 72b79c8, on the schematic or from the model as the last column
+says. Loop figures come from the settling run (one stand-in for oscillator and divider) or the
+ten-cycle transistor run, as marked. A figure in bold misses its row and stands in
+`signoff/pending`. The spec check passed 30 of 35 items, every failure on the pending list, in
+22.2 minutes, the three planted faults were caught in 3.0 minutes, and the whole of
+`.ci/run` took 25.9 minutes on 8 cores, with every bench running afresh.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 800 | 540.4 | 415.6 | 712.8 | schematic |
-| range_high (MHz) | at least 1,066.67 | 1,413.2 | 1,117.3 | 1,808.5 | schematic |
-| band_overlap (%) | at least 5 | 8.93 | 7.56 | 10.70 | schematic |
+| range_low (MHz) | at most 800 | 543.7 | 416.1 | 719.8 | schematic |
+| range_high (MHz) | at least 1,066.67 | 1,392.2 | 1,090.4 | 1,783.0 | schematic |
+| band_overlap (%) | at least 5 | 9.65 | 8.32 | 10.98 | schematic |
 | dtc_span (ns) | at least 2.6 at ff | 4.16 | 5.78 | 3.05 | schematic |
-| divider_moduli (miscounts) | 0 | 0 | 0 | 0 | schematic |
+| divider_moduli (miscounts, at 1.2 f_hi and 800 MHz) | 0 | 0 | 0 | 0 | schematic |
 | duty (%), 45 % in | 48 to 52 | 49.87 | 50.50 | 49.60 | schematic |
 | duty_mismatch (%), 20 samples | 48 to 52 | 49.55 to 50.21 | 50.18 to 50.88 | 49.41 to 49.85 | schematic |
-| lock_typical, lock (cycles before the step) | at least 50 | 64 | 65 | 68 | loop, settling run |
-| start error the loop saw (ps) | 300 aimed | 298 | 300 | 300 | loop, settling run |
-| ref_spur (dBc) | at most -32 | -71.7 | -65.7 | -89.8 | loop, settling run |
+| lock_typical, lock (cycles before the step) | at least 50 | 61 | 65 | 68 | loop, settling run |
+| start error the loop saw (ps) | 300 aimed | 300 | 301 | 300 | loop, settling run |
+| ref_spur (dBc) | at most -32 | -71.7 | -65.9 | -88.3 | loop, settling run |
 | slips_after_step | 0 | 0 | 0 | 0 | loop, settling run |
-| power (mW), tt | at most 12 | 3.54 |  |  | loop, transistor run (10 locked cycles) |
+| fractional spur at 33.3 MHz (dBc), printed | | -46.0 | -59.0 | -68.0 | loop, settling run |
+| the model's, same channel, start and x (dBc) | | -46.8 | -62.9 | -68.7 | model |
+| power (mW), tt | at most 12 | 3.54 | | | loop, transistor run (10 locked cycles) |
 | tran_count (count errors) | 0 | 0 | 0 | 0 | loop, transistor run |
 | tran_correction (sign) | +1 | +1 | +1 | +1 | loop, transistor run |
-| model_match (%) | at most 20 | 4.57 | 7.69 | 5.61 | loop, settling run against the model started as the run |
-| bandwidth_min (MHz) | at least 3 | 3.27 | 3.12 | 3.61 | model |
-| bandwidth_max (MHz) | at most 8 | 6.21 | 6.23 | 5.91 | model |
-| phase_margin (deg) | at least 50 | 55.7 | 54.3 | 55.8 | model |
-| jitter (ps), estimate | at most 12 | 9.04 | 9.53 | 8.93 | model |
-| cancellation (dB) | at least 15 | 22.8 | 20.3 | 25.6 | model |
-| lock_time (us) | at most 100 | 30.8 | 48.5 | 33.7 | model |
-| x_tracking (%) | at most 5 | 1.23 | 3.55 | 1.28 | model |
+| model_match (%) | at most 20 | 4.69 | 11.55 | 5.31 | loop, settling run against the model |
+| bandwidth_min (MHz) | at least 3 | 3.26 | 3.15 | 3.57 | model |
+| bandwidth_max (MHz) | at most 8 | 6.24 | 6.28 | 5.94 | model |
+| phase_margin (deg) | at least 50 | 55.6 | 54.2 | 55.8 | model |
+| jitter (ps), estimate | at most 12 | 9.07 | 9.58 | 8.94 | model |
+| cancellation (dB) | at least 15 | 19.2 | 15.9 | 22.3 | model |
+| lock_time (us) | at most 100 | 23.7 | 44.0 | 33.8 | model |
+| x_tracking (%) | at most 5 | 1.24 | 3.53 | 1.32 | model |
 | short_flag, false_flag | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
-| frac_spur (dBc), stretch | at most -38 | -58.2 | -56.3 | -60.4 | model |
+| frac_spur (dBc), stretch | at most -38 | -52.4 | -49.1 | -56.3 | model |
+| bandwidth_max_short (MHz), own row, tt | at most 8 | 6.24 | | | model, short form |
 | cp_linearity (%), own row | at most 5 | **7.60** | **21.4** | 4.23 | schematic |
 | pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
 | sgn_launch (ns), own row | at most 2 | 0.27 | 0.36 | 0.21 | schematic |
 
-Row model_match is now met at every corner. The settling run is still settling from its start
-when the phase step comes, and the model now starts from the same start error and control
-voltage, with every gain from the block benches at that corner. Bench model and the loop bench
-share their block runs through a cache, and the planted pump fault reruns only the benches
-that instantiate the pump, which took `make test` from 93 to 48 minutes (see
-`doc/design_notes.rst`).
+Every bench now measures what it uses in its own runs, with no cache. The loop bench runs the
+ring at its own channel, and its preset is the ring's measured lock point. The ten-cycle
+transistor run starts from the settling run's settled state. The model's fractional channels
+are now exactly 10 + 2/3 and 9 + 1/3, which lowered cancellation from 22.8 to 19.2 dB at tt
+and from 20.3 to 15.9 dB at ss, and moved the largest fractional spur from -58.2 to -52.4 dBc
+at tt. `make loop-866` runs the same loop bench at 866.67 MHz, and it meets every loop row at
+the three corners (`doc/datasheet.rst`).
 
 The full tables, with the block figures and the crossings, are in `doc/datasheet.rst`. Random
 jitter is an estimate from .noise and impulse sensitivity (model), because ngspice has no
