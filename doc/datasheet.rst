@@ -168,7 +168,7 @@ Results
 -------
 
 The figures come from the clean-clone run of ``.ci/run`` (``make test``, which is ``signoff run
-signoff/isletclk.toml``) at commit 211e5f2, on the schematic or from the model as the last
+signoff/isletclk.toml``) at commit 72b79c8, on the schematic or from the model as the last
 column says. Loop figures come from the settling run, whose oscillator and divider are one
 stand-in, or from the ten-cycle transistor run, as marked. Each missed row stands in
 ``signoff/pending``.
@@ -184,21 +184,21 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - From
    * - range_low (MHz)
      - at most 800
-     - 540.4
-     - 415.6
-     - 712.8
+     - 543.7
+     - 416.1
+     - 719.8
      - schematic
    * - range_high (MHz)
      - at least 1,066.67
-     - 1,413.2
-     - 1,117.3
-     - 1,808.5
+     - 1,392.2
+     - 1,090.4
+     - 1,783.0
      - schematic
    * - band_overlap (%)
      - at least 5
-     - 8.93
-     - 7.56
-     - 10.70
+     - 9.65
+     - 8.32
+     - 10.98
      - schematic
    * - dtc_span (ns)
      - at least 2.6 at ff
@@ -206,7 +206,7 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - 5.78
      - 3.05
      - schematic
-   * - divider_moduli (miscounts)
+   * - divider_moduli (miscounts, at 1.2 f_hi and 800 MHz)
      - 0
      - 0
      - 0
@@ -226,21 +226,21 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - schematic
    * - lock_typical, lock (cycles before the step)
      - at least 50
-     - 64
+     - 61
      - 65
      - 68
      - loop, settling run
    * - start error the loop saw (ps)
      - 300 aimed
-     - 298
      - 300
+     - 301
      - 300
      - loop, settling run
    * - ref_spur (dBc)
      - at most -32
      - -71.7
-     - -65.7
-     - -89.8
+     - -65.9
+     - -88.3
      - loop, settling run
    * - slips_after_step
      - 0
@@ -248,11 +248,23 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - 0
      - 0
      - loop, settling run
+   * - fractional spur at 33.3 MHz (dBc), printed
+     -
+     - -46.0
+     - -59.0
+     - -68.0
+     - loop, settling run
+   * - the model's, same channel, start and x (dBc)
+     -
+     - -46.8
+     - -62.9
+     - -68.7
+     - model
    * - power (mW), tt
      - at most 12
      - 3.54
-     - 
-     - 
+     -
+     -
      - loop, transistor run (10 locked cycles)
    * - tran_count (count errors)
      - 0
@@ -268,51 +280,51 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - loop, transistor run
    * - model_match (%)
      - at most 20
-     - 4.57
-     - 7.69
-     - 5.61
-     - loop, settling run against the model started as the run
+     - 4.69
+     - 11.55
+     - 5.31
+     - loop, settling run against the model
    * - bandwidth_min (MHz)
      - at least 3
-     - 3.27
-     - 3.12
-     - 3.61
+     - 3.26
+     - 3.15
+     - 3.57
      - model
    * - bandwidth_max (MHz)
      - at most 8
-     - 6.21
-     - 6.23
-     - 5.91
+     - 6.24
+     - 6.28
+     - 5.94
      - model
    * - phase_margin (deg)
      - at least 50
-     - 55.7
-     - 54.3
+     - 55.6
+     - 54.2
      - 55.8
      - model
    * - jitter (ps), estimate
      - at most 12
-     - 9.04
-     - 9.53
-     - 8.93
+     - 9.07
+     - 9.58
+     - 8.94
      - model
    * - cancellation (dB)
      - at least 15
-     - 22.8
-     - 20.3
-     - 25.6
+     - 19.2
+     - 15.9
+     - 22.3
      - model
    * - lock_time (us)
      - at most 100
-     - 30.8
-     - 48.5
-     - 33.7
+     - 23.7
+     - 44.0
+     - 33.8
      - model
    * - x_tracking (%)
      - at most 5
-     - 1.23
-     - 3.55
-     - 1.28
+     - 1.24
+     - 3.53
+     - 1.32
      - model
    * - short_flag, false_flag
      - 1, 0
@@ -322,14 +334,20 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - model
    * - frac_spur (dBc), stretch
      - at most -38
-     - -58.2
+     - -52.4
+     - -49.1
      - -56.3
-     - -60.4
      - model
+   * - bandwidth_max_short (MHz), own row, tt
+     - at most 8
+     - 6.24
+     -
+     -
+     - model, short form
    * - cp_linearity (%), own row
      - at most 5
-     - 7.60
-     - 21.4
+     - **7.60**
+     - **21.4**
      - 4.23
      - schematic
    * - pfd_late_edge, own row
@@ -376,7 +394,7 @@ cycles before the step and takes it out of the cycles after it, because the line
 carries no quantization. The model is built from the same block runs, with the band's line
 through the measured lock point.
 
-.. list-table:: Loop figures from the loop bench at each corner in the clean-clone run of make test at commit 211e5f2 (schematic)
+.. list-table:: Loop figures from the loop bench at 1,066.67 MHz at each corner in the clean-clone run of make test at commit 72b79c8 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -384,83 +402,100 @@ through the measured lock point.
      - ss_125C_1v71
      - ff_m40C_1v89
      - Run
-   * - band, pump code
-     - 5, 6
-     - 7, 5
-     - 3, 7
-     - settling run
+   * - band, pump code, preset vctl (V), local KVCO (MHz/V)
+     - 5, 6, 1.0722, 201.3
+     - 7, 5, 1.2691, 182.8
+     - 3, 7, 0.7433, 235.0
+     - block runs
    * - start error the loop sees (ps)
-     - 298
      - 300
+     - 301
      - 300
      - settling run
    * - settling time from pfd_en (ns)
-     - 319
+     - 349
      - 309
      - 279
      - settling run
    * - cycles in lock before the step
-     - 64
+     - 61
      - 65
      - 68
      - settling run
-   * - slips before and after the step
-     - 0, 0
-     - 0, 0
-     - 0, 0
+   * - slips after the step
+     - 0
+     - 0
+     - 0
      - settling run
    * - PFD error over the last 50 cycles before the step (ps rms)
-     - 32.3
-     - 18.3
-     - 16.9
+     - 32.4
+     - 20.5
+     - 16.8
      - settling run
-   * - converter residue gain (% of the divider's error)
-     - -5.1
-     - 0.9
-     - -0.2
+   * - converter residue gain (% of the divider's error), residue (ps rms)
+     - -5.14, 24.6
+     - 0.88, 35.1
+     - -0.23, 27.0
      - settling run
    * - reference spur (dBc)
      - -71.7
-     - -65.7
-     - -89.8
+     - -65.9
+     - -88.3
      - settling run
+   * - fractional spur at 33.3 MHz (dBc): whole waveform, at the fbd edges
+     - -46.0, -48.8
+     - -59.0, -60.4
+     - -68.0, -72.4
+     - settling run
+   * - the model's fractional spur at the fbd edges (dBc), its window's lag (cycles)
+     - -46.8, 12
+     - -62.9, 14
+     - -68.7, 0
+     - model with the RTL from the same start and x
    * - largest model-minus-run error after the step (% of 250 ps)
-     - 4.57
-     - 7.69
-     - 5.61
-     - settling run against the model started as the run
+     - 4.69
+     - 11.55
+     - 5.31
+     - settling run against the model
    * - x first and last (optimum)
      - 0.4503, 0.4491 (0.4503)
      - 0.3242, 0.3243 (0.3243)
      - 0.6147, 0.6144 (0.6147)
      - settling run
    * - ngspice analysis minutes
-     - 16.5
-     - 14.8
-     - 17.3
+     - 5.1
+     - 4.3
+     - 5.2
      - settling run
    * - count errors, correction sign
      - 0, +1
      - 0, +1
      - 0, +1
      - transistor run
-   * - first and last error (ps), 10 cycles
-     - -61.2, -22.5
-     - -61.9, 1.0
-     - -57.6, 49.5
+   * - first and last error (ps), 10 cycles, about a settled error of
+     - -58.7, -3.1, 3.9
+     - -80.2, 25.7, -8.6
+     - -58.4, 13.7, 2.8
      - transistor run
-   * - locked cycles, power (mW)
-     - 10, 3.54
-     - 10, 2.62
-     - 10, 4.16
+   * - power (mW)
+     - 3.54
+     - 2.63
+     - 4.17
      - transistor run
+   * - wall and CPU minutes of the bench
+     - 15.2, 17.5
+     - 14.9, 16.8
+     - 17.0, 19.8
+     - whole bench, in CI
 
-The transistor run aims at -60 ps and moves toward zero at every corner. At ff its error
-overshoots to about +50 ps within the ten cycles, because the preset control voltage leaves
-the ring about 0.05 % slow. Row power is stated at tt. For row model_match the model starts
+The transistor run starts 60 ps ahead of the settled error, and 62 to 72 ps in the runs
+because the settled state moves its first compared edge a little from the start run's, and it
+moves back toward the settled error at every corner. At ss it passes it by 34 ps within the ten
+cycles, where the model returns to within 10 ps without crossing, which is not analysed yet.
+Row power is stated at tt. ``doc/lock_transient.png`` still shows the settling run at tt of the
+release before (commit 211e5f2). For row model_match the model starts
 from the bench's own start error and control voltage, because the run is still settling when
 the step comes, and it is taken from its own mean over the run's locked cycles.
-``doc/lock_transient.png`` shows vctl and the PFD error of the settling run at tt.
 
 ``make loop-866`` was run at each corner outside CI on the tree of commit a6a1f7f, whose loop
 bench, circuits and model are those of this release (schematic; ``signoff sim
