@@ -488,7 +488,7 @@ through the measured lock point.
      - 17.0, 19.8
      - whole bench, in CI
 
-The transistor run starts 60 ps ahead of the settled error, and 62 to 72 ps in the runs
+The transistor run starts 60 ps ahead of the settled error, and 61 to 72 ps in the runs
 because the settled state moves its first compared edge a little from the start run's, and it
 moves back toward the settled error at every corner. At ss it passes it by 34 ps within the ten
 cycles, where the model returns to within 10 ps without crossing, which is not analysed yet.
@@ -800,11 +800,13 @@ in power. A 20 pF MOS capacitor from the mirror gate to vdd puts the mirror's po
 The oscillator's part is over its 3 ps budget, and the total meets row jitter. At tt and ss
 the total misses the stretch row jitter_stretch (9 ps), which gates nothing.
 
-From the time-domain runs with the RTL in bench model at tt: cancellation cuts the
-integrated quantization noise by 22.8 dB, cold start reaches x within 5 % of final in 30.8 us,
-averaged x lies within 1.23 % of its optimum across the range, the short-converter flag rises
-with the converter scaled to 0.75 x 2 tVCO and never with the converter as built, and the
-largest fractional spur is -58.2 dBc. The other corners are in the results above.
+From the time-domain runs with the RTL in bench model at tt (clean-clone run at commit
+72b79c8): cancellation cuts the integrated quantization noise by 19.2 dB, cold start reaches x
+within 5 % of final in 23.7 us, averaged x lies within 1.24 % of its optimum across the range,
+the short-converter flag rises with the converter scaled to 0.75 x 2 tVCO and never with the
+converter as built, and the largest fractional spur is -52.4 dBc. The fractional cases run at
+exactly 10 + 2/3 and 9 + 1/3. At ss cancellation is 15.9 dB, 0.9 dB above its row. The other
+corners are in the results above.
 
 Block figures
 -------------
@@ -813,7 +815,12 @@ The oscillator, divider and bias figures come from ``signoff sim`` runs of their
 (``benches/vco.sp``, ``benches/div.sp`` through ``scripts/div_stimulus.py``, and
 ``benches/bias.sp``) at each corner, the pump and filter figures from ``benches/cp.sp``,
 ``benches/cp_charge.sp`` and ``benches/lf.sp`` the same way, all on the schematic. These are the
-decks that bench model runs, and its row figures are in the results above.
+decks that bench model runs, and its row figures are in the results above. The tables below
+come from the release before (commit 211e5f2). In this release the ring's band-switch nodes
+are held and the divider's 2/3 cells were repaired, so the oscillator and divider rows of these
+tables are stale: the range rows of the results above, at commit 72b79c8, replace them, and
+the divider counted every period at 1.2 f_hi and at 800 MHz at the three corners and the four
+crossings (design runs of the divider bench, schematic).
 
 .. list-table:: Oscillator, divider and bias (schematic)
    :header-rows: 1
@@ -1038,7 +1045,12 @@ The figures are from that configuration's runs on the schematic, made before the
 oscillator's mirror gate took its 20 pF capacitor. The capacitor carries no DC current, and at
 tt it moved the oscillator's figures by about 6e-5, but the crossings have not been run again.
 The PFD rows marked as repaired come from ``signoff sim signoff/crossings.toml pfd`` design
-runs of the repaired detector at each crossing.
+runs of the repaired detector at each crossing. With the band-switch nodes held, the
+oscillator's range rows were run again at the four crossings (design runs of ``signoff sim
+signoff/crossings.toml vco``, schematic): lowest frequency 387.6, 741.8, 697.9 and 409.1 MHz,
+highest 1,115.5, 1,685.2, 1,524.8 and 1,234.0 MHz, and least overlap 8.55, 9.53, 8.17 and
+9.17 % at ss_m40C_1v71_rc_high, ff_125C_1v71_rc_low, ss_125C_1v71_rc_low and
+ff_m40C_1v89_rc_high. The oscillator rows of the table below are from before that change.
 
 .. list-table:: Crossings (schematic)
    :header-rows: 1
