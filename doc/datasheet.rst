@@ -1191,7 +1191,9 @@ Plots
 oscillator's mirror gate took its 20 pF capacitor, which moved the oscillator's figures at tt
 by about 6e-5. ``doc/lock_transient.png`` shows vctl and the PFD time error of the settling
 run at tt (schematic with one stand-in for oscillator and divider, ``scripts/plot_loop.py``),
-from the clean-clone run of ``make test`` at commit 211e5f2 whose settling run printed the
-figures above. ``doc/jitter_by_source.png`` shows the jitter estimate by source (model,
+from the clean-clone run of ``make test`` at commit 211e5f2. All three plots come from runs
+before this release, which held the ring's band-switch nodes (slowing band 6 at ss by 1.8 %)
+and started the loop from the ring's lock point at its own channel, and they are not redrawn
+yet. ``doc/jitter_by_source.png`` shows the jitter estimate by source (model,
 ``scripts/plot_jitter.py``) from bench model in the clean-clone run at commit 6016d81 (9.04,
 9.53 and 8.93 ps).
