@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -16,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spice_run import ROOT, BenchError, corners, run  # noqa: E402
+from spice_run import ROOT, BenchError, corners, cpu_minutes, run  # noqa: E402
 from spice_run import figures as printed  # noqa: E402
 import div_stimulus  # noqa: E402
 import bench_model  # noqa: E402
@@ -900,11 +899,6 @@ def model_step_error(corner, preset, channel, residual, before, locked):
 
 
 # ---------------------------------------------------------------- main
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
 
 def analysis_minutes(log_text):
     """Transient analysis time that ngspice reports for one run, in minutes."""

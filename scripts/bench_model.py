@@ -431,8 +431,8 @@ def spectrum_of(figures, prefix, scale=1.0):
 
 # Model
 
-def fitted_blocks(figures, corner):
-    blocks = from_figures(figures, corner)
+def fitted_blocks(figures, corner, loop_only=False):
+    blocks = from_figures(figures, corner, loop_only)
     blocks.vdd_v = float(os.environ.get("SIGNOFF_VDD") or corners()[corner]["vdd"])
     return blocks
 
@@ -464,9 +464,7 @@ def sweep_blocks(figures, corner):
     missing = [name for name in needed if name not in figures]
     if missing:
         raise FigureError(f"bench figures {', '.join(missing)} are missing")
-    blocks = from_figures(figures, corner, loop_only=True)
-    blocks.vdd_v = float(os.environ.get("SIGNOFF_VDD") or corners()[corner]["vdd"])
-    return blocks
+    return fitted_blocks(figures, corner, loop_only=True)
 
 
 def loop_figures(blocks, corner):
