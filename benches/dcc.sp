@@ -3,22 +3,35 @@ dcc duty-cycle corrector bench
 .param duty_in=45
 .param dcc_on=1
 .param freq_mhz=1066.67
-.param run_us=0.32
 .param hold_ns=60
+.param settle_limit_us=2
+.param count=100
+.param band_mv=1
+.param jump_pct=0
+.param jump_ns=600
+.param dump=0
 .param period={1/(freq_mhz*1e6)}
 .param edge=30p
 .param chain_skew=9.4p
 .csparam t_period={period}
-.csparam t_run={hold_ns*1e-9+run_us*1e-6}
+.csparam t_hold={hold_ns*1e-9}
+.csparam n_count={count}
+.csparam band={band_mv*1e-3}
+.csparam t_run={hold_ns*1e-9+(ceil(settle_limit_us*freq_mhz)+count+4)*period+(jump_pct != 0 ? jump_ns*1e-9 : 0)}
 .csparam v_supply={vdd}
+.csparam wave_dump={dump}
 
 * supplies
 vsup vsup 0 {vdd}
 vdcc vdcc 0 {vdd}
 
-* clock source through the kit chain
+* clock source through the kit chain, with an input step for loop checks
 * The pulse is shortened by chain_skew because two inv_2 stretch the high time by about 1 %.
-vclk ckin 0 pulse(0 {vdd} {period/4} {edge} {edge} {period*duty_in/100-edge-chain_skew} {period})
+vcka cka 0 pulse(0 {vdd} {period/4} {edge} {edge} {period*duty_in/100-edge-chain_skew} {period})
+vckb ckb 0 pulse(0 {vdd} {period/4} {edge} {edge} {period*(duty_in+jump_pct)/100-edge-chain_skew} {period})
+.param jump_at={jump_pct != 0 ? ceil((hold_ns+jump_ns)*1e-9/period)*period+period/8 : 1}
+bclk ckin 0 v={time < jump_at ? v(cka) : v(ckb)}
+.csparam t_jump={jump_pct != 0 ? jump_at : 0}
 xi1 ckin 0 0 vsup vsup ck1 sky130_fd_sc_hd__inv_2
 xi2 ck1 0 0 vsup vsup ckd sky130_fd_sc_hd__inv_2
 
@@ -33,19 +46,110 @@ cwire clkout 0 100f
 
 * save only the measured vectors, and solve with KLU for speed
 .options method=trap klu
-.save v(clkout) v(ckd) v(xdut.ctl) i(vdcc)
+.save v(clkout) v(ckd) v(dcc_en) v(xdut.ctl) i(vdcc)
 .control
 set num_threads=1
 let t_step = t_period/50
 tran $&t_step $&t_run 0 $&t_step
+set run_plot = $curplot
 
-* find the last 20 cycles
+* write both clocks for the margin script
+if wave_dump > 0
+  linearize v(clkout) v(ckd)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata dcc_wave.txt v(clkout) v(ckd)
+  setplot $run_plot
+end
+
+* find the enable edge, or the input step, where settling starts
 let half = v_supply/2
-let t_from = t_run - 21.5*t_period
+let t_en = -1
+meas tran t_en when v(dcc_en)=$&half rise=1
+if t_en < t_hold
+  echo "ERROR: no rising dcc_en"
+  quit 1
+end
+let t_start = t_en
+if t_jump > 0
+  let t_start = t_jump
+  echo "t_jump_s = $&t_jump"
+end
+
+* sample ctl once a cycle, at the same phase of every cycle
+* The grid is the run's own step, so every fiftieth point falls one period later.
+let first = ceil(t_start/t_step)
+set first = "$&first"
+set t_step = "$&t_step"
+linearize v(xdut.ctl)
+let first = $first
+let t_step = $t_step
+let ctl_grid = v(xdut.ctl)
+let n_grid = length(ctl_grid)
+
+* settle at the first sample whose next n_count samples stay within the band
+let start = first
+let anchor = ctl_grid[first]
+let run_length = 1
+let k = first + 50
+let settled = -1
+dowhile k <= n_grid - 1
+  let step_off = abs(ctl_grid[k] - anchor)
+  if step_off > band
+    let start = k
+    let anchor = ctl_grid[k]
+    let run_length = 1
+  else
+    let run_length = run_length + 1
+  end
+  if run_length >= n_count
+    let settled = start
+    break
+  end
+  let k = k + 50
+end
+if settled < 0
+  echo "ERROR: ctl did not settle within the run"
+  quit 1
+end
+let t_settled = settled*t_step
+let ctl_start = ctl_grid[settled]
+let ctl_stop = ctl_grid[settled + 50*(n_count - 1)]
+
+* overshoot past the final value, as a share of the travel
+let ctl_before = ctl_grid[first - 50]
+let ctl_final = ctl_grid[n_grid - 1]
+let travel = ctl_final - ctl_before
+if abs(travel) < band
+  let travel = band
+end
+let beyond = 0
+let k = first
+dowhile k <= n_grid - 1
+  let past = (ctl_grid[k] - ctl_final)/travel
+  if past > beyond
+    let beyond = past
+  end
+  let k = k + 50
+end
+let overshoot = 100*beyond
+set overshoot = "$&overshoot"
+set travel = "$&travel"
+set t_settled = "$&t_settled"
+set ctl_start = "$&ctl_start"
+set ctl_stop = "$&ctl_stop"
+setplot $run_plot
+let t_settled = $t_settled
+let ctl_start = $ctl_start
+let ctl_stop = $ctl_stop
+let overshoot = $overshoot
+let travel = 1e3*$travel
+
+* add up the high time of each cycle after settling
+let t_from = t_settled
 let ok = 1
 let high_out = 0
 let high_ckd = 0
-let k = 1
 let out_first = -1
 let ckd_first = -1
 meas tran out_first when v(clkout)=$&half rise=1 from=$&t_from
@@ -56,9 +160,9 @@ end
 if ckd_first < t_from
   let ok = 0
 end
-
-* add up the high time of each cycle
-dowhile k <= 20
+let cycles = n_count - 2
+let k = 1
+dowhile k <= cycles
   let out_rise = -1
   let out_fall = -1
   let ckd_rise = -1
@@ -85,8 +189,9 @@ dowhile k <= 20
 end
 let out_last = -1
 let ckd_last = -1
-meas tran out_last when v(clkout)=$&half rise=21 from=$&t_from
-meas tran ckd_last when v(ckd)=$&half rise=21 from=$&t_from
+let edge_last = cycles + 1
+meas tran out_last when v(clkout)=$&half rise=$&edge_last from=$&t_from
+meas tran ckd_last when v(ckd)=$&half rise=$&edge_last from=$&t_from
 if out_last <= out_first
   let ok = 0
 end
@@ -96,19 +201,8 @@ end
 
 * take the supply power over the same cycles
 let i_dcc = 1
-let ctl_end = -1
-let ctl_early = -1
-let t_early = out_last - 0.2u
 meas tran i_dcc avg i(vdcc) from=$&out_first to=$&out_last
-meas tran ctl_end find v(xdut.ctl) at=$&out_last
-meas tran ctl_early find v(xdut.ctl) at=$&t_early
 if i_dcc >= 0
-  let ok = 0
-end
-if ctl_end < 0
-  let ok = 0
-end
-if ctl_early < 0
   let ok = 0
 end
 if ok = 0
@@ -118,12 +212,16 @@ end
 let duty = 100*high_out/(out_last - out_first)
 let duty_ckd = 100*high_ckd/(ckd_last - ckd_first)
 let power = -1e3*i_dcc*v_supply
+let settle_us = 1e6*(t_settled - t_start)
+let spread = 1e3*(ctl_stop - ctl_start)
 echo "duty_pct = $&duty"
 echo "ckd_duty_pct = $&duty_ckd"
+echo "dcc_settle_us = $&settle_us"
 echo "dcc_power_mw = $&power"
-echo "dcc_ctl_v = $&ctl_end"
-let drift = 1e3*(ctl_end - ctl_early)
-echo "dcc_ctl_drift_mv = $&drift"
+echo "dcc_ctl_v = $&ctl_stop"
+echo "dcc_ctl_drift_mv = $&spread"
+echo "dcc_ctl_travel_mv = $&travel"
+echo "dcc_ctl_overshoot_pct = $&overshoot"
 rusage trantime
 quit 0
 .endc
