@@ -21,6 +21,7 @@ AFTER_JUMP_US = 0.6
 LOW_HZ = 1e5
 HIGH_HZ = 2e8
 POINTS = 2000
+GAIN_CYCLES = 2
 
 
 def cycle_duties(t, v, level):
@@ -53,10 +54,24 @@ def pair_cycles(in_starts, out_starts):
     return np.nonzero(keep)[0], index[keep]
 
 
-def return_ratio(duty_in, duty_out, step_index, period, freq):
-    """Return the loop's return ratio at freq (Hz) from per-cycle duties around an input step.
+def chain_gain(duty_in, duty_out, step_index, cycles=GAIN_CYCLES):
+    """Return the output duty's own answer to the input step, over the cycles just after it.
 
-    The correction that the loop adds is duty_out - duty_in, and it answers duty_out, so the
+    The skewing stages pass a change of input duty on with a gain of their own (0.85 at tt,
+    1.6 cold and slow), before ctl has moved, so this share is no part of the correction.
+    """
+    before = step_index - 1
+    after = slice(step_index + 1, step_index + 1 + cycles)
+    jump = duty_in[after] - duty_in[before]
+    if np.any(np.abs(jump) < 1e-4):
+        raise ValueError("the input duty did not step")
+    return float(np.mean((duty_out[after] - duty_out[before]) / jump))
+
+
+def return_ratio(duty_in, duty_out, step_index, period, freq):
+    """Return (return ratio at freq in Hz, chain gain) from per-cycle duties around an input step.
+
+    The correction is what ctl adds to the output duty, and it answers the output duty, so the
     ratio is minus the quotient of their transforms. Both are differenced first, so that the
     responses decay to zero within the record.
     """
@@ -64,13 +79,16 @@ def return_ratio(duty_in, duty_out, step_index, period, freq):
     duty_out = np.asarray(duty_out, dtype=float)
     if duty_in.shape != duty_out.shape or duty_in.ndim != 1:
         raise ValueError("input and output duties differ in shape")
-    if not 1 <= step_index < len(duty_in) - 2:
+    if not 1 <= step_index < len(duty_in) - GAIN_CYCLES - 2:
         raise ValueError(f"step at cycle {step_index} lies outside the record of {len(duty_in)}")
     if not (np.all(np.isfinite(duty_in)) and np.all(np.isfinite(duty_out))):
         raise ValueError("duties hold NaN or infinity")
 
+    # Split off the chain's own answer
+    gain = chain_gain(duty_in, duty_out, step_index)
+    correction = duty_out - gain * duty_in
+
     # Difference from the cycle before the step
-    correction = duty_out - duty_in
     out_change = np.diff(duty_out[step_index - 1:])
     correction_change = np.diff(correction[step_index - 1:])
     if abs(out_change[0]) < 1e-4:
@@ -79,7 +97,7 @@ def return_ratio(duty_in, duty_out, step_index, period, freq):
     # Transform at the chosen frequencies
     cycles = np.arange(len(out_change))
     kernel = np.exp(-2j * np.pi * np.outer(freq, cycles) * period)
-    return -(kernel @ correction_change) / (kernel @ out_change)
+    return -(kernel @ correction_change) / (kernel @ out_change), gain
 
 
 def phase_margin(freq, ratio):
@@ -104,7 +122,7 @@ def phase_margin(freq, ratio):
 
 
 def margin_from_wave(path, vdd, t_jump):
-    """Return (crossover in Hz, margin in degrees, cycles used) from the bench's clock file."""
+    """Return (crossover in Hz, margin in degrees, chain gain) from the bench's clock file."""
     t, vectors = load_wrdata(path, ["v(clkout)", "v(ckd)"])
     in_starts, duty_in = cycle_duties(t, vectors["v(ckd)"], vdd / 2)
     out_starts, duty_out = cycle_duties(t, vectors["v(clkout)"], vdd / 2)
@@ -115,9 +133,9 @@ def margin_from_wave(path, vdd, t_jump):
     step_index = int(np.searchsorted(starts, t_jump))
     period = np.median(np.diff(starts))
     freq = np.geomspace(LOW_HZ, HIGH_HZ, POINTS)
-    ratio = return_ratio(duty_in, duty_out, step_index, period, freq)
+    ratio, gain = return_ratio(duty_in, duty_out, step_index, period, freq)
     crossover, margin = phase_margin(freq, ratio)
-    return crossover, margin, len(duty_in) - step_index
+    return crossover, margin, gain
 
 
 def main():
@@ -145,12 +163,12 @@ def main():
     # Measure the loop
     out = Path(args.out) if args.out else Path(os.environ.get("SIGNOFF_DIR", ".")) / DECK.stem
     try:
-        crossover, margin, cycles = margin_from_wave(out / WAVE_FILE, vdd, float(jump[0]))
+        crossover, margin, gain = margin_from_wave(out / WAVE_FILE, vdd, float(jump[0]))
     except ValueError as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
-    print(f"step response over {cycles} cycles", file=sys.stderr)
     print(f"dcc_step_settle_us = {found['dcc_settle_us']:.6g}")
+    print(f"dcc_chain_gain = {gain:.6g}")
     print(f"dcc_crossover_mhz = {crossover / 1e6:.6g}")
     print(f"dcc_phase_margin_deg = {margin:.6g}")
     print(f"cpu_minutes = {cpu_minutes():.6g}")

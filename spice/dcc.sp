@@ -21,12 +21,12 @@ cw_enb enb vss 1f $ wire estimate
 * duty sense
 xnc clkb clkout vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ complement, light load keeps its delays equal
 xpc clkb clkout vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ threshold at mid-supply, so both delays match on slow edges
-xrs1 clkout avg vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, with xrd1 and 0.2 pF a 10 ns low-pass
+xrs1 clkout avg vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, with xrd1 and 0.2 pF a 7 ns low-pass
 xrs2 clkb avgb vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matched to xrs1
 xcs1 avg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 xcs2 avgb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcs1
-xrd1 avg mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ divider to mid halves the sense gain and doubles the pole, for phase margin
-xrd2 avgb mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matched to xrd1
+xrd1 avg mid vss sky130_fd_pr__res_high_po w=0.35 l=50 $ divider to mid, a third of the sense gain and a 7 ns pole, for 60 degrees cold
+xrd2 avgb mid vss sky130_fd_pr__res_high_po w=0.35 l=50 $ matched to xrd1
 cw_clkb clkb vss 2f $ wire estimate
 cw_avg avg vss 3f $ wire estimate
 cw_avgb avgb vss 3f $ wire estimate
@@ -34,8 +34,8 @@ cw_avgb avgb vss 3f $ wire estimate
 * integrating amplifier
 xo1 mir avgb tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 input pair for 1.2 mV sigma
 xo2 ctl avg tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xo1
-xo3 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror, low gm against the pair
-xo4 ctl mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xo3
+xo3 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror pole 4x above l=4, which lost 6 degrees cold, with its offset near the pair's
+xo4 ctl mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xo3
 xo5 tail dcc_en tsw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, opens the loop
 xo6 tsw nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the diode, 4.5 uA tail
 xci ctl vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ integrator, 3.2 pF

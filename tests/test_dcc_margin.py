@@ -14,15 +14,18 @@ PERIOD = 1e-9
 FREQ = np.geomspace(1e5, 2e8, 2000)
 
 
-def loop_duties(gain, pole, cycles=600, step_at=50, jump=0.01, start=0.45):
-    """Return per-cycle (duty_in, duty_out) of a sampled loop: a sense filter, then an integrator."""
+def loop_duties(gain, pole, cycles=600, step_at=50, jump=0.01, start=0.45, chain=1.0):
+    """Return per-cycle (duty_in, duty_out) of a sampled loop: a sense filter, then an integrator.
+
+    The chain passes the input duty on with a gain of its own, as the skewing stages do.
+    """
     duty_in = np.full(cycles, start)
     duty_in[step_at:] += jump
     duty_out = np.empty(cycles)
-    correction = 0.5 - start
+    correction = 0.5 - chain * start
     sense = 0.5
     for k in range(cycles):
-        duty_out[k] = duty_in[k] + correction
+        duty_out[k] = chain * duty_in[k] + correction
         correction -= gain * (sense - 0.5)
         sense += pole * (duty_out[k] - sense)
     return duty_in, duty_out
@@ -48,15 +51,26 @@ def square_wave(duties, points=50, vdd=1.8, edge=PERIOD / 30):
 
 
 # return ratio
-@pytest.mark.parametrize("gain, pole", [(0.02, 0.5), (0.02, 0.05), (0.05, 0.03)])
-def test_margin_matches_sampled_loop(gain, pole):
-    print(f"checking a loop of gain {gain} a cycle and sense pole {pole} a cycle")
-    duty_in, duty_out = loop_duties(gain, pole, cycles=3000)
-    ratio = dcc_margin.return_ratio(duty_in, duty_out, 50, PERIOD, FREQ)
+@pytest.mark.parametrize("gain, pole, chain", [(0.02, 0.5, 1.0), (0.02, 0.05, 1.0), (0.05, 0.03, 1.0),
+                                               (0.02, 0.05, 1.6), (0.02, 0.05, 0.85)])
+def test_margin_matches_sampled_loop(gain, pole, chain):
+    print(f"checking a loop of gain {gain} a cycle, sense pole {pole} a cycle and chain gain {chain}")
+    duty_in, duty_out = loop_duties(gain, pole, cycles=3000, chain=chain)
+    ratio, found_chain = dcc_margin.return_ratio(duty_in, duty_out, 50, PERIOD, FREQ)
     crossover, margin = dcc_margin.phase_margin(FREQ, ratio)
     want_crossover, want_margin = expected_margin(gain, pole)
+    assert found_chain == pytest.approx(chain, rel=0.03)
     assert crossover == pytest.approx(want_crossover, rel=0.01)
     assert margin == pytest.approx(want_margin, abs=0.5)
+
+
+def test_chain_gain_both_ways():
+    print("checking the chain's own gain on steps up and down")
+    duty_in = np.array([0.45] * 5 + [0.46] * 10)
+    up = dcc_margin.chain_gain(duty_in, 0.5 + 1.6 * (duty_in - 0.45), 5)
+    down = dcc_margin.chain_gain(duty_in[::-1], 0.5 + 0.85 * (duty_in[::-1] - 0.46), 10)
+    assert up == pytest.approx(1.6)
+    assert down == pytest.approx(0.85)
 
 
 def test_margin_tells_damped_from_ringing():
@@ -79,6 +93,8 @@ def test_margin_sign_of_feedback():
 def test_step_outside_record_fails():
     duty_in, duty_out = loop_duties(0.02, 0.5, cycles=100)
     with pytest.raises(ValueError, match="outside"):
+        dcc_margin.return_ratio(duty_in, duty_out, 97, PERIOD, FREQ)
+    with pytest.raises(ValueError, match="outside"):
         dcc_margin.return_ratio(duty_in, duty_out, 0, PERIOD, FREQ)
     with pytest.raises(ValueError, match="outside"):
         dcc_margin.return_ratio(duty_in, duty_out, 99, PERIOD, FREQ)
@@ -86,8 +102,11 @@ def test_step_outside_record_fails():
 
 def test_no_step_fails():
     duty = np.full(200, 0.5)
-    with pytest.raises(ValueError, match="too little"):
+    with pytest.raises(ValueError, match="did not step"):
         dcc_margin.return_ratio(duty, duty, 50, PERIOD, FREQ)
+    duty_in = np.array([0.45] * 50 + [0.46] * 150)
+    with pytest.raises(ValueError, match="too little"):
+        dcc_margin.return_ratio(duty_in, np.full(200, 0.5), 50, PERIOD, FREQ)
 
 
 def test_gain_never_crossing_fails():
@@ -136,7 +155,7 @@ def test_pairing_missing_output_cycle_fails():
 def test_margin_from_wave_file(tmp_path):
     print("checking the whole measure on a written clock file")
     gain, pole = 0.03, 0.2
-    duty_in, duty_out = loop_duties(gain, pole, cycles=400, step_at=60)
+    duty_in, duty_out = loop_duties(gain, pole, cycles=400, step_at=60, chain=1.3)
     t, v_in = square_wave(duty_in)
     _, v_out = square_wave(duty_out)
     shift = 15
@@ -144,9 +163,9 @@ def test_margin_from_wave_file(tmp_path):
     path = tmp_path / "dcc_wave.txt"
     rows = "\n".join(f"{a:.9e} {b:.6f} {c:.6f}" for a, b, c in zip(t, v_out, v_in))
     path.write_text("time v(clkout) v(ckd)\n" + rows + "\n")
-    crossover, margin, cycles = dcc_margin.margin_from_wave(path, 1.8, 59.9 * PERIOD)
+    crossover, margin, chain = dcc_margin.margin_from_wave(path, 1.8, 59.9 * PERIOD)
     want_crossover, want_margin = expected_margin(gain, pole)
-    assert cycles > 300
+    assert chain == pytest.approx(1.3, rel=0.01)
     assert crossover == pytest.approx(want_crossover, rel=0.02)
     assert margin == pytest.approx(want_margin, abs=1)
 
