@@ -34,7 +34,7 @@ cw_avgb avgb vss 3f $ wire estimate
 * integrating amplifier
 xo1 mir avgb tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 input pair for 1.2 mV sigma
 xo2 ctl avg tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xo1
-xo3 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror pole 4x above l=4, which lost 6 degrees cold, with its offset near the pair's
+xo3 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorter mirror, its pole about 3x higher and clear of the cold crossover, offset near the pair's
 xo4 ctl mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xo3
 xo5 tail dcc_en tsw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, opens the loop
 xo6 tsw nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the diode, 4.5 uA tail
