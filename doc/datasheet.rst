@@ -1035,6 +1035,92 @@ second is no longer cleared early. Its figures come from ``signoff sim signoff/i
      - 0.088
      - 0.2
 
+Duty-cycle corrector
+~~~~~~~~~~~~~~~~~~~~
+
+The corrector senses the output's duty with two 100 kOhm and 0.2 pF low-pass filters, one on
+clkout and one on its complement, each divided to mid by 50 kOhm, and an integrating
+amplifier on 3.2 pF drives ctl, which steers the pull-up and pull-down currents of two skewing
+stages. You enable it with CTRL.dcc_en. The bench (``benches/dcc.sp``) drives ckd through two
+kit inverters at 1,066.67 MHz, loads clkout with a sky130_fd_sc_hd__clkbuf_16 and 100 fF, and
+releases dcc_en after a 60 ns hold. It samples ctl once a cycle and calls it settled at the
+first cycle whose next 100 samples stay within 1 mV of it. The settling time is counted from
+dcc_en, and duty and power are read over the 98 cycles after that point.
+
+The loop's phase margin comes from bench dcc_margin (``scripts/dcc_margin.py``). It steps the
+input duty by 1 % 600 ns after dcc_en, measures every cycle's duty at ckd and clkout, removes
+the skewing chain's own pass-through of the step (a gain of 0.85 at tt and 1.65 at the cold
+crossing, measured over the two cycles after the step), and forms the loop gain over
+frequency from the cycles after it. The margin is small-signal at 45 % input, because the
+amplifier slews at start-up.
+
+.. list-table:: Duty-cycle corrector (design runs at commit 7e9b60a, schematic; input duty reached at ckd in brackets)
+   :header-rows: 1
+
+   * - Corner
+     - duty, 40 % in (%)
+     - duty, 45 % in (%)
+     - duty, 60 % in (%)
+     - settling, 40 / 45 / 60 % in (us)
+     - power, 45 % in (mW)
+     - phase margin (deg), crossover (MHz)
+   * - tt_27C_1v80
+     - 49.74 (39.95)
+     - 49.76 (44.95)
+     - 49.85 (59.95)
+     - 0.63 / 0.50 / 0.32
+     - 0.87
+     - 87.9, 1.08
+   * - ss_125C_1v71
+     - 50.22 (39.63)
+     - 50.30 (44.64)
+     - 50.61 (59.64)
+     - 0.86 / 0.64 / 0.34
+     - 0.77
+     - 95.8, 0.65
+   * - ff_m40C_1v89
+     - 49.42 (39.67)
+     - 49.42 (44.67)
+     - 49.61 (59.67)
+     - 0.42 / 0.40 / 0.22
+     - 0.99
+     - 82.6, 1.37
+   * - ss_m40C_1v71_rc_high
+     - 49.42 (40.38)
+     - 49.44 (45.28)
+     - 49.61 (60.37)
+     - 0.25 / 0.17 / 0.20
+     - 0.73
+     - 70.0, 2.68
+   * - ff_125C_1v71_rc_low
+     - 49.96 (39.97)
+     - 49.98 (44.97)
+     - 50.15 (59.97)
+     - 0.75 / 0.71 / 0.33
+     - 0.82
+     - 96.9, 0.74
+   * - ss_125C_1v71_rc_low
+     - 50.18 (39.65)
+     - 50.26 (44.64)
+     - 50.55 (59.64)
+     - 0.92 / 0.68 / 0.36
+     - 0.79
+     - 91.6, 0.78
+   * - ff_m40C_1v89_rc_high
+     - 49.41 (39.67)
+     - 49.48 (44.67)
+     - 49.63 (59.80)
+     - 0.39 / 0.37 / 0.20
+     - 0.95
+     - 82.5, 1.46
+
+Margins above 90 degrees come from the amplifier's finite gain, which makes the integrator
+slightly leaky and adds phase lead at crossovers as low as 0.65 MHz. Five mismatch samples of
+bench dcc at ss_125C_1v71 (design runs) gave 49.92 to 50.75 % at 45 % input, with the input
+itself spread from 44.43 to 44.90 % by the kit inverters' mismatch, and settled in 0.51 to
+0.71 us. The locked row duty_mismatch runs 20 samples at each corner in CI. The corrector's
+mismatch at 40 and 60 % input over two seeds is not run yet.
+
 Crossings
 ~~~~~~~~~
 
@@ -1050,7 +1136,9 @@ oscillator's range rows were run again at the four crossings (design runs of ``s
 signoff/crossings.toml vco``, schematic): lowest frequency 387.6, 741.8, 697.9 and 409.1 MHz,
 highest 1,115.5, 1,685.2, 1,524.8 and 1,234.0 MHz, and least overlap 8.55, 9.53, 8.17 and
 9.17 % at ss_m40C_1v71_rc_high, ff_125C_1v71_rc_low, ss_125C_1v71_rc_low and
-ff_m40C_1v89_rc_high. The oscillator rows of the table below are from before that change.
+ff_m40C_1v89_rc_high. The oscillator rows of the table below are from before that change. The duty row comes from
+design runs of the damped corrector (``signoff sim signoff/crossings.toml dcc`` at commit
+7e9b60a), whose 40 and 60 % rows are in the corrector's table above.
 
 .. list-table:: Crossings (schematic)
    :header-rows: 1
@@ -1115,11 +1203,11 @@ ff_m40C_1v89_rc_high. The oscillator rows of the table below are from before tha
      - 7.62
      - -7.62
      - 13.87
-   * - duty after correction, 45 % in (%)
-     - 49.70
-     - 50.13
-     - 50.42
-     - 49.62
+   * - duty after correction, 45 % in (%), damped corrector
+     - 49.44
+     - 49.98
+     - 50.26
+     - 49.48
 
 Budgets not met
 ---------------

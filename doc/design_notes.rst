@@ -57,11 +57,13 @@ Bench model ran one deck after another
    was dropped because the ring still drifts by up to 200 ppm there (the mirror gate settles
    over microseconds).
 
-Duty-cycle bench longer than its settling
-   The corrector's bench ran 0.5 us after the hold, and its control node moved by 1 mV over
-   the last 0.2 us. It now runs 0.32 us, which moves duty at tt from 49.915 % to 49.868 % with
-   the control node 0.7 mV from its final value, and its 60 mismatch runs, which are queued
-   ahead of the loop in ``make test``, take about 40 s each instead of 54 s.
+Duty-cycle bench read before settling
+   The corrector's bench read duty 0.32 us after the hold, while ctl still moved by up to
+   43 mV over the last 0.2 us, and its loop rang with a 50 to 60 ns period. The bench now runs
+   2 us plus 104 cycles, samples ctl once a cycle and calls it settled at the first cycle whose
+   next 100 samples stay within 1 mV of it. It prints that time (dcc_settle_us) and reads duty
+   and power over the 98 cycles after it. A run that never settles prints an ERROR line and
+   no figure.
 
 Closing the loop
 ----------------
@@ -319,9 +321,17 @@ Bench run times
         - 11.0 to 16.6 / 15.3 to 22.5
         - 16.8 to 19.8 (wall 14.9 to 17.0)
         - 90
-      * - dcc, one run
-        - 0.43 / 0.41
-        - 0.24 to 0.40
+      * - dcc, one run (damped corrector, 2 us plus 104 cycles)
+        - 1.41 to 1.86 / 1.40 to 1.85
+        - not run in CI yet
+        - 10
+      * - dcc_40, dcc_60
+        - 1.47 to 2.05 / 1.46 to 2.03
+        - not run in CI yet
+        - 10
+      * - dcc_margin
+        - 0.98 to 1.36 / 0.96 to 1.33
+        - not run in CI yet
         - 10
       * - pfd
         - 0.57 / 0.55
@@ -721,6 +731,29 @@ Complement threshold
 
 Slow output rise
    An 8 um output PMOS gave a 163 ps rise tail, so the average read 1.1 % low. It is now 14 um.
+
+Ringing corrector loop
+   The loop crossed over near the 22 ns pole of the duty sense, and the skewing chain's duty
+   gain per volt of ctl is three times higher at ss_m40C_1v71_rc_high than at tt. The margin
+   bench read 55.3 degrees at 3.0 MHz at tt and 23.6 degrees at 5.2 MHz cold on the old
+   circuit. A 50 kOhm divider from each sense node to mid cuts the sense gain to a third and
+   moves its pole to about 7 ns, and the amplifier's mirror at l = 2 moves its pole three times
+   higher. The margin is now 70.0 degrees at 2.68 MHz cold and 82.5 to 96.9 degrees elsewhere.
+
+Margin misread by the chain's own gain
+   The skewing stages pass an input duty step on before ctl moves, with a gain of 0.85 at tt
+   and 1.65 cold. The first margin script counted that as correction and read 85.6 degrees at
+   tt and 41.6 cold. The script now measures that gain over the two cycles after the step and
+   removes it before it forms the loop gain.
+
+Slow amplifier mirror cold
+   In a 1 % step run at the cold crossing, the l = 4 mirror node peaked 43 ns after the step,
+   14 ns after the sense nodes. The mirror is now l = 2.
+
+Step placed before the sense had settled
+   Right after the 60 ns hold, avg is still about 80 mV from its final value, so a step there
+   mixes the start with the step response. The margin bench steps the input 600 ns after
+   dcc_en.
 
 Logic
 -----

@@ -345,8 +345,14 @@ that the benches do not run on the transistors, the model, the corrector and the
      - serious
      - The corrector's loop rings with a 50 to 60 ns period, and its bench read duty while ctl
        still moved.
-     - Not built yet: a damped corrector loop and a bench that runs until ctl has settled.
-     - Not built yet (``signoff/pending``).
+     - A 50 kOhm divider from each sense node to mid cuts the sense gain to a third and moves
+       its pole from about 22 to 7 ns, and the amplifier's mirror at l = 2 moves its pole
+       three times higher. The phase margin is 70.0 degrees at the cold crossing and 82.5 to
+       96.9 degrees elsewhere. The bench samples ctl once a cycle, calls it settled after 100
+       cycles within 1 mV, and prints the settling time.
+     - Rows duty, duty_mismatch, duty_40, duty_60, dcc_settle, dcc_settle_40, dcc_settle_60
+       (at most 2 us) and dcc_margin (at least 60 degrees) at the three corners in CI, and the
+       same rows in ``signoff/crossings.toml`` (design runs at the four crossings, datasheet).
    * - M5
      - serious
      - The converter's single steps alternate near 44 and 77 ps at tt, which leaves a period-3
