@@ -48,16 +48,19 @@ class Plant:
     both have closed forms, and so has the oscillator phase, because f is linear in vctl.
 
     With jitter_s above zero, each fb edge moves by a Gaussian time of jitter_s x sqrt(N)
-    rms from a seeded generator, and the move stays in the oscillator's phase.
+    rms from a seeded generator, and the move stays in the oscillator's phase. A nonzero
+    blocks.seed takes the place of seed, and blocks.vco_jitter_s that of a zero jitter_s.
     """
 
     def __init__(self, blocks: Blocks, vctl_v=None, ref_start_s=5e-9, ref_step_s=0.0,
                  ref_step_at_s=math.inf, sgn_stuck=None, jitter_s=0.0, seed=1):
-        if jitter_s < 0 or not math.isfinite(jitter_s):
-            raise ValueError(f"jitter {jitter_s} s must be finite and not negative")
+        jitter_s = jitter_s or blocks.vco_jitter_s
+        for name, value in (("jitter", jitter_s), ("BBPD noise", blocks.bbpd_noise_s)):
+            if value < 0 or not math.isfinite(value):
+                raise ValueError(f"{name} {value} s must be finite and not negative")
         self.blocks = blocks
         self.jitter_s = jitter_s
-        self.random = random.Random(seed)
+        self.random = random.Random(blocks.seed or seed)
         self.tref = 1.0 / blocks.fref_hz
         self.ref_start_s = ref_start_s
         self.ref_step_s = ref_step_s
@@ -238,6 +241,10 @@ class Plant:
         """Place the first fb edge, which latches `modulus` and `code`, and return its fbd time."""
         self.set_controls(controls)
         t_fb = self.ref_start_s if t_fb_s is None else t_fb_s
+
+        # Draw the start phase, as a restart finds the oscillator anywhere against the reference
+        if self.blocks.seed:
+            t_fb += self.random.uniform(0.0, self.tref)
         self._run(stop_s=t_fb)
         return self._latch(modulus, code)
 
@@ -266,6 +273,8 @@ class Plant:
         if self.sgn_stuck is not None:
             return int(self.sgn_stuck)
         aligned = self.error_s() + (pa - 32) * self.blocks.pa_step_s - self.blocks.bbpd_offset_s
+        if self.blocks.bbpd_noise_s:
+            aligned += self.random.gauss(0.0, self.blocks.bbpd_noise_s)
         return 1 if aligned > 0 else 0
 
     def _phase_kick(self):

@@ -31,6 +31,8 @@ QN_SETTLE = 2000
 QN_CYCLES = 10000
 COLD_CYCLES = 15000
 TRACK_CYCLES = 12000
+# Preset start from x = 0 at 933.33 MHz, three times the specification's 100 us
+X0_CYCLES = 30000
 AVERAGE_EDGES = 4096
 FLAG_EDGES = 2048
 LOCK_SHARE = 0.05
@@ -174,6 +176,7 @@ def plan(blocks):
     for name, fout in [("800", F_LOW), ("933", F_MID), ("1067", F_HIGH)]:
         for label, ratio in [("low", 0.5), ("high", 1.5)]:
             add(f"track_{name}_{label}", fout, TRACK_CYCLES, x_start=ratio * optimum_x(blocks, fout))
+    add("x0_933", F_MID, X0_CYCLES, x_start=0.0)
     short = short_converter(blocks, F_HIGH)
     add("short", F_HIGH, TRACK_CYCLES, preset=False, run_blocks=dataclasses.asdict(short))
     return runs
@@ -291,6 +294,15 @@ def run_all(blocks: Blocks, folder) -> dict:
         figures[f"lock_{name[5:]}_us"] = lock[name] * 1e6
     figures["lock_us"] = max(lock.values()) * 1e6
 
+    # Preset start from x = 0, left out with its reason where x never settles
+    run = data["x0_933"]
+    try:
+        figures["lock_time_x0_933_us"] = lock_time_s(run["t_s"], run["x"], run["lock"],
+                                                     float(run["t_start"])) * 1e6
+    except RunError as exc:
+        print(f"timedomain: no lock_time_x0_933_us at {blocks.corner}: {exc}", file=sys.stderr,
+              flush=True)
+
     # x against its optimum
     errors = {}
     for name, fout in [("800", F_LOW), ("933", F_MID), ("1067", F_HIGH)]:
@@ -312,13 +324,30 @@ def run_all(blocks: Blocks, folder) -> dict:
 
 def x_trajectory(blocks: Blocks, fout_hz, x_start, cycles, folder=None):
     """x at each reference cycle after a preset start from x_start at fout_hz."""
-    folder = Path(folder or ROOT / "build" / "timedomain" / "trajectory")
-    run = dict(name="trajectory", fout_hz=fout_hz, cycles=int(cycles) + 64, lms=True, preset=True,
-               band=expected_band(blocks, fout_hz), x_start=x_start,
-               blocks=dataclasses.asdict(blocks))
-    data = simulate([run], folder)["trajectory"]
+    return x_trajectories([blocks], fout_hz, x_start, cycles, folder)[0]
 
-    # Start at the edge where force falls, which is where ACQUIRE loads x_start
+
+def x_trajectories(variants, fout_hz, x_start, cycles, folder=None, parts=1, vctl_start_v=None):
+    """x trajectories of several Blocks from the same preset start, for example one a seed.
+
+    As in channel_run, vctl_start_v stands in for vmid, from which the loop starts.
+    """
+    folder = Path(folder or ROOT / "build" / "timedomain" / "trajectory")
+    runs = []
+    for index, blocks in enumerate(variants):
+        band = expected_band(blocks, fout_hz)
+        if vctl_start_v is not None:
+            blocks = dataclasses.replace(blocks, vmid_v=float(vctl_start_v))
+        runs.append(dict(name=f"trajectory{index}", fout_hz=fout_hz, cycles=int(cycles) + 64,
+                         lms=True, preset=True, band=band, x_start=x_start,
+                         blocks=dataclasses.asdict(blocks)))
+    data = simulate(runs, folder, parts=parts)
+    return [released_x(data[run["name"]], cycles) for run in runs]
+
+
+def released_x(data, cycles):
+    """x at each of `cycles` reference edges from the edge where force falls, which is where
+    ACQUIRE loads x_start."""
     released = np.flatnonzero((data["t_s"] >= float(data["t_start"])) & (data["force"] == 0))
     if not len(released):
         raise RunError("trajectory run never left force")

@@ -65,6 +65,9 @@ REF_GUESS = 11e-9
 END_CYCLES = 12
 # Reference cycles of the model's run, which locks within about 100 from its harness's start
 MODEL_CYCLES = 400
+# Model x trajectories over seeds, as long as the whole transistor run
+X_SPREAD_CYCLES = round(STOP_TIME * FREF)
+X_SPREAD_PARTS = 2
 
 # worker threads, and each job's CPU seconds at tt for the schedule's order
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
@@ -523,6 +526,64 @@ def x_start_figures(log_text, corner, preset, channel, x_preset, folder):
     cycles = np.arange(len(model))
     figures["x_rate_model_per_kcycle"] = float(np.polyfit(cycles, model, 1)[0]) * 1000
     figures["x_model_last"] = float(model[-1])
+    return figures
+
+
+def rate_per_kcycle(x, cycles=None):
+    """Slope of the straight line through x, per 1,000 reference cycles."""
+    x = np.asarray(x, dtype=float)
+    cycles = np.arange(len(x)) if cycles is None else np.asarray(cycles, dtype=float)
+    if x.ndim != 1 or len(x) < 2 or cycles.shape != x.shape:
+        raise BenchError(f"x rate needs 2 or more points of x and cycle, got {x.size} and "
+                         f"{cycles.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(cycles))):
+        raise BenchError("x rate: x or cycle holds NaN or infinity")
+    return float(np.polyfit(cycles, x, 1)[0]) * 1000
+
+
+def spread_figures(prefix, values):
+    """Mean, least and largest of one figure over the seeds."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise BenchError(f"{prefix}: need 2 or more finite values, got {values.tolist()}")
+    return {f"{prefix}_mean": float(values.mean()), f"{prefix}_min": float(values.min()),
+            f"{prefix}_max": float(values.max())}
+
+
+def x_spread(folder, corner, preset, channel, seeds, jitter_s, vdd):
+    """The model's x trajectory from the run's x preset over seeded starts and noise.
+
+    Each seed draws the start phase, the oscillator's jitter at every fb edge and the noise of
+    the edges at the BBPD, which the converter and divider give. The dither sequence restarts
+    from the RTL's own seed at every ACQUIRE, so it is the same in every run and is not drawn.
+    vctl starts VCTL_OFFSET above the preset, as in the transistor run.
+    """
+    sys.path.insert(0, str(ROOT))
+    from model import blocks, noise, timedomain  # noqa: E402
+    fitted = blocks.at_lock_point(preset["figures"], corner)
+    fitted.vdd_v = vdd
+    _, parts = noise.other_edges_s(fitted, channel.fout)
+    edge_noise = math.hypot(parts["converter"], parts["divider"])
+    variants = [blocks.Blocks(**dict(vars(fitted), seed=seed, vco_jitter_s=jitter_s,
+                                     bbpd_noise_s=edge_noise)) for seed in range(1, seeds + 1)]
+    stage(f"model x from {preset['x']:.4f} over {seeds} seeds, {X_SPREAD_CYCLES} cycles, "
+          f"jitter {jitter_s * 1e15:.1f} fs x sqrt(N), edge noise {edge_noise * 1e15:.1f} fs")
+    folder.mkdir(parents=True, exist_ok=True)
+    trajectories = np.asarray(timedomain.x_trajectories(
+        variants, channel.fout, preset["x"], X_SPREAD_CYCLES, folder, parts=X_SPREAD_PARTS,
+        vctl_start_v=preset["vctl"] + VCTL_OFFSET))
+    np.savez(folder / "x_spread.npz", x=trajectories, seeds=np.arange(1, seeds + 1),
+             x_start=preset["x"], x_opt=preset["x_opt"], jitter_s=jitter_s,
+             bbpd_noise_s=edge_noise)
+
+    # Print every seed, then the spread
+    rates = [rate_per_kcycle(x) for x in trajectories]
+    for seed, x, rate in zip(range(1, seeds + 1), trajectories, rates):
+        stage(f"seed {seed}: x {x[0]:.5f} to {x[-1]:.5f}, {rate:.4f} per 1,000 cycles")
+    figures = {"x_spread_seeds": seeds, "x_spread_jitter_fs": jitter_s * 1e15,
+               "x_spread_edge_noise_fs": edge_noise * 1e15, "x_spread_first": trajectories[0][0]}
+    figures.update(spread_figures("x_spread_last", trajectories[:, -1]))
+    figures.update(spread_figures("x_spread_rate_per_kcycle", rates))
     return figures
 
 
@@ -1052,9 +1113,17 @@ def main():
                         help="converter code held at 32 (also LOOP_CANCEL=0)")
     parser.add_argument("--x-start", type=float, default=float(environ("LOOP_X_START", "1")),
                         help="x preset as a share of its optimum (also LOOP_X_START)")
+    parser.add_argument("--x-seeds", type=int, default=int(environ("LOOP_X_SEEDS", "0")),
+                        help="seeded model x trajectories from the x preset (also LOOP_X_SEEDS)")
+    parser.add_argument("--x-jitter-fs", type=float,
+                        default=float(environ("LOOP_X_JITTER_FS", "nan")),
+                        help="oscillator jitter x sqrt(N) of the seeded trajectories, needed "
+                        "with seeds (also LOOP_X_JITTER_FS)")
     parser.add_argument("--nint", type=int, default=int(environ("LOOP_NINT", "10")))
     parser.add_argument("--frac", type=float, default=float(environ("LOOP_FRAC", str(2 / 3))))
     args = parser.parse_args()
+    if args.x_seeds and not 0 <= args.x_jitter_fs < 1e5:
+        parser.error(f"seeds need the oscillator jitter in fs, 0 to 1e5 (got {args.x_jitter_fs})")
 
     channel = Channel(args.nint, args.frac, True)
     folder = Path(args.out or ROOT / "build" / "loop" / args.corner).resolve()
@@ -1144,6 +1213,19 @@ def main():
             failures.append("frac_spur_model_dbc is not measured")
         if not split and "power_mw" not in figures:
             failures.append("power_mw is not measured, since the run did not lock")
+
+    # Spread the model's x trajectory over seeds
+    if args.x_seeds:
+        missing = [name for name in ["fit"] + MODEL_JOBS if name not in done]
+        try:
+            if missing:
+                raise BenchError(f"not run without the {', '.join(missing)} runs")
+            preset = dict(done["fit"], figures=model_inputs(done, done["fit"]))
+            show(f"model x trajectories at {args.corner} from {args.x_start:g} times the optimum",
+                 x_spread(folder / "model_x_spread", args.corner, preset, channel, args.x_seeds,
+                          args.x_jitter_fs * 1e-15, vdd))
+        except Exception as exc:  # noqa: BLE001
+            failures.append(f"x spread: {type(exc).__name__}: {exc}")
 
     # Leave power unprinted where the transistor run has no locked window
     # Its row alone then fails, and the settling figures stand.

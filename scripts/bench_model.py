@@ -450,6 +450,9 @@ def quantization(blocks, timedomain, failures, found):
         failures.append(f"timedomain: {type(timedomain).__name__}: {timedomain}")
     else:
         found.update(timedomain)
+        if "lock_time_x0_933_us" not in timedomain:
+            failures.append("timedomain: x from 0 at 933.33 MHz did not settle, so "
+                            "lock_time_x0_933_us is not measured")
     return noise.ef1_residue(blocks, OUTPUT_N)
 
 

@@ -407,3 +407,16 @@ def test_main_prints_cpu_minutes_either_way(tmp_path, monkeypatch, capsys, failu
     assert "bw_max_mhz = 6.25" in lines
     assert "cpu_minutes = 12.5" in lines
     assert ("FAILED cp: ngspice exited 1" in lines) == bool(failures)
+
+
+def test_missing_x0_lock_time_fails_the_model():
+    print("bench model: time-domain figures without lock_time_x0_933_us add a failure")
+    failures, found = [], {}
+    bench_model.quantization(bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80"),
+                             {"lock_us": 40.0}, failures, found)
+    assert found == {"lock_us": 40.0}
+    assert any("lock_time_x0_933_us" in failure for failure in failures)
+    failures = []
+    bench_model.quantization(bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80"),
+                             {"lock_us": 40.0, "lock_time_x0_933_us": 80.0}, failures, {})
+    assert failures == []

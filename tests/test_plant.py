@@ -228,3 +228,51 @@ def test_jitter_repeats_with_its_seed():
 def test_bad_jitter_fails(jitter_s):
     with pytest.raises(ValueError):
         Plant(Blocks(), jitter_s=jitter_s)
+
+
+# Seeded run-to-run parts
+
+def first_fbd(blocks):
+    return Plant(blocks, vctl_v=0.9, ref_start_s=0.0).start(10, 32, OPEN, t_fb_s=3e-9)
+
+
+def test_seed_draws_the_start_phase_within_a_period():
+    print("plant: a seed moves the first fb edge by up to one reference period")
+    base = first_fbd(Blocks())
+    moves = [first_fbd(Blocks(seed=seed)) - base for seed in range(1, 21)]
+    report("start_move_min_ns", min(moves) * 1e9)
+    report("start_move_max_ns", max(moves) * 1e9)
+    assert all(0 <= move < 1e-8 for move in moves)
+    assert max(moves) - min(moves) > 5e-9
+    assert first_fbd(Blocks(seed=4)) == first_fbd(Blocks(seed=4))
+
+
+def decisions(noise_s, error_s=2e-12, count=400):
+    plant = Plant(Blocks(bbpd_noise_s=noise_s, seed=3), vctl_v=0.9)
+    plant.start(10, 32, OPEN)
+    plant.error_s = lambda t_fbd=None: error_s
+    return [plant.sgn(32) for _ in range(count)]
+
+
+def test_bbpd_noise_spreads_decisions_near_zero():
+    print("plant: 20 ps of BBPD noise on a 2 ps late edge reads late about 54 % of the time")
+    quiet = decisions(0.0)
+    noisy = decisions(20e-12)
+    early = decisions(20e-12, error_s=-2e-12)
+    report("late_share", sum(noisy) / len(noisy))
+    assert set(quiet) == {1}
+    assert 0.45 < sum(noisy) / len(noisy) < 0.65
+    assert 0.35 < sum(early) / len(early) < 0.55
+
+
+def test_blocks_jitter_stands_in_for_a_zero_argument():
+    quiet = Plant(Blocks(), vctl_v=0.9)
+    from_blocks = Plant(Blocks(vco_jitter_s=1e-12), vctl_v=0.9)
+    argument = Plant(Blocks(vco_jitter_s=1e-12), vctl_v=0.9, jitter_s=2e-12)
+    assert (quiet.jitter_s, from_blocks.jitter_s, argument.jitter_s) == (0.0, 1e-12, 2e-12)
+
+
+@pytest.mark.parametrize("noise_s", [-1e-12, math.nan, math.inf])
+def test_bad_bbpd_noise_fails(noise_s):
+    with pytest.raises(ValueError):
+        Plant(Blocks(bbpd_noise_s=noise_s))

@@ -184,6 +184,13 @@ def test_plan_covers_every_figure():
     assert sum(name.startswith("track_") for name in names) == 6
 
 
+def test_plan_starts_x0_933_from_zero_at_933():
+    run = next(run for run in timedomain.plan(Blocks()) if run["name"] == "x0_933")
+    assert run["x_start"] == 0.0 and run["preset"]
+    assert run["fout_hz"] == pytest.approx(2800e6 / 3)
+    assert run["cycles"] * 10e-9 >= 2 * 100e-6
+
+
 def plan_of(lengths):
     return [{"name": f"run{k}", "cycles": cycles} for k, cycles in enumerate(lengths)]
 
