@@ -62,6 +62,10 @@ class Blocks:
     vco_jitter_s: float = 0.0
     bbpd_noise_s: float = 0.0
 
+    # reference phase step, this many reference cycles after force falls, off while 0
+    ref_step_s: float = 0.0
+    ref_step_cycles: int = 0
+
     def tunit_s(self):
         return (self.dtc_delay_s[-1] - self.dtc_delay_s[0]) / CODES
 

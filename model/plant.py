@@ -197,6 +197,13 @@ class Plant:
         if controls.force and not self.controls.force:
             self.charge = self.c_total * self.blocks.vmid_v
             self.u = 0.0
+
+        # Place the blocks' phase step from the first reference edge after force falls
+        if (self.controls.force and not controls.force and self.blocks.ref_step_s
+                and self.ref_step_at_s == math.inf):
+            self.ref_step_s = self.blocks.ref_step_s
+            self.ref_step_at_s = self.ref_time(self.ref_index + self.blocks.ref_step_cycles) \
+                - self.tref / 2
         self.controls = controls
 
     # Events

@@ -2,6 +2,8 @@
 """Closed loop at one corner."""
 
 import argparse
+import dataclasses
+import json
 import math
 import os
 import re
@@ -68,6 +70,10 @@ MODEL_CYCLES = 400
 # Model x trajectories over seeds, as long as the whole transistor run
 X_SPREAD_CYCLES = round(STOP_TIME * FREF)
 X_SPREAD_PARTS = 2
+# Reference cycle of the phase step in the model's x runs, counted from where force falls
+# The x-start run at tt raised pfd_en at 91.7 ns and stepped at 1,046 ns, and the model's pfd_en
+# follows force by four fbd edges.
+X_STEP_CYCLE = 100
 
 # worker threads, and each job's CPU seconds at tt for the schedule's order
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
@@ -507,6 +513,13 @@ def x_track(log_text):
     return np.array(edges), np.array(codes) / 2 ** 15
 
 
+def with_step(fitted):
+    """Blocks with the transistor run's phase step, so that the model's x meets it too."""
+    fitted.ref_step_s = STEP_PS * 1e-12
+    fitted.ref_step_cycles = X_STEP_CYCLE
+    return fitted
+
+
 def x_start_figures(log_text, corner, preset, channel, x_preset, folder):
     """Direction and rate of x from an x-start run, against the model's run from the same x."""
     edges, xs = x_track(log_text)
@@ -516,7 +529,7 @@ def x_start_figures(log_text, corner, preset, channel, x_preset, folder):
     sys.path.insert(0, str(ROOT))
     try:
         from model import blocks, timedomain  # noqa: E402
-        fitted = blocks.at_lock_point(preset["figures"], corner)
+        fitted = with_step(blocks.at_lock_point(preset["figures"], corner))
         model = timedomain.x_trajectory(fitted, channel.fout, x_preset, int(edges[-1]) + 1,
                                         folder)
     except Exception as exc:  # the model is another block's code, so any failure is reported
@@ -556,11 +569,11 @@ def x_spread(folder, corner, preset, channel, seeds, jitter_s, vdd):
     Each seed draws the start phase, the oscillator's jitter at every fb edge and the noise of
     the edges at the BBPD, which the converter and divider give. The dither sequence restarts
     from the RTL's own seed at every ACQUIRE, so it is the same in every run and is not drawn.
-    vctl starts VCTL_OFFSET above the preset, as in the transistor run.
+    vctl starts VCTL_OFFSET above the preset, and the reference steps, as in the transistor run.
     """
     sys.path.insert(0, str(ROOT))
     from model import blocks, noise, timedomain  # noqa: E402
-    fitted = blocks.at_lock_point(preset["figures"], corner)
+    fitted = with_step(blocks.at_lock_point(preset["figures"], corner))
     fitted.vdd_v = vdd
     _, parts = noise.other_edges_s(fitted, channel.fout)
     edge_noise = math.hypot(parts["converter"], parts["divider"])
@@ -572,6 +585,7 @@ def x_spread(folder, corner, preset, channel, seeds, jitter_s, vdd):
     trajectories = np.asarray(timedomain.x_trajectories(
         variants, channel.fout, preset["x"], X_SPREAD_CYCLES, folder, parts=X_SPREAD_PARTS,
         vctl_start_v=preset["vctl"] + VCTL_OFFSET))
+    (folder / "blocks.json").write_text(json.dumps(dataclasses.asdict(fitted), indent=1))
     np.savez(folder / "x_spread.npz", x=trajectories, seeds=np.arange(1, seeds + 1),
              x_start=preset["x"], x_opt=preset["x_opt"], jitter_s=jitter_s,
              bbpd_noise_s=edge_noise)

@@ -2,6 +2,7 @@
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -287,7 +288,7 @@ def test_read_x_needs_the_logic_report():
 def fake_model(monkeypatch, response, trajectory=None):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
     from model import blocks, loop, timedomain
-    monkeypatch.setattr(blocks, "at_lock_point", lambda figures, corner: object())
+    monkeypatch.setattr(blocks, "at_lock_point", lambda figures, corner: SimpleNamespace())
     monkeypatch.setattr(loop, "step_response", lambda *args: list(response))
     if trajectory is not None:
         monkeypatch.setattr(timedomain, "x_trajectory", lambda *args: list(trajectory))
@@ -296,6 +297,10 @@ def fake_model(monkeypatch, response, trajectory=None):
 def test_x_start_direction_and_rate(monkeypatch):
     print("x start: x rises from 0.36 toward 0.45 at 1e-5 a cycle")
     fake_model(monkeypatch, [], trajectory=0.36 + 2e-5 * np.arange(200))
+    from model import timedomain
+    runs = []
+    monkeypatch.setattr(timedomain, "x_trajectory",
+                        lambda fitted, *args: runs.append(fitted) or list(0.36 + 2e-5 * np.arange(200)))
     log = "".join(f"\nlogic: edge={k} x={round((0.36 + 1e-5 * k) * 32768)} pa=32\n"
                   for k in range(0, 200, 8))
     preset = {"x_opt": 0.45, "figures": {}}
@@ -304,6 +309,8 @@ def test_x_start_direction_and_rate(monkeypatch):
     assert figures["x_toward_opt"] == 1
     assert figures["x_rate_per_kcycle"] == pytest.approx(0.01, rel=0.02)
     assert figures["x_rate_model_per_kcycle"] == pytest.approx(0.02, rel=1e-6)
+    assert runs[0].ref_step_s == pytest.approx(250e-12)
+    assert runs[0].ref_step_cycles == bench_loop.X_STEP_CYCLE
     preset["x_opt"] = 0.30
     assert bench_loop.x_start_figures(log, "tt", preset, channel, 0.36,
                                       Path("unused"))["x_toward_opt"] == -1

@@ -276,3 +276,23 @@ def test_blocks_jitter_stands_in_for_a_zero_argument():
 def test_bad_bbpd_noise_fails(noise_s):
     with pytest.raises(ValueError):
         Plant(Blocks(bbpd_noise_s=noise_s))
+
+
+def test_blocks_step_lands_cycles_after_force_falls():
+    print("plant: a 250 ps step from the blocks lands 5 reference cycles after force falls")
+    plant = Plant(Blocks(ref_step_s=250e-12, ref_step_cycles=5), vctl_v=0.9, ref_start_s=0.0)
+    plant.start(10, 32, Controls(band=4, icp=7, pfd_en=False, force=True), t_fb_s=3e-9)
+    for _ in range(3):
+        plant.feedback_edge(10, 32, Controls(band=4, icp=7, pfd_en=False, force=True))
+    assert plant.ref_time(40) == pytest.approx(40e-8)
+    released = plant.t_fbd
+    plant.feedback_edge(10, 32, OPEN)
+    first = math.ceil(released / 1e-8)
+    assert plant.ref_time(first + 4) == pytest.approx((first + 4) * 1e-8)
+    assert plant.ref_time(first + 5) == pytest.approx((first + 5) * 1e-8 + 250e-12)
+
+    # Without a step in the blocks the reference never moves
+    quiet = Plant(Blocks(), vctl_v=0.9, ref_start_s=0.0)
+    quiet.start(10, 32, OPEN, t_fb_s=3e-9)
+    quiet.feedback_edge(10, 32, CLOSED)
+    assert quiet.ref_time(500) == pytest.approx(500e-8)
