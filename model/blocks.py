@@ -55,9 +55,9 @@ class Blocks:
     pfd_power_w: float = 0.2e-3
     div_power_w: float = 1.5e-3
 
-    # run-to-run parts, all off while seed is 0
-    # A seed draws the start phase over one reference period and seeds the noise. The jitter
-    # adds at every fb edge as vco_jitter_s x sqrt(N), and the BBPD noise at every decision.
+    # run-to-run parts, off by default
+    # A nonzero seed draws the start phase over one reference period and seeds the noise. The
+    # jitter adds at every fb edge as vco_jitter_s x sqrt(N), and the BBPD noise at every decision.
     seed: int = 0
     vco_jitter_s: float = 0.0
     bbpd_noise_s: float = 0.0
