@@ -197,10 +197,23 @@ def from_figures(figures, corner, loop_only=False):
     blocks.vmid_v = _number(figures, "vmid_v", 0, 1.9)
     blocks.pfd_reset_s = _number(figures, "pfd_reset_ps", 0, 2000) * 1e-12
     blocks.pfd_power_w = _number(figures, "pfd_power_mw", 0, 100) * 1e-3
-    blocks.bbpd_offset_s = _number(figures, "bbpd_offset_ps", -1000, 1000) * 1e-12
+    blocks.bbpd_offset_s = lock_offset_s(figures)
     blocks.pa_step_s = _number(figures, "bbpd_tpa_ps", 0, 1000) * 1e-12
     blocks.div_power_w = _number(figures, "div_power_mw", 0, 100) * 1e-3
     return blocks
+
+
+def lock_offset_s(figures):
+    """BBPD threshold against the loop's lock point, fbd later than refclk counting positive.
+
+    The model's phase error is zero where the PFD and pump deliver no net charge, so the BBPD
+    flips at the skew where it flips on transistors less the skew of that lock point. Both
+    come from bench bbpd_lock, where refb passes through the PFD's buffer as in the analog top.
+    The sampler's own offset of bench bbpd is part of the flip, so it is not added again.
+    """
+    flip = _number(figures, "bbpd_flip_ps", -1000, 1000)
+    lock = _number(figures, "pfd_lock_ps", -1000, 1000)
+    return (flip - lock) * 1e-12
 
 
 def at_lock_point(figures, corner):
@@ -249,7 +262,7 @@ def at_lock_point(figures, corner):
 
     # read the filter, converter, sampler and divider
     _filter_and_converter(blocks, figures)
-    blocks.bbpd_offset_s = _number(figures, "bbpd_offset_ps", -1000, 1000) * 1e-12
+    blocks.bbpd_offset_s = lock_offset_s(figures)
     blocks.pa_step_s = _number(figures, "bbpd_tpa_ps", 0, 1000) * 1e-12
     blocks.div_power_w = _number(figures, "div_power_mw", 0, 100) * 1e-3
     return blocks

@@ -78,10 +78,10 @@ X_STEP_CYCLE = 100
 # worker threads, and each job's CPU seconds at tt for the schedule's order
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 SECONDS = {"vco_channel": 130, "div": 20, "dtc": 57, "lf": 1, "bbpd": 17, "vco_step": 60,
-           "cp": 5, "cp_charge": 40, "model_run": 30, "settle": 560, "tran_start": 215,
+           "cp": 5, "cp_charge": 40, "bbpd_lock": 40, "model_run": 30, "settle": 560, "tran_start": 215,
            "tran": 320}
 # jobs whose figures the model comparison reads
-MODEL_JOBS = ["vco_channel", "dtc", "div", "lf", "bbpd", "cp_charge", "vco_step"]
+MODEL_JOBS = ["vco_channel", "dtc", "div", "lf", "bbpd", "bbpd_lock", "cp_charge", "vco_step"]
 
 LANDED_ICP = [7] * 8
 
@@ -235,12 +235,25 @@ def add_block_benches(schedule, corner, folder, channel, vdd):
     return ["vco_channel", "div", "dtc"]
 
 
+def lock_threshold(corner, folder, preset):
+    """BBPD flip and PFD lock point at the band's pump code, at the lock voltage."""
+    code = preset["icp_table"][preset["band"]]
+    found = bench_model.run_deck("bbpd_lock", corner, folder,
+                                 {"lock_code": code, "lock_vctl": f"{preset['vctl']:.4f}"})
+    missing = [name for name in bench_model.LOCK_FIGURES if name not in found]
+    if missing:
+        raise BenchError(f"BBPD lock run at code {code} printed no {', '.join(missing)}")
+    return found
+
+
 def add_pump_benches(schedule, corner, folder):
     """Add the pump's runs at the code and voltage that the fit gives."""
     schedule.add("cp", lambda done: pump_current(corner, folder, done["fit"]), ["fit"],
                  SECONDS["cp"])
     schedule.add("cp_charge", lambda done: pump_charge(corner, folder, done["fit"]), ["fit"],
                  SECONDS["cp_charge"])
+    schedule.add("bbpd_lock", lambda done: lock_threshold(corner, folder, done["fit"]), ["fit"],
+                 SECONDS["bbpd_lock"])
 
 
 def fit_preset(done, channel, vdd, x_start, cancel):
@@ -1089,7 +1102,8 @@ def block_figures(done, preset):
              "cp": ["cp_code_iup_ua", "cp_code_idn_ua"],
              "cp_charge": ["cp_charge_gain_ua", "cp_charge_dev_pct"],
              "lf": ["lf_r_kohm", "lf_c1_pf", "lf_c2_pf"],
-             "dtc": ["dtc_tunit_ps"], "bbpd": ["bbpd_offset_ps", "bbpd_tpa_ps"]}
+             "dtc": ["dtc_tunit_ps"], "bbpd": ["bbpd_offset_ps", "bbpd_tpa_ps"],
+             "bbpd_lock": ["pfd_lock_ps", "bbpd_flip_ps", "bbpd_lock_offset_ps"]}
     for job, names in picks.items():
         for name in names:
             if job in done and name in done[job]:

@@ -39,7 +39,11 @@ CHARGE_GAIN_VCTL = 0.9
 # CPU seconds at tt, used only to start the longest chains first
 SECONDS = {"vco_band": 50, "vco_lock": 60, "div": 140, "vco_step": 60, "vco_isf": 270,
            "noise_vco": 3, "cp_charge": 110, "pfd": 65, "dtc": 57, "bbpd": 17, "cp": 24,
-           "lf": 1, "bias": 6, "noise_cp": 2, "noise_lf": 1, "timedomain": 145}
+           "lf": 1, "bias": 6, "noise_cp": 2, "noise_lf": 1, "timedomain": 145,
+           "bbpd_lock": 40}
+
+# figures of the BBPD's threshold against the PFD's lock point, which the model reads
+LOCK_FIGURES = ("pfd_lock_ps", "bbpd_flip_ps", "bbpd_lock_offset_ps")
 
 # oscillator step and kicks, as set in benches/vco_step.sp and benches/vco_isf.sp
 STEP_V = 0.01
@@ -598,13 +602,25 @@ def add_benches(schedule, corner, folder, short=False):
 
     schedule.add("vco_isf", kicks, ["vco_lock"], SECONDS["vco_isf"])
 
+    def threshold(done):
+        found = done["vco_lock"]
+        code = zloop.ICP_RESET[int(found["lock_band"])]
+        printed = run_deck("bbpd_lock", corner, folder,
+                           {"lock_code": code, "lock_vctl": f"{found['vctl_lock_v']:.4f}"})
+        missing = [name for name in LOCK_FIGURES if name not in printed]
+        if missing:
+            raise BenchError(f"bbpd_lock printed no {', '.join(missing)}")
+        return printed
+
+    schedule.add("bbpd_lock", threshold, ["vco_lock"], SECONDS["bbpd_lock"])
+
 
 def merged(done, errors, failures, short=False):
     """Figures in the order the benches print them, with each failed job listed once."""
     levels = [CHARGE_GAIN_VCTL] if short else CHARGE_VCTL
     figures = {}
     order = ([f"vco_b{band}" for band in range(BANDS)] + ["vco_lock"] + DECKS[1:]
-             + ["div", "vco_step", "vco_isf", "noise_cp", "noise_lf"])
+             + ["bbpd_lock", "div", "vco_step", "vco_isf", "noise_cp", "noise_lf"])
     for name in order:
         if name == "vco_lock" and all(f"vco_b{band}" in done for band in range(BANDS)):
             try:

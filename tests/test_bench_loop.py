@@ -412,3 +412,30 @@ def test_loop_divider_takes_delay_and_power_from_the_start_run(tmp_path, monkeyp
                         lambda deck, corner, fin, out: write_divider_run(out, 360e-12, power=""))
     with pytest.raises(BenchError):
         bench_loop.divider("tt", tmp_path / "again", channel, VDD)
+
+
+# BBPD threshold run
+
+def lock_preset():
+    return {"icp_table": [8, 8, 8, 7, 7, 6, 5, 5], "band": 5, "vctl": 1.0722}
+
+
+def test_lock_threshold_runs_at_the_bands_code_and_voltage(tmp_path, monkeypatch):
+    print("bbpd_lock runs at code 6 and 1.0722 V for band 5")
+    calls = []
+
+    def run_deck(name, corner, folder, params=None, label=None):
+        calls.append((name, params))
+        return {"pfd_lock_ps": -9.75, "bbpd_flip_ps": 111.67, "bbpd_lock_offset_ps": 121.42}
+
+    monkeypatch.setattr(bench_loop.bench_model, "run_deck", run_deck)
+    found = bench_loop.lock_threshold("tt_27C_1v80", tmp_path, lock_preset())
+    assert calls == [("bbpd_lock", {"lock_code": 6, "lock_vctl": "1.0722"})]
+    assert found["bbpd_flip_ps"] - found["pfd_lock_ps"] == pytest.approx(121.42)
+
+
+def test_lock_threshold_without_its_figures_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_loop.bench_model, "run_deck",
+                        lambda name, corner, folder, params=None, label=None: {"pfd_lock_ps": -9.75})
+    with pytest.raises(bench_loop.BenchError, match="bbpd_flip_ps"):
+        bench_loop.lock_threshold("tt_27C_1v80", tmp_path, lock_preset())

@@ -290,7 +290,7 @@ def whole_figures():
 
 # figures of the detector, divider and bias benches, which the short form does not run
 UNREAD = ("pfd_reset_ps", "pfd_power_mw", "bbpd_offset_ps", "bbpd_tpa_ps", "div_power_mw",
-          "vmid_v")
+          "vmid_v", "bbpd_flip_ps", "pfd_lock_ps", "bbpd_lock_offset_ps")
 
 
 def short_figures():
@@ -336,7 +336,8 @@ def test_short_form_schedules_only_the_sweeps_benches(tmp_path):
     whole = bench_model.Schedule(1)
     bench_model.add_benches(whole, "tt_27C_1v80", tmp_path)
     assert set(whole.jobs) - SHORT_JOBS == {"cp_charge_0.6", "cp_charge_1.2", "div", "vco_isf",
-                                            "pfd", "bbpd", "bias", "noise_cp", "noise_lf"}
+                                            "pfd", "bbpd", "bbpd_lock", "bias", "noise_cp",
+                                            "noise_lf"}
 
 
 def fake_benches(monkeypatch, broken=()):

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from model import loop as zloop  # noqa: E402
-from model.blocks import FigureError, from_figures  # noqa: E402
+from model.blocks import FigureError, from_figures, lock_offset_s  # noqa: E402
+from model.plant import Controls, Plant  # noqa: E402
 from spice_run import figures as read_figures  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "model_figures_tt.txt"
@@ -63,7 +64,7 @@ def test_charge_gain_scales_every_code():
 
 
 @pytest.mark.parametrize("name", ["f_hi_b3_mhz", "cp_step_ua", "lf_c1_pf", "dtc_delay_64_ps",
-                                  "vco_tau_ps", "bbpd_offset_ps"])
+                                  "vco_tau_ps", "bbpd_flip_ps", "pfd_lock_ps"])
 def test_missing_figure_fails(name):
     figures = case_figures()
     del figures[name]
@@ -91,3 +92,36 @@ def test_gain_that_disagrees_with_its_band_fails():
     figures["kvco_b4_mhz_per_v"] *= 2
     with pytest.raises(FigureError, match="kvco_b4"):
         from_figures(figures, "tt_27C_1v80")
+
+
+# BBPD threshold against the PFD lock point
+
+@pytest.mark.parametrize("flip, lock, offset", [(111.67, -9.75, 121.42), (-9.75, 111.67, -121.42)])
+def test_lock_offset_is_flip_less_lock(flip, lock, offset):
+    print(f"flip {flip} ps, lock {lock} ps: offset {offset} ps")
+    figures = case_figures()
+    figures.update(bbpd_flip_ps=flip, pfd_lock_ps=lock)
+    assert lock_offset_s(figures) == pytest.approx(offset * 1e-12)
+    assert from_figures(figures, "tt_27C_1v80").bbpd_offset_s == pytest.approx(offset * 1e-12)
+
+
+@pytest.mark.parametrize("skew_ps, sgn", [(-100, 0), (100, 0), (120, 1), (150, 1)])
+def test_model_flips_where_the_bench_does(skew_ps, sgn):
+    print(f"fbd {skew_ps} ps after refclk at the pins gives sgn {sgn} at code 32")
+    blocks = from_figures(case_figures(), "tt_27C_1v80")
+    figures = case_figures()
+    error = (skew_ps - figures["pfd_lock_ps"]) * 1e-12
+    plant = Plant(blocks, vctl_v=0.9)
+    delay = blocks.dtc_intrinsic_s + blocks.dtc_delay_s[32]
+    plant.start(10, 32, Controls(pfd_en=False, force=False), t_fb_s=plant.ref_start_s - delay + error)
+    assert plant.error_s() == pytest.approx(error, abs=1e-18)
+    assert plant.sgn(32) == sgn
+
+
+@pytest.mark.parametrize("name", ["bbpd_flip_ps", "pfd_lock_ps"])
+@pytest.mark.parametrize("value", ["111.7", float("nan"), 2000.0])
+def test_garbled_lock_figures_fail(name, value):
+    figures = case_figures()
+    figures[name] = value
+    with pytest.raises(FigureError, match=name):
+        lock_offset_s(figures)
