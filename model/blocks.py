@@ -62,6 +62,10 @@ class Blocks:
     vco_jitter_s: float = 0.0
     bbpd_noise_s: float = 0.0
 
+    # phase error of the first fbd edge that the PFD compares, as a placed transistor run
+    # starts, off while None
+    start_error_s: float = None
+
     # reference phase step, this many reference cycles after force falls, off while 0
     ref_step_s: float = 0.0
     ref_step_cycles: int = 0

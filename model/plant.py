@@ -1,5 +1,6 @@
 """Sampled loop plant"""
 
+import copy
 import math
 import random
 from dataclasses import dataclass
@@ -10,6 +11,10 @@ from model.blocks import CODES, Blocks
 VCTL_MIN_V = 0.0
 VCTL_MAX_V = 1.8
 FRAC_BITS = 20
+
+# placement of a start
+PLACE_TRIES = 8
+PLACE_TOLERANCE_S = 0.1e-12
 
 
 def channel(fout_hz, fref_hz=100e6):
@@ -87,6 +92,7 @@ class Plant:
         self.pfd_state = 0
         self.ref_index = 0
         self.pending_fbd = []
+        self.compare_from_s = -math.inf
 
         # Records
         self.ref_times = []
@@ -211,7 +217,8 @@ class Plant:
     def _reference_edge(self):
         self.ref_times.append(self.t)
         self.ref_cycles.append(self.cycles)
-        if self.controls.pfd_en and not self.controls.force and self.pfd_state < 1:
+        if (self.controls.pfd_en and not self.controls.force and self.pfd_state < 1
+                and self.t >= self.compare_from_s):
             self.pfd_state += 1
         self.ref_index += 1
 
@@ -301,6 +308,38 @@ class Plant:
         if self._run(stop_s=self.t_fbd, cycles_target=target):
             raise RuntimeError(f"fb edge at {self.t * 1e9:.3f} ns comes before the last fbd "
                                f"edge at {self.t_fbd * 1e9:.3f} ns")
+        placing = (controls.pfd_en and not controls.force and not self.controls.pfd_en
+                   and self.blocks.start_error_s is not None)
         self.set_controls(controls)
+        if placing:
+            self._place(modulus, code, target)
         self._run(cycles_target=target)
         return self._latch(modulus, code)
+
+    def _place(self, modulus, code, target):
+        """Move the oscillator's phase so that the next fbd edge lands start_error_s after its
+        reference edge, as the transistor bench moves its reference.
+
+        The PFD ignores the reference edges ahead of that pair, because the transistor run's
+        enable rises after the reference edge of the last uncompared fbd edge. The model's
+        enable takes effect at that fbd edge instead, which pumped up for a whole cycle when
+        the reference edge followed it.
+        """
+        shift = 0.0
+        for _ in range(PLACE_TRIES):
+            trial = copy.deepcopy(self)
+            trial.cycles += shift * trial.frequency_hz()
+            predicted = trial.t + trial._time_to_cycles(0.0, target - trial.cycles) \
+                + self.blocks.dtc_intrinsic_s + self.blocks.dtc_delay_s[code]
+            trial.compare_from_s = predicted - self.blocks.start_error_s - self.tref / 2
+            trial._run(cycles_target=target)
+            trial._latch(modulus, code)
+            miss = trial.error_s() - self.blocks.start_error_s
+            miss -= self.tref * round(miss / self.tref)
+            if abs(miss) < PLACE_TOLERANCE_S:
+                self.cycles += shift * self.frequency_hz()
+                self.compare_from_s = trial.compare_from_s
+                return
+            shift += miss
+        raise RuntimeError(f"start not placed within {PLACE_TOLERANCE_S * 1e12:g} ps after "
+                           f"{PLACE_TRIES} tries, {miss * 1e12:.2f} ps off")

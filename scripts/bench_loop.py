@@ -579,8 +579,9 @@ def spread_figures(prefix, values):
 def x_spread(folder, corner, preset, channel, seeds, jitter_s, vdd):
     """The model's x trajectory from the run's x preset over seeded starts and noise.
 
-    Each seed draws the start phase, the oscillator's jitter at every fb edge and the noise of
-    the edges at the BBPD, which the converter and divider give. The dither sequence restarts
+    Each seed draws the oscillator's jitter at every fb edge and the noise of the edges at the
+    BBPD, which the converter and divider give. The first compared fbd edge is placed
+    START_ERROR after its reference edge, as the transistor run's start is. The dither sequence restarts
     from the RTL's own seed at every ACQUIRE, so it is the same in every run and is not drawn.
     vctl starts VCTL_OFFSET above the preset, and the reference steps, as in the transistor run.
     """
@@ -591,7 +592,8 @@ def x_spread(folder, corner, preset, channel, seeds, jitter_s, vdd):
     _, parts = noise.other_edges_s(fitted, channel.fout)
     edge_noise = math.hypot(parts["converter"], parts["divider"])
     variants = [blocks.Blocks(**dict(vars(fitted), seed=seed, vco_jitter_s=jitter_s,
-                                     bbpd_noise_s=edge_noise)) for seed in range(1, seeds + 1)]
+                                     bbpd_noise_s=edge_noise, start_error_s=START_ERROR))
+                for seed in range(1, seeds + 1)]
     stage(f"model x from {preset['x']:.4f} over {seeds} seeds, {X_SPREAD_CYCLES} cycles, "
           f"jitter {jitter_s * 1e15:.1f} fs x sqrt(N), edge noise {edge_noise * 1e15:.1f} fs")
     folder.mkdir(parents=True, exist_ok=True)

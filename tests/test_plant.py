@@ -296,3 +296,40 @@ def test_blocks_step_lands_cycles_after_force_falls():
     quiet.start(10, 32, OPEN, t_fb_s=3e-9)
     quiet.feedback_edge(10, 32, CLOSED)
     assert quiet.ref_time(500) == pytest.approx(500e-8)
+
+
+# Placed start
+
+def placed_errors(start_error_s, fb_offset_s):
+    """Errors of the fbd edges around pfd_en, with the PFD enabled at the third edge."""
+    blocks = Blocks(start_error_s=start_error_s)
+    plant = Plant(blocks, vctl_v=0.9)
+    modulus = 10
+    plant.start(modulus, 32, OPEN, t_fb_s=plant.ref_start_s + fb_offset_s)
+    errors = []
+    for edge in range(6):
+        controls = CLOSED if edge >= 2 else OPEN
+        plant.feedback_edge(modulus, 32, controls)
+        errors.append(plant.error_s())
+    return errors
+
+
+@pytest.mark.parametrize("fb_offset_s", [-3.1e-9, 0.4e-9, 4.2e-9])
+@pytest.mark.parametrize("start_error_s", [300e-12, -120e-12])
+def test_first_compared_edge_is_placed(fb_offset_s, start_error_s):
+    errors = placed_errors(start_error_s, fb_offset_s)
+    report("placed_error_ps", errors[2] * 1e12)
+    assert errors[2] == pytest.approx(start_error_s, abs=0.5e-12)
+
+
+def test_start_is_left_alone_while_off():
+    errors = placed_errors(None, 2.0e-9)
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=0.9)
+    plant.start(10, 32, OPEN, t_fb_s=plant.ref_start_s + 2.0e-9)
+    plain = []
+    for edge in range(6):
+        plant.feedback_edge(10, 32, CLOSED if edge >= 2 else OPEN)
+        plain.append(plant.error_s())
+    assert errors == plain
+    assert abs(errors[2]) > 100e-12

@@ -157,3 +157,29 @@ def test_run_without_step_or_log_fails(tmp_path):
     (tmp_path / "run.log").unlink()
     with pytest.raises(BenchError):
         x_compare.transistor_track(tmp_path, VDD)
+
+
+def test_seeds_start_placed_as_the_transistor_run(tmp_path, monkeypatch):
+    print("x spread: every seed places its first compared edge START_ERROR late")
+    from model import noise, timedomain
+    from spice_run import figures as read_figures
+
+    figures = read_figures((ROOT / "tests" / "cases" / "model_figures_tt.txt").read_text())
+    figures.update(lock_band=5.0, lock_mhz=1066.666667, vctl_lock_v=1.0722, kvco_mhz_per_v=201.3,
+                   vco_band_ratio=1.1116, icp_code=6.0, cp_charge_gain_ua=86.9)
+    preset = {"figures": figures, "x": 0.36, "x_opt": 0.45, "vctl": 1.0722}
+    seen = {}
+
+    def trajectories(variants, fout_hz, x_start, cycles, folder=None, parts=1, vctl_start_v=None):
+        seen["variants"] = variants
+        return [[x_start + 0.001 * seed * k / cycles for k in range(cycles)]
+                for seed in range(1, len(variants) + 1)]
+
+    monkeypatch.setattr(timedomain, "x_trajectories", trajectories)
+    monkeypatch.setattr(noise, "other_edges_s", lambda blocks, fout: (0.0, {"converter": 6e-13,
+                                                                            "divider": 6e-13}))
+    found = bench_loop.x_spread(tmp_path, "tt_27C_1v80", preset, bench_loop.Channel(10, 2 / 3, True),
+                                3, 650e-15, 1.8)
+    assert [blocks.seed for blocks in seen["variants"]] == [1, 2, 3]
+    assert all(blocks.start_error_s == bench_loop.START_ERROR for blocks in seen["variants"])
+    assert found["x_spread_seeds"] == 3
