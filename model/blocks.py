@@ -55,6 +55,21 @@ class Blocks:
     pfd_power_w: float = 0.2e-3
     div_power_w: float = 1.5e-3
 
+    # run-to-run parts, off by default
+    # A nonzero seed draws the start phase over one reference period and seeds the noise. The
+    # jitter adds at every fb edge as vco_jitter_s x sqrt(N), and the BBPD noise at every decision.
+    seed: int = 0
+    vco_jitter_s: float = 0.0
+    bbpd_noise_s: float = 0.0
+
+    # phase error of the first fbd edge that the PFD compares, as a placed transistor run
+    # starts, off while None
+    start_error_s: float = None
+
+    # reference phase step, this many reference cycles after force falls, off while 0
+    ref_step_s: float = 0.0
+    ref_step_cycles: int = 0
+
     def tunit_s(self):
         return (self.dtc_delay_s[-1] - self.dtc_delay_s[0]) / CODES
 
@@ -186,10 +201,23 @@ def from_figures(figures, corner, loop_only=False):
     blocks.vmid_v = _number(figures, "vmid_v", 0, 1.9)
     blocks.pfd_reset_s = _number(figures, "pfd_reset_ps", 0, 2000) * 1e-12
     blocks.pfd_power_w = _number(figures, "pfd_power_mw", 0, 100) * 1e-3
-    blocks.bbpd_offset_s = _number(figures, "bbpd_offset_ps", -1000, 1000) * 1e-12
+    blocks.bbpd_offset_s = lock_offset_s(figures)
     blocks.pa_step_s = _number(figures, "bbpd_tpa_ps", 0, 1000) * 1e-12
     blocks.div_power_w = _number(figures, "div_power_mw", 0, 100) * 1e-3
     return blocks
+
+
+def lock_offset_s(figures):
+    """BBPD threshold against the loop's lock point, fbd later than refclk counting positive.
+
+    The model's phase error is zero where the PFD and pump deliver no net charge, so the BBPD
+    flips at the skew where it flips on transistors less the skew of that lock point. Both
+    come from bench bbpd_lock, where refb passes through the PFD's buffer as in the analog top.
+    The sampler's own offset of bench bbpd is part of the flip, so it is not added again.
+    """
+    flip = _number(figures, "bbpd_flip_ps", -1000, 1000)
+    lock = _number(figures, "pfd_lock_ps", -1000, 1000)
+    return (flip - lock) * 1e-12
 
 
 def at_lock_point(figures, corner):
@@ -238,7 +266,7 @@ def at_lock_point(figures, corner):
 
     # read the filter, converter, sampler and divider
     _filter_and_converter(blocks, figures)
-    blocks.bbpd_offset_s = _number(figures, "bbpd_offset_ps", -1000, 1000) * 1e-12
+    blocks.bbpd_offset_s = lock_offset_s(figures)
     blocks.pa_step_s = _number(figures, "bbpd_tpa_ps", 0, 1000) * 1e-12
     blocks.div_power_w = _number(figures, "div_power_mw", 0, 100) * 1e-3
     return blocks

@@ -1,5 +1,6 @@
 """Sampled loop plant"""
 
+import copy
 import math
 import random
 from dataclasses import dataclass
@@ -10,6 +11,10 @@ from model.blocks import CODES, Blocks
 VCTL_MIN_V = 0.0
 VCTL_MAX_V = 1.8
 FRAC_BITS = 20
+
+# placement of a start
+PLACE_TRIES = 8
+PLACE_TOLERANCE_S = 0.1e-12
 
 
 def channel(fout_hz, fref_hz=100e6):
@@ -48,16 +53,19 @@ class Plant:
     both have closed forms, and so has the oscillator phase, because f is linear in vctl.
 
     With jitter_s above zero, each fb edge moves by a Gaussian time of jitter_s x sqrt(N)
-    rms from a seeded generator, and the move stays in the oscillator's phase.
+    rms from a seeded generator, and the move stays in the oscillator's phase. A nonzero
+    blocks.seed takes the place of seed, and blocks.vco_jitter_s that of a zero jitter_s.
     """
 
     def __init__(self, blocks: Blocks, vctl_v=None, ref_start_s=5e-9, ref_step_s=0.0,
                  ref_step_at_s=math.inf, sgn_stuck=None, jitter_s=0.0, seed=1):
-        if jitter_s < 0 or not math.isfinite(jitter_s):
-            raise ValueError(f"jitter {jitter_s} s must be finite and not negative")
+        jitter_s = jitter_s or blocks.vco_jitter_s
+        for name, value in (("jitter", jitter_s), ("BBPD noise", blocks.bbpd_noise_s)):
+            if value < 0 or not math.isfinite(value):
+                raise ValueError(f"{name} {value} s must be finite and not negative")
         self.blocks = blocks
         self.jitter_s = jitter_s
-        self.random = random.Random(seed)
+        self.random = random.Random(blocks.seed or seed)
         self.tref = 1.0 / blocks.fref_hz
         self.ref_start_s = ref_start_s
         self.ref_step_s = ref_step_s
@@ -84,6 +92,7 @@ class Plant:
         self.pfd_state = 0
         self.ref_index = 0
         self.pending_fbd = []
+        self.compare_from_s = -math.inf
 
         # Records
         self.ref_times = []
@@ -194,6 +203,13 @@ class Plant:
         if controls.force and not self.controls.force:
             self.charge = self.c_total * self.blocks.vmid_v
             self.u = 0.0
+
+        # Place the blocks' phase step from the first reference edge after force falls
+        if (self.controls.force and not controls.force and self.blocks.ref_step_s
+                and self.ref_step_at_s == math.inf):
+            self.ref_step_s = self.blocks.ref_step_s
+            self.ref_step_at_s = self.ref_time(self.ref_index + self.blocks.ref_step_cycles) \
+                - self.tref / 2
         self.controls = controls
 
     # Events
@@ -201,7 +217,8 @@ class Plant:
     def _reference_edge(self):
         self.ref_times.append(self.t)
         self.ref_cycles.append(self.cycles)
-        if self.controls.pfd_en and not self.controls.force and self.pfd_state < 1:
+        if (self.controls.pfd_en and not self.controls.force and self.pfd_state < 1
+                and self.t >= self.compare_from_s):
             self.pfd_state += 1
         self.ref_index += 1
 
@@ -238,6 +255,10 @@ class Plant:
         """Place the first fb edge, which latches `modulus` and `code`, and return its fbd time."""
         self.set_controls(controls)
         t_fb = self.ref_start_s if t_fb_s is None else t_fb_s
+
+        # Draw the start phase, as a restart finds the oscillator anywhere against the reference
+        if self.blocks.seed:
+            t_fb += self.random.uniform(0.0, self.tref)
         self._run(stop_s=t_fb)
         return self._latch(modulus, code)
 
@@ -266,6 +287,8 @@ class Plant:
         if self.sgn_stuck is not None:
             return int(self.sgn_stuck)
         aligned = self.error_s() + (pa - 32) * self.blocks.pa_step_s - self.blocks.bbpd_offset_s
+        if self.blocks.bbpd_noise_s:
+            aligned += self.random.gauss(0.0, self.blocks.bbpd_noise_s)
         return 1 if aligned > 0 else 0
 
     def _phase_kick(self):
@@ -285,6 +308,38 @@ class Plant:
         if self._run(stop_s=self.t_fbd, cycles_target=target):
             raise RuntimeError(f"fb edge at {self.t * 1e9:.3f} ns comes before the last fbd "
                                f"edge at {self.t_fbd * 1e9:.3f} ns")
+        placing = (controls.pfd_en and not controls.force and not self.controls.pfd_en
+                   and self.blocks.start_error_s is not None)
         self.set_controls(controls)
+        if placing:
+            self._place(modulus, code, target)
         self._run(cycles_target=target)
         return self._latch(modulus, code)
+
+    def _place(self, modulus, code, target):
+        """Move the oscillator's phase so that the next fbd edge lands start_error_s after its
+        reference edge, as the transistor bench moves its reference.
+
+        The PFD ignores the reference edges ahead of that pair, because the transistor run's
+        enable rises after the reference edge of the last uncompared fbd edge. The model's
+        enable takes effect at that fbd edge instead, which pumped up for a whole cycle when
+        the reference edge followed it.
+        """
+        shift = 0.0
+        for _ in range(PLACE_TRIES):
+            trial = copy.deepcopy(self)
+            trial.cycles += shift * trial.frequency_hz()
+            predicted = trial.t + trial._time_to_cycles(0.0, target - trial.cycles) \
+                + self.blocks.dtc_intrinsic_s + self.blocks.dtc_delay_s[code]
+            trial.compare_from_s = predicted - self.blocks.start_error_s - self.tref / 2
+            trial._run(cycles_target=target)
+            trial._latch(modulus, code)
+            miss = trial.error_s() - self.blocks.start_error_s
+            miss -= self.tref * round(miss / self.tref)
+            if abs(miss) < PLACE_TOLERANCE_S:
+                self.cycles += shift * self.frequency_hz()
+                self.compare_from_s = trial.compare_from_s
+                return
+            shift += miss
+        raise RuntimeError(f"start not placed within {PLACE_TOLERANCE_S * 1e12:g} ps after "
+                           f"{PLACE_TRIES} tries, {miss * 1e12:.2f} ps off")

@@ -290,7 +290,7 @@ def whole_figures():
 
 # figures of the detector, divider and bias benches, which the short form does not run
 UNREAD = ("pfd_reset_ps", "pfd_power_mw", "bbpd_offset_ps", "bbpd_tpa_ps", "div_power_mw",
-          "vmid_v")
+          "vmid_v", "bbpd_flip_ps", "pfd_lock_ps", "bbpd_lock_offset_ps")
 
 
 def short_figures():
@@ -336,7 +336,8 @@ def test_short_form_schedules_only_the_sweeps_benches(tmp_path):
     whole = bench_model.Schedule(1)
     bench_model.add_benches(whole, "tt_27C_1v80", tmp_path)
     assert set(whole.jobs) - SHORT_JOBS == {"cp_charge_0.6", "cp_charge_1.2", "div", "vco_isf",
-                                            "pfd", "bbpd", "bias", "noise_cp", "noise_lf"}
+                                            "pfd", "bbpd", "bbpd_lock", "bias", "noise_cp",
+                                            "noise_lf"}
 
 
 def fake_benches(monkeypatch, broken=()):
@@ -407,3 +408,16 @@ def test_main_prints_cpu_minutes_either_way(tmp_path, monkeypatch, capsys, failu
     assert "bw_max_mhz = 6.25" in lines
     assert "cpu_minutes = 12.5" in lines
     assert ("FAILED cp: ngspice exited 1" in lines) == bool(failures)
+
+
+def test_missing_x0_lock_time_fails_the_model():
+    print("bench model: time-domain figures without lock_time_x0_933_us add a failure")
+    failures, found = [], {}
+    bench_model.quantization(bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80"),
+                             {"lock_us": 40.0}, failures, found)
+    assert found == {"lock_us": 40.0}
+    assert any("lock_time_x0_933_us" in failure for failure in failures)
+    failures = []
+    bench_model.quantization(bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80"),
+                             {"lock_us": 40.0, "lock_time_x0_933_us": 80.0}, failures, {})
+    assert failures == []

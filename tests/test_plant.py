@@ -228,3 +228,108 @@ def test_jitter_repeats_with_its_seed():
 def test_bad_jitter_fails(jitter_s):
     with pytest.raises(ValueError):
         Plant(Blocks(), jitter_s=jitter_s)
+
+
+# Seeded run-to-run parts
+
+def first_fbd(blocks):
+    return Plant(blocks, vctl_v=0.9, ref_start_s=0.0).start(10, 32, OPEN, t_fb_s=3e-9)
+
+
+def test_seed_draws_the_start_phase_within_a_period():
+    print("plant: a seed moves the first fb edge by up to one reference period")
+    base = first_fbd(Blocks())
+    moves = [first_fbd(Blocks(seed=seed)) - base for seed in range(1, 21)]
+    report("start_move_min_ns", min(moves) * 1e9)
+    report("start_move_max_ns", max(moves) * 1e9)
+    assert all(0 <= move < 1e-8 for move in moves)
+    assert max(moves) - min(moves) > 5e-9
+    assert first_fbd(Blocks(seed=4)) == first_fbd(Blocks(seed=4))
+
+
+def decisions(noise_s, error_s=2e-12, count=400):
+    plant = Plant(Blocks(bbpd_noise_s=noise_s, seed=3), vctl_v=0.9)
+    plant.start(10, 32, OPEN)
+    plant.error_s = lambda t_fbd=None: error_s
+    return [plant.sgn(32) for _ in range(count)]
+
+
+def test_bbpd_noise_spreads_decisions_near_zero():
+    print("plant: 20 ps of BBPD noise on a 2 ps late edge reads late about 54 % of the time")
+    quiet = decisions(0.0)
+    noisy = decisions(20e-12)
+    early = decisions(20e-12, error_s=-2e-12)
+    report("late_share", sum(noisy) / len(noisy))
+    assert set(quiet) == {1}
+    assert 0.45 < sum(noisy) / len(noisy) < 0.65
+    assert 0.35 < sum(early) / len(early) < 0.55
+
+
+def test_blocks_jitter_stands_in_for_a_zero_argument():
+    quiet = Plant(Blocks(), vctl_v=0.9)
+    from_blocks = Plant(Blocks(vco_jitter_s=1e-12), vctl_v=0.9)
+    argument = Plant(Blocks(vco_jitter_s=1e-12), vctl_v=0.9, jitter_s=2e-12)
+    assert (quiet.jitter_s, from_blocks.jitter_s, argument.jitter_s) == (0.0, 1e-12, 2e-12)
+
+
+@pytest.mark.parametrize("noise_s", [-1e-12, math.nan, math.inf])
+def test_bad_bbpd_noise_fails(noise_s):
+    with pytest.raises(ValueError):
+        Plant(Blocks(bbpd_noise_s=noise_s))
+
+
+def test_blocks_step_lands_cycles_after_force_falls():
+    print("plant: a 250 ps step from the blocks lands 5 reference cycles after force falls")
+    plant = Plant(Blocks(ref_step_s=250e-12, ref_step_cycles=5), vctl_v=0.9, ref_start_s=0.0)
+    plant.start(10, 32, Controls(band=4, icp=7, pfd_en=False, force=True), t_fb_s=3e-9)
+    for _ in range(3):
+        plant.feedback_edge(10, 32, Controls(band=4, icp=7, pfd_en=False, force=True))
+    assert plant.ref_time(40) == pytest.approx(40e-8)
+    released = plant.t_fbd
+    plant.feedback_edge(10, 32, OPEN)
+    first = math.ceil(released / 1e-8)
+    assert plant.ref_time(first + 4) == pytest.approx((first + 4) * 1e-8)
+    assert plant.ref_time(first + 5) == pytest.approx((first + 5) * 1e-8 + 250e-12)
+
+    # Without a step in the blocks the reference never moves
+    quiet = Plant(Blocks(), vctl_v=0.9, ref_start_s=0.0)
+    quiet.start(10, 32, OPEN, t_fb_s=3e-9)
+    quiet.feedback_edge(10, 32, CLOSED)
+    assert quiet.ref_time(500) == pytest.approx(500e-8)
+
+
+# Placed start
+
+def placed_errors(start_error_s, fb_offset_s):
+    """Errors of the fbd edges around pfd_en, with the PFD enabled at the third edge."""
+    blocks = Blocks(start_error_s=start_error_s)
+    plant = Plant(blocks, vctl_v=0.9)
+    modulus = 10
+    plant.start(modulus, 32, OPEN, t_fb_s=plant.ref_start_s + fb_offset_s)
+    errors = []
+    for edge in range(6):
+        controls = CLOSED if edge >= 2 else OPEN
+        plant.feedback_edge(modulus, 32, controls)
+        errors.append(plant.error_s())
+    return errors
+
+
+@pytest.mark.parametrize("fb_offset_s", [-3.1e-9, 0.4e-9, 4.2e-9])
+@pytest.mark.parametrize("start_error_s", [300e-12, -120e-12])
+def test_first_compared_edge_is_placed(fb_offset_s, start_error_s):
+    errors = placed_errors(start_error_s, fb_offset_s)
+    report("placed_error_ps", errors[2] * 1e12)
+    assert errors[2] == pytest.approx(start_error_s, abs=0.5e-12)
+
+
+def test_start_is_left_alone_while_off():
+    errors = placed_errors(None, 2.0e-9)
+    blocks = Blocks()
+    plant = Plant(blocks, vctl_v=0.9)
+    plant.start(10, 32, OPEN, t_fb_s=plant.ref_start_s + 2.0e-9)
+    plain = []
+    for edge in range(6):
+        plant.feedback_edge(10, 32, CLOSED if edge >= 2 else OPEN)
+        plain.append(plant.error_s())
+    assert errors == plain
+    assert abs(errors[2]) > 100e-12
