@@ -875,6 +875,53 @@ Pump table fitted at one corner
    model logs). The limiting point is band 6 at ss (815 to 992 MHz), where code 5 alone keeps
    code 4 above 3 MHz and code 6 below the largest bandwidth.
 
+LMS rate against the transistors
+   The whole transistor loop of ``make x-start`` at tt_27C_1v80 (1,066.67 MHz, x from 0.8 times
+   its optimum, 147 reference cycles with a 250 ps reference step at cycle 100, schematic, run
+   at commit fb4223e) moved x from 0.360229 to 0.365509 against an optimum of 0.4503, at 0.0344
+   per 1,000 cycles over cycles 0 to 139. It holds only one cycle in lock, because the residue
+   at 0.8 times the optimum (about 110 ps) exceeds the lock window, so x is compared over the
+   whole run. The model's run of the same case had given 0.061. Three causes were found and
+   fixed in the model in turn:
+
+   - The model's comparison run had no reference step and started from its own state. It now
+     takes the same step and starts from the run's vctl.
+   - The BBPD flips 121, 177 and 103 ps (tt, ss, ff) after the PFD's zero-charge lock point,
+     because refb passes the PFD's two-inverter reference buffer while fbd enters the aligner
+     directly, and bench bbpd drives both inputs alike, so it saw only the sampler's own 1.4 to
+     5.3 ps. Bench bbpd_lock (``benches/bbpd_lock.sp``) finds both points with refb from the
+     PFD's buffer and the loop's wire loads, and the model takes the difference as the BBPD's
+     offset.
+   - The seeded model runs drew their start phase over a whole reference period and slipped
+     cycles before settling, which made the LMS look faster. They are now placed with the
+     first compared fbd edge 300 ps late, as the transistor run is.
+
+   Each seed draws the start phase, the oscillator's jitter at fb (650 fs times the square
+   root of the cycle count, from bench model's white noise at tt) and 875 fs of BBPD noise.
+   The aligner reloads its fixed seed at every ACQUIRE, so the dither is the same in every
+   run. Twenty seeds (``LOOP_FORM=blocks LOOP_X_START=0.8 LOOP_X_SEEDS=20
+   LOOP_X_JITTER_FS=650`` on the loop bench at tt, compared by ``scripts/x_compare.py`` with
+   the transistor run, model at commit 7e65d5e):
+
+   ==============================================  ============  ==========================
+   Figure                                          Transistors   Model, min / mean / max
+   ==============================================  ============  ==========================
+   x rate over the whole run (per 1,000 cycles)    0.0344        0.0298 / 0.0351 / 0.0396
+   x rate before the step (per 1,000 cycles)       0.0213        0.0154 / 0.0204 / 0.0243
+   x at cycle 139 (codes of 2^-15)                 11977         11955 / 11978 / 11987
+   ==============================================  ============  ==========================
+
+   The transistor trajectory lies inside the seeds' spread at 17 of its 18 compared points.
+   Either model fix alone leaves it outside (121 ps offset with a drawn start: 11891 to 11934
+   codes; a placed start without the offset: 12125 to 12157). The comparison was run at tt
+   only, and the transistor loop was not run again after the model changed. Bench model's
+   lock time, x error and cancellation moved by at most 1.2 us, 0.5 points and 0.12 dB at the
+   three corners, because over the long runs the aligner takes up the offset. From x = 0 at
+   933.33 MHz the model locks within 5 % in 64.4, 51.6 and 87.6 us at tt, ss and ff (bench
+   model figure lock_time_x0_933_us, design runs). The transistor loop also settles 24 to
+   35 ps above the deck's zero-charge point, which the model does not have (open, in
+   ``signoff/pending``).
+
 Stand-ins
 ---------
 

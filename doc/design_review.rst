@@ -385,8 +385,14 @@ that the benches do not run on the transistors, the model, the corrector and the
      - moderate
      - x moved toward its optimum at 0.026 per 1,000 cycles on the transistors against the
        model's 0.061.
-     - Not built yet: the comparison over 20 seeds of the model.
-     - Not built yet (``signoff/pending``, x_start_rate).
+     - The model's comparison run now takes the transistor run's reference step and start,
+       its 20 seeds are placed as the transistor run is, and the BBPD's offset is the
+       measured flip against the PFD's zero-charge lock point (103 to 177 ps, from refb's
+       buffer), which no bench saw before.
+     - Design notes, "LMS rate against the transistors": the transistor run's x rate, 0.0344
+       per 1,000 cycles, lies inside the seeds' 0.0298 to 0.0396 (model at commit 7e65d5e,
+       transistor run at fb4223e, tt). Bench model prints lock_time_x0_933_us (64.4, 51.6 and
+       87.6 us, design runs), and row lock_time holds at the three corners.
    * - M10
      - moderate
      - The open band switches left their nodes floating, so the ring drifted after a start.
