@@ -591,10 +591,12 @@ at the loop's time step" and "Ten-cycle run started off its lock").
 
 Two whole transistor loops were run at tt_27C_1v80 outside CI, every block on transistors,
 1.47 us each with the step at 1.05 us (``signoff sim signoff/long.toml loop``, schematic).
-``make loop-800`` runs at 800 MHz (NINT 8, FRAC 0, dither on) and ``make x-start`` at
-1,066.67 MHz from 0.8 times the converter's optimum x. The x-start run's bench stopped on its
-analysis, because its lock window was too short to decide a settling time. Its figures come
-from analysing the same run's waveforms again with the repaired analysis.
+``make loop-800`` runs at 800 MHz (NINT 8, FRAC 0, dither on), from the release before. ``make
+x-start`` runs at 1,066.67 MHz from 0.8 times the converter's optimum x, and was run again at
+commit fb4223e with the repaired start. At 0.8 times the optimum the residue (about 110 ps)
+exceeds the lock window, so that run holds one cycle in lock, as the model's runs of the same
+case do, and its locked figures are not given. Its x is compared with 20 seeds of the model
+in ``doc/design_notes.rst`` ("LMS rate against the transistors").
 
 .. list-table:: Whole transistor loops at tt_27C_1v80 (schematic)
    :header-rows: 1
@@ -602,12 +604,9 @@ from analysing the same run's waveforms again with the repaired analysis.
    * - Figure
      - make loop-800
      - make x-start
-   * - band, pump code
-     - 3, 7
-     - 5, 6
    * - start error the loop sees (ps)
      - 299
-     - 299
+     - 299.9
    * - cycles in lock before the step
      - 64
      - 1
@@ -616,7 +615,7 @@ from analysing the same run's waveforms again with the repaired analysis.
      - 0, 0
    * - PFD error over the last 50 cycles before the step (ps rms)
      - 20.4
-     - 84.8
+     - 85.9
    * - reference spur (dBc)
      - -67.3
      - not locked
@@ -625,16 +624,16 @@ from analysing the same run's waveforms again with the repaired analysis.
      - not locked
    * - x first and last (optimum)
      - 0.6004, 0.5858 (0.6004)
-     - 0.3602, 0.3648 (0.4503)
-   * - x rate, run and model (per 1,000 cycles)
+     - 0.3602, 0.3655 (0.4503)
+   * - x rate, run and model's 20 seeds (per 1,000 cycles)
      - not measured (x preset at its optimum)
-     - 0.026, 0.061
+     - 0.0344, 0.0298 to 0.0396
    * - largest model-minus-run error after the step (% of 250 ps)
      - 45.0
      - not locked
    * - ngspice analysis minutes
      - 60.3
-     - 66.4
+     - about 27
 
 At 800 MHz the loop holds lock, but single cycles still spike by 70 to 90 ps above the
 loop's response every 8 to 45 cycles, as the first loop's review found there. The spikes stay
