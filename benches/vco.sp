@@ -1,7 +1,7 @@
 * oscillator testbench
 .options method=trap
 * save only what the measurements read, which shortens the long runs
-.save v(ck) v(vdd) i(vddosc)
+.save v(ck) v(vdd) i(vddosc) v(xvco.vref)
 
 * run selection, all bands and the lock point by default
 * sweep_band 0 to 7 sweeps that band alone and 8 sweeps none. lock_band 0 to 7 runs the lock
@@ -44,6 +44,21 @@ cck ck 0 5f
 xlck ck 0 0 vdd vdd ckload sky130_fd_sc_hd__inv_1
 xlckd ckd 0 0 vdd vdd ckdload sky130_fd_sc_hd__inv_1
 
+* hold the mirror gate and the steering reference through the start
+* The ring's supply falls by tens of mV when the ring leaves the operating point and starts,
+* and a share of that step reaches the mirror gate and vref through the gate-drain capacitance
+* of mfix and mpairb. Both nodes are filtered (time constants of 0.15 to 0.25 us), so a free
+* start drifts by a few hundred ppm for about 1 us. Their operating-point values are their
+* running values, so each is held on 1 uF until 20 ns and every run reads the settled ring
+* from 60 ns. The drift run sets venable to -1 to start the ring free.
+shold_ib ibvco hold_ib hold 0 swhold
+chold_ib hold_ib 0 1u
+shold_ref xvco.vref hold_ref hold 0 swhold
+chold_ref hold_ref 0 1u
+vrelease release 0 pwl(0 1 20n 1 20.1n 0)
+venable hold release 0
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e14
+
 * unbalance the ring so that it starts at once
 .ic v(xvco.a1)=0 v(xvco.b1)=1
 
@@ -61,6 +76,13 @@ set vsup = "$&vsup"
 set vhalf = "$&vhalf"
 set vten = "$&vten"
 set vninety = "$&vninety"
+
+* fail if the hold missed the steering reference, which sits at half the supply
+let vrefop = v(xvco.vref)
+if (vrefop lt 0.4*vsup) or (vrefop gt 0.6*vsup)
+  echo "ERROR: xvco.vref is at $&vrefop V, so the start hold is not on the steering reference"
+  quit 1
+end
 setplot const
 let flo = vector(8)
 let fhi = vector(8)
@@ -69,11 +91,11 @@ let fnhi = vector(8)
 let fmid = vector(8)
 
 * sweep every band near both ends and at the middle of the control range
-* Each run skips 60 ns of start-up and times 8 periods of ck, with a 12 ps step (50 a cycle at
-* 1.67 GHz, 46 at the 1.81 GHz top of band 7 at ff). A run stops 11 periods of a floor frequency
-* after the skip, which leaves a period spare after the tenth rising edge. The floor is 350 MHz,
-* below the slowest band at any corner, for the first point of a band, and then the point below,
-* because the frequency rises with vctl.
+* Each run holds the slow bias nodes until 20 ns, skips 60 ns and times 8 periods of ck, with a
+* 12 ps step (50 a cycle at 1.67 GHz, 46 at the 1.81 GHz top of band 7 at ff). A run stops 11
+* periods of a floor frequency after the skip, which leaves a period spare after the tenth rising
+* edge. The floor is 350 MHz, below the slowest band at any corner, for the first point of a
+* band, and then the point below, because the frequency rises with vctl.
 foreach k 0 1 2 3 4 5 6 7
   if (sweep_band ge 0) and (sweep_band ne $k)
     continue
@@ -430,11 +452,68 @@ foreach dv -0.05 0.05
   end
 end
 
-* report the lock point alone when no band was swept
+* correct the lock voltage by the measured gain
 setplot const
 let flock = $flocktext
 let kvco = (fside[1] - fside[0])/0.1
 let vlock = vlock + (lock_mhz - flock)/kvco
+
+* time the lock band after a free start and after a held one
+* The free run compares the 8 periods after 60 ns with the 32 that end near 1 us, and the
+* held run times the 8 periods after 60 ns as the sweep does. The loop's channel walk skips
+* both to save 1.5 CPU minutes.
+if channel_band lt 0
+  setplot const
+  set vtext = "$&vlock"
+  alter vset dc = $vtext
+  let tlate = 1e-6 - 33.5/(flock*1e6)
+  set tlatetext = "$&tlate"
+  alter venable dc = -1
+  tran 12p 1u 60n 12p
+  meas tran tearly when v(ck)=$vhalf rise=2
+  meas tran tearlystop when v(ck)=$vhalf rise=10
+  meas tran tlatestart when v(ck)=$vhalf rise=1 td=$tlatetext
+  meas tran tlatestop when v(ck)=$vhalf rise=33 td=$tlatetext
+  if (tlatestart lt $tlatetext) or (tlatestop gt 1e-6) or (tearlystop gt 100e-9)
+    echo "ERROR: drift run timed no edges in its windows"
+    quit 1
+  end
+  let fearly = 8/(tearlystop - tearly)/1e6
+  let flate = 32/(tlatestop - tlatestart)/1e6
+  set earlytext = "$&fearly"
+  set latetext = "$&flate"
+  alter venable dc = 0
+  let tend = 60e-9 + 11/($fbound*1e6)
+  if tend gt 90e-9
+    let tend = 90e-9
+  end
+  tran 12p $&tend 60n 12p
+  meas tran tread when v(ck)=$vhalf rise=2
+  meas tran treadstop when v(ck)=$vhalf rise=10
+  let fread = 8/(treadstop - tread)/1e6
+  if (tread lt 60e-9) or (treadstop gt tend) or (fread lt 100) or (fread gt 5000)
+    echo "ERROR: held run timed no edges in its window"
+    quit 1
+  end
+  set readtext = "$&fread"
+  setplot const
+  let fearly = $earlytext
+  let flate = $latetext
+  let fread = $readtext
+  let drift = (flate/fearly - 1)*1e6
+  let offset = (fread/flate - 1)*1e6
+  echo "f_drift_early_mhz = $&fearly"
+  echo "f_drift_late_mhz = $&flate"
+  echo "vco_drift_ppm = $&drift"
+  echo "f_read_mhz = $&fread"
+  echo "vco_read_offset_ppm = $&offset"
+  echo "vco_hold_ns = 20"
+  echo "vco_read_from_ns = 60"
+  echo "vco_read_periods = 8"
+  echo "read window: 8 periods from the second rising edge of ck after 60 ns, bias held to 20 ns"
+end
+
+* report the lock point alone when no band was swept
 if lock_band ge 0
   echo "lock_band = $&best"
   echo "vctl_lock_v = $&vlock"
@@ -472,33 +551,6 @@ if channel_band ge 0
   quit 0
 end
 
-* time the lock band at 60 ns and at 1 us after a start
-* One run at the lock voltage compares the 8 periods after 60 ns with the 8 periods that end
-* near 1 us. Open band switches that float would show here as a drift of hundreds of ppm.
-setplot const
-set vtext = "$&vlock"
-alter vset dc = $vtext
-let tlate = 1e-6 - 9.5/(flock*1e6)
-set tlatetext = "$&tlate"
-tran 12p 1u 60n 12p
-meas tran tearly when v(ck)=$vhalf rise=2
-meas tran tearlystop when v(ck)=$vhalf rise=10
-meas tran tlatestart when v(ck)=$vhalf rise=1 td=$tlatetext
-meas tran tlatestop when v(ck)=$vhalf rise=9 td=$tlatetext
-if (tlatestart lt $tlatetext) or (tlatestop gt 1e-6) or (tearlystop gt 100e-9)
-  echo "ERROR: drift run timed no edges in its windows"
-  quit 1
-end
-let fearly = 8/(tearlystop - tearly)/1e6
-let flate = 8/(tlatestop - tlatestart)/1e6
-let drift = (flate/fearly - 1)*1e6
-set earlytext = "$&fearly"
-set latetext = "$&flate"
-set drifttext = "$&drift"
-setplot const
-echo "f_drift_early_mhz = $earlytext"
-echo "f_drift_late_mhz = $latetext"
-echo "vco_drift_ppm = $drifttext"
 foreach k 0 1 2 3 4 5 6 7
   let x = flo[$k]
   echo "f_lo_b{$k}_mhz = $&x"

@@ -37,7 +37,7 @@ CHARGE_VCTL = [0.6, 0.9, 1.2]
 CHARGE_GAIN_VCTL = 0.9
 
 # CPU seconds at tt, used only to start the longest chains first
-SECONDS = {"vco_band": 50, "vco_lock": 60, "div": 140, "vco_step": 60, "vco_isf": 270,
+SECONDS = {"vco_band": 50, "vco_lock": 150, "div": 140, "vco_step": 60, "vco_isf": 270,
            "noise_vco": 3, "cp_charge": 110, "pfd": 65, "dtc": 57, "bbpd": 17, "cp": 24,
            "lf": 1, "bias": 6, "noise_cp": 2, "noise_lf": 1, "timedomain": 145}
 

@@ -16,10 +16,15 @@ cw_nref nref vss 3f $ wire estimate
 * bandwidth, which keeps the diode's and the bias feed's noise out of the 34 x mirror. A series
 * resistor adds its own noise for the same settling, so there is none. After a 1 ns supply ramp
 * the gate slews at the reference current, and the ring current is within 0.2 % of final 2.56 us
-* later, when the sequencer leaves BIAS_WAIT.
+* later, when the sequencer leaves BIAS_WAIT. Note that the gate also takes about 1e-3 of any
+* step of vring through the gate-drain capacitance of mfix. The ring's start is such a step (47 mV
+* down at ss, -40 C, R and C high), so a ring that starts on a settled bias runs a few hundred
+* ppm fast at first and settles with this pole (0.17 us there).
 xcgate vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 pF to vdd, so the gate follows supply steps; more slows the start past BIAS_WAIT
 
 * hold the steering reference at half the supply
+* mpairb couples about 0.6 % of a step of vring onto vref, which settles with the divider's
+* time constant (0.15 us at ss, -40 C, R and C high) and adds a tenth to the mirror gate's drift.
 xrvt vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100 kOhm, 9 uA from the supply
 xrvb vref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ matches rvt, so vref sits at the middle of the 0.4 to 1.4 V window
 xcvref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF puts the noise corner of the divider at 1.8 MHz

@@ -1,0 +1,2 @@
+* oscillator bench header stand-in
+.param vdd=1.8
