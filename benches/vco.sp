@@ -460,14 +460,20 @@ let vlock = vlock + (lock_mhz - flock)/kvco
 
 * time the lock band after a free start and after a held one
 * The free run compares the 8 periods after 60 ns with the 32 that end near 1 us, and the
-* held run times the 8 periods after 60 ns as the sweep does. The loop's channel walk skips
-* both to save 1.5 CPU minutes.
+* held run times the 8 periods after 60 ns as the sweep does. The ratios take the free run's
+* vectors from its own plot, because a string keeps only 6 digits (9 ppm at 1 GHz). The loop's
+* channel walk skips both to save 1.5 CPU minutes.
 if channel_band lt 0
   setplot const
   set vtext = "$&vlock"
   alter vset dc = $vtext
   let tlate = 1e-6 - 33.5/(flock*1e6)
   set tlatetext = "$&tlate"
+  let tend = 60e-9 + 11/($fbound*1e6)
+  if tend gt 90e-9
+    let tend = 90e-9
+  end
+  set tendtext = "$&tend"
   alter venable dc = -1
   tran 12p 1u 60n 12p
   meas tran tearly when v(ck)=$vhalf rise=2
@@ -480,26 +486,18 @@ if channel_band lt 0
   end
   let fearly = 8/(tearlystop - tearly)/1e6
   let flate = 32/(tlatestop - tlatestart)/1e6
-  set earlytext = "$&fearly"
-  set latetext = "$&flate"
+  set freeplot = $curplot
   alter venable dc = 0
-  let tend = 60e-9 + 11/($fbound*1e6)
-  if tend gt 90e-9
-    let tend = 90e-9
-  end
-  tran 12p $&tend 60n 12p
+  tran 12p $tendtext 60n 12p
   meas tran tread when v(ck)=$vhalf rise=2
   meas tran treadstop when v(ck)=$vhalf rise=10
   let fread = 8/(treadstop - tread)/1e6
-  if (tread lt 60e-9) or (treadstop gt tend) or (fread lt 100) or (fread gt 5000)
+  if (tread lt 60e-9) or (treadstop gt $tendtext) or (fread lt 100) or (fread gt 5000)
     echo "ERROR: held run timed no edges in its window"
     quit 1
   end
-  set readtext = "$&fread"
-  setplot const
-  let fearly = $earlytext
-  let flate = $latetext
-  let fread = $readtext
+  let fearly = {$freeplot}.fearly
+  let flate = {$freeplot}.flate
   let drift = (flate/fearly - 1)*1e6
   let offset = (fread/flate - 1)*1e6
   echo "f_drift_early_mhz = $&fearly"
@@ -511,6 +509,7 @@ if channel_band lt 0
   echo "vco_read_from_ns = 60"
   echo "vco_read_periods = 8"
   echo "read window: 8 periods from the second rising edge of ck after 60 ns, bias held to 20 ns"
+  setplot const
 end
 
 * report the lock point alone when no band was swept

@@ -30,16 +30,17 @@ def bench(tmp_path, monkeypatch, cells_text):
     return found
 
 
-@pytest.mark.parametrize("step", [-0.05, 0.05])
+@pytest.mark.parametrize("step", [-0.05, 0.05, -0.002])
 def test_drift_of_a_free_start_and_a_settled_read(tmp_path, monkeypatch, step):
     print(f"stand-in ring with a {step * 1e3:+.0f} mV supply step")
     text = (CASES / "vco_bench_cells.sp").read_text().replace("step=-0.05", f"step={step}")
     found = bench(tmp_path, monkeypatch, text)
 
-    # The early window runs fast when vref is kicked down, so the drift has the step's sign
+    # The early window runs fast when vref is kicked down, so the drift has the step's sign.
+    # The 2 mV step gives 21 ppm, which a ratio of 6-digit frequencies would miss by 2 to 7 ppm.
     expected = step * COUPLING * SHARE_PER_V * math.exp(-EARLY_MIDDLE_S / TAU_S) * 1e6
-    assert found["vco_drift_ppm"] == pytest.approx(expected, rel=0.1)
-    assert abs(found["vco_read_offset_ppm"]) < 0.05 * abs(expected)
+    assert found["vco_drift_ppm"] == pytest.approx(expected, rel=0.02, abs=1.5)
+    assert abs(found["vco_read_offset_ppm"]) < 1.5
     assert found["f_read_mhz"] == pytest.approx(found["f_drift_late_mhz"], rel=2e-5)
     assert (found["vco_hold_ns"], found["vco_read_from_ns"], found["vco_read_periods"]) == (20, 60, 8)
 

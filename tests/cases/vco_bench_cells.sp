@@ -36,8 +36,8 @@ bfreq fq vss v = (1 + 0.2*(v(vctl) - 0.9) + 0.02*(v(vctl) - 0.9)^2)*(1 - 2*(v(vr
 bphase vss phase i = v(fq)*(time > 0 ? 1 : 0)
 cphase phase vss 1n
 rphase phase vss 1e15
-bck ck vss v = 0.5*v(vdd)*(1 + tanh(10*sin(6.283185307*v(phase))))
-bckd ckd vss v = 0.5*v(vdd)*(1 - tanh(10*sin(6.283185307*v(phase))))
+bck ck vss v = 0.5*v(vdd)*(1 + sin(6.283185307*v(phase)))
+bckd ckd vss v = 0.5*v(vdd)*(1 - sin(6.283185307*v(phase)))
 
 * loads for the supply and the start condition
 rsupply vdd vss 1k
