@@ -460,14 +460,16 @@ let vlock = vlock + (lock_mhz - flock)/kvco
 
 * time the lock band after a free start and after a held one
 * The free run compares the 8 periods after 60 ns with the 32 that end near 1 us, and the
-* held run times the 8 periods after 60 ns as the sweep does. The ratios take the free run's
-* vectors from its own plot, because a string keeps only 6 digits (9 ppm at 1 GHz). The loop's
-* channel walk skips both to save 1.5 CPU minutes.
+* held run times the 8 periods after 60 ns as the sweep does. Each window starts at the second
+* rising edge after its delay, because a crossing within a step of the delay can come out a
+* picosecond early (45 ppm of the late window). The ratios take the free run's vectors from its
+* own plot, because a string keeps only 6 digits (9 ppm at 1 GHz). The loop's channel walk
+* skips both to save 1.5 CPU minutes.
 if channel_band lt 0
   setplot const
   set vtext = "$&vlock"
   alter vset dc = $vtext
-  let tlate = 1e-6 - 33.5/(flock*1e6)
+  let tlate = 1e-6 - 35/(flock*1e6)
   set tlatetext = "$&tlate"
   let tend = 60e-9 + 11/($fbound*1e6)
   if tend gt 90e-9
@@ -478,8 +480,8 @@ if channel_band lt 0
   tran 12p 1u 60n 12p
   meas tran tearly when v(ck)=$vhalf rise=2
   meas tran tearlystop when v(ck)=$vhalf rise=10
-  meas tran tlatestart when v(ck)=$vhalf rise=1 td=$tlatetext
-  meas tran tlatestop when v(ck)=$vhalf rise=33 td=$tlatetext
+  meas tran tlatestart when v(ck)=$vhalf rise=2 td=$tlatetext
+  meas tran tlatestop when v(ck)=$vhalf rise=34 td=$tlatetext
   if (tlatestart lt $tlatetext) or (tlatestop gt 1e-6) or (tearlystop gt 100e-9)
     echo "ERROR: drift run timed no edges in its windows"
     quit 1
