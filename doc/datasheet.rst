@@ -1132,10 +1132,12 @@ tt it moved the oscillator's figures by about 6e-5, but the crossings have not b
 The PFD rows marked as repaired come from ``signoff sim signoff/crossings.toml pfd`` design
 runs of the repaired detector at each crossing. With the band-switch nodes held, the
 oscillator's range rows were run again at the four crossings (design runs of ``signoff sim
-signoff/crossings.toml vco``, schematic): lowest frequency 387.6, 741.8, 697.9 and 409.1 MHz,
-highest 1,115.5, 1,685.2, 1,524.8 and 1,234.0 MHz, and least overlap 8.55, 9.53, 8.17 and
-9.17 % at ss_m40C_1v71_rc_high, ff_125C_1v71_rc_low, ss_125C_1v71_rc_low and
-ff_m40C_1v89_rc_high. The oscillator rows of the table below are from before that change. The duty row comes from
+signoff/crossings.toml vco`` at commit e3a0327, which reads every band end from a held start,
+schematic): lowest frequency 387.4, 741.8, 697.9 and 409.0 MHz, highest 1,115.2, 1,685.3,
+1,524.7 and 1,233.9 MHz, and least overlap 8.55, 9.53, 8.16 and 9.18 % at
+ss_m40C_1v71_rc_high, ff_125C_1v71_rc_low, ss_125C_1v71_rc_low and ff_m40C_1v89_rc_high. The
+free start drifts by -377, +4, -51 and -218 ppm from 60 ns to 1 us there, and the held read
+lies within 10 ppm of the free ring at 1 us. The oscillator rows of the table below are from before that change. The duty row comes from
 design runs of the damped corrector (``signoff sim signoff/crossings.toml dcc`` at commit
 7e9b60a), whose 40 and 60 % rows are in the corrector's table above.
 

@@ -542,7 +542,34 @@ Floating band-switch nodes
    node at ground, so no decode is needed. The sinks load the open capacitors and slow band 6
    at ss by 1.8 %. The oscillator bench prints the lock band's drift from 60 ns to 1 us
    (vco_drift_ppm), which is -145 ppm at tt and -379 ppm at the ss -40 C crossing after the
-   fix, a drift that the switch nodes no longer explain and whose cause is not found.
+   fix, a drift that the switch nodes no longer explain (see the next note).
+
+Start kick on the ring's mirror gate
+   The drift left after the switch nodes were held came from two filtered nodes. At a start
+   the ring supply vring steps 47 mV down from its operating-point value (1.400 V at the ss
+   -40 C crossing) to its running level. mfix's gate-drain capacitance carries about 1.1e-3 of
+   that step onto the mirror gate ibias (-50 uV, settling with 169 ns), and mpairb about 0.6 %
+   onto the steering reference vref (-300 uV, 151 ns). The ring runs up to 400 ppm fast at
+   60 ns and settles within about 1 us. About 25 nodes were probed over 1 us, and the band-switch
+   nodes, sinks and bias nodes stay within about 1 uV. The circuit keeps this settling, because
+   the gate pole must stay below the loop bandwidth for noise, mfix has 0.3 V of headroom with
+   no room for a cascode, and BIAS_WAIT (2.56 us) lets a real start settle before the loop
+   closes. The ring bench now holds both nodes on 1 uF through a switch until 20 ns, which is
+   right because their operating-point values are their running values (ibias 0.884681 V at the
+   start and at 1 us). Every sweep, walk and lock run reads the settled ring from 60 ns, and the
+   bench prints vco_read_offset_ppm, the held read against the free ring at 1 us (within 12 ppm
+   at the three corners and four crossings), beside vco_drift_ppm, the free start's drift
+   (-153, -13 and -187 ppm at tt, ss and ff). ``benches/vco_step.sp`` and
+   ``benches/vco_isf.sp`` still start free, and their share of this drift is not checked.
+
+Six-digit ratios
+   ngspice's ``$&vec`` substitution keeps six digits, which rounds a frequency ratio in
+   9.4 ppm steps. The drift and read-offset ratios are taken from the runs' own vectors.
+
+First crossing after a delay
+   ``meas ... rise=1 td=`` placed an edge that fell within one time step after the delay 1.3 ps
+   early, which moved a 32-period window by 45 ppm. Every window starts at the second rising
+   edge, as the sweep's already did.
 
 Ring slower at the loop's time step
    With the switch nodes held, the ring in the loop still ran 0.05 % slower at ss than the ring

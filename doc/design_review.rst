@@ -397,11 +397,14 @@ that the benches do not run on the transistors, the model, the corrector and the
      - moderate
      - The open band switches left their nodes floating, so the ring drifted after a start.
      - Every switch node has a 0.4 uA sink to ground, which settles its level within 20 to
-       40 ns of any start and holds a closed switch's node at ground.
-     - The oscillator bench prints the lock band's drift from 60 ns to 1 us (vco_drift_ppm),
-       and the range rows hold at the three corners and four crossings (design runs,
-       schematic). Reading the band ends after the drift is not built yet
-       (``signoff/pending``).
+       40 ns of any start and holds a closed switch's node at ground. The drift that remained is
+       the start's kick on the mirror gate and steering reference through gate-drain
+       capacitance, which settles within BIAS_WAIT in a real start.
+     - The oscillator bench prints the lock band's drift from 60 ns to 1 us (vco_drift_ppm)
+       and reads every band end from a start whose mirror gate and steering reference are held
+       at their operating point until 20 ns, within 12 ppm of the free ring at 1 us
+       (vco_read_offset_ppm). The range rows hold at the three corners in CI and at the four
+       crossings (design runs at commit e3a0327, schematic).
    * - M11
      - minor
      - The datasheet gave BAND_SEARCH as 768 reference cycles, the RTL takes 736.
