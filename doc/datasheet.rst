@@ -819,7 +819,10 @@ come from the release before (commit 211e5f2). In this release the ring's band-s
 are held and the divider's 2/3 cells were repaired, so the oscillator and divider rows of these
 tables are stale: the range rows of the results above, at commit 72b79c8, replace them, and
 the divider counted every period at 1.2 f_hi and at 800 MHz at the three corners and the four
-crossings (design runs of the divider bench, schematic).
+crossings (design runs of the divider bench, schematic). The ring bench holds the oscillator's mirror gate and
+steering reference at their operating point until 20 ns after each start, so every band end
+is read from the settled ring (``doc/design_notes.rst``, "Start kick on the ring's mirror
+gate").
 
 .. list-table:: Oscillator, divider and bias (schematic)
    :header-rows: 1
