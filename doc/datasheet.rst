@@ -168,7 +168,7 @@ Results
 -------
 
 The figures come from the clean-clone run of ``.ci/run`` (``make test``, which is ``signoff run
-signoff/isletclk.toml``) at commit 72b79c8, on the schematic or from the model as the last
+signoff/isletclk.toml``) at commit 7eb131f, on the schematic or from the model as the last
 column says. Loop figures come from the settling run, whose oscillator and divider are one
 stand-in, or from the ten-cycle transistor run, as marked. Each missed row stands in
 ``signoff/pending``.
@@ -185,19 +185,19 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
    * - range_low (MHz)
      - at most 800
      - 543.7
-     - 416.1
-     - 719.8
+     - 416.0
+     - 719.7
      - schematic
    * - range_high (MHz)
      - at least 1,066.67
-     - 1,392.2
-     - 1,090.4
-     - 1,783.0
+     - 1,392.0
+     - 1,090.3
+     - 1,782.7
      - schematic
    * - band_overlap (%)
      - at least 5
      - 9.65
-     - 8.32
+     - 8.31
      - 10.98
      - schematic
    * - dtc_span (ns)
@@ -214,15 +214,33 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - schematic
    * - duty (%), 45 % in
      - 48 to 52
-     - 49.87
-     - 50.50
-     - 49.60
+     - 49.76
+     - 50.30
+     - 49.42
      - schematic
    * - duty_mismatch (%), 20 samples
      - 48 to 52
-     - 49.55 to 50.21
-     - 50.18 to 50.88
-     - 49.41 to 49.85
+     - 49.23 to 50.35
+     - 49.60 to 50.93
+     - 48.97 to 49.93
+     - schematic
+   * - duty_40, duty_60 (%), own rows
+     - 48 to 52
+     - 49.74, 49.85
+     - 50.21, 50.61
+     - 49.42, 49.61
+     - schematic
+   * - dcc_settle at 45, 40 and 60 % in (us), own rows
+     - at most 2
+     - 0.50, 0.63, 0.32
+     - 0.64, 0.86, 0.34
+     - 0.40, 0.42, 0.22
+     - schematic
+   * - dcc_margin (deg), own row
+     - at least 60
+     - 87.9
+     - 95.8
+     - 82.6
      - schematic
    * - lock_typical, lock (cycles before the step)
      - at least 50
@@ -233,14 +251,14 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
    * - start error the loop saw (ps)
      - 300 aimed
      - 300
+     - 298
      - 301
-     - 300
      - loop, settling run
    * - ref_spur (dBc)
      - at most -32
-     - -71.7
-     - -65.9
-     - -88.3
+     - -71.6
+     - -65.8
+     - -88.6
      - loop, settling run
    * - slips_after_step
      - 0
@@ -249,22 +267,22 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - 0
      - loop, settling run
    * - fractional spur at 33.3 MHz (dBc), printed
-     -
+     - 
      - -46.0
      - -59.0
-     - -68.0
+     - -70.6
      - loop, settling run
    * - the model's, same channel, start and x (dBc)
-     -
+     - 
      - -46.8
      - -62.9
      - -68.7
      - model
    * - power (mW), tt
      - at most 12
-     - 3.54
-     -
-     -
+     - 3.55
+     - 
+     - 
      - loop, transistor run (10 locked cycles)
    * - tran_count (count errors)
      - 0
@@ -280,51 +298,57 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - loop, transistor run
    * - model_match (%)
      - at most 20
-     - 4.69
-     - 11.55
-     - 5.31
+     - 4.37
+     - 11.98
+     - 4.60
      - loop, settling run against the model
    * - bandwidth_min (MHz)
      - at least 3
      - 3.26
-     - 3.15
-     - 3.57
+     - 3.16
+     - 3.56
      - model
    * - bandwidth_max (MHz)
      - at most 8
-     - 6.24
+     - 6.25
      - 6.28
-     - 5.94
+     - 5.92
      - model
    * - phase_margin (deg)
      - at least 50
      - 55.6
      - 54.2
-     - 55.8
+     - 55.9
      - model
    * - jitter (ps), estimate
      - at most 12
-     - 9.07
-     - 9.58
+     - 9.01
+     - 9.60
      - 8.94
      - model
    * - cancellation (dB)
      - at least 15
      - 19.2
-     - 15.9
+     - 15.8
      - 22.3
      - model
    * - lock_time (us)
      - at most 100
-     - 23.7
-     - 44.0
-     - 33.8
+     - 23.8
+     - 43.4
+     - 34.6
+     - model
+   * - lock time from x = 0 at 933.33 MHz (us), printed
+     - 
+     - 64.2
+     - 51.6
+     - 87.6
      - model
    * - x_tracking (%)
      - at most 5
-     - 1.24
-     - 3.53
-     - 1.32
+     - 1.17
+     - 3.69
+     - 1.07
      - model
    * - short_flag, false_flag
      - 1, 0
@@ -334,20 +358,20 @@ stand-in, or from the ten-cycle transistor run, as marked. Each missed row stand
      - model
    * - frac_spur (dBc), stretch
      - at most -38
-     - -52.4
-     - -49.1
-     - -56.3
+     - -52.1
+     - -48.5
+     - -55.0
      - model
    * - bandwidth_max_short (MHz), own row, tt
      - at most 8
-     - 6.24
-     -
-     -
+     - 6.25
+     - 
+     - 
      - model, short form
    * - cp_linearity (%), own row
      - at most 5
-     - **7.60**
-     - **21.4**
+     - 7.60
+     - 21.4
      - 4.23
      - schematic
    * - pfd_late_edge, own row
@@ -394,7 +418,7 @@ cycles before the step and takes it out of the cycles after it, because the line
 carries no quantization. The model is built from the same block runs, with the band's line
 through the measured lock point.
 
-.. list-table:: Loop figures from the loop bench at 1,066.67 MHz at each corner in the clean-clone run of make test at commit 72b79c8 (schematic)
+.. list-table:: Loop figures from the loop bench at 1,066.67 MHz at each corner in the clean-clone run of make test at commit 7eb131f (schematic)
    :header-rows: 1
 
    * - Figure
@@ -403,14 +427,19 @@ through the measured lock point.
      - ff_m40C_1v89
      - Run
    * - band, pump code, preset vctl (V), local KVCO (MHz/V)
-     - 5, 6, 1.0722, 201.3
-     - 7, 5, 1.2691, 182.8
-     - 3, 7, 0.7433, 235.0
+     - 5, 6, 1.0729, 201.6
+     - 7, 5, 1.2693, 183.5
+     - 3, 7, 0.7442, 235.3
      - block runs
+   * - BBPD flip against the PFD's lock point (ps)
+     - 121.3
+     - 176.8
+     - 103.3
+     - block runs (bench bbpd_lock)
    * - start error the loop sees (ps)
      - 300
+     - 298
      - 301
-     - 300
      - settling run
    * - settling time from pfd_en (ns)
      - 349
@@ -428,24 +457,24 @@ through the measured lock point.
      - 0
      - settling run
    * - PFD error over the last 50 cycles before the step (ps rms)
-     - 32.4
-     - 20.5
-     - 16.8
+     - 32.3
+     - 20.2
+     - 17.1
      - settling run
    * - converter residue gain (% of the divider's error), residue (ps rms)
-     - -5.14, 24.6
-     - 0.88, 35.1
-     - -0.23, 27.0
+     - -5.11, 24.6
+     - 0.87, 34.9
+     - -0.28, 27.2
      - settling run
    * - reference spur (dBc)
-     - -71.7
-     - -65.9
-     - -88.3
+     - -71.6
+     - -65.8
+     - -88.6
      - settling run
    * - fractional spur at 33.3 MHz (dBc): whole waveform, at the fbd edges
      - -46.0, -48.8
      - -59.0, -60.4
-     - -68.0, -72.4
+     - -70.6, -74.7
      - settling run
    * - the model's fractional spur at the fbd edges (dBc), its window's lag (cycles)
      - -46.8, 12
@@ -453,19 +482,19 @@ through the measured lock point.
      - -68.7, 0
      - model with the RTL from the same start and x
    * - largest model-minus-run error after the step (% of 250 ps)
-     - 4.69
-     - 11.55
-     - 5.31
+     - 4.37
+     - 11.98
+     - 4.60
      - settling run against the model
    * - x first and last (optimum)
-     - 0.4503, 0.4491 (0.4503)
+     - 0.4503, 0.4489 (0.4503)
      - 0.3242, 0.3243 (0.3243)
      - 0.6147, 0.6144 (0.6147)
      - settling run
-   * - ngspice analysis minutes
-     - 5.1
-     - 4.3
-     - 5.2
+   * - ngspice CPU minutes
+     - 6.2
+     - 5.5
+     - 5.5
      - settling run
    * - count errors, correction sign
      - 0, +1
@@ -473,24 +502,24 @@ through the measured lock point.
      - 0, +1
      - transistor run
    * - first and last error (ps), 10 cycles, about a settled error of
-     - -58.7, -3.1, 3.9
-     - -80.2, 25.7, -8.6
-     - -58.4, 13.7, 2.8
+     - -58.9, -9.3, 3.9
+     - -78.3, 24.9, -8.5
+     - -58.3, 5.2, 3.0
      - transistor run
    * - power (mW)
-     - 3.54
-     - 2.63
+     - 3.55
+     - 2.64
      - 4.17
      - transistor run
    * - wall and CPU minutes of the bench
-     - 15.2, 17.5
-     - 14.9, 16.8
-     - 17.0, 19.8
+     - 14.6, 18.0
+     - 14.2, 17.0
+     - 15.3, 19.8
      - whole bench, in CI
 
 The transistor run starts 60 ps ahead of the settled error, and 61 to 72 ps in the runs
 because the settled state moves its first compared edge a little from the start run's, and it
-moves back toward the settled error at every corner. At ss it passes it by 34 ps within the ten
+moves back toward the settled error at every corner. At ss it passes it by 33 ps within the ten
 cycles, where the model returns to within 10 ps without crossing, which is not analysed yet.
 Row power is stated at tt. ``doc/lock_transient.png`` still shows the settling run at tt of the
 release before (commit 211e5f2). For row model_match the model starts
@@ -768,14 +797,14 @@ from .noise at the cycle's bias points. The pump and filter resistor come from .
 converter, divider and PFD from their delay sensitivity, and the quantization residue from the
 time-domain run with the RTL. ``doc/jitter_by_source.png`` plots it (``scripts/plot_jitter.py``).
 
-.. list-table:: Jitter by source at tt_27C_1v80, estimate (model), 10 kHz to 50 MHz
+.. list-table:: Jitter by source at tt_27C_1v80, estimate (model, bench model in the clean-clone run at commit 7eb131f), 10 kHz to 50 MHz
    :header-rows: 1
 
    * - Source
      - ps rms
      - Budget
    * - oscillator
-     - 8.67
+     - 8.60
      - 3.0
    * - charge pump and filter resistor
      - 0.55
@@ -784,13 +813,13 @@ time-domain run with the RTL. ``doc/jitter_by_source.png`` plots it (``scripts/p
      - 0.26
      - 1.2
    * - quantization residue after cancellation
-     - 2.48
+     - 2.61
      - 4.5
    * - total
-     - 9.04
+     - 9.01
      - 12 (row jitter)
 
-At ss and ff the total is 9.53 and 8.93 ps. The kick bench now takes 30 kicks in place of 33,
+At ss and ff the total is 9.60 and 8.94 ps. The kick bench now takes 30 kicks in place of 33,
 and the estimate's resolution on the ring's flicker term is about 20 % (the same run's kicks
 taken in different subsets). Most of the oscillator's part comes from the
 ring's supply mirror, which multiplies the noise of its reference diode by about 33.5 squared
@@ -800,12 +829,13 @@ The oscillator's part is over its 3 ps budget, and the total meets row jitter. A
 the total misses the stretch row jitter_stretch (9 ps), which gates nothing.
 
 From the time-domain runs with the RTL in bench model at tt (clean-clone run at commit
-72b79c8): cancellation cuts the integrated quantization noise by 19.2 dB, cold start reaches x
-within 5 % of final in 23.7 us, averaged x lies within 1.24 % of its optimum across the range,
-the short-converter flag rises with the converter scaled to 0.75 x 2 tVCO and never with the
-converter as built, and the largest fractional spur is -52.4 dBc. The fractional cases run at
-exactly 10 + 2/3 and 9 + 1/3. At ss cancellation is 15.9 dB, 0.9 dB above its row. The other
-corners are in the results above.
+7eb131f): cancellation cuts the integrated quantization noise by 19.2 dB, cold start reaches x
+within 5 % of final in 23.8 us, a preset start from x = 0 at 933.33 MHz in 64.2 us, averaged
+x lies within 1.17 % of its optimum across the range, the short-converter flag rises with the
+converter scaled to 0.75 x 2 tVCO and never with the converter as built, and the largest
+fractional spur is -52.1 dBc. The fractional cases run at exactly 10 + 2/3 and 9 + 1/3. The
+BBPD's offset is its measured flip against the PFD's lock point. At ss cancellation is
+15.8 dB, 0.8 dB above its row. The other corners are in the results above.
 
 Block figures
 -------------
@@ -817,7 +847,7 @@ The oscillator, divider and bias figures come from ``signoff sim`` runs of their
 decks that bench model runs, and its row figures are in the results above. The tables below
 come from the release before (commit 211e5f2). In this release the ring's band-switch nodes
 are held and the divider's 2/3 cells were repaired, so the oscillator and divider rows of these
-tables are stale: the range rows of the results above, at commit 72b79c8, replace them, and
+tables are stale: the range rows of the results above, at commit 7eb131f, replace them, and
 the divider counted every period at 1.2 f_hi and at 800 MHz at the three corners and the four
 crossings (design runs of the divider bench, schematic). The ring bench holds the oscillator's mirror gate and
 steering reference at their operating point until 20 ns after each start, so every band end

@@ -21,53 +21,62 @@ refclk ─► PFD (refbuf) ─────────────────�
 ## Results
 
 Figures from the clean-clone run of `.ci/run` (`make test`, which is `signoff run
-signoff/isletclk.toml`) at commit 72b79c8, on the schematic or from the model as the last column
+signoff/isletclk.toml`) at commit 7eb131f, on the schematic or from the model as the last column
 says. Loop figures come from the settling run (one stand-in for oscillator and divider) or the
 ten-cycle transistor run, as marked. A figure in bold misses its row and stands in
-`signoff/pending`. The spec check passed 30 of 35 items, every failure on the pending list, in
-22.2 minutes, the three planted faults were caught in 3.0 minutes, and the whole of
-`.ci/run` took 25.9 minutes on 8 cores, with every bench running afresh.
+`signoff/pending`. The spec check passed 36 of 41 items, every failure on the pending list, in
+32.8 minutes, the three planted faults were caught in 4.5 minutes, and the whole of `.ci/run`
+took 38.2 minutes on 8 cores, with every bench running afresh.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 800 | 543.7 | 416.1 | 719.8 | schematic |
-| range_high (MHz) | at least 1,066.67 | 1,392.2 | 1,090.4 | 1,783.0 | schematic |
-| band_overlap (%) | at least 5 | 9.65 | 8.32 | 10.98 | schematic |
+| range_low (MHz) | at most 800 | 543.7 | 416.0 | 719.7 | schematic |
+| range_high (MHz) | at least 1,066.67 | 1,392.0 | 1,090.3 | 1,782.7 | schematic |
+| band_overlap (%) | at least 5 | 9.65 | 8.31 | 10.98 | schematic |
 | dtc_span (ns) | at least 2.6 at ff | 4.16 | 5.78 | 3.05 | schematic |
 | divider_moduli (miscounts, at 1.2 f_hi and 800 MHz) | 0 | 0 | 0 | 0 | schematic |
-| duty (%), 45 % in | 48 to 52 | 49.87 | 50.50 | 49.60 | schematic |
-| duty_mismatch (%), 20 samples | 48 to 52 | 49.55 to 50.21 | 50.18 to 50.88 | 49.41 to 49.85 | schematic |
+| duty (%), 45 % in | 48 to 52 | 49.76 | 50.30 | 49.42 | schematic |
+| duty_mismatch (%), 20 samples | 48 to 52 | 49.23 to 50.35 | 49.60 to 50.93 | 48.97 to 49.93 | schematic |
+| duty_40, duty_60 (%), own rows | 48 to 52 | 49.74, 49.85 | 50.21, 50.61 | 49.42, 49.61 | schematic |
+| dcc_settle at 45, 40 and 60 % in (us), own rows | at most 2 | 0.50, 0.63, 0.32 | 0.64, 0.86, 0.34 | 0.40, 0.42, 0.22 | schematic |
+| dcc_margin (deg), own row | at least 60 | 87.9 | 95.8 | 82.6 | schematic |
 | lock_typical, lock (cycles before the step) | at least 50 | 61 | 65 | 68 | loop, settling run |
-| start error the loop saw (ps) | 300 aimed | 300 | 301 | 300 | loop, settling run |
-| ref_spur (dBc) | at most -32 | -71.7 | -65.9 | -88.3 | loop, settling run |
+| start error the loop saw (ps) | 300 aimed | 300 | 298 | 301 | loop, settling run |
+| ref_spur (dBc) | at most -32 | -71.6 | -65.8 | -88.6 | loop, settling run |
 | slips_after_step | 0 | 0 | 0 | 0 | loop, settling run |
-| fractional spur at 33.3 MHz (dBc), printed | | -46.0 | -59.0 | -68.0 | loop, settling run |
+| fractional spur at 33.3 MHz (dBc), printed | | -46.0 | -59.0 | -70.6 | loop, settling run |
 | the model's, same channel, start and x (dBc) | | -46.8 | -62.9 | -68.7 | model |
-| power (mW), tt | at most 12 | 3.54 | | | loop, transistor run (10 locked cycles) |
+| power (mW), tt | at most 12 | 3.55 | | | loop, transistor run (10 locked cycles) |
 | tran_count (count errors) | 0 | 0 | 0 | 0 | loop, transistor run |
 | tran_correction (sign) | +1 | +1 | +1 | +1 | loop, transistor run |
-| model_match (%) | at most 20 | 4.69 | 11.55 | 5.31 | loop, settling run against the model |
-| bandwidth_min (MHz) | at least 3 | 3.26 | 3.15 | 3.57 | model |
-| bandwidth_max (MHz) | at most 8 | 6.24 | 6.28 | 5.94 | model |
-| phase_margin (deg) | at least 50 | 55.6 | 54.2 | 55.8 | model |
-| jitter (ps), estimate | at most 12 | 9.07 | 9.58 | 8.94 | model |
-| cancellation (dB) | at least 15 | 19.2 | 15.9 | 22.3 | model |
-| lock_time (us) | at most 100 | 23.7 | 44.0 | 33.8 | model |
-| x_tracking (%) | at most 5 | 1.24 | 3.53 | 1.32 | model |
+| model_match (%) | at most 20 | 4.37 | 11.98 | 4.60 | loop, settling run against the model |
+| bandwidth_min (MHz) | at least 3 | 3.26 | 3.16 | 3.56 | model |
+| bandwidth_max (MHz) | at most 8 | 6.25 | 6.28 | 5.92 | model |
+| phase_margin (deg) | at least 50 | 55.6 | 54.2 | 55.9 | model |
+| jitter (ps), estimate | at most 12 | 9.01 | 9.60 | 8.94 | model |
+| cancellation (dB) | at least 15 | 19.2 | 15.8 | 22.3 | model |
+| lock_time (us) | at most 100 | 23.8 | 43.4 | 34.6 | model |
+| lock time from x = 0 at 933.33 MHz (us), printed | | 64.2 | 51.6 | 87.6 | model |
+| x_tracking (%) | at most 5 | 1.17 | 3.69 | 1.07 | model |
 | short_flag, false_flag | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
-| frac_spur (dBc), stretch | at most -38 | -52.4 | -49.1 | -56.3 | model |
-| bandwidth_max_short (MHz), own row, tt | at most 8 | 6.24 | | | model, short form |
+| frac_spur (dBc), stretch | at most -38 | -52.1 | -48.5 | -55.0 | model |
+| bandwidth_max_short (MHz), own row, tt | at most 8 | 6.25 | | | model, short form |
 | cp_linearity (%), own row | at most 5 | **7.60** | **21.4** | 4.23 | schematic |
 | pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
 | sgn_launch (ns), own row | at most 2 | 0.27 | 0.36 | 0.21 | schematic |
 
-Every bench now measures what it uses in its own runs, with no cache. The loop bench runs the
-ring at its own channel, and its preset is the ring's measured lock point. The ten-cycle
-transistor run starts from the settling run's settled state. The model's fractional channels
-are now exactly 10 + 2/3 and 9 + 1/3, which lowered cancellation from 22.8 to 19.2 dB at tt
-and from 20.3 to 15.9 dB at ss, and moved the largest fractional spur from -58.2 to -52.4 dBc
-at tt. `make loop-866` runs the same loop bench at 866.67 MHz, and it meets every loop row at
-the three corners (`doc/datasheet.rst`).
+The duty-cycle corrector's loop is now damped, with a phase margin of at least 82 degrees at
+the three corners and 70 degrees at the cold crossing, and its bench reads duty once ctl has
+settled, judged by 100 cycles within 1 mV. The ring bench reads every band end from a start
+whose mirror gate and steering reference are held at their operating point, within 12 ppm of
+the free ring at 1 us. The model takes the BBPD's offset from a bench that finds its flip
+against the PFD's lock point (121, 177 and 103 ps at tt, ss and ff, because refb passes the
+PFD's buffer), and its x trajectory from 0.8 times the optimum now brackets the whole
+transistor loop's over 20 seeds.
+
+Every bench measures what it uses in its own runs, with no cache. `make loop-866` runs the
+loop bench at 866.67 MHz, and it meets every loop row at the three corners
+(`doc/datasheet.rst`).
 
 The full tables, with the block figures and the crossings, are in `doc/datasheet.rst`. Random
 jitter is an estimate from .noise and impulse sensitivity (model), because ngspice has no
