@@ -300,7 +300,8 @@ Bench run times
    time. The bench loop stopped ngspice after 1,800 and 5,400 s before, which a busy machine
    hit. The table gives each bench's time at tt_27C_1v80 run alone through ``signoff sim``
    (design runs, schematic), its printed CPU minutes in the clean-clone CI run at commit
-   72b79c8, where every bench ran side by side on 8 cores, and its bound.
+   7eb131f, where every bench ran side by side on 8 cores, and its bound. The corrector's
+   alone times are its design runs at the three corners, two at a time.
 
    .. list-table::
       :header-rows: 1
@@ -311,45 +312,48 @@ Bench run times
         - Minutes
       * - model (whole form, two workers)
         - 7.3 / 14.8
-        - 13.6 to 14.4
+        - 14.8 to 15.8
         - 45
       * - model_short (two workers, tt only)
         - 3.8 / 7.6
-        - 6.4
+        - 8.1
         - 20
       * - loop (two workers alone, three in CI)
         - 11.0 to 16.6 / 15.3 to 22.5
-        - 16.8 to 19.8 (wall 14.9 to 17.0)
+        - 17.0 to 19.8 (wall 14.2 to 15.3)
         - 90
       * - dcc, one run (damped corrector, 2 us plus 104 cycles)
         - 1.41 to 1.86 / 1.40 to 1.85
-        - not run in CI yet
+        - 1.31 to 1.79
         - 10
       * - dcc_40, dcc_60
         - 1.47 to 2.05 / 1.46 to 2.03
-        - not run in CI yet
+        - 1.57 to 1.88
         - 10
       * - dcc_margin
         - 0.98 to 1.36 / 0.96 to 1.33
-        - not run in CI yet
+        - 1.12 to 1.24
         - 10
       * - pfd
         - 0.57 / 0.55
-        - 0.43 to 0.50
+        - 0.38 to 0.41
         - 10
       * - logic (no corner)
         - 1.15 / 1.16
-        - 0.88
+        - 0.79
         - 10
       * - cp_sizing (no row reads it)
         - 1.33 / 1.31
         - not run
         - 5
 
-   The loop's alone times are the design runs at 866.67 and 1,066.67 MHz. In that CI run the
-   spec check took 1,334 s and the three planted faults 178 s, and ``.ci/run`` took 25.9
-   minutes in all, against 48 minutes before, with no cache. The pump fault reruns bench
-   model's short form at tt alone.
+   The loop's alone times are the design runs at 866.67 and 1,066.67 MHz. In the CI run at
+   7eb131f the spec check took 1,970 s and the three planted faults 270 s, and ``.ci/run`` took
+   38.2 minutes in all, against 25.9 minutes at 72b79c8. Most of the rise is the corrector's
+   60 mismatch runs, which now run 2 us plus 104 cycles each so that ctl can settle by count
+   (about 90 CPU minutes against 24), and which signoff starts ahead of the loop benches: the
+   loop benches started 18.5 minutes into the spec check. The pump fault reruns bench model's
+   short form at tt alone.
 
 Block runs done twice
    Bench model and the loop bench ran the same oscillator, converter, pump, detector,
