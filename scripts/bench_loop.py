@@ -237,13 +237,8 @@ def add_block_benches(schedule, corner, folder, channel, vdd):
 
 def lock_threshold(corner, folder, preset):
     """BBPD flip and PFD lock point at the band's pump code, at the lock voltage."""
-    code = preset["icp_table"][preset["band"]]
-    found = bench_model.run_deck("bbpd_lock", corner, folder,
-                                 {"lock_code": code, "lock_vctl": f"{preset['vctl']:.4f}"})
-    missing = [name for name in bench_model.LOCK_FIGURES if name not in found]
-    if missing:
-        raise BenchError(f"BBPD lock run at code {code} printed no {', '.join(missing)}")
-    return found
+    return bench_model.run_lock_threshold(corner, folder, preset["icp_table"][preset["band"]],
+                                          preset["vctl"])
 
 
 def add_pump_benches(schedule, corner, folder):
@@ -536,7 +531,7 @@ def with_step(fitted):
 def x_start_figures(log_text, corner, preset, channel, x_preset, folder):
     """Direction and rate of x from an x-start run, against the model's run from the same x."""
     edges, xs = x_track(log_text)
-    rate = float(np.polyfit(edges, xs, 1)[0]) * 1000
+    rate = rate_per_kcycle(xs, edges)
     figures = {"x_rate_per_kcycle": rate,
                "x_toward_opt": 1 if (xs[-1] - xs[0]) * (preset["x_opt"] - xs[0]) > 0 else -1}
     sys.path.insert(0, str(ROOT))
@@ -549,8 +544,7 @@ def x_start_figures(log_text, corner, preset, channel, x_preset, folder):
         stage(f"no model x trajectory ({type(exc).__name__}: {exc})")
         return figures
     model = np.asarray(model)
-    cycles = np.arange(len(model))
-    figures["x_rate_model_per_kcycle"] = float(np.polyfit(cycles, model, 1)[0]) * 1000
+    figures["x_rate_model_per_kcycle"] = rate_per_kcycle(model)
     figures["x_model_last"] = float(model[-1])
     return figures
 

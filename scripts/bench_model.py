@@ -604,15 +604,19 @@ def add_benches(schedule, corner, folder, short=False):
 
     def threshold(done):
         found = done["vco_lock"]
-        code = zloop.ICP_RESET[int(found["lock_band"])]
-        printed = run_deck("bbpd_lock", corner, folder,
-                           {"lock_code": code, "lock_vctl": f"{found['vctl_lock_v']:.4f}"})
-        missing = [name for name in LOCK_FIGURES if name not in printed]
-        if missing:
-            raise BenchError(f"bbpd_lock printed no {', '.join(missing)}")
-        return printed
+        return run_lock_threshold(corner, folder, zloop.ICP_RESET[int(found["lock_band"])],
+                                  found["vctl_lock_v"])
 
     schedule.add("bbpd_lock", threshold, ["vco_lock"], SECONDS["bbpd_lock"])
+
+
+def run_lock_threshold(corner, folder, code, vctl):
+    """BBPD flip and PFD lock point at one pump code and control voltage."""
+    printed = run_deck("bbpd_lock", corner, folder, {"lock_code": code, "lock_vctl": f"{vctl:.4f}"})
+    missing = [name for name in LOCK_FIGURES if name not in printed]
+    if missing:
+        raise BenchError(f"bbpd_lock at code {code} printed no {', '.join(missing)}")
+    return printed
 
 
 def merged(done, errors, failures, short=False):

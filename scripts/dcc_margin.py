@@ -150,20 +150,19 @@ def main():
     params = {"duty_in": args.duty, "jump_pct": JUMP_PCT, "jump_ns": JUMP_NS,
               "settle_limit_us": AFTER_JUMP_US, "dump": 1}
     try:
-        found, text = run(DECK, corner, args.out, params=params)
+        found, _ = run(DECK, corner, args.out, params=params)
     except BenchError as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    jump = [line.split("=")[1] for line in text.splitlines() if line.strip().startswith("t_jump_s =")]
-    if not np.isfinite(vdd) or not jump:
+    if not np.isfinite(vdd) or "t_jump_s" not in found:
         print("FAILED: no supply from signoff or no step time in the log", file=sys.stderr)
         return 1
 
     # Measure the loop
     out = Path(args.out) if args.out else Path(os.environ.get("SIGNOFF_DIR", ".")) / DECK.stem
     try:
-        crossover, margin, gain = margin_from_wave(out / WAVE_FILE, vdd, float(jump[0]))
+        crossover, margin, gain = margin_from_wave(out / WAVE_FILE, vdd, found["t_jump_s"])
     except ValueError as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
