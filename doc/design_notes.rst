@@ -352,8 +352,14 @@ Bench run times
    38.2 minutes in all, against 25.9 minutes at 72b79c8. Most of the rise is the corrector's
    60 mismatch runs, which now run 2 us plus 104 cycles each so that ctl can settle by count
    (about 90 CPU minutes against 24), and which signoff starts ahead of the loop benches: the
-   loop benches started 18.5 minutes into the spec check. The pump fault reruns bench model's
-   short form at tt alone.
+   loop benches started 18.5 minutes into the spec check. A second clean-clone run at commit
+   011e4cd gave the same figures, but its spec check took 2,298 s and ``.ci/run`` 43.7 minutes,
+   because every bench ran about 15 % slower (bench model 16.4 to 17.5 CPU minutes a corner
+   against 14.8 to 15.8), and the loop benches started 21.3 minutes in. That is under the 45
+   minutes allowed and well over the 30 aimed at. Ending each corrector run once ctl has
+   settled, instead of at 2 us plus 104 cycles, would take about half of the mismatch runs'
+   time off the path before the loop benches. It is not built. The pump fault reruns bench
+   model's short form at tt alone.
 
 Block runs done twice
    Bench model and the loop bench ran the same oscillator, converter, pump, detector,

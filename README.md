@@ -26,7 +26,9 @@ says. Loop figures come from the settling run (one stand-in for oscillator and d
 ten-cycle transistor run, as marked. A figure in bold misses its row and stands in
 `signoff/pending`. The spec check passed 36 of 41 items, every failure on the pending list, in
 32.8 minutes, the three planted faults were caught in 4.5 minutes, and the whole of `.ci/run`
-took 38.2 minutes on 8 cores, with every bench running afresh.
+took 38.2 minutes on 8 cores, with every bench running afresh. A second clean-clone run at
+commit 011e4cd, after a clean-up of the bench scripts, gave the same figures and took 43.7
+minutes, with every bench about 15 % slower on the same machine.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
