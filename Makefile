@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 LONG := signoff sim signoff/long.toml
 export TMPDIR := /tmp
 
-.PHONY: all loop loop-866 loop-full loop-800 x-start r1 build cosim pytest logic-bench model cp-sizing plots test crossings clean
+.PHONY: all loop loop-866 loop-full loop-800 x-start r1 build cosim layout pytest logic-bench model cp-sizing plots test crossings clean
 
 all: loop
 
@@ -43,10 +43,14 @@ model:
 cp-sizing:
 	$(SIM) cp_sizing --corner $(CORNER) --out build/make/cp_sizing_$(CORNER)
 
-build: cosim
+build: cosim layout
 
 cosim:
 	bash scripts/build_cosim.sh
+
+# Converter layout, build/gds/dtc.gds
+layout:
+	$(PYTHON) layout/dtc.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -62,9 +66,12 @@ plots: build
 # Everything CI runs
 # Two model workers a corner, so that the duty-cycle mismatch runs, which signoff starts ahead of
 # the loop bench, share the cores with fewer threads and the loop starts sooner
+# The drawn converter's own configuration runs after the whole block's
 test: build pytest
 	MODEL_WORKERS=2 signoff run $(CONFIG); status=$$?; \
-	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+	signoff run signoff/dtc.toml; dtc_status=$$?; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	if [ $$status -ne 0 ]; then exit $$status; fi; exit $$dtc_status
 
 # Shortest bench of every block at the four crossings, outside CI
 crossings:

@@ -22,11 +22,10 @@ LAYERS = {
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
-# chain slice rows, from the vss rail at y = 0
-NFET_Y = 0.6
-GATE_GAP = 0.64
-RES_Y = 1.4
-FINGER_MAX = 1.5
+# core rows, from the vss rail at y = 0
+DIFF_Y = 0.9
+FINGER_MAX = 2.0
+TRACK_STEP = 0.8
 
 # unit rows, from the row's own origin
 RAIL = (-0.2, 0.2)
@@ -97,6 +96,21 @@ def mos(cell, x0, y0, width, fingers, length, kind):
     return columns, gates, centres
 
 
+def pin(cell, x, y):
+    """li up to met2 with pads narrow enough for a 0.44 um column pitch."""
+    square(cell, "mcon", x, y, 0.17)
+    rect(cell, "met1", x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+    square(cell, "via", x, y, 0.15)
+    rect(cell, "met2", x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+
+
+def drop(cell, x, y):
+    """met2 down onto a met3 track."""
+    square(cell, "via2", x, y, 0.2)
+    rect(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    square(cell, "met3", x, y, 0.4)
+
+
 def cut_rows(low, high):
     """mcon centres at their own pitch between two heights."""
     count = max(1, math.floor((high - low - 0.17) / 0.36 + 1e-9) + 1)
@@ -121,160 +135,198 @@ def tap_strip(cell, x0, x1, y, kind):
         square(cell, "mcon", start + 0.5 * i, y, 0.17)
     rect(cell, "met1", x0, y - 0.24, x1, y + 0.24)
 
-
 # ---- netlist ----
 
 def read_schematic(path):
     text = path.read_text().replace("\n+", " ")
+    if not re.search(r"^\.subckt\s+dtc\s", text, re.M | re.I):
+        sys.exit(f"dtc.py: no dtc subcircuit in {path}")
     devices = []
     for line in text.splitlines():
         line = line.split("$")[0].strip()
         if not line or line[0] not in "xX":
             continue
         words = line.split()
-        params = dict(w.split("=") for w in words if "=" in w)
+        if len(words) < 3:
+            sys.exit(f"dtc.py: cannot read the line '{line}'")
         plain = [w for w in words if "=" not in w]
-        devices.append({"name": plain[0].lower(), "nodes": plain[1:-1], "model": plain[-1],
-                        "params": {k: float(v) for k, v in params.items()}})
+        try:
+            params = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+        except ValueError:
+            sys.exit(f"dtc.py: cannot read the sizes in '{line}'")
+        devices.append({"name": plain[0].lower(), "nodes": plain[1:-1], "model": plain[-1], "params": params})
     return devices
-
-
-def plan(devices):
-    """Chain order, buffer and units from the schematic."""
-    by_drain = {}
-    for d in devices:
-        if d["model"].endswith(("pfet_01v8", "nfet_01v8")):
-            kind = "p" if "pfet" in d["model"] else "n"
-            by_drain.setdefault(d["nodes"][0], {})[kind] = d
-    resistors = {d["nodes"][0]: d for d in devices if "res_high_po" in d["model"]}
-
-    stages, buffer = [], []
-    node = "fb"
-    while True:
-        pair = next((v for k, v in by_drain.items() if v["n"]["nodes"][1] == node), None)
-        if pair is None:
-            break
-        out = pair["n"]["nodes"][0]
-        if out in resistors:
-            res = resistors[out]
-            stages.append({"pair": pair, "res": res, "a": out, "n": res["nodes"][1]})
-            node = res["nodes"][1]
-        else:
-            buffer.append({"pair": pair, "out": out})
-            node = out
-
+def split(devices):
+    """Units (switch and MIM) apart from the rest of the block."""
     caps = {d["nodes"][0]: d for d in devices if "cap_mim" in d["model"]}
-    units = []
+    units, core = [], []
     for d in devices:
         if d["model"].endswith("nfet_01v8_lvt"):
             drain, gate, source, _ = d["nodes"]
+            if source not in caps:
+                sys.exit(f"dtc.py: switch {d['name']} has no MIM unit on {source}")
             units.append({"switch": d, "cap": caps[source], "node": drain, "code": gate})
-    units.sort(key=lambda u: int(re.sub(r"\D", "", u["code"])))
-    return stages, buffer, units
+        elif "cap_mim" not in d["model"]:
+            core.append(d)
+    units.sort(key=lambda u: int(re.sub(r"\D", "", u["code"]) or -1))
+    for d in core:
+        kind = d["model"].rsplit("__", 1)[-1]
+        if kind not in ("nfet_01v8", "pfet_01v8", "res_high_po_0p35"):
+            sys.exit(f"dtc.py: no drawing for {d['name']} ({d['model']})")
+        body = {"nfet_01v8": "vss", "pfet_01v8": "vdd", "res_high_po_0p35": "vss"}[kind]
+        if d["nodes"][-1] != body:
+            sys.exit(f"dtc.py: {d['name']} has its body on {d['nodes'][-1]}, not {body}")
+        d["kind"] = kind
+    return core, units
 
 
-# ---- chain slices ----
+# ---- transistors, resistors and their tracks ----
 
-def inverter(cell, x0, pair, fingers, heights):
-    """One inverter in a slice; returns its gate contact and drain column."""
-    wn = pair["n"]["params"]["w"] / fingers
-    wp = pair["p"]["params"]["w"] / fingers
-    length = pair["n"]["params"]["l"]
-    top_n = NFET_Y + heights["n"]
-    y_p = top_n + GATE_GAP
-    columns, gates, n_rows = mos(cell, x0, NFET_Y, wn, fingers, length, "nfet")
-    _, _, p_rows = mos(cell, x0, y_p, wp, fingers, length, "pfet")
+def fingers(device):
+    w = device["params"]["w"]
+    count = max(1, math.ceil(w / FINGER_MAX - 1e-9))
+    return count, snap(w / count)
 
-    # gates joined in the gap
-    head_y = top_n + 0.31
-    head_x = gates[0] - 0.245
+
+def transistor(cell, device, left, levels, pins):
+    """One device from x = left, gate contact at its left; returns its right edge."""
+    count, width = fingers(device)
+    length = device["params"]["l"]
+    drain, gate_net, source, _ = device["nodes"]
+    kind = "pfet" if device["kind"] == "pfet_01v8" else "nfet"
+    rail = "vdd" if kind == "pfet" else "vss"
+    contact_x = left + 0.3
+    columns, gates, centres = mos(cell, left + 0.605, DIFF_Y, width, count, length, kind)
+    bar = levels["gate"]
+
+    # gate fingers joined above the diffusion
     for g in gates:
-        rect(cell, "poly", g - length / 2, NFET_Y - 0.13, g + length / 2, y_p + wp + 0.13)
-    rect(cell, "poly", head_x - 0.165, head_y - 0.165, gates[-1] + length / 2, head_y + 0.165)
-    poly_contact(cell, head_x, head_y)
-    rect(cell, "li", head_x - 0.165, head_y - 0.085, head_x + 0.165, head_y + 0.085)
+        rect(cell, "poly", g - length / 2, DIFF_Y - 0.13, g + length / 2, bar)
+    rect(cell, "poly", contact_x - 0.165, bar - 0.165, gates[-1] + length / 2, bar + 0.165)
+    poly_contact(cell, contact_x, bar)
+    rect(cell, "li", contact_x - 0.165, bar - 0.085, contact_x + 0.165, bar + 0.085)
+    if gate_net in ("vdd", "vss"):
+        sys.exit(f"dtc.py: {device['name']} has its gate on a supply")
+    pin(cell, contact_x, bar)
+    pins.setdefault(gate_net, []).append((contact_x, bar, "up"))
 
-    # sources to the rails, drains joined
+    # sources on the own rail in li, every other column up to its track
+    middle = DIFF_Y + width / 2
     for i, column in enumerate(columns):
-        if i % 2 == 0:
-            rect(cell, "li", column - 0.085, 0, column + 0.085, n_rows[0])
-            rect(cell, "li", column - 0.085, p_rows[-1], column + 0.085, heights["slice"])
+        net = source if i % 2 == 0 else drain
+        if net == rail:
+            end = levels["vdd"] if kind == "pfet" else 0
+            rect(cell, "li", column - 0.085, min(end, middle), column + 0.085, max(end, middle))
+        elif net in ("vdd", "vss"):
+            sys.exit(f"dtc.py: {device['name']} has a {kind} terminal on {net}")
         else:
-            rect(cell, "li", column - 0.085, n_rows[0] - 0.165, column + 0.085, p_rows[-1] + 0.165)
+            pin(cell, column, middle)
+            pins.setdefault(net, []).append((column, middle, "up"))
 
-    return (head_x, head_y), columns[1], columns[-1] + 0.145
+    # pull-up well up to the tap strip, across the whole device so that neighbours share it
+    right = columns[-1] + 0.145 + 0.4
+    if kind == "pfet":
+        rect(cell, "nwell", left, DIFF_Y - 0.18, right, levels["vdd"])
+    return right
 
 
-def resistor(cell, x0, y, length):
-    """A res_high_po_0p35 lying along x; returns its two head centres."""
+def resistor(cell, device, left, bottom, pins):
+    """A res_high_po_0p35 standing in the row above the tracks; returns its right edge."""
     head = 2.08
-    total = length + 2 * head
-    rect(cell, "poly", x0, y - 0.175, x0 + total, y + 0.175)
-    rect(cell, "polyres", x0 + head, y - 0.175, x0 + head + length, y + 0.175)
-    rect(cell, "rpm", x0 - 0.2, y - 0.635, x0 + total + 0.2, y + 0.635)
-    rect(cell, "psdm", x0 - 0.11, y - 0.285, x0 + total + 0.11, y + 0.285)
-    rect(cell, "npc", x0 - 0.095, y - 0.27, x0 + total + 0.095, y + 0.27)
-    ends = []
-    for start in (x0, x0 + head + length):
-        rect(cell, "licon", start + (0.08 if start == x0 else 0), y - 0.095,
-             start + (2.0 + 0.08 if start == x0 else 2.0), y + 0.095)
-        rect(cell, "li", start, y - 0.175, start + head, y + 0.175)
-        count = math.floor((head - 0.2 - 0.17) / 0.36) + 1
+    length = device["params"]["l"]
+    top = bottom + length + 2 * head
+    x = left + 1.055
+    rect(cell, "poly", x - 0.175, bottom, x + 0.175, top)
+    rect(cell, "polyres", x - 0.175, bottom + head, x + 0.175, top - head)
+    rect(cell, "rpm", x - 0.635, bottom - 0.2, x + 0.635, top + 0.2)
+    rect(cell, "psdm", x - 0.285, bottom - 0.11, x + 0.285, top + 0.11)
+    rect(cell, "npc", x - 0.27, bottom - 0.095, x + 0.27, top + 0.095)
+
+    # contact heads
+    for low, high in ((bottom, bottom + head), (top - head, top)):
+        rect(cell, "licon", x - 0.095, max(low, bottom + 0.08), x + 0.095, min(high, top - 0.08))
+        rect(cell, "li", x - 0.175, low, x + 0.175, high)
+        count = math.floor((head - 0.37) / 0.36) + 1
         for i in range(count):
-            square(cell, "mcon", start + 0.185 + 0.36 * i, y, 0.17)
-        rect(cell, "met1", start + 0.04, y - 0.125, start + head - 0.04, y + 0.125)
-        ends.append(start + head / 2)
-    return ends
+            square(cell, "mcon", x, low + 0.185 + 0.36 * i + (0.08 if low == bottom else 0), 0.17)
+        rect(cell, "met1", x - 0.125, low + 0.04, x + 0.125, high - 0.04)
+
+    # bottom head down at the centre, top head down beside the body
+    first, second, _ = device["nodes"]
+    pin_y = bottom + 0.3
+    rect(cell, "met1", x - 0.13, pin_y - 0.165, x + 0.13, pin_y + 0.165)
+    square(cell, "via", x, pin_y, 0.15)
+    rect(cell, "met2", x - 0.13, pin_y - 0.165, x + 0.13, pin_y + 0.165)
+    pins.setdefault(first, []).append((x, pin_y, "down"))
+    side = x + 0.45
+    pin_y = top - 0.3
+    rect(cell, "met1", x - 0.125, pin_y - 0.165, side + 0.13, pin_y + 0.165)
+    square(cell, "via", side, pin_y, 0.15)
+    rect(cell, "met2", side - 0.13, pin_y - 0.165, side + 0.13, pin_y + 0.165)
+    pins.setdefault(second, []).append((side, pin_y, "down"))
+    return left + 2.11
 
 
-def chain_heights(stages, buffer):
-    pairs = [s["pair"] for s in stages] + [b["pair"] for b in buffer]
-    fingers = [max(1, math.ceil(p["p"]["params"]["w"] / FINGER_MAX - 1e-9)) for p in pairs]
-    n = max(p["n"]["params"]["w"] / f for p, f in zip(pairs, fingers))
-    p = max(p["p"]["params"]["w"] / f for p, f in zip(pairs, fingers))
-    slice_height = snap(NFET_Y + n + GATE_GAP + p + 0.5)
-    return {"n": n, "p": p, "slice": slice_height}, fingers
+def assign_tracks(spans):
+    """Lowest free track for each net, taken from the left."""
+    ends, tracks = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        for t, end in enumerate(ends):
+            if end + 0.6 <= low:
+                ends[t] = high
+                tracks[net] = t
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(high)
+    return tracks, len(ends)
 
 
-def rails(cell, width, heights, right):
-    """Substrate taps under vss, well taps under vdd, and the pull-up well."""
-    top = heights["slice"]
-    tap_strip(cell, 0, width, 0, "p")
-    tap_strip(cell, 0, width, top, "n")
-    rect(cell, "nwell", 0, top - 0.43, width, top + 0.43)
-    well_bottom = NFET_Y + heights["n"] + GATE_GAP - 0.18
-    rect(cell, "nwell", 0.6 - 0.18, well_bottom, right + 0.18, top)
+def core_cell(lib, devices, loaded):
+    """Latch, stages and buffer in one row, wired by one met3 track per net."""
+    cell = lib.new_cell("dtc_core")
+    widths = [fingers(d)[1] for d in devices if d["kind"] != "res_high_po_0p35"]
+    levels = {"gate": DIFF_Y + max(widths) + 0.33}
+    levels["vdd"] = levels["gate"] + 0.6
 
+    # place in schematic order, resistors in their own columns
+    pins, resistors, x = {}, [], 0.2
+    for device in devices:
+        if device["kind"] == "res_high_po_0p35":
+            resistors.append((device, x))
+            x += 2.11
+        else:
+            x = transistor(cell, device, x, levels, pins)
+    right = x + 0.2
 
-def stage_cell(lib, index, stage, fingers, heights, width):
-    cell = lib.new_cell(f"dtc_stage{index}")
-    gate, drain, right = inverter(cell, 0.6, stage["pair"], fingers, heights)
-    rails(cell, width, heights, right)
-    near, far = resistor(cell, right + 0.8, RES_Y, stage["res"]["params"]["l"])
-    rect(cell, "li", drain - 0.085, RES_Y - 0.085, near, RES_Y + 0.085)
-    return cell, gate, far
+    # tracks, then the resistor row above them
+    risers = {node: right + 0.8 + 0.6 * j for j, node in enumerate(loaded)}
+    spans = {}
+    for device, left in resistors:
+        for net, centre in zip(device["nodes"][:2], (left + 1.055, left + 1.505)):
+            spans.setdefault(net, []).append(centre)
+    for net, places in pins.items():
+        spans.setdefault(net, []).extend(p[0] for p in places)
+    spans = {net: (min(xs) - 0.25, max(max(xs), risers.get(net, 0)) + 0.25) for net, xs in spans.items()}
+    tracks, count = assign_tracks(spans)
+    bottom = levels["vdd"] + count * TRACK_STEP + 0.6
+    for device, left in resistors:
+        resistor(cell, device, left, bottom, pins)
 
+    # tracks and the drops onto them
+    track_y = {net: levels["vdd"] + t * TRACK_STEP for net, t in tracks.items()}
+    for net, (low, high) in spans.items():
+        y = track_y[net]
+        rect(cell, "met3", low, y - 0.15, high, y + 0.15)
+        for px, py, way in pins[net]:
+            rect(cell, "met2", px - 0.07, min(py, y), px + 0.07, max(py, y))
+            drop(cell, px, y)
 
-def stage_width(stages, heights):
-    longest = max(s["res"]["params"]["l"] for s in stages)
-    return snap(0.6 + 0.73 + 0.8 + longest + 4.16 + 0.9)
-
-
-def buffer_cell(lib, buffer, fingers, heights, width):
-    cell = lib.new_cell("dtc_buffer")
-    x = 0.6
-    gates, drains = [], []
-    for stage, count in zip(buffer, fingers):
-        gate, drain, right = inverter(cell, x, stage["pair"], count, heights)
-        gates.append(gate)
-        drains.append(drain)
-        x = right + 0.8
-    rails(cell, width, heights, right)
-
-    # each inverter drives the next gate in li
-    for drain, gate in zip(drains, gates[1:]):
-        rect(cell, "li", drain - 0.085, gate[1] - 0.085, gate[0], gate[1] + 0.085)
-    return cell, gates[0], drains[-1]
+    # supply rails with their taps
+    tap_strip(cell, 0, right, 0, "p")
+    tap_strip(cell, 0, right, levels["vdd"], "n")
+    rect(cell, "nwell", 0, levels["vdd"] - 0.43, right, levels["vdd"] + 0.43)
+    return cell, {"right": right, "tracks": track_y, "spans": spans, "risers": risers, "vdd": levels["vdd"]}
 
 
 # ---- units ----
@@ -282,7 +334,7 @@ def buffer_cell(lib, buffer, fingers, heights, width):
 def unit_cell(lib, unit, rows):
     """Switch and MIM of one code bit; the row's bus, rail and plate run through it."""
     cell = lib.new_cell("dtc_unit")
-    width = unit_width(rows)
+    width = unit_width(rows, unit)
     switch = unit["switch"]["params"]
     side = unit["cap"]["params"]["w"]
     length = unit["cap"]["params"]["l"]
@@ -337,152 +389,100 @@ def unit_cell(lib, unit, rows):
                   "island": middle - 0.25, "plate": (bottom - 0.2, bottom + length + 0.2)}
 
 
-def unit_width(rows):
-    return snap(max(UNIT_GATE_X + 0.5 + (rows - 1) * TRACK_PITCH + 0.16 + 0.34, 3.0))
+def unit_width(rows, unit):
+    tracks = UNIT_GATE_X + 0.5 + (rows - 1) * TRACK_PITCH + 0.5
+    return snap(max(tracks, unit["cap"]["params"]["w"] + 0.84))
 
 
 def row_pitch(unit_info):
     return snap(unit_info["top"] - 0.2 - unit_info["island"] + CAP_GAP + 0.01)
 
-
 # ---- block ----
 
-def build():
-    devices = read_schematic(SCHEMATIC)
-    stages, buffer, units = plan(devices)
-    if not stages or not buffer or not units:
-        sys.exit("dtc.py: no chain, buffer or units found in spice/dtc.sp")
+def build(schematic=SCHEMATIC):
+    if not pathlib.Path(schematic).is_file():
+        sys.exit(f"dtc.py: no schematic at {schematic}")
+    devices = read_schematic(pathlib.Path(schematic))
+    core_devices, units = split(devices)
+    if not units or not core_devices:
+        sys.exit(f"dtc.py: no units or no core devices in {schematic}")
     lib = gdstk.Library("dtc", unit=1e-6, precision=1e-9)
     top = lib.new_cell("dtc")
 
-    # chain slices, every other one turned over so that neighbours share a rail
-    heights, fingers = chain_heights(stages, buffer)
-    slice_h = heights["slice"]
-    width = stage_width(stages, heights)
-    slices = []
-    for k, stage in enumerate(stages):
-        slices.append(stage_cell(lib, k + 1, stage, fingers[k], heights, width))
-    buf, buf_gate, buf_out = buffer_cell(lib, buffer, fingers[len(stages):], heights, width)
-    slices.append((buf, buf_gate, None))
+    # loaded nodes in the order their resistors appear
+    order = [d["nodes"][1] for d in core_devices if d["kind"] == "res_high_po_0p35"]
+    loaded = sorted({u["node"] for u in units}, key=lambda n: order.index(n) if n in order else len(order))
+    core, info = core_cell(lib, core_devices, loaded)
+    top.add(gdstk.Reference(core))
 
-    # turn the slices so that most loaded nodes leave on the array side
-    order = [s["n"] for s in stages]
-    loaded = sorted({u["node"] for u in units}, key=order.index)
-    odd = sum(order.index(n) % 2 for n in loaded)
-    first = 1 if odd > len(loaded) / 2 else 0
+    # ports of the core
+    for net in ("fb", "fbd"):
+        if net not in info["tracks"]:
+            sys.exit(f"dtc.py: no {net} in the core")
+        label(top, "met3", net, info["spans"][net][0] + 0.2, info["tracks"][net])
+    label(top, "met1", "vss", 0.2, 0)
+    label(top, "met1", "vdd", 0.2, info["vdd"])
 
-    def turned(k):
-        return (k + first) % 2 == 1
-
-    def place(k, x, y):
-        if turned(k):
-            return width - x, (k + 1) * slice_h - y
-        return x, k * slice_h + y
-
-    for k, (cell, _, _) in enumerate(slices):
-        if turned(k):
-            top.add(gdstk.Reference(cell, (width, (k + 1) * slice_h), rotation=math.pi))
-        else:
-            top.add(gdstk.Reference(cell, (0, k * slice_h)))
-
-    # input gate
-    gx, gy = place(0, *slices[0][1])
-    stack(top, gx, gy, "li", "met2")
-    label(top, "met1", "fb", gx, gy)
-
-    # each node to the next gate, in met2 beside the turned slice's inverter
-    heads = {}
-    for k, stage in enumerate(stages):
-        hx, hy = place(k, slices[k][2], RES_Y)
-        nx, ny = place(k + 1, *slices[k + 1][1])
-        heads[stage["n"]] = (hx, hy)
-        stack(top, nx, ny, "li", "met2")
-        rect(top, "met1", min(hx, nx) - 0.16, hy - 0.125, max(hx, nx) + 0.16, hy + 0.125)
-        stack(top, nx, hy, "met1", "met2")
-        rect(top, "met2", nx - 0.07, min(hy, ny), nx + 0.07, max(hy, ny))
-
-    # output
-    ox, oy = place(len(stages), buf_out, NFET_Y + heights["n"] + GATE_GAP / 2)
-    stack(top, ox, oy, "li", "met1")
-    label(top, "met1", "fbd", ox, oy)
-
-    # unit rows, grouped by node in chain order
+    # unit rows, grouped by node
     rows = []
     for node in loaded:
         members = [u for u in units if u["node"] == node]
         if len(members) % COLUMNS:
             sys.exit(f"dtc.py: {len(members)} units on {node} do not fill rows of {COLUMNS}")
         rows += [(node, members[i:i + COLUMNS]) for i in range(0, len(members), COLUMNS)]
-    unit, info = unit_cell(lib, units[0], len(rows))
-    unit_w = unit_width(len(rows))
-    pitch = row_pitch(info)
-    riser_x = [width + 0.8 + 0.6 * j for j in range(len(loaded))]
-    array_x = snap(riser_x[-1] + 2.2)
-    array_y = 0 if not turned(0) else slice_h
+    unit, unit_info = unit_cell(lib, units[0], len(rows))
+    unit_w = unit_width(len(rows), units[0])
+    pitch = row_pitch(unit_info)
+    array_x = snap(max(info["risers"].values()) + 2.2)
     array_right = array_x + COLUMNS * unit_w
-    array_top = array_y + len(rows) * pitch + RAIL[0]
+    array_top = len(rows) * pitch + RAIL[0]
     spine_x = array_right + 0.5
     buses = {node: [] for node in loaded}
     for r, (node, members) in enumerate(rows):
-        y = array_y + r * pitch
+        y = r * pitch
         buses[node].append(y + sum(BUS) / 2)
         for c, member in enumerate(members):
             x = array_x + c * unit_w
             top.add(gdstk.Reference(unit, (x, y)))
 
             # code line from the gate up to the top edge
-            track = x + info["gate"] + 0.5 + r * TRACK_PITCH
-            rect(top, "li", x + info["gate"], y + info["head_y"] - 0.085, track + 0.085, y + info["head_y"] + 0.085)
-            stack(top, track, y + info["head_y"], "li", "met2")
-            rect(top, "met2", track - 0.07, y + info["head_y"], track + 0.07, array_top)
+            track = x + unit_info["gate"] + 0.5 + r * TRACK_PITCH
+            head = y + unit_info["head_y"]
+            rect(top, "li", x + unit_info["gate"], head - 0.085, track + 0.085, head + 0.085)
+            stack(top, track, head, "li", "met2")
+            rect(top, "met2", track - 0.07, head, track + 0.07, array_top)
             label(top, "met2", member["code"], track, array_top - 0.1)
 
         # rail and plate to the right-hand spine
         rect(top, "met1", array_right, y + RAIL[0], spine_x + 0.2, y + RAIL[1])
         stack(top, spine_x, y, "met1", "met2")
-        low, high = info["plate"]
+        low, high = unit_info["plate"]
         rect(top, "met3", array_right, y + low, spine_x + 0.25, y + high)
         stack(top, spine_x, y + (low + high) / 2, "met2", "met3")
-    rect(top, "met2", spine_x - 0.2, array_y, spine_x + 0.2, array_y + (len(rows) - 1) * pitch + info["plate"][1] - 0.3)
+    rect(top, "met2", spine_x - 0.2, 0, spine_x + 0.2, (len(rows) - 1) * pitch + unit_info["plate"][1] - 0.3)
 
-    # first row's rail joins the chain's vss rail at the same height
-    rect(top, "met1", width, array_y + RAIL[0], array_x, array_y + RAIL[1])
+    # first row's rail joins the core's vss rail
+    rect(top, "met1", info["right"] - 0.1, RAIL[0], array_x, RAIL[1])
 
-    # node risers from each loaded head to its rows' buses
-    for j, node in enumerate(loaded):
-        hx, hy = heads[node]
-        x = riser_x[j]
-        stack(top, hx, hy, "met1", "met3")
-        rect(top, "met3", hx, hy - 0.2, x, hy + 0.2)
-        stack(top, x, hy, "met2", "met3")
+    # node risers from the core's tracks to their rows' buses
+    for node in loaded:
+        x = info["risers"][node]
+        y = info["tracks"][node]
+        drop(top, x, y)
         for bus in buses[node]:
             rect(top, "met1", x - 0.16, bus - 0.15, array_x, bus + 0.15)
             stack(top, x, bus, "met1", "met2")
-        ys = [hy] + buses[node]
-        rect(top, "met2", x - 0.2, min(ys), x + 0.2, max(ys))
+        ys = [y] + buses[node]
+        rect(top, "met2", x - 0.15, min(ys) - 0.16, x + 0.15, max(ys) + 0.16)
 
-    # chain rails to the supply spines on the left
-    vss_rails, vdd_rails = set(), set()
-    for k in range(len(slices)):
-        low, high = k * slice_h, (k + 1) * slice_h
-        (vdd_rails if not turned(k) else vss_rails).add(round(high, 4))
-        (vss_rails if not turned(k) else vdd_rails).add(round(low, 4))
-    for y, x in [(y, -0.6) for y in vss_rails] + [(y, -1.4) for y in vdd_rails]:
-        rect(top, "met1", x - 0.2, y - 0.24, 0, y + 0.24)
-        stack(top, x, y, "met1", "met2")
-    for x, ys, name in ((-0.6, vss_rails, "vss"), (-1.4, vdd_rails, "vdd")):
-        rect(top, "met2", x - 0.2, min(ys), x + 0.2, max(ys))
-        label(top, "met2", name, x, min(ys))
-
-    # one vss: the right spine joins the left one through the first row's rail
     top.flatten()
-    return lib, top, stages, rows
+    return lib, top, core_devices, rows
 
 
 if __name__ == "__main__":
-    lib, top, stages, rows = build()
+    lib, top, core_devices, rows = build()
     flat = gdstk.Library("dtc", unit=1e-6, precision=1e-9)
     flat.add(top)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     flat.write_gds(OUTPUT)
-    print(f"dtc.py: wrote {OUTPUT.relative_to(ROOT)} with {len(stages)} stages and {len(rows)} unit rows")
+    print(f"dtc.py: wrote {OUTPUT.relative_to(ROOT)} with {len(core_devices)} core devices and {len(rows)} unit rows")
