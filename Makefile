@@ -63,10 +63,9 @@ plots: build
 	$(PYTHON) scripts/plot_loop.py --run build/make/loop_tt_27C_1v80
 	$(PYTHON) scripts/plot_jitter.py build/make/model_tt_27C_1v80
 
-# Everything CI runs
+# Everything CI runs, the drawn converter's own configuration after the whole block's
 # Two model workers a corner, so that the duty-cycle mismatch runs, which signoff starts ahead of
 # the loop bench, share the cores with fewer threads and the loop starts sooner
-# The drawn converter's own configuration runs after the whole block's
 test: build pytest
 	MODEL_WORKERS=2 signoff run $(CONFIG); status=$$?; \
 	signoff run signoff/dtc.toml; dtc_status=$$?; \

@@ -27,10 +27,9 @@ DIFF_Y = 0.9
 FINGER_MAX = 2.0
 TRACK_STEP = 0.8
 
-# unit rows, from the row's own origin
-RAIL = (-0.2, 0.2)
-BUS = (0.36, 0.66)
-SWITCH_Y = 0.7
+# unit rows, from the centre of the bus that two mirrored rows share
+BUS = 0.07
+SWITCH_Y = 0.3
 UNIT_GATE_X = 0.6
 TRACK_PITCH = 0.4
 CAP_GAP = 1.34
@@ -300,7 +299,7 @@ def core_cell(lib, devices, loaded):
     right = x + 0.2
 
     # tracks, then the resistor row above them
-    risers = {node: right + 0.8 + 0.6 * j for j, node in enumerate(loaded)}
+    risers = {node: right + 0.8 + 1.0 * j for j, node in enumerate(loaded)}
     spans = {}
     for device, left in resistors:
         for net, centre in zip(device["nodes"][:2], (left + 1.055, left + 1.505)):
@@ -332,36 +331,30 @@ def core_cell(lib, devices, loaded):
 # ---- units ----
 
 def unit_cell(lib, unit, rows):
-    """Switch and MIM of one code bit; the row's bus, rail and plate run through it."""
+    """Switch and MIM of one code bit above the node bus at y = 0, up to the vss rail.
+
+    The row below the bus is this cell mirrored, so both rows share one bus.
+    """
     cell = lib.new_cell("dtc_unit")
     width = unit_width(rows, unit)
     switch = unit["switch"]["params"]
     side = unit["cap"]["params"]["w"]
     length = unit["cap"]["params"]["l"]
+    rect(cell, "met1", 0, -BUS, width, BUS)
 
-    # substrate taps under the rail
-    rect(cell, "tap", 0, -0.205, width, 0.205)
-    rect(cell, "psdm", -0.125, RAIL[0] - 0.13, width + 0.125, RAIL[1] + 0.13)
-    rect(cell, "li", 0, -0.1, width, 0.1)
-    count = math.floor((width - 0.5) / 0.5) + 1
-    for i in range(count):
-        x = width / 2 + 0.5 * (i - (count - 1) / 2)
-        square(cell, "licon", x, 0, 0.17)
-        square(cell, "mcon", x, 0, 0.17)
-    rect(cell, "met1", 0, RAIL[0], width, RAIL[1])
-    rect(cell, "met1", 0, BUS[0], width, BUS[1])
-
-    # switch
+    # switch, drain down into the bus
     x0 = UNIT_GATE_X - 0.22 - 0.145
     w = switch["w"]
     columns, gates, rows_y = mos(cell, x0, SWITCH_Y, w, 1, switch["l"], "lvt")
+    rect(cell, "lvtn", gates[0] - 0.255, 0, gates[0] + 0.255, SWITCH_Y)
+    rect(cell, "nsdm", x0 - 0.125, 0, columns[-1] + 0.27, SWITCH_Y)
     gate = gates[0]
     source, drain = columns
     middle = (rows_y[0] + rows_y[-1]) / 2
     for y in cut_rows(rows_y[0] - 0.08, rows_y[-1] + 0.08):
         square(cell, "mcon", source, y, 0.17)
         square(cell, "mcon", drain, y, 0.17)
-    rect(cell, "met1", drain - 0.115, BUS[0], drain + 0.115, rows_y[-1] + 0.145)
+    rect(cell, "met1", drain - 0.115, 0, drain + 0.115, rows_y[-1] + 0.145)
     rect(cell, "met1", source - 0.16, rows_y[0] - 0.145, source + 0.16, rows_y[-1] + 0.145)
     stack(cell, source, middle, "met1", "met4")
 
@@ -373,10 +366,12 @@ def unit_cell(lib, unit, rows):
 
     # MIM above, its top plate reached from the source stack
     bottom = middle + 0.25 + CAP_GAP + 0.01
+    top = bottom + length
     cap_x = 0.2
-    rect(cell, "capm", cap_x, bottom, cap_x + side, bottom + length)
-    rect(cell, "met3", -0.005, bottom - 0.2, width + 0.005, bottom + length + 0.2)
-    rect(cell, "met4", cap_x + 0.195, bottom + 0.195, cap_x + side - 0.195, bottom + length - 0.195)
+    rail = top + 0.6
+    rect(cell, "capm", cap_x, bottom, cap_x + side, top)
+    rect(cell, "met3", -0.005, bottom - 0.2, width + 0.005, rail)
+    rect(cell, "met4", cap_x + 0.195, bottom + 0.195, cap_x + side - 0.195, top - 0.195)
     rect(cell, "met4", source - 0.25, middle - 0.25, source + 0.25, bottom + 0.5)
     across = math.floor((side - 0.75 + 0.2) / 0.4 + 1e-9)
     up = math.floor((length - 0.75 + 0.2) / 0.4 + 1e-9)
@@ -385,17 +380,25 @@ def unit_cell(lib, unit, rows):
     for i in range(across):
         for j in range(up):
             rect(cell, "via3", x_start + 0.4 * i, y_start + 0.4 * j, x_start + 0.4 * i + 0.2, y_start + 0.4 * j + 0.2)
-    return cell, {"gate": gate, "head_y": head_y, "top": bottom + length + 0.2,
-                  "island": middle - 0.25, "plate": (bottom - 0.2, bottom + length + 0.2)}
+
+    # substrate taps under the rail, shared with the next pair, and the plate on the rail
+    rect(cell, "tap", 0, rail - 0.205, width, rail + 0.205)
+    rect(cell, "psdm", -0.125, rail - 0.33, width + 0.125, rail + 0.33)
+    rect(cell, "li", 0, rail - 0.1, width, rail + 0.1)
+    count = math.floor((width - 0.5) / 0.5) + 1
+    for i in range(count):
+        x = width / 2 + 0.5 * (i - (count - 1) / 2)
+        square(cell, "licon", x, rail, 0.17)
+        square(cell, "mcon", x, rail, 0.17)
+    rect(cell, "met1", 0, rail - 0.24, width, rail + 0.24)
+    stack(cell, source, rail, "met1", "met3")
+    return cell, {"gate": gate, "head_y": head_y, "rail": rail}
 
 
 def unit_width(rows, unit):
     tracks = UNIT_GATE_X + 0.5 + (rows - 1) * TRACK_PITCH + 0.5
     return snap(max(tracks, unit["cap"]["params"]["w"] + 0.84))
 
-
-def row_pitch(unit_info):
-    return snap(unit_info["top"] - 0.2 - unit_info["island"] + CAP_GAP + 0.01)
 
 # ---- block ----
 
@@ -413,76 +416,82 @@ def build(schematic=SCHEMATIC):
     order = [d["nodes"][1] for d in core_devices if d["kind"] == "res_high_po_0p35"]
     loaded = sorted({u["node"] for u in units}, key=lambda n: order.index(n) if n in order else len(order))
     core, info = core_cell(lib, core_devices, loaded)
-    top.add(gdstk.Reference(core))
 
-    # ports of the core
+    # unit rows in mirrored pairs, one pair per node
+    pairs = []
+    for node in loaded:
+        members = [u for u in units if u["node"] == node]
+        if len(members) % (2 * COLUMNS):
+            sys.exit(f"dtc.py: {len(members)} units on {node} do not fill pairs of rows of {COLUMNS}")
+        pairs += [(node, members[i:i + 2 * COLUMNS]) for i in range(0, len(members), 2 * COLUMNS)]
+    rows = 2 * len(pairs)
+    unit, unit_info = unit_cell(lib, units[0], rows)
+    unit_w = unit_width(rows, units[0])
+    pitch = 2 * unit_info["rail"]
+
+    # core on a rail near the array's middle, so that the node risers stay short
+    base = (len(pairs) // 2 - 1) * pitch if len(pairs) > 1 else 0
+    top.add(gdstk.Reference(core, (0, base)))
+    info["tracks"] = {net: y + base for net, y in info["tracks"].items()}
     for net in ("fb", "fbd"):
         if net not in info["tracks"]:
             sys.exit(f"dtc.py: no {net} in the core")
         label(top, "met3", net, info["spans"][net][0] + 0.2, info["tracks"][net])
-    label(top, "met1", "vss", 0.2, 0)
-    label(top, "met1", "vdd", 0.2, info["vdd"])
-
-    # unit rows, grouped by node
-    rows = []
-    for node in loaded:
-        members = [u for u in units if u["node"] == node]
-        if len(members) % COLUMNS:
-            sys.exit(f"dtc.py: {len(members)} units on {node} do not fill rows of {COLUMNS}")
-        rows += [(node, members[i:i + COLUMNS]) for i in range(0, len(members), COLUMNS)]
-    unit, unit_info = unit_cell(lib, units[0], len(rows))
-    unit_w = unit_width(len(rows), units[0])
-    pitch = row_pitch(unit_info)
+    label(top, "met1", "vss", 0.2, base)
+    label(top, "met1", "vdd", 0.2, base + info["vdd"])
     array_x = snap(max(info["risers"].values()) + 2.2)
     array_right = array_x + COLUMNS * unit_w
-    array_top = len(rows) * pitch + RAIL[0]
+    array_top = len(pairs) * pitch + 0.4
     spine_x = array_right + 0.5
     buses = {node: [] for node in loaded}
-    for r, (node, members) in enumerate(rows):
-        y = r * pitch
-        buses[node].append(y + sum(BUS) / 2)
-        for c, member in enumerate(members):
+    for p, (node, members) in enumerate(pairs):
+        bus = unit_info["rail"] + p * pitch
+        buses[node].append(bus)
+        for i, member in enumerate(members):
+            c, upper = i % COLUMNS, i >= COLUMNS
+            r = 2 * p + (1 if upper else 0)
+            sign = 1 if upper else -1
             x = array_x + c * unit_w
-            top.add(gdstk.Reference(unit, (x, y)))
+            top.add(gdstk.Reference(unit, (x, bus), x_reflection=not upper))
 
-            # code line from the gate up to the top edge
+            # code line from the gate to the top edge, or to the bottom edge from a mirrored row
             track = x + unit_info["gate"] + 0.5 + r * TRACK_PITCH
-            head = y + unit_info["head_y"]
+            head = bus + sign * unit_info["head_y"]
+            end = array_top if upper else -0.4
             rect(top, "li", x + unit_info["gate"], head - 0.085, track + 0.085, head + 0.085)
             stack(top, track, head, "li", "met2")
-            rect(top, "met2", track - 0.07, head, track + 0.07, array_top)
-            label(top, "met2", member["code"], track, array_top - 0.1)
+            rect(top, "met2", track - 0.07, head, track + 0.07, end)
+            label(top, "met2", member["code"], track, end - sign * 0.1)
 
-        # rail and plate to the right-hand spine
-        rect(top, "met1", array_right, y + RAIL[0], spine_x + 0.2, y + RAIL[1])
+    # rails to the right-hand spine
+    rails = [p * pitch for p in range(len(pairs) + 1)]
+    for y in rails:
+        rect(top, "met1", array_right, y - 0.24, spine_x + 0.2, y + 0.24)
         stack(top, spine_x, y, "met1", "met2")
-        low, high = unit_info["plate"]
-        rect(top, "met3", array_right, y + low, spine_x + 0.25, y + high)
-        stack(top, spine_x, y + (low + high) / 2, "met2", "met3")
-    rect(top, "met2", spine_x - 0.2, 0, spine_x + 0.2, (len(rows) - 1) * pitch + unit_info["plate"][1] - 0.3)
+    rect(top, "met2", spine_x - 0.2, 0, spine_x + 0.2, rails[-1])
 
-    # first row's rail joins the core's vss rail
-    rect(top, "met1", info["right"] - 0.1, RAIL[0], array_x, RAIL[1])
+    # core's vss rail joins the array's rail at the same height
+    rect(top, "met1", info["right"] - 0.1, base - 0.24, array_x, base + 0.24)
 
-    # node risers from the core's tracks to their rows' buses
+    # node risers from the core's tracks to their buses
     for node in loaded:
         x = info["risers"][node]
         y = info["tracks"][node]
         drop(top, x, y)
         for bus in buses[node]:
-            rect(top, "met1", x - 0.16, bus - 0.15, array_x, bus + 0.15)
+            rect(top, "met1", x - 0.16, bus - BUS, array_x, bus + BUS)
             stack(top, x, bus, "met1", "met2")
         ys = [y] + buses[node]
-        rect(top, "met2", x - 0.15, min(ys) - 0.16, x + 0.15, max(ys) + 0.16)
+        rect(top, "met2", x - 0.07, min(ys), x + 0.07, max(ys))
 
     top.flatten()
-    return lib, top, core_devices, rows
+    return lib, top, core_devices, pairs
 
 
 if __name__ == "__main__":
-    lib, top, core_devices, rows = build()
+    lib, top, core_devices, pairs = build()
     flat = gdstk.Library("dtc", unit=1e-6, precision=1e-9)
     flat.add(top)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     flat.write_gds(OUTPUT)
-    print(f"dtc.py: wrote {OUTPUT.relative_to(ROOT)} with {len(core_devices)} core devices and {len(rows)} unit rows")
+    print(f"dtc.py: wrote {OUTPUT.relative_to(ROOT)} with {len(core_devices)} core devices and {len(pairs)} pairs of unit rows")

@@ -20,35 +20,48 @@ def small(tmp_path, edit=None):
     return path
 
 
-def test_chain_order_and_units():
+def test_units_apart_from_the_core():
     print("reading the two-stage case")
-    stages, buffer, units = dtc.plan(dtc.read_schematic(CASES / "dtc_two_stages.sp"))
-    assert [(s["a"], s["n"]) for s in stages] == [("a1", "n1"), ("a2", "n2")]
-    assert [b["out"] for b in buffer] == ["b1", "fbd"]
-    assert [u["code"] for u in units] == [f"th{i}" for i in range(16)]
-    assert units[0]["node"] == "n2" and units[1]["node"] == "n1"
-    assert stages[1]["res"]["params"]["l"] == 2.0
+    core, units = dtc.split(dtc.read_schematic(CASES / "dtc_two_stages.sp"))
+    assert [u["code"] for u in units] == [f"th{i}" for i in range(32)]
+    assert units[0]["node"] == "n1" and units[1]["node"] == "n2"
+    assert units[5]["cap"]["params"]["w"] == 3.5
+    assert len(core) == 14 and all(d["kind"] != "nfet_01v8_lvt" for d in core)
+    assert dtc.fingers(next(d for d in core if d["name"] == "xpu1")) == (4, 2.0)
+    assert dtc.fingers(next(d for d in core if d["name"] == "xl1")) == (1, 0.42)
 
 
 def test_every_port_is_labelled(tmp_path):
     print("drawing the two-stage case")
-    lib, top, stages, rows = dtc.build(small(tmp_path))
+    lib, top, core, pairs = dtc.build(small(tmp_path))
     names = {label.text for label in top.labels}
-    assert names == {"fb", "fbd", "vdd", "vss"} | {f"th{i}" for i in range(16)}
-    assert len(rows) == 2 and [node for node, _ in rows] == ["n1", "n2"]
+    assert names == {"fb", "fbd", "vdd", "vss"} | {f"th{i}" for i in range(32)}
+    assert [node for node, _ in pairs] == ["n1", "n2"]
 
 
-def test_rows_keep_one_node(tmp_path):
-    print("checking that a row holds the units of one node")
-    lib, top, stages, rows = dtc.build(small(tmp_path))
-    for node, members in rows:
+def test_pairs_keep_one_node(tmp_path):
+    print("checking that a pair of rows holds the units of one node")
+    lib, top, core, pairs = dtc.build(small(tmp_path))
+    for node, members in pairs:
         assert {m["node"] for m in members} == {node}
-        assert len(members) == dtc.COLUMNS
+        assert len(members) == 2 * dtc.COLUMNS
 
 
-def test_unfilled_row_fails(tmp_path):
+def test_tracks_never_share_space():
+    print("assigning tracks to overlapping and separate spans, in both orders")
+    spans = {"a": (0.0, 5.0), "b": (4.0, 9.0), "c": (5.7, 8.0)}
+    tracks, count = dtc.assign_tracks(spans)
+    assert count == 2 and tracks["a"] == tracks["c"] != tracks["b"]
+    spans = {"a": (5.7, 8.0), "b": (4.0, 9.0), "c": (0.0, 5.0)}
+    tracks, count = dtc.assign_tracks(spans)
+    assert count == 2 and tracks["a"] == tracks["c"] != tracks["b"]
+    tracks, count = dtc.assign_tracks({"a": (0.0, 5.0), "b": (5.5, 8.0)})
+    assert count == 2
+
+
+def test_unfilled_pair_fails(tmp_path):
     print("moving one unit to another node")
-    path = small(tmp_path, lambda t: t.replace("xs0 n2 th0", "xs0 n1 th0"))
+    path = small(tmp_path, lambda t: t.replace("xs0 n1 th0", "xs0 n2 th0"))
     with pytest.raises(SystemExit):
         dtc.build(path)
 
@@ -63,7 +76,9 @@ def test_missing_or_garbled_schematic_fails(tmp_path):
         dtc.build(small(tmp_path, lambda t: t.replace(".subckt dtc", ".subckt nokit_dtc")))
 
 
-def test_switch_without_mim_fails(tmp_path):
-    print("dropping one MIM unit")
+def test_switch_without_mim_or_wrong_body_fails(tmp_path):
+    print("dropping one MIM unit, then tying a pull-up's body to vss")
     with pytest.raises(SystemExit):
         dtc.build(small(tmp_path, lambda t: t.replace("xc3 c3 vss", "* xc3 c3 vss")))
+    with pytest.raises(SystemExit):
+        dtc.build(small(tmp_path, lambda t: t.replace("xpu1 a1 f1 vdd vdd", "xpu1 a1 f1 vdd vss")))
