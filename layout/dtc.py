@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Converter layout
+import itertools
 import math
 import pathlib
 import re
@@ -439,6 +440,19 @@ def build(schematic=SCHEMATIC):
         label(top, "met3", net, info["spans"][net][0] + 0.2, info["tracks"][net])
     label(top, "met1", "vss", 0.2, base)
     label(top, "met1", "vdd", 0.2, base + info["vdd"])
+
+    # give the longest core tracks the nearest pairs, so that every loaded node carries about the same wire
+    if len(pairs) == len(loaded):
+        def wire(node, slot):
+            low, high = info["spans"][node]
+            return high - low + abs(info["tracks"][node] - unit_info["rail"] - slot * pitch)
+
+        def spread(order):
+            lengths = [wire(pair[0], slot) for slot, pair in enumerate(order)]
+            return max(lengths) - min(lengths), sum(lengths)
+
+        pairs = list(min(itertools.permutations(pairs), key=spread))
+
     array_x = snap(max(info["risers"].values()) + 2.2)
     array_right = array_x + COLUMNS * unit_w
     array_top = len(pairs) * pitch + 0.4
