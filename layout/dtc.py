@@ -33,8 +33,11 @@ BUS = 0.07
 SWITCH_Y = 0.3
 UNIT_GATE_X = 0.6
 TRACK_PITCH = 0.4
-CAP_GAP = 1.34
 COLUMNS = 8
+
+# Magic and the KLayout deck keep met3 that is not a MIM's own plate 1.34 um from its capm
+# (capm.11, capm.2b), which sets the gap between a unit's source island and the MIM above it.
+CAP_GAP = 1.34
 
 
 def snap(value):
@@ -135,6 +138,7 @@ def tap_strip(cell, x0, x1, y, kind):
         square(cell, "mcon", start + 0.5 * i, y, 0.17)
     rect(cell, "met1", x0, y - 0.24, x1, y + 0.24)
 
+
 # ---- netlist ----
 
 def read_schematic(path):
@@ -154,8 +158,11 @@ def read_schematic(path):
             params = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
         except ValueError:
             sys.exit(f"dtc.py: cannot read the sizes in '{line}'")
-        devices.append({"name": plain[0].lower(), "nodes": plain[1:-1], "model": plain[-1], "params": params})
+        devices.append({"name": plain[0].lower(), "nodes": plain[1:-1], "model": plain[-1], "params": params,
+                        "index": len(devices)})
     return devices
+
+
 def split(devices):
     """Units (switch and MIM) apart from the rest of the block."""
     caps = {d["nodes"][0]: d for d in devices if "cap_mim" in d["model"]}
@@ -208,7 +215,7 @@ def transistor(cell, device, left, levels, pins):
     if gate_net in ("vdd", "vss"):
         sys.exit(f"dtc.py: {device['name']} has its gate on a supply")
     pin(cell, contact_x, bar)
-    pins.setdefault(gate_net, []).append((contact_x, bar, "up"))
+    pins.setdefault(gate_net, []).append((contact_x, bar))
 
     # sources on the own rail in li, every other column up to its track
     middle = DIFF_Y + width / 2
@@ -221,7 +228,7 @@ def transistor(cell, device, left, levels, pins):
             sys.exit(f"dtc.py: {device['name']} has a {kind} terminal on {net}")
         else:
             pin(cell, column, middle)
-            pins.setdefault(net, []).append((column, middle, "up"))
+            pins.setdefault(net, []).append((column, middle))
 
     # pull-up well up to the tap strip, across the whole device so that neighbours share it
     right = columns[-1] + 0.145 + 0.4
@@ -257,13 +264,13 @@ def resistor(cell, device, left, bottom, pins):
     rect(cell, "met1", x - 0.13, pin_y - 0.165, x + 0.13, pin_y + 0.165)
     square(cell, "via", x, pin_y, 0.15)
     rect(cell, "met2", x - 0.13, pin_y - 0.165, x + 0.13, pin_y + 0.165)
-    pins.setdefault(first, []).append((x, pin_y, "down"))
+    pins.setdefault(first, []).append((x, pin_y))
     side = x + 0.45
     pin_y = top - 0.3
     rect(cell, "met1", x - 0.125, pin_y - 0.165, side + 0.13, pin_y + 0.165)
     square(cell, "via", side, pin_y, 0.15)
     rect(cell, "met2", side - 0.13, pin_y - 0.165, side + 0.13, pin_y + 0.165)
-    pins.setdefault(second, []).append((side, pin_y, "down"))
+    pins.setdefault(second, []).append((side, pin_y))
     return left + 2.11
 
 
@@ -282,6 +289,17 @@ def assign_tracks(spans):
     return tracks, len(ends)
 
 
+def placing_order(device):
+    """Clear chain, set pulse, then the edge latch next to the first stage.
+
+    The set pulse pb, the latch's e and its keeper's gate f1 then run short, and fbd, which a
+    stage-sized inverter drives, takes the long way back to the clear chain.
+    """
+    groups = ("xrs", "xpg", "xlt")
+    prefix = next((i for i, g in enumerate(groups) if device["name"].startswith(g)), len(groups))
+    return prefix, device["index"]
+
+
 def core_cell(lib, devices, loaded):
     """Latch, stages and buffer in one row, wired by one met3 track per net."""
     cell = lib.new_cell("dtc_core")
@@ -289,9 +307,9 @@ def core_cell(lib, devices, loaded):
     levels = {"gate": DIFF_Y + max(widths) + 0.33}
     levels["vdd"] = levels["gate"] + 0.6
 
-    # place in schematic order, resistors in their own columns
+    # place the devices in one row, resistors in their own columns
     pins, resistors, x = {}, [], 0.2
-    for device in devices:
+    for device in sorted(devices, key=placing_order):
         if device["kind"] == "res_high_po_0p35":
             resistors.append((device, x))
             x += 2.11
@@ -318,7 +336,7 @@ def core_cell(lib, devices, loaded):
     for net, (low, high) in spans.items():
         y = track_y[net]
         rect(cell, "met3", low, y - 0.15, high, y + 0.15)
-        for px, py, way in pins[net]:
+        for px, py in pins[net]:
             rect(cell, "met2", px - 0.07, min(py, y), px + 0.07, max(py, y))
             drop(cell, px, y)
 
