@@ -36,11 +36,11 @@ r1: build
 	LOOP_CANCEL=0 $(SIM) loop --corner $(CORNER) --out build/make/loop_$(CORNER)_nocancel
 
 # Block figures and the model at one corner
-model:
+model: layout
 	$(SIM) model --corner $(CORNER) --out build/make/model_$(CORNER)
 
 # Pump sizing table at one corner
-cp-sizing:
+cp-sizing: layout
 	$(SIM) cp_sizing --corner $(CORNER) --out build/make/cp_sizing_$(CORNER)
 
 build: cosim layout
@@ -73,7 +73,7 @@ test: build pytest
 	if [ $$status -ne 0 ]; then exit $$status; fi; exit $$dtc_status
 
 # Shortest bench of every block at the four crossings, outside CI
-crossings:
+crossings: layout
 	signoff run signoff/crossings.toml
 
 clean:
