@@ -290,14 +290,13 @@ def assign_tracks(spans):
 
 
 def placing_order(device):
-    """Clear chain, set pulse, then the edge latch next to the first stage.
+    """Set pulse and edge latch ahead of the stages, the clear chain after the output stage.
 
-    The set pulse pb, the latch's e and its keeper's gate f1 then run short, and fbd, which a
-    stage-sized inverter drives, takes the long way back to the clear chain.
+    The set pulse pb, the latch's e, its keeper's gate f1 and fbd then run short, and the
+    clear takes the long way back to the latch, where it has the whole period to arrive.
     """
-    groups = ("xrs", "xpg", "xlt")
-    prefix = next((i for i, g in enumerate(groups) if device["name"].startswith(g)), len(groups))
-    return prefix, device["index"]
+    late = device["name"].startswith("xrs")
+    return late, device["index"]
 
 
 def core_cell(lib, devices, loaded):
