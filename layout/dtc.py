@@ -26,7 +26,7 @@ TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # core rows, from the vss rail at y = 0
 DIFF_Y = 0.9
 FINGER_MAX = 2.0
-TRACK_STEP = 0.8
+TRACK_STEP = 1.2
 
 # unit rows, from the centre of the bus that two mirrored rows share
 BUS = 0.07
