@@ -4,258 +4,199 @@
 + th63 th62 th61 th60 th59 th58 th57 th56 th55 th54 th53 th52 th51 th50 th49 th48 th47 th46 th45 th44 th43 th42 th41 th40 th39 th38 th37 th36 th35 th34 th33 th32 th31 th30 th29 th28 th27 th26 th25 th24 th23 th22 th21 th20 th19 th18 th17 th16 th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0
 + fbd vdd vss
 
+* edge latch
+* The chain starts from a latch set on the rising fb edge and cleared by fbd, so the fb pulse
+* width does not bound the delay and every node is low again before the code changes.
+xpg1 fbx1 fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
+xpg2 fbx1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for equal edges
+xpg3 fbx2 fbx1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
+xpg4 fbx2 fbx1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for equal edges
+xpg5 fbx3 fbx2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
+xpg6 fbx3 fbx2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for equal edges
+xpg7 pb fb pbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair, set pulse while fbx3 is high
+xpg8 pbx fbx3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
+xpg9 pb fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the set pulse
+xpg10 pb fbx3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the set pulse
+xlt1 e pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets e on the set pulse
+xlt2 e qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds e
+xlt3 e pb ex vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair
+xlt4 ex qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair
+xlt5 qb e vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds qb
+xlt6 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears e on fbd
+xlt7 qb e qbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
+xlt8 qbx rb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
+
+* clear from fbd
+xrs1 r1 fbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
+xrs2 r1 fbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
+xrs3 r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the fbd high time
+xrs4 r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, sets the fbd high time
+xrs5 rb r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two gates
+xrs6 rb r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
+
 * delay stages
-* Each stage drives its node through a poly resistor, so the unit delay follows
-* the resistor and the MIM capacitors rather than the transistors across corners.
-xp1 a1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps pull-up resistance well below the poly resistor
-xn1 a1 fb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matched to the pull-up
-xr1 a1 n1 vss sky130_fd_pr__res_high_po_0p35 l=2.58 $ sets the unit delay with the MIM unit
-cw_a1 a1 vss 0.5f $ wire estimate
-cw_n1 n1 vss 2f $ wire estimate
+* Each loaded node rises through a poly resistor, so the unit follows R times C more than the
+* transistors, and falls through its own pull-down at once when the latch clears.
+xfi1n f1 e vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall of the unloaded node
+xfi1p f1 e vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n
+xpu1 a1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor sets the rise
+xr1 a1 n1 vss sky130_fd_pr__res_high_po_0p35 l=1.3 $ sets the unit delay with the MIM unit
+xpd1 n1 f1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the node and its units quickly
 
-xp2 a2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps pull-up resistance well below the poly resistor
-xn2 a2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matched to the pull-up
-xr2 a2 n2 vss sky130_fd_pr__res_high_po_0p35 l=2.58 $ sets the unit delay with the MIM unit
-cw_a2 a2 vss 0.5f $ wire estimate
-cw_n2 n2 vss 2f $ wire estimate
+xfi2n f2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall of the unloaded node
+xfi2p f2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n
+xpu2 a2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor sets the rise
+xr2 a2 n2 vss sky130_fd_pr__res_high_po_0p35 l=1.3 $ sets the unit delay with the MIM unit
+xpd2 n2 f2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the node and its units quickly
 
-xp3 a3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps pull-up resistance well below the poly resistor
-xn3 a3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matched to the pull-up
-xr3 a3 n3 vss sky130_fd_pr__res_high_po_0p35 l=2.58 $ sets the unit delay with the MIM unit
-cw_a3 a3 vss 0.5f $ wire estimate
-cw_n3 n3 vss 2f $ wire estimate
+xfi3n f3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall of the unloaded node
+xfi3p f3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n
+xpu3 a3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor sets the rise
+xr3 a3 n3 vss sky130_fd_pr__res_high_po_0p35 l=1.3 $ sets the unit delay with the MIM unit
+xpd3 n3 f3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the node and its units quickly
 
-xp4 a4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps pull-up resistance well below the poly resistor
-xn4 a4 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matched to the pull-up
-xr4 a4 n4 vss sky130_fd_pr__res_high_po_0p35 l=2.58 $ sets the unit delay with the MIM unit
-cw_a4 a4 vss 0.5f $ wire estimate
-cw_n4 n4 vss 2f $ wire estimate
-
-xp5 a5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps pull-up resistance well below the poly resistor
-xn5 a5 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matched to the pull-up
-xr5 a5 n5 vss sky130_fd_pr__res_high_po_0p35 l=2.58 $ sets the unit delay with the MIM unit
-cw_a5 a5 vss 0.5f $ wire estimate
-cw_n5 n5 vss 2f $ wire estimate
-
-xp6 a6 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps pull-up resistance well below the poly resistor
-xn6 a6 n5 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matched to the pull-up
-xr6 a6 n6 vss sky130_fd_pr__res_high_po_0p35 l=2.58 $ sets the unit delay with the MIM unit
-cw_a6 a6 vss 0.5f $ wire estimate
-cw_n6 n6 vss 2f $ wire estimate
-
-xp7 a7 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps pull-up resistance well below the poly resistor
-xn7 a7 n6 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matched to the pull-up
-xr7 a7 n7 vss sky130_fd_pr__res_high_po_0p35 l=2.58 $ sets the unit delay with the MIM unit
-cw_a7 a7 vss 0.5f $ wire estimate
-cw_n7 n7 vss 2f $ wire estimate
-
-xp8 a8 n7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps pull-up resistance well below the poly resistor
-xn8 a8 n7 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matched to the pull-up
-xr8 a8 n8 vss sky130_fd_pr__res_high_po_0p35 l=2.58 $ sets the unit delay with the MIM unit
-cw_a8 a8 vss 0.5f $ wire estimate
-cw_n8 n8 vss 2f $ wire estimate
+xfi4n f4 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall of the unloaded node
+xfi4p f4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n
+xpu4 a4 f4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor sets the rise
+xr4 a4 n4 vss sky130_fd_pr__res_high_po_0p35 l=1.3 $ sets the unit delay with the MIM unit
+xpd4 n4 f4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the node and its units quickly
 
 * switched loads
-* Bit i sits on node 1 + (i mod 8), so a thermometer word spreads evenly over
-* the eight nodes and rising and falling nodes alternate as the code grows.
-xs0 n1 th0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c0 c0 vss 0.2f $ wire estimate
-xs1 n2 th1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c1 c1 vss 0.2f $ wire estimate
-xs2 n3 th2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c2 c2 vss 0.2f $ wire estimate
-xs3 n4 th3 c3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc3 c3 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c3 c3 vss 0.2f $ wire estimate
-xs4 n5 th4 c4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc4 c4 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c4 c4 vss 0.2f $ wire estimate
-xs5 n6 th5 c5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc5 c5 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c5 c5 vss 0.2f $ wire estimate
-xs6 n7 th6 c6 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc6 c6 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c6 c6 vss 0.2f $ wire estimate
-xs7 n8 th7 c7 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc7 c7 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c7 c7 vss 0.2f $ wire estimate
-xs8 n1 th8 c8 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc8 c8 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c8 c8 vss 0.2f $ wire estimate
-xs9 n2 th9 c9 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc9 c9 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c9 c9 vss 0.2f $ wire estimate
-xs10 n3 th10 c10 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc10 c10 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c10 c10 vss 0.2f $ wire estimate
-xs11 n4 th11 c11 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc11 c11 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c11 c11 vss 0.2f $ wire estimate
-xs12 n5 th12 c12 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc12 c12 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c12 c12 vss 0.2f $ wire estimate
-xs13 n6 th13 c13 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc13 c13 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c13 c13 vss 0.2f $ wire estimate
-xs14 n7 th14 c14 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc14 c14 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c14 c14 vss 0.2f $ wire estimate
-xs15 n8 th15 c15 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc15 c15 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c15 c15 vss 0.2f $ wire estimate
-xs16 n1 th16 c16 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc16 c16 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c16 c16 vss 0.2f $ wire estimate
-xs17 n2 th17 c17 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc17 c17 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c17 c17 vss 0.2f $ wire estimate
-xs18 n3 th18 c18 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc18 c18 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c18 c18 vss 0.2f $ wire estimate
-xs19 n4 th19 c19 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc19 c19 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c19 c19 vss 0.2f $ wire estimate
-xs20 n5 th20 c20 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc20 c20 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c20 c20 vss 0.2f $ wire estimate
-xs21 n6 th21 c21 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc21 c21 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c21 c21 vss 0.2f $ wire estimate
-xs22 n7 th22 c22 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc22 c22 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c22 c22 vss 0.2f $ wire estimate
-xs23 n8 th23 c23 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc23 c23 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c23 c23 vss 0.2f $ wire estimate
-xs24 n1 th24 c24 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc24 c24 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c24 c24 vss 0.2f $ wire estimate
-xs25 n2 th25 c25 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc25 c25 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c25 c25 vss 0.2f $ wire estimate
-xs26 n3 th26 c26 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc26 c26 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c26 c26 vss 0.2f $ wire estimate
-xs27 n4 th27 c27 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc27 c27 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c27 c27 vss 0.2f $ wire estimate
-xs28 n5 th28 c28 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc28 c28 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c28 c28 vss 0.2f $ wire estimate
-xs29 n6 th29 c29 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc29 c29 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c29 c29 vss 0.2f $ wire estimate
-xs30 n7 th30 c30 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc30 c30 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c30 c30 vss 0.2f $ wire estimate
-xs31 n8 th31 c31 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc31 c31 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c31 c31 vss 0.2f $ wire estimate
-xs32 n1 th32 c32 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc32 c32 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c32 c32 vss 0.2f $ wire estimate
-xs33 n2 th33 c33 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc33 c33 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c33 c33 vss 0.2f $ wire estimate
-xs34 n3 th34 c34 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc34 c34 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c34 c34 vss 0.2f $ wire estimate
-xs35 n4 th35 c35 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc35 c35 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c35 c35 vss 0.2f $ wire estimate
-xs36 n5 th36 c36 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc36 c36 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c36 c36 vss 0.2f $ wire estimate
-xs37 n6 th37 c37 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc37 c37 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c37 c37 vss 0.2f $ wire estimate
-xs38 n7 th38 c38 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc38 c38 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c38 c38 vss 0.2f $ wire estimate
-xs39 n8 th39 c39 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc39 c39 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c39 c39 vss 0.2f $ wire estimate
-xs40 n1 th40 c40 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc40 c40 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c40 c40 vss 0.2f $ wire estimate
-xs41 n2 th41 c41 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc41 c41 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c41 c41 vss 0.2f $ wire estimate
-xs42 n3 th42 c42 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc42 c42 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c42 c42 vss 0.2f $ wire estimate
-xs43 n4 th43 c43 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc43 c43 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c43 c43 vss 0.2f $ wire estimate
-xs44 n5 th44 c44 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc44 c44 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c44 c44 vss 0.2f $ wire estimate
-xs45 n6 th45 c45 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc45 c45 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c45 c45 vss 0.2f $ wire estimate
-xs46 n7 th46 c46 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc46 c46 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c46 c46 vss 0.2f $ wire estimate
-xs47 n8 th47 c47 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc47 c47 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c47 c47 vss 0.2f $ wire estimate
-xs48 n1 th48 c48 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc48 c48 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c48 c48 vss 0.2f $ wire estimate
-xs49 n2 th49 c49 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc49 c49 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c49 c49 vss 0.2f $ wire estimate
-xs50 n3 th50 c50 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc50 c50 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c50 c50 vss 0.2f $ wire estimate
-xs51 n4 th51 c51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc51 c51 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c51 c51 vss 0.2f $ wire estimate
-xs52 n5 th52 c52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc52 c52 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c52 c52 vss 0.2f $ wire estimate
-xs53 n6 th53 c53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc53 c53 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c53 c53 vss 0.2f $ wire estimate
-xs54 n7 th54 c54 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc54 c54 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c54 c54 vss 0.2f $ wire estimate
-xs55 n8 th55 c55 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc55 c55 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c55 c55 vss 0.2f $ wire estimate
-xs56 n1 th56 c56 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc56 c56 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c56 c56 vss 0.2f $ wire estimate
-xs57 n2 th57 c57 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc57 c57 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c57 c57 vss 0.2f $ wire estimate
-xs58 n3 th58 c58 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc58 c58 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c58 c58 vss 0.2f $ wire estimate
-xs59 n4 th59 c59 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc59 c59 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c59 c59 vss 0.2f $ wire estimate
-xs60 n5 th60 c60 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc60 c60 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c60 c60 vss 0.2f $ wire estimate
-xs61 n6 th61 c61 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc61 c61 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c61 c61 vss 0.2f $ wire estimate
-xs62 n7 th62 c62 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc62 c62 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c62 c62 vss 0.2f $ wire estimate
-xs63 n8 th63 c63 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold lets the unit follow a falling node
-xc63 c63 vss sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit load
-cw_c63 c63 vss 0.2f $ wire estimate
+* Every unit sits on a rising node, and bit i on node 1 + (i mod 4), so each node carries 16.
+xs0 n1 th0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs1 n2 th1 c1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs2 n3 th2 c2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs3 n4 th3 c3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc3 c3 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs4 n1 th4 c4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc4 c4 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs5 n2 th5 c5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc5 c5 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs6 n3 th6 c6 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc6 c6 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs7 n4 th7 c7 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc7 c7 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs8 n1 th8 c8 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc8 c8 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs9 n2 th9 c9 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc9 c9 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs10 n3 th10 c10 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc10 c10 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs11 n4 th11 c11 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc11 c11 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs12 n1 th12 c12 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc12 c12 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs13 n2 th13 c13 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc13 c13 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs14 n3 th14 c14 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc14 c14 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs15 n4 th15 c15 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc15 c15 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs16 n1 th16 c16 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc16 c16 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs17 n2 th17 c17 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc17 c17 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs18 n3 th18 c18 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc18 c18 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs19 n4 th19 c19 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc19 c19 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs20 n1 th20 c20 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc20 c20 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs21 n2 th21 c21 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc21 c21 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs22 n3 th22 c22 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc22 c22 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs23 n4 th23 c23 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc23 c23 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs24 n1 th24 c24 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc24 c24 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs25 n2 th25 c25 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc25 c25 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs26 n3 th26 c26 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc26 c26 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs27 n4 th27 c27 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc27 c27 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs28 n1 th28 c28 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc28 c28 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs29 n2 th29 c29 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc29 c29 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs30 n3 th30 c30 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc30 c30 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs31 n4 th31 c31 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc31 c31 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs32 n1 th32 c32 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc32 c32 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs33 n2 th33 c33 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc33 c33 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs34 n3 th34 c34 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc34 c34 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs35 n4 th35 c35 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc35 c35 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs36 n1 th36 c36 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc36 c36 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs37 n2 th37 c37 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc37 c37 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs38 n3 th38 c38 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc38 c38 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs39 n4 th39 c39 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc39 c39 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs40 n1 th40 c40 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc40 c40 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs41 n2 th41 c41 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc41 c41 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs42 n3 th42 c42 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc42 c42 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs43 n4 th43 c43 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc43 c43 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs44 n1 th44 c44 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc44 c44 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs45 n2 th45 c45 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc45 c45 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs46 n3 th46 c46 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc46 c46 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs47 n4 th47 c47 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc47 c47 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs48 n1 th48 c48 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc48 c48 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs49 n2 th49 c49 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc49 c49 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs50 n3 th50 c50 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc50 c50 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs51 n4 th51 c51 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc51 c51 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs52 n1 th52 c52 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc52 c52 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs53 n2 th53 c53 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc53 c53 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs54 n3 th54 c54 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc54 c54 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs55 n4 th55 c55 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc55 c55 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs56 n1 th56 c56 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc56 c56 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs57 n2 th57 c57 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc57 c57 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs58 n3 th58 c58 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc58 c58 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs59 n4 th59 c59 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc59 c59 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs60 n1 th60 c60 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc60 c60 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs61 n2 th61 c61 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc61 c61 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs62 n3 th62 c62 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc62 c62 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
+xs63 n4 th63 c63 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the rising node with little lag
+xc63 c63 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
 
 * output buffer
-xpo1 b1 n8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharpens the slow last node
-xno1 b1 n8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to the pull-up
-xpo2 fbd b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives PFD, BBPD and clock bridge
-xno2 fbd b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to the pull-up
-cw_b1 b1 vss 0.5f $ wire estimate
-cw_fbd fbd vss 2f $ wire estimate
+* The last node sees the same inverter and the same gate load as the others, so its units
+* weigh the same.
+xfi5n f5 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the stage inverters
+xfi5p f5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n
+xbop fbd f5 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the rising fbd edge, gate area of a stage's pull-up and pull-down
+xbon fbd f5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ with the pull-up, the gate area of a stage
 .ends dtc
