@@ -104,28 +104,10 @@ def _number(figures, name, low=None, high=None):
 
 
 def _dtc_curve(figures):
-    """Delay of every code, linear between the codes that the converter bench measured."""
-    measured = {}
-    for name in figures:
-        prefix, _, rest = name.partition("dtc_delay_")
-        if prefix or not rest.endswith("_ps"):
-            continue
-        code = rest[:-3]
-        if code.isdigit() and 0 <= int(code) <= CODES:
-            measured[int(code)] = _number(figures, name, 0, 20e3) * 1e-12
-    for code in (0, CODES // 2, CODES):
-        if code not in measured:
-            raise FigureError(f"bench figure dtc_delay_{code}_ps is missing")
-    codes = sorted(measured)
+    """Delay of every code 0 to 64, each as the converter bench measured it."""
     curve = []
     for code in range(CODES + 1):
-        upper = next(c for c in codes if c >= code)
-        lower = max(c for c in codes if c <= code)
-        if upper == lower:
-            curve.append(measured[code])
-        else:
-            share = (code - lower) / (upper - lower)
-            curve.append(measured[lower] + share * (measured[upper] - measured[lower]))
+        curve.append(_number(figures, f"dtc_delay_{code}_ps", 0, 20e3) * 1e-12)
     if curve[-1] <= curve[0]:
         raise FigureError("converter delay does not rise from code 0 to code 64")
     return curve

@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from dtc_stimulus import measure_converter  # noqa: E402
 from spice_run import ROOT, BenchError, corners, cpu_minutes, run, signoff_files  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
@@ -38,7 +39,7 @@ CHARGE_GAIN_VCTL = 0.9
 
 # CPU seconds at tt, used only to start the longest chains first
 SECONDS = {"vco_band": 50, "vco_lock": 150, "div": 140, "vco_step": 60, "vco_isf": 270,
-           "noise_vco": 3, "cp_charge": 110, "pfd": 65, "dtc": 57, "bbpd": 17, "cp": 24,
+           "noise_vco": 3, "cp_charge": 110, "pfd": 65, "dtc": 85, "bbpd": 17, "cp": 24,
            "lf": 1, "bias": 6, "noise_cp": 2, "noise_lf": 1, "timedomain": 145,
            "bbpd_lock": 40}
 
@@ -69,6 +70,12 @@ STEP_TEST_S = 250e-12
 def run_deck(name, corner, folder, params=None, label=None):
     label = label or name
     print(f"model: {label} at {corner}", file=sys.stderr, flush=True)
+
+    # Drive the converter from its code table, which its script writes beside the deck
+    if name == "dtc":
+        if params:
+            raise BenchError(f"the converter bench takes no parameters: {params}")
+        return measure_converter(corner, folder / label)
     found, _ = run(ROOT / "benches" / f"{name}.sp", corner, folder / label, params=params)
     return found
 

@@ -28,8 +28,8 @@ def test_fit_reads_the_benches():
     assert blocks.icp_a[15] - blocks.icp_a[7] == pytest.approx(8 * 12.34e-6, rel=1e-3)
     assert blocks.r_ohm == pytest.approx(9.99e3, rel=1e-3)
     assert blocks.c1_f == pytest.approx(23.0e-12, rel=1e-2)
-    assert blocks.dtc_intrinsic_s == pytest.approx(821.19e-12, rel=1e-4)
-    assert blocks.dtc_delay_s[32] == pytest.approx((2865.7 - 821.19) * 1e-12, rel=1e-4)
+    assert blocks.dtc_intrinsic_s == pytest.approx(705.84e-12, rel=1e-6)
+    assert blocks.dtc_delay_s[32] == pytest.approx((2557.58 - 705.84) * 1e-12, rel=1e-6)
     assert blocks.f_lo_hz[0] < blocks.f_lo_hz[7]
 
     # the band's gain is its mean slope over the 1 V control window
@@ -69,6 +69,31 @@ def test_missing_figure_fails(name):
     figures = case_figures()
     del figures[name]
     with pytest.raises(FigureError, match=name):
+        from_figures(figures, "tt_27C_1v80")
+
+
+@pytest.mark.parametrize("code", [0, 17, 63])
+def test_missing_converter_code_fails(code):
+    figures = case_figures()
+    del figures[f"dtc_delay_{code}_ps"]
+    with pytest.raises(FigureError, match=f"dtc_delay_{code}_ps"):
+        from_figures(figures, "tt_27C_1v80")
+
+
+def test_converter_takes_every_code_as_printed():
+    print("a 7 ps bump at code 17 must reach the model unchanged")
+    figures = case_figures()
+    figures["dtc_delay_17_ps"] += 7.0
+    blocks = from_figures(figures, "tt_27C_1v80")
+    for code in (16, 17, 18):
+        printed = figures[f"dtc_delay_{code}_ps"] - figures["dtc_delay_0_ps"]
+        assert blocks.dtc_delay_s[code] == pytest.approx(printed * 1e-12, rel=1e-9)
+
+
+def test_converter_that_falls_fails():
+    figures = case_figures()
+    figures["dtc_delay_64_ps"] = figures["dtc_delay_0_ps"] - 1.0
+    with pytest.raises(FigureError, match="does not rise"):
         from_figures(figures, "tt_27C_1v80")
 
 
