@@ -746,6 +746,63 @@ First converter edge
    The operating point charges every load to the full node voltage, which added 0.7 ns of span
    to the first edge. The bench measures the second fb edge.
 
+Converter units and its bench at speed
+--------------------------------------
+
+Units on both edge senses
+   Bit i sat on node 1 + (i mod 8), so half the units hung on nodes that fall when fb rises.
+   An NMOS switch charges its MIM only to VDD less a threshold on a high node, so those units
+   counted for less, and single steps alternated near 44 and 77 ps at tt. Every unit now sits
+   on one of four nodes that rise with fb, 16 on each, with a plain inverter between them.
+
+Pulse width bounded the chain
+   With 16 units a node takes about 1 ns at ss, and the divider's 1.9 ns high time would be
+   lost after two nodes. A latch at the input, set on the rising fb edge and cleared by fbd,
+   holds the chain's input until the edge has passed. Each node rises through its resistor and
+   falls at once through its own pull-down.
+
+Mid-rail operating point
+   The first latch, a NAND pair cleared by fbd, closed a loop of odd sense through the chain.
+   At ff_m40C_1v89 the operating point settled with fbd at 0.9 V, a stray fbd pulse followed
+   at 0.2 ns, and the bench's code table ran one code ahead from then on (INL 137 LSB). The
+   latch is now a dynamic node, filled through one PMOS by the set pulse, emptied through one
+   NMOS by the delayed fbd and held low by a weak keeper, so its only operating point is low.
+   The bench now fails when fbd starts high or a probed code bit does not match the sequence.
+
+Set pulse too short
+   Three minimum inverters gave a set pulse that filled e only to 1.35 V at tt, and the keeper
+   pulled it back to 0.92 V. A long second inverter and a 2 um PMOS fill e to the rail.
+
+Units cleared too slowly
+   With 1 um pull-downs a node's units still held charge when the code changed 1.5 ns after
+   fbd at ss. A unit that rejoined with that charge moved the next edge by 45 ps (0.59 LSB)
+   after a jump from 0 to 64. Pull-downs of 4 um empty the node and its units first, and the
+   history is 0.04 LSB at ss.
+
+First unit of each node
+   Stage inverters of 1.0 and 2.0 um made the first unit on each node count 0.87 of a step at
+   ss (INL 0.63 LSB). Inverters of 0.5 and 1.0 um gave INL 0.17 LSB but t0 1.18 ns at ss. The
+   converter uses 0.75 and 1.5 um (INL 0.48 LSB, t0 0.94 ns at ss).
+
+Span ratio set by the passives
+   The first build (2.5 um MIM, 5 kOhm resistor, 4 um pull-up) spanned 6.49 ns at ss and
+   3.27 ns at ff, a ratio of 1.99, and R times C alone gives 1.96. The resistor's body moves
+   from 277 to 370 Ohm/sq between the low and high corners and rises by 0.05 %/K, and a small
+   MIM moves more than its area term because its edge moves too (11.6 to 16.8 fF at 2.5 um).
+   A 3.5 um MIM, a 1.3 um resistor with an 8 um pull-up and 0.84 um LVT switches give 1.78.
+   Minimum LVT switches gave 1.69 and regular-threshold ones 1.65, but INL of 1.8 and 2.1 LSB
+   at ss, because a weak switch lets its unit count for less where the node rises fast.
+
+Code table line length
+   XSPICE d_state refused a table with 64 outputs a line ("state file was not read
+   successfully"), as it reads lines of about 200 characters. The bench splits the word into
+   four tables of 16 bits, clocked by the same fbd.
+
+Time step of the bench
+   The bench runs with a 50 ps largest step to stay near 90 s at tt. Against a 20 ps step the
+   figures at tt moved by 1 ps (t0), 2.7 ps (span), 0.03 LSB (INL) and 1.3 ps (history), so
+   history below about 0.05 LSB is at the bench's resolution.
+
 Duty-cycle corrector
 --------------------
 

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import crossings, load_wrdata, mean_power_mw  # noqa: E402
-from spice_run import ROOT, BenchError, corners, cpu_minutes, figures, run  # noqa: E402
+from spice_run import ROOT, BenchError, corners, cpu_minutes, run  # noqa: E402
 
 CODES = 64
 SEED = 7
