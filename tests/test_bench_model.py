@@ -421,3 +421,19 @@ def test_missing_x0_lock_time_fails_the_model():
     bench_model.quantization(bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80"),
                              {"lock_us": 40.0, "lock_time_x0_933_us": 80.0}, failures, {})
     assert failures == []
+
+
+# Converter bench
+
+def test_converter_runs_from_its_code_table(tmp_path, monkeypatch):
+    print("run_deck hands the converter to its stimulus script")
+    calls = []
+    monkeypatch.setattr(bench_model, "measure_converter",
+                        lambda corner, folder: calls.append((corner, folder)) or {"dtc_t0_ns": 0.7})
+    assert bench_model.run_deck("dtc", "ss_125C_1v71", tmp_path) == {"dtc_t0_ns": 0.7}
+    assert calls == [("ss_125C_1v71", tmp_path / "dtc")]
+
+
+def test_converter_refuses_deck_parameters(tmp_path):
+    with pytest.raises(BenchError, match="no parameters"):
+        bench_model.run_deck("dtc", "tt_27C_1v80", tmp_path, params={"dcode": 3})
