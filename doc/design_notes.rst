@@ -803,6 +803,64 @@ Time step of the bench
    figures at tt moved by 1 ps (t0), 2.7 ps (span), 0.03 LSB (INL) and 1.3 ps (history), so
    history below about 0.05 LSB is at the bench's resolution.
 
+Converter layout
+----------------
+
+Core far from its units
+   The first drawing set every core device in one long row, wired by met3 tracks, far from the
+   unit array. Its wiring (508 fF, 18 to 20 fF on each loaded node) put the extracted intrinsic
+   delay at 1.12 ns at tt and 1.46 ns at ss_125C_1v71 (0.70 and 0.93 ns on the schematic), and
+   the span at ss at 5.18 ns. Each stage now stands in its own row beside its own pair of unit
+   rows. The set pulse and latch sit ahead of the first stage, the output stage and clear chain
+   ahead of the last, the loaded nodes leave on the right to short risers, and the clear leaves
+   on the left. The loaded nodes fell only to 16 to 18 fF, because about 8 fF of each lies in
+   the array (the met1 bus past eight columns, the switch drains and the code lines that cross
+   it). The first folded drawing gave 1.120 ns at tt and 1.452 ns at ss_125C_1v71 (span bench
+   of signoff/dtc.toml, extracted). At ss the code-0 delay was 0.12 ns from fb to e, 0.14 to
+   0.17 ns for each stage inverter, 0.12 ns for each pull-up and resistor and 0.06 ns for the
+   output stage.
+
+Stage inverters
+   A stronger stage inverter with a weak PMOS switches low on the rising node, which cuts the
+   intrinsic delay and the span alike. Extracted, span bench at ss_125C_1v71 and ff_m40C_1v89
+   (n / p in um, t0 at ss, span at ff):
+
+   - 1.5 / 1.0: 1.088 ns
+   - 2.0 / 0.84: 0.994 ns, 2.59 ns (1.021 ns at ss_m40C_1v71_rc_high at speed)
+   - 3.0 / 0.84: 0.931 ns, 2.49 ns
+
+   A longer resistor gives the span back, but only about 0.8 ns per um at ff, because the
+   contact heads and the pull-up do not grow with it. A 6 um pull-up gave 6 % more span but
+   19 ps more delay, so it stays at 8 um. Pull-downs of 3 um took 27 ps off the delay, and a
+   3 um latch PMOS with a 1.26 um set-pulse pair took 32 ps off the front end.
+
+Nonlinearity from fast stages
+   With 3.0 / 0.84 um inverters and a 1.55 um resistor, bench dtc of the crossings (extracted)
+   read INL 1.001 LSB at ff_m40C_1v89_rc_high, where the middle codes sat 1 LSB high, and 0.84
+   LSB at ss_125C_1v71_rc_low, where the first unit of each node counted 0.83 of a step. The
+   old sizes on the same drawing read 0.69 and 0.15 LSB. A fast stage probably crosses its
+   threshold early in the node's rise, while the pull-up is still turning on (ff) or before the
+   units have caught up through their switches (ss). With 2.0 um inverters and a 1.45 um
+   resistor the ff figure rose to 1.04 LSB. A 1.5 um PMOS raises the threshold and gave 0.84
+   and 0.87 LSB for 19 ps more delay. The converter uses 3.0 / 1.5 um inverters and a 1.5 um
+   resistor.
+
+The drawn converter with these sizes gives the figures below, extracted, from the span bench of
+signoff/dtc.toml at the locked corners and from bench dtc of signoff/crossings.toml at the
+crossings (branch intr).
+
+=====================  =======  =========  =========  =========  =============
+corner                 t0 (ns)  span (ns)  INL (LSB)  DNL (LSB)  history (LSB)
+=====================  =======  =========  =========  =========  =============
+tt_27C_1v80            0.707    3.642
+ss_125C_1v71           0.892    4.811
+ff_m40C_1v89           0.560    2.647
+ss_m40C_1v71_rc_high   0.919    4.655      0.661      0.119      0.050
+ss_125C_1v71_rc_low    0.837    2.952      0.898      0.178      0.098
+ff_125C_1v71_rc_low    0.674    2.936      0.421      0.112      0.049
+ff_m40C_1v89_rc_high   0.642    4.322      0.831      0.098      0.052
+=====================  =======  =========  =========  =========  =============
+
 Duty-cycle corrector
 --------------------
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # Converter layout
-import itertools
 import math
 import pathlib
 import re
@@ -26,7 +25,7 @@ TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # core rows, from the vss rail at y = 0
 DIFF_Y = 0.9
 FINGER_MAX = 2.0
-TRACK_STEP = 1.2
+TRACK_STEP = 0.8
 
 # unit rows, from the centre of the bus that two mirrored rows share
 BUS = 0.07
@@ -289,46 +288,95 @@ def assign_tracks(spans):
     return tracks, len(ends)
 
 
-def placing_order(device):
-    """Set pulse and edge latch ahead of the stages, the clear chain after the output stage.
+def stage_groups(core, loaded):
+    """Core devices split into one group per loaded node, each to be placed beside its own pair.
 
-    The set pulse pb, the latch's e, its keeper's gate f1 and fbd then run short, and the
-    clear takes the long way back to the latch, where it has the whole period to arrive.
+    A stage is its resistor, the pull-up feeding it, the pull-down on its node and the inverter
+    that drives both. The set pulse and latch go ahead of the first stage, and whatever the last
+    node drives goes ahead of the last, the clear chain outermost, so that the clear leaves
+    both groups on the left while the nodes leave on the right.
     """
-    late = device["name"].startswith("xrs")
-    return late, device["index"]
+    stages, inputs = [], []
+    for node in loaded:
+        found = [d for d in core if d["kind"] == "res_high_po_0p35" and d["nodes"][1] == node]
+        if len(found) != 1:
+            sys.exit(f"dtc.py: {len(found)} resistors end on {node}")
+        fed = found[0]["nodes"][0]
+        pull_up = [d for d in core if d["kind"] == "pfet_01v8" and d["nodes"][0] == fed]
+        if len(pull_up) != 1:
+            sys.exit(f"dtc.py: no single pull-up on {fed}")
+        drive = pull_up[0]["nodes"][1]
+        role = {drive: 0, node: 1, fed: 2}
+        inputs += [d["nodes"][1] for d in core if d["nodes"][0] == drive]
+        members = [d for d in core if d["nodes"][0] in role and d["kind"] != "res_high_po_0p35"] + found
+        stages.append(sorted(members, key=lambda d: (3 if d["kind"] == "res_high_po_0p35" else role[d["nodes"][0]], d["index"])))
+
+    # devices after the last node, by their depth along the chain
+    taken = {d["name"] for stage in stages for d in stage}
+    rest = [d for d in core if d["name"] not in taken]
+    back, reached, depth = {}, {loaded[-1]}, 0
+    while True:
+        depth += 1
+        found = [d for d in rest if d["name"] not in back and d["nodes"][1] in reached and d["nodes"][0] != inputs[0]]
+        if not found:
+            break
+        for d in found:
+            back[d["name"]] = depth
+            reached.add(d["nodes"][0])
+    front = [d for d in rest if d["name"] not in back]
+    tail = sorted((d for d in rest if d["name"] in back), key=lambda d: (-back[d["name"]], d["index"]))
+    stages[0] = front + stages[0]
+    stages[-1] = tail + stages[-1]
+    return stages
 
 
-def core_cell(lib, devices, loaded):
-    """Latch, stages and buffer in one row, wired by one met3 track per net."""
-    cell = lib.new_cell("dtc_core")
+def row_width(devices):
+    x = 0.2
+    for device in devices:
+        if device["kind"] == "res_high_po_0p35":
+            x += 2.11
+        else:
+            count, _ = fingers(device)
+            x += 1.295 + count * (0.29 + device["params"]["l"])
+    return x + 0.2
+
+
+def core_cell(lib, name, devices, exits):
+    """Devices of one group in a row, wired by one met3 track per net, with exits to risers beside the row."""
+    cell = lib.new_cell(name)
     widths = [fingers(d)[1] for d in devices if d["kind"] != "res_high_po_0p35"]
     levels = {"gate": DIFF_Y + max(widths) + 0.33}
     levels["vdd"] = levels["gate"] + 0.6
 
     # place the devices in one row, resistors in their own columns
     pins, resistors, x = {}, [], 0.2
-    for device in sorted(devices, key=placing_order):
+    for device in devices:
         if device["kind"] == "res_high_po_0p35":
             resistors.append((device, x))
             x += 2.11
         else:
             x = transistor(cell, device, x, levels, pins)
     right = x + 0.2
+    if abs(right - row_width(devices)) > 1e-6:
+        sys.exit(f"dtc.py: row {name} came out {right:.3f} um wide, not {row_width(devices):.3f}")
 
     # tracks, then the resistor row above them
-    risers = {node: right + 0.8 + 1.0 * j for j, node in enumerate(loaded)}
+    risers = {net: right + offset for net, offset in exits.items()}
     spans = {}
     for device, left in resistors:
         for net, centre in zip(device["nodes"][:2], (left + 1.055, left + 1.505)):
             spans.setdefault(net, []).append(centre)
     for net, places in pins.items():
         spans.setdefault(net, []).extend(p[0] for p in places)
-    spans = {net: (min(xs) - 0.25, max(max(xs), risers.get(net, 0)) + 0.25) for net, xs in spans.items()}
+    for net, x in risers.items():
+        spans.setdefault(net, []).append(x)
+    spans = {net: (min(xs) - 0.25, max(xs) + 0.25) for net, xs in spans.items()}
     tracks, count = assign_tracks(spans)
     bottom = levels["vdd"] + count * TRACK_STEP + 0.6
+    height = bottom
     for device, left in resistors:
         resistor(cell, device, left, bottom, pins)
+        height = max(height, bottom + device["params"]["l"] + 2 * 2.08 + 0.2)
 
     # tracks and the drops onto them
     track_y = {net: levels["vdd"] + t * TRACK_STEP for net, t in tracks.items()}
@@ -343,7 +391,8 @@ def core_cell(lib, devices, loaded):
     tap_strip(cell, 0, right, 0, "p")
     tap_strip(cell, 0, right, levels["vdd"], "n")
     rect(cell, "nwell", 0, levels["vdd"] - 0.43, right, levels["vdd"] + 0.43)
-    return cell, {"right": right, "tracks": track_y, "spans": spans, "risers": risers, "vdd": levels["vdd"]}
+    return cell, {"right": right, "tracks": track_y, "spans": spans, "risers": risers, "vdd": levels["vdd"],
+                  "height": height}
 
 
 # ---- units ----
@@ -433,7 +482,26 @@ def build(schematic=SCHEMATIC):
     # loaded nodes in the order their resistors appear
     order = [d["nodes"][1] for d in core_devices if d["kind"] == "res_high_po_0p35"]
     loaded = sorted({u["node"] for u in units}, key=lambda n: order.index(n) if n in order else len(order))
-    core, info = core_cell(lib, core_devices, loaded)
+    groups = stage_groups(core_devices, loaded)
+
+    # loaded nodes leave their groups on the right, towards the array, and other nets on the left
+    where = {}
+    for g, group in enumerate(groups):
+        for device in group:
+            for net in device["nodes"][:3]:
+                if net not in ("vdd", "vss"):
+                    where.setdefault(net, set()).add(g)
+    crossing = sorted(net for net, seen in where.items() if len(seen) > 1 and net not in loaded)
+    widest = max(row_width(group) for group in groups)
+    exits = {net: -widest - 2.4 - 0.8 * j for j, net in enumerate(crossing)}
+    exits.update({net: 0.8 + 1.0 * j for j, net in enumerate(loaded)})
+
+    # one cell a group, their right edges aligned
+    cells = []
+    for g, group in enumerate(groups):
+        used = {net: offset for net, offset in exits.items() if g in where.get(net, ())}
+        cells.append(core_cell(lib, f"dtc_stage{g + 1}", group, used))
+    edge = max(info["right"] for _, info in cells)
 
     # unit rows in mirrored pairs, one pair per node
     pairs = []
@@ -447,30 +515,29 @@ def build(schematic=SCHEMATIC):
     unit_w = unit_width(rows, units[0])
     pitch = 2 * unit_info["rail"]
 
-    # core on a rail near the array's middle, so that the node risers stay short
-    base = (len(pairs) // 2 - 1) * pitch if len(pairs) > 1 else 0
-    top.add(gdstk.Reference(core, (0, base)))
-    info["tracks"] = {net: y + base for net, y in info["tracks"].items()}
+    # groups stacked from the array's bottom rail, each beside its own pair
+    tracks, base, left = {}, 0.0, edge
+    for g, (cell, info) in enumerate(cells):
+        x = edge - info["right"]
+        top.add(gdstk.Reference(cell, (x, base)))
+        info["origin"] = (x, base)
+        for net, y in info["tracks"].items():
+            tracks.setdefault(net, []).append(y + base)
+        left = min(left, x)
+        base += info["height"] + 1.0
+
+    # ports
     for net in ("fb", "fbd"):
-        if net not in info["tracks"]:
+        owner = [info for _, info in cells if net in info["tracks"]]
+        if not owner:
             sys.exit(f"dtc.py: no {net} in the core")
-        label(top, "met3", net, info["spans"][net][0] + 0.2, info["tracks"][net])
-    label(top, "met1", "vss", 0.2, base)
-    label(top, "met1", "vdd", 0.2, base + info["vdd"])
+        x, y = owner[0]["origin"]
+        label(top, "met3", net, x + owner[0]["spans"][net][0] + 0.2, y + owner[0]["tracks"][net])
+    first = cells[0][1]
+    label(top, "met1", "vss", first["origin"][0] + 0.2, 0)
+    label(top, "met1", "vdd", first["origin"][0] + 0.2, first["vdd"])
 
-    # give the longest core tracks the nearest pairs, so that every loaded node carries about the same wire
-    if len(pairs) == len(loaded):
-        def wire(node, slot):
-            low, high = info["spans"][node]
-            return high - low + abs(info["tracks"][node] - unit_info["rail"] - slot * pitch)
-
-        def spread(order):
-            lengths = [wire(pair[0], slot) for slot, pair in enumerate(order)]
-            return max(lengths) - min(lengths), sum(lengths)
-
-        pairs = list(min(itertools.permutations(pairs), key=spread))
-
-    array_x = snap(max(info["risers"].values()) + 2.2)
+    array_x = snap(edge + max(exits.values()) + 2.2)
     array_right = array_x + COLUMNS * unit_w
     array_top = len(pairs) * pitch + 0.4
     spine_x = array_right + 0.5
@@ -501,19 +568,35 @@ def build(schematic=SCHEMATIC):
         stack(top, spine_x, y, "met1", "met2")
     rect(top, "met2", spine_x - 0.2, 0, spine_x + 0.2, rails[-1])
 
-    # core's vss rail joins the array's rail at the same height
-    rect(top, "met1", info["right"] - 0.1, base - 0.24, array_x, base + 0.24)
+    # first group's vss rail joins the array's bottom rail
+    rect(top, "met1", edge - 0.1, -0.24, array_x, 0.24)
 
-    # node risers from the core's tracks to their buses
-    for node in loaded:
-        x = info["risers"][node]
-        y = info["tracks"][node]
-        drop(top, x, y)
-        for bus in buses[node]:
+    # supply spines left of the groups
+    vss_x, vdd_x = left - 1.6, left - 0.8
+    for _, info in cells:
+        x, y = info["origin"]
+        for spine, rail in ((vss_x, y), (vdd_x, y + info["vdd"])):
+            rect(top, "met1", spine - 0.16, rail - 0.24, x + 0.1, rail + 0.24)
+            stack(top, spine, rail, "met1", "met2")
+    for spine, rails_at in ((vss_x, [info["origin"][1] for _, info in cells]),
+                            (vdd_x, [info["origin"][1] + info["vdd"] for _, info in cells])):
+        rect(top, "met2", spine - 0.2, min(rails_at), spine + 0.2, max(rails_at))
+
+    # risers from the groups' tracks to each other and to the node buses
+    for net, offset in exits.items():
+        x = edge + offset
+        for y in tracks[net]:
+            drop(top, x, y)
+        for bus in buses.get(net, []):
             rect(top, "met1", x - 0.16, bus - BUS, array_x, bus + BUS)
             stack(top, x, bus, "met1", "met2")
-        ys = [y] + buses[node]
-        rect(top, "met2", x - 0.07, min(ys), x + 0.07, max(ys))
+        ys = sorted(tracks[net] + buses.get(net, []))
+        rect(top, "met2", x - 0.07, ys[0], x + 0.07, ys[-1])
+
+        # fill between pads that would leave a notch narrower than met2 spacing
+        for low, high in zip(ys, ys[1:]):
+            if high - low < 0.8:
+                rect(top, "met2", x - 0.14, low, x + 0.14, high)
 
     top.flatten()
     return lib, top, core_devices, pairs

@@ -15,11 +15,11 @@ xpg3 fbx2 fbx1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xpg4 fbx2 fbx1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so the set pulse fills e at ff
 xpg5 fbx3 fbx2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
 xpg6 fbx3 fbx2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for equal edges
-xpg7 pb fb pbx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair, set pulse while fbx3 is high
-xpg8 pbx fbx3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
+xpg7 pb fb pbx vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, set pulse while fbx3 is high
+xpg8 pbx fbx3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair
 xpg9 pb fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the set pulse
 xpg10 pb fbx3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the set pulse
-xlt1 e pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fills e to the rail within the set pulse
+xlt1 e pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fills e to the rail within the set pulse
 xlt2 e clr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ empties e once fbd has risen
 xlt3 e f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, holds e low against leakage
 
@@ -31,30 +31,32 @@ xrs4 clr r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=
 
 * delay stages
 * Each loaded node rises through a poly resistor, so the unit follows R times C more than the
-* transistors, and falls through its own pull-down at once when the latch clears.
-xfi1n f1 e vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ keeps t0 under 1 ns, stronger shrank each node's first unit
-xfi1p f1 e vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ twice n
+* transistors, and falls through its own pull-down at once when the latch clears. The stage
+* inverters switch low, which shortens the intrinsic delay on the drawn wiring but also the
+* span, and the 1.5 um resistor gives the span back at ff.
+xfi1n f1 e vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, so f falls early on a rising input
+xfi1p f1 e vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-down, only lifts f again after the clear
 xpu1 a1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor sets the rise
-xr1 a1 n1 vss sky130_fd_pr__res_high_po_0p35 l=1.3 $ sets the unit delay with the MIM unit
-xpd1 n1 f1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the node and its units before the code changes
+xr1 a1 n1 vss sky130_fd_pr__res_high_po_0p35 l=1.5 $ sets the unit delay with the MIM unit
+xpd1 n1 f1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ empties the node and its units before the code changes
 
-xfi2n f2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ keeps t0 under 1 ns, stronger shrank each node's first unit
-xfi2p f2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ twice n
+xfi2n f2 n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, so f falls early on a rising input
+xfi2p f2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-down, only lifts f again after the clear
 xpu2 a2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor sets the rise
-xr2 a2 n2 vss sky130_fd_pr__res_high_po_0p35 l=1.3 $ sets the unit delay with the MIM unit
-xpd2 n2 f2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the node and its units before the code changes
+xr2 a2 n2 vss sky130_fd_pr__res_high_po_0p35 l=1.5 $ sets the unit delay with the MIM unit
+xpd2 n2 f2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ empties the node and its units before the code changes
 
-xfi3n f3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ keeps t0 under 1 ns, stronger shrank each node's first unit
-xfi3p f3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ twice n
+xfi3n f3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, so f falls early on a rising input
+xfi3p f3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-down, only lifts f again after the clear
 xpu3 a3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor sets the rise
-xr3 a3 n3 vss sky130_fd_pr__res_high_po_0p35 l=1.3 $ sets the unit delay with the MIM unit
-xpd3 n3 f3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the node and its units before the code changes
+xr3 a3 n3 vss sky130_fd_pr__res_high_po_0p35 l=1.5 $ sets the unit delay with the MIM unit
+xpd3 n3 f3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ empties the node and its units before the code changes
 
-xfi4n f4 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ keeps t0 under 1 ns, stronger shrank each node's first unit
-xfi4p f4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ twice n
+xfi4n f4 n3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, so f falls early on a rising input
+xfi4p f4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-down, only lifts f again after the clear
 xpu4 a4 f4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the resistor sets the rise
-xr4 a4 n4 vss sky130_fd_pr__res_high_po_0p35 l=1.3 $ sets the unit delay with the MIM unit
-xpd4 n4 f4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the node and its units before the code changes
+xr4 a4 n4 vss sky130_fd_pr__res_high_po_0p35 l=1.5 $ sets the unit delay with the MIM unit
+xpd4 n4 f4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ empties the node and its units before the code changes
 
 * switched loads
 * Every unit sits on a rising node, and bit i on node 1 + (i mod 4), so each node carries 16.
@@ -190,8 +192,8 @@ xc63 c63 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ unit load
 * output buffer
 * The last node sees the same inverter and the same gate load as the others, so its units
 * weigh the same.
-xfi5n f5 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as the stage inverters
-xfi5p f5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ twice n
+xfi5n f5 n4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the stage inverters
+xfi5p f5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-down, only lifts f again after the clear
 xbop fbd f5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as a stage's pull-up, so the last node's units weigh the same
-xbon fbd f5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as a stage's pull-down
+xbon fbd f5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as a stage's pull-down
 .ends dtc

@@ -82,3 +82,45 @@ def test_switch_without_mim_or_wrong_body_fails(tmp_path):
         dtc.build(small(tmp_path, lambda t: t.replace("xc3 c3 vss", "* xc3 c3 vss")))
     with pytest.raises(SystemExit):
         dtc.build(small(tmp_path, lambda t: t.replace("xpu1 a1 f1 vdd vdd", "xpu1 a1 f1 vdd vss")))
+
+
+def names(group):
+    return [d["name"] for d in group]
+
+
+def test_each_stage_has_its_own_group():
+    print("grouping the two-stage case by stage")
+    core, units = dtc.split(dtc.read_schematic(CASES / "dtc_two_stages.sp"))
+    groups = dtc.stage_groups(core, ["n1", "n2"])
+    assert names(groups[0]) == ["xl1", "xl2", "xfi1n", "xfi1p", "xpd1", "xpu1", "xr1"]
+    assert names(groups[1]) == ["xbp", "xbn", "xfi2n", "xfi2p", "xpd2", "xpu2", "xr2"]
+
+
+def test_clear_chain_sits_outermost_in_the_last_group():
+    print("grouping the converter's own schematic")
+    core, units = dtc.split(dtc.read_schematic(ROOT / "spice" / "dtc.sp"))
+    groups = dtc.stage_groups(core, ["n1", "n2", "n3", "n4"])
+    assert len(groups) == 4 and sum(len(g) for g in groups) == len(core)
+    assert names(groups[0])[0] == "xpg1" and "xlt2" in names(groups[0])
+    assert names(groups[3])[:2] == ["xrs3", "xrs4"] and names(groups[3])[-1] == "xr4"
+    assert names(groups[1]) == ["xfi2n", "xfi2p", "xpd2", "xpu2", "xr2"]
+
+
+def test_row_width_matches_the_drawn_row():
+    print("drawing one group and comparing its width with the estimate")
+    core, units = dtc.split(dtc.read_schematic(CASES / "dtc_two_stages.sp"))
+    group = dtc.stage_groups(core, ["n1", "n2"])[1]
+    lib = dtc.gdstk.Library("probe")
+    cell, info = dtc.core_cell(lib, "probe", group, {"n2": 0.8, "n1": -dtc.row_width(group) - 2.0})
+    assert abs(info["right"] - dtc.row_width(group)) < 1e-6
+    assert info["spans"]["n2"][1] == pytest.approx(info["right"] + 0.8 + 0.25)
+    assert info["spans"]["n1"][0] == pytest.approx(-2.25)
+
+
+def test_stage_without_resistor_or_pull_up_fails():
+    print("dropping a resistor, then a pull-up")
+    core, units = dtc.split(dtc.read_schematic(CASES / "dtc_two_stages.sp"))
+    with pytest.raises(SystemExit):
+        dtc.stage_groups([d for d in core if d["name"] != "xr2"], ["n1", "n2"])
+    with pytest.raises(SystemExit):
+        dtc.stage_groups([d for d in core if d["name"] != "xpu1"], ["n1", "n2"])
