@@ -845,21 +845,28 @@ Nonlinearity from fast stages
    and 0.87 LSB for 19 ps more delay. The converter uses 3.0 / 1.5 um inverters and a 1.5 um
    resistor.
 
-The drawn converter with these sizes gives the figures below, extracted, from the span bench of
-signoff/dtc.toml at the locked corners and from bench dtc of signoff/crossings.toml at the
-crossings (branch intr).
+The drawn converter with these sizes gives the figures below, all extracted, on branch intr.
+The span bench is the one of signoff/dtc.toml, and the at-speed figures come from bench dtc in
+bench model_short at the locked corners and in signoff/crossings.toml at the crossings.
 
-=====================  =======  =========  =========  =========  =============
-corner                 t0 (ns)  span (ns)  INL (LSB)  DNL (LSB)  history (LSB)
-=====================  =======  =========  =========  =========  =============
-tt_27C_1v80            0.707    3.642
-ss_125C_1v71           0.892    4.811
-ff_m40C_1v89           0.560    2.647
-ss_m40C_1v71_rc_high   0.919    4.655      0.661      0.119      0.050
-ss_125C_1v71_rc_low    0.837    2.952      0.898      0.178      0.098
-ff_125C_1v71_rc_low    0.674    2.936      0.421      0.112      0.049
-ff_m40C_1v89_rc_high   0.642    4.322      0.831      0.098      0.052
-=====================  =======  =========  =========  =========  =============
+=====================  ========  =======  =========  =========  =========  =============
+corner                 bench     t0 (ns)  span (ns)  INL (LSB)  DNL (LSB)  history (LSB)
+=====================  ========  =======  =========  =========  =========  =============
+tt_27C_1v80            span      0.707    3.642
+tt_27C_1v80            at speed  0.724    3.647      0.491      0.122      0.086
+ss_125C_1v71           span      0.892    4.811
+ss_125C_1v71           at speed  0.921    4.816      0.848      0.198      0.064
+ff_m40C_1v89           span      0.560    2.647
+ff_m40C_1v89           at speed  0.572    2.653      0.831      0.122      0.062
+ss_m40C_1v71_rc_high   at speed  0.919    4.655      0.661      0.119      0.050
+ss_125C_1v71_rc_low    at speed  0.837    2.952      0.898      0.178      0.098
+ff_125C_1v71_rc_low    at speed  0.674    2.936      0.421      0.112      0.049
+ff_m40C_1v89_rc_high   at speed  0.642    4.322      0.831      0.098      0.052
+=====================  ========  =======  =========  =========  =========  =============
+
+The converter's power at code 64 is 0.52 to 0.53 mW at the locked corners and 0.667 mW at
+ff_m40C_1v89_rc_high, against 0.5 mW. The old sizes on the same drawing drew 0.654 mW at
+ff_m40C_1v89_rc_high, so most of the rise over the schematic comes from the wiring.
 
 Duty-cycle corrector
 --------------------
