@@ -10,12 +10,14 @@ dcc duty-cycle corrector bench
 .param jump_pct=0
 .param jump_ns=600
 .param dump=0
+.param pause_points=6000
 .param period={1/(freq_mhz*1e6)}
 .param edge=30p
 .param chain_skew=9.4p
 .csparam t_period={period}
 .csparam t_hold={hold_ns*1e-9}
 .csparam n_count={count}
+.csparam n_pause={pause_points}
 .csparam band={band_mv*1e-3}
 .csparam t_run={hold_ns*1e-9+(ceil(settle_limit_us*freq_mhz)+count+4)*period+(jump_pct != 0 ? jump_ns*1e-9 : 0)}
 .csparam v_supply={vdd}
@@ -50,6 +52,13 @@ cwire clkout 0 100f
 .control
 set num_threads=1
 let t_step = t_period/50
+
+* pause every n_pause points to check ctl, unless the margin script needs the whole record
+* Pauses go by point count, because a stop on simulated time adds a breakpoint that moves every
+* later step and, through ctl, the settling point by a cycle. A count leaves the steps as they were.
+if wave_dump = 0
+  stop after $&n_pause
+end
 tran $&t_step $&t_run 0 $&t_step
 set run_plot = $curplot
 
@@ -75,58 +84,98 @@ if t_jump > 0
   let t_start = t_jump
   echo "t_jump_s = $&t_jump"
 end
-
-* sample ctl once a cycle, at the same phase of every cycle
-* The grid is the run's own step, so every fiftieth point falls one period later.
 let first = ceil(t_start/t_step)
 set first = "$&first"
 set t_step = "$&t_step"
-linearize v(xdut.ctl)
-let first = $first
-let t_step = $t_step
-let ctl_grid = v(xdut.ctl)
-let n_grid = length(ctl_grid)
 
-* settle at the first sample whose next n_count samples stay within the band
-let start = first
-let anchor = ctl_grid[first]
-let run_length = 1
-let k = first + 50
-let settled = -1
-dowhile k <= n_grid - 1
-  let step_off = abs(ctl_grid[k] - anchor)
-  if step_off > band
-    let start = k
-    let anchor = ctl_grid[k]
-    let run_length = 1
-  else
-    let run_length = run_length + 1
+* check for settling at every pause, and resume until the cycles after it are in
+let more = 1
+dowhile more > 0
+  let n_data = length(time)
+  let t_last = time[n_data - 1]
+  set n_data = "$&n_data"
+  set t_last = "$&t_last"
+
+  * sample ctl once a cycle, at the same phase of every cycle
+  * The grid is the run's own step, so every fiftieth point falls one period later. While the run
+  * is paused, linearize extends the grid to its planned end, so only points up to t_last count.
+  linearize v(xdut.ctl)
+  let first = $first
+  let t_step = $t_step
+  let t_last = $t_last
+  let n_data = $n_data
+  let ctl_grid = v(xdut.ctl)
+  let n_grid = floor(t_last/t_step) + 1
+  if n_grid > length(ctl_grid)
+    let n_grid = length(ctl_grid)
   end
-  if run_length >= n_count
-    let settled = start
-    break
+
+  * settle at the first sample whose next n_count samples stay within the band
+  let start = first
+  let anchor = ctl_grid[first]
+  let run_length = 1
+  let k = first + 50
+  let settled = -1
+  dowhile k <= n_grid - 1
+    let step_off = abs(ctl_grid[k] - anchor)
+    if step_off > band
+      let start = k
+      let anchor = ctl_grid[k]
+      let run_length = 1
+    else
+      let run_length = run_length + 1
+    end
+    if run_length >= n_count
+      let settled = start
+      break
+    end
+    let k = k + 50
   end
-  let k = k + 50
+
+  * resume unless the run has ended or the cycles to measure are in
+  let t_need = settled*t_step + (n_count + 4)*t_period
+  let more = 0
+  if t_last < t_run - t_step
+    let more = 1
+    if settled >= 0
+      if t_last >= t_need
+        let more = 0
+      end
+    end
+  end
+  if more > 0
+    let n_next = n_data + n_pause
+    if settled >= 0
+      let n_next = n_data + ceil((t_need - t_last)*n_data/t_last) + 50
+    end
+    set n_next = "$&n_next"
+    destroy $curplot
+    setplot $run_plot
+    delete all
+    stop after $n_next
+    resume
+    let more = 1
+  end
 end
 if settled < 0
   echo "ERROR: ctl did not settle within the run"
   quit 1
 end
 let t_settled = settled*t_step
+let window_end = settled + 50*(n_count - 1)
 let ctl_start = ctl_grid[settled]
-let ctl_stop = ctl_grid[settled + 50*(n_count - 1)]
+let ctl_stop = ctl_grid[window_end]
 
-* overshoot past the final value, as a share of the travel
+* overshoot past the value at the window's end, as a share of the travel
 let ctl_before = ctl_grid[first - 50]
-let ctl_final = ctl_grid[n_grid - 1]
-let travel = ctl_final - ctl_before
+let travel = ctl_stop - ctl_before
 if abs(travel) < band
   let travel = band
 end
 let beyond = 0
 let k = first
-dowhile k <= n_grid - 1
-  let past = (ctl_grid[k] - ctl_final)/travel
+dowhile k <= window_end
+  let past = (ctl_grid[k] - ctl_stop)/travel
   if past > beyond
     let beyond = past
   end

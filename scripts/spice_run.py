@@ -17,6 +17,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\
 FAILED = re.compile(r"(^|\s)(error|fatal)\b|measure .* failed|simulation interrupted|"
                     r"timestep too small|singular matrix|could not find|cannot open shared|failed to load",
                     re.IGNORECASE)
+PAUSED = re.compile(r"\d+\s*:\s*condition met:\s*stop\s+(after\s+\d+|when\s+time\s*>)")
+INTERRUPTED = re.compile(r"^\s*(tran\s+)?simulation interrupted\s*$", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -63,7 +65,16 @@ def figures(log_text):
 
 
 def check_log(log_text):
+    # Accept one interruption for each stop on a point count or on simulated time that the deck
+    # met, so that a deck can pause between stretches, and fail any other
+    planned = 0
     for line in log_text.splitlines():
+        if PAUSED.search(line):
+            planned += 1
+            continue
+        if INTERRUPTED.search(line) and planned > 0:
+            planned -= 1
+            continue
         if FAILED.search(line) and "warning" not in line.lower():
             raise BenchError(f"ngspice: {line.strip()}")
 

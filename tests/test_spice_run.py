@@ -71,6 +71,59 @@ def test_check_log_passes_clean():
     spice_run.check_log("Circuit: x\nWarning: something minor\nf = 1\n")
 
 
+# planned pauses
+
+PAUSE = "1 : condition met: stop  when time > 1e-07\ndoAnalyses: pause requested\n"
+COUNTED = "2 : condition met: stop  after 6000\ndoAnalyses: pause requested\n"
+
+
+def test_check_log_accepts_planned_pauses():
+    spice_run.check_log("Circuit: x\n" + PAUSE + "tran simulation interrupted\n"
+                        + " Reference value :  1.2e-07" + COUNTED + "simulation interrupted\nf = 1\n")
+
+
+@pytest.mark.parametrize("log", [
+    "tran simulation interrupted\n",
+    PAUSE + "tran simulation interrupted\nsimulation interrupted\n",
+    "simulation interrupted\n" + PAUSE,
+    "1 : condition met: stop  when v(out) > 5e-01\ntran simulation interrupted\n",
+    COUNTED + "tran simulation interrupted\nsimulation interrupted\n",
+])
+def test_check_log_fails_other_interruptions(log):
+    with pytest.raises(spice_run.BenchError, match="interrupted"):
+        spice_run.check_log("Circuit: x\n" + log)
+
+
+STRETCHES = """* stretches
+v1 in 0 pulse(0 1 0 1n 1n 4n 10n)
+r1 in out 1k
+c1 out 0 1p
+.control
+set num_threads=1
+stop when time > 100n
+tran 0.1n 1u 0 0.1n
+delete all
+stop after 2000
+resume
+delete all
+stop when time > 300n
+resume
+let t_last = time[length(time) - 1]
+echo "t_last = $&t_last"
+quit 0
+.endc
+.end
+"""
+
+
+def test_run_passes_a_deck_that_pauses(tmp_path, signoff_env):
+    deck = tmp_path / "stretches.sp"
+    deck.write_text(STRETCHES)
+    found, text = spice_run.run(deck, out=tmp_path / "out")
+    assert text.lower().count("simulation interrupted") == 3
+    assert 300e-9 < found["t_last"] < 301e-9
+
+
 def test_missing_deck_fails(tmp_path, signoff_env):
     with pytest.raises((spice_run.BenchError, FileNotFoundError)):
         spice_run.run(tmp_path / "absent.sp", out=tmp_path / "out")
