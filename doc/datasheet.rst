@@ -1151,7 +1151,164 @@ slightly leaky and adds phase lead at crossovers as low as 0.65 MHz. Five mismat
 bench dcc at ss_125C_1v71 (design runs) gave 49.92 to 50.75 % at 45 % input, with the input
 itself spread from 44.43 to 44.90 % by the kit inverters' mismatch, and settled in 0.51 to
 0.71 us. The locked row duty_mismatch runs 20 samples at each corner in CI. The corrector's
-mismatch at 40 and 60 % input over two seeds is not run yet.
+mismatch at 40, 45 and 60 % input over two seeds is given below.
+
+Corrector mismatch
+~~~~~~~~~~~~~~~~~~
+
+The table gives the corrected duty over device mismatch at 40, 45 and 60 % input, at each corner
+and crossing. An entry with 40 samples holds 20 from each of seeds 1 and 2. The mismatch also
+reaches the two kit inverters that drive ckd, so the input duty at ckd spreads around its set
+value, and that spread is given beside the output. Settling is counted from dcc_en as above, and
+the longest time over the samples is given. Every figure is from the schematic.
+
+The figures come from design runs at commit 03ad8d9, one for each corner or crossing and seed
+(SEED is 1 or 2):
+``signoff sim signoff/isletclk.toml dcc_40 dcc dcc_60 --corner CORNER --samples 20 --seed SEED -j 4``
+for the corners, and the same command on ``signoff/crossings.toml`` for the crossings. The samples
+are numbered 10001 to 10020 for seed 1 and 20001 to 20020 for seed 2.
+
+.. list-table:: Corrected duty over mismatch (schematic, design runs at commit 03ad8d9, seeds 1 and 2)
+   :header-rows: 1
+
+   * - Corner
+     - Input (%)
+     - Duty at clkout, lowest to highest (%)
+     - Input at ckd, lowest to highest (%)
+     - Longest settling (us)
+     - Samples
+   * - tt_27C_1v80
+     - 40
+     - 49.09 to 50.30
+     - 39.78 to 40.12
+     - 0.72
+     - 40
+   * - tt_27C_1v80
+     - 45
+     - 49.10 to 50.33
+     - 44.78 to 45.12
+     - 0.62
+     - 40
+   * - tt_27C_1v80
+     - 60
+     - 49.18 to 50.49
+     - 59.78 to 60.12
+     - 0.39
+     - 40
+   * - ss_125C_1v71
+     - 40
+     - 49.42 to 51.02
+     - 39.38 to 39.89
+     - 0.99
+     - 40
+   * - ss_125C_1v71
+     - 45
+     - 49.42 to 51.09
+     - 44.38 to 44.90
+     - 0.83
+     - 40
+   * - ss_125C_1v71
+     - 60
+     - 49.73 to 51.41
+     - 59.38 to 59.90
+     - 0.45
+     - 40
+   * - ff_m40C_1v89
+     - 40
+     - 48.83 to 49.94
+     - 39.52 to 39.81
+     - 0.48
+     - 40
+   * - ff_m40C_1v89
+     - 45
+     - 48.87 to 49.97
+     - 44.52 to 44.81
+     - 0.51
+     - 40
+   * - ff_m40C_1v89
+     - 60
+     - 49.02 to 50.17
+     - 59.50 to 59.86
+     - 0.37
+     - 40
+   * - ss_m40C_1v71_rc_high
+     - 40
+     - 48.62 to 50.19
+     - 39.95 to 40.69
+     - 0.48
+     - 40
+   * - ss_m40C_1v71_rc_high
+     - 45
+     - 48.69 to 50.30
+     - 44.95 to 45.52
+     - 0.29
+     - 40
+   * - ss_m40C_1v71_rc_high
+     - 60
+     - 48.88 to 50.43
+     - 60.03 to 60.75
+     - 0.24
+     - 40
+   * - ff_125C_1v71_rc_low
+     - 40
+     - 49.29 to 50.61
+     - 39.78 to 40.11
+     - 0.91
+     - 40
+   * - ff_125C_1v71_rc_low
+     - 45
+     - 49.28 to 50.60
+     - 44.78 to 45.11
+     - 0.78
+     - 40
+   * - ff_125C_1v71_rc_low
+     - 60
+     - 49.45 to 50.77
+     - 59.78 to 60.11
+     - 0.37
+     - 40
+   * - ss_125C_1v71_rc_low
+     - 40
+     - 49.38 to 50.95
+     - 39.37 to 39.89
+     - 1.09
+     - 40
+   * - ss_125C_1v71_rc_low
+     - 45
+     - 49.44 to 51.01
+     - 44.38 to 44.90
+     - 0.83
+     - 40
+   * - ss_125C_1v71_rc_low
+     - 60
+     - 49.70 to 51.29
+     - 59.38 to 59.90
+     - 0.49
+     - 40
+   * - ff_m40C_1v89_rc_high
+     - 40
+     - 48.84 to 49.96
+     - 39.52 to 39.79
+     - 0.47
+     - 20
+   * - ff_m40C_1v89_rc_high
+     - 45
+     - 48.88 to 50.01
+     - 44.52 to 44.79
+     - 0.47
+     - 20
+   * - ff_m40C_1v89_rc_high
+     - 60
+     - 49.04 to 50.13
+     - 59.59 to 59.89
+     - 0.37
+     - 20
+
+Every sample lies within the 48 to 52 % of the duty rows and settles within their 2 us. The
+lowest duty, 48.62 %, is at ss_m40C_1v71_rc_high with 40 % input, the highest, 51.41 %, at
+ss_125C_1v71 with 60 % input, and the longest settling, 1.09 us, at ss_125C_1v71_rc_low with 40 %
+input. The ff_m40C_1v89_rc_high entries hold seed 1 only, because its seed 2 run was not made
+before this table was written.
 
 Crossings
 ~~~~~~~~~
