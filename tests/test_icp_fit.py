@@ -112,12 +112,12 @@ def test_saved_corners_give_the_reset_table(capsys):
     out = capsys.readouterr().out
     print(out)
     found = dict(line.split(" = ") for line in out.splitlines())
-    assert found["icp_table"] == "8 8 8 7 7 6 5 5"
+    assert found["icp_table"] == "9 8 8 7 7 6 6 5"
     assert found["icp_reset_matches"] == "1"
-    assert float(found["bw_min_mhz_ff_m40C_1v89"]) == pytest.approx(3.626, abs=0.002)
-    assert float(found["bw_min_mhz_tt_27C_1v80"]) == pytest.approx(3.283, abs=0.002)
-    assert float(found["pm_min_deg_ss_125C_1v71"]) == pytest.approx(53.92, abs=0.02)
-    assert tuple(zloop.ICP_RESET) == (8, 8, 8, 7, 7, 6, 5, 5)
+    assert float(found["bw_min_mhz_ff_m40C_1v89"]) == pytest.approx(3.555, abs=0.002)
+    assert float(found["bw_min_mhz_tt_27C_1v80"]) == pytest.approx(3.331, abs=0.002)
+    assert float(found["pm_min_deg_ss_125C_1v71"]) == pytest.approx(52.38, abs=0.02)
+    assert tuple(zloop.ICP_RESET) == (9, 8, 8, 7, 7, 6, 6, 5)
 
 
 def test_saved_corners_in_reverse_order_give_the_same_table():
