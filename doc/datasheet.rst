@@ -7,10 +7,12 @@ the divider and the PFD cancels the delta-sigma quantization error, scaled by a 
 loop from a 1-bit phase detector, so the loop can be wide and still quiet.
 
 Every figure below names the run that made it and whether it comes from the schematic
-(transistor netlists with junction areas and estimated wire loads) or the model (the sampled
-z-domain model fitted to the block benches at the same corner). No layout is drawn in this
-release. Random jitter is an estimate from .noise and impulse sensitivity, because ngspice has
-no periodic noise analysis and its devices are silent in transient.
+(transistor netlists with junction areas and estimated wire loads), the extracted layout or the
+model (the sampled z-domain model fitted to the block benches at the same corner). The
+converter is the one drawn block, and every bench that contains it simulates its extracted
+netlist. The other blocks are simulated as schematics. Random jitter is an estimate from .noise
+and impulse sensitivity, because ngspice has no periodic noise analysis and its devices are
+silent in transient.
 
 Operation
 ---------
@@ -32,6 +34,17 @@ reference with fbd through the phase aligner, relaunches its decision on the fal
 fbd, and the logic captures it with the ierr that made the converter code for the same edge
 (P = 2). While it runs, the aligner adds a pseudo-random offset of -8 to +7 codes to pa at
 every edge, so that the mean of the BBPD's sign is linear in the residue.
+
+The converter delays each rising fb edge by its intrinsic delay plus the code times one unit.
+A short pulse on the rising fb edge sets a dynamic edge latch, whose node e drives four
+inverting stages in a chain. Each stage charges its node (n1 to n4) through an 8 um pull-up
+and a res_high_po_0p35 resistor of length 1.5 um, and empties it through a 3 um pull-down.
+Every node carries 16 equal units and rises with fb, and th[i] switches the unit on node
+1 + (i mod 4). A unit is an LVT switch of 0.84 um and a 3.5 um MIM capacitor. fbd clears the
+latch through two inverters, so fbd is a pulse whose shortest high time is 1.51 ns at tt,
+1.90 ns at ss and 1.21 ns at ff (extracted, bench dtc in the design runs of bench model at
+commit 91b1bc3), and every node is low again before the next code arrives. The width of fb
+does not bound the delay.
 
 A loss of lock (the running count moved by two since lock) raises lol and returns the
 sequencer to BAND_SEARCH. For a change of speed bin, write the new channel and CTRL with
@@ -157,12 +170,13 @@ Registers
      - ICP0 to ICP7
      - RW
      - [3:0] pump code of each band, 12.5 uA a step
-     - 8, 8, 8, 7, 7, 6, 5, 5
+     - 9, 8, 8, 7, 7, 6, 6, 5
 
 A write of CTRL, NINT, FRAC_LOW or FRAC_HIGH that would let N(n) leave 7 to 15 (NINT outside 8
 to 13 with a fraction and frac_en, or outside 8 to 14 at an integer channel) is refused with
 pslverr and changes nothing. Other addresses read 0 and ignore writes. The pump codes are the
-table that the model fits to tt, ss and ff together (``scripts/icp_fit.py``).
+table that the model fits to tt, ss and ff together (``scripts/icp_fit.py``), refitted to the
+drawn converter's figures from design runs of bench model at commit 91b1bc3 (commit fde9d1d).
 
 Results
 -------
@@ -171,7 +185,10 @@ The figures come from the clean-clone run of ``.ci/run`` (``make test``, which i
 signoff/isletclk.toml``) at commit 7eb131f, on the schematic or from the model as the last
 column says. Loop figures come from the settling run, whose oscillator and divider are one
 stand-in, or from the ten-cycle transistor run, as marked. Each missed row stands in
-``signoff/pending``.
+``signoff/pending``. That run predates the rebuilt and drawn converter, so row dtc_span and
+every loop figure in this datasheet come from the first converter's schematic. The drawn
+converter's figures are given under "Converter layout", and its rows dtc_dnl, dtc_inl and
+dtc_history are not in that run.
 
 .. list-table:: Sign-off rows
    :header-rows: 1
@@ -778,18 +795,18 @@ pattern. They now run at exactly 10 + 2/3 and 9 + 1/3, and bench model's frac_sp
 -51.7 dBc at tt (model, design run; the clean-clone figures are in the results). In the model,
 most of the line comes from rounding the converter code to whole units, because two thirds of
 a period is 9.61 units, which leaves a period-3 residue of about +-27 ps even with equal
-steps. The converter's unequal single steps, which the model carries over codes 0 to 8 only
-(it reads every eighth code above), add about 1.7 dB. The converter's single steps over the
-codes in use (18 to 43) are not measured yet.
+steps. The first converter's unequal single steps, which the model then carried over codes 0
+to 8 only (it read every eighth code above), added about 1.7 dB. The model now takes the delay
+of every code from the converter bench at speed.
 
 
 ``make model`` (``signoff sim signoff/isletclk.toml model``) fits the model to the block
 benches and sweeps both ends of the output range in every band that covers them, with the
-band's pump code and plus and minus 1. The pump codes (8, 8, 8, 7, 7, 6, 5, 5) are fitted to
+band's pump code and plus and minus 1. The pump codes (9, 8, 8, 7, 7, 6, 6, 5) are fitted to
 tt, ss and ff together. At tt the least bandwidth is 3.27 MHz, the largest 6.21 MHz and the
 least phase margin 55.7 deg (62.8 deg from the exact sampled loop). A 250 ps phase step
 overshoots by 17.2 %. These model figures come from bench model in the clean-clone run of
-``make test`` at commit 211e5f2.
+``make test`` at commit 211e5f2, with the first converter and the pump table of that time.
 
 The jitter estimate shapes each source by the loop and integrates it from 10 kHz to 50 MHz.
 The oscillator's impulse sensitivity comes from charge kicks in one transient and its sources
@@ -972,13 +989,13 @@ gate").
      - 
      - 0.2
 
-The converter and BBPD are unchanged in this release. Their figures below come from
-``signoff sim signoff/isletclk.toml model --corner CORNER`` of the first loop's release, on the
-schematic. The PFD's flops were strengthened in this release, so that the input that arrives
-second is no longer cleared early. Its figures come from ``signoff sim signoff/isletclk.toml pfd
---corner CORNER`` design runs of the repaired detector.
+The BBPD's figures come from ``signoff sim signoff/isletclk.toml model --corner CORNER`` of the
+first loop's release, on the schematic. The PFD's figures come from ``signoff sim
+signoff/isletclk.toml pfd --corner CORNER`` design runs of the repaired detector, whose flops
+were strengthened so that the input that arrives second is no longer cleared early. The
+converter's figures, on its extracted layout, are given under "Converter layout" below.
 
-.. list-table:: Converter and detectors (schematic)
+.. list-table:: Detectors (schematic)
    :header-rows: 1
 
    * - Figure
@@ -986,31 +1003,6 @@ second is no longer cleared early. Its figures come from ``signoff sim signoff/i
      - ss_125C_1v71
      - ff_m40C_1v89
      - Budget or row
-   * - converter span, 64 units (ns)
-     - 4.16
-     - 5.78
-     - 3.05
-     - row dtc_span: at least 2.6 at ff; at most 5 at ss
-   * - converter intrinsic delay (ns)
-     - 0.82
-     - 1.07
-     - 0.63
-     - at most 1
-   * - converter unit (ps)
-     - 65.1
-     - 90.3
-     - 47.7
-     - 
-   * - converter INL (LSB)
-     - 0.71
-     - 2.36
-     - 0.62
-     - at most 1
-   * - converter power (mW)
-     - 0.21
-     - 0.21
-     - 0.21
-     - 0.5
    * - PFD reset pulse (ps)
      - 196
      - 250
@@ -1066,6 +1058,135 @@ second is no longer cleared early. Its figures come from ``signoff sim signoff/i
      - 0.084
      - 0.088
      - 0.2
+
+Converter layout
+~~~~~~~~~~~~~~~~
+
+The converter is drawn by ``layout/dtc.py`` (gdstk), which writes ``build/gds/dtc.gds`` with
+41 core devices and four pairs of unit rows. Each stage is placed in its own row beside its own
+pair of unit rows, so that its node runs short to its 16 units. The set pulse and edge latch
+are placed ahead of the first stage, and the output stage and clear chain ahead of the last.
+The block covers 4,696.1 um2, and its wiring adds 518.2 fF (extraction of capacitance only).
+The picture is drawn by ``layout/dtc_png.py`` from the same GDS.
+
+.. image:: dtc_layout.png
+   :alt: Converter layout, core rows on the left and the 8 by 8 unit array on the right
+
+``signoff/dtc.toml`` checks the drawn converter on its own. In the run ``signoff run
+signoff/dtc.toml --out build/dtc_docs`` at commit fde9d1d, after ``python3 layout/dtc.py``, the
+verdict was SIGNOFF PASS:
+
+.. list-table:: Converter sign-off (signoff/dtc.toml, extracted)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, Magic and KLayout
+     - no violation (density and antenna rules are not run)
+   * - LVS, netgen
+     - 169 devices and 68 ports match
+   * - extraction
+     - 518.2 fF of wiring, no wire resistance
+   * - span row, at least 2.6 ns at ff_m40C_1v89
+     - 2.647 ns (3.642 ns at tt_27C_1v80, 4.811 ns at ss_125C_1v71)
+   * - planted fault ``tests/faults/dtc_unit_via3.patch`` (a unit's top plate left open)
+     - caught by LVS
+
+Bench model, bench loop and bench dtc of ``signoff/crossings.toml`` simulate the extracted
+converter. The table gives its figures from the bench at speed, bench dtc, which reads every
+code held for three fb edges and then a seeded code sequence at 100 MHz with the codes stepped
+1.5 ns after each fbd edge. The corner figures come from design runs of bench model at commit
+91b1bc3 (``signoff sim signoff/isletclk.toml model --corner CORNER --samples 0``), and the
+crossing figures from design runs of bench dtc of ``signoff/crossings.toml`` at the same commit.
+The unit is the span over 64. A blank entry was not taken from that run.
+
+.. list-table:: Drawn converter at speed (extracted)
+   :header-rows: 1
+
+   * - Corner
+     - t0 (ns)
+     - span (ns)
+     - unit (ps)
+     - INL (LSB)
+     - DNL (LSB)
+     - history (LSB, ps)
+     - power, largest over the codes (mW)
+   * - tt_27C_1v80
+     - 0.724
+     - 3.647
+     - 57.0
+     - 0.491
+     - 0.122
+     - 0.086, 4.9
+     - 0.523
+   * - ss_125C_1v71
+     - 0.921
+     - 4.816
+     - 75.2
+     - 0.848
+     - 0.198
+     - 0.064, 4.8
+     - 0.522
+   * - ff_m40C_1v89
+     - 0.572
+     - 2.653
+     - 41.5
+     - 0.831
+     - 0.122
+     - 0.062, 2.6
+     - 0.529
+   * - ss_m40C_1v71_rc_high
+     - 0.919
+     - 4.655
+     - 72.7
+     - 0.661
+     - 0.119
+     - 0.050
+     -
+   * - ss_125C_1v71_rc_low
+     - 0.837
+     - 2.952
+     - 46.1
+     - 0.898
+     - 0.178
+     - 0.098
+     -
+   * - ff_125C_1v71_rc_low
+     - 0.674
+     - 2.936
+     - 45.9
+     - 0.421
+     - 0.112
+     - 0.049
+     -
+   * - ff_m40C_1v89_rc_high
+     - 0.642
+     - 4.322
+     - 67.5
+     - 0.831
+     - 0.098
+     - 0.052
+     - 0.667
+   * - budget or row
+     - at most 1 (row dtc_intrinsic at the crossings)
+     - at least 2.6 at ff (rows dtc_span, dtc_span_fast), at most 5 at ss (row dtc_span_slow
+       at the crossings)
+     -
+     - at most 1 (row dtc_inl)
+     - at most 0.25 (row dtc_dnl)
+     - at most 0.25 (row dtc_history)
+     - 0.5
+
+In these runs every row and budget other than power is met at the three corners and the four
+crossings. The power misses its 0.5 mW budget wherever it was read (pending row
+budget_dtc_power). The 64 MIM units of 3.5 um charge to the supply at every edge, and smaller
+units would raise the span ratio that the passives already set near 1.8. With the sizes of
+commit c895073 the wiring added about 0.08 mW at ff_m40C_1v89_rc_high.
+
+On the schematic of the same topology (design runs at commit c895073) the converter gave t0
+0.706, 0.942 and 0.532 ns and a span of 3.724, 4.863 and 2.737 ns at tt, ss and ff. The drawn
+wiring first added 0.42 to 0.53 ns of intrinsic delay, and the stages were resized for it
+(``doc/design_notes.rst``, "Converter layout").
 
 Duty-cycle corrector
 ~~~~~~~~~~~~~~~~~~~~
@@ -1329,7 +1450,8 @@ ss_m40C_1v71_rc_high, ff_125C_1v71_rc_low, ss_125C_1v71_rc_low and ff_m40C_1v89_
 free start drifts by -377, +4, -51 and -218 ppm from 60 ns to 1 us there, and the held read
 lies within 10 ppm of the free ring at 1 us. The oscillator rows of the table below are from before that change. The duty row comes from
 design runs of the damped corrector (``signoff sim signoff/crossings.toml dcc`` at commit
-7e9b60a), whose 40 and 60 % rows are in the corrector's table above.
+7e9b60a), whose 40 and 60 % rows are in the corrector's table above. The drawn converter's
+figures at the crossings are in its table under "Converter layout".
 
 .. list-table:: Crossings (schematic)
    :header-rows: 1
@@ -1379,16 +1501,6 @@ design runs of the damped corrector (``signoff sim signoff/crossings.toml dcc`` 
      - 513
      - 489
      - 788
-   * - converter span, intrinsic delay (ns)
-     - 5.90, 1.09
-     - 3.38, 0.74
-     - 3.69, 1.005
-     - 4.79, 0.69
-   * - converter INL (LSB)
-     - 0.26
-     - 1.03
-     - 0.84
-     - 0.72
    * - BBPD offset (ps)
      - -4.10
      - 7.62
@@ -1429,18 +1541,10 @@ with its reason, and ``doc/design_notes.rst`` records the attempts.
      - ss 125 C R and C low, ff -40 C R and C high
      - 124, 258 MHz/V
      - 130 to 250 MHz/V
-   * - converter span
-     - ss_125C_1v71, ss -40 C R and C high
-     - 5.78, 5.90 ns
-     - at most 5 ns
-   * - converter intrinsic delay
-     - ss_125C_1v71, ss -40 C R and C high
-     - 1.07, 1.09 ns
-     - at most 1 ns
-   * - converter INL
-     - ss_125C_1v71, ff 125 C R and C low
-     - 2.36, 1.03 LSB
-     - at most 1 LSB
+   * - converter power, largest over the codes (extracted)
+     - tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, ff -40 C R and C high
+     - 0.523, 0.522, 0.529, 0.667 mW
+     - 0.5 mW
    * - pump mismatch over vctl 0.4 to 1.4 V
      - ss_125C_1v71 and three crossings
      - 2.39 to 6.34 %
@@ -1475,4 +1579,5 @@ before this release, which held the ring's band-switch nodes (slowing band 6 at 
 and started the loop from the ring's lock point at its own channel, and they are not redrawn
 yet. ``doc/jitter_by_source.png`` shows the jitter estimate by source (model,
 ``scripts/plot_jitter.py``) from bench model in the clean-clone run at commit 6016d81 (9.04,
-9.53 and 8.93 ps).
+9.53 and 8.93 ps). ``doc/dtc_layout.png``, the drawn converter, is shown under "Converter
+layout".

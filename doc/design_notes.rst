@@ -60,10 +60,10 @@ Bench model ran one deck after another
 Duty-cycle bench read before settling
    The corrector's bench read duty 0.32 us after the hold, while ctl still moved by up to
    43 mV over the last 0.2 us, and its loop rang with a 50 to 60 ns period. The bench now runs
-   2 us plus 104 cycles, samples ctl once a cycle and calls it settled at the first cycle whose
-   next 100 samples stay within 1 mV of it. It prints that time (dcc_settle_us) and reads duty
-   and power over the 98 cycles after it. A run that never settles prints an ERROR line and
-   no figure.
+   for up to 2 us plus 104 cycles, samples ctl once a cycle and calls it settled at the first
+   cycle whose next 100 samples stay within 1 mV of it. It prints that time (dcc_settle_us) and
+   reads duty and power over the 98 cycles after it. A run that never settles prints an ERROR
+   line and no figure.
 
 Closing the loop
 ----------------
@@ -101,9 +101,10 @@ Cycle slips during acquisition
    last one.
 
 Converter bench at ss
-   At ss the converter lost its first pulse after the operating point at high codes, so the
-   bench found no second fbd edge and stopped. It now measures from the second fb edge to the
-   last fbd edge. The running pulses were never lost.
+   At ss the first converter lost its first pulse after the operating point at high codes, so
+   the bench found no second fbd edge and stopped. It then measured from the second fb edge to
+   the last fbd edge. The running pulses were never lost. The bench at speed that replaced it
+   pairs every fb edge with exactly one fbd edge and fails otherwise.
 
 Logic bench tested its own P
    The logic testbench passed its own pipeline depth into the logic, so a wrong default in the
@@ -301,7 +302,11 @@ Bench run times
    hit. The table gives each bench's time at tt_27C_1v80 run alone through ``signoff sim``
    (design runs, schematic), its printed CPU minutes in the clean-clone CI run at commit
    7eb131f, where every bench ran side by side on 8 cores, and its bound. The corrector's
-   alone times are its design runs at the three corners, two at a time.
+   alone times are its design runs at the three corners, two at a time. Every time in the
+   table was taken before this release. Bench model now runs the converter at speed, bench
+   model and bench loop simulate the drawn converter's extracted netlist, and each corrector
+   run ends once it has settled, so the rows marked as changed have not yet been measured in
+   CI.
 
    .. list-table::
       :header-rows: 1
@@ -310,23 +315,23 @@ Bench run times
         - Alone, wall / CPU minutes
         - CI, CPU minutes a corner
         - Minutes
-      * - model (whole form, two workers)
+      * - model (whole form, two workers), changed
         - 7.3 / 14.8
         - 14.8 to 15.8
         - 45
-      * - model_short (two workers, tt only)
+      * - model_short (two workers, tt only), changed
         - 3.8 / 7.6
         - 8.1
         - 20
-      * - loop (two workers alone, three in CI)
+      * - loop (two workers alone, three in CI), changed
         - 11.0 to 16.6 / 15.3 to 22.5
         - 17.0 to 19.8 (wall 14.2 to 15.3)
         - 90
-      * - dcc, one run (damped corrector, 2 us plus 104 cycles)
+      * - dcc, one run (damped corrector, up to 2 us plus 104 cycles), changed
         - 1.41 to 1.86 / 1.40 to 1.85
         - 1.31 to 1.79
         - 10
-      * - dcc_40, dcc_60
+      * - dcc_40, dcc_60, changed
         - 1.47 to 2.05 / 1.46 to 2.03
         - 1.57 to 1.88
         - 10
@@ -346,20 +351,24 @@ Bench run times
         - 1.33 / 1.31
         - not run
         - 5
+      * - span of ``signoff/dtc.toml``, new (three corners, with DRC, LVS, extraction and fault)
+        - about 16 s of checks in all (``signoff run signoff/dtc.toml`` at commit fde9d1d)
+        - not yet measured in CI
+        - 10
 
    The loop's alone times are the design runs at 866.67 and 1,066.67 MHz. In the CI run at
    7eb131f the spec check took 1,970 s and the three planted faults 270 s, and ``.ci/run`` took
    38.2 minutes in all, against 25.9 minutes at 72b79c8. Most of the rise is the corrector's
-   60 mismatch runs, which now run 2 us plus 104 cycles each so that ctl can settle by count
+   60 mismatch runs, which then ran 2 us plus 104 cycles each so that ctl could settle by count
    (about 90 CPU minutes against 24), and which signoff starts ahead of the loop benches: the
    loop benches started 18.5 minutes into the spec check. A second clean-clone run at commit
    011e4cd gave the same figures, but its spec check took 2,298 s and ``.ci/run`` 43.7 minutes,
    because every bench ran about 15 % slower (bench model 16.4 to 17.5 CPU minutes a corner
    against 14.8 to 15.8), and the loop benches started 21.3 minutes in. That is under the 45
-   minutes allowed and well over the 30 aimed at. Ending each corrector run once ctl has
-   settled, instead of at 2 us plus 104 cycles, would take about half of the mismatch runs'
-   time off the path before the loop benches. It is not built. The pump fault reruns bench
-   model's short form at tt alone.
+   minutes allowed and well over the 30 aimed at. Each corrector run now ends once ctl has
+   settled and its measured cycles are in (see "Runs longer than their measurement"), and a
+   mismatch run takes about a third of its former time. Its effect on the CI run has not yet
+   been measured. The pump fault reruns bench model's short form at tt alone.
 
 Block runs done twice
    Bench model and the loop bench ran the same oscillator, converter, pump, detector,
@@ -595,6 +604,11 @@ Bench window too short
 Detector, pump and filter
 -------------------------
 
+Sampler offset
+   The first sampler compared fbd with its complement on the refb clock, so an fbd up to 100 ps
+   late was still called early. The input pair now compares the aligned fbd edge with the
+   delayed refb edge, with a dummy that matches the clock load.
+
 Reset pulse too long
    A 10 kOhm and 20 fF delay in the PFD reset gave 580 ps, because every rising edge through a
    sky130 PMOS is slow. The gate loop alone gives about 180 ps, so the RC became a small trim.
@@ -720,8 +734,8 @@ Floating stack node at low frequency
    div_errors counts both runs (design runs at the three corners and the four crossings,
    schematic).
 
-Converter and phase detector
-----------------------------
+Converter
+---------
 
 Plain inverter chain
    A chain of inverters driving capacitors changes by about 2.5 times between ss and ff and
@@ -730,30 +744,26 @@ Plain inverter chain
 
 One slow node
    A single heavily loaded node would take longer than fb's high time and swallow the pulse.
-   Eight nodes of eight units keep each stage under 0.7 ns.
+   The first converter therefore used eight nodes of eight units, which kept each stage under
+   0.7 ns.
 
 Weak switches
    Minimum LVT switches were barely on at nodes that fall when fb rises, so such a unit counted
-   for about 45 % and INL reached 1.5 LSB at tt. Doubled switches give 0.7 LSB at tt and 1.06 at
-   ss, and wider ones again would push t0 past 1 ns at ss.
-
-Sampler offset
-   The first sampler compared fbd with its complement on the refb clock, so an fbd up to 100 ps
-   late was still called early. The input pair now compares the aligned fbd edge with the
-   delayed refb edge, with a dummy that matches the clock load.
+   for about 45 % and INL reached 1.5 LSB at tt. Doubled switches gave 0.7 LSB at tt and 1.06 at
+   ss, and wider ones again would have pushed t0 past 1 ns at ss. The rebuild below removed the
+   falling nodes.
 
 First converter edge
    The operating point charges every load to the full node voltage, which added 0.7 ns of span
-   to the first edge. The bench measures the second fb edge.
-
-Converter units and its bench at speed
---------------------------------------
+   to the first edge. The first bench measured the second fb edge, and the bench at speed reads
+   each code after it has been held for three fb edges.
 
 Units on both edge senses
    Bit i sat on node 1 + (i mod 8), so half the units hung on nodes that fall when fb rises.
    An NMOS switch charges its MIM only to VDD less a threshold on a high node, so those units
-   counted for less, and single steps alternated near 44 and 77 ps at tt. Every unit now sits
-   on one of four nodes that rise with fb, 16 on each, with a plain inverter between them.
+   counted for less, and single steps alternated near 44 and 77 ps at tt (review finding M5).
+   Every unit now sits on one of four nodes that rise with fb, 16 on each, with a plain
+   inverter between them.
 
 Pulse width bounded the chain
    With 16 units a node takes about 1 ns at ss, and the divider's 1.9 ns high time would be
@@ -771,27 +781,31 @@ Mid-rail operating point
 
 Set pulse too short
    Three minimum inverters gave a set pulse that filled e only to 1.35 V at tt, and the keeper
-   pulled it back to 0.92 V. A long second inverter and a 2 um PMOS fill e to the rail.
+   pulled it back to 0.92 V. A long second inverter and a 2 um PMOS filled e to the rail. The
+   drawn converter uses a 3 um PMOS and a 1.26 um set-pulse pair (see "Stage inverters").
 
 Units cleared too slowly
    With 1 um pull-downs a node's units still held charge when the code changed 1.5 ns after
    fbd at ss. A unit that rejoined with that charge moved the next edge by 45 ps (0.59 LSB)
-   after a jump from 0 to 64. Pull-downs of 4 um empty the node and its units first, and the
-   history is 0.04 LSB at ss.
+   after a jump from 0 to 64. Pull-downs of 4 um emptied the node and its units first, and the
+   history was 0.04 LSB at ss on the schematic. The drawn converter's 3 um pull-downs give
+   0.064 LSB at ss (extracted).
 
 First unit of each node
    Stage inverters of 1.0 and 2.0 um made the first unit on each node count 0.87 of a step at
    ss (INL 0.63 LSB). Inverters of 0.5 and 1.0 um gave INL 0.17 LSB but t0 1.18 ns at ss. The
-   converter uses 0.75 and 1.5 um (INL 0.48 LSB, t0 0.94 ns at ss).
+   schematic converter used 0.75 and 1.5 um (INL 0.48 LSB, t0 0.94 ns at ss). The drawn
+   converter's wiring asked for stronger stages (see "Nonlinearity from fast stages").
 
 Span ratio set by the passives
    The first build (2.5 um MIM, 5 kOhm resistor, 4 um pull-up) spanned 6.49 ns at ss and
    3.27 ns at ff, a ratio of 1.99, and R times C alone gives 1.96. The resistor's body moves
    from 277 to 370 Ohm/sq between the low and high corners and rises by 0.05 %/K, and a small
    MIM moves more than its area term because its edge moves too (11.6 to 16.8 fF at 2.5 um).
-   A 3.5 um MIM, a 1.3 um resistor with an 8 um pull-up and 0.84 um LVT switches give 1.78.
-   Minimum LVT switches gave 1.69 and regular-threshold ones 1.65, but INL of 1.8 and 2.1 LSB
-   at ss, because a weak switch lets its unit count for less where the node rises fast.
+   A 3.5 um MIM, a 1.3 um resistor with an 8 um pull-up and 0.84 um LVT switches gave 1.78 on
+   the schematic. Minimum LVT switches gave 1.69 and regular-threshold ones 1.65, but INL of
+   1.8 and 2.1 LSB at ss, because a weak switch lets its unit count for less where the node
+   rises fast. The drawn converter's resistor is 1.5 um long.
 
 Code table line length
    XSPICE d_state refused a table with 64 outputs a line ("state file was not read
@@ -845,9 +859,11 @@ Nonlinearity from fast stages
    and 0.87 LSB for 19 ps more delay. The converter uses 3.0 / 1.5 um inverters and a 1.5 um
    resistor.
 
-The drawn converter with these sizes gives the figures below, all extracted, on branch intr.
-The span bench is the one of signoff/dtc.toml, and the at-speed figures come from bench dtc in
-bench model_short at the locked corners and in signoff/crossings.toml at the crossings.
+The drawn converter with these sizes gives the figures below, all extracted. The span rows
+come from the span bench of ``signoff/dtc.toml`` (``signoff run signoff/dtc.toml --out
+build/dtc_docs`` at commit fde9d1d). The at-speed rows come from bench dtc in design runs at
+commit 91b1bc3, of bench model at the locked corners and of ``signoff/crossings.toml`` at the
+crossings.
 
 =====================  ========  =======  =========  =========  =========  =============
 corner                 bench     t0 (ns)  span (ns)  INL (LSB)  DNL (LSB)  history (LSB)
@@ -864,9 +880,10 @@ ff_125C_1v71_rc_low    at speed  0.674    2.936      0.421      0.112      0.049
 ff_m40C_1v89_rc_high   at speed  0.642    4.322      0.831      0.098      0.052
 =====================  ========  =======  =========  =========  =========  =============
 
-The converter's power at code 64 is 0.52 to 0.53 mW at the locked corners and 0.667 mW at
-ff_m40C_1v89_rc_high, against 0.5 mW. The old sizes on the same drawing drew 0.654 mW at
-ff_m40C_1v89_rc_high, so most of the rise over the schematic comes from the wiring.
+The converter's power is 0.52 to 0.53 mW at the locked corners and 0.667 mW at
+ff_m40C_1v89_rc_high, against 0.5 mW (pending row budget_dtc_power). The old sizes on the same
+drawing drew 0.654 mW at ff_m40C_1v89_rc_high, so most of the rise over the schematic comes from
+the wiring.
 
 Duty-cycle corrector
 --------------------
@@ -913,6 +930,26 @@ Step placed before the sense had settled
    Right after the 60 ns hold, avg is still about 80 mV from its final value, so a step there
    mixes the start with the step response. The margin bench steps the input 600 ns after
    dcc_en.
+
+Runs longer than their measurement
+   Every corrector run went on to 2 us plus 104 cycles, although most settle within 1 us. The
+   bench now pauses ngspice every 6,000 accepted points, looks for the settling point and
+   resumes only until that point and the 98 measured cycles after it are simulated. Figures at
+   tt are unchanged, and a mismatch run takes about a third of its former time.
+
+Pause on simulated time moved the settling point
+   A pause set by ``stop when time > T`` adds a breakpoint at T, which changes every later
+   time step. ctl moved by microvolts and the settling point by one cycle. The bench pauses on
+   a count of accepted points, which leaves the steps as they were.
+
+Settling scan past the last point
+   On a paused run, ``linearize`` extends its grid out to the planned stop time, so the scan
+   read extrapolated values of ctl. The settling scan now reads only grid points up to the last
+   simulated time.
+
+Planned pause read as a failure
+   The bench runner took ngspice's "simulation interrupted" line as a failed run. It now
+   accepts each such line only after a stop condition that the deck met, and fails any other.
 
 Logic
 -----
@@ -1031,8 +1068,13 @@ Pump table fitted at one corner
 
    The table now scores each code, with its neighbours, on the sampled loop's bandwidth and
    margin at the in-range band ends of every corner (scripts/icp_fit.py refits it from saved
-   model logs). The limiting point is band 6 at ss (815 to 992 MHz), where code 5 alone keeps
+   model logs). The limiting point was band 6 at ss (815 to 992 MHz), where code 5 alone kept
    code 4 above 3 MHz and code 6 below the largest bandwidth.
+
+   With the drawn converter the same fit gives (9,8,8,7,7,6,6,5) (commit fde9d1d, on the saved
+   logs of design runs of bench model at commit 91b1bc3). Its least bandwidth is 3.33, 3.19 and
+   3.55 MHz and its least phase margin 56.1, 52.4 and 56.0 deg at tt, ss and ff (model, printed
+   by ``scripts/icp_fit.py`` from those logs).
 
 LMS rate against the transistors
    The whole transistor loop of ``make x-start`` at tt_27C_1v80 (1,066.67 MHz, x from 0.8 times

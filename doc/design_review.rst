@@ -236,7 +236,7 @@ four crossings. Figures below are from the schematic unless they say model.
      - serious
      - One pump code served every band and corner.
      - ICP0 to ICP7 registers, reset to the table that the model fits to tt, ss and ff
-       together (8, 8, 8, 7, 7, 6, 5, 5). The loop and the model take the code of the chosen
+       together (9, 8, 8, 7, 7, 6, 6, 5). The loop and the model take the code of the chosen
        band.
      - Model sweep of every band end with the code and plus and minus 1 (rows bandwidth_min,
        bandwidth_max, phase_margin). The loop bench prints icp_code.
@@ -357,12 +357,23 @@ that the benches do not run on the transistors, the model, the corrector and the
      - serious
      - The converter's single steps alternate near 44 and 77 ps at tt, which leaves a period-3
        residue and a fractional spur in the loop.
-     - The loop bench now prints the settling run's fractional spur beside the model's for the
-       same channel, start and x, read the same way. Model runs put most of that line on
-       rounding the converter code to whole units and about 1.7 dB on the unequal steps
-       (datasheet). Equal converter units are not built yet.
-     - Loop bench figures frac_spur_dbc and frac_spur_model_dbc. The converter bench at speed
-       is not built yet (``signoff/pending``).
+     - Equal units on rising nodes. Each of the four nodes n1 to n4 carries 16 equal units
+       and rises with fb (bit i on node 1 + (i mod 4)), so every unit sees the same edge. An
+       edge latch, set by a short pulse on the rising fb edge and cleared by fbd, holds the
+       chain's input, so fb's high time no longer bounds the delay and every node is empty
+       before the code changes. The model takes the delay of every code from the bench at
+       speed, and the loop bench prints the settling run's fractional spur beside the model's
+       for the same channel, start and x, read the same way.
+     - Bench dtc runs the converter at speed. It reads every code held for three fb edges,
+       then a seeded code sequence at 100 MHz with the codes stepped 1.5 ns after each fbd
+       edge, full-scale jumps included, and it fails unless each fb edge gives exactly one
+       fbd edge. Own rows dtc_dnl and dtc_history (at most 0.25 LSB) and dtc_inl (at most
+       1 LSB) in bench model at the three corners and in ``signoff/crossings.toml`` at the four
+       crossings. Every bench that contains the converter simulates its extracted netlist,
+       and ``signoff/dtc.toml`` checks its DRC, LVS and extraction. In design runs at commit
+       91b1bc3 on the extracted netlist, DNL is 0.098 to 0.198 LSB, INL 0.421 to 0.898 LSB and
+       history 0.049 to 0.098 LSB (datasheet, "Converter layout"). Loop bench figures
+       frac_spur_dbc and frac_spur_model_dbc.
    * - M6
      - moderate
      - After a preset relock at the optimum x, cal_done rose one cycle after lock.

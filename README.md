@@ -76,6 +76,12 @@ against the PFD's lock point (121, 177 and 103 ps at tt, ss and ff, because refb
 PFD's buffer), and its x trajectory from 0.8 times the optimum now brackets the whole
 transistor loop's over 20 seeds.
 
+The converter is built from an edge latch and four nodes that all rise with fb, each carrying
+16 equal units, and it is the one drawn block. Every bench that contains it simulates its
+extracted netlist, and `signoff/dtc.toml` checks the drawn converter on its own (DRC, LVS,
+extraction and its span). Its layout, its figures at speed (DNL, INL and history included) and
+its sign-off run are in `doc/datasheet.rst` under "Converter layout".
+
 Every bench measures what it uses in its own runs, with no cache. `make loop-866` runs the
 loop bench at 866.67 MHz, and it meets every loop row at the three corners
 (`doc/datasheet.rst`).
@@ -88,13 +94,13 @@ figure and reason, is in `signoff/pending`, which `make test` prints.
 ## Quick start
 
 You need the tools of this machine (ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
-Verilog, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command, which is the project's
-sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that every failing item is listed in `signoff/pending`.
+Verilog, Magic, KLayout and netgen, the SKY130 PDK under `$PDK_ROOT`) and the `signoff` command,
+which is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 ```
 make          # the locked loop at the typical corner (signoff sim ... loop)
-make test     # builds everything, runs the tests, then signoff run on signoff/isletclk.toml
+make test     # builds everything, runs the tests, then signoff run on signoff/isletclk.toml and signoff/dtc.toml
 ```
 
 Other targets, each through `signoff sim` at `CORNER` (default `tt_27C_1v80`):
@@ -109,16 +115,17 @@ Other targets, each through `signoff sim` at `CORNER` (default `tt_27C_1v80`):
 | `make r1` | the loop with the converter held at mid-code |
 | `make crossings` | `signoff run signoff/crossings.toml`, the shortest bench of every block at the four crossings |
 | `make logic-bench` | the cocotb bench around the model and the reset test, under Icarus |
-| `make plots` | the PNG plots in `doc/` |
+| `make plots` | the tuning, loop and jitter plots in `doc/` |
 
 `make crossings` is run outside CI, as the specification asks of the crossing runs, and takes
 about 35 minutes on two cores. `.ci/run` installs the Debian packages make, rsync, patch, g++,
-iverilog and verilator and the Python packages that the tests and plots import (numpy, pytest,
-matplotlib, cocotb), then calls `make test`. ngspice, the PDK and `signoff` are expected on the
-machine as it comes, and where the machine puts a newer Icarus Verilog or Verilator ahead of
-Debian's on PATH (as this one does, Icarus Verilog 13 and Verilator 5.046), that one is used. `make loop-full`, `make loop-800` and
-`make x-start` run the whole transistor loop for one to two hours a corner through
-`signoff/long.toml`, which allows the longer run.
+iverilog and verilator and the Python packages that the tests, plots and layout import (numpy,
+pytest, matplotlib, cocotb, gdstk), then calls `make test`. ngspice, Magic, KLayout, netgen,
+the PDK and `signoff` are expected on the machine as it comes, and where the machine puts a
+newer Icarus Verilog or Verilator ahead of Debian's on PATH (as this one does, Icarus Verilog
+13 and Verilator 5.046), that one is used. `make loop-full`, `make loop-800` and `make x-start`
+run the whole transistor loop for one to two hours a corner through `signoff/long.toml`, which
+allows the longer run.
 
 ## Using the IP
 
@@ -134,6 +141,7 @@ pslverr. The register map and the start-up sequence are in `doc/datasheet.rst`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit per block, and the analog top `isletclk.sp` |
+| `layout/` | the converter's layout script (gdstk), which writes `build/gds/dtc.gds`, and the script that draws `doc/dtc_layout.png` |
 | `benches/` | one ngspice testbench per block, the noise and kick benches, and the loop deck; `benches/standin/` holds the settling run's stand-in for oscillator and divider together |
 | `rtl/`, `tb/` | the logic in SystemVerilog, its cocotb bench around the model and its reset test |
 | `model/` | the z-domain model, the plant that the RTL runs against, and the jitter estimate |
