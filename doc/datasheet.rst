@@ -1409,27 +1409,27 @@ are numbered 10001 to 10020 for seed 1 and 20001 to 20020 for seed 2.
    * - ff_m40C_1v89_rc_high
      - 40
      - 48.84 to 49.96
-     - 39.52 to 39.79
+     - 39.52 to 39.81
      - 0.47
-     - 20
+     - 40
    * - ff_m40C_1v89_rc_high
      - 45
      - 48.88 to 50.01
-     - 44.52 to 44.79
-     - 0.47
-     - 20
+     - 44.52 to 44.81
+     - 0.48
+     - 40
    * - ff_m40C_1v89_rc_high
      - 60
      - 49.04 to 50.13
-     - 59.59 to 59.89
+     - 59.59 to 59.91
      - 0.37
-     - 20
+     - 40
 
 Every sample lies within the 48 to 52 % of the duty rows and settles within their 2 us. The
 lowest duty, 48.62 %, is at ss_m40C_1v71_rc_high with 40 % input, the highest, 51.41 %, at
 ss_125C_1v71 with 60 % input, and the longest settling, 1.09 us, at ss_125C_1v71_rc_low with 40 %
-input. The ff_m40C_1v89_rc_high entries hold seed 1 only, because its seed 2 run was not made
-before this table was written.
+input. The seed 2 set at ff_m40C_1v89_rc_high was run last, at commit b55e4ca, whose corrector
+bench and runner equal those of 03ad8d9.
 
 Crossings
 ~~~~~~~~~
