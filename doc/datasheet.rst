@@ -1428,7 +1428,7 @@ are numbered 10001 to 10020 for seed 1 and 20001 to 20020 for seed 2.
 Every sample lies within the 48 to 52 % of the duty rows and settles within their 2 us. The
 lowest duty, 48.62 %, is at ss_m40C_1v71_rc_high with 40 % input, the highest, 51.41 %, at
 ss_125C_1v71 with 60 % input, and the longest settling, 1.09 us, at ss_125C_1v71_rc_low with 40 %
-input. The seed 2 set at ff_m40C_1v89_rc_high was run last, at commit b55e4ca, whose corrector
+input. The seed 2 set at ff_m40C_1v89_rc_high was run last, at commit c8a119d, whose corrector
 bench and runner equal those of 03ad8d9.
 
 Crossings
