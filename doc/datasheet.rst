@@ -1188,6 +1188,83 @@ On the schematic of the same topology (design runs at commit c895073) the conver
 wiring first added 0.42 to 0.53 ns of intrinsic delay, and the stages were resized for it
 (``doc/design_notes.rst``, "Converter layout").
 
+Loop before and after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the loop on the converter's bare schematic with the loop on its extracted
+layout, for the same circuit (commit 91b1bc3 and its pump table of that commit for the
+schematic runs, ``signoff sim signoff/isletclk.toml model|loop --corner CORNER --samples 0
+--schematic``; clean-clone CI run of commit c516b5f, with the refitted pump table, for the
+extracted runs). The circuit is sized for its drawn wiring, so its bare schematic misses the
+span row at ff (2.40 ns). The schematic loop run at ff_m40C_1v89 gave no figures, because the
+logic never raised pfd_en within the 120 ns start run. The cause is not found, and the
+extracted run at ff raised it at 91.8 ns.
+
+.. list-table:: Loop rows, schematic and extracted converter
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+     - ff schematic
+     - ff extracted
+   * - lock (cycles)
+     - 67
+     - 68
+     - 67
+     - 68
+     - not run
+     - 68
+   * - ref_spur (dBc)
+     - -71.8
+     - -72.3
+     - -65.8
+     - -66.0
+     - not run
+     - -85.6
+   * - model_match (%)
+     - 6.60
+     - 4.91
+     - 10.66
+     - 11.02
+     - not run
+     - 9.32
+   * - cancellation (dB, model)
+     - 19.7
+     - 18.6
+     - 18.1
+     - 15.7
+     - 19.4
+     - 18.5
+   * - settled residue gain (%)
+     - -1.70
+     - -1.85
+     - -1.86
+     - 1.54
+     - not run
+     - -0.32
+   * - fractional spur of the settling run (dBc)
+     - -52.7
+     - -53.8
+     - -55.5
+     - -58.9
+     - not run
+     - -53.3
+   * - the model's, same run (dBc)
+     - -55.8
+     - -53.8
+     - -55.5
+     - -61.7
+     - not run
+     - -59.9
+
+``make loop-800`` at tt (whole transistor loop at 800 MHz on the extracted converter, commit
+91b1bc3, the pump table before the refit) locked for 72 cycles with no slip, a reference spur
+of -74.5 dBc and a residue gain of -2.36 %, and missed model_match at 20.8 % against 20 %.
+Whether its single-cycle spikes remain was not analysed in this release.
+
 Duty-cycle corrector
 ~~~~~~~~~~~~~~~~~~~~
 

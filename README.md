@@ -20,6 +20,16 @@ refclk ─► PFD (refbuf) ─────────────────�
 
 ## Results
 
+The clean-clone run of `.ci/run` at commit c516b5f, the first with the drawn converter, ended
+`SIGNOFF OPEN` for signoff/isletclk.toml (spec 39 of 44 items, every failure on the pending list,
+2,779 s; faults 3 of 3) and `SIGNOFF PASS` for signoff/dtc.toml, with exit 0 and 450 tests
+passed. It took 52.2 minutes, on a machine that also ran other loop simulations for part of the
+time, so it does not show that CI fits in 45 minutes. Its figures on the extracted converter
+are: cancellation 18.6 / 15.7 / 18.5 dB, jitter (model estimate) 9.04 / 9.57 / 9.32 ps, lock
+68 cycles at each corner, model_match 4.91 / 11.02 / 9.32 %, ref_spur -72.3 / -66.0 / -85.6 dBc,
+settled residue gain -1.85 / 1.54 / -0.32 % at tt / ss / ff. The table below is from the
+release before and is not yet regenerated.
+
 Figures from the clean-clone run of `.ci/run` (`make test`, which is `signoff run
 signoff/isletclk.toml`) at commit 7eb131f, on the schematic or from the model as the last column
 says. Loop figures come from the settling run (one stand-in for oscillator and divider) or the
