@@ -138,11 +138,16 @@ set phase = ""
 if $&loop_standin > 0
   set phase = "v(xtop.vco_phase)"
 end
-save v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3) $phase
+* Save the logic's own enable in a start run, which holds the detector off
+set enable = ""
+if $&loop_open > 0
+  set enable = "v(a_pfd_en_logic)"
+end
+save v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3) $phase $enable
 tran 20p $&loop_stop 0 $&loop_tmax
 set wr_singlescale
 set wr_vecnames
-wrdata loop_waves.txt v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3) $phase
+wrdata loop_waves.txt v(refclk) v(fbd) v(xtop.fb) v(xtop.ck) v(xtop.vctl) v(xtop.xlf.zero) v(en) i(vdda) v(n0) v(n1) v(n2) v(n3) $phase $enable
 rusage all
 .endc
 .end

@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spice_run import ROOT, BenchError, corners, cpu_minutes, run  # noqa: E402
+from spice_run import ROOT, BenchError, corners, cpu_minutes, run, worker_count  # noqa: E402
 from spice_run import figures as printed  # noqa: E402
 import div_stimulus  # noqa: E402
 import bench_model  # noqa: E402
@@ -53,6 +53,8 @@ RING_STEP = 12e-12
 SETTLE_STEP = 50e-12
 
 DECK = ROOT / "benches" / "loop.sp"
+# Logic's detector enable in a start run, inverted as bridged
+OPEN_ENABLE = "v(a_pfd_en_logic)"
 STANDIN = ROOT / "benches" / "standin"
 BUILD_COSIM = ROOT / "scripts" / "build_cosim.sh"
 PLACEMENT_RUNS = 4
@@ -76,7 +78,7 @@ X_SPREAD_PARTS = 2
 X_STEP_CYCLE = 100
 
 # worker threads, and each job's CPU seconds at tt for the schedule's order
-WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
+WORKERS = worker_count("LOOP_WORKERS", 3)
 SECONDS = {"vco_channel": 130, "div": 20, "dtc": 57, "lf": 1, "bbpd": 17, "vco_step": 60,
            "cp": 5, "cp_charge": 40, "bbpd_lock": 40, "model_run": 30, "settle": 560, "tran_start": 215,
            "tran": 320}
@@ -390,12 +392,19 @@ def write_setup(path, vdd, preset, library, run_setup, settling):
     if not settling:
         lines.append(f".ic v(xtop.xvco.a1)={0.6 * vdd:.3f} v(xtop.xvco.b1)=0")
 
+    # Hold the detector off in a start run, and bridge the logic's enable to a node of its own
+    bridged = [f"a_{name}" for name in BRIDGED]
+    if run_setup.get("open"):
+        bridged[BRIDGED.index("pfd_en")] = OPEN_ENABLE[2:-1]
+        lines.append(f"vdetector_off a_pfd_en 0 {vdd}")
+    lines.append(f".csparam loop_open={1 if run_setup.get('open') else 0}")
+
     # Bridge the logic
     lines.append("aadc [log_ref log_fbd log_sgn pre_rst_n] [d_ref d_fbd d_sgn d_rst_n] bridge_in")
     outputs = " ".join(f"q_{name}" for name in OUTPUTS)
     lines.append(f"alogic [d_ref d_fbd d_sgn d_rst_n] [{outputs}] logic_model")
-    lines.append(f"adac [{' '.join(f'q_{name}' for name in BRIDGED)}] "
-                 f"[{' '.join(f'a_{name}' for name in BRIDGED)}] bridge_out")
+    lines.append(f"adac [{' '.join(f'q_{name}' for name in BRIDGED)}] [{' '.join(bridged)}] "
+                 "bridge_out")
     lines.append(f".model logic_model d_cosim(simulation=\"{library}\" delay=300p)")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -420,9 +429,14 @@ def detector_enable(t, wave, vdd):
     """Rising edges of the detector enable after reset.
 
     The bridged codes read 0 until the logic's first evaluation, 300 ps into the run, so en
-    pulses high once at the start, before any clock edge; that pulse is not counted.
+    pulses high once at the start, before any clock edge; that pulse is not counted. A start
+    run holds the detector off, so there the logic's own enable is read, which the bridge
+    carries inverted.
     """
-    edges = rising(t, wave["v(en)"], vdd)
+    if OPEN_ENABLE in wave:
+        edges = measure.crossings(t, wave[OPEN_ENABLE], vdd / 2, "fall", 0.1 * vdd)
+    else:
+        edges = rising(t, wave["v(en)"], vdd)
     return edges[edges > RESET_RELEASE]
 
 
@@ -432,7 +446,7 @@ def placement(folder, vdd, ref_first, start_error, label):
     The logic raises pfd_en once its modulator runs. The first fbd edge after that is the
     first compared edge. Returns the new reference start and that edge.
     """
-    t, wave = measure.load_wrdata(folder / "loop_waves.txt", ["v(fbd)", "v(en)", "v(refclk)"])
+    t, wave = measure.load_wrdata(folder / "loop_waves.txt")
     enable = detector_enable(t, wave, vdd)
     if len(enable) != 1:
         raise BenchError(f"{label}: pfd_en rose {len(enable)} times, expected once")
@@ -461,17 +475,20 @@ def start_runs(folder, vdd, preset, library, run_setup, settling, start_error, l
                ref_first=None, confirm_in_run=False):
     """Short start runs that place the reference start_error ahead of the first compared edge.
 
+    A start run holds the detector off, so that its own reference, which is still at the guess,
+    pumps nothing before the compared edge. A reference edge between pfd_en and that edge had
+    moved it by 173 ps at ff, and the ten-cycle run was then repeated.
     The runs repeat until the edge holds still. The sequencer runs on refclk, so moving the
-    reference can move the modulator's start by a whole fbd edge, which put the first compared
-    edge 1.1 to 1.7 ns off at every corner. With confirm_in_run one start run is enough, and the
-    run itself confirms the placement. Returns the reference start and the compared edge.
+    reference could move the modulator's start by a whole fbd edge. With confirm_in_run one
+    start run is enough, and the run itself confirms the placement. Returns the reference start
+    and the compared edge.
     """
     start = folder.parent / f"{folder.name}_start"
     ref_first = REF_GUESS if ref_first is None else ref_first
     for attempt in range(1, PLACEMENT_RUNS + 1):
         simulate(start, vdd, preset, library,
-                 dict(run_setup, ref_first=ref_first, stop=RESET_RELEASE + 10.5 / FREF), settling,
-                 f"start of the {label}, placement {attempt}")
+                 dict(run_setup, ref_first=ref_first, stop=RESET_RELEASE + 10.5 / FREF, open=True),
+                 settling, f"start of the {label}, placement {attempt}")
         first, compared = placement(start, vdd, ref_first, start_error, f"start of the {label}")
         if confirm_in_run or abs(first - ref_first) < PLACEMENT_TOL:
             return first, compared
@@ -1006,7 +1023,7 @@ def settling_run(folder, vdd, preset, channel, split, cancel):
 
     loop_folder = folder / ("settle" if split else "loop")
     setup, log_text = placed_run(loop_folder, vdd, preset, library, run_setup, split, START_ERROR,
-                                 label, complete)
+                                 label, complete, confirm_in_run=True)
     figures, residual = analyse(loop_folder, vdd, preset["kvco"], setup["step_time"], STOP_TIME,
                                 channel.nint + channel.frac_code / 2 ** 20, channel.frac)
     figures["step_ns"] = setup["step_time"] * 1e9

@@ -109,6 +109,14 @@ def run(deck, corner=None, out=None, params=None):
     return figures(text), text
 
 
+def worker_count(variable, default):
+    """Simulations a bench runs side by side: the count asked for, at most the cores it may use."""
+    asked = int(os.environ.get(variable, default))
+    if asked < 1:
+        raise BenchError(f"{variable} must be at least 1, not {asked}")
+    return min(asked, len(os.sched_getaffinity(0)))
+
+
 def cpu_minutes():
     """CPU minutes of every simulator and helper process that this one waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -439,3 +439,51 @@ def test_lock_threshold_without_its_figures_fails(tmp_path, monkeypatch):
                         lambda name, corner, folder, params=None, label=None: {"pfd_lock_ps": -9.75})
     with pytest.raises(bench_loop.BenchError, match="bbpd_flip_ps"):
         bench_loop.lock_threshold("tt_27C_1v80", tmp_path, lock_preset())
+
+
+def write_start_run(path, open_enable, closed_enable):
+    """A start run with fbd every 10 ns from 20 ns, the reference from 7 ns, and two enables."""
+    grid = np.linspace(0, 60e-9, 6001)
+    fbd = 20e-9 + np.arange(4) * 1e-8
+    ref = 7e-9 + np.arange(6) * 1e-8
+    columns = {"v(refclk)": square(grid, ref, 5e-9), "v(fbd)": square(grid, fbd, 2e-9),
+               "v(en)": VDD * np.clip((grid - closed_enable) / EDGE, 0, 1)}
+    if open_enable is not None:
+        # The bridge carries the logic's enable inverted, high from its first evaluation
+        columns["v(a_pfd_en_logic)"] = VDD * (np.clip((grid - 3e-10) / EDGE, 0, 1)
+                                              - np.clip((grid - open_enable) / EDGE, 0, 1))
+    path.mkdir(parents=True, exist_ok=True)
+    with open(path / "loop_waves.txt", "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for i, time in enumerate(grid):
+            handle.write(f" {time:.12e} " + " ".join(f"{columns[n][i]:.6e}" for n in columns) + "\n")
+
+
+def test_open_start_run_reads_the_logics_enable(tmp_path):
+    print("loop bench: a start run with the detector held off is placed from the logic's enable")
+    write_start_run(tmp_path, open_enable=24e-9, closed_enable=34e-9)
+    first, compared = bench_loop.placement(tmp_path, VDD, 7e-9, 300e-12, "start")
+    assert compared == pytest.approx(30e-9 + EDGE / 2, abs=2e-12)
+    write_start_run(tmp_path, open_enable=None, closed_enable=34e-9)
+    first, compared = bench_loop.placement(tmp_path, VDD, 7e-9, 300e-12, "run")
+    assert compared == pytest.approx(40e-9 + EDGE / 2, abs=2e-12)
+
+
+def test_open_start_run_without_a_falling_enable_fails(tmp_path):
+    write_start_run(tmp_path, open_enable=80e-9, closed_enable=24e-9)
+    with pytest.raises(BenchError, match="rose 0 times"):
+        bench_loop.placement(tmp_path, VDD, 7e-9, 300e-12, "start")
+
+
+def test_start_run_setup_holds_the_detector_off(tmp_path):
+    print("loop bench: only a start run holds the detector off and bridges pfd_en aside")
+    preset = {"band": 3, "icp_table": [7] * 8, "vctl": 0.8}
+    setup = {"vctl": 0.8, "nint": 10, "ref_first": 7e-9, "stop": 1.2e-7, "step_time": 1.0}
+    bench_loop.write_setup(tmp_path / "open.sp", VDD, preset, "lib.so", dict(setup, open=True),
+                           False)
+    bench_loop.write_setup(tmp_path / "closed.sp", VDD, preset, "lib.so", setup, False)
+    opened, closed = ((tmp_path / name).read_text() for name in ("open.sp", "closed.sp"))
+    assert f"vdetector_off a_pfd_en 0 {VDD}" in opened and "loop_open=1" in opened
+    assert " a_pfd_en_logic " in opened and " a_pfd_en " not in opened.split("adac")[1]
+    assert "vdetector_off" not in closed and "a_pfd_en_logic" not in closed
+    assert " a_pfd_en " in closed.split("adac")[1] and "loop_open=0" in closed

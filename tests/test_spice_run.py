@@ -171,3 +171,27 @@ def test_cpu_minutes_counts_children(tmp_path, signoff_env):
     before = spice_run.cpu_minutes()
     subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
     assert spice_run.cpu_minutes() > before
+
+
+def test_workers_follow_the_cores_given(monkeypatch):
+    print("bench runner: a bench runs no more simulations side by side than its cores")
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.delenv("LOOP_WORKERS", raising=False)
+    assert spice_run.worker_count("LOOP_WORKERS", 3) == 2
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert spice_run.worker_count("LOOP_WORKERS", 3) == 3
+
+
+def test_workers_asked_for_hold_below_the_cores(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.setenv("MODEL_WORKERS", "2")
+    assert spice_run.worker_count("MODEL_WORKERS", 3) == 2
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {5})
+    assert spice_run.worker_count("MODEL_WORKERS", 3) == 1
+
+
+@pytest.mark.parametrize("asked", ["0", "-2", "two"])
+def test_workers_refuse_a_bad_count(monkeypatch, asked):
+    monkeypatch.setenv("LOOP_WORKERS", asked)
+    with pytest.raises((spice_run.BenchError, ValueError)):
+        spice_run.worker_count("LOOP_WORKERS", 3)
