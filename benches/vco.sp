@@ -7,14 +7,18 @@
 * sweep_band 0 to 7 sweeps that band alone and 8 sweeps none. lock_band 0 to 7 runs the lock
 * search in that band from the given band ends, which the sweep would otherwise supply.
 * channel_band 0 to 7 finds the bands that reach lock_mhz by a walk that starts in that band,
-* and then runs the lock search there, with sweep_band 8.
+* and then runs the lock search there, with sweep_band 8. sweep_middle 0 leaves out the 0.9 V
+* point of a swept band, and lock_drift 0 the drift runs at the lock point.
 .param sweep_band=-1 lock_band=-1 lock_flo=0 lock_fhi=0 lock_mhz=1066.67 channel_band=-1
+.param sweep_middle=1 lock_drift=1
 .csparam sweep_band={sweep_band}
 .csparam lock_band={lock_band}
 .csparam lock_flo={lock_flo}
 .csparam lock_fhi={lock_fhi}
 .csparam lock_mhz={lock_mhz}
 .csparam channel_band={channel_band}
+.csparam sweep_middle={sweep_middle}
+.csparam lock_drift={lock_drift}
 
 * supplies, the oscillator on its own so that its power can be read
 vdd vdd 0 {vdd}
@@ -65,6 +69,10 @@ venable hold release 0
 .control
 set num_threads=1
 set target = 1066.67
+set sweep_points = ( 0.4 0.5 0.9 1.3 1.4 )
+if sweep_middle eq 0
+  set sweep_points = ( 0.4 0.5 1.3 1.4 )
+end
 
 * read the supply
 op
@@ -113,7 +121,7 @@ foreach k 0 1 2 3 4 5 6 7
   alter vband1 dc = $s1
   alter vband0 dc = $s0
   set fbound = 350
-  foreach vc 0.4 0.5 0.9 1.3 1.4
+  foreach vc $sweep_points
     alter vset dc = $vc
     let tend = 60e-9 + 11/($fbound*1e6)
     if tend gt 90e-9
@@ -157,8 +165,10 @@ if (sweep_band ge 0) and (sweep_band lt 8)
       echo "f_b{$k}_0v4_mhz = $&x"
       let x = fnlo[$k]
       echo "f_b{$k}_0v5_mhz = $&x"
-      let x = fmid[$k]
-      echo "f_b{$k}_0v9_mhz = $&x"
+      if sweep_middle ne 0
+        let x = fmid[$k]
+        echo "f_b{$k}_0v9_mhz = $&x"
+      end
       let x = fnhi[$k]
       echo "f_b{$k}_1v3_mhz = $&x"
       let x = fhi[$k]
@@ -464,8 +474,8 @@ let vlock = vlock + (lock_mhz - flock)/kvco
 * rising edge after its delay, because a crossing within a step of the delay can come out a
 * picosecond early (45 ppm of the late window). The ratios take the free run's vectors from its
 * own plot, because a string keeps only 6 digits (9 ppm at 1 GHz). The loop's channel walk
-* skips both to save 1.5 CPU minutes.
-if channel_band lt 0
+* skips both to save 1.5 CPU minutes, and so does a lock run with lock_drift 0.
+if (channel_band lt 0) and (lock_drift ne 0)
   setplot const
   set vtext = "$&vlock"
   alter vset dc = $vtext
@@ -565,8 +575,10 @@ foreach k 0 1 2 3 4 5 6 7
   echo "f_b{$k}_0v4_mhz = $&x"
   let x = fnlo[$k]
   echo "f_b{$k}_0v5_mhz = $&x"
-  let x = fmid[$k]
-  echo "f_b{$k}_0v9_mhz = $&x"
+  if sweep_middle ne 0
+    let x = fmid[$k]
+    echo "f_b{$k}_0v9_mhz = $&x"
+  end
   let x = fnhi[$k]
   echo "f_b{$k}_1v3_mhz = $&x"
   let x = fhi[$k]

@@ -226,9 +226,13 @@ def add_block_benches(schedule, corner, folder, channel, vdd):
                  seconds=SECONDS["vco_channel"])
     schedule.add("div", lambda done: divider(corner, folder, channel, vdd),
                  seconds=SECONDS["div"])
-    for name in ("dtc", "lf", "bbpd"):
+    for name in ("lf", "bbpd"):
         schedule.add(name, lambda done, name=name: bench_model.run_deck(name, corner, folder),
                      seconds=SECONDS[name])
+
+    # Hold each converter code alone, since the preset and the model take only its static curve
+    schedule.add("dtc", lambda done: bench_model.run_deck("dtc_static", corner, folder),
+                 seconds=SECONDS["dtc"])
 
     # Measure the oscillator's lag at the lock point, which the model's step response takes
     schedule.add("vco_step", lambda done: bench_model.oscillator_step(corner, folder,

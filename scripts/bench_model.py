@@ -14,7 +14,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from dtc_stimulus import measure_converter  # noqa: E402
-from spice_run import ROOT, BenchError, corners, cpu_minutes, run, signoff_files  # noqa: E402
+from spice_run import (ROOT, BenchError, corners, cpu_minutes, run, signoff_files,  # noqa: E402
+                       worker_count)
 
 sys.path.insert(0, str(ROOT))
 from model import loop as zloop  # noqa: E402
@@ -24,12 +25,13 @@ from model.blocks import BANDS, FigureError, from_figures  # noqa: E402
 DECKS = ["vco", "dtc", "bbpd", "pfd", "cp", "cp_charge", "lf", "bias"]
 
 # decks of the short form besides the oscillator and the charge run, which the loop sweep reads
-SHORT_DECKS = ["dtc", "cp", "lf"]
-WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+SHORT_DECKS = ["dtc_static", "cp", "lf"]
+WORKERS = worker_count("MODEL_WORKERS", 3)
 
-# oscillator sweep, as in benches/vco.sp
+# oscillator sweep, as in benches/vco.sp, and the short form's points without the middle one
 TARGET_MHZ = 1066.67
 SWEEP_POINTS = ["0v4", "0v5", "0v9", "1v3", "1v4"]
+SHORT_POINTS = ["0v4", "0v5", "1v3", "1v4"]
 SWEEP_LOW_V = 0.4
 SWEEP_NEAR_V = 0.1
 SWEEP_MIDDLE_V = 0.9
@@ -39,9 +41,9 @@ CHARGE_GAIN_VCTL = 0.9
 
 # CPU seconds at tt, used only to start the longest chains first
 SECONDS = {"vco_band": 50, "vco_lock": 150, "div": 140, "vco_step": 60, "vco_isf": 270,
-           "noise_vco": 3, "cp_charge": 110, "pfd": 65, "dtc": 85, "bbpd": 17, "cp": 24,
-           "lf": 1, "bias": 6, "noise_cp": 2, "noise_lf": 1, "timedomain": 145,
-           "bbpd_lock": 40}
+           "noise_vco": 3, "cp_charge": 110, "pfd": 65, "dtc": 85, "dtc_static": 65,
+           "bbpd": 17, "cp": 24, "lf": 1, "bias": 6, "noise_cp": 2, "noise_lf": 1,
+           "timedomain": 145, "bbpd_lock": 40}
 
 # figures of the BBPD's threshold against the PFD's lock point, which the model reads
 LOCK_FIGURES = ("pfd_lock_ps", "bbpd_flip_ps", "bbpd_lock_offset_ps")
@@ -72,9 +74,12 @@ def run_deck(name, corner, folder, params=None, label=None):
     print(f"model: {label} at {corner}", file=sys.stderr, flush=True)
 
     # Drive the converter from its code table, which its script writes beside the deck
-    if name == "dtc":
+    # dtc_static runs the held codes alone, for the static curve, linearity and power.
+    if name in ("dtc", "dtc_static"):
         if params:
             raise BenchError(f"the converter bench takes no parameters: {params}")
+        if name == "dtc_static":
+            return measure_converter(corner, folder / label, static=True)
         return measure_converter(corner, folder / label)
     found, _ = run(ROOT / "benches" / f"{name}.sp", corner, folder / label, params=params)
     return found
@@ -164,7 +169,11 @@ class Schedule:
 # Oscillator sweep, one band a run
 
 def sweep_summary(points):
-    """Band ends, gains, steps and overlaps from the swept points, as benches/vco.sp prints them."""
+    """Band ends, gains, steps and overlaps from the swept points, as benches/vco.sp prints them.
+
+    A band's f_b figures are those of the points it holds, so a sweep without the middle point
+    prints no f_b*_0v9_mhz.
+    """
     bands = sorted(points)
     if bands != list(range(BANDS)):
         raise BenchError(f"oscillator sweep holds bands {bands}, not 0 to {BANDS - 1}")
@@ -179,7 +188,8 @@ def sweep_summary(points):
         found[f"kvco_b{k}_mhz_per_v"] = high[k] - low[k]
         found[f"tune_b{k}_pct"] = (high[k] / low[k] - 1) * 100
         for label in SWEEP_POINTS:
-            found[f"f_b{k}_{label}_mhz"] = points[k][label]
+            if label in points[k]:
+                found[f"f_b{k}_{label}_mhz"] = points[k][label]
         found[f"kvco_lo_b{k}_mhz_per_v"] = (near_low[k] - low[k]) / SWEEP_NEAR_V
         found[f"kvco_hi_b{k}_mhz_per_v"] = (high[k] - near_high[k]) / SWEEP_NEAR_V
 
@@ -217,8 +227,8 @@ def lock_band(points, target_mhz=TARGET_MHZ):
     return best
 
 
-def band_points(found, band):
-    names = {label: f"f_b{band}_{label}_mhz" for label in SWEEP_POINTS}
+def band_points(found, band, labels=SWEEP_POINTS):
+    names = {label: f"f_b{band}_{label}_mhz" for label in labels}
     missing = [name for name in names.values() if name not in found]
     if missing:
         raise BenchError(f"oscillator band {band} printed no {', '.join(missing)}")
@@ -536,26 +546,35 @@ def model_figures(figures, corner, timedomain, failures, oscillator, kick_extra,
     return found
 
 
-def add_oscillator(schedule, corner, folder):
-    """Sweep each band in its own run, then find the lock point in the band that the sweep picks."""
+def add_oscillator(schedule, corner, folder, short=False):
+    """Sweep each band in its own run, then find the lock point in the band that the sweep picks.
+
+    The short form leaves out each band's middle point and the drift runs at the lock point,
+    which the loop fit and the step run never read.
+    """
     bands = [f"vco_b{band}" for band in range(BANDS)]
+    labels = SHORT_POINTS if short else SWEEP_POINTS
+    extra = {"sweep_middle": 0} if short else {}
     for band, name in enumerate(bands):
         schedule.add(name, lambda done, band=band, name=name: run_deck(
-            "vco", corner, folder, {"sweep_band": band}, name), seconds=SECONDS["vco_band"])
+            "vco", corner, folder, dict({"sweep_band": band}, **extra), name),
+            seconds=SECONDS["vco_band"])
 
     def lock(done):
-        points = swept(done)
+        points = swept(done, labels)
         band = lock_band(points)
         params = {"sweep_band": BANDS, "lock_band": band, "lock_flo": points[band]["0v4"],
                   "lock_fhi": points[band]["1v4"]}
+        if short:
+            params["lock_drift"] = 0
         return run_deck("vco", corner, folder, params, "vco_lock")
 
     schedule.add("vco_lock", lock, bands, SECONDS["vco_lock"])
     return bands
 
 
-def swept(done):
-    return {band: band_points(done[f"vco_b{band}"], band) for band in range(BANDS)}
+def swept(done, labels=SWEEP_POINTS):
+    return {band: band_points(done[f"vco_b{band}"], band, labels) for band in range(BANDS)}
 
 
 def oscillator_figures(done):
@@ -582,7 +601,7 @@ def add_benches(schedule, corner, folder, short=False):
     The short form takes only those that the loop sweep reads, with the pump's charge run at
     0.9 V alone.
     """
-    bands = add_oscillator(schedule, corner, folder)
+    bands = add_oscillator(schedule, corner, folder, short)
     schedule.add("vco_step", lambda done: oscillator_step(corner, folder, done["vco_lock"]),
                  ["vco_lock"], SECONDS["vco_step"])
     for vctl in [CHARGE_GAIN_VCTL] if short else CHARGE_VCTL:
@@ -629,13 +648,14 @@ def run_lock_threshold(corner, folder, code, vctl):
 def merged(done, errors, failures, short=False):
     """Figures in the order the benches print them, with each failed job listed once."""
     levels = [CHARGE_GAIN_VCTL] if short else CHARGE_VCTL
+    labels = SHORT_POINTS if short else SWEEP_POINTS
     figures = {}
-    order = ([f"vco_b{band}" for band in range(BANDS)] + ["vco_lock"] + DECKS[1:]
+    order = ([f"vco_b{band}" for band in range(BANDS)] + ["vco_lock", "dtc_static"] + DECKS[1:]
              + ["bbpd_lock", "div", "vco_step", "vco_isf", "noise_cp", "noise_lf"])
     for name in order:
         if name == "vco_lock" and all(f"vco_b{band}" in done for band in range(BANDS)):
             try:
-                figures.update(sweep_summary(swept(done)))
+                figures.update(sweep_summary(swept(done, labels)))
             except BenchError as exc:
                 failures.append(f"vco: {exc}")
         if name == "cp_charge":

@@ -35,6 +35,16 @@ RAMP = [21, 32, 43] * 4
 JUMPS = [0, 64, 64, 0, 0, 64, 0, 64, 7, 62, 62, 7, 62, 7, 7]
 
 
+def held_sequence():
+    """Return (codes, roles) of the warm edges and every code 0 to 64 held in turn."""
+    codes = [0] * WARM_EDGES
+    roles = ["warm"] * WARM_EDGES
+    for code in range(CODES + 1):
+        codes += [code] * HOLD_EDGES
+        roles += ["hold"] * (HOLD_EDGES - 1) + ["read"]
+    return codes, roles
+
+
 def sequence(seed=SEED, random_edges=RANDOM_EDGES):
     """Return (codes, roles), one entry per fb edge.
 
@@ -43,13 +53,7 @@ def sequence(seed=SEED, random_edges=RANDOM_EDGES):
     loop's patterns, full-scale jumps and seeded random codes.
     """
     generator = random.Random(seed)
-    codes = [0] * WARM_EDGES
-    roles = ["warm"] * WARM_EDGES
-
-    # hold every code
-    for code in range(CODES + 1):
-        codes += [code] * HOLD_EDGES
-        roles += ["hold"] * (HOLD_EDGES - 1) + ["read"]
+    codes, roles = held_sequence()
 
     # add the loop's patterns and the jumps
     dither = [32]
@@ -205,8 +209,12 @@ def code_power(t, current, vdd, codes, roles, fb_rises, code):
     raise ValueError(f"code {code} is not held for a whole period")
 
 
-def analyse(edges_file, vdd, codes, roles):
-    """Return the converter's figures from the run's edges and supply current."""
+def analyse(edges_file, vdd, codes, roles, static=False):
+    """Return the converter's figures from the run's edges and supply current.
+
+    With static set the run holds codes only, and the history and fbd high time, which need
+    the edges that carry other codes, are not read.
+    """
     names = ["v(fb)", "v(fbd)", "i(vdtc)"] + [f"v(th{bit})" for bit in PROBED_BITS]
     t, vectors = load_wrdata(edges_file, names)
     level = vdd / 2
@@ -228,19 +236,21 @@ def analyse(edges_file, vdd, codes, roles):
                   "dtc_dnl_lsb": line["dnl"]})
 
     # deviation from the static delay after other codes
-    worst, seconds, index = history(codes, roles, delays, curve, line["tunit"])
-    print(f"dtc: history {worst:.3f} LSB at edge {index}, code {codes[index - 1]} to "
-          f"{codes[index]}", file=sys.stderr)
-    found.update({"dtc_history_lsb": worst, "dtc_history_ps": seconds * 1e12})
+    if not static:
+        worst, seconds, index = history(codes, roles, delays, curve, line["tunit"])
+        print(f"dtc: history {worst:.3f} LSB at edge {index}, code {codes[index - 1]} to "
+              f"{codes[index]}", file=sys.stderr)
+        found.update({"dtc_history_lsb": worst, "dtc_history_ps": seconds * 1e12})
 
     # power, pulse width and edge count
     powers = [code_power(t, vectors["i(vdtc)"], vdd, codes, roles, fb_rises, code)
               for code in range(CODES + 1)]
     found["dtc_power_mw"] = max(powers)
     found["dtc_power_code32_mw"] = powers[CODES // 2]
-    warm_end = fb_rises[WARM_EDGES]
-    found["dtc_fbd_high_min_ns"] = float(np.min(high_times(t, vectors["v(fbd)"], level,
-                                                           warm_end))) * 1e9
+    if not static:
+        warm_end = fb_rises[WARM_EDGES]
+        found["dtc_fbd_high_min_ns"] = float(np.min(high_times(t, vectors["v(fbd)"], level,
+                                                               warm_end))) * 1e9
     found["dtc_edges"] = len(delays)
     return found
 
@@ -251,11 +261,15 @@ def supply(corner):
     return float(corners()[corner]["vdd"])
 
 
-def measure_converter(corner, out, deck=ROOT / "benches" / "dtc.sp", seed=SEED):
-    """Run the converter bench at one corner and return its figures."""
+def measure_converter(corner, out, deck=ROOT / "benches" / "dtc.sp", seed=SEED, static=False):
+    """Run the converter bench at one corner and return its figures.
+
+    With static set the run stops after the held codes, which give the static curve, its
+    linearity and power exactly as the whole run does, and takes no history.
+    """
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    codes, roles = sequence(seed)
+    codes, roles = held_sequence() if static else sequence(seed)
     stop = write_stimulus(out, codes)
     print(f"dtc: {len(codes)} fb edges, {stop * 1e9:.0f} ns at {corner}", file=sys.stderr,
           flush=True)
@@ -263,7 +277,7 @@ def measure_converter(corner, out, deck=ROOT / "benches" / "dtc.sp", seed=SEED):
     if "dtc_fb_cin_ff" not in printed:
         raise BenchError("converter deck printed no dtc_fb_cin_ff")
     try:
-        found = analyse(out / EDGES_FILE, supply(corner), codes, roles)
+        found = analyse(out / EDGES_FILE, supply(corner), codes, roles, static)
     except ValueError as error:
         raise BenchError(f"converter bench: {error}") from None
     found["dtc_fb_cin_ff"] = printed["dtc_fb_cin_ff"]

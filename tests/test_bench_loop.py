@@ -487,3 +487,16 @@ def test_start_run_setup_holds_the_detector_off(tmp_path):
     assert " a_pfd_en_logic " in opened and " a_pfd_en " not in opened.split("adac")[1]
     assert "vdetector_off" not in closed and "a_pfd_en_logic" not in closed
     assert " a_pfd_en " in closed.split("adac")[1] and "loop_open=0" in closed
+
+
+def test_loop_holds_each_converter_code_alone(tmp_path, monkeypatch):
+    print("loop bench: the converter run is the held-code form, which the preset and model read")
+    asked = []
+    monkeypatch.setattr(bench_loop.bench_model, "run_deck",
+                        lambda name, corner, folder, *rest: asked.append(name) or {"name": name})
+    schedule = bench_loop.bench_model.Schedule(1)
+    channel = bench_loop.Channel(10, 2 / 3, True)
+    bench_loop.add_block_benches(schedule, "tt_27C_1v80", tmp_path, channel, VDD)
+    action, after, _ = schedule.jobs["dtc"]
+    assert action({}) == {"name": "dtc_static"} and after == ()
+    assert asked == ["dtc_static"]

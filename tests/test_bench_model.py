@@ -260,7 +260,7 @@ def test_kick_analysis_fails_when_the_run_stops_before_the_last_kick(tmp_path):
 
 BLOCKS = ROOT / "tests" / "cases" / "model_figures_tt.txt"
 SHORT_JOBS = {f"vco_b{band}" for band in range(8)} | {"vco_lock", "vco_step", "cp_charge_0.9",
-                                                      "dtc", "cp", "lf"}
+                                                      "dtc_static", "cp", "lf"}
 
 
 def test_charge_gain_takes_the_middle_level():
@@ -337,27 +337,35 @@ def test_short_form_schedules_only_the_sweeps_benches(tmp_path):
     bench_model.add_benches(whole, "tt_27C_1v80", tmp_path)
     assert set(whole.jobs) - SHORT_JOBS == {"cp_charge_0.6", "cp_charge_1.2", "div", "vco_isf",
                                             "pfd", "bbpd", "bbpd_lock", "bias", "noise_cp",
-                                            "noise_lf"}
+                                            "noise_lf", "dtc"}
+    assert "dtc_static" not in whole.jobs
 
 
-def fake_benches(monkeypatch, broken=()):
-    """Canned block benches for the short form, from the tt cases; return the jobs run."""
+def fake_benches(monkeypatch, broken=(), calls=None):
+    """Canned block benches for the short form, from the tt cases; return the jobs run.
+
+    The band runs print no 0.9 V point when asked to leave it out, as benches/vco.sp does.
+    """
     sweep, blocks = printed(), whole_figures()
     ran = []
 
     def run_deck(name, corner, folder, params=None, label=None):
         label = label or name
         ran.append(label)
+        if calls is not None:
+            calls[label] = (name, dict(params or {}))
         if label in broken:
             raise BenchError(f"{label}: ngspice exited 1")
         if label.startswith("vco_b"):
             band = int(label[5:])
-            return {name: value for name, value in sweep.items() if name.startswith(f"f_b{band}_")}
+            middle = (params or {}).get("sweep_middle", 1) != 0
+            return {name: value for name, value in sweep.items() if name.startswith(f"f_b{band}_")
+                    and (middle or not name.endswith("_0v9_mhz"))}
         if label == "vco_lock":
             return {name: sweep[name] for name in ("lock_band", "vctl_lock_v", "f_lock_run_mhz")}
         if label.startswith("cp_charge_"):
             return charge(4.0, blocks["cp_charge_gain_ua"], 220, 0.5)
-        prefix = {"cp": "cp_", "lf": "lf_", "dtc": "dtc_"}[label]
+        prefix = {"cp": "cp_", "lf": "lf_", "dtc_static": "dtc_"}[label]
         return {name: value for name, value in blocks.items() if name.startswith(prefix)
                 and name != "cp_charge_gain_ua"}
 
@@ -386,6 +394,68 @@ def test_short_form_prints_the_sweep_from_its_own_benches(tmp_path, monkeypatch)
                  "lock_us", "step_overshoot_pct"]:
         assert name not in figures, name
     assert figures["bw_min_mhz"] < figures["bw_max_mhz"]
+
+
+def test_short_form_leaves_out_the_middle_point_and_the_drift_runs(tmp_path, monkeypatch):
+    print("short form on canned benches: band points, lock run and converter run asked for")
+    calls = {}
+    fake_benches(monkeypatch, calls=calls)
+    figures, failures = bench_model.short_main("tt_27C_1v80", tmp_path)
+    assert failures == []
+    for band in range(8):
+        assert calls[f"vco_b{band}"] == ("vco", {"sweep_band": band, "sweep_middle": 0})
+        assert f"f_b{band}_0v9_mhz" not in figures
+        assert f"f_b{band}_1v3_mhz" in figures
+    name, params = calls["vco_lock"]
+    assert name == "vco" and params["lock_drift"] == 0 and params["lock_band"] == 5
+    assert calls["dtc_static"] == ("dtc_static", {})
+
+    # the fit reads the same figures as from the whole sweep
+    sweep = printed()
+    for band in range(8):
+        for end in ("lo", "hi"):
+            name = f"kvco_{end}_b{band}_mhz_per_v"
+            assert figures[name] == pytest.approx(sweep[name], rel=2e-5, abs=2e-4), name
+
+
+def test_whole_form_asks_for_every_point_and_the_drift_runs(tmp_path, monkeypatch):
+    calls = {}
+    fake_benches(monkeypatch, calls=calls)
+    schedule = bench_model.Schedule(1)
+    bench_model.add_benches(schedule, "tt_27C_1v80", tmp_path)
+    done = {}
+    for band in range(8):
+        done[f"vco_b{band}"] = schedule.jobs[f"vco_b{band}"][0](done)
+        assert calls[f"vco_b{band}"] == ("vco", {"sweep_band": band})
+    schedule.jobs["vco_lock"][0](done)
+    assert "lock_drift" not in calls["vco_lock"][1]
+    assert "f_b3_0v9_mhz" in bench_model.sweep_summary(bench_model.swept(done))
+
+
+def test_short_points_summary_equals_the_whole_one_but_for_the_middle_points():
+    found = printed()
+    whole = bench_model.sweep_summary(points_of(found))
+    short = bench_model.sweep_summary(
+        {band: bench_model.band_points(found, band, bench_model.SHORT_POINTS) for band in range(8)})
+    assert set(whole) - set(short) == {f"f_b{band}_0v9_mhz" for band in range(8)}
+    for name, value in short.items():
+        assert value == whole[name], name
+    del found["f_b2_0v9_mhz"]
+    bench_model.band_points(found, 2, bench_model.SHORT_POINTS)
+    with pytest.raises(BenchError, match="f_b2_0v9_mhz"):
+        bench_model.band_points(found, 2)
+
+
+def test_converter_static_form_runs_the_held_codes(tmp_path, monkeypatch):
+    print("run_deck dtc_static asks the stimulus script for the held codes alone")
+    asked = []
+    monkeypatch.setattr(bench_model, "measure_converter",
+                        lambda corner, out, static=False: asked.append((out, static)) or {})
+    bench_model.run_deck("dtc_static", "tt_27C_1v80", tmp_path)
+    bench_model.run_deck("dtc_static", "tt_27C_1v80", tmp_path, label="held")
+    assert asked == [(tmp_path / "dtc_static", True), (tmp_path / "held", True)]
+    with pytest.raises(BenchError, match="no parameters"):
+        bench_model.run_deck("dtc_static", "tt_27C_1v80", tmp_path, {"seed": 2})
 
 
 @pytest.mark.parametrize("broken", ["cp", "cp_charge_0.9", "vco_b3", "vco_lock"])

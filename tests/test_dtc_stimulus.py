@@ -1,5 +1,6 @@
 """Converter bench figures"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -210,9 +211,10 @@ def bit_waves(t, starts, codes, vdd, shift=0):
     return waves
 
 
-def synthetic_run(path, curve, vdd=1.8, lose=None, extra=None, shift=0, fbd_start=0.0):
+def synthetic_run(path, curve, vdd=1.8, lose=None, extra=None, shift=0, fbd_start=0.0,
+                  static=False):
     """Write a wrdata file of fb, fbd, supply current and probed bits for the sequence."""
-    codes, roles = dtc.sequence()
+    codes, roles = dtc.held_sequence() if static else dtc.sequence()
     stop = dtc.FIRST_EDGE + (len(codes) - 1) * dtc.PERIOD + dtc.LAST_EDGE_MARGIN
     t = np.arange(0, stop, 20e-12)
     starts = dtc.FIRST_EDGE + dtc.PERIOD * np.arange(len(codes))
@@ -303,3 +305,40 @@ def test_code_check_reads_bit_zero_both_ways(code, level, good):
     else:
         with pytest.raises(ValueError, match="out of step"):
             check()
+
+
+# Static form
+
+def test_held_sequence_is_the_start_of_the_whole_one():
+    held, held_roles = dtc.held_sequence()
+    codes, roles = dtc.sequence()
+    assert len(held) == dtc.WARM_EDGES + (dtc.CODES + 1) * dtc.HOLD_EDGES == 197
+    assert held == codes[:len(held)] and held_roles == roles[:len(held)]
+    assert "run" not in held_roles and roles[len(held)] == "run"
+    assert held_roles.count("read") == dtc.CODES + 1
+
+
+def test_static_analysis_matches_the_whole_one_on_the_held_codes(tmp_path):
+    print("analysing a bowed curve from the held codes alone and from the whole sequence")
+    curve = [0.7e-9 + 60e-12 * code + 20e-12 * math.sin(math.pi * code / 64) for code in range(65)]
+    codes, roles = dtc.sequence()
+    runs = [index for index, role in enumerate(roles) if role == "run"]
+    synthetic_run(tmp_path / "whole.txt", curve, extra={runs[5]: 9e-12})
+    whole = dtc.analyse(tmp_path / "whole.txt", 1.8, codes, roles)
+    held, held_roles = synthetic_run(tmp_path / "held.txt", curve, static=True)
+    static = dtc.analyse(tmp_path / "held.txt", 1.8, held, held_roles, static=True)
+    assert static["dtc_inl_lsb"] == pytest.approx(20 / 60, abs=1e-3)
+    assert static["dtc_edges"] == 197 and whole["dtc_edges"] == len(codes)
+    assert set(whole) - set(static) == {"dtc_history_lsb", "dtc_history_ps", "dtc_fbd_high_min_ns"}
+    for name, value in static.items():
+        if name != "dtc_edges":
+            assert value == pytest.approx(whole[name], rel=1e-9), name
+
+
+def test_static_analysis_fails_on_a_whole_run(tmp_path):
+    codes, roles = synthetic_run(tmp_path / "edges.txt", straight())
+    held, held_roles = dtc.held_sequence()
+    with pytest.raises(ValueError, match="rising fb edges"):
+        dtc.analyse(tmp_path / "edges.txt", 1.8, held, held_roles, static=True)
+    with pytest.raises(ValueError):
+        dtc.analyse(tmp_path / "missing.txt", 1.8, held, held_roles, static=True)

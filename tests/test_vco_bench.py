@@ -50,3 +50,34 @@ def test_missing_reference_node_fails(tmp_path, monkeypatch):
     text = (CASES / "vco_bench_cells.sp").read_text().replace("vref", "vsteer")
     with pytest.raises(BenchError):
         bench(tmp_path, monkeypatch, text)
+
+
+def test_lock_run_without_drift_finds_the_same_lock_point(tmp_path, monkeypatch):
+    print("stand-in lock run with and without the drift runs")
+    text = (CASES / "vco_bench_cells.sp").read_text()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "vco_bench_header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    (tmp_path / "cells.sp").write_text(text)
+    whole, _ = run(ROOT / "benches" / "vco.sp", "standin", tmp_path / "whole", params=LOCK)
+    short, _ = run(ROOT / "benches" / "vco.sp", "standin", tmp_path / "short",
+                   params=dict(LOCK, lock_drift=0))
+    for name in ("lock_band", "vctl_lock_v", "f_lock_run_mhz", "kvco_mhz_per_v", "vco_power_mw"):
+        assert short[name] == whole[name], name
+    assert "vco_drift_ppm" in whole
+    assert not [name for name in short if "drift" in name or "read" in name]
+
+
+def test_band_sweep_without_the_middle_point(tmp_path, monkeypatch):
+    print("stand-in band 3 swept with and without its 0.9 V point")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "vco_bench_header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    (tmp_path / "cells.sp").write_text((CASES / "vco_bench_cells.sp").read_text())
+    whole, _ = run(ROOT / "benches" / "vco.sp", "standin", tmp_path / "whole",
+                   params={"sweep_band": 3})
+    short, _ = run(ROOT / "benches" / "vco.sp", "standin", tmp_path / "short",
+                   params={"sweep_band": 3, "sweep_middle": 0})
+    bands = sorted(name for name in short if name.startswith("f_b"))
+    assert bands == [f"f_b3_{label}_mhz" for label in ("0v4", "0v5", "1v3", "1v4")]
+    assert whole["f_b3_1v4_mhz"] > whole["f_b3_0v9_mhz"] > whole["f_b3_0v4_mhz"] > 0
+    for name in bands:
+        assert short[name] == whole[name], name
