@@ -47,13 +47,15 @@ xload clkout 0 0 vsup vsup clkload sky130_fd_sc_hd__clkbuf_16
 cwire clkout 0 100f
 
 * save only the measured vectors, and solve with KLU for speed
-.options method=trap klu
+* Gmin stepping is skipped, because it fails at every corner on this bench before source stepping
+* finds the operating point, so the attempt only costs iterations.
+.options method=trap klu gminsteps=0
 .save v(clkout) v(ckd) v(dcc_en) v(xdut.ctl) i(vdcc)
 .control
 set num_threads=1
 let t_step = t_period/50
 
-* pause every n_pause points to check ctl, unless the margin script needs the whole record
+* pause to check ctl, unless the margin script needs the whole record
 * Pauses go by point count, because a stop on simulated time adds a breakpoint that moves every
 * later step and, through ctl, the settling point by a cycle. A count leaves the steps as they were.
 if wave_dump = 0
@@ -86,6 +88,7 @@ if t_jump > 0
 end
 let first = ceil(t_start/t_step)
 set first = "$&first"
+set scan_from = "$&first"
 set t_step = "$&t_step"
 
 * check for settling at every pause, and resume until the cycles after it are in
@@ -111,10 +114,12 @@ dowhile more > 0
   end
 
   * settle at the first sample whose next n_count samples stay within the band
-  let start = first
-  let anchor = ctl_grid[first]
+  * The scan resumes where the last pause saw the latest run in the band begin, because a scan
+  * from first resets there too, on the same samples.
+  let start = $scan_from
+  let anchor = ctl_grid[start]
   let run_length = 1
-  let k = first + 50
+  let k = start + 50
   let settled = -1
   dowhile k <= n_grid - 1
     let step_off = abs(ctl_grid[k] - anchor)
@@ -132,8 +137,13 @@ dowhile more > 0
     let k = k + 50
   end
 
+  * keep that start for the next pause, unless it rests on the last sample, which can lie past t_last
+  if start < n_grid - 1
+    set scan_from = "$&start"
+  end
+
   * resume unless the run has ended or the cycles to measure are in
-  let t_need = settled*t_step + (n_count + 4)*t_period
+  let t_need = start*t_step + (n_count + 4)*t_period
   let more = 0
   if t_last < t_run - t_step
     let more = 1
@@ -143,10 +153,14 @@ dowhile more > 0
       end
     end
   end
+  * aim the next pause at the end of the latest run in the band, at most n_pause points on
+  * Settling is seen only once its n_count cycles are in, so a pause at a fixed count would run
+  * past them by half a stretch on average. The points still needed are estimated from the mean
+  * density so far, and a run that leaves the band early only moves the next aim.
   if more > 0
-    let n_next = n_data + n_pause
-    if settled >= 0
-      let n_next = n_data + ceil((t_need - t_last)*n_data/t_last) + 50
+    let n_next = n_data + ceil((t_need - t_last)*n_data/t_last) + 50
+    if n_next > n_data + n_pause
+      let n_next = n_data + n_pause
     end
     set n_next = "$&n_next"
     destroy $curplot
