@@ -174,6 +174,26 @@ Start placed a whole edge off
    Note that pfd_en itself moves with the reference phase (99.03 ns against 99.96 ns), so
    the preset start is not independent of refclk as the logic's start-up was meant to be.
 
+Start runs pumped by their own reference
+   At ff the ten-cycle transistor run was repeated in every run since the converter was
+   drawn, because its first compared fbd edge came at 107.92 ns where its start run had found
+   107.75 ns. The ring's edges of the two runs agreed within 1.3 ps up to pfd_en at 98.4 ns and
+   parted after it. The start run keeps its reference at the 11 ns guess, so one reference
+   edge fell 6.7 ns ahead of the compared fbd edge, after pfd_en, and its up pulse sped the
+   ring by 173 ps before that edge. The placed run has no such edge. The start runs now hold
+   the detector off (``a_pfd_en`` tied high, the logic's enable bridged to a node of its own
+   and read there), so the compared edge is the free ring's. Two such start runs at ff, with
+   the reference at 11.000 and 7.898 ns, found 107.9188 and 107.9190 ns, and the transistor run
+   then confirmed 107.92 ns at its first try. The settling run now also takes one start run and
+   confirms it in its own run. In the design run of the loop bench at ff (``signoff sim
+   signoff/isletclk.toml loop --corner ff_m40C_1v89``, schematic but for the extracted
+   converter) the bench took 20.7 minutes in place of 26.7, no run was repeated, and the
+   settling run saw a start error of 295.6 ps in place of 283.8 ps against the 300 ps aimed
+   at. With that start its figures moved by what a start 12 ps closer to the aim gives:
+   ref_spur from -85.6 to -88.4 dBc, model_match from 9.32 to 7.45 %, and the settled error
+   from 9.96 to 9.84 ps. Lock stayed at 68 cycles, and the ten-cycle run read the same count
+   and sign, from -49.6 to -50.0 ps at its start and from 14.6 to 14.0 ps at its end.
+
 Codes at zero after the reset edge
    The ten-cycle transistor run at ff moved away from its target (row tran_correction -1),
    because it started inside a pump bias transient. The co-simulation wrapper showed the

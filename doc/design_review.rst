@@ -427,3 +427,98 @@ that the benches do not run on the transistors, the model, the corrector and the
        from the machine.
      - ``.ci/run`` installs g++, iverilog and verilator too.
      - ``.ci/run`` in a clean clone with an empty HOME.
+
+Review of the drawn converter
+-----------------------------
+
+The drawn converter and the work before it were reviewed after three more landings, by a
+clean-clone CI run, by reading the converter's schematic, layout script and extracted netlist
+and the loop's settling waveforms, and by cases that the project's benches did not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - serious
+     - At ff, NINT 10 with FRAC 1/2048 locks in the model with the RTL but never raises
+       cal_done, because the calibration monitor's correlation test fails in every window.
+     - Calibration that succeeds at every channel that the registers accept.
+     - Not built yet (``signoff/pending``, review_c1_calibration_channels).
+   * - C2
+     - serious
+     - The model's cancellation and spur come from one window that opens before cal_done,
+       at two channels, with the spur search starting at 50 kHz.
+     - Windows after cal_done, a search down to 10 kHz, and the worst over near-integer
+       channels.
+     - Not built yet (review_c2_model_windows).
+   * - C3
+     - serious
+     - The converter's span falls below 2.6 ns at ff in 7 of 40 mismatch samples on the
+       extracted netlist.
+     - Size the converter for margin over mismatch, redraw it, and add a span row with
+       samples.
+     - Not built yet (review_c3_span_mismatch).
+   * - C4
+     - moderate
+     - The converter's DNL, INL and history depend on the bench's 50 ps time step.
+     - A step small against a unit, stated by the bench.
+     - Not built yet (review_c4_converter_step).
+   * - C5
+     - moderate
+     - The documents say every converter node is low before the next code, which is not so
+       at ss with code 64, and the reachable worst case of the timing section is not run.
+     - Correct the documents and run ss, N = 7 near 899 MHz, codes up to 33.
+     - Not built yet (review_c5_converter_recovery).
+   * - C6
+     - serious
+     - The loop bench cannot run at 933.33 MHz at ff (a division by zero in the oscillator's
+       channel search) or at 800.78 MHz (a fractional pattern over 16 cycles).
+     - Stop the search within tolerance with its division guarded, and run the loop at both
+       channels.
+     - Not built yet (review_c6_loop_channels).
+   * - C7
+     - serious
+     - The logic's calibration window, shadow registers, CTRL.preset strobe and cal_fail
+       clearing act as the review's four cases show.
+     - Repair the logic and add each case to its bench.
+     - Not built yet (review_cal_window, review_shadow_registers, review_c7_logic_cases).
+   * - C8
+     - moderate
+     - With the refitted pump table the least phase margin at ss, bw_max at ss and the
+       fractional spur at ff came closer to their limits than in the release before.
+     - Find what moved each, and restore the margins.
+     - Not built yet (review_c8_margins).
+   * - C9
+     - serious
+     - A clean-clone CI run took 51.9 minutes on 8 cores and 229 CPU minutes, which a 2-core
+       machine cannot finish within CI's 120 minutes, and the benches' own worker counts
+       assumed 8 cores.
+     - The loop bench's start runs hold the detector off, so one start run places each loop
+       run and no run is repeated. The short model form and the loop bench's converter run
+       hold each code alone. Each bench runs no more simulations side by side than the cores
+       it may use, and signoff's minutes cover a 2-core run.
+     - Clean-clone runs of ``.ci/run`` on 8 cores and held to 2 cores (design notes, "Bench
+       run times").
+   * - C10
+     - serious
+     - At 800.78 MHz at ss the settling run holds lock for 16 cycles, with a static error
+       and a requantizer residue that the 100 ps window does not hold.
+     - Remove the static error and shrink the residue at near-integer channels.
+     - Not built yet (loop_static_error, review_c10_near_integer_residue).
+   * - C11
+     - moderate
+     - The corrector's margin falls below 60° at 60 and 62 % input at the cold crossing.
+     - Hold the skewing stage's slope over 40 to 60 % input.
+     - Not built yet (review_c11_corrector_margin_range).
+   * - C12
+     - minor
+     - Bench dcc_margin steps its input at 600 ns, before the loop has settled where start-up
+       is slow.
+     - Step after the bench's own settling point, found by count.
+     - Not built yet (review_c12_margin_step).
