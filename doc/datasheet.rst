@@ -429,13 +429,14 @@ the settling run's settled end state: vctl and the filter's zero node averaged o
 twelve locked cycles before the phase step, its last x, and the band and pump code (the aligner
 code starts at 32, because the logic has no preset for it). The reference is placed 60 ps off
 the error that the settling run settled to. Its reference placement comes from a short start run beside the
-settling run. ``make loop-full`` runs the whole transistor loop. For row model_match the bench
+settling run, which holds the detector off so that its own reference pumps nothing before the
+compared edge. ``make loop-full`` runs the whole transistor loop. For row model_match the bench
 fits the share of the divider's quantization error that the converter leaves to the locked
 cycles before the step and takes it out of the cycles after it, because the linear model
 carries no quantization. The model is built from the same block runs, with the band's line
 through the measured lock point.
 
-.. list-table:: Loop figures from the loop bench at 1,066.67 MHz at each corner in the clean-clone run of make test at commit 7eb131f (schematic)
+.. list-table:: Loop figures from the loop bench at 1,066.67 MHz at each corner in the clean-clone run of make test at commit a7fd033 (schematic, converter extracted)
    :header-rows: 1
 
    * - Figure
@@ -454,18 +455,18 @@ through the measured lock point.
      - 103.3
      - block runs (bench bbpd_lock)
    * - start error the loop sees (ps)
-     - 300
-     - 298
-     - 301
+     - 308
+     - 303
+     - 296
      - settling run
    * - settling time from pfd_en (ns)
-     - 349
-     - 309
+     - 289
+     - 279
      - 279
      - settling run
    * - cycles in lock before the step
-     - 61
-     - 65
+     - 68
+     - 68
      - 68
      - settling run
    * - slips after the step
@@ -474,44 +475,44 @@ through the measured lock point.
      - 0
      - settling run
    * - PFD error over the last 50 cycles before the step (ps rms)
-     - 32.3
-     - 20.2
-     - 17.1
+     - 35.2
+     - 38.9
+     - 29.6
      - settling run
    * - converter residue gain (% of the divider's error), residue (ps rms)
-     - -5.11, 24.6
-     - 0.87, 34.9
-     - -0.28, 27.2
+     - -1.80, 33.3
+     - 1.54, 38.1
+     - -0.36, 27.9
      - settling run
    * - reference spur (dBc)
-     - -71.6
-     - -65.8
-     - -88.6
+     - -72.0
+     - -65.9
+     - -88.4
      - settling run
    * - fractional spur at 33.3 MHz (dBc): whole waveform, at the fbd edges
-     - -46.0, -48.8
-     - -59.0, -60.4
-     - -70.6, -74.7
+     - -53.5, -56.2
+     - -59.3, -60.7
+     - -52.0, -56.5
      - settling run
    * - the model's fractional spur at the fbd edges (dBc), its window's lag (cycles)
-     - -46.8, 12
-     - -62.9, 14
-     - -68.7, 0
+     - -53.8, 8
+     - -61.7, 11
+     - -59.9, 0
      - model with the RTL from the same start and x
    * - largest model-minus-run error after the step (% of 250 ps)
-     - 4.37
-     - 11.98
-     - 4.60
+     - 5.33
+     - 11.12
+     - 7.45
      - settling run against the model
    * - x first and last (optimum)
-     - 0.4503, 0.4489 (0.4503)
-     - 0.3242, 0.3243 (0.3243)
-     - 0.6147, 0.6144 (0.6147)
+     - 0.5141, 0.5136 (0.5141)
+     - 0.3894, 0.3894 (0.3894)
+     - 0.7067, 0.7065 (0.7067)
      - settling run
    * - ngspice CPU minutes
-     - 6.2
-     - 5.5
-     - 5.5
+     - 8.7
+     - 8.3
+     - 9.8
      - settling run
    * - count errors, correction sign
      - 0, +1
@@ -519,32 +520,37 @@ through the measured lock point.
      - 0, +1
      - transistor run
    * - first and last error (ps), 10 cycles, about a settled error of
-     - -58.9, -9.3, 3.9
-     - -78.3, 24.9, -8.5
-     - -58.3, 5.2, 3.0
+     - -55.4, 18.3, 6.9
+     - -69.8, 45.5, 0.4
+     - -50.0, 14.0, 9.8
      - transistor run
    * - power (mW)
-     - 3.55
-     - 2.64
-     - 4.17
+     - 3.75
+     - 2.83
+     - 4.38
+     - transistor run
+   * - ngspice CPU minutes
+     - 5.3
+     - 4.5
+     - 5.6
      - transistor run
    * - wall and CPU minutes of the bench
-     - 14.6, 18.0
-     - 14.2, 17.0
-     - 15.3, 19.8
+     - 23.9, 29.3
+     - 21.8, 26.2
+     - 27.4, 34.4
      - whole bench, in CI
 
-The transistor run starts 60 ps ahead of the settled error, and 61 to 72 ps in the runs
-because the settled state moves its first compared edge a little from the start run's, and it
-moves back toward the settled error at every corner. At ss it passes it by 33 ps within the ten
-cycles, where the model returns to within 10 ps without crossing, which is not analysed yet.
-Row power is stated at tt. ``doc/lock_transient.png`` still shows the settling run at tt of the
-release before (commit 211e5f2). For row model_match the model starts
-from the bench's own start error and control voltage, because the run is still settling when
-the step comes, and it is taken from its own mean over the run's locked cycles.
+The transistor run aims 60 ps ahead of the settled error and starts within 10 ps of that aim,
+because its start run now finds the compared edge of the free ring. It moves back toward the
+settled error at every corner and passes it within the ten cycles (by 4 to 45 ps), where the
+model returns to within 10 ps without crossing, which is not analysed yet. Row power is stated
+at tt. ``doc/lock_transient.png`` still shows the settling run at tt of an earlier release
+(commit 211e5f2). For row model_match the model starts from the bench's own start error and
+control voltage, because the run is still settling when the step comes, and it is taken from
+its own mean over the run's locked cycles.
 
-``make loop-866`` was run at each corner outside CI on the tree of commit a6a1f7f, whose loop
-bench, circuits and model are those of this release (schematic; ``signoff sim
+``make loop-866`` was run at each corner outside CI on the tree of commit a6a1f7f, an earlier
+release whose start runs did not yet hold the detector off (schematic; ``signoff sim
 signoff/isletclk.toml loop`` with NINT 8 and FRAC 2/3, two workers a run, the three corners and
 one more loop run side by side).
 

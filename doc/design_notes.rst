@@ -317,78 +317,112 @@ Loop run time
 
 Bench run times
    Every run is bounded by simulated time or a cycle count, and the only wall-clock bound is
-   each bench's minutes in ``signoff/isletclk.toml``, at least three times its measured
-   time. The bench loop stopped ngspice after 1,800 and 5,400 s before, which a busy machine
-   hit. The table gives each bench's time at tt_27C_1v80 run alone through ``signoff sim``
-   (design runs, schematic), its printed CPU minutes in the clean-clone CI run at commit
-   7eb131f, where every bench ran side by side on 8 cores, and its bound. The corrector's
-   alone times are its design runs at the three corners, two at a time. Every time in the
-   table was taken before this release. Bench model now runs the converter at speed, bench
-   model and bench loop simulate the drawn converter's extracted netlist, and each corrector
-   run ends once it has settled, so the rows marked as changed have not yet been measured in
-   CI.
+   each bench's minutes in ``signoff/isletclk.toml``, at least three times its measured time
+   on a 2-core machine. A clean-clone ``.ci/run`` at commit c149b0c took 51.9 minutes on 8
+   cores and 229 CPU minutes, which a 2-core machine could not finish within CI's 120
+   minutes. Bench loop took 119 of those CPU minutes, bench model 55, the corrector's runs 36
+   and the short model form 12, and at ff the ten-cycle transistor run was run twice.
+
+   Each bench now runs no more simulations side by side than the cores it may use
+   (``worker_count`` in ``scripts/spice_run.py``): bench loop three and bench model two (the
+   Makefile's MODEL_WORKERS) on 8 cores, and two each when held to 2 cores. signoff itself
+   counts a command bench as one core, so on 2 cores two multi-worker benches side by side
+   still run up to four simulations at once. These changes cut the CPU time:
 
    .. list-table::
       :header-rows: 1
 
-      * - Bench
-        - Alone, wall / CPU minutes
-        - CI, CPU minutes a corner
-        - Minutes
-      * - model (whole form, two workers), changed
-        - 7.3 / 14.8
-        - 14.8 to 15.8
-        - 45
-      * - model_short (two workers, tt only), changed
-        - 3.8 / 7.6
-        - 8.1
-        - 20
-      * - loop (two workers alone, three in CI), changed
-        - 11.0 to 16.6 / 15.3 to 22.5
-        - 17.0 to 19.8 (wall 14.2 to 15.3)
-        - 90
-      * - dcc, one run (damped corrector, up to 2 us plus 104 cycles), changed
-        - 1.41 to 1.86 / 1.40 to 1.85
-        - 1.31 to 1.79
-        - 10
-      * - dcc_40, dcc_60, changed
-        - 1.47 to 2.05 / 1.46 to 2.03
-        - 1.57 to 1.88
-        - 10
-      * - dcc_margin
-        - 0.98 to 1.36 / 0.96 to 1.33
-        - 1.12 to 1.24
-        - 10
-      * - pfd
-        - 0.57 / 0.55
-        - 0.38 to 0.41
-        - 10
-      * - logic (no corner)
-        - 1.15 / 1.16
-        - 0.79
-        - 10
-      * - cp_sizing (no row reads it)
-        - 1.33 / 1.31
-        - not run
-        - 5
-      * - span of ``signoff/dtc.toml``, new (three corners, with DRC, LVS, extraction and fault)
-        - about 16 s of checks in all (``signoff run signoff/dtc.toml`` at commit fde9d1d)
-        - not yet measured in CI
-        - 10
+      * - Change
+        - CPU effect
+        - Figures it touches
+      * - The loop bench's start runs hold the detector off, and the settling run confirms
+          its one start run in its own run (see "Start runs pumped by their own reference")
+        - the repeated ten-cycle run at ff (5 to 7 CPU minutes) and one settling start run
+          a corner (about 1 minute)
+        - the settling run's start error moved toward the 300 ps aimed at (283.8 to 295.6 ps
+          at ff), and with it ref_spur, model_match and the fractional spur at ff (design
+          note above); tt and ss moved within their run-to-run spread
+      * - The short model form runs the converter on its held codes alone, leaves out each
+          band's 0.9 V point and the drift runs at the lock point, which its one figure never
+          reads (design runs at tt, two workers)
+        - 9.71 to 6.75 CPU minutes a run, run twice in CI (its row and the pump fault)
+        - none; every figure that it still prints is identical to the last digit
+      * - The loop bench's converter run holds each code alone, since the preset and the
+          model take only the static curve
+        - about 0.5 CPU minutes a corner
+        - none; the held-code figures are the whole run's
+      * - The corrector bench aims each pause at the end of its settling candidate, resumes
+          each scan where the last began, and skips gmin stepping, which failed on every run
+        - 7.7 % of the iterations of a run (32.9 to 28.8 CPU seconds measured)
+        - none; every figure of 21 runs is identical to the last digit, and the margin
+          bench's waves are identical byte for byte
 
-   The loop's alone times are the design runs at 866.67 and 1,066.67 MHz. In the CI run at
-   7eb131f the spec check took 1,970 s and the three planted faults 270 s, and ``.ci/run`` took
-   38.2 minutes in all, against 25.9 minutes at 72b79c8. Most of the rise is the corrector's
-   60 mismatch runs, which then ran 2 us plus 104 cycles each so that ctl could settle by count
-   (about 90 CPU minutes against 24), and which signoff starts ahead of the loop benches: the
-   loop benches started 18.5 minutes into the spec check. A second clean-clone run at commit
-   011e4cd gave the same figures, but its spec check took 2,298 s and ``.ci/run`` 43.7 minutes,
-   because every bench ran about 15 % slower (bench model 16.4 to 17.5 CPU minutes a corner
-   against 14.8 to 15.8), and the loop benches started 21.3 minutes in. That is under the 45
-   minutes allowed and well over the 30 aimed at. Each corrector run now ends once ctl has
-   settled and its measured cycles are in (see "Runs longer than their measurement"), and a
-   mismatch run takes about a third of its former time. Its effect on the CI run has not yet
-   been measured. The pump fault reruns bench model's short form at tt alone.
+   A larger time step in the settling run was tried and dropped: at 100 ps in place of 50 ps
+   it saved 3 % of the run at ff and the loop then never locked.
+
+   .. list-table:: CPU minutes in the clean-clone runs of ``.ci/run``
+      :header-rows: 1
+
+      * - Bench
+        - c149b0c, 8 cores
+        - a7fd033, 8 cores
+        - a7fd033, 2 cores
+        - Minutes
+      * - loop, three corners
+        - 119
+        - 89.9 (29.3, 26.2, 34.4 at tt, ss, ff)
+        - 86.4 (29.5, 26.3, 30.6)
+        - 150
+      * - model, three corners
+        - 55
+        - 58.4
+        - 49.3
+        - 90
+      * - corrector, 72 runs (dcc, its 60 samples, dcc_40, dcc_60, dcc_margin)
+        - 36
+        - 40.8
+        - 35.3
+        - 10
+      * - model_short, tt
+        - 12
+        - 8.1
+        - 7.3
+        - 45
+      * - pfd, logic and the planted faults
+        - about 7
+        - 3.8 plus the pump fault's short form
+        - 2.0 plus the pump fault's short form
+        - 10
+      * - ``.ci/run`` in all (user and system, from ``times``)
+        - 229
+        - 211
+        - 191
+        -
+      * - ``.ci/run`` wall minutes
+        - 51.9
+        - 42.1
+        - 99.0
+        -
+
+   At a7fd033 the spec check took 2,213 s and the faults 236 s, and ``.ci/run`` took 42.1
+   minutes. The loop benches started about 11 minutes in, behind bench model and the
+   corrector's mismatch runs, which come first in the specification's rows, and the loop at
+   ff took 27.4 minutes. Bench model and the corrector read more CPU than before with no
+   change of their work, because every bench runs slower when all 8 cores are busy (bench
+   model took 16.2 CPU minutes at ff run beside one other bench, and 20.7 in CI).
+
+   The same commit held to 2 cores (``taskset -c 0,1``, so signoff takes ``-j 2``) gave every
+   figure of the 8-core run to the last digit, and took 99.0 minutes and 191 CPU minutes
+   (spec check 5,564 s, faults 283 s). The loop benches started 42 minutes in, and the loop
+   at ff started only when the tt and ss loops had ended, so it ended the spec check alone on
+   one slot. The longest bench there took 28.6 minutes against its 150, so every bench's
+   minutes hold at least three times its 2-core time.
+
+   CI still uses more than the 150 CPU minutes aimed at. What is left is mostly work that
+   rows read: the settling run (8 to 10 CPU minutes a corner), the ten-cycle transistor run
+   and its start run (about 5.5 and 4.5), bench model's block runs, and the 60 corrector
+   samples. The next cuts in reach are a ten-cycle run that places its own reference after
+   the first free fbd edge, which drops its start run, and a corrector that settles sooner.
 
 Block runs done twice
    Bench model and the loop bench ran the same oscillator, converter, pump, detector,

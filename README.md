@@ -20,59 +20,52 @@ refclk ─► PFD (refbuf) ─────────────────�
 
 ## Results
 
-The clean-clone run of `.ci/run` at commit c516b5f, the first with the drawn converter, ended
-`SIGNOFF OPEN` for signoff/isletclk.toml (spec 39 of 44 items, every failure on the pending list,
-2,779 s; faults 3 of 3) and `SIGNOFF PASS` for signoff/dtc.toml, with exit 0 and 450 tests
-passed. It took 52.2 minutes, on a machine that also ran other loop simulations for part of the
-time, so it does not show that CI fits in 45 minutes. Its figures on the extracted converter
-are: cancellation 18.6 / 15.7 / 18.5 dB, jitter (model estimate) 9.04 / 9.57 / 9.32 ps, lock
-68 cycles at each corner, model_match 4.91 / 11.02 / 9.32 %, ref_spur -72.3 / -66.0 / -85.6 dBc,
-settled residue gain -1.85 / 1.54 / -0.32 % at tt / ss / ff. The table below is from the
-release before and is not yet regenerated.
-
-Figures from the clean-clone run of `.ci/run` (`make test`, which is `signoff run
-signoff/isletclk.toml`) at commit 7eb131f, on the schematic or from the model as the last column
-says. Loop figures come from the settling run (one stand-in for oscillator and divider) or the
-ten-cycle transistor run, as marked. A figure in bold misses its row and stands in
-`signoff/pending`. The spec check passed 36 of 41 items, every failure on the pending list, in
-32.8 minutes, the three planted faults were caught in 4.5 minutes, and the whole of `.ci/run`
-took 38.2 minutes on 8 cores, with every bench running afresh. A second clean-clone run at
-commit 011e4cd, after a clean-up of the bench scripts, gave the same figures and took 43.7
-minutes, with every bench about 15 % slower on the same machine.
+The table gives the figures of the clean-clone run of `.ci/run` at commit a7fd033 on 8 cores
+(`make test`, which is `signoff run signoff/isletclk.toml` and `signoff run
+signoff/dtc.toml`). Blocks are simulated on their schematics, except the converter, which every
+bench simulates from its extracted layout. Loop figures come from the settling run (one
+stand-in for oscillator and divider, every other block on transistors) or from the ten-cycle
+run on transistors alone, as the last column says. A figure in bold misses its row and stands
+in `signoff/pending`. signoff/isletclk.toml ended `SIGNOFF OPEN` (spec 39 of 44 items in
+2,213 s, every failure on the pending list, faults 3 of 3 in 236 s), signoff/dtc.toml ended
+`SIGNOFF PASS`, and 468 tests passed. The run took 42.1 minutes and 211 CPU minutes. A second
+clean-clone run of the same commit held to 2 cores gave the same figures to the last digit
+(see "Run time").
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
 | range_low (MHz) | at most 800 | 543.7 | 416.0 | 719.7 | schematic |
 | range_high (MHz) | at least 1,066.67 | 1,392.0 | 1,090.3 | 1,782.7 | schematic |
 | band_overlap (%) | at least 5 | 9.65 | 8.31 | 10.98 | schematic |
-| dtc_span (ns) | at least 2.6 at ff | 4.16 | 5.78 | 3.05 | schematic |
-| divider_moduli (miscounts, at 1.2 f_hi and 800 MHz) | 0 | 0 | 0 | 0 | schematic |
+| dtc_span (ns) | at least 2.6 at ff | 3.65 | 4.82 | 2.65 | extracted |
+| dtc_dnl, dtc_inl, dtc_history (LSB), own rows | 0.25, 1, 0.25 | 0.12, 0.49, 0.086 | 0.20, 0.85, 0.064 | 0.12, 0.83, 0.062 | extracted |
+| divider_moduli (miscounts) | 0 | 0 | 0 | 0 | schematic |
 | duty (%), 45 % in | 48 to 52 | 49.76 | 50.30 | 49.42 | schematic |
 | duty_mismatch (%), 20 samples | 48 to 52 | 49.23 to 50.35 | 49.60 to 50.93 | 48.97 to 49.93 | schematic |
 | duty_40, duty_60 (%), own rows | 48 to 52 | 49.74, 49.85 | 50.21, 50.61 | 49.42, 49.61 | schematic |
 | dcc_settle at 45, 40 and 60 % in (us), own rows | at most 2 | 0.50, 0.63, 0.32 | 0.64, 0.86, 0.34 | 0.40, 0.42, 0.22 | schematic |
 | dcc_margin (deg), own row | at least 60 | 87.9 | 95.8 | 82.6 | schematic |
-| lock_typical, lock (cycles before the step) | at least 50 | 61 | 65 | 68 | loop, settling run |
-| start error the loop saw (ps) | 300 aimed | 300 | 298 | 301 | loop, settling run |
-| ref_spur (dBc) | at most -32 | -71.6 | -65.8 | -88.6 | loop, settling run |
+| lock_typical, lock (cycles before the step) | at least 50 | 68 | 68 | 68 | loop, settling run |
+| start error the loop saw (ps) | 300 aimed | 308 | 303 | 296 | loop, settling run |
+| ref_spur (dBc) | at most -32 | -72.0 | -65.9 | -88.4 | loop, settling run |
 | slips_after_step | 0 | 0 | 0 | 0 | loop, settling run |
-| fractional spur at 33.3 MHz (dBc), printed | | -46.0 | -59.0 | -70.6 | loop, settling run |
-| the model's, same channel, start and x (dBc) | | -46.8 | -62.9 | -68.7 | model |
-| power (mW), tt | at most 12 | 3.55 | | | loop, transistor run (10 locked cycles) |
+| settled residue gain (%) | | -1.80 | 1.54 | -0.36 | loop, settling run |
+| power (mW), tt | at most 12 | 3.75 | | | loop, transistor run (10 locked cycles) |
 | tran_count (count errors) | 0 | 0 | 0 | 0 | loop, transistor run |
 | tran_correction (sign) | +1 | +1 | +1 | +1 | loop, transistor run |
-| model_match (%) | at most 20 | 4.37 | 11.98 | 4.60 | loop, settling run against the model |
-| bandwidth_min (MHz) | at least 3 | 3.26 | 3.16 | 3.56 | model |
-| bandwidth_max (MHz) | at most 8 | 6.25 | 6.28 | 5.92 | model |
-| phase_margin (deg) | at least 50 | 55.6 | 54.2 | 55.9 | model |
-| jitter (ps), estimate | at most 12 | 9.01 | 9.60 | 8.94 | model |
-| cancellation (dB) | at least 15 | 19.2 | 15.8 | 22.3 | model |
-| lock_time (us) | at most 100 | 23.8 | 43.4 | 34.6 | model |
-| lock time from x = 0 at 933.33 MHz (us), printed | | 64.2 | 51.6 | 87.6 | model |
-| x_tracking (%) | at most 5 | 1.17 | 3.69 | 1.07 | model |
+| model_match (%) | at most 20 | 5.33 | 11.12 | 7.45 | loop, settling run against the model |
+| bandwidth_min (MHz) | at least 3 | 3.33 | 3.19 | 3.55 | model |
+| bandwidth_max (MHz) | at most 8 | 6.21 | 7.18 | 5.91 | model |
+| phase_margin (deg) | at least 50 | 56.1 | 52.4 | 56.0 | model |
+| jitter (ps), estimate | at most 12 | 9.04 | 9.57 | 9.32 | model |
+| cancellation (dB) | at least 15 | 18.6 | 15.7 | 18.5 | model |
+| lock_time (us) | at most 100 | 20.5 | 36.3 | 48.4 | model |
+| lock time from x = 0 at 933.33 MHz (us), printed | | 74.2 | 57.5 | 101.2 | model |
+| x_tracking (%) | at most 5 | 3.05 | 2.83 | 2.68 | model |
 | short_flag, false_flag | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
-| frac_spur (dBc), stretch | at most -38 | -52.1 | -48.5 | -55.0 | model |
-| bandwidth_max_short (MHz), own row, tt | at most 8 | 6.25 | | | model, short form |
+| jitter_stretch (ps), stretch | at most 9 | **9.04** | **9.57** | **9.32** | model |
+| frac_spur (dBc), stretch | at most -38 | -43.4 | -48.7 | -39.5 | model |
+| bandwidth_max_short (MHz), own row, tt | at most 8 | 6.21 | | | model, short form |
 | cp_linearity (%), own row | at most 5 | **7.60** | **21.4** | 4.23 | schematic |
 | pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
 | sgn_launch (ns), own row | at most 2 | 0.27 | 0.36 | 0.21 | schematic |
@@ -158,6 +151,25 @@ pslverr. The register map and the start-up sequence are in `doc/datasheet.rst`.
 | `scripts/` | the bench runner, the command benches, the measurements and the plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
+
+## Run time
+
+CI runs every bench afresh at each corner, so its time is set by the simulations. Each bench
+runs no more simulations side by side than the cores it may use (three in the loop bench and
+two in bench model on 8 cores, two each on 2 cores), and `signoff run` takes as many benches
+at once as there are cores. Both runs below are clean clones of commit a7fd033 with an empty
+HOME, run one after the other on the same machine.
+
+| Machine | `.ci/run` wall | Spec check | Faults | CPU (user and system) |
+|---|---|---|---|---|
+| 8 cores | 42.1 min | 2,213 s | 236 s | 211 min |
+| 2 cores (`taskset -c 0,1`, so signoff takes `-j 2`) | 99.0 min | 5,564 s | 283 s | 191 min |
+
+Both runs end within CI's limit of 120 minutes, but the 2-core run has almost no margin on the
+100 minutes aimed at, and neither meets the 150 CPU minutes aimed at. Where the CPU time goes,
+and what was cut, is in `doc/design_notes.rst` under "Bench run times". The loop benches come
+after bench model and the corrector's mismatch runs in the specification's rows, so on 8 cores
+they start about 11 minutes in and the loop at ff ends the spec check.
 
 ## Corners
 
