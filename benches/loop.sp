@@ -1,7 +1,8 @@
 * isletclk closed loop
 .include loop_top.sp
 .include loop_setup.sp
-.options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
+* KLU runs these decks in about two thirds of the CPU time of the default sparse solver
+.options method=trap klu reltol=1e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 
 * supplies
 * The analog blocks have their own source so that their power is read alone.

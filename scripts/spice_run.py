@@ -79,6 +79,18 @@ def check_log(log_text):
             raise BenchError(f"ngspice: {line.strip()}")
 
 
+def simulate(command, cwd, handle):
+    """Run one simulator process; return its exit code and its own CPU seconds.
+
+    The seconds are that process's alone, read from its wait status, so runs side by side in
+    other threads do not count.
+    """
+    proc = subprocess.Popen(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(deck, corner=None, out=None, params=None):
     """Run one deck on signoff's header and netlist and return its figures and log.
 
@@ -100,10 +112,10 @@ def run(deck, corner=None, out=None, params=None):
         run_deck.write_text("\n".join(lines[:end] + extra + lines[end:]) + "\n")
     log = out / "run.log"
     with open(log, "w") as handle:
-        proc = subprocess.run(["ngspice", "-b", run_deck.name], cwd=out, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    if proc.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited {proc.returncode}, see {log}")
+        returncode, seconds = simulate(["ngspice", "-b", run_deck.name], out, handle)
+    print(f"ngspice {deck.name} in {out}: {seconds:.1f} CPU seconds", file=sys.stderr, flush=True)
+    if returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited {returncode}, see {log}")
     text = log.read_text(errors="replace")
     check_log(text)
     return figures(text), text

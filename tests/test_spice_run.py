@@ -173,6 +173,26 @@ def test_cpu_minutes_counts_children(tmp_path, signoff_env):
     assert spice_run.cpu_minutes() > before
 
 
+def test_simulate_counts_its_own_process(tmp_path):
+    # A busy child reads its own CPU seconds; a sleeping one reads almost none, and the exit
+    # code comes back either way.
+    busy = [sys.executable, "-c", "sum(range(20_000_000))"]
+    idle = [sys.executable, "-c", "import time, sys; time.sleep(0.5); sys.exit(3)"]
+    with open(tmp_path / "busy.log", "w") as handle:
+        code, seconds = spice_run.simulate(busy, tmp_path, handle)
+    assert code == 0 and seconds > 0.1
+    with open(tmp_path / "idle.log", "w") as handle:
+        code, idle_seconds = spice_run.simulate(idle, tmp_path, handle)
+    assert code == 3 and idle_seconds < seconds / 2
+
+
+def test_run_reports_its_cpu_seconds(tmp_path, signoff_env, capsys):
+    deck = tmp_path / "counter.sp"
+    deck.write_text(COUNTER)
+    spice_run.run(deck, out=tmp_path / "out")
+    assert "counter.sp in " in capsys.readouterr().err
+
+
 def test_workers_follow_the_cores_given(monkeypatch):
     print("bench runner: a bench runs no more simulations side by side than its cores")
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
