@@ -436,7 +436,7 @@ cycles before the step and takes it out of the cycles after it, because the line
 carries no quantization. The model is built from the same block runs, with the band's line
 through the measured lock point.
 
-.. list-table:: Loop figures from the loop bench at 1,066.67 MHz at each corner in the clean-clone run of make test at commit a7fd033 (schematic, converter extracted)
+.. list-table:: Loop figures from the loop bench at 1,066.67 MHz at each corner in the clean-clone run of make test at commit a65a658 (schematic, converter extracted)
    :header-rows: 1
 
    * - Figure
@@ -455,19 +455,19 @@ through the measured lock point.
      - 103.3
      - block runs (bench bbpd_lock)
    * - start error the loop sees (ps)
-     - 308
+     - 305
      - 303
-     - 296
+     - 315
      - settling run
    * - settling time from pfd_en (ns)
      - 289
      - 279
-     - 279
+     - 259
      - settling run
    * - cycles in lock before the step
      - 68
      - 68
-     - 68
+     - 70
      - settling run
    * - slips after the step
      - 0
@@ -475,24 +475,24 @@ through the measured lock point.
      - 0
      - settling run
    * - PFD error over the last 50 cycles before the step (ps rms)
-     - 35.2
+     - 35.0
      - 38.9
-     - 29.6
+     - 33.8
      - settling run
    * - converter residue gain (% of the divider's error), residue (ps rms)
-     - -1.80, 33.3
-     - 1.54, 38.1
-     - -0.36, 27.9
+     - -1.77, 33.2
+     - 1.52, 38.2
+     - 0.04, 33.1
      - settling run
    * - reference spur (dBc)
-     - -72.0
+     - -72.3
      - -65.9
      - -88.4
      - settling run
    * - fractional spur at 33.3 MHz (dBc): whole waveform, at the fbd edges
-     - -53.5, -56.2
-     - -59.3, -60.7
-     - -52.0, -56.5
+     - -53.7, -56.4
+     - -59.2, -60.5
+     - -52.8, -56.8
      - settling run
    * - the model's fractional spur at the fbd edges (dBc), its window's lag (cycles)
      - -53.8, 8
@@ -500,9 +500,9 @@ through the measured lock point.
      - -59.9, 0
      - model with the RTL from the same start and x
    * - largest model-minus-run error after the step (% of 250 ps)
-     - 5.33
-     - 11.12
-     - 7.45
+     - 6.27
+     - 11.05
+     - 9.21
      - settling run against the model
    * - x first and last (optimum)
      - 0.5141, 0.5136 (0.5141)
@@ -510,9 +510,9 @@ through the measured lock point.
      - 0.7067, 0.7065 (0.7067)
      - settling run
    * - ngspice CPU minutes
-     - 8.7
-     - 8.3
-     - 9.8
+     - 5.1
+     - 6.5
+     - 5.5
      - settling run
    * - count errors, correction sign
      - 0, +1
@@ -520,9 +520,9 @@ through the measured lock point.
      - 0, +1
      - transistor run
    * - first and last error (ps), 10 cycles, about a settled error of
-     - -55.4, 18.3, 6.9
-     - -69.8, 45.5, 0.4
-     - -50.0, 14.0, 9.8
+     - -55.8, 18.3, 6.9
+     - -69.9, 45.5, 0.4
+     - -53.6, 14.4, 6.5
      - transistor run
    * - power (mW)
      - 3.75
@@ -530,19 +530,19 @@ through the measured lock point.
      - 4.38
      - transistor run
    * - ngspice CPU minutes
-     - 5.3
-     - 4.5
-     - 5.6
+     - 2.4
+     - 2.3
+     - 3.0
      - transistor run
    * - wall and CPU minutes of the bench
-     - 23.9, 29.3
-     - 21.8, 26.2
-     - 27.4, 34.4
+     - 17.9, 20.0
+     - 15.4, 17.1
+     - 19.8, 23.3
      - whole bench, in CI
 
-The transistor run aims 60 ps ahead of the settled error and starts within 10 ps of that aim,
+The transistor run aims 60 ps ahead of the settled error and starts within 11 ps of that aim,
 because its start run now finds the compared edge of the free ring. It moves back toward the
-settled error at every corner and passes it within the ten cycles (by 4 to 45 ps), where the
+settled error at every corner and passes it within the ten cycles (by 8 to 45 ps), where the
 model returns to within 10 ps without crossing, which is not analysed yet. Row power is stated
 at tt. ``doc/lock_transient.png`` still shows the settling run at tt of an earlier release
 (commit 211e5f2). For row model_match the model starts from the bench's own start error and

@@ -356,9 +356,33 @@ Bench run times
         - 7.7 % of the iterations of a run (32.9 to 28.8 CPU seconds measured)
         - none; every figure of 21 runs is identical to the last digit, and the margin
           bench's waves are identical byte for byte
+      * - The loop bench's decks (start, settling and ten-cycle runs) are solved with KLU in
+          place of the default sparse solver
+        - 90 to 60 CPU minutes for the loop bench at three corners in CI (a start run at tt
+          from 191 to 126 CPU seconds, at ss from 167 to 105, run side by side)
+        - the loop rows only, because the block runs keep their solver, and every block
+          figure is identical to the last digit; at tt and ss the loop figures moved within
+          their spread (model_match 5.33 to 6.27 % at tt); at ff the settling run's start
+          error moved from 295.6 to 314.7 ps, within the placement's 20 ps, and with it lock
+          from 68 to 70 cycles and model_match from 7.45 to 9.21 %
 
-   A larger time step in the settling run was tried and dropped: at 100 ps in place of 50 ps
-   it saved 3 % of the run at ff and the loop then never locked.
+   Three attempts were recorded against the 150 CPU minutes, and the row stays on the pending
+   list with its best figure. The first is the set of cuts at commit a7fd033 in the table
+   above. The second, a larger time step in the settling run, was dropped: at 100 ps in place
+   of 50 ps it saved 3 % of the run at ff and the loop then never locked. The third is the KLU
+   solver of commit a65a658, with a second part that was dropped. The loop's operating point
+   took up to two thirds of a start run (335 of 496 s at ff in CI at a7fd033), because gmin
+   stepping failed there after about 5,000 iterations before source stepping found the point.
+   Skipping gmin stepping (``optran 1 0 1``) left the ten-cycle run at ff identical byte for
+   byte and cut its operating point from 165 to 27 s, but at tt and ss source stepping then
+   failed and the transient operating point ran the ring instead, which took longer and
+   changed the start. The per-run CPU seconds that every simulation now prints
+   (``scripts/spice_run.py``) show what is left: at tt in CI at a65a658 the settling run took
+   376 s, its start run 104 s, the ten-cycle run 173 s and its start run 160 s, and bench
+   model's longest runs are the converter (152 s at ff), the ring's impulse sensitivity
+   (147 s) and lock point (137 s) and the eight band runs (30 to 43 s each). Solving bench
+   model's decks with KLU saved about 5 % at ff, within the spread of two runs of the same
+   deck, and moved the converter's delays by up to 3 ps, so it was not kept.
 
    .. list-table:: CPU minutes in the clean-clone runs of ``.ci/run``
       :header-rows: 1
@@ -367,41 +391,49 @@ Bench run times
         - c149b0c, 8 cores
         - a7fd033, 8 cores
         - a7fd033, 2 cores
+        - a65a658, 8 cores
         - Minutes
       * - loop, three corners
         - 119
         - 89.9 (29.3, 26.2, 34.4 at tt, ss, ff)
         - 86.4 (29.5, 26.3, 30.6)
+        - 60.3 (20.0, 17.1, 23.3)
         - 150
       * - model, three corners
         - 55
         - 58.4
         - 49.3
+        - 59.4
         - 90
       * - corrector, 72 runs (dcc, its 60 samples, dcc_40, dcc_60, dcc_margin)
         - 36
         - 40.8
         - 35.3
+        - 41.7
         - 10
       * - model_short, tt
         - 12
         - 8.1
+        - 7.3
         - 7.3
         - 45
       * - pfd, logic and the planted faults
         - about 7
         - 3.8 plus the pump fault's short form
         - 2.0 plus the pump fault's short form
+        - 2.2 plus the pump fault's short form
         - 10
       * - ``.ci/run`` in all (user and system, from ``times``)
         - 229
         - 211
         - 191
+        - 182
         -
       * - ``.ci/run`` wall minutes
         - 51.9
         - 42.1
         - 99.0
+        - 35.3
         -
 
    At a7fd033 the spec check took 2,213 s and the faults 236 s, and ``.ci/run`` took 42.1
@@ -418,11 +450,19 @@ Bench run times
    one slot. The longest bench there took 28.6 minutes against its 150, so every bench's
    minutes hold at least three times its 2-core time.
 
+   At a65a658 on 8 cores the spec check took 1,808 s and the faults 217 s, and ``.ci/run``
+   took 35.3 minutes and 182 CPU minutes. The loop benches started about 10 minutes in and
+   took 15.4 to 19.8 minutes, and the loop at ff again ended the spec check. The 2-core run
+   was not repeated at this commit.
+
    CI still uses more than the 150 CPU minutes aimed at. What is left is mostly work that
-   rows read: the settling run (8 to 10 CPU minutes a corner), the ten-cycle transistor run
-   and its start run (about 5.5 and 4.5), bench model's block runs, and the 60 corrector
-   samples. The next cuts in reach are a ten-cycle run that places its own reference after
-   the first free fbd edge, which drops its start run, and a corrector that settles sooner.
+   rows read: bench model's block runs (about 20 CPU minutes a corner), the 60 corrector
+   samples (35), the settling run (about 6 a corner with its start run), the ten-cycle
+   transistor run and its start run (about 3 each), the loop bench's own block runs (about 6
+   a corner) and the short model form, run twice. The next cuts in reach are a ten-cycle run
+   that places its own reference after the first free fbd edge, which drops its start run, a
+   loop operating point that converges without gmin stepping at every corner, and a
+   corrector that settles sooner.
 
 Block runs done twice
    Bench model and the loop bench ran the same oscillator, converter, pump, detector,

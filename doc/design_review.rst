@@ -502,7 +502,9 @@ and the loop's settling waveforms, and by cases that the project's benches did n
      - The loop bench's start runs hold the detector off, so one start run places each loop
        run and no run is repeated. The short model form and the loop bench's converter run
        hold each code alone. Each bench runs no more simulations side by side than the cores
-       it may use, and signoff's minutes cover a 2-core run.
+       it may use, and signoff's minutes cover a 2-core run. The loop bench's decks are
+       solved with KLU. CI's 182 CPU minutes still exceed the 150 aimed at
+       (ci_cpu_minutes).
      - Clean-clone runs of ``.ci/run`` on 8 cores and held to 2 cores (design notes, "Bench
        run times").
    * - C10

@@ -20,17 +20,16 @@ refclk ─► PFD (refbuf) ─────────────────�
 
 ## Results
 
-The table gives the figures of the clean-clone run of `.ci/run` at commit a7fd033 on 8 cores
+The table gives the figures of the clean-clone run of `.ci/run` at commit a65a658 on 8 cores
 (`make test`, which is `signoff run signoff/isletclk.toml` and `signoff run
 signoff/dtc.toml`). Blocks are simulated on their schematics, except the converter, which every
 bench simulates from its extracted layout. Loop figures come from the settling run (one
 stand-in for oscillator and divider, every other block on transistors) or from the ten-cycle
 run on transistors alone, as the last column says. A figure in bold misses its row and stands
 in `signoff/pending`. signoff/isletclk.toml ended `SIGNOFF OPEN` (spec 39 of 44 items in
-2,213 s, every failure on the pending list, faults 3 of 3 in 236 s), signoff/dtc.toml ended
-`SIGNOFF PASS`, and 468 tests passed. The run took 42.1 minutes and 211 CPU minutes. A second
-clean-clone run of the same commit held to 2 cores gave the same figures to the last digit
-(see "Run time").
+1,808 s, every failure on the pending list, faults 3 of 3 in 217 s), signoff/dtc.toml ended
+`SIGNOFF PASS`, and 470 tests passed. The run took 35.3 minutes and 182 CPU minutes (see "Run
+time").
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
@@ -45,15 +44,15 @@ clean-clone run of the same commit held to 2 cores gave the same figures to the 
 | duty_40, duty_60 (%), own rows | 48 to 52 | 49.74, 49.85 | 50.21, 50.61 | 49.42, 49.61 | schematic |
 | dcc_settle at 45, 40 and 60 % in (us), own rows | at most 2 | 0.50, 0.63, 0.32 | 0.64, 0.86, 0.34 | 0.40, 0.42, 0.22 | schematic |
 | dcc_margin (deg), own row | at least 60 | 87.9 | 95.8 | 82.6 | schematic |
-| lock_typical, lock (cycles before the step) | at least 50 | 68 | 68 | 68 | loop, settling run |
-| start error the loop saw (ps) | 300 aimed | 308 | 303 | 296 | loop, settling run |
-| ref_spur (dBc) | at most -32 | -72.0 | -65.9 | -88.4 | loop, settling run |
+| lock_typical, lock (cycles before the step) | at least 50 | 68 | 68 | 70 | loop, settling run |
+| start error the loop saw (ps) | 300 aimed | 305 | 303 | 315 | loop, settling run |
+| ref_spur (dBc) | at most -32 | -72.3 | -65.9 | -88.4 | loop, settling run |
 | slips_after_step | 0 | 0 | 0 | 0 | loop, settling run |
-| settled residue gain (%) | | -1.80 | 1.54 | -0.36 | loop, settling run |
+| settled residue gain (%) | | -1.77 | 1.52 | 0.04 | loop, settling run |
 | power (mW), tt | at most 12 | 3.75 | | | loop, transistor run (10 locked cycles) |
 | tran_count (count errors) | 0 | 0 | 0 | 0 | loop, transistor run |
 | tran_correction (sign) | +1 | +1 | +1 | +1 | loop, transistor run |
-| model_match (%) | at most 20 | 5.33 | 11.12 | 7.45 | loop, settling run against the model |
+| model_match (%) | at most 20 | 6.27 | 11.05 | 9.21 | loop, settling run against the model |
 | bandwidth_min (MHz) | at least 3 | 3.33 | 3.19 | 3.55 | model |
 | bandwidth_max (MHz) | at most 8 | 6.21 | 7.18 | 5.91 | model |
 | phase_margin (deg) | at least 50 | 56.1 | 52.4 | 56.0 | model |
@@ -157,19 +156,21 @@ pslverr. The register map and the start-up sequence are in `doc/datasheet.rst`.
 CI runs every bench afresh at each corner, so its time is set by the simulations. Each bench
 runs no more simulations side by side than the cores it may use (three in the loop bench and
 two in bench model on 8 cores, two each on 2 cores), and `signoff run` takes as many benches
-at once as there are cores. Both runs below are clean clones of commit a7fd033 with an empty
-HOME, run one after the other on the same machine.
+at once as there are cores. Every run below is a clean clone with an empty HOME, with the
+machine to itself.
 
-| Machine | `.ci/run` wall | Spec check | Faults | CPU (user and system) |
-|---|---|---|---|---|
-| 8 cores | 42.1 min | 2,213 s | 236 s | 211 min |
-| 2 cores (`taskset -c 0,1`, so signoff takes `-j 2`) | 99.0 min | 5,564 s | 283 s | 191 min |
+| Commit | Machine | `.ci/run` wall | Spec check | Faults | CPU (user and system) |
+|---|---|---|---|---|---|
+| a65a658 | 8 cores | 35.3 min | 1,808 s | 217 s | 182 min |
+| a7fd033 | 8 cores | 42.1 min | 2,213 s | 236 s | 211 min |
+| a7fd033 | 2 cores (`taskset -c 0,1`, so signoff takes `-j 2`) | 99.0 min | 5,564 s | 283 s | 191 min |
 
-Both runs end within CI's limit of 120 minutes, but the 2-core run has almost no margin on the
-100 minutes aimed at, and neither meets the 150 CPU minutes aimed at. Where the CPU time goes,
-and what was cut, is in `doc/design_notes.rst` under "Bench run times". The loop benches come
-after bench model and the corrector's mismatch runs in the specification's rows, so on 8 cores
-they start about 11 minutes in and the loop at ff ends the spec check.
+Commit a65a658 solves the loop bench's decks with KLU, which took the loop bench from 90 to
+60 CPU minutes. The 2-core run was not repeated at that commit. CI still uses more than the 150
+CPU minutes aimed at. Where the CPU time goes, and what was cut, is in `doc/design_notes.rst`
+under "Bench run times". The loop benches come after bench model and the corrector's mismatch
+runs in the specification's rows, so on 8 cores they start about 10 minutes in and the loop at
+ff ends the spec check.
 
 ## Corners
 
