@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 LONG := signoff sim signoff/long.toml
 export TMPDIR := /tmp
 
-.PHONY: all loop loop-866 loop-full loop-800 x-start r1 build cosim layout pytest logic-bench model cp-sizing plots test crossings clean
+.PHONY: all loop loop-866 loop-full loop-800 x-start r1 build cosim layout pytest logic-bench model model-channels cp-sizing plots test crossings clean
 
 all: loop
 
@@ -38,6 +38,11 @@ r1: build
 # Block figures and the model at one corner
 model: layout
 	$(SIM) model --corner $(CORNER) --out build/make/model_$(CORNER)
+
+# The model at one corner with 1 ms windows after cal_done over every channel of the sweep,
+# near-integer ones included
+model-channels: layout
+	MODEL_WINDOWS=long $(SIM) model --corner $(CORNER) --out build/make/model_channels_$(CORNER)
 
 # Pump sizing table at one corner
 cp-sizing: layout

@@ -24,9 +24,15 @@ keeps whichever is nearer the target. ACQUIRE then releases vctl with the modula
 cancellation applied at x = X_PRESET, and the PFD is enabled on the fourth fbd edge after force
 falls, the first edge that carries the modulator's own modulus. Lock is declared when the
 running fbd-minus-reference count stays within one count over four windows of 256 reference
-cycles. CAL runs the LMS with the calibration step until the mean of s x ierr over 1,024 cycles
-is within 1/64 of zero while the sum of abs(ierr) reaches 256, then switches to the tracking
-step and raises cal_done.
+cycles. CAL runs the LMS with the calibration step until, over one window, the mean of s x
+ierr is within 1/64 of zero, the mean of abs(ierr) is at least 1/4 and the sign density is
+within 1/4 of even, then switches to the tracking step and raises cal_done. The calibration
+monitor runs only in CAL, so its first window starts when CAL is entered. A window lasts at
+least 1,024 fbd cycles and closes once the modulator's first accumulator is back within one
+step of its value at the window's start. Near an integer channel a window therefore holds
+whole turns of the accumulator's slow ramp (2,047 cycles at 10 + 1/2048), because a window
+over half a turn sees ierr skewed one way, and the converter's bow at ff then turns that skew
+into a correlation that no single x cancels.
 
 Each fbd edge clocks the datapath, which sends the modulus for the fb period after next and
 the converter code for the next fb edge, both from registers. The BBPD compares the buffered
@@ -47,9 +53,88 @@ commit 91b1bc3), and every node is low again before the next code arrives. The w
 does not bound the delay.
 
 A loss of lock (the running count moved by two since lock) raises lol and returns the
-sequencer to BAND_SEARCH. For a change of speed bin, write the new channel and CTRL with
-preset set: the sequencer goes straight to ACQUIRE from BAND_PRESET, that band's pump code and
-X_PRESET, and the modulator, ierr pipeline and LMS delay line are cleared.
+sequencer to BAND_SEARCH.
+
+To change the speed bin, you write the new channel first (NINT, FRAC_LOW and FRAC_HIGH), then
+BAND_PRESET, X_PRESET and any of ICP0 to ICP7 that change. These land in shadow registers,
+which read back as written, in any order and at any spacing, while the loop keeps running the
+old channel. You then write CTRL with enable, preset and the mode bits. That write applies
+every shadow together and restarts the loop at ACQUIRE from BAND_PRESET, that band's pump code
+and X_PRESET, with the modulator, ierr pipeline and LMS delay line cleared. A CTRL write
+without preset that changes the channel applies the shadows too and restarts the band search.
+preset is a strobe and always reads 0, so a read-modify-write of CTRL (to set dcc_en, for
+example) does not restart the loop.
+
+.. list-table:: STATUS after each sequence (model with the RTL and logic bench)
+   :header-rows: 1
+
+   * - Sequence
+     - lock
+     - lol
+     - cal_done
+     - cal_fail
+   * - shadow writes only
+     - unchanged
+     - unchanged
+     - unchanged
+     - unchanged
+   * - CTRL with preset
+     - 0 within 2 cycles, 1 at lock
+     - cleared at lock
+     - 0, then 1 at least 1,024 cycles after lock
+     - 0
+   * - CTRL with a new channel, no preset
+     - as with preset, after a 736-cycle band search
+     - as with preset
+     - as with preset
+     - 0
+   * - cold start (enable set)
+     - 1 about 2,050 cycles after the write
+     - 0
+     - 1 at least 1,024 cycles after lock
+     - 0
+   * - loss of lock
+     - 0
+     - 1 until the next lock
+     - 0
+     - kept until CAL is entered
+   * - 32,768 cycles in CAL without a window passing
+     - 1
+     - 0
+     - 0
+     - 1 while calibration continues; it clears on cal_done, on entering CAL, on preset,
+       on a new band search and on disable
+
+.. list-table:: cal_done after a cold start, counted from the CTRL write in reference cycles (model with the RTL, 40,000-cycle runs; block figures from bench model at each corner, design runs on the repaired logic)
+   :header-rows: 1
+
+   * - Channel
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - 8 + 1/128 (800.78 MHz)
+     - 5,135
+     - 6,157
+     - 8,203
+   * - 10 + 1/2048 (1,000.05 MHz)
+     - 6,153
+     - 8,044
+     - 6,155
+   * - 9 + 1/3 (933.33 MHz)
+     - 3,087
+     - 5,132
+     - 6,160
+   * - 10 + 2/3 (1,066.67 MHz)
+     - 4,111
+     - 5,994
+     - 4,108
+
+With the logic before this repair, 10 + 1/2048 at ff locked at 2,050 cycles and never raised
+cal_done in 102,000 cycles. A further sweep at ff (8.375, 9.25, 9.5, 10.25, 10.5, 8 + 1/4096,
+8.5 + 1/4096, 10 + 1/683, 9 + 1/1536, 10 + 3/2048 and 8 + 2047/2048) raised cal_done within
+6,154 to 14,347 cycles, so cal_done can come later than 100 us after the write. Channels below
+FRAC 1/4096 were not run. The model's cancellation and spur figures over channels are given
+under "Results".
 
 .. list-table:: Sequencer states
    :header-rows: 1
@@ -70,7 +155,9 @@ X_PRESET, and the modulator, ierr pipeline and LMS delay line are cleared.
      - lock is declared (to CAL, or LOCKED without lms_en); after 64 windows without lock the
        band is searched again
    * - CAL
-     - a calibration window passes (cal_done); after 32 blocks of 1,024 cycles cal_fail is set
+     - a calibration window passes (cal_done); a window lasts at least 1,024 fbd cycles and
+       longer near an integer channel (about 2^20/FRAC cycles below FRAC 1/1024); after 32
+       blocks of 1,024 cycles cal_fail is set and calibration continues
    * - LOCKED
      - loss of lock (to BAND_SEARCH)
 
@@ -124,7 +211,8 @@ Registers
    * - 0x00
      - CTRL
      - RW
-     - [0] enable, [1] frac_en, [2] lms_en, [3] dcc_en, [4] dither_en, [5] preset
+     - [0] enable, [1] frac_en, [2] lms_en, [3] dcc_en, [4] dither_en, [5] preset (a strobe
+       that applies the shadows and restarts at ACQUIRE, reads 0)
      - 0x0000
    * - 0x01
      - NINT
@@ -172,9 +260,11 @@ Registers
      - [3:0] pump code of each band, 12.5 uA a step
      - 9, 8, 8, 7, 7, 6, 6, 5
 
-A write of CTRL, NINT, FRAC_LOW or FRAC_HIGH that would let N(n) leave 7 to 15 (NINT outside 8
-to 13 with a fraction and frac_en, or outside 8 to 14 at an integer channel) is refused with
-pslverr and changes nothing. Other addresses read 0 and ignore writes. The pump codes are the
+NINT, FRAC_LOW, FRAC_HIGH, BAND_PRESET, X_PRESET and ICP0 to ICP7 are shadowed. A write
+lands in the shadow, reads back at once, and takes effect on the next CTRL write. A write of
+CTRL, NINT, FRAC_LOW or FRAC_HIGH that would leave a channel whose N(n) leaves 7 to 15 (NINT
+outside 8 to 13 with a fraction and frac_en, or outside 8 to 14 at an integer channel) is
+refused with pslverr and changes nothing. Other addresses read 0 and ignore writes. The pump codes are the
 table that the model fits to tt, ss and ff together (``scripts/icp_fit.py``), refitted to the
 drawn converter's figures from design runs of bench model at commit 91b1bc3 (commit fde9d1d).
 

@@ -480,6 +480,24 @@ Block runs done twice
    frequency, whose delay is within 0.3 ps of the whole bench's. Bench model still switches
    every modulus above the top band.
 
+Cancellation and spur windows that opened before calibration
+   Bench model took its cancellation and spur figures from one window that opened 2,000
+   reference cycles after the channel write, at 1,066.67 and 933.33 MHz only. At ss, cal_done
+   rose at cycle 2,073 for 10 + 2/3 and at 6,172 for 9 + 1/3, so part of each window came from
+   a loop that was still calibrating. The 10,000-cycle window also gave the spur search a lower
+   edge of 50 kHz, above the 48.8 kHz line of 10 + 1/2048 and the 12.2 kHz line of 10 + 1/8192.
+   Each run now finds the rise of cal_done (or of lock, for the run without LMS, which never
+   calibrates) in its own record, and its window is the run's last cycles, which must open
+   after that edge. A run in which the state never rises, or falls again, gives no figure and
+   fails the bench. CI measures 10 + 2/3, 9 + 1/3 and 8 + 1/128, and qn_cancel_db and
+   frac_spur_dbc are the worst of them. ``make model-channels`` adds 10 + 1/2048 and
+   10 + 1/8192 with 100,000-cycle windows, so its spur search reaches 10 kHz. The tracking runs
+   were lengthened to 14,096 cycles, because at ff cal_done rose 82 us after the write, inside
+   the old average. The 10,000-cycle window reads 3 to 7 dB less cancellation than the
+   100,000-cycle one at the same channel (design runs at the three corners on the logic before
+   its repair), and a 0.48 MHz line that the short window sees at 10 + 2/3 and 9 + 1/3 is gone
+   in the long one, which suggests that x still moves after cal_done. This is not analysed yet.
+
 Time-domain cases one after another
    Bench model's fourteen runs of the model with the RTL ran in one simulator process, which
    took 110 s at tt. They now run in three processes of about equal length, in 48 s. A case in
@@ -1107,6 +1125,44 @@ Calibration that passed with sgn stuck
    s x ierr also stays within 1/64 and the window test alone would raise cal_done. The
    calibration monitor also requires the sign density to lie within 1/4 of even, which keeps
    cal_done low in that case.
+
+Calibration that never ended near an integer channel
+   At 10 + 1/2048 at ff the model with the RTL locked but never raised cal_done in 102,000
+   cycles. The first accumulator ramps once in 2,048 cycles there, which is two calibration
+   windows, and the windows started with the ramp. Each window saw one half of it, where ierr
+   is skewed one way, and the converter's bow at ff (42.4 and 40.5 ps a code in its two
+   halves) turned that skew into a mean s x ierr of 0.03 to 0.06 that changed sign from
+   window to window, against the limit of 1/64. A window now closes only after 1,024 cycles
+   and once the first accumulator is back within one step of its value at the window's start,
+   with the limits scaled to its length. Near an integer channel every window holds whole
+   turns of the ramp, and at other fractions it closes within a few cycles of 1,024. With
+   the fix the second window at ff read 0.0139 and cal_done rose at 6,155 cycles. Dithering
+   the modulator at every fraction, as at FRAC 0, was not taken, because it widens ierr
+   beyond the converter's codes and N beyond the divider's range at NINT 8 and 13, and a
+   dither of the input's last bit alone leaves the slow ramp as it is.
+
+Calibration judged before CAL
+   After a preset relock at the optimum x, cal_done rose two cycles after lock, because the
+   calibration window counted from the datapath restart and the window that decided it had
+   closed before lock. The monitor now runs only in CAL, so it is cleared outside CAL and its
+   first window starts when CAL is entered. cal_fail also clears on entering CAL, so STATUS no
+   longer shows cal_done and cal_fail together after a failed calibration, a loss of lock and
+   a new lock.
+
+Channel written piecemeal
+   NINT, FRAC and the pump code of the present band acted as each was written. With writes
+   2,000 cycles apart from 800 to 1,066.67 MHz the loop raised lol on the half-written channel
+   and its band search locked at 1,000 MHz, a channel that was never asked for. The channel,
+   band, x and pump-code registers are now shadows that the CTRL write applies together. The
+   preset bit also stayed set after a preset relock, so setting dcc_en by a read-modify-write
+   of CTRL restarted the loop and dropped lock for about 1,055 cycles. preset is now a strobe
+   that reads 0.
+
+Aligner held on its rail
+   The aligner froze its drift term whenever the phase sat on a rail, even when that drift was
+   itself holding the phase there. At 9 + 1/1536 at ff, pa stayed at 63 and the sign-density
+   test failed for good. The drift may now move back toward the inside of the range, and the
+   channel calibrates at 6,665 cycles.
 
 Bench handover and pytest
    Driving the APB straight after a read-only phase stopped the cocotb bench at the handover

@@ -377,14 +377,17 @@ that the benches do not run on the transistors, the model, the corrector and the
    * - M6
      - moderate
      - After a preset relock at the optimum x, cal_done rose one cycle after lock.
-     - Not built yet: the calibration window starts when CAL is entered.
-     - Not built yet (``signoff/pending``).
+     - The calibration monitor runs only in CAL, so its first window starts when CAL is
+       entered.
+     - Logic bench case "calibration window after lock": preset relocks at the optimum x to
+       800, 933.33 and 1,066.67 MHz, cal_done at least 1,024 cycles after lock.
    * - M7
      - moderate
      - A slowly written speed-bin change raised lol and started a band search.
-     - Not built yet: shadowed channel, band, x and pump-code registers applied on the CTRL
-       write.
-     - Not built yet (``signoff/pending``).
+     - NINT, FRAC, BAND_PRESET, X_PRESET and ICP0 to ICP7 are shadows that the CTRL write
+       applies together.
+     - Logic bench case "shadowed channel": 800 to 1,066.67 MHz with writes 16, 1,000 and
+       2,000 cycles apart, no lol and no state change before the CTRL write.
    * - M8
      - moderate
      - The model's time-domain runs depended on their order in one simulator process.
@@ -420,7 +423,8 @@ that the benches do not run on the transistors, the model, the corrector and the
      - minor
      - The datasheet gave BAND_SEARCH as 768 reference cycles, the RTL takes 736.
      - The datasheet gives the 736 cycles (128 + 128 + 3 x 160).
-     - Not built yet: the logic bench printing the state durations (``signoff/pending``).
+     - Logic bench case "state durations", which prints every state's length (BAND_SEARCH
+       736 cycles).
    * - M12
      - minor
      - CI installed make, rsync and patch but took iverilog, verilator and the C++ compiler
@@ -448,8 +452,12 @@ and the loop's settling waveforms, and by cases that the project's benches did n
      - serious
      - At ff, NINT 10 with FRAC 1/2048 locks in the model with the RTL but never raises
        cal_done, because the calibration monitor's correlation test fails in every window.
-     - Calibration that succeeds at every channel that the registers accept.
-     - Not built yet (``signoff/pending``, review_c1_calibration_channels).
+     - A calibration window lasts at least 1,024 cycles and closes on a whole turn of the
+       modulator's first accumulator, and the monitor runs only in CAL. The aligner's drift
+       may leave a rail. The converter's bow at ff is not straightened.
+     - Model runs with the RTL at 8 + 1/128, 10 + 1/2048, 9 + 1/3 and 10 + 2/3 at the three
+       corners, each raising cal_done (datasheet, design runs); logic bench cases "cold start
+       8 + 1/128" and "cold start 10 + 1/2048" in CI.
    * - C2
      - serious
      - The model's cancellation and spur come from one window that opens before cal_done,
@@ -486,8 +494,10 @@ and the loop's settling waveforms, and by cases that the project's benches did n
      - serious
      - The logic's calibration window, shadow registers, CTRL.preset strobe and cal_fail
        clearing act as the review's four cases show.
-     - Repair the logic and add each case to its bench.
-     - Not built yet (review_cal_window, review_shadow_registers, review_c7_logic_cases).
+     - The window starts when CAL is entered, the channel registers are shadowed and applied
+       on CTRL, preset is a strobe that reads 0, and cal_fail clears on entering CAL.
+     - Logic bench cases "calibration window after lock", "shadowed channel", "preset
+       strobe" and "cal_fail cleared by CAL".
    * - C8
      - moderate
      - With the refitted pump table the least phase margin at ss, bw_max at ss and the

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.blocks import CODES, Blocks
-from model.plant import channel, expected_band, optimum_x
+from model.blocks import CODES, FREF_HZ, Blocks
+from model.plant import FRAC_BITS, channel, expected_band, optimum_x
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "cocotb"
@@ -27,23 +27,73 @@ BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 50e6
 
 # Run lengths in reference cycles
-QN_SETTLE = 2000
-QN_CYCLES = 10000
+# A tracking run averages x only after cal_done, which may rise up to 100 us after the
+# channel write (82 us at ff from 0.5 and 1.5 of the optimum), so it lasts that long plus
+# its average.
+CAL_LIMIT = 10000
+AVERAGE_EDGES = 4096
 COLD_CYCLES = 15000
-TRACK_CYCLES = 12000
+TRACK_CYCLES = CAL_LIMIT + AVERAGE_EDGES
 # Preset start from x = 0 at 933.33 MHz, three times the specification's 100 us
 X0_CYCLES = 30000
-AVERAGE_EDGES = 4096
 FLAG_EDGES = 2048
 LOCK_SHARE = 0.05
 PARTS = 3
 
 # Flat-top window (ISO 18431-2 coefficients), for line amplitudes within 0.01 dB
 FLAT_TOP = (1.0, 1.933, 1.286, 0.388, 0.0322)
+FLAT_TOP_LOBE_BINS = 5
 
 
 class RunError(RuntimeError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Channel:
+    nint: int
+    numerator: int = 0
+    denominator: int = 1
+
+    @property
+    def label(self):
+        if not self.numerator:
+            return f"{self.nint}"
+        return f"{self.nint}_{self.numerator}of{self.denominator}"
+
+    @property
+    def fout_hz(self):
+        return (self.nint + self.numerator / self.denominator) * FREF_HZ
+
+
+@dataclasses.dataclass(frozen=True)
+class Form:
+    """Channels of the cancellation and spur runs, and their windows in reference cycles.
+
+    Each window is the last `window` cycles of its run. A run with LMS lasts cal_limit +
+    window cycles from the channel write, so cal_done must rise within cal_limit cycles. The
+    run without LMS never raises cal_done, and its window opens after lock instead.
+    """
+    name: str
+    channels: tuple
+    window: int
+    cal_limit: int
+    lock_limit: int
+
+
+# The CI form's window is the shortest that holds the 10 kHz edge of the integrated band. Its
+# spur search therefore starts at 50 kHz, which covers 8 + 1/128 (781 kHz) but not the
+# 48.8 kHz line of 10 + 1/2048, so that channel waits for the long form.
+HIGH = Channel(10, 2, 3)
+MID = Channel(9, 1, 3)
+NEAR_LOW = Channel(8, 1, 128)
+NEAR_HIGH = Channel(10, 1, 2048)
+NEAR_FINEST = Channel(10, 1, 8192)
+FORMS = {
+    "ci": Form("ci", (HIGH, MID, NEAR_LOW), window=10000, cal_limit=CAL_LIMIT, lock_limit=5000),
+    "long": Form("long", (HIGH, MID, NEAR_LOW, NEAR_HIGH, NEAR_FINEST), window=100000,
+                 cal_limit=35000, lock_limit=5000),
+}
 
 
 # Measurements
@@ -110,12 +160,71 @@ def largest_spur_dbc(phase_rad, fs_hz, f_low=BAND_LOW_HZ, f_high=BAND_HIGH_HZ):
     amplitude = 2 * np.abs(np.fft.rfft((phase - phase.mean()) * window)) / np.sum(window)
     frequency = np.fft.rfftfreq(count, 1 / fs_hz)
 
-    # Skip the main lobe around zero, which is five bins wide
-    inside = (frequency >= max(f_low, 5 * fs_hz / count)) & (frequency <= f_high)
+    inside = (frequency >= spur_low_edge_hz(count, fs_hz, f_low)) & (frequency <= f_high)
     if not np.any(inside):
         raise ValueError("no bin between the spur band's limits")
     index = np.flatnonzero(inside)[np.argmax(amplitude[inside])]
     return 20 * math.log10(max(amplitude[index], 1e-30) / 2), frequency[index]
+
+
+def spur_low_edge_hz(count, fs_hz, f_low=BAND_LOW_HZ):
+    """Lowest offset that the spur search reads in a window of `count` samples.
+
+    The flat-top window's main lobe around zero is five bins wide, so a shorter window
+    raises the edge above f_low.
+    """
+    return max(f_low, FLAT_TOP_LOBE_BINS * fs_hz / count)
+
+
+def settled_at(t_s, levels, t_start, name):
+    """Time of the edge from which `levels` stays high to the end of the run."""
+    t = _samples(t_s, 2, name)
+    high = _samples(levels, 2, name) >= 0.5
+    if t.shape != high.shape:
+        raise ValueError(f"{name}: times and levels differ in length")
+    if not np.any(high & (t >= t_start)):
+        raise RunError(f"{name} never rose after the channel write")
+    if not high[-1]:
+        raise RunError(f"{name} fell again and is low at the end of the run")
+    low = np.flatnonzero(~high)
+    if not len(low) or t[low[-1] + 1] < t_start:
+        raise RunError(f"{name} was already high before the channel write")
+    return t[low[-1] + 1]
+
+
+def recorded(data, name):
+    if name not in data:
+        raise RunError(f"the run recorded no {name}")
+    return data[name]
+
+
+def window_start(data, states, window):
+    """First reference edge of the run's last `window` cycles and the time that `states` rose.
+
+    Every state must have risen for good before the window opens, so that the figure comes
+    from the state it names.
+    """
+    t_start = float(data["t_start"])
+    rises = [settled_at(data["t_s"], recorded(data, state), t_start, state) for state in states]
+    ref_times = _samples(data["ref_times"], window, "window")
+    first = len(ref_times) - window
+    if max(rises) > ref_times[first]:
+        late = states[int(np.argmax(rises))]
+        raise RunError(f"{late} rose {(max(rises) - t_start) * 1e6:.2f} us after the channel "
+                       f"write, after the {window}-cycle window opened at "
+                       f"{(ref_times[first] - t_start) * 1e6:.2f} us")
+    return first, max(rises)
+
+
+def edges_after(data, states, edges):
+    """Indices of the run's last `edges` fbd edges, checked to come after `states` rose."""
+    t_start = float(data["t_start"])
+    rise = max(settled_at(data["t_s"], recorded(data, state), t_start, state) for state in states)
+    t = data["t_s"]
+    if len(t) < edges or t[-edges] < rise:
+        raise RunError(f"{'/'.join(states)} rose {(rise - t_start) * 1e6:.2f} us after the "
+                       f"channel write, within the last {edges} edges")
+    return np.arange(len(t) - edges, len(t))
 
 
 def lock_time_s(t, x, lock, t_start, final_edges=AVERAGE_EDGES, share=LOCK_SHARE):
@@ -157,7 +266,7 @@ def short_converter(blocks, fout_hz):
     return short
 
 
-def plan(blocks):
+def plan(blocks, form=FORMS["ci"]):
     built = dataclasses.asdict(blocks)
     runs = []
 
@@ -166,10 +275,12 @@ def plan(blocks):
         runs.append(dict(name=name, fout_hz=fout_hz, cycles=cycles, lms=lms, preset=preset,
                          band=band, x_start=x_start, blocks=run_blocks))
 
-    cycles = QN_SETTLE + QN_CYCLES
-    add("qn_off", F_HIGH, cycles, lms=False, x_start=0.0)
-    add("qn_on", F_HIGH, cycles, x_start=optimum_x(blocks, F_HIGH))
-    add("spur_933", F_MID, cycles, x_start=optimum_x(blocks, F_MID))
+    # Run each channel with and without LMS
+    for item in form.channels:
+        add(f"qn_off_{item.label}", item.fout_hz, form.lock_limit + form.window, lms=False,
+            x_start=0.0)
+        add(f"qn_on_{item.label}", item.fout_hz, form.cal_limit + form.window,
+            x_start=optimum_x(blocks, item.fout_hz))
     for name, fout in [("cold_800", F_LOW), ("cold_805", F_JUST_ABOVE), ("cold_933", F_MID),
                        ("cold_1067", F_HIGH)]:
         add(name, fout, COLD_CYCLES, preset=False)
@@ -243,48 +354,100 @@ def simulate(runs, folder, rtl=None, parts=PARTS):
     return found
 
 
-def _ratio(fout_hz):
+def programmed_ratio(fout_hz):
     nint, frac = channel(fout_hz)
-    return nint + frac / 2 ** 20
+    return nint + frac / 2 ** FRAC_BITS
 
 
-def _phase_tail(data, fout_hz):
-    cycles = data["ref_cycles"][-QN_CYCLES:]
-    return output_phase_s(cycles, _ratio(fout_hz), _ratio(fout_hz) * 100e6)
+def channel_figures(on, off, item: Channel, window, fs_hz=FREF_HZ):
+    """Cancellation, largest spur and residue at one channel, each from the last `window`
+    reference cycles of its run: after cal_done with LMS, after lock without."""
+    ratio = programmed_ratio(item.fout_hz)
+    on_first, on_rise = window_start(on, ("lock", "cal_done"), window)
+    off_first, off_rise = window_start(off, ("lock",), window)
+    on_phase = output_phase_s(on["ref_cycles"][on_first:], ratio, ratio * fs_hz)
+    off_phase = output_phase_s(off["ref_cycles"][off_first:], ratio, ratio * fs_hz)
+
+    found = {}
+    for name, phase in (("qn_on_ps", on_phase), ("qn_off_ps", off_phase)):
+        found[name] = integrated_rms(*spectrum(phase, fs_hz), BAND_LOW_HZ, BAND_HIGH_HZ) * 1e12
+    found["qn_cancel_db"] = 20 * math.log10(found["qn_off_ps"] / found["qn_on_ps"])
+    level, offset = largest_spur_dbc(2 * np.pi * ratio * fs_hz * on_phase, fs_hz)
+    found["spur_dbc"] = level
+    found["spur_offset_mhz"] = offset / 1e6
+    found["cal_done_us"] = (on_rise - float(on["t_start"])) * 1e6
+    found["lock_off_us"] = (off_rise - float(off["t_start"])) * 1e6
+
+    # Take the PFD residue over the same windows
+    on_edges = on["t_s"] >= on["ref_times"][on_first]
+    off_edges = off["t_s"] >= off["ref_times"][off_first]
+    found["residue_s"] = _samples(on["error_s"][on_edges], window // 2, "residue")
+    found["residue_off_s"] = _samples(off["error_s"][off_edges], window // 2, "residue")
+    return found
 
 
-def run_all(blocks: Blocks, folder) -> dict:
-    """Every time-domain figure of the model with the RTL, from runs in `folder`."""
+def channel_rows(found):
+    """Row figures over the channels run: the least cancellation and the largest spur."""
+    if not found:
+        raise ValueError("no channel figures to pick from")
+    return {"qn_cancel_db": min(item["qn_cancel_db"] for item in found.values()),
+            "frac_spur_dbc": max(item["spur_dbc"] for item in found.values())}
+
+
+def run_all(blocks: Blocks, folder, form=FORMS["ci"]):
+    """Every time-domain figure of the model with the RTL, from runs in `folder`, and the
+    figures that could not be measured, each with its reason."""
     folder = Path(folder)
     start = time.time()
-    runs = plan(blocks)
-    print(f"timedomain: {len(runs)} runs at {blocks.corner}", file=sys.stderr, flush=True)
+    runs = plan(blocks, form)
+    print(f"timedomain: {len(runs)} runs at {blocks.corner}, {form.name} form, channels "
+          f"{', '.join(item.label for item in form.channels)}, {form.window}-cycle windows",
+          file=sys.stderr, flush=True)
     data = simulate(runs, folder)
     fs = blocks.fref_hz
-    figures = {}
+    figures, failures = {}, []
 
-    # Quantization noise with and without cancellation
-    off = _phase_tail(data["qn_off"], F_HIGH)
-    on = _phase_tail(data["qn_on"], F_HIGH)
-    figures["qn_off_ps"] = integrated_rms(*spectrum(off, fs), BAND_LOW_HZ, BAND_HIGH_HZ) * 1e12
-    figures["qn_on_ps"] = integrated_rms(*spectrum(on, fs), BAND_LOW_HZ, BAND_HIGH_HZ) * 1e12
-    figures["qn_cancel_db"] = 20 * math.log10(figures["qn_off_ps"] / figures["qn_on_ps"])
+    # State the spur search's edge and bin
+    figures["window_cycles"] = form.window
+    figures["spur_low_khz"] = spur_low_edge_hz(form.window, fs) / 1e3
+    figures["spur_bin_khz"] = fs / form.window / 1e3
 
-    # Residue at the PFD for the jitter estimate
-    residue = data["qn_on"]["error_s"][-QN_CYCLES:]
-    residue_off = data["qn_off"]["error_s"][-QN_CYCLES:]
-    figures["qn_residue_ps"] = float(np.std(residue) * 1e12)
-    figures["qn_residue_off_ps"] = float(np.std(residue_off) * 1e12)
-    frequency, psd = spectrum(residue, fs)
-    np.savez(folder / "qn_residue.npz", samples_s=residue, frequency_hz=frequency, psd_s2_per_hz=psd)
+    # Measure each channel after its cal_done
+    found = {}
+    for item in form.channels:
+        try:
+            found[item.label] = channel_figures(data[f"qn_on_{item.label}"],
+                                                data[f"qn_off_{item.label}"], item, form.window, fs)
+        except (RunError, ValueError) as exc:
+            failures.append(f"channel {item.label} ({item.fout_hz / 1e6:.4f} MHz): {exc}")
+            continue
+        own = found[item.label]
+        for name in ("qn_cancel_db", "qn_on_ps", "qn_off_ps", "spur_dbc", "spur_offset_mhz",
+                     "cal_done_us", "lock_off_us"):
+            stem, unit = name.rsplit("_", 1)
+            figures[f"{stem}_{item.label}_{unit}"] = own[name]
+        print(f"timedomain: {item.label} cancellation {own['qn_cancel_db']:.2f} dB, spur "
+              f"{own['spur_dbc']:.2f} dBc at {own['spur_offset_mhz']:.3f} MHz, cal_done at "
+              f"{own['cal_done_us']:.2f} us", file=sys.stderr, flush=True)
 
-    # Fractional spurs after convergence
-    spurs = {}
-    for name, fout in [("qn_on", F_HIGH), ("spur_933", F_MID)]:
-        phase_rad = 2 * np.pi * _ratio(fout) * fs * _phase_tail(data[name], fout)
-        spurs[name], offset = largest_spur_dbc(phase_rad, fs)
-        figures[f"spur_{name}_offset_mhz"] = offset / 1e6
-    figures["frac_spur_dbc"] = max(spurs.values())
+    # Give the rows only where every channel gave its figures
+    if len(found) == len(form.channels):
+        figures.update(channel_rows(found))
+    else:
+        failures.append("qn_cancel_db and frac_spur_dbc: not given, "
+                        f"{len(form.channels) - len(found)} of {len(form.channels)} channels "
+                        "gave no figure")
+
+    # Keep 1,066.67 MHz for the jitter's quantization part
+    if HIGH.label in found:
+        high = found[HIGH.label]
+        figures["qn_on_ps"] = high["qn_on_ps"]
+        figures["qn_off_ps"] = high["qn_off_ps"]
+        figures["qn_residue_ps"] = float(np.std(high["residue_s"]) * 1e12)
+        figures["qn_residue_off_ps"] = float(np.std(high["residue_off_s"]) * 1e12)
+        frequency, psd = spectrum(high["residue_s"], fs)
+        np.savez(folder / "qn_residue.npz", samples_s=high["residue_s"], frequency_hz=frequency,
+                 psd_s2_per_hz=psd)
 
     # Cold starts
     lock = {}
@@ -303,23 +466,32 @@ def run_all(blocks: Blocks, folder) -> dict:
         print(f"timedomain: no lock_time_x0_933_us at {blocks.corner}: {exc}", file=sys.stderr,
               flush=True)
 
-    # x against its optimum
+    # Compare x with its optimum after cal_done
     errors = {}
     for name, fout in [("800", F_LOW), ("933", F_MID), ("1067", F_HIGH)]:
         for label in ("low", "high"):
             run = f"track_{name}_{label}"
-            errors[run] = x_error_pct(data[run]["x"], optimum_x(blocks, fout))
+            try:
+                edges = edges_after(data[run], ("lock", "cal_done"), AVERAGE_EDGES)
+            except (RunError, ValueError) as exc:
+                failures.append(f"{run}: {exc}")
+                continue
+            errors[run] = x_error_pct(data[run]["x"][edges], optimum_x(blocks, fout))
             figures[f"x_err_{name}_{label}_pct"] = errors[run]
-    figures["x_err_pct"] = abs(worst(errors.values()))
+    if len(errors) == 6:
+        figures["x_err_pct"] = abs(worst(errors.values()))
+    else:
+        failures.append(f"x_err_pct: not given, {6 - len(errors)} of 6 tracking runs gave "
+                        "no figure")
 
     # Flags at the end of each run
     figures["short_flag"] = float(np.any(data["short"]["dtc_short"][-FLAG_EDGES:]))
-    built = [name for name in data if name not in ("short", "qn_off")]
+    built = [name for name in data if name != "short" and not name.startswith("qn_off_")]
     figures["false_flag"] = float(sum(bool(np.any(data[name]["dtc_short"][-FLAG_EDGES:]))
                                       for name in built))
 
     figures["run_s"] = time.time() - start
-    return {name: float(value) for name, value in figures.items()}
+    return {name: float(value) for name, value in figures.items()}, failures
 
 
 def x_trajectory(blocks: Blocks, fout_hz, x_start, cycles, folder=None):
@@ -381,14 +553,19 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "timedomain" / "tt"))
     parser.add_argument("--part", help="run the plan in this folder and leave its results there")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"))
+    parser.add_argument("--windows", choices=sorted(FORMS), default="ci",
+                        help="channels and windows of the cancellation and spur runs")
     args = parser.parse_args()
     if args.part:
         simulate_part(Path(args.part).resolve(), Path(args.rtl).resolve())
-        return
-    figures = run_all(Blocks(), args.out)
+        return 0
+    figures, failures = run_all(Blocks(), args.out, FORMS[args.windows])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"FAILED {failure}")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

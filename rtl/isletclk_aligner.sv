@@ -26,7 +26,7 @@ module isletclk_aligner #(
 
   logic signed [WIDE_BITS-1:0] phase, drift;
   logic signed [WIDE_BITS-1:0] phase_next, drift_next;
-  logic                        pinned;
+  logic                        pinned, unwinding;
 
   logic [22:0]                 noise, noise_next;
   logic signed [7:0]           offset, spread;
@@ -36,8 +36,11 @@ module isletclk_aligner #(
   assign phase_next = late ? phase - PROPORTION - drift : phase + PROPORTION - drift;
   assign drift_next = late ? drift + INTEGRAL : drift - INTEGRAL;
   assign pinned     = (phase_next < 0) || (phase_next > TOP);
+  assign unwinding  = (phase_next > TOP) ? late : !late;
 
-  // Hold the drift term while the phase sits on a rail, to avoid wind-up
+  // Hold the drift term while it pushes the phase into a rail, to avoid wind-up. A drift that
+  // already exceeds the proportional step must still be let back, or the phase stays on the
+  // rail for good whatever the detector says.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= START;
@@ -53,7 +56,7 @@ module isletclk_aligner #(
       else
         phase <= phase_next;
 
-      if (!pinned && drift_next <= DRIFT_MAX && drift_next >= -DRIFT_MAX)
+      if ((!pinned || unwinding) && drift_next <= DRIFT_MAX && drift_next >= -DRIFT_MAX)
         drift <= drift_next;
     end
   end

@@ -26,14 +26,14 @@ module isletclk_digital #(
 );
 
   localparam int  COUNT_BITS   = 12;
-  localparam int  CONTROL_BITS = 64;
+  localparam int  CONTROL_BITS = 65;
   localparam int  STATUS_BITS  = 18;
 
   // Start at ACQUIRE out of reset when the reset CTRL asks for preset
   localparam logic START_PRESET = CTRL_RESET[0] && CTRL_RESET[5];
 
   localparam logic [CONTROL_BITS-1:0] CONTROL_RESET = {
-    !START_PRESET, 2'd0, 1'b1,
+    !START_PRESET, 2'd0, 1'b1, 1'b0,
     CTRL_RESET[2], CTRL_RESET[1], CTRL_RESET[4],
     NINT_RESET, FRAC_RESET, BAND_PRESET_RESET, ICP_RESET[4 * BAND_PRESET_RESET +: 4],
     X_PRESET_RESET, MU_RESET[4:0], MU_RESET[9:5]
@@ -44,7 +44,7 @@ module isletclk_digital #(
   logic rst_ref_n, rst_fbd_n, rst_core_n;
 
   // Reference domain signals
-  logic        enable, frac_en, lms_en, dither_en, preset, preset_start;
+  logic        enable, frac_en, lms_en, dither_en, preset_start, search_start;
   logic [3:0]  nint;
   logic [19:0] frac;
   logic [2:0]  band_preset, band_ref;
@@ -52,7 +52,7 @@ module isletclk_digital #(
   logic [31:0] icp_table;
   logic [4:0]  mu_cal, mu_track;
   logic [2:0]  state;
-  logic        force_ref, cal_mode_ref, cal_fail;
+  logic        force_ref, cal_mode_ref, judge_ref, cal_fail;
   logic [1:0]  epoch_ref;
   logic [15:0] status, x_ref;
   logic        dtc_short_ref, settled_ref;
@@ -62,7 +62,7 @@ module isletclk_digital #(
   logic [STATUS_BITS-1:0]  status_fbd, status_ref;
 
   // fbd domain signals
-  logic        force_next, cal_mode, lms_fbd, frac_en_fbd, dither_fbd;
+  logic        force_next, cal_mode, judge, lms_fbd, frac_en_fbd, dither_fbd;
   logic [1:0]  epoch, epoch_last;
   logic [3:0]  nint_fbd, icp_fbd;
   logic [19:0] frac_fbd;
@@ -123,8 +123,8 @@ module isletclk_digital #(
     .lms_en       (lms_en),
     .dcc_en       (dcc_en),
     .dither_en    (dither_en),
-    .preset       (preset),
     .preset_start (preset_start),
+    .search_start (search_start),
     .nint         (nint),
     .frac         (frac),
     .band_preset  (band_preset),
@@ -159,8 +159,8 @@ module isletclk_digital #(
     .clk          (refclk),
     .rst_n        (rst_ref_n),
     .enable       (enable),
-    .preset       (preset),
     .preset_start (preset_start),
+    .search_start (search_start),
     .lms_en       (lms_en),
     .nint         (nint),
     .frac         (frac_en ? frac : 20'd0),
@@ -171,6 +171,7 @@ module isletclk_digital #(
     .band         (band_ref),
     .hold_vctl    (force_ref),
     .cal_mode     (cal_mode_ref),
+    .judge        (judge_ref),
     .epoch        (epoch_ref),
     .lock         (lock),
     .lol          (lol),
@@ -182,7 +183,7 @@ module isletclk_digital #(
 
   // Hand the control word to the fbd domain
   assign control_ref = {
-    force_ref, epoch_ref, cal_mode_ref,
+    force_ref, epoch_ref, cal_mode_ref, judge_ref,
     lms_en, frac_en, dither_en,
     nint, frac, band_ref, icp_table[4 * band_ref +: 4],
     x_preset, mu_cal, mu_track
@@ -200,7 +201,7 @@ module isletclk_digital #(
     .dst_data  (control_fbd)
   );
 
-  assign {force_next, epoch, cal_mode, lms_fbd, frac_en_fbd, dither_fbd,
+  assign {force_next, epoch, cal_mode, judge, lms_fbd, frac_en_fbd, dither_fbd,
           nint_fbd, frac_fbd, band_fbd, icp_fbd, x_preset_fbd, mu_cal_fbd, mu_track_fbd} = control_fbd;
 
   assign running = !force_next;
@@ -263,6 +264,7 @@ module isletclk_digital #(
     .dither_en   (dither_fbd && running),
     .lms_en      (lms_fbd && running),
     .cal_mode    (cal_mode),
+    .judge       (judge),
     .mu_cal      (mu_cal_fbd),
     .mu_track    (mu_track_fbd),
     .n           (n),

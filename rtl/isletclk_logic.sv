@@ -21,6 +21,7 @@ module isletclk_logic #(
   input  logic        dither_en,
   input  logic        lms_en,
   input  logic        cal_mode,
+  input  logic        judge,
   input  logic [4:0]  mu_cal,
   input  logic [4:0]  mu_track,
 
@@ -39,6 +40,7 @@ module isletclk_logic #(
 
   localparam int IERR_BITS = 14;
   localparam int IERR_FRAC = 12;
+  localparam int PHASE_BITS = 16;
 
   logic                        rst_core_n;
   logic                        started, load, clear;
@@ -49,6 +51,7 @@ module isletclk_logic #(
   logic                        channel_new;
 
   logic signed [2:0]           y;
+  logic [PHASE_BITS-1:0]       phase, phase_step;
   logic signed [21:0]          ierr;
   logic signed [IERR_BITS-1:0] ierr_rounded;
   logic signed [IERR_BITS-1:0] ierr_d, ierr_aligned;
@@ -98,7 +101,8 @@ module isletclk_logic #(
     .frac      (frac_q),
     .dither_en (dither_q),
     .y         (y),
-    .ierr      (ierr)
+    .ierr      (ierr),
+    .phase     (phase)
   );
 
   // Hold ierr a cycle, so it meets the fb edge that its y ends
@@ -194,16 +198,24 @@ module isletclk_logic #(
     .dtc_short (dtc_short)
   );
 
+  // The first accumulator's step toward its nearer wrap
+  assign phase_step = frac_q[19] ? PHASE_BITS'((~frac_q + 20'd1) >> (20 - PHASE_BITS))
+                                 : frac_q[19 -: PHASE_BITS];
+
+  // Judge calibration only in CAL, so that every window starts after CAL is entered
   isletclk_cal_monitor #(
-    .IERR_BITS (IERR_BITS),
-    .IERR_FRAC (IERR_FRAC)
+    .IERR_BITS  (IERR_BITS),
+    .IERR_FRAC  (IERR_FRAC),
+    .PHASE_BITS (PHASE_BITS)
   ) u_cal_monitor (
     .clk          (fbd),
     .rst_n        (rst_core_n),
     .restart      (load),
-    .enable       (lms_en),
+    .enable       (lms_en && judge),
     .late         (late),
     .ierr_aligned (ierr_aligned),
+    .phase        (phase),
+    .step         (phase_step),
     .settled      (settled)
   );
 

@@ -2,6 +2,7 @@
 
 module isletclk_mash #(
   parameter int FRAC_BITS = 20,
+  parameter int PHASE_BITS = 16,
   parameter logic [14:0] SEED = 15'h5a3c
 ) (
   input  logic                        clk,
@@ -10,7 +11,8 @@ module isletclk_mash #(
   input  logic [FRAC_BITS-1:0]        frac,
   input  logic                        dither_en,
   output logic signed [2:0]           y,
-  output logic signed [FRAC_BITS+1:0] ierr
+  output logic signed [FRAC_BITS+1:0] ierr,
+  output logic [PHASE_BITS-1:0]       phase
 );
 
   logic [FRAC_BITS-1:0] acc1, acc2;
@@ -22,6 +24,8 @@ module isletclk_mash #(
   logic                 carry1, carry2;
   logic                 dither, dither_next;
   logic [14:0]          lfsr_next;
+
+  assign phase = acc1[FRAC_BITS-1 -: PHASE_BITS];
 
   // Add the fraction, then the first residue
   assign sum1   = {1'b0, acc1} + {1'b0, frac};

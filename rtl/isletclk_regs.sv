@@ -26,8 +26,8 @@ module isletclk_regs #(
   output logic        lms_en,
   output logic        dcc_en,
   output logic        dither_en,
-  output logic        preset,
   output logic        preset_start,
+  output logic        search_start,
   output logic [3:0]  nint,
   output logic [19:0] frac,
   output logic [2:0]  band_preset,
@@ -52,8 +52,8 @@ module isletclk_regs #(
   localparam logic [5:0] ADDR_X           = 6'h08;
   localparam logic [5:0] ADDR_ICP0        = 6'h10;
 
-  logic [5:0]  ctrl;
-  logic        write, refused;
+  logic [4:0]  ctrl;
+  logic        write, refused, ctrl_write;
   logic        icp_address;
   logic [3:0]  icp_read;
   logic [15:0] frac_low;
@@ -61,54 +61,84 @@ module isletclk_regs #(
   logic [3:0]  nint_new;
   logic [19:0] frac_new;
   logic        frac_en_new;
+  logic        channel_moves;
 
-  assign {preset, dither_en, dcc_en, lms_en, frac_en, enable} = ctrl;
+  // Shadows, read back as written and applied together on a CTRL write
+  logic [3:0]  nint_shadow;
+  logic [19:0] frac_shadow;
+  logic [2:0]  band_shadow;
+  logic [15:0] x_shadow;
+  logic [31:0] icp_shadow;
+
+  assign {dither_en, dcc_en, lms_en, frac_en, enable} = ctrl;
 
   assign pready = 1'b1;
 
-  // Check the channel that the write would leave behind
-  assign nint_new    = (paddr == ADDR_NINT) ? pwdata[3:0] : nint;
+  // Check the channel that the write would leave in the shadows
+  assign nint_new    = (paddr == ADDR_NINT) ? pwdata[3:0] : nint_shadow;
   assign frac_new    = (paddr == ADDR_FRAC_LOW)  ? {frac_high, pwdata}
-                     : (paddr == ADDR_FRAC_HIGH) ? {pwdata[3:0], frac_low} : frac;
+                     : (paddr == ADDR_FRAC_HIGH) ? {pwdata[3:0], frac_low} : frac_shadow;
   assign frac_en_new = (paddr == ADDR_CTRL) ? pwdata[1] : frac_en;
 
   assign refused = (frac_en_new && frac_new != '0) ? (nint_new < 4'd8 || nint_new > 4'd13)
                                                    : (nint_new < 4'd8 || nint_new > 4'd14);
 
-  assign frac_low  = frac[15:0];
-  assign frac_high = frac[19:16];
+  assign frac_low  = frac_shadow[15:0];
+  assign frac_high = frac_shadow[19:16];
 
   assign icp_address = (paddr[5:3] == ADDR_ICP0[5:3]);
-  assign icp_read    = icp[4 * paddr[2:0] +: 4];
+  assign icp_read    = icp_shadow[4 * paddr[2:0] +: 4];
 
-  assign write   = psel && penable && pwrite;
-  assign pslverr = write && refused;
+  assign write      = psel && penable && pwrite;
+  assign pslverr    = write && refused;
+  assign ctrl_write = write && !refused && paddr == ADDR_CTRL;
+
+  // A running loop given another channel without preset searches its band again
+  assign channel_moves = nint_shadow != nint
+                      || (pwdata[1] ? frac_shadow : 20'd0) != (frac_en ? frac : 20'd0);
 
   // Write
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl         <= CTRL_RESET[5:0];
+      ctrl         <= CTRL_RESET[4:0];
       nint         <= NINT_RESET;
       frac         <= FRAC_RESET;
       band_preset  <= BAND_PRESET_RESET;
       x_preset     <= X_PRESET_RESET;
       icp          <= ICP_RESET;
+      nint_shadow  <= NINT_RESET;
+      frac_shadow  <= FRAC_RESET;
+      band_shadow  <= BAND_PRESET_RESET;
+      x_shadow     <= X_PRESET_RESET;
+      icp_shadow   <= ICP_RESET;
       {mu_track, mu_cal} <= MU_RESET;
       preset_start <= 1'b0;
+      search_start <= 1'b0;
     end else begin
-      preset_start <= write && !refused && paddr == ADDR_CTRL && pwdata[0] && pwdata[5];
+      // preset is a strobe and is never stored
+      preset_start <= ctrl_write && pwdata[0] && pwdata[5];
+      search_start <= ctrl_write && pwdata[0] && !pwdata[5] && enable && channel_moves;
+
+      if (ctrl_write) begin
+        ctrl        <= pwdata[4:0];
+        nint        <= nint_shadow;
+        frac        <= frac_shadow;
+        band_preset <= band_shadow;
+        x_preset    <= x_shadow;
+        icp         <= icp_shadow;
+      end
+
       if (write && !refused) begin
         case (paddr)
-          ADDR_CTRL:        ctrl        <= pwdata[5:0];
-          ADDR_NINT:        nint        <= pwdata[3:0];
-          ADDR_FRAC_LOW:    frac[15:0]  <= pwdata;
-          ADDR_FRAC_HIGH:   frac[19:16] <= pwdata[3:0];
-          ADDR_BAND_PRESET: band_preset <= pwdata[2:0];
-          ADDR_X_PRESET:    x_preset    <= pwdata;
+          ADDR_NINT:        nint_shadow        <= pwdata[3:0];
+          ADDR_FRAC_LOW:    frac_shadow[15:0]  <= pwdata;
+          ADDR_FRAC_HIGH:   frac_shadow[19:16] <= pwdata[3:0];
+          ADDR_BAND_PRESET: band_shadow        <= pwdata[2:0];
+          ADDR_X_PRESET:    x_shadow           <= pwdata;
           ADDR_MU:          {mu_track, mu_cal} <= pwdata[9:0];
           default:
             if (icp_address)
-              icp[4 * paddr[2:0] +: 4] <= pwdata[3:0];
+              icp_shadow[4 * paddr[2:0] +: 4] <= pwdata[3:0];
         endcase
       end
     end
@@ -117,12 +147,12 @@ module isletclk_regs #(
   // Read
   always_comb begin
     case (paddr)
-      ADDR_CTRL:        prdata = {10'd0, ctrl};
-      ADDR_NINT:        prdata = {12'd0, nint};
+      ADDR_CTRL:        prdata = {11'd0, ctrl};
+      ADDR_NINT:        prdata = {12'd0, nint_shadow};
       ADDR_FRAC_LOW:    prdata = frac_low;
       ADDR_FRAC_HIGH:   prdata = {12'd0, frac_high};
-      ADDR_BAND_PRESET: prdata = {13'd0, band_preset};
-      ADDR_X_PRESET:    prdata = x_preset;
+      ADDR_BAND_PRESET: prdata = {13'd0, band_shadow};
+      ADDR_X_PRESET:    prdata = x_shadow;
       ADDR_MU:          prdata = {6'd0, mu_track, mu_cal};
       ADDR_STATUS:      prdata = status;
       ADDR_X:           prdata = x;

@@ -9,8 +9,8 @@ module isletclk_sequencer #(
   input  logic                  rst_n,
 
   input  logic                  enable,
-  input  logic                  preset,
   input  logic                  preset_start,
+  input  logic                  search_start,
   input  logic                  lms_en,
   input  logic [3:0]            nint,
   input  logic [19:0]           frac,
@@ -22,6 +22,7 @@ module isletclk_sequencer #(
   output logic [2:0]            band,
   output logic                  hold_vctl,
   output logic                  cal_mode,
+  output logic                  judge,
   output logic [1:0]            epoch,
   output logic                  lock,
   output logic                  lol,
@@ -76,6 +77,7 @@ module isletclk_sequencer #(
 
   assign hold_vctl = !(state == ACQUIRE || state == LOCK_WAIT || state == CAL || state == LOCKED);
   assign cal_mode = (state != LOCKED);
+  assign judge    = (state == CAL);
   assign armed    = (state == LOCK_WAIT || state == CAL || state == LOCKED);
 
   isletclk_lock_detector #(
@@ -121,13 +123,23 @@ module isletclk_sequencer #(
         cal_fail <= 1'b0;
 
       // Restart from the preset band on a write of CTRL with preset
-      end else if (preset_start || (state == RESET && preset)) begin
+      end else if (preset_start) begin
         state    <= ACQUIRE;
         band     <= band_preset;
         epoch    <= epoch + 1'b1;
         timer    <= '0;
         cal_done <= 1'b0;
         cal_fail <= 1'b0;
+
+      // Search the band again for a channel applied without preset
+      end else if (search_start && state != RESET && state != BIAS_WAIT) begin
+        state       <= BAND_SEARCH;
+        timer       <= '0;
+        trial       <= '0;
+        band        <= 3'b100;
+        below_valid <= 1'b0;
+        cal_done    <= 1'b0;
+        cal_fail    <= 1'b0;
 
       end else begin
         case (state)
@@ -196,6 +208,7 @@ module isletclk_sequencer #(
               state      <= lms_en ? CAL : LOCKED;
               timer      <= '0;
               cal_blocks <= '0;
+              cal_fail   <= 1'b0;
             end else if (timer == 16'(LOCK_TIMEOUT - 1)) begin
               state       <= BAND_SEARCH;
               timer       <= '0;
@@ -215,6 +228,7 @@ module isletclk_sequencer #(
             end else if (settled) begin
               state    <= LOCKED;
               cal_done <= 1'b1;
+              cal_fail <= 1'b0;
             end else if (timer == 16'(CAL_BLOCK - 1)) begin
               // Give up after CAL_BLOCKS blocks but keep calibrating
               timer <= '0;

@@ -43,7 +43,7 @@ CHARGE_GAIN_VCTL = 0.9
 SECONDS = {"vco_band": 50, "vco_lock": 150, "div": 140, "vco_step": 60, "vco_isf": 270,
            "noise_vco": 3, "cp_charge": 110, "pfd": 65, "dtc": 85, "dtc_static": 65,
            "bbpd": 17, "cp": 24, "lf": 1, "bias": 6, "noise_cp": 2, "noise_lf": 1,
-           "timedomain": 145, "bbpd_lock": 40}
+           "timedomain": 190, "bbpd_lock": 40}
 
 # figures of the BBPD's threshold against the PFD's lock point, which the model reads
 LOCK_FIGURES = ("pfd_lock_ps", "bbpd_flip_ps", "bbpd_lock_offset_ps")
@@ -458,10 +458,19 @@ def fitted_blocks(figures, corner, loop_only=False):
     return blocks
 
 
-def timedomain_figures(figures, corner, folder):
+def windows_form():
+    """Channels and windows of the model's cancellation and spur runs, from MODEL_WINDOWS."""
+    from model.timedomain import FORMS
+    name = os.environ.get("MODEL_WINDOWS", "ci").strip()
+    if name not in FORMS:
+        raise BenchError(f"MODEL_WINDOWS is {name!r}, not one of {', '.join(sorted(FORMS))}")
+    return FORMS[name]
+
+
+def timedomain_figures(figures, corner, folder, form):
     """Time-domain figures of the model with the RTL, which need the block figures only."""
     from model.timedomain import run_all
-    return run_all(fitted_blocks(figures, corner), folder / "timedomain")
+    return run_all(fitted_blocks(figures, corner), folder / "timedomain", form)
 
 
 def quantization(blocks, timedomain, failures, found):
@@ -470,7 +479,9 @@ def quantization(blocks, timedomain, failures, found):
     if isinstance(timedomain, Exception):
         failures.append(f"timedomain: {type(timedomain).__name__}: {timedomain}")
     else:
+        timedomain, missed = timedomain
         found.update(timedomain)
+        failures.extend(f"timedomain: {miss}" for miss in missed)
         if "lock_time_x0_933_us" not in timedomain:
             failures.append("timedomain: x from 0 at 933.33 MHz did not settle, so "
                             "lock_time_x0_933_us is not measured")
@@ -694,9 +705,10 @@ def short_main(corner, folder):
     return figures, failures
 
 
-def whole_main(corner, folder):
+def whole_main(corner, folder, form=None):
     """Every block bench, the oscillator noise, the model's runs with the RTL and the model."""
     failures = []
+    form = form or windows_form()
 
     # schedule the block benches, the time-domain runs and the oscillator noise
     schedule = Schedule(WORKERS)
@@ -704,7 +716,7 @@ def whole_main(corner, folder):
     blocks = [name for name in schedule.jobs if name not in ("vco_isf", "noise_cp", "noise_lf")]
 
     def timedomain(done):
-        return timedomain_figures(merged(done, {}, []), corner, folder)
+        return timedomain_figures(merged(done, {}, []), corner, folder, form)
 
     def kicked(done):
         kicks = kick_analysis(folder / "vco_isf", 1e-6 / done["vco_lock"]["f_lock_run_mhz"])
@@ -746,8 +758,19 @@ def main():
     form = "short" if args.short else "model"
     folder = Path(args.out or ROOT / "build" / form / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"model: {form} form at {args.corner}, {WORKERS} workers", file=sys.stderr, flush=True)
-    figures, failures = (short_main if args.short else whole_main)(args.corner, folder)
+    if args.short:
+        print(f"model: short form at {args.corner}, {WORKERS} workers", file=sys.stderr, flush=True)
+        figures, failures = short_main(args.corner, folder)
+    else:
+        # Refuse a garbled MODEL_WINDOWS before any bench runs
+        try:
+            windows = windows_form()
+        except BenchError as exc:
+            print(f"FAILED model: {exc}")
+            return 1
+        print(f"model: whole form at {args.corner}, {WORKERS} workers, {windows.name} windows",
+              file=sys.stderr, flush=True)
+        figures, failures = whole_main(args.corner, folder, windows)
 
     for name in sorted(figures):
         print(f"{name} = {figures[name]:.6g}")

@@ -484,13 +484,44 @@ def test_missing_x0_lock_time_fails_the_model():
     print("bench model: time-domain figures without lock_time_x0_933_us add a failure")
     failures, found = [], {}
     bench_model.quantization(bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80"),
-                             {"lock_us": 40.0}, failures, found)
+                             ({"lock_us": 40.0}, []), failures, found)
     assert found == {"lock_us": 40.0}
     assert any("lock_time_x0_933_us" in failure for failure in failures)
     failures = []
     bench_model.quantization(bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80"),
-                             {"lock_us": 40.0, "lock_time_x0_933_us": 80.0}, failures, {})
+                             ({"lock_us": 40.0, "lock_time_x0_933_us": 80.0}, []), failures, {})
     assert failures == []
+
+
+def test_time_domain_misses_fail_the_model():
+    print("bench model: a channel without cal_done fails the model and keeps the other figures")
+    failures, found = [], {}
+    miss = "channel 10_1of2048 (1000.0488 MHz): cal_done never rose after the channel write"
+    bench_model.quantization(bench_model.fitted_blocks(whole_figures(), "tt_27C_1v80"),
+                             ({"lock_us": 40.0, "lock_time_x0_933_us": 80.0,
+                               "qn_cancel_10_2of3_db": 18.5}, [miss]), failures, found)
+    assert failures == [f"timedomain: {miss}"]
+    assert found["qn_cancel_10_2of3_db"] == 18.5 and "qn_cancel_db" not in found
+
+
+@pytest.mark.parametrize("value, name", [(None, "ci"), ("ci", "ci"), ("long", "long"),
+                                         (" long ", "long")])
+def test_windows_form_follows_model_windows(monkeypatch, value, name):
+    if value is None:
+        monkeypatch.delenv("MODEL_WINDOWS", raising=False)
+    else:
+        monkeypatch.setenv("MODEL_WINDOWS", value)
+    assert bench_model.windows_form().name == name
+
+
+@pytest.mark.parametrize("value", ["", "LONG", "sweep", "1"])
+def test_garbled_model_windows_fails_before_any_bench(tmp_path, monkeypatch, capsys, value):
+    monkeypatch.setenv("MODEL_WINDOWS", value)
+    monkeypatch.setattr(bench_model, "whole_main", lambda *args: pytest.fail("benches ran"))
+    monkeypatch.setattr(sys, "argv", ["bench_model.py", "--out", str(tmp_path)])
+    assert bench_model.main() == 1
+    assert any(line.startswith("FAILED model: MODEL_WINDOWS")
+               for line in capsys.readouterr().out.splitlines())
 
 
 # Converter bench

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import timedomain  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
-from model.plant import expected_band, optimum_x  # noqa: E402
+from model.plant import channel, expected_band, optimum_x  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from spice_run import cpu_minutes  # noqa: E402
@@ -80,6 +80,30 @@ def test_larger_spur_is_picked_in_either_order(first, second):
     level, offset = timedomain.largest_spur_dbc(phase, FS)
     assert level == pytest.approx(20 * math.log10(max(first, second) / 2), abs=0.05)
     assert offset == pytest.approx(2.1e6 if first > second else 17.77e6, abs=FS / COUNT)
+
+
+def test_spur_edge_follows_the_window():
+    assert timedomain.spur_low_edge_hz(10000, FS) == pytest.approx(50e3)
+    assert timedomain.spur_low_edge_hz(50000, FS) == pytest.approx(10e3)
+    assert timedomain.spur_low_edge_hz(100000, FS) == pytest.approx(10e3)
+    assert timedomain.spur_low_edge_hz(100000, FS, f_low=1e3) == pytest.approx(5e3)
+
+
+def test_long_window_finds_a_12_khz_line_that_the_short_one_cannot():
+    print("spur: 12.2 kHz line of 10 + 1/8192 in a 1 ms window and in a 0.1 ms window")
+    count = 100000
+    t = np.arange(count) / FS
+    line = 100e6 / 8192
+    phase = 0.03 * np.sin(2 * np.pi * line * t) + 0.002 * np.sin(2 * np.pi * 781.25e3 * t)
+    level, offset = timedomain.largest_spur_dbc(phase, FS)
+    report("spur_12khz_dbc", level)
+    assert level == pytest.approx(20 * math.log10(0.015), abs=0.1)
+    assert offset == pytest.approx(line, abs=FS / count)
+
+    # The short window's search starts at 50 kHz and finds the smaller line instead
+    level, offset = timedomain.largest_spur_dbc(phase[-10000:], FS)
+    assert offset == pytest.approx(781.25e3, abs=FS / 10000)
+    assert level == pytest.approx(20 * math.log10(0.001), abs=0.1)
 
 
 def test_spur_below_band_is_ignored():
@@ -179,9 +203,52 @@ def test_short_converter_spans_three_quarters_of_two_periods():
 
 def test_plan_covers_every_figure():
     names = {run["name"] for run in timedomain.plan(Blocks())}
-    assert {"qn_off", "qn_on", "spur_933", "cold_800", "cold_805", "cold_933", "cold_1067",
+    assert {"qn_off_10_2of3", "qn_on_10_2of3", "qn_off_9_1of3", "qn_on_9_1of3",
+            "qn_off_8_1of128", "qn_on_8_1of128", "cold_800", "cold_805", "cold_933", "cold_1067",
             "short"} <= names
     assert sum(name.startswith("track_") for name in names) == 6
+
+
+def test_tracking_runs_average_after_the_latest_cal_done():
+    runs = [run for run in timedomain.plan(Blocks()) if run["name"].startswith("track_")]
+    assert all(run["cycles"] == timedomain.CAL_LIMIT + timedomain.AVERAGE_EDGES for run in runs)
+    assert timedomain.CAL_LIMIT * 10e-9 == pytest.approx(100e-6)
+
+
+@pytest.mark.parametrize("name", ["ci", "long"])
+def test_plan_gives_each_channel_its_limit_and_window(name):
+    form = timedomain.FORMS[name]
+    runs = {run["name"]: run for run in timedomain.plan(Blocks(), form)}
+    print(f"time-domain plan, {name} form: "
+          f"{sum(run['cycles'] for key, run in runs.items() if key.startswith('qn_'))} cycles "
+          f"of cancellation and spur runs")
+    for item in form.channels:
+        on, off = runs[f"qn_on_{item.label}"], runs[f"qn_off_{item.label}"]
+        assert on["cycles"] == form.cal_limit + form.window
+        assert off["cycles"] == form.lock_limit + form.window
+        assert on["lms"] and not off["lms"]
+        assert on["fout_hz"] == off["fout_hz"] == pytest.approx(item.fout_hz, rel=1e-15)
+    assert len([key for key in runs if key.startswith("qn_")]) == 2 * len(form.channels)
+
+
+def test_channels_program_their_exact_fractions():
+    assert timedomain.NEAR_LOW.fout_hz == 800.78125e6
+    assert channel(timedomain.NEAR_LOW.fout_hz) == (8, 8192)
+    assert channel(timedomain.NEAR_HIGH.fout_hz) == (10, 512)
+    assert channel(timedomain.NEAR_FINEST.fout_hz) == (10, 128)
+    assert channel(timedomain.HIGH.fout_hz) == (10, 699051)
+    assert channel(timedomain.MID.fout_hz) == (9, 349525)
+    assert timedomain.HIGH.label == "10_2of3" and timedomain.Channel(8).label == "8"
+
+
+def test_ci_form_adds_one_near_integer_channel_and_the_long_form_reaches_10_khz():
+    ci, long = timedomain.FORMS["ci"], timedomain.FORMS["long"]
+    near = [item for item in ci.channels if item.denominator > 3]
+    assert near == [timedomain.NEAR_LOW]
+    assert {timedomain.NEAR_LOW, timedomain.NEAR_HIGH} <= set(long.channels)
+    assert set(ci.channels) <= set(long.channels)
+    assert timedomain.spur_low_edge_hz(long.window, FS) == pytest.approx(10e3)
+    assert timedomain.spur_low_edge_hz(ci.window, FS) == pytest.approx(50e3)
 
 
 def test_plan_starts_x0_933_from_zero_at_933():
@@ -270,3 +337,216 @@ def test_case_gives_the_same_result_alone_and_after_another(tmp_path):
     for name in alone:
         assert np.array_equal(alone[name], after["track"][name]), name
     assert not np.array_equal(after["cold"]["band"], after["track"]["band"])
+
+
+# Windows after cal_done
+
+def levels_rising_at(count, rise):
+    return (np.arange(count) >= rise).astype(int)
+
+
+def test_settled_at_gives_the_last_rise():
+    t = np.arange(100) * 10e-9
+    assert timedomain.settled_at(t, levels_rising_at(100, 40), 0.0, "cal_done") == t[40]
+    bounced = levels_rising_at(100, 40)
+    bounced[55:60] = 0
+    assert timedomain.settled_at(t, bounced, 0.0, "cal_done") == t[60]
+
+
+@pytest.mark.parametrize("levels, message", [
+    (np.zeros(100), "never rose"),
+    (np.r_[np.zeros(50), np.ones(30), np.zeros(20)], "fell again"),
+    (np.ones(100), "already high"),
+    (np.r_[np.zeros(5), np.ones(95)], "already high"),
+])
+def test_settled_at_fails_where_the_state_is_not_held(levels, message):
+    t = np.arange(100) * 10e-9
+    with pytest.raises(timedomain.RunError, match=message):
+        timedomain.settled_at(t, levels, 0.2e-6, "cal_done")
+
+
+def test_settled_at_refuses_garbled_records():
+    t = np.arange(100) * 10e-9
+    with pytest.raises(ValueError):
+        timedomain.settled_at(t, levels_rising_at(99, 40), 0.0, "cal_done")
+    with pytest.raises(ValueError):
+        timedomain.settled_at(t, np.r_[levels_rising_at(99, 40), np.nan], 0.0, "cal_done")
+
+
+FOUT = timedomain.NEAR_LOW.fout_hz
+LEAD = 20
+
+
+def run_record(cycles, rise, lines=(), before=(), lock_rise=None, drop=None, fout=FOUT):
+    """A run's record as test_figures saves it: oscillator cycles at each reference edge with
+    phase lines (amplitude in s, frequency) throughout, and lines that stop at the rise of
+    cal_done. Lock rises 100 cycles before cal_done unless lock_rise says otherwise."""
+    count = LEAD + cycles
+    ref_times = np.arange(count) / FS
+    t_start = ref_times[LEAD]
+    phase = np.zeros(count)
+    for amplitude, frequency in lines:
+        phase += amplitude * np.sin(2 * np.pi * frequency * ref_times)
+    for amplitude, frequency in before:
+        phase += np.where(np.arange(count) < LEAD + rise,
+                          amplitude * np.sin(2 * np.pi * frequency * ref_times), 0.0)
+    t_s = ref_times + 1e-9
+    cal_done = (np.arange(count) >= LEAD + rise).astype(int)
+    if drop is not None:
+        cal_done[LEAD + drop:] = 0
+    lock_at = rise - 100 if lock_rise is None else lock_rise
+    ratio = timedomain.programmed_ratio(fout)
+    return dict(t_start=t_start, ref_times=ref_times,
+                ref_cycles=np.arange(count) * ratio + phase * fout,
+                t_s=t_s, cal_done=cal_done, lock=(np.arange(count) >= LEAD + lock_at).astype(int),
+                error_s=phase.copy(), x=np.full(count, 0.5 * 32768), dtc_short=np.zeros(count),
+                unknown_edges=0, thermometer_errors=0, late_codes=0)
+
+
+def test_window_opens_after_cal_done_or_fails():
+    data = run_record(12000, 1500)
+    first, rise = timedomain.window_start(data, ("lock", "cal_done"), 10000)
+    assert first == LEAD + 2000
+    assert (rise - data["t_start"]) * 1e6 == pytest.approx(15.0, abs=0.01)
+    with pytest.raises(timedomain.RunError, match="cal_done rose 25.00 us"):
+        timedomain.window_start(run_record(12000, 2500), ("lock", "cal_done"), 10000)
+    with pytest.raises(timedomain.RunError, match="lock rose"):
+        timedomain.window_start(run_record(12000, 100, lock_rise=2500), ("lock", "cal_done"), 10000)
+    with pytest.raises(timedomain.RunError, match="fell again"):
+        timedomain.window_start(run_record(12000, 100, drop=11000), ("cal_done",), 10000)
+    missing = run_record(12000, 100)
+    del missing["cal_done"]
+    with pytest.raises(timedomain.RunError, match="recorded no cal_done"):
+        timedomain.window_start(missing, ("cal_done",), 10000)
+
+
+def test_channel_figures_known_answer_from_the_window_alone():
+    print("channel figures: 20 dB cancellation and a -40 dBc line, louder lines before cal_done")
+    # A line of a rad peak at fout gives a/2 sidebands, so 0.02 rad reads -40 dBc
+    amplitude = 0.02 / (2 * np.pi * FOUT)
+    on = run_record(12000, 1500, lines=[(amplitude, 1e6)], before=[(50 * amplitude, 3e6)])
+    off = run_record(11000, 800, lines=[(10 * amplitude, 1e6)])
+    found = timedomain.channel_figures(on, off, timedomain.NEAR_LOW, 10000, FS)
+    for name in ("qn_cancel_db", "qn_on_ps", "spur_dbc", "spur_offset_mhz", "cal_done_us"):
+        report(name, found[name])
+    assert found["qn_on_ps"] == pytest.approx(amplitude / math.sqrt(2) * 1e12, rel=0.01)
+    assert found["qn_cancel_db"] == pytest.approx(20.0, abs=0.05)
+    assert found["spur_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert found["spur_offset_mhz"] == pytest.approx(1.0, abs=0.01)
+    assert found["cal_done_us"] == pytest.approx(15.0, abs=0.01)
+    assert found["lock_off_us"] == pytest.approx(7.0, abs=0.01)
+    assert np.std(found["residue_s"]) == pytest.approx(amplitude / math.sqrt(2), rel=0.01)
+
+    # Swapped runs give the sign of a loss
+    swapped = timedomain.channel_figures(run_record(12000, 1500, lines=[(10 * amplitude, 1e6)]),
+                                         run_record(11000, 800, lines=[(amplitude, 1e6)]),
+                                         timedomain.NEAR_LOW, 10000, FS)
+    assert swapped["qn_cancel_db"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_channel_figures_fail_where_cal_done_never_rises():
+    on = run_record(12000, 1500)
+    on["cal_done"][:] = 0
+    with pytest.raises(timedomain.RunError, match="cal_done never rose"):
+        timedomain.channel_figures(on, run_record(11000, 800), timedomain.NEAR_LOW, 10000, FS)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_rows_take_the_worst_channel_in_either_order(order):
+    figures = {"a": {"qn_cancel_db": 21.5, "spur_dbc": -52.0},
+               "b": {"qn_cancel_db": 16.25, "spur_dbc": -35.7}}
+    rows = timedomain.channel_rows({key: figures[key] for key in order})
+    assert rows == {"qn_cancel_db": 16.25, "frac_spur_dbc": -35.7}
+    mixed = {"a": {"qn_cancel_db": 14.0, "spur_dbc": -52.0},
+             "b": {"qn_cancel_db": 16.25, "spur_dbc": -35.7}}
+    rows = timedomain.channel_rows({key: mixed[key] for key in order})
+    assert rows == {"qn_cancel_db": 14.0, "frac_spur_dbc": -35.7}
+    with pytest.raises(ValueError):
+        timedomain.channel_rows({})
+
+
+SMALL = timedomain.Form("test", (timedomain.HIGH, timedomain.NEAR_LOW), window=10000,
+                        cal_limit=2000, lock_limit=1000)
+
+
+def fake_runs(broken=None, levels=(0.5, 1.0)):
+    """Canned records for every run of the small form's plan, the broken one never raising
+    cal_done. The runs with LMS keep `levels` of the line at 10 + 2/3 and 8 + 1/128."""
+    levels = dict(zip((timedomain.HIGH.label, timedomain.NEAR_LOW.label), levels))
+
+    def simulate(runs, folder):
+        found = {}
+        for run in runs:
+            fout = run["fout_hz"]
+            amplitude = 0.02 / (2 * np.pi * fout)
+            scale = levels.get(run["name"].split("_", 2)[-1], 1.0)
+            if run["name"].startswith("qn_off_"):
+                found[run["name"]] = run_record(run["cycles"], 500, lines=[(8 * amplitude, 1e6)],
+                                                fout=fout)
+            elif run["name"].startswith("qn_on_"):
+                found[run["name"]] = run_record(run["cycles"], 1500,
+                                                lines=[(scale * amplitude, 1e6)], fout=fout)
+            else:
+                found[run["name"]] = run_record(run["cycles"], 1500, fout=fout)
+            if run["name"] == broken:
+                found[run["name"]]["cal_done"][:] = 0
+        return found
+
+    return simulate
+
+
+@pytest.mark.parametrize("levels", [(0.5, 1.0), (1.0, 0.5)])
+def test_run_all_prints_each_channel_and_the_worst(tmp_path, monkeypatch, levels):
+    print(f"run_all on canned records: each channel's figures and the rows, lines {levels}")
+    monkeypatch.setattr(timedomain, "simulate", fake_runs(levels=levels))
+    figures, failures = timedomain.run_all(Blocks(), tmp_path, SMALL)
+    assert failures == []
+    for label in ("10_2of3", "8_1of128"):
+        for name in (f"qn_cancel_{label}_db", f"spur_{label}_dbc", f"spur_offset_{label}_mhz",
+                     f"cal_done_{label}_us", f"qn_on_{label}_ps", f"qn_off_{label}_ps",
+                     f"lock_off_{label}_us"):
+            assert name in figures, name
+    high, low = levels
+    assert figures["qn_cancel_10_2of3_db"] == pytest.approx(20 * math.log10(8 / high), abs=0.05)
+    assert figures["qn_cancel_8_1of128_db"] == pytest.approx(20 * math.log10(8 / low), abs=0.05)
+    assert figures["spur_10_2of3_dbc"] == pytest.approx(-40 + 20 * math.log10(high), abs=0.05)
+    assert figures["qn_cancel_db"] == pytest.approx(20 * math.log10(8), abs=0.05)
+    assert figures["frac_spur_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["spur_offset_8_1of128_mhz"] == pytest.approx(1.0, abs=0.01)
+    assert figures["cal_done_8_1of128_us"] == pytest.approx(15.0, abs=0.01)
+    assert figures["spur_low_khz"] == pytest.approx(50.0)
+    assert figures["spur_bin_khz"] == pytest.approx(10.0)
+    assert figures["window_cycles"] == 10000
+    assert figures["qn_on_ps"] == pytest.approx(figures["qn_on_10_2of3_ps"])
+    assert "qn_residue_ps" in figures and "qn_residue_off_ps" in figures
+
+
+@pytest.mark.parametrize("broken", ["qn_on_8_1of128", "qn_on_10_2of3"])
+def test_run_all_gives_no_row_where_a_channel_never_calibrates(tmp_path, monkeypatch, broken):
+    print(f"run_all on canned records, cal_done never rising in {broken}")
+    monkeypatch.setattr(timedomain, "simulate", fake_runs(broken))
+    figures, failures = timedomain.run_all(Blocks(), tmp_path, SMALL)
+    label = broken[len("qn_on_"):]
+    assert "qn_cancel_db" not in figures and "frac_spur_dbc" not in figures
+    assert f"qn_cancel_{label}_db" not in figures
+    assert any(failure.startswith(f"channel {label}") and "cal_done never rose" in failure
+               for failure in failures)
+    assert any("qn_cancel_db and frac_spur_dbc: not given" in failure for failure in failures)
+    other = "10_2of3" if label == "8_1of128" else "8_1of128"
+    assert f"qn_cancel_{other}_db" in figures
+
+
+def test_run_all_gives_no_x_error_where_a_tracking_run_never_calibrates(tmp_path, monkeypatch):
+    monkeypatch.setattr(timedomain, "simulate", fake_runs("track_933_low"))
+    figures, failures = timedomain.run_all(Blocks(), tmp_path, SMALL)
+    assert "x_err_pct" not in figures and "x_err_933_low_pct" not in figures
+    assert "x_err_933_high_pct" in figures
+    assert any(failure.startswith("track_933_low: cal_done never rose") for failure in failures)
+
+
+def test_edges_after_fails_when_cal_done_rises_inside_the_average():
+    data = run_record(12000, 9000)
+    with pytest.raises(timedomain.RunError, match="within the last 4096 edges"):
+        timedomain.edges_after(data, ("lock", "cal_done"), 4096)
+    edges = timedomain.edges_after(run_record(12000, 7000), ("lock", "cal_done"), 4096)
+    assert len(edges) == 4096 and edges[-1] == LEAD + 12000 - 1

@@ -43,6 +43,9 @@ ENABLE, FRAC_EN, LMS_EN, DCC_EN, DITHER_EN, PRESET = (1 << bit for bit in range(
 # STATUS bits, as isletclk_digital packs them
 STATUS_BITS = {"LOCK": 0, "LOL": 1, "CAL_DONE": 2, "DTC_SHORT": 3, "CAL_FAIL": 4}
 
+# Sequencer states, as STATUS[10:8] shows them
+STATES = ["RESET", "BIAS_WAIT", "BAND_SEARCH", "ACQUIRE", "LOCK_WAIT", "CAL", "LOCKED"]
+
 
 def register_map(folder=None):
     """Register addresses from the localparams of the RTL."""
@@ -214,6 +217,10 @@ class Loop:
     # APB, driven on the falling edge of pclk = refclk
 
     def address(self, name):
+        # Pump codes ICP1 to ICP7 follow ICP0
+        band = re.fullmatch(r"ICP([1-7])", name)
+        if band and "ICP0" in self.registers:
+            return self.registers["ICP0"] + int(band.group(1))
         if name not in self.registers:
             raise KeyError(f"register {name} not found in the localparams of rtl/ "
                            f"(found {sorted(self.registers)})")
@@ -278,6 +285,19 @@ class Loop:
     def level(self, name):
         try:
             return int(self.dut[name].value)
+        except ValueError:
+            return -1
+
+    def state(self):
+        """Sequencer state, read inside the logic so that it can be followed cycle by cycle."""
+        try:
+            return int(self.dut.u_sequencer.state.value)
+        except ValueError:
+            return -1
+
+    def cal_fail(self):
+        try:
+            return int(self.dut.u_sequencer.cal_fail.value)
         except ValueError:
             return -1
 

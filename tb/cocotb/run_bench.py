@@ -95,6 +95,7 @@ def main():
     passed = failed = 0
     calfail_flagged = 0
     figures = {}
+    durations = {}
     missing = []
     for case in expected:
         label = test_logic_cases.LABELS[case]
@@ -119,10 +120,16 @@ def main():
                   f"{entry['slip_windows_within']} windows each within one count")
         if "cal_cycles" in entry:
             print(f"run_bench: {label}, lock and cal_done after {entry['cal_cycles']} cycles")
+        if "state_cycles" in entry:
+            durations = entry["state_cycles"]
+            print("run_bench: reference cycles in each state of a cold start, "
+                  + ", ".join(f"{name} {cycles}" for name, cycles in durations.items()))
 
     print(f"run_bench: {time.time() - start:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
+    for name, cycles in durations.items():
+        print(f"state_{name.lower()}_cycles = {cycles}")
     print(f"failures = {failed}")
     if not args.case or args.case == "calibration_fails":
         print(f"calfail_flagged = {calfail_flagged}")

@@ -6,8 +6,8 @@ import os
 import cocotb
 import numpy as np
 
-from harness import (DITHER_EN, ENABLE, FRAC_EN, LMS_EN, PRESET, STATUS_BITS, TREF_PS, Blocks,
-                     Checks, Loop, channel, expected_band, optimum_x)
+from harness import (DCC_EN, DITHER_EN, ENABLE, FRAC_EN, LMS_EN, PRESET, STATES, STATUS_BITS,
+                     TREF_PS, Blocks, Checks, Loop, channel, expected_band, optimum_x)
 from model.timedomain import short_converter
 
 F_LOW = 800e6
@@ -17,6 +17,10 @@ F_HIGH = 1066.67e6
 # Channels whose fraction is exactly 1/4 and 1/2, where the mean |ierr| is exactly 1/4
 F_QUARTER = 825e6
 F_HALF = 850e6
+
+# Near-integer channels, 8 + 1/128 and 10 + 1/2048, whose first accumulator ramps slowly
+F_NEAR_800 = 100e6 * (8 + 1 / 128)
+F_NEAR_1000 = 100e6 * (10 + 1 / 2048)
 
 # Bounds in reference cycles. Lock and calibration get the lock time of the specification
 # (100 us), and a failed calibration the sequencer's 32 blocks of 1,024 cycles after lock.
@@ -30,6 +34,9 @@ RESIDUE_CYCLES = 6000
 RESIDUE_EDGES = 4000
 AVERAGE_EDGES = 2048
 SETTLE_EDGES = 256
+
+# fbd edges from the CTRL write until the channel it applies reaches the datapath
+APPLY_EDGES = 8
 LOCK_ERROR_S = 100e-12
 X_TOLERANCE_PCT = 5
 
@@ -41,6 +48,14 @@ SLIP_CYCLES = 330
 SLIP_LIMIT = 2 * SLIP_CYCLES + WINDOW
 SLIP_WINDOWS = 16
 STEADY_WINDOWS = 10
+
+# Calibration window and the sequencer's fixed state lengths, in reference cycles
+CAL_WINDOW = 1024
+STATE_CYCLES = {"BIAS_WAIT": 256, "BAND_SEARCH": 128 + 128 + 3 * (32 + 128), "ACQUIRE": 32}
+
+# Reference cycles between the register writes of a slow speed-bin change
+WRITE_GAPS = (16, 1000, 2000)
+HOLD_CYCLES = 2000
 
 
 def blocks_for_run():
@@ -111,7 +126,7 @@ async def cold_start(dut, fout_hz, label, check_x=False):
     loop = Loop(dut, blocks_for_run())
     await loop.start()
     errors = await program(loop, fout_hz)
-    first_edge = len(loop.record.n) + 8
+    first_edge = len(loop.record.n) + APPLY_EDGES
     checks.check(not any(errors), f"{label}: channel written without pslverr")
     cycles = await locked_and_calibrated(loop, COLD_LIMIT)
     checks.check(cycles is not None, f"{label}: lock and cal_done within {COLD_LIMIT} cycles "
@@ -275,7 +290,7 @@ async def preset_relock(dut):
     errors = await program(loop, F_LOW, dither=False, preset=True, band=band_low,
                            x_start=optimum_x(loop.blocks, F_LOW))
     checks.check(not any(errors), f"{label}: 800 MHz preset written without pslverr")
-    first_edge = len(loop.record.n) + 4
+    first_edge = len(loop.record.n) + APPLY_EDGES
     cycles = await loop.wait_for(lambda: loop.level("lock") == 1, PRESET_LIMIT)
     checks.check(cycles is not None, f"{label}: lock at 800 MHz within {PRESET_LIMIT} cycles "
                                      f"({cycles})")
@@ -291,7 +306,7 @@ async def preset_relock(dut):
     # Back to 1,066.67 MHz from the presets
     band_high = expected_band(loop.blocks, F_HIGH)
     await program(loop, F_HIGH, preset=True, band=band_high, x_start=x_high)
-    first_edge = len(loop.record.n) + 4
+    first_edge = len(loop.record.n) + APPLY_EDGES
     cycles = await locked_and_calibrated(loop, PRESET_LIMIT)
     checks.check(cycles is not None, f"{label}: lock and cal_done at 1,066.67 MHz within "
                                      f"{PRESET_LIMIT} cycles ({cycles})")
@@ -314,7 +329,7 @@ async def preset_run(dut, fout_hz, x_start, cycles, lms=True, blocks=None):
     await loop.start()
     errors = await program(loop, fout_hz, lms=lms, preset=True,
                            band=expected_band(loop.blocks, fout_hz), x_start=x_start)
-    first_edge = len(loop.record.n)
+    first_edge = len(loop.record.n) + APPLY_EDGES
     await loop.cycles(cycles)
     loop.stop()
     return loop, first_edge, errors
@@ -461,6 +476,305 @@ async def steady_lock(dut):
                  f"{label}: fbd count within one of the reference, window by window and "
                  f"in total ({errors})")
     check_locked_error(checks, loop, label)
+    check_codes(checks, loop, label)
+    loop.stop()
+    save(checks)
+
+
+@cocotb.test()
+async def cold_start_near_800(dut):
+    await cold_start(dut, F_NEAR_800, "cold start 8 + 1/128")
+
+
+@cocotb.test()
+async def cold_start_near_1000(dut):
+    await cold_start(dut, F_NEAR_1000, "cold start 10 + 1/2048")
+
+
+async def write_channel(loop, fout_hz, gap=0, band=None, x_start=None, icp=None):
+    """Write a channel's shadow registers, `gap` reference cycles apart, without CTRL."""
+    nint, frac = channel(fout_hz)
+    writes = [("NINT", nint), ("FRAC_LOW", frac & 0xFFFF), ("FRAC_HIGH", frac >> 16)]
+    if band is not None:
+        writes.append(("BAND_PRESET", band))
+    if x_start is not None:
+        writes.append(("X_PRESET", round(x_start * 32768)))
+    for index, code in (icp or {}).items():
+        writes.append((f"ICP{index}", code))
+    errors = []
+    for name, value in writes:
+        errors.append(await loop.write(name, value))
+        await loop.cycles(gap)
+    return writes, errors
+
+
+def channel_ctrl(fout_hz, lms=True, preset=True, extra=0):
+    _, frac = channel(fout_hz)
+    return (ENABLE | (FRAC_EN if frac else 0) | (LMS_EN if lms else 0)
+            | (DITHER_EN if frac == 0 else 0) | (PRESET if preset else 0) | extra)
+
+
+async def relock(loop, fout_hz, x_start=None):
+    """Speed-bin change while running: the channel, band and x, then CTRL with preset."""
+    band = expected_band(loop.blocks, fout_hz)
+    x_start = optimum_x(loop.blocks, fout_hz) if x_start is None else x_start
+    _, errors = await write_channel(loop, fout_hz, band=band, x_start=x_start)
+    errors.append(await loop.write("CTRL", channel_ctrl(fout_hz)))
+    return band, errors
+
+
+async def restarted(loop):
+    """Reference cycles until a restart written to CTRL has dropped lock and cal_done."""
+    return await loop.wait_for(lambda: loop.level("lock") == 0 and loop.level("cal_done") == 0, 16)
+
+
+@cocotb.test()
+async def calibration_window(dut):
+    label = "calibration window after lock"
+    checks = Checks(label, dut._log)
+    loop = Loop(dut, blocks_for_run())
+    await loop.start()
+    await program(loop, F_HIGH)
+    cycles = await locked_and_calibrated(loop, COLD_LIMIT)
+    checks.check(cycles is not None, f"{label}: locked at 1,066.67 MHz ({cycles} cycles)")
+
+    # Relock with x preset at its optimum, where the first window judged would pass at once
+    for fout in (F_LOW, F_MID, F_HIGH):
+        name = f"{label}, relock to {fout / 1e6:,.2f} MHz"
+        _, errors = await relock(loop, fout)
+        checks.check(not any(errors), f"{name}: written without pslverr")
+        checks.check(await restarted(loop) is not None, f"{name}: lock dropped by the restart")
+        states = []
+        locked = await loop.wait_for(lambda: states.append(loop.state()) or loop.level("lock") == 1,
+                                     PRESET_LIMIT)
+        done = await loop.wait_for(lambda: loop.level("cal_done") == 1, PRESET_LIMIT)
+        dut._log.info("  %s: lock after %s cycles, cal_done %s cycles after lock", name, locked,
+                      done)
+        checks.check(STATES.index("ACQUIRE") in states,
+                     f"{name}: the sequencer restarted at ACQUIRE")
+        checks.check(locked is not None, f"{name}: lock within {PRESET_LIMIT} cycles ({locked})")
+        checks.check(done is not None and done >= CAL_WINDOW,
+                     f"{name}: cal_done no sooner than one window of {CAL_WINDOW} cycles after "
+                     f"lock ({done})")
+    check_codes(checks, loop, label)
+    loop.stop()
+    save(checks)
+
+
+@cocotb.test()
+async def shadowed_channel(dut):
+    label = "shadowed channel"
+    checks = Checks(label, dut._log)
+    icp_reset = [9, 8, 8, 7, 7, 6, 6, 5]
+    for gap in WRITE_GAPS:
+        name = f"{label}, writes {gap} cycles apart"
+        loop = Loop(dut, blocks_for_run())
+        await loop.start()
+        band_low = expected_band(loop.blocks, F_LOW)
+        await program(loop, F_LOW, preset=True, band=band_low, x_start=optimum_x(loop.blocks, F_LOW))
+        cycles = await locked_and_calibrated(loop, COLD_LIMIT)
+        checks.check(cycles is not None, f"{name}: locked at 800 MHz ({cycles} cycles)")
+        icp_low = loop.level("icp")
+        ctrl = await loop.read("CTRL")
+
+        # Write the 1,066.67 MHz channel slowly, with new pump codes for both bands
+        band_high = expected_band(loop.blocks, F_HIGH)
+        icp = {band_low: icp_reset[band_low] - 1, band_high: icp_reset[band_high] - 1}
+        first_edge = len(loop.record.n)
+        states = []
+        watch = cocotb.start_soon(loop.wait_for(lambda: states.append(loop.state()) and False,
+                                                10 ** 6))
+        writes, errors = await write_channel(loop, F_HIGH, gap, band=band_high,
+                                             x_start=optimum_x(loop.blocks, F_HIGH), icp=icp)
+        watch.cancel()
+        checks.check(not any(errors), f"{name}: shadows written without pslverr")
+        tail = after(loop.record, first_edge)
+        checks.check(tail["lol"].max() == 0 and tail["lock"].min() == 1,
+                     f"{name}: lock held and lol low until CTRL")
+        checks.check(set(states) == {STATES.index("LOCKED")},
+                     f"{name}: sequencer stays in LOCKED, no band search "
+                     f"({sorted(STATES[state] for state in set(states))})")
+        checks.check(tail["n"].min() >= 7 and tail["n"].max() <= 9 and np.all(tail["band"] == band_low),
+                     f"{name}: N within 7 to 9 and band {band_low} until CTRL "
+                     f"(N {tail['n'].min()} to {tail['n'].max()})")
+        checks.check(loop.level("icp") == icp_low,
+                     f"{name}: pump code {icp_low} kept until CTRL ({loop.level('icp')})")
+        readback = {register: await loop.read(register) for register, _ in writes}
+        checks.check(readback == dict(writes), f"{name}: shadows read back as written")
+        checks.check(await loop.read("CTRL") == ctrl, f"{name}: CTRL unchanged by the shadows")
+
+        # Apply them together
+        error = await loop.write("CTRL", channel_ctrl(F_HIGH))
+        checks.check(not error, f"{name}: CTRL with preset written without pslverr")
+        checks.check(await restarted(loop) is not None, f"{name}: lock dropped by the restart")
+        first_edge = len(loop.record.n) + APPLY_EDGES
+        cycles = await locked_and_calibrated(loop, PRESET_LIMIT)
+        checks.check(cycles is not None, f"{name}: lock and cal_done at 1,066.67 MHz within "
+                                         f"{PRESET_LIMIT} cycles ({cycles})")
+        await loop.cycles(SETTLE_EDGES)
+        tail = after(loop.record, first_edge)
+        checks.check(tail["n"].min() >= 9 and tail["n"].max() <= 12,
+                     f"{name}: N within 9 to 12 after CTRL ({tail['n'].min()} to {tail['n'].max()})")
+        checks.check(loop.level("band") == band_high and loop.level("icp") == icp[band_high],
+                     f"{name}: band {band_high} with pump code {icp[band_high]} after CTRL "
+                     f"(band {loop.level('band')}, code {loop.level('icp')})")
+        check_locked_error(checks, loop, name)
+        check_codes(checks, loop, name)
+
+        # A new channel applied without preset searches the band again
+        if gap == WRITE_GAPS[-1]:
+            await write_channel(loop, F_MID)
+            states = []
+            await loop.write("CTRL", channel_ctrl(F_MID, preset=False))
+            searched = await loop.wait_for(
+                lambda: states.append(loop.state()) or states[-1] == STATES.index("BAND_SEARCH"), 16)
+            checks.check(searched is not None,
+                         f"{name}: CTRL without preset at a new channel starts a band search "
+                         f"({searched} cycles)")
+            cycles = await locked_and_calibrated(loop, COLD_LIMIT)
+            await loop.cycles(SETTLE_EDGES)
+            expected = expected_band(loop.blocks, F_MID)
+            checks.check(cycles is not None and loop.level("band") == expected,
+                         f"{name}: lock and cal_done at 933.33 MHz in band {expected} "
+                         f"({cycles} cycles, band {loop.level('band')})")
+        loop.stop()
+    save(checks)
+
+
+@cocotb.test()
+async def preset_strobe(dut):
+    label = "preset strobe"
+    checks = Checks(label, dut._log)
+    loop = Loop(dut, blocks_for_run())
+    await loop.start()
+    await program(loop, F_HIGH)
+    cycles = await locked_and_calibrated(loop, COLD_LIMIT)
+    checks.check(cycles is not None, f"{label}: locked at 1,066.67 MHz ({cycles} cycles)")
+    await relock(loop, F_MID)
+    checks.check(await restarted(loop) is not None, f"{label}: lock dropped by the relock")
+    cycles = await locked_and_calibrated(loop, PRESET_LIMIT)
+    checks.check(cycles is not None, f"{label}: preset relock at 933.33 MHz ({cycles} cycles)")
+
+    # Read-modify-write of CTRL to set dcc_en
+    ctrl = await loop.read("CTRL")
+    checks.check(not ctrl & PRESET, f"{label}: CTRL reads preset 0 (0x{ctrl:02x})")
+    first_edge = len(loop.record.n)
+    states = []
+    await loop.write("CTRL", ctrl | DCC_EN)
+    lost = await loop.wait_for(lambda: states.append(loop.state())
+                               or loop.level("lock") == 0 or loop.level("cal_done") == 0,
+                               HOLD_CYCLES)
+    tail = after(loop.record, first_edge)
+    checks.check(lost is None, f"{label}: lock and cal_done held {HOLD_CYCLES} cycles ({lost})")
+    checks.check(set(states) == {STATES.index("LOCKED")},
+                 f"{label}: sequencer stays in LOCKED "
+                 f"({sorted(STATES[state] for state in set(states))})")
+    checks.check(tail["force"].max() == 0 and tail["pfd_en"].min() == 1 and tail["lol"].max() == 0,
+                 f"{label}: force low, pfd_en high and lol low at every fbd edge")
+    checks.check(loop.level("dcc_en") == 1, f"{label}: dcc_en set")
+    checks.check(await loop.read("CTRL") == ctrl | DCC_EN, f"{label}: CTRL reads back the write")
+    check_codes(checks, loop, label)
+    loop.stop()
+    save(checks)
+
+
+@cocotb.test()
+async def calibration_fail_clears(dut):
+    label = "cal_fail cleared by CAL"
+    checks = Checks(label, dut._log)
+    loop = Loop(dut, blocks_for_run(), sgn_stuck=1)
+    await loop.start()
+    await program(loop, F_MID)
+    cycles = await loop.wait_status("CAL_FAIL", CAL_FAIL_LIMIT)
+    checks.check(cycles is not None, f"{label}: cal_fail with sgn stuck ({cycles} cycles)")
+
+    # Free sgn, then drop every band so that lock is lost and found again
+    loop.plant.sgn_stuck = None
+    loop.jump(0.85)
+    both = []
+    entries = []
+
+    def follow():
+        state, fail = loop.state(), loop.cal_fail()
+        if entries and entries[-1][0] != state:
+            entries.append((state, fail))
+        elif not entries:
+            entries.append((state, fail))
+        both.append(loop.level("cal_done") == 1 and fail == 1)
+        return loop.level("lock") == 1 and loop.level("cal_done") == 1
+
+    lost = await loop.wait_for(lambda: loop.level("lol") == 1, LOL_LIMIT)
+    checks.check(lost is not None, f"{label}: lol after the jump ({lost} cycles)")
+    cycles = await loop.wait_for(follow, COLD_LIMIT)
+    checks.check(cycles is not None, f"{label}: lock and cal_done again ({cycles} cycles)")
+    cal_entries = [fail for state, fail in entries if state == STATES.index("CAL")]
+    checks.check(len(cal_entries) > 0 and cal_entries[0] == 0,
+                 f"{label}: cal_fail low on the first cycle in CAL ({cal_entries})")
+    checks.check(not any(both), f"{label}: cal_done and cal_fail never high together")
+    status = await loop.read("STATUS")
+    checks.check((status >> STATUS_BITS["CAL_DONE"]) & 1 and not (status >> STATUS_BITS["CAL_FAIL"]) & 1,
+                 f"{label}: STATUS shows cal_done without cal_fail (0x{status:04x})")
+    loop.stop()
+    save(checks)
+
+
+@cocotb.test()
+async def state_durations(dut):
+    label = "state durations"
+    checks = Checks(label, dut._log)
+    loop = Loop(dut, blocks_for_run())
+    await loop.start()
+    await program(loop, F_HIGH)
+    trace = []
+    cycles = await loop.wait_for(lambda: trace.append(loop.state()) or loop.level("cal_done") == 1,
+                                 COLD_LIMIT)
+    checks.check(cycles is not None, f"{label}: cold start at 1,066.67 MHz to cal_done ({cycles})")
+
+    # Count the cycles of each finished visit, the first visit of each state kept
+    durations = {}
+    start = 0
+    for index in range(1, len(trace)):
+        if trace[index] != trace[start]:
+            name = STATES[trace[start]] if 0 <= trace[start] < len(STATES) else str(trace[start])
+            durations.setdefault(name, index - start)
+            start = index
+    dut._log.info("  %s: %s", label, durations)
+    for name, expected in STATE_CYCLES.items():
+        checks.check(durations.get(name) == expected,
+                     f"{label}: {name} lasts {expected} cycles ({durations.get(name)})")
+    for name in ("LOCK_WAIT", "CAL"):
+        checks.check(name in durations, f"{label}: {name} visited ({durations.get(name)})")
+    loop.stop()
+    save(checks, state_cycles=durations)
+
+
+@cocotb.test()
+async def aligner_rail(dut):
+    label = "aligner off its rail"
+    checks = Checks(label, dut._log)
+    loop = Loop(dut, blocks_for_run())
+    await loop.start()
+    await program(loop, F_MID)
+    cycles = await locked_and_calibrated(loop, COLD_LIMIT)
+    checks.check(cycles is not None, f"{label}: locked at 933.33 MHz ({cycles} cycles)")
+    pa_locked = loop.level("pa")
+
+    # Hold sgn high until the aligner sits on code 0 with its drift wound up, then free it
+    loop.plant.sgn_stuck = 1
+    pinned = await loop.wait_for(lambda: loop.level("pa") == 0, HOLD_CYCLES)
+    await loop.cycles(HOLD_CYCLES)
+    checks.check(pinned is not None and loop.level("pa") == 0,
+                 f"{label}: pa on code 0 with sgn stuck ({pinned} cycles)")
+    loop.plant.sgn_stuck = None
+    first_edge = len(loop.record.pa)
+    freed = await loop.wait_for(lambda: loop.level("pa") > 8, HOLD_CYCLES)
+    await loop.cycles(HOLD_CYCLES)
+    tail = after(loop.record, first_edge)
+    pa_mean = tail["pa"][-SETTLE_EDGES:].mean()
+    checks.check(freed is not None, f"{label}: pa leaves code 0 once sgn is free ({freed} cycles)")
+    checks.check(abs(pa_mean - pa_locked) <= 8,
+                 f"{label}: pa back near its locked code {pa_locked} ({pa_mean:.1f})")
+    checks.check(loop.level("lock") == 1, f"{label}: lock held")
     check_codes(checks, loop, label)
     loop.stop()
     save(checks)

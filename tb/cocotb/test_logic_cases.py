@@ -15,6 +15,14 @@ LABELS = {
     "short_converter_flag": "converter too short",
     "slipping_lock": "lock while slipping",
     "steady_lock": "lock held",
+    "cold_start_near_800": "cold start 8 + 1/128",
+    "cold_start_near_1000": "cold start 10 + 1/2048",
+    "calibration_window": "calibration window after lock",
+    "shadowed_channel": "shadowed channel",
+    "preset_strobe": "preset strobe",
+    "calibration_fail_clears": "cal_fail cleared by CAL",
+    "state_durations": "state durations",
+    "aligner_rail": "aligner off its rail",
 }
 
 CASES = list(LABELS)
