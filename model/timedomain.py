@@ -27,13 +27,13 @@ BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 50e6
 
 # Run lengths in reference cycles
-# A tracking run averages x only after cal_done, which may rise up to 100 us after the
-# channel write (82 us at ff from 0.5 and 1.5 of the optimum), so it lasts that long plus
-# its average.
+# A tracking run averages x only after cal_done, which rose up to 103 us after the channel
+# write at ff from 0.5 and 1.5 of the optimum, so it allows 200 us before its average.
 CAL_LIMIT = 10000
+TRACK_CAL_LIMIT = 20000
 AVERAGE_EDGES = 4096
 COLD_CYCLES = 15000
-TRACK_CYCLES = CAL_LIMIT + AVERAGE_EDGES
+TRACK_CYCLES = TRACK_CAL_LIMIT + AVERAGE_EDGES
 # Preset start from x = 0 at 933.33 MHz, three times the specification's 100 us
 X0_CYCLES = 30000
 FLAG_EDGES = 2048

@@ -211,8 +211,9 @@ def test_plan_covers_every_figure():
 
 def test_tracking_runs_average_after_the_latest_cal_done():
     runs = [run for run in timedomain.plan(Blocks()) if run["name"].startswith("track_")]
-    assert all(run["cycles"] == timedomain.CAL_LIMIT + timedomain.AVERAGE_EDGES for run in runs)
-    assert timedomain.CAL_LIMIT * 10e-9 == pytest.approx(100e-6)
+    assert all(run["cycles"] == timedomain.TRACK_CAL_LIMIT + timedomain.AVERAGE_EDGES
+               for run in runs)
+    assert timedomain.TRACK_CAL_LIMIT * 10e-9 == pytest.approx(200e-6)
 
 
 @pytest.mark.parametrize("name", ["ci", "long"])
