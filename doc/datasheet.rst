@@ -494,6 +494,53 @@ dtc_history are not in that run.
      - 0.21
      - schematic
 
+Cancellation and spurs over channels
+------------------------------------
+
+Bench model takes the quantization cancellation and the largest fractional spur from the model
+with the RTL at three channels, 10 + 2/3, 9 + 1/3 and the near-integer 8 + 1/128. Each window
+is the last 10,000 reference cycles of its run and opens after the run's own cal_done (after
+lock for the run without LMS), and rows cancellation and frac_spur take the worst channel. The
+10,000-cycle window gives 10 kHz bins, so the CI spur search starts at 50 kHz
+(``spur_low_khz``). ``make model-channels CORNER=...`` adds 10 + 1/2048 and 10 + 1/8192 with
+100,000-cycle windows, whose search starts at 10 kHz.
+
+.. list-table:: Cancellation (dB) and largest spur (dBc) by channel, bench model in the clean-clone CI run at commit b7c7100 (model)
+   :header-rows: 1
+
+   * - Channel
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - 10 + 2/3 (1,066.67 MHz)
+     - 19.02, -46.3
+     - 15.55, -48.0
+     - 18.60, -40.6
+   * - 9 + 1/3 (933.33 MHz)
+     - 18.23, -43.0
+     - 18.60, -53.1
+     - 17.97, -39.3
+   * - 8 + 1/128 (800.78 MHz)
+     - 21.23, -37.99
+     - 22.48, -44.5
+     - 21.40, -35.7
+   * - worst (rows cancellation and frac_spur)
+     - 18.23, -37.99
+     - 15.55, -44.5
+     - 17.97, -35.7
+
+The stretch row frac_spur (at most -38 dBc) is missed at 8 + 1/128 at tt and ff. The long form
+of ``make model-channels`` was run at ff on this release's logic (design run of bench model with
+MODEL_WINDOWS=long) and at tt and ss on the logic before its calibration repair. At ff every
+channel calibrated, and the cancellation was 21.55, 21.92, 21.40, 22.43 and 22.64 dB at
+10 + 2/3, 9 + 1/3, 8 + 1/128, 10 + 1/2048 and 10 + 1/8192, with spurs of -59.2, -58.9, -35.7,
+-39.0 and -39.1 dBc (at 2.69, 2.71, 0.781, 0.049 and 0.012 MHz). That run's x_tracking gave no
+figure, because one tracking run raised cal_done at 103 us, after the 100 us that its runs then
+allowed. At tt and ss the long form gave the worst cancellation as 21.04 and 20.90 dB and the
+worst spur as -38.0 and -44.4 dBc, both at near-integer channels. The 100,000-cycle window reads
+3 to 7 dB more cancellation than the 10,000-cycle window at the same channel, which is not
+analysed yet.
+
 Closed loop
 -----------
 
@@ -585,10 +632,11 @@ through the measured lock point.
      - -52.8, -56.8
      - settling run
    * - the model's fractional spur at the fbd edges (dBc), its window's lag (cycles)
-     - -53.8, 8
-     - -61.7, 11
-     - -59.9, 0
-     - model with the RTL from the same start and x
+     - -53.8, 11
+     - -63.1, 8
+     - -59.7, 0
+     - model with the RTL from the same start and x (CI at commit b7c7100, with the
+       repaired logic; every other figure of this table is identical there)
    * - largest model-minus-run error after the step (% of 250 ps)
      - 6.27
      - 11.05

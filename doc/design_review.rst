@@ -462,9 +462,12 @@ and the loop's settling waveforms, and by cases that the project's benches did n
      - serious
      - The model's cancellation and spur come from one window that opens before cal_done,
        at two channels, with the spur search starting at 50 kHz.
-     - Windows after cal_done, a search down to 10 kHz, and the worst over near-integer
-       channels.
-     - Not built yet (review_c2_model_windows).
+     - Each window is the run's last cycles and must open after the run's own cal_done. The
+       rows take the worst over 10 + 2/3, 9 + 1/3 and 8 + 1/128, whose 10,000-cycle windows
+       state a lower edge of 50 kHz. ``make model-channels`` adds 10 + 1/2048 and
+       10 + 1/8192 with 100,000-cycle windows, which search from 10 kHz.
+     - Bench model at three corners in CI; ``make model-channels`` at three corners
+       (datasheet, design runs).
    * - C3
      - serious
      - The converter's span falls below 2.6 ns at ff in 7 of 40 mismatch samples on the

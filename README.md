@@ -20,16 +20,17 @@ refclk ─► PFD (refbuf) ─────────────────�
 
 ## Results
 
-The table gives the figures of the clean-clone run of `.ci/run` at commit a65a658 on 8 cores
+The table gives the figures of the clean-clone run of `.ci/run` at commit b7c7100 on 8 cores
 (`make test`, which is `signoff run signoff/isletclk.toml` and `signoff run
 signoff/dtc.toml`). Blocks are simulated on their schematics, except the converter, which every
 bench simulates from its extracted layout. Loop figures come from the settling run (one
 stand-in for oscillator and divider, every other block on transistors) or from the ten-cycle
 run on transistors alone, as the last column says. A figure in bold misses its row and stands
 in `signoff/pending`. signoff/isletclk.toml ended `SIGNOFF OPEN` (spec 39 of 44 items in
-1,808 s, every failure on the pending list, faults 3 of 3 in 217 s), signoff/dtc.toml ended
-`SIGNOFF PASS`, and 470 tests passed. The run took 35.3 minutes and 182 CPU minutes (see "Run
-time").
+1,827 s, every failure on the pending list, faults 3 of 3 in 213 s), signoff/dtc.toml ended
+`SIGNOFF PASS`, and 507 tests passed. The run took 35.6 minutes and 196 CPU minutes (see "Run
+time"). Its loop rows are identical to those of commit a65a658, and its model rows take the
+worst of three channels after cal_done.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
@@ -56,14 +57,14 @@ time").
 | bandwidth_min (MHz) | at least 3 | 3.33 | 3.19 | 3.55 | model |
 | bandwidth_max (MHz) | at most 8 | 6.21 | 7.18 | 5.91 | model |
 | phase_margin (deg) | at least 50 | 56.1 | 52.4 | 56.0 | model |
-| jitter (ps), estimate | at most 12 | 9.04 | 9.57 | 9.32 | model |
-| cancellation (dB) | at least 15 | 18.6 | 15.7 | 18.5 | model |
+| jitter (ps), estimate | at most 12 | 9.04 | 9.67 | 9.34 | model |
+| cancellation (dB), worst of three channels | at least 15 | 18.2 | 15.6 | 18.0 | model |
 | lock_time (us) | at most 100 | 20.5 | 36.3 | 48.4 | model |
-| lock time from x = 0 at 933.33 MHz (us), printed | | 74.2 | 57.5 | 101.2 | model |
-| x_tracking (%) | at most 5 | 3.05 | 2.83 | 2.68 | model |
+| lock time from x = 0 at 933.33 MHz (us), printed | | 74.3 | 57.8 | 101.4 | model |
+| x_tracking (%) | at most 5 | 3.22 | 2.31 | 2.80 | model |
 | short_flag, false_flag | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
-| jitter_stretch (ps), stretch | at most 9 | **9.04** | **9.57** | **9.32** | model |
-| frac_spur (dBc), stretch | at most -38 | -43.4 | -48.7 | -39.5 | model |
+| jitter_stretch (ps), stretch | at most 9 | **9.04** | **9.67** | **9.34** | model |
+| frac_spur (dBc), stretch, worst of three channels | at most -38 | **-37.99** | -44.5 | **-35.7** | model |
 | bandwidth_max_short (MHz), own row, tt | at most 8 | 6.21 | | | model, short form |
 | cp_linearity (%), own row | at most 5 | **7.60** | **21.4** | 4.23 | schematic |
 | pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
@@ -161,12 +162,13 @@ machine to itself.
 
 | Commit | Machine | `.ci/run` wall | Spec check | Faults | CPU (user and system) |
 |---|---|---|---|---|---|
+| b7c7100 | 8 cores | 35.6 min | 1,827 s | 213 s | 196 min |
 | a65a658 | 8 cores | 35.3 min | 1,808 s | 217 s | 182 min |
 | a7fd033 | 8 cores | 42.1 min | 2,213 s | 236 s | 211 min |
 | a7fd033 | 2 cores (`taskset -c 0,1`, so signoff takes `-j 2`) | 99.0 min | 5,564 s | 283 s | 191 min |
 
 Commit a65a658 solves the loop bench's decks with KLU, which took the loop bench from 90 to
-60 CPU minutes. The 2-core run was not repeated at that commit. CI still uses more than the 150
+60 CPU minutes. Commit b7c7100 adds the model's runs over three channels after cal_done. The 2-core run was not repeated at either commit. CI still uses more than the 150
 CPU minutes aimed at. Where the CPU time goes, and what was cut, is in `doc/design_notes.rst`
 under "Bench run times". The loop benches come after bench model and the corrector's mismatch
 runs in the specification's rows, so on 8 cores they start about 10 minutes in and the loop at
