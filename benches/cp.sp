@@ -2,11 +2,15 @@ Charge pump bench: up and down charge per pulse, mismatch, code step and power
 
 .options method=trap
 
-* supplies and bias
+* supplies
 vsup vdd 0 {vdd}
 vcp vddcp 0 {vdd}
 vhalf half 0 {vdd/2}
-iib ibias 0 dc 10u
+
+* take the pump's reference from the bias block, as in the analog top
+xbias ibias ib_vco ib_dcc vmid vdd 0 bias
+xlvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xldcc ib_dcc ib_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * run selection, the sweep at code 7 by default
 * pump_vctl above 0 measures up and down at pump_code and pump_vctl alone.

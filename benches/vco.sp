@@ -409,7 +409,11 @@ repeat 3
   let fnow = $ftext
   let vprev = $vptext
   let fprev = $fptext
-  let vnext = vnow + (lock_mhz - fnow)*(vnow - vprev)/(fnow - fprev)
+  * Hold the point once two runs read the same frequency, as when both sit on the clamp
+  let vnext = vnow
+  if abs(fnow - fprev) gt 1e-3
+    let vnext = vnow + (lock_mhz - fnow)*(vnow - vprev)/(fnow - fprev)
+  end
   let vnext = (vnext lt 0.4)*0.4 + (vnext gt 1.4)*1.4 + (vnext ge 0.4)*(vnext le 1.4)*vnext
   let vprev = vnow
   let fprev = fnow

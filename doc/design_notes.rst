@@ -693,6 +693,11 @@ Start kick on the ring's mirror gate
    (-153, -13 and -187 ppm at tt, ss and ff). ``benches/vco_step.sp`` and
    ``benches/vco_isf.sp`` still start free, and their share of this drift is not checked.
 
+Lock search divided by zero
+   At ss at 1.89 V the ring's lock search reached the top of band 7 twice, so two secant steps
+   read the same frequency and the next step divided by zero, which voids the run. The step now
+   holds its point once two runs read within 1 kHz of each other.
+
 Six-digit ratios
    ngspice's ``$&vec`` substitution keeps six digits, which rounds a frequency ratio in
    9.4 ppm steps. The drift and read-offset ratios are taken from the runs' own vectors.
