@@ -20,11 +20,13 @@ xlcp0 lcp0 lcp0 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 xlvco0 lvco0 lvco0 vload vload sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xldcc0 ldcc0 ldcc0 vload vload sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vmvco1 lvco1 vco1 0
-xlcp1 cp1 cp1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vmcp1 lcp1 cp1 0
+xlcp1 lcp1 lcp1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlvco1 lvco1 lvco1 vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xldcc1 dcc1 dcc1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vmvco2 lvco2 vco2 0
-xlcp2 cp2 cp2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vmcp2 lcp2 cp2 0
+xlcp2 lcp2 lcp2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlvco2 lvco2 lvco2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xldcc2 dcc2 dcc2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -57,6 +59,7 @@ echo "vmid_v = $&vmid"
 echo "bias_power_mw = $&power"
 echo "startup_kick_na = $&kick"
 set ibref = "$&ib_vco"
+set icpref = "$&ib_cp"
 let target = 0.99*vmid
 set target = "$&target"
 let vsup = v(vdd0)
@@ -72,14 +75,20 @@ echo "ib_vco_dc_ramp_ua = $&ib_end"
 tran 2n 16u uic
 meas tran ib1 avg i(vmvco1) from=14u to=16u
 meas tran ib2 avg i(vmvco2) from=14u to=16u
+meas tran icp1 avg i(vmcp1) from=14u to=16u
+meas tran icp2 avg i(vmcp2) from=14u to=16u
 meas tran tcharge when v(filt)=$target rise=1
 meas tran vfilt find v(filt) at=2u
 let ok1 = (ib1*1e6 gt 0.9*$ibref) and (ib1*1e6 lt 1.1*$ibref)
 let ok2 = (ib2*1e6 gt 0.9*$ibref) and (ib2*1e6 lt 1.1*$ibref)
-let ok = ok1 and ok2
+let okcp1 = (icp1*1e6 gt 0.9*$icpref) and (icp1*1e6 lt 1.1*$icpref)
+let okcp2 = (icp2*1e6 gt 0.9*$icpref) and (icp2*1e6 lt 1.1*$icpref)
+let ok = ok1 and ok2 and okcp1 and okcp2
 let tcharge_ns = (tcharge - 1u)*1e9
 echo "startup_ok_1ns = $&ok1"
 echo "startup_ok_10us = $&ok2"
+echo "startup_cp_ok_1ns = $&okcp1"
+echo "startup_cp_ok_10us = $&okcp2"
 echo "startup_ok = $&ok"
 echo "vmid_charge_ns = $&tcharge_ns"
 echo "filt_after_1us_v = $&vfilt"

@@ -258,15 +258,18 @@ Registers
      - ICP0 to ICP7
      - RW
      - [3:0] pump code of each band, 12.5 uA a step
-     - 9, 8, 8, 7, 7, 6, 6, 5
+     - 8, 7, 7, 7, 7, 7, 7, 7
 
 NINT, FRAC_LOW, FRAC_HIGH, BAND_PRESET, X_PRESET and ICP0 to ICP7 are shadowed. A write
 lands in the shadow, reads back at once, and takes effect on the next CTRL write. A write of
 CTRL, NINT, FRAC_LOW or FRAC_HIGH that would leave a channel whose N(n) leaves 7 to 15 (NINT
 outside 8 to 13 with a fraction and frac_en, or outside 8 to 14 at an integer channel) is
-refused with pslverr and changes nothing. Other addresses read 0 and ignore writes. The pump codes are the
-table that the model fits to tt, ss and ff together (``scripts/icp_fit.py``), refitted to the
-drawn converter's figures from design runs of bench model at commit 91b1bc3 (commit fde9d1d).
+refused with pslverr and changes nothing. Other addresses read 0 and ignore writes. The pump
+codes are the table that the model fits to 13 conditions together (``scripts/icp_fit.py``):
+tt_27C_1v80, tt at -40 and 125 C, ss at -40 and 125 C with R and C high and ff at -40 and
+125 C with R and C low, each at 1.71 and 1.89 V. Their figures come from design runs of
+``signoff sim ... model_short`` with the Vgs/R pump reference (schematic, converter extracted),
+and ``tests/cases/icp_fit_*.txt`` keeps the lines that the fit reads.
 
 Results
 -------

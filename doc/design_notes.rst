@@ -822,6 +822,36 @@ Filter settling from the bias block
    617 ns at tt and 815 ns at ss, against 226 and 266 ns before, still within the 1 us that
    vmid is given.
 
+Loop gain followed the pump's reference over temperature
+   The pump took a 1:1 copy of the beta multiplier's core, whose current goes as 1/R^2 and
+   rises with temperature. Its product with the filter's R rose 80 % from -40 to 125 C, and
+   the ring's gain did not offset it, so the loop's bandwidth left 3 to 8 MHz away from the
+   three locked corners, which pair slow transistors with heat and fast ones with cold. Bench
+   model_short, with the pump bench now fed from the bias block, gave 2.23 to 4.30 MHz at ss,
+   -40 C, 1.71 V with R and C high, 2.34 to 4.49 MHz there at 1.89 V, 5.05 to 8.95 and 5.48 to
+   9.82 MHz at ff, 125 C with R and C low at 1.71 and 1.89 V, and 2.72 to 4.91 and 4.29 to
+   8.73 MHz at tt, -40 C, 1.71 V and tt, 125 C, 1.89 V (design runs, model from schematic
+   blocks). Three attempts were made:
+
+   =================================================================  ===========================================
+   Pump reference                                                     Result
+   =================================================================  ===========================================
+   Vgs/R loop sinking ib_cp directly, as the oscillator's             6.9 uA at ss, -40 C, 1.71 V against 8.6 uA
+                                                                      at 1.89 V: the pump's reference diode leaves
+                                                                      ib_cp near 0.5 V, below the loop's 0.64 V
+   Vgs/R loop folded through low-threshold diodes, with the reset     no mix of Vgs/R and core current holds all
+   codes (9, 8, 8, 7, 7, 6, 6, 5)                                     13 conditions, 4 % short at best (model with
+                                                                      the block figures scaled)
+   the same with two fifths of the loop from the core, and the codes  3.28 to 6.36 MHz and at least 54.8 deg over
+   refitted over the corners and crossings, (8, 7, 7, 7, 7, 7, 7, 7)  the 13 conditions (design runs)
+   =================================================================  ===========================================
+
+   A share of two fifths kept the most room to the bandwidth and margin limits over the 13
+   conditions, in the model with each condition's block figures scaled by the reference
+   currents that the bias bench measured there. The 13 conditions are tt_27C_1v80 and tt, ss and
+   ff at -40 and 125 C and both supplies, ss and ff with their own passives. The extra loop and
+   its fold add about 22 uW to the bias block (pending row budget_bias_power).
+
 Divider
 -------
 

@@ -9,8 +9,9 @@ from model.blocks import BANDS, CODES, ICP_CODES, Blocks
 
 RANGE_HZ = (800e6, 3200e6 / 3)
 
-# pump code of each band as the registers reset, icp_table() of the tt, ss and ff fits together
-ICP_RESET = (9, 8, 8, 7, 7, 6, 6, 5)
+# pump code of each band as the registers reset, icp_table() of the corners and the supply and
+# temperature crossings together
+ICP_RESET = (8, 7, 7, 7, 7, 7, 7, 7)
 
 # the specification's bandwidth and phase margin, which the pump code keeps the loop inside
 BANDWIDTH_WINDOW_HZ = (3e6, 8e6)

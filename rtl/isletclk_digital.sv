@@ -6,7 +6,7 @@ module isletclk_digital #(
   parameter logic [19:0] FRAC_RESET        = 20'd0,
   parameter logic [2:0]  BAND_PRESET_RESET = 3'd4,
   parameter logic [15:0] X_PRESET_RESET    = 16'd19661, // unsigned 1.15
-  parameter logic [31:0] ICP_RESET         = 32'h56677889, // ICP7 in [31:28] .. ICP0 in [3:0]
+  parameter logic [31:0] ICP_RESET         = 32'h77777778, // ICP7 in [31:28] .. ICP0 in [3:0]
   parameter logic [9:0]  MU_RESET          = {5'd16, 5'd12} // tracking, calibration exponents
 ) (
   input  logic        refclk, rst_n, fbd, sgn,

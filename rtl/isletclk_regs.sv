@@ -6,7 +6,7 @@ module isletclk_regs #(
   parameter logic [19:0] FRAC_RESET        = 20'd0,
   parameter logic [2:0]  BAND_PRESET_RESET = 3'd4,
   parameter logic [15:0] X_PRESET_RESET    = 16'd19661,
-  parameter logic [31:0] ICP_RESET         = 32'h56677889,
+  parameter logic [31:0] ICP_RESET         = 32'h77777778,
   parameter logic [9:0]  MU_RESET          = {5'd16, 5'd12}
 ) (
   input  logic        clk,

@@ -9,7 +9,7 @@ export TMPDIR=/tmp
 
 # Presets, overridable from the environment
 BAND=${BAND:-4}
-ICP_TABLE=${ICP_TABLE:-"9 8 8 7 7 6 6 5"}
+ICP_TABLE=${ICP_TABLE:-"8 7 7 7 7 7 7 7"}
 X=${X:-0.6}
 NINT=${NINT:-10}
 FRAC=${FRAC:-699051}

@@ -68,7 +68,7 @@ def fit(logs):
         if not path.is_file():
             raise FitError(f"{path}: no such file")
         try:
-            fits.append(from_figures(read_figures(path.read_text(), path), corner))
+            fits.append(from_figures(read_figures(path.read_text(), path), corner, loop_only=True))
         except FigureError as exc:
             raise FitError(f"{path}: {exc}") from None
     if not fits:

@@ -14,7 +14,9 @@ import icp_fit  # noqa: E402
 from model import loop as zloop  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
 
-CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89")
+CORNERS = ("tt_27C_1v80", "tt_m40C_1v71", "tt_m40C_1v89", "tt_125C_1v71", "tt_125C_1v89",
+           "ss_125C_1v71", "ss_125C_1v89", "ss_m40C_1v71_rc_high", "ss_m40C_1v89_rc_high",
+           "ff_m40C_1v89", "ff_m40C_1v71", "ff_125C_1v71_rc_low", "ff_125C_1v89_rc_low")
 CASES = {corner: ROOT / "tests" / "cases" / f"icp_fit_{corner}.txt" for corner in CORNERS}
 
 
@@ -112,12 +114,14 @@ def test_saved_corners_give_the_reset_table(capsys):
     out = capsys.readouterr().out
     print(out)
     found = dict(line.split(" = ") for line in out.splitlines())
-    assert found["icp_table"] == "9 8 8 7 7 6 6 5"
+    assert found["icp_table"] == "8 7 7 7 7 7 7 7"
     assert found["icp_reset_matches"] == "1"
-    assert float(found["bw_min_mhz_ff_m40C_1v89"]) == pytest.approx(3.555, abs=0.002)
-    assert float(found["bw_min_mhz_tt_27C_1v80"]) == pytest.approx(3.331, abs=0.002)
-    assert float(found["pm_min_deg_ss_125C_1v71"]) == pytest.approx(52.38, abs=0.02)
-    assert tuple(zloop.ICP_RESET) == (9, 8, 8, 7, 7, 6, 6, 5)
+    assert float(found["bw_min_mhz_ff_m40C_1v89"]) == pytest.approx(3.492, abs=0.002)
+    assert float(found["bw_min_mhz_tt_27C_1v80"]) == pytest.approx(3.327, abs=0.002)
+    assert float(found["bw_min_mhz_ss_125C_1v71"]) == pytest.approx(3.284, abs=0.002)
+    assert float(found["bw_max_mhz_tt_125C_1v89"]) == pytest.approx(6.364, abs=0.002)
+    assert float(found["pm_min_deg_ss_125C_1v89"]) == pytest.approx(54.81, abs=0.02)
+    assert tuple(zloop.ICP_RESET) == (8, 7, 7, 7, 7, 7, 7, 7)
 
 
 def test_saved_corners_in_reverse_order_give_the_same_table():

@@ -565,7 +565,7 @@ async def calibration_window(dut):
 async def shadowed_channel(dut):
     label = "shadowed channel"
     checks = Checks(label, dut._log)
-    icp_reset = [9, 8, 8, 7, 7, 6, 6, 5]
+    icp_reset = [8, 7, 7, 7, 7, 7, 7, 7]
     for gap in WRITE_GAPS:
         name = f"{label}, writes {gap} cycles apart"
         loop = Loop(dut, blocks_for_run())

@@ -116,7 +116,7 @@ Other targets, each through `signoff sim` at `CORNER` (default `tt_27C_1v80`):
 | `make loop-800` | the loop at 800 MHz (NINT 8, dither) |
 | `make x-start` | the loop from 0.8 times the optimum x, against the model's run from the same x |
 | `make r1` | the loop with the converter held at mid-code |
-| `make crossings` | `signoff run signoff/crossings.toml`, the shortest bench of every block at the four crossings |
+| `make crossings` | `signoff run signoff/crossings.toml`, the shortest bench of every block at the four crossings, and the loop's bandwidth and margin there at 1.71 and 1.89 V |
 | `make logic-bench` | the cocotb bench around the model and the reset test, under Icarus |
 | `make plots` | the tuning, loop and jitter plots in `doc/` |
 
@@ -187,4 +187,8 @@ minutes that `signoff/isletclk.toml` gives each bench, at least three times its 
 (see "Bench run times" in `doc/design_notes.rst`).
 
 The oscillator's slow and fast cases are crossings (ss at −40 °C, ff at 125 °C and 1.71 V),
-because its bias follows res_high_po and temperature. `signoff/crossings.toml` holds them.
+because its bias follows res_high_po and temperature. `signoff/crossings.toml` holds them, with
+the loop's bandwidth and phase margin at each crossing at 1.71 and 1.89 V. The pump takes its
+reference from a Vgs/R loop in the bias block, so that its current times the filter's
+resistance holds over temperature, and the pump codes are fitted over the corners and those
+crossings together.
