@@ -274,14 +274,12 @@ and ``tests/cases/icp_fit_*.txt`` keeps the lines that the fit reads.
 Results
 -------
 
-The figures come from the clean-clone run of ``.ci/run`` (``make test``, which is ``signoff run
-signoff/isletclk.toml``) at commit 7eb131f, on the schematic or from the model as the last
-column says. Loop figures come from the settling run, whose oscillator and divider are one
-stand-in, or from the ten-cycle transistor run, as marked. Each missed row stands in
-``signoff/pending``. That run predates the rebuilt and drawn converter, so row dtc_span and
-every loop figure in this datasheet come from the first converter's schematic. The drawn
-converter's figures are given under "Converter layout", and its rows dtc_dnl, dtc_inl and
-dtc_history are not in that run.
+The figures come from the clean-clone run of ``.ci/run`` (``make test``) at commit a8762e0, on
+the schematic, the converter's extracted layout or the model as the last column says. Loop
+figures come from the settling run, whose oscillator and divider are one stand-in, or from the
+ten-cycle transistor run, as marked. Each missed row stands in ``signoff/pending``. The model
+rows take the worst of three channels after cal_done (see "Cancellation and spurs over
+channels").
 
 .. list-table:: Sign-off rows
    :header-rows: 1
@@ -312,11 +310,17 @@ dtc_history are not in that run.
      - schematic
    * - dtc_span (ns)
      - at least 2.6 at ff
-     - 4.16
-     - 5.78
-     - 3.05
-     - schematic
-   * - divider_moduli (miscounts, at 1.2 f_hi and 800 MHz)
+     - 3.65
+     - 4.82
+     - 2.65
+     - extracted
+   * - dtc_dnl, dtc_inl, dtc_history (LSB), own rows
+     - 0.25, 1, 0.25
+     - 0.12, 0.49, 0.086
+     - 0.20, 0.85, 0.064
+     - 0.12, 0.83, 0.062
+     - extracted
+   * - divider_moduli (miscounts)
      - 0
      - 0
      - 0
@@ -354,21 +358,21 @@ dtc_history are not in that run.
      - schematic
    * - lock_typical, lock (cycles before the step)
      - at least 50
-     - 61
+     - 67
      - 65
-     - 68
+     - 73
      - loop, settling run
    * - start error the loop saw (ps)
      - 300 aimed
-     - 300
-     - 298
-     - 301
+     - 310
+     - 303
+     - 310
      - loop, settling run
    * - ref_spur (dBc)
      - at most -32
-     - -71.6
+     - -71.4
      - -65.8
-     - -88.6
+     - -84.2
      - loop, settling run
    * - slips_after_step
      - 0
@@ -376,21 +380,15 @@ dtc_history are not in that run.
      - 0
      - 0
      - loop, settling run
-   * - fractional spur at 33.3 MHz (dBc), printed
+   * - settled residue gain (%)
      - 
-     - -46.0
-     - -59.0
-     - -70.6
+     - -1.78
+     - 1.54
+     - 0.05
      - loop, settling run
-   * - the model's, same channel, start and x (dBc)
-     - 
-     - -46.8
-     - -62.9
-     - -68.7
-     - model
    * - power (mW), tt
      - at most 12
-     - 3.55
+     - 3.76
      - 
      - 
      - loop, transistor run (10 locked cycles)
@@ -408,57 +406,57 @@ dtc_history are not in that run.
      - loop, transistor run
    * - model_match (%)
      - at most 20
-     - 4.37
-     - 11.98
-     - 4.60
+     - 5.82
+     - 10.68
+     - 9.94
      - loop, settling run against the model
    * - bandwidth_min (MHz)
      - at least 3
-     - 3.26
-     - 3.16
-     - 3.56
+     - 3.33
+     - 3.28
+     - 3.49
      - model
    * - bandwidth_max (MHz)
      - at most 8
-     - 6.25
-     - 6.28
-     - 5.92
+     - 5.80
+     - 6.01
+     - 5.94
      - model
    * - phase_margin (deg)
      - at least 50
-     - 55.6
-     - 54.2
+     - 56.8
+     - 55.3
      - 55.9
      - model
    * - jitter (ps), estimate
      - at most 12
-     - 9.01
-     - 9.60
-     - 8.94
+     - 8.67
+     - 9.65
+     - 8.75
      - model
-   * - cancellation (dB)
+   * - cancellation (dB), worst of three channels
      - at least 15
-     - 19.2
-     - 15.8
-     - 22.3
+     - 18.1
+     - 15.5
+     - 17.9
      - model
    * - lock_time (us)
      - at most 100
-     - 23.8
-     - 43.4
-     - 34.6
+     - 20.5
+     - 36.3
+     - 48.3
      - model
    * - lock time from x = 0 at 933.33 MHz (us), printed
      - 
-     - 64.2
-     - 51.6
-     - 87.6
+     - 74.7
+     - 57.8
+     - 101.2
      - model
    * - x_tracking (%)
      - at most 5
-     - 1.17
-     - 3.69
-     - 1.07
+     - 3.25
+     - 2.32
+     - 2.81
      - model
    * - short_flag, false_flag
      - 1, 0
@@ -466,23 +464,29 @@ dtc_history are not in that run.
      - 1, 0
      - 1, 0
      - model
-   * - frac_spur (dBc), stretch
+   * - jitter_stretch (ps), stretch
+     - at most 9
+     - 8.67
+     - 9.65
+     - 8.75
+     - model
+   * - frac_spur (dBc), stretch, worst of three channels
      - at most -38
-     - -52.1
-     - -48.5
-     - -55.0
+     - -37.75
+     - -44.5
+     - -35.7
      - model
    * - bandwidth_max_short (MHz), own row, tt
      - at most 8
-     - 6.25
+     - 5.80
      - 
      - 
      - model, short form
    * - cp_linearity (%), own row
      - at most 5
-     - 7.60
-     - 21.4
-     - 4.23
+     - 6.87
+     - 14.4
+     - 4.22
      - schematic
    * - pfd_late_edge, own row
      - 1
@@ -508,7 +512,7 @@ lock for the run without LMS), and rows cancellation and frac_spur take the wors
 (``spur_low_khz``). ``make model-channels CORNER=...`` adds 10 + 1/2048 and 10 + 1/8192 with
 100,000-cycle windows, whose search starts at 10 kHz.
 
-.. list-table:: Cancellation (dB) and largest spur (dBc) by channel, bench model in the clean-clone CI run at commit b7c7100 (model)
+.. list-table:: Cancellation (dB) and largest spur (dBc) by channel, bench model in the clean-clone CI run at commit a8762e0 (model)
    :header-rows: 1
 
    * - Channel
@@ -516,24 +520,25 @@ lock for the run without LMS), and rows cancellation and frac_spur take the wors
      - ss_125C_1v71
      - ff_m40C_1v89
    * - 10 + 2/3 (1,066.67 MHz)
-     - 19.02, -46.3
-     - 15.55, -48.0
-     - 18.60, -40.6
+     - 19.08, -46.0
+     - 15.49, -47.7
+     - 19.20, -40.6
    * - 9 + 1/3 (933.33 MHz)
-     - 18.23, -43.0
-     - 18.60, -53.1
-     - 17.97, -39.3
+     - 18.10, -43.0
+     - 18.59, -51.6
+     - 17.93, -39.3
    * - 8 + 1/128 (800.78 MHz)
-     - 21.23, -37.99
-     - 22.48, -44.5
-     - 21.40, -35.7
+     - 20.81, -37.75
+     - 22.01, -44.5
+     - 21.45, -35.7
    * - worst (rows cancellation and frac_spur)
-     - 18.23, -37.99
-     - 15.55, -44.5
-     - 17.97, -35.7
+     - 18.10, -37.75
+     - 15.49, -44.5
+     - 17.93, -35.7
 
 The stretch row frac_spur (at most -38 dBc) is missed at 8 + 1/128 at tt and ff. The long form
-of ``make model-channels`` was run at ff on this release's logic (design run of bench model with
+of ``make model-channels`` was run at ff on the logic of commit b7c7100, with the pump table
+before a8762e0 (design run of bench model with
 MODEL_WINDOWS=long) and at tt and ss on the logic before its calibration repair. At ff every
 channel calibrated, and the cancellation was 21.55, 21.92, 21.40, 22.43 and 22.64 dB at
 10 + 2/3, 9 + 1/3, 8 + 1/128, 10 + 1/2048 and 10 + 1/8192, with spurs of -59.2, -58.9, -35.7,
@@ -576,7 +581,7 @@ cycles before the step and takes it out of the cycles after it, because the line
 carries no quantization. The model is built from the same block runs, with the band's line
 through the measured lock point.
 
-.. list-table:: Loop figures from the loop bench at 1,066.67 MHz at each corner in the clean-clone run of make test at commit a65a658 (schematic, converter extracted)
+.. list-table:: Loop figures from the loop bench at 1,066.67 MHz at each corner in the clean-clone run of make test at commit a8762e0 (schematic, converter extracted)
    :header-rows: 1
 
    * - Figure
@@ -585,75 +590,79 @@ through the measured lock point.
      - ff_m40C_1v89
      - Run
    * - band, pump code, preset vctl (V), local KVCO (MHz/V)
-     - 5, 6, 1.0729, 201.6
-     - 7, 5, 1.2693, 183.5
+     - 5, 7, 1.0729, 201.6
+     - 7, 7, 1.2693, 183.5
      - 3, 7, 0.7442, 235.3
      - block runs
+   * - pump charge gain at the code (uA)
+     - 92.7
+     - 71.6
+     - 106.8
+     - block runs (bench cp_charge)
    * - BBPD flip against the PFD's lock point (ps)
-     - 121.3
-     - 176.8
-     - 103.3
+     - 121.6
+     - 182.9
+     - 99.0
      - block runs (bench bbpd_lock)
    * - start error the loop sees (ps)
-     - 305
+     - 310
      - 303
-     - 315
+     - 310
      - settling run
    * - settling time from pfd_en (ns)
      - 289
-     - 279
-     - 259
+     - 309
+     - 229
      - settling run
    * - cycles in lock before the step
-     - 68
-     - 68
-     - 70
+     - 67
+     - 65
+     - 73
      - settling run
    * - slips after the step
      - 0
      - 0
      - 0
      - settling run
-   * - PFD error over the last 50 cycles before the step (ps rms)
-     - 35.0
-     - 38.9
+   * - PFD error over the locked cycles before the step (ps rms)
+     - 31.7
+     - 34.1
      - 33.8
      - settling run
    * - converter residue gain (% of the divider's error), residue (ps rms)
-     - -1.77, 33.2
-     - 1.52, 38.2
-     - 0.04, 33.1
+     - -1.78, 29.4
+     - 1.54, 33.2
+     - 0.05, 33.4
      - settling run
    * - reference spur (dBc)
-     - -72.3
-     - -65.9
-     - -88.4
+     - -71.4
+     - -65.8
+     - -84.2
      - settling run
    * - fractional spur at 33.3 MHz (dBc): whole waveform, at the fbd edges
-     - -53.7, -56.4
-     - -59.2, -60.5
-     - -52.8, -56.8
+     - -52.5, -55.3
+     - -59.4, -61.1
+     - -51.3, -55.9
      - settling run
    * - the model's fractional spur at the fbd edges (dBc), its window's lag (cycles)
-     - -53.8, 11
-     - -63.1, 8
-     - -59.7, 0
-     - model with the RTL from the same start and x (CI at commit b7c7100, with the
-       repaired logic; every other figure of this table is identical there)
+     - -53.2, 12
+     - -59.6, 8
+     - -58.9, 0
+     - model with the RTL from the same start and x
    * - largest model-minus-run error after the step (% of 250 ps)
-     - 6.27
-     - 11.05
-     - 9.21
+     - 5.82
+     - 10.68
+     - 9.94
      - settling run against the model
    * - x first and last (optimum)
      - 0.5141, 0.5136 (0.5141)
      - 0.3894, 0.3894 (0.3894)
-     - 0.7067, 0.7065 (0.7067)
+     - 0.7067, 0.7068 (0.7067)
      - settling run
    * - ngspice CPU minutes
+     - 5.0
+     - 6.1
      - 5.1
-     - 6.5
-     - 5.5
      - settling run
    * - count errors, correction sign
      - 0, +1
@@ -661,34 +670,36 @@ through the measured lock point.
      - 0, +1
      - transistor run
    * - first and last error (ps), 10 cycles, about a settled error of
-     - -55.8, 18.3, 6.9
-     - -69.9, 45.5, 0.4
-     - -53.6, 14.4, 6.5
+     - -54.5, 20.4, 7.8
+     - -69.8, 41.4, 0.0
+     - -54.0, 18.6, 5.5
      - transistor run
    * - power (mW)
-     - 3.75
-     - 2.83
-     - 4.38
+     - 3.76
+     - 2.77
+     - 4.48
      - transistor run
    * - ngspice CPU minutes
-     - 2.4
-     - 2.3
-     - 3.0
+     - 2.1
+     - 2.1
+     - 2.8
      - transistor run
    * - wall and CPU minutes of the bench
-     - 17.9, 20.0
-     - 15.4, 17.1
-     - 19.8, 23.3
+     - 20.4, 23.0
+     - 13.6, 15.8
+     - 17.5, 21.0
      - whole bench, in CI
 
-The transistor run aims 60 ps ahead of the settled error and starts within 11 ps of that aim,
+The transistor run aims 60 ps ahead of the settled error and starts within 10 ps of that aim,
 because its start run now finds the compared edge of the free ring. It moves back toward the
-settled error at every corner and passes it within the ten cycles (by 8 to 45 ps), where the
+settled error at every corner and passes it within the ten cycles (by 13 to 41 ps), where the
 model returns to within 10 ps without crossing, which is not analysed yet. Row power is stated
 at tt. ``doc/lock_transient.png`` still shows the settling run at tt of an earlier release
 (commit 211e5f2). For row model_match the model starts from the bench's own start error and
 control voltage, because the run is still settling when the step comes, and it is taken from
 its own mean over the run's locked cycles.
+At tt the settling run's first compared edge moved by 933 ps from its start run, where pfd_en
+came 1 ns later, so that run was repeated from its own placement.
 
 ``make loop-866`` was run at each corner outside CI on the tree of commit a6a1f7f, an earlier
 release whose start runs did not yet hold the detector off (schematic; ``signoff sim
@@ -949,11 +960,11 @@ of every code from the converter bench at speed.
 
 ``make model`` (``signoff sim signoff/isletclk.toml model``) fits the model to the block
 benches and sweeps both ends of the output range in every band that covers them, with the
-band's pump code and plus and minus 1. The pump codes (9, 8, 8, 7, 7, 6, 6, 5) are fitted to
-tt, ss and ff together. At tt the least bandwidth is 3.27 MHz, the largest 6.21 MHz and the
-least phase margin 55.7 deg (62.8 deg from the exact sampled loop). A 250 ps phase step
-overshoots by 17.2 %. These model figures come from bench model in the clean-clone run of
-``make test`` at commit 211e5f2, with the first converter and the pump table of that time.
+band's pump code and plus and minus 1. The pump codes (8, 7, 7, 7, 7, 7, 7, 7) are fitted to
+the corners and the supply and temperature crossings together (see "Registers"). At tt the
+least bandwidth is 3.33 MHz, the largest 5.80 MHz and the least phase margin 56.8 deg (63.1 deg
+from the exact sampled loop). A 250 ps phase step overshoots by 16.5 %. These model figures
+come from bench model in the clean-clone run of ``make test`` at commit a8762e0.
 
 The jitter estimate shapes each source by the loop and integrates it from 10 kHz to 50 MHz.
 The oscillator's impulse sensitivity comes from charge kicks in one transient and its sources
@@ -961,45 +972,45 @@ from .noise at the cycle's bias points. The pump and filter resistor come from .
 converter, divider and PFD from their delay sensitivity, and the quantization residue from the
 time-domain run with the RTL. ``doc/jitter_by_source.png`` plots it (``scripts/plot_jitter.py``).
 
-.. list-table:: Jitter by source at tt_27C_1v80, estimate (model, bench model in the clean-clone run at commit 7eb131f), 10 kHz to 50 MHz
+.. list-table:: Jitter by source at tt_27C_1v80, estimate (model, bench model in the clean-clone run at commit a8762e0), 10 kHz to 50 MHz
    :header-rows: 1
 
    * - Source
      - ps rms
      - Budget
    * - oscillator
-     - 8.60
+     - 8.14
      - 3.0
    * - charge pump and filter resistor
      - 0.55
      - 2.0
    * - converter, reference buffer, divider and PFD
-     - 0.26
+     - 0.22
      - 1.2
    * - quantization residue after cancellation
-     - 2.61
+     - 2.93
      - 4.5
    * - total
-     - 9.01
+     - 8.67
      - 12 (row jitter)
 
-At ss and ff the total is 9.60 and 8.94 ps. The kick bench now takes 30 kicks in place of 33,
+At ss and ff the total is 9.65 and 8.75 ps. The kick bench now takes 30 kicks in place of 33,
 and the estimate's resolution on the ring's flicker term is about 20 % (the same run's kicks
 taken in different subsets). Most of the oscillator's part comes from the
 ring's supply mirror, which multiplies the noise of its reference diode by about 33.5 squared
 in power. A 20 pF MOS capacitor from the mirror gate to vdd puts the mirror's pole near
 0.7 MHz, and the ring current settles within 0.2 % by the end of BIAS_WAIT at every corner.
-The oscillator's part is over its 3 ps budget, and the total meets row jitter. At tt and ss
-the total misses the stretch row jitter_stretch (9 ps), which gates nothing.
+The oscillator's part is over its 3 ps budget, and the total meets row jitter. At ss the total
+misses the stretch row jitter_stretch (9 ps), which gates nothing.
 
 From the time-domain runs with the RTL in bench model at tt (clean-clone run at commit
-7eb131f): cancellation cuts the integrated quantization noise by 19.2 dB, cold start reaches x
-within 5 % of final in 23.8 us, a preset start from x = 0 at 933.33 MHz in 64.2 us, averaged
-x lies within 1.17 % of its optimum across the range, the short-converter flag rises with the
-converter scaled to 0.75 x 2 tVCO and never with the converter as built, and the largest
-fractional spur is -52.1 dBc. The fractional cases run at exactly 10 + 2/3 and 9 + 1/3. The
-BBPD's offset is its measured flip against the PFD's lock point. At ss cancellation is
-15.8 dB, 0.8 dB above its row. The other corners are in the results above.
+a8762e0): cancellation cuts the integrated quantization noise by 18.1 dB at the worst of three
+channels, cold start reaches x within 5 % of final in 20.5 us, a preset start from x = 0 at
+933.33 MHz in 74.7 us, averaged x lies within 3.25 % of its optimum across the range, the
+short-converter flag rises with the converter scaled to 0.75 x 2 tVCO and never with the
+converter as built, and the largest fractional spur is -37.75 dBc (at 8 + 1/128). The BBPD's
+offset is its measured flip against the PFD's lock point. At ss cancellation is 15.5 dB,
+0.5 dB above its row. The other corners are in the results above.
 
 Block figures
 -------------
@@ -1008,8 +1019,9 @@ The oscillator, divider and bias figures come from ``signoff sim`` runs of their
 (``benches/vco.sp``, ``benches/div.sp`` through ``scripts/div_stimulus.py``, and
 ``benches/bias.sp``) at each corner, the pump and filter figures from ``benches/cp.sp``,
 ``benches/cp_charge.sp`` and ``benches/lf.sp`` the same way, all on the schematic. These are the
-decks that bench model runs, and its row figures are in the results above. The tables below
-come from the release before (commit 211e5f2). In this release the ring's band-switch nodes
+decks that bench model runs, and its row figures are in the results above. The oscillator,
+divider and detector tables below come from the release before (commit 211e5f2), and the bias,
+pump and filter table names its own run. In this release the ring's band-switch nodes
 are held and the divider's 2/3 cells were repaired, so the oscillator and divider rows of these
 tables are stale: the range rows of the results above, at commit 7eb131f, replace them, and
 the divider counted every period at 1.2 f_hi and at 800 MHz at the three corners and the four
@@ -1077,7 +1089,7 @@ gate").
      - 0.310
      - 1.5
 
-.. list-table:: Pump and filter (schematic)
+.. list-table:: Bias, pump and filter, bench model in the clean-clone run at commit a8762e0 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -1085,35 +1097,40 @@ gate").
      - ss_125C_1v71
      - ff_m40C_1v89
      - Budget or row
+   * - pump reference ib_cp and ring reference ib_vco (uA)
+     - 9.58, 13.08
+     - 8.39, 10.51
+     - 11.12, 15.98
+     - 10, 13
    * - pump up and down current, code 7 (uA)
-     - 102.1, 101.9
-     - 102.6, 101.4
-     - 102.7, 101.5
+     - 98.2, 98.0
+     - 86.3, 85.5
+     - 114.7, 115.3
      - 100
    * - pump step (uA)
-     - 12.27
-     - 12.32
-     - 12.23
+     - 11.79
+     - 10.33
+     - 13.71
      - 12.5
    * - pump mismatch, vctl 0.4 to 1.4 V (%)
-     - 1.15
-     - 6.34
-     - 1.48
+     - 1.14
+     - 6.36
+     - 1.51
      - at most 2
-   * - charge deviation from a line, -2 to +2 ns (%), with the repaired detector
-     - 7.62
-     - 21.40
-     - 4.23
+   * - charge deviation from a line, -2 to +2 ns (%)
+     - 6.87
+     - 14.41
+     - 4.22
      - own row cp_linearity: at most 5
-   * - charge gain at vctl 0.9 V (uA), with the repaired detector
-     - 98.8
-     - 106.2
-     - 96.5
+   * - charge gain at vctl 0.9 V (uA)
+     - 93.0
+     - 81.0
+     - 107.4
      - 
    * - pump power (mW)
-     - 0.561
-     - 0.550
-     - 0.591
+     - 0.541
+     - 0.470
+     - 0.653
      - 0.6
    * - filter R (kOhm)
      - 9.99
@@ -1131,10 +1148,15 @@ gate").
      - 468
      - at most 1,000
    * - bias power (mW)
-     - 0.193
-     - 
-     - 
+     - 0.215
+     - 0.180
+     - 0.264
      - 0.2
+
+The pump bench takes its reference from the bias block, as the analog top does, so the pump's
+currents follow ib_cp. ib_cp comes from a Vgs/R loop with two fifths of its current from the
+beta multiplier's core, folded to an NMOS output through low-threshold diodes, and its product
+with the filter's R holds the loop's bandwidth over the crossings (see "Crossings").
 
 The BBPD's figures come from ``signoff sim signoff/isletclk.toml model --corner CORNER`` of the
 first loop's release, on the schematic. The PFD's figures come from ``signoff sim
@@ -1659,25 +1681,21 @@ Crossings
 ~~~~~~~~~
 
 The oscillator's slow case is ss at -40 C and its fast case ff at 125 C and 1.71 V, because the
-ring's bias follows res_high_po and temperature. ``signoff run signoff/crossings.toml`` runs the
-shortest bench of every block at the four crossings that the specification's ranges allow.
-The figures are from that configuration's runs on the schematic, made before the
-oscillator's mirror gate took its 20 pF capacitor. The capacitor carries no DC current, and at
-tt it moved the oscillator's figures by about 6e-5, but the crossings have not been run again.
-The PFD rows marked as repaired come from ``signoff sim signoff/crossings.toml pfd`` design
-runs of the repaired detector at each crossing. With the band-switch nodes held, the
-oscillator's range rows were run again at the four crossings (design runs of ``signoff sim
-signoff/crossings.toml vco`` at commit e3a0327, which reads every band end from a held start,
-schematic): lowest frequency 387.4, 741.8, 697.9 and 409.0 MHz, highest 1,115.2, 1,685.3,
-1,524.7 and 1,233.9 MHz, and least overlap 8.55, 9.53, 8.16 and 9.18 % at
-ss_m40C_1v71_rc_high, ff_125C_1v71_rc_low, ss_125C_1v71_rc_low and ff_m40C_1v89_rc_high. The
-free start drifts by -377, +4, -51 and -218 ppm from 60 ns to 1 us there, and the held read
-lies within 10 ppm of the free ring at 1 us. The oscillator rows of the table below are from before that change. The duty row comes from
-design runs of the damped corrector (``signoff sim signoff/crossings.toml dcc`` at commit
-7e9b60a), whose 40 and 60 % rows are in the corrector's table above. The drawn converter's
-figures at the crossings are in its table under "Converter layout".
+ring's bias follows res_high_po and temperature. ``make crossings`` (``signoff run
+signoff/crossings.toml``) runs the shortest bench of every block at the four crossings that the
+specification's ranges allow, and the short model bench at each of them at 1.71 and 1.89 V for
+rows bandwidth_min, bandwidth_max and phase_margin. Their bandwidth is the -3 dB bandwidth of
+the sampled closed loop, taken at both ends of the output range in every band that covers it,
+with the band's reset pump code and one code either side, as for the locked rows. The table
+gives that configuration's run at commit a8762e0 (schematic with the converter extracted, the
+loop rows from the model fitted to the blocks at the crossing). It ended ``SIGNOFF OPEN``, with
+rows cp_mismatch and bbpd_offset missed and listed in ``signoff/pending``. The corrector's rows
+at 40 and 60 % input are in its table above, and the converter's in its table under "Converter
+layout". At tt at -40 and 125 C, ss at 125 C and 1.89 V and ff at -40 C and 1.71 V, design runs
+of the same short bench (``tests/cases/icp_fit_*.txt``) give 3.35 to 6.36 MHz and at least
+54.8 deg.
 
-.. list-table:: Crossings (schematic)
+.. list-table:: Crossings, make crossings at commit a8762e0
    :header-rows: 1
 
    * - Figure
@@ -1686,39 +1704,39 @@ figures at the crossings are in its table under "Converter layout".
      - ss 125 C 1.71 V, R and C low
      - ff -40 C 1.89 V, R and C high
    * - lowest and highest frequency (MHz)
-     - 382.4, 1,127.4
-     - 741.2, 1,723.0
-     - 697.6, 1,563.1
-     - 403.0, 1,250.0
+     - 387.4, 1,115.2
+     - 741.8, 1,685.3
+     - 697.9, 1,524.7
+     - 409.0, 1,233.9
    * - least band overlap (%)
-     - 8.18
-     - 9.13
-     - 7.44
-     - 8.64
-   * - KVCO at band ends, bands in use (MHz/V)
-     - 160 to 218
-     - 143 to 214
-     - 124 to 195
-     - 165 to 258
+     - 8.55
+     - 9.53
+     - 8.16
+     - 9.18
    * - divider miscounts at 1.2 f_hi
-     - 0 of 77
-     - 0 of 77
-     - 0 of 77
-     - 0 of 77
-   * - PFD reset pulse (ps), repaired detector
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pump and ring references ib_cp, ib_vco (uA)
+     - 8.37, 12.75
+     - 11.61, 13.51
+     - 12.48, 14.87
+     - 7.94, 11.62
+   * - vmid charging 24 pF to 99 % (ns)
+     - 676
+     - 584
+     - 560
+     - 702
+   * - PFD reset pulse (ps)
      - 244.4
      - 194.5
      - 245.0
      - 156.0
-   * - PFD up minus dn less the offset, worst (ps), repaired detector
-     - 5.4
-     - 9.8
-     - 7.3
-     - 4.4
    * - pump mismatch (%)
-     - 2.39
-     - 5.20
-     - 5.82
+     - 2.61
+     - 5.64
+     - 6.30
      - 1.60
    * - filter force settling (ns)
      - 750
@@ -1730,11 +1748,31 @@ figures at the crossings are in its table under "Converter layout".
      - 7.62
      - -7.62
      - 13.87
-   * - duty after correction, 45 % in (%), damped corrector
+   * - duty after correction, 45 % in (%)
      - 49.44
      - 49.98
      - 50.26
      - 49.48
+   * - corrector phase margin (deg)
+     - 70.0
+     - 96.9
+     - 91.6
+     - 82.5
+   * - -3 dB bandwidth of the sampled closed loop, least to largest (MHz), model, at 1.71 V
+     - 3.41 to 6.07
+     - 3.43 to 5.93
+     - 3.36 to 5.56
+     - 3.31 to 5.97
+   * - the same at 1.89 V
+     - 3.58 to 6.31
+     - 3.60 to 6.29
+     - 3.63 to 5.94
+     - 3.52 to 6.27
+   * - least phase margin (deg), model, at 1.71 and 1.89 V
+     - 55.2, 54.8
+     - 56.5, 56.4
+     - 55.8, 55.9
+     - 54.9, 54.6
 
 Budgets not met
 ---------------
@@ -1751,8 +1789,16 @@ with its reason, and ``doc/design_notes.rst`` records the attempts.
      - Budget
    * - charge deviation from a line (own row cp_linearity)
      - tt_27C_1v80, ss_125C_1v71
-     - 7.60 %, 21.4 %
+     - 6.87 %, 14.4 %
      - at most 5 %
+   * - bias power
+     - tt_27C_1v80, ff_m40C_1v89
+     - 0.215, 0.264 mW
+     - 0.2 mW
+   * - pump power, code 7
+     - ff_m40C_1v89
+     - 0.653 mW
+     - 0.6 mW
    * - detector reset pulse
      - ss_125C_1v71
      - 250.01 ps
@@ -1771,7 +1817,7 @@ with its reason, and ``doc/design_notes.rst`` records the attempts.
      - 0.5 mW
    * - pump mismatch over vctl 0.4 to 1.4 V
      - ss_125C_1v71 and three crossings
-     - 2.39 to 6.34 %
+     - 1.60 to 6.36 %
      - at most 2 %
    * - dump node against vctl during 2 ns pulses
      - all three
@@ -1787,7 +1833,7 @@ with its reason, and ``doc/design_notes.rst`` records the attempts.
      - at least 150 ps
    * - oscillator part of the jitter (model, estimate)
      - tt_27C_1v80
-     - 8.67 ps
+     - 8.14 ps
      - at most 3 ps
 
 Plots

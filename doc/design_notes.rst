@@ -850,7 +850,9 @@ Loop gain followed the pump's reference over temperature
    conditions, in the model with each condition's block figures scaled by the reference
    currents that the bias bench measured there. The 13 conditions are tt_27C_1v80 and tt, ss and
    ff at -40 and 125 C and both supplies, ss and ff with their own passives. The extra loop and
-   its fold add about 22 uW to the bias block (pending row budget_bias_power).
+   its fold add about 22 uW to the bias block (pending row budget_bias_power). In the
+   clean-clone run at commit a8762e0 the three corners give 3.28 to 6.01 MHz and at least
+   55.3 deg, and the whole loop on transistors locks for 65 to 73 cycles there.
 
 Divider
 -------

@@ -235,9 +235,9 @@ four crossings. Figures below are from the schematic unless they say model.
    * - L5
      - serious
      - One pump code served every band and corner.
-     - ICP0 to ICP7 registers, reset to the table that the model fits to tt, ss and ff
-       together (9, 8, 8, 7, 7, 6, 6, 5). The loop and the model take the code of the chosen
-       band.
+     - ICP0 to ICP7 registers, reset to the table that the model fits to the corners and the
+       supply and temperature crossings together (8, 7, 7, 7, 7, 7, 7, 7). The loop and the
+       model take the code of the chosen band.
      - Model sweep of every band end with the code and plus and minus 1 (rows bandwidth_min,
        bandwidth_max, phase_margin). The loop bench prints icp_code.
    * - L6
@@ -537,3 +537,22 @@ and the loop's settling waveforms, and by cases that the project's benches did n
        is slow.
      - Step after the bench's own settling point, found by count.
      - Not built yet (review_c12_margin_step).
+
+Found at the supply and temperature crossings
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - X1
+     - serious
+     - Bandwidth fell to 2.2 MHz at ss, -40 C and rose to 9.8 MHz at ff, 125 C, because the
+       pump's reference followed the core's 1/R^2 current.
+     - Vgs/R pump reference, reset codes refitted over the crossings.
+     - Crossing rows bandwidth_min, bandwidth_max, phase_margin.

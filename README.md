@@ -20,17 +20,16 @@ refclk ─► PFD (refbuf) ─────────────────�
 
 ## Results
 
-The table gives the figures of the clean-clone run of `.ci/run` at commit b7c7100 on 8 cores
+The table gives the figures of the clean-clone run of `.ci/run` at commit a8762e0 on 8 cores
 (`make test`, which is `signoff run signoff/isletclk.toml` and `signoff run
 signoff/dtc.toml`). Blocks are simulated on their schematics, except the converter, which every
 bench simulates from its extracted layout. Loop figures come from the settling run (one
 stand-in for oscillator and divider, every other block on transistors) or from the ten-cycle
 run on transistors alone, as the last column says. A figure in bold misses its row and stands
 in `signoff/pending`. signoff/isletclk.toml ended `SIGNOFF OPEN` (spec 39 of 44 items in
-1,827 s, every failure on the pending list, faults 3 of 3 in 213 s), signoff/dtc.toml ended
-`SIGNOFF PASS`, and 507 tests passed. The run took 35.6 minutes and 196 CPU minutes (see "Run
-time"). Its loop rows are identical to those of commit a65a658, and its model rows take the
-worst of three channels after cal_done.
+1,693 s, every failure on the pending list, faults 3 of 3 in 210 s), signoff/dtc.toml ended
+`SIGNOFF PASS`, and 507 tests passed. The run took 33.1 minutes and 167 CPU minutes (see "Run
+time"). Its model rows take the worst of three channels after cal_done.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | From |
 |---|---|---|---|---|---|
@@ -45,30 +44,36 @@ worst of three channels after cal_done.
 | duty_40, duty_60 (%), own rows | 48 to 52 | 49.74, 49.85 | 50.21, 50.61 | 49.42, 49.61 | schematic |
 | dcc_settle at 45, 40 and 60 % in (us), own rows | at most 2 | 0.50, 0.63, 0.32 | 0.64, 0.86, 0.34 | 0.40, 0.42, 0.22 | schematic |
 | dcc_margin (deg), own row | at least 60 | 87.9 | 95.8 | 82.6 | schematic |
-| lock_typical, lock (cycles before the step) | at least 50 | 68 | 68 | 70 | loop, settling run |
-| start error the loop saw (ps) | 300 aimed | 305 | 303 | 315 | loop, settling run |
-| ref_spur (dBc) | at most -32 | -72.3 | -65.9 | -88.4 | loop, settling run |
+| lock_typical, lock (cycles before the step) | at least 50 | 67 | 65 | 73 | loop, settling run |
+| start error the loop saw (ps) | 300 aimed | 310 | 303 | 310 | loop, settling run |
+| ref_spur (dBc) | at most -32 | -71.4 | -65.8 | -84.2 | loop, settling run |
 | slips_after_step | 0 | 0 | 0 | 0 | loop, settling run |
-| settled residue gain (%) | | -1.77 | 1.52 | 0.04 | loop, settling run |
-| power (mW), tt | at most 12 | 3.75 | | | loop, transistor run (10 locked cycles) |
+| settled residue gain (%) | | -1.78 | 1.54 | 0.05 | loop, settling run |
+| power (mW), tt | at most 12 | 3.76 | | | loop, transistor run (10 locked cycles) |
 | tran_count (count errors) | 0 | 0 | 0 | 0 | loop, transistor run |
 | tran_correction (sign) | +1 | +1 | +1 | +1 | loop, transistor run |
-| model_match (%) | at most 20 | 6.27 | 11.05 | 9.21 | loop, settling run against the model |
-| bandwidth_min (MHz) | at least 3 | 3.33 | 3.19 | 3.55 | model |
-| bandwidth_max (MHz) | at most 8 | 6.21 | 7.18 | 5.91 | model |
-| phase_margin (deg) | at least 50 | 56.1 | 52.4 | 56.0 | model |
-| jitter (ps), estimate | at most 12 | 9.04 | 9.67 | 9.34 | model |
-| cancellation (dB), worst of three channels | at least 15 | 18.2 | 15.6 | 18.0 | model |
-| lock_time (us) | at most 100 | 20.5 | 36.3 | 48.4 | model |
-| lock time from x = 0 at 933.33 MHz (us), printed | | 74.3 | 57.8 | 101.4 | model |
-| x_tracking (%) | at most 5 | 3.22 | 2.31 | 2.80 | model |
+| model_match (%) | at most 20 | 5.82 | 10.68 | 9.94 | loop, settling run against the model |
+| bandwidth_min (MHz) | at least 3 | 3.33 | 3.28 | 3.49 | model |
+| bandwidth_max (MHz) | at most 8 | 5.80 | 6.01 | 5.94 | model |
+| phase_margin (deg) | at least 50 | 56.8 | 55.3 | 55.9 | model |
+| jitter (ps), estimate | at most 12 | 8.67 | 9.65 | 8.75 | model |
+| cancellation (dB), worst of three channels | at least 15 | 18.1 | 15.5 | 17.9 | model |
+| lock_time (us) | at most 100 | 20.5 | 36.3 | 48.3 | model |
+| lock time from x = 0 at 933.33 MHz (us), printed | | 74.7 | 57.8 | 101.2 | model |
+| x_tracking (%) | at most 5 | 3.25 | 2.32 | 2.81 | model |
 | short_flag, false_flag | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model |
-| jitter_stretch (ps), stretch | at most 9 | **9.04** | **9.67** | **9.34** | model |
-| frac_spur (dBc), stretch, worst of three channels | at most -38 | **-37.99** | -44.5 | **-35.7** | model |
-| bandwidth_max_short (MHz), own row, tt | at most 8 | 6.21 | | | model, short form |
-| cp_linearity (%), own row | at most 5 | **7.60** | **21.4** | 4.23 | schematic |
+| jitter_stretch (ps), stretch | at most 9 | 8.67 | **9.65** | 8.75 | model |
+| frac_spur (dBc), stretch, worst of three channels | at most -38 | **-37.75** | -44.5 | **-35.7** | model |
+| bandwidth_max_short (MHz), own row, tt | at most 8 | 5.80 | | | model, short form |
+| cp_linearity (%), own row | at most 5 | **6.87** | **14.4** | 4.22 | schematic |
 | pfd_late_edge, own row | 1 | 1 | 1 | 1 | schematic |
 | sgn_launch (ns), own row | at most 2 | 0.27 | 0.36 | 0.21 | schematic |
+
+The pump takes its reference from a Vgs/R loop in the bias block with two fifths of its current
+from the beta multiplier's core, and its reset codes (8, 7, 7, 7, 7, 7, 7, 7) are fitted over the
+three corners and the supply and temperature crossings. The loop's bandwidth then stays within
+3 to 8 MHz with at least 50 degrees of phase margin at each crossing and both supplies (rows of
+`signoff/crossings.toml`, figures in `doc/datasheet.rst` under "Crossings").
 
 The duty-cycle corrector's loop is now damped, with a phase margin of at least 82 degrees at
 the three corners and 70 degrees at the cold crossing, and its bench reads duty once ctl has
@@ -120,8 +125,8 @@ Other targets, each through `signoff sim` at `CORNER` (default `tt_27C_1v80`):
 | `make logic-bench` | the cocotb bench around the model and the reset test, under Icarus |
 | `make plots` | the tuning, loop and jitter plots in `doc/` |
 
-`make crossings` is run outside CI, as the specification asks of the crossing runs, and takes
-about 35 minutes on two cores. `.ci/run` installs the Debian packages make, rsync, patch, g++,
+`make crossings` is run outside CI, as the specification asks of the crossing runs, and took
+12.7 minutes and 98 CPU minutes on 8 cores at commit a8762e0. `.ci/run` installs the Debian packages make, rsync, patch, g++,
 iverilog and verilator and the Python packages that the tests, plots and layout import (numpy,
 pytest, matplotlib, cocotb, gdstk), then calls `make test`. ngspice, Magic, KLayout, netgen,
 the PDK and `signoff` are expected on the machine as it comes, and where the machine puts a
@@ -162,14 +167,18 @@ machine to itself.
 
 | Commit | Machine | `.ci/run` wall | Spec check | Faults | CPU (user and system) |
 |---|---|---|---|---|---|
+| a8762e0 | 8 cores | 33.1 min | 1,693 s | 210 s | 167 min |
 | b7c7100 | 8 cores | 35.6 min | 1,827 s | 213 s | 196 min |
 | a65a658 | 8 cores | 35.3 min | 1,808 s | 217 s | 182 min |
 | a7fd033 | 8 cores | 42.1 min | 2,213 s | 236 s | 211 min |
 | a7fd033 | 2 cores (`taskset -c 0,1`, so signoff takes `-j 2`) | 99.0 min | 5,564 s | 283 s | 191 min |
 
 Commit a65a658 solves the loop bench's decks with KLU, which took the loop bench from 90 to
-60 CPU minutes. Commit b7c7100 adds the model's runs over three channels after cal_done. The 2-core run was not repeated at either commit. CI still uses more than the 150
-CPU minutes aimed at. Where the CPU time goes, and what was cut, is in `doc/design_notes.rst`
+60 CPU minutes. Commit b7c7100 adds the model's runs over three channels after cal_done.
+Commit a8762e0 changes the pump's reference and codes. Its bench model took 52 CPU minutes and
+its loop bench 60 over the three corners, about as before, and where the other 29 minutes
+against b7c7100 went was not analysed. The 2-core run was not repeated at these commits. CI
+still uses more than the 150 CPU minutes aimed at. Where the CPU time goes, and what was cut, is in `doc/design_notes.rst`
 under "Bench run times". The loop benches come after bench model and the corrector's mismatch
 runs in the specification's rows, so on 8 cores they start about 10 minutes in and the loop at
 ff ends the spec check.
